@@ -1,0 +1,35 @@
+SHELL := /bin/bash
+VENV := $(CURDIR)/.venv
+export PATH := $(VENV)/bin:$(PATH)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all test pytest signoff pending lane channel venv clean
+
+all: test
+
+venv: $(VENV)/bin/python
+
+$(VENV)/bin/python: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+test: venv pytest signoff pending
+
+pytest:
+	python3 -m pytest -q
+
+signoff:
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+lane: venv
+	signoff sim signoff/imaro.toml lane --corner tt
+
+channel: venv
+	signoff sim signoff/imaro.toml channel --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and were given only the
+specification and the plan. They worked cases by hand and reported faults that they could show. A second
+reading of the plan later added cases C1 to C4. The plan was fixed where a case held, and no limit was eased.
+The status column gives the state of the design in this tree, and the last column names the test or run that
+covers the case. A case whose part is not built yet is on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - The selected decision came from a transparent mux whose select, the other phase's decision, changes one
+       UI later. With h0 = 140 mV and h1 = 80 mV, bits 1, 0, 0 lose the middle bit whenever abs(y) < h1 and
+       the bit two back differs.
+     - serious
+     - A latch after each mux, transparent while its own clock is low, holds d. The d of one phase steers the
+       other phase's mux and feeds the demux. The mux output settles within 850 ps of its clock edge.
+     - lane bench at tt with h1 large enough that the eye is closed without the DFE (row prbs_typical);
+       slicer_tb runs the pattern on two cross-coupled dfe_phase. The decision bench with the hold case at ff
+       is not built yet.
+     - fixed in dfe_phase; decision bench pending
+   * - R2
+     - In rx_gain at ss, 1.71 V, -40 C, an NMOS follower with its body at vss leaves the transimpedance pair
+       without headroom. The chain as first drawn needs about 1.9 V.
+     - serious
+     - Every device of rx_gain keeps 100 mV of Vds above Vdsat at the peaks of a 500 mVppd input at ss,
+       1.71 V, both -40 C and 105 C.
+     - frontend_tb prints the least saturation margin. The frontend bench of row frontend_compression is not
+       built yet.
+     - design margin printed by frontend_tb; row pending
+   * - R3
+     - A DAC unit current mirrored from iref gives a step that falls with the slicer gm, so a 6-bit h1 code
+       reaches only 89 to 104 mV at ff, -40 C and a 7-bit dlev falls below the largest main cursor.
+     - serious
+     - The DAC unit current comes from a replica of the slicer input pair. h1 has 7 bits and dlev 8 bits.
+     - slicer bench code sweep at every corner (rows h1_range, trim_range), not built yet; slicer_tb prints
+       the step at the corner it is run.
+     - replica built; rows pending
+   * - R4
+     - The error slicer decides near dlev + h1, where its pair is compressed, so sign-sign LMS settles on an
+       h1 code that cancels only 0.8 of h1.
+     - serious
+     - Threshold against code stays within half a step of a straight line over every slicer's whole range.
+     - slicer bench code sweep, not built yet
+     - open
+   * - R5
+     - Idle kept one clock buffer running beside an unlisted vcm divider, about 2.3 mW against 1.0 mW.
+       Gating that buffer instead would stop the word clock.
+     - serious
+     - clk_div has its own ungated ck0 buffer. Both clk_buf are gated at their inputs by a retimed enable.
+       ck500 and ck250 stop in idle.
+     - idle bench (row idle_power), not built yet; clocking_tb checks the gating for runt pulses
+     - built; row pending
+   * - R6
+     - The DAC unit gates put about 22 pF on ib_dac. Grounded in idle, the line takes about 1.5 us to settle
+       after wake, past the sequencer's wait.
+     - serious
+     - The ib_dac gates stay charged in idle and the branches are cut at their drains.
+     - idle bench wake deck (rows wake_settle, wake_within_sequencer_wait), not built yet
+     - built in rx_bias; rows pending
+   * - R7
+     - The coupling capacitors take their charge from the drivers' first bit at the operating point, so the
+       pads start far from their mean and every lane run fails.
+     - serious
+     - Every driver starts at its pattern mean until its first bit. The lane bench fails a run whose mean pad
+       differential over the compared bits exceeds 1% of the swing.
+     - lane bench mean check at every corner; tests/test_measure.py runs the case in tests/cases that starts a
+       driver on a bit level and must fail
+     - fixed
+   * - R8
+     - Measuring wake by running the lane past 2048 ns costs about 77 CPU minutes a corner.
+     - moderate
+     - Idle power over 50 ns with clocks at the pins, and wake on a deck of rx_bias and its loads.
+     - idle bench, not built yet; the lane bench prints its CPU seconds
+     - open
+   * - R9
+     - The front-end bench loaded the slicer bus with four slicers where the lane has six.
+     - moderate
+     - The lane top carries six slicers on the bus, and the pulse-response deck is the lane itself.
+     - lane bench pulse step (benches/lane.py); analog/rx_lane.spice
+     - fixed
+   * - R10
+     - The agreement row compared the budgeted peak-distortion eye with a noiseless transistor run, a 24% gap
+       with both figures right.
+     - moderate
+     - For that row the model superposes its pulses on exactly the run's sequences and phases, with no budget
+       deductions.
+     - model_agreement row, not built yet; tests of the eye measurement in tests/test_measure.py
+     - measurement built; row pending
+   * - R11
+     - A dlev or h1 code pinned at the end of its range stops adaptation without a flag.
+     - moderate
+     - A code held at either end of its range for 64 updates raises adapt_fail.
+     - logic bench case, not built yet
+     - open
+   * - C1
+     - At power-up vcm charges both coupling capacitors through the divider, about a millisecond with 100 nF,
+       while calibration takes microseconds, so the slicers are trimmed against a dead front end.
+     - serious
+     - The sequencer must wait for vcm after power-up before calibration, and a cold-start run of rx_term with
+       discharged coupling capacitors sets that wait.
+     - cold-start run and the RTL wait, not built yet
+     - open
+   * - C2
+     - A host that parks its output during idle charges the coupling capacitors to the full swing. With 100 nF
+       the baseline is still 326 mV at the pads 2048 ns after wake.
+     - serious
+     - Coupling capacitors of 4.7 nF (0.47 us), which leave a few millivolts at 2048 ns.
+     - parked-host run
+     - see status in the text below
+   * - C3
+     - No row checks the error slicers on transistors, and the polarity of hsign and e was undefined. With
+       opposite readings in circuit and logic, h1 runs to the top of its range while every row passes.
+     - serious
+     - hsign = 1 adds h1 to dlev and e = 1 means the input lies above the threshold. The lane bench compares
+       rx_err bit by bit with the sampled slicer input less the intended threshold.
+     - lane bench, figure lane.error_slicer_mismatches
+     - see status in the text below
+   * - C4
+     - The drawn block is never signed off as layout, so rows labelled as extracted can pass on the
+       schematic.
+     - serious
+     - A configuration of kind analog for dfe_phase, and decision and every-corner lane benches that load its
+       extracted netlist and fail when it is missing.
+     - rows decision_delay and prbs_every_corner stay pending until the layout exists
+     - not built yet
