@@ -1,8 +1,8 @@
 .subckt clk_div ck0 ck500 ck250 clk_word en_demux vdd vss
 
 * input buffer, never gated
-* three stages so the dividers switch on the falling edge of ck0, which puts the ck500 edges
-* midway between the phase-a and phase-b bit changes inside the demux
+* three stages, so the dividers switch on the falling edge of ck0. this puts the ck500 edges
+* between the bit changes of the two phases inside demux_1to4.
 xm1 ck0_bar ck0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small load on the ck0 line
 xm2 ck0_bar ck0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xm3 ck0_local ck0_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum

@@ -3,13 +3,13 @@
 
 * strongarm with nand sr latch, q = 1 when inp - inn exceeds the dac threshold
 .subckt dfe_strongarm inp inn ck sp sn q vdd vss
-xtail tail ck vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=6.32 $ switch, peak pair current in 40 ps
-xinp sp inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=6.32 $ gm against about 8 ff gate load
-xinn sn inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=6.32 $ matched to xinp
-xregp rp rn sp vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ regeneration gm, light on sp
-xregn rn rp sn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to xregp
-xloadp rp rn vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pulls the losing output back high
-xloadn rn rp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to xloadp
+xtail tail ck vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, sets the integration time
+xinp sp inp tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm against a light input load
+xinn sn inn tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xinp
+xregp rp rn sp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration gm, light on sp
+xregn rn rp sn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xregp
+xloadp rp rn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the losing output back high
+xloadn rn rp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xloadp
 xrstp rp ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets within the low half period
 xrstn rn ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets within the low half period
 xrstsp sp ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharges sp, clears dac charge
@@ -26,40 +26,87 @@ xsbn1 qb rn ks2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 xsbn2 ks2 q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ mirror of the q side
 .ends
 
-* binary current dac, bits 0..5 sink from lo, bit 6 from hi
-* Each bit is a stack of code switch, unit sources (m = weight) and a clock switch at the sources. The clock
-* switches keep the same on-resistance per unit, so every bit sees the same degeneration as the bias diode.
-.subckt dfe_dac lo hi ck b6 b5 b4 b3 b2 b1 b0 ib vss
-xs0 lo b0 d0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drain side
-xu0 d0 ib u0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dac unit
-xc0 u0 ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 8x the unit-8 resistance
-xs1 lo b1 d1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drain side
-xu1 d1 ib u1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dac unit
-xc1 u1 ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 4x the unit-8 resistance
-xs2 lo b2 d2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drain side
-xu2 d2 ib u2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dac unit
-xc2 u2 ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 2x the unit-8 resistance
-xs3 lo b3 d3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drain side
-xu3 d3 ib u3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dac unit
-xc3 u3 ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ reference switch, 8 units
-xs4 lo b4 d4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drain side, 32 ua
-xu4 d4 ib u4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dac unit
-xc4 u4 ck vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 2x the unit-8 width
-xs5 lo b5 d5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drain side, 64 ua
-xu5 d5 ib u5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dac unit
-xc5 u5 ck vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ 4x the unit-8 width
-xs6 hi b6 d6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain side, 128 ua
-xu6 d6 ib u6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dac unit
-xc6 u6 ck vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3 $ 8x the unit-8 width
+* binary current dac, bits 0..5 sink from low, bit 6 from high
+* Unit drains stay on their node and the code and enable switches sit at the sources, so the load on the
+* steering node does not change with the code. Both switches keep one on-resistance per unit, so every bit
+* sees the degeneration of the bias diode. Twin units with their code switch held off balance the two sides.
+.subckt dfe_dac low lowtwin high hightwin en b6 b5 b4 b3 b2 b1 b0 ib vss
+xu0 low ib u0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+xt0 lowtwin ib t0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ load twin of xu0
+xs0 u0 b0 c0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ code, 4x the unit-4 resistance
+xo0 t0 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ twin code switch, held off
+xe0 c0 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ enable, 4x the unit-4 resistance
+xu1 low ib u1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+xt1 lowtwin ib t1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ load twin of xu1
+xs1 u1 b1 c1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ code, 2x the unit-4 resistance
+xo1 t1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ twin code switch, held off
+xe1 c1 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ enable, 2x the unit-4 resistance
+xu2 low ib u2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+xt2 lowtwin ib t2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ load twin of xu2
+xs2 u2 b2 c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ code, minimum, unit-4 reference
+xo2 t2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ twin code switch, held off
+xe2 c2 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ enable, minimum, unit-4 reference
+xu3 low ib u3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+xt3 lowtwin ib t3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ load twin of xu3
+xs3 u3 b3 c3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ code, same as the bias diode
+xo3 t3 vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twin code switch, held off
+xe3 c3 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ enable, same as the bias diode
+xu4 low ib u4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+xt4 lowtwin ib t4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ load twin of xu4
+xs4 u4 b4 c4 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ code, 2x the unit-8 width
+xo4 t4 vss vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ twin code switch, held off
+xe4 c4 en vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ enable, 2x the unit-8 width
+xu5 low ib u5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=32 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+xt5 lowtwin ib t5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=32 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ load twin of xu5
+xs5 u5 b5 c5 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3 $ code, 4x the unit-8 width
+xo5 t5 vss vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3 $ twin code switch, held off
+xe5 c5 en vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3 $ enable, 4x the unit-8 width
+xu6 high ib u6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=64 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+xt6 hightwin ib t6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=64 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ load twin of xu6
+xs6 u6 b6 c6 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=2 ad=0.97 as=1.95 pd=7.3 ps=14.6 $ code, 8x the unit-8 width
+xo6 t6 vss vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=2 ad=0.97 as=1.95 pd=7.3 ps=14.6 $ twin code switch, held off
+xe6 c6 en vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=2 ad=0.97 as=1.95 pd=7.3 ps=14.6 $ enable, 8x the unit-8 width
 .ends
+
+* common floor current on every steering node
+* A fixed 32-unit current keeps the steering nodes low at small codes, so the steering devices stay saturated
+* through integration. It cancels between the two sides.
+.subckt dfe_floor node en ib vss
+xu node ib u vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=32 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 32 units
+xs u en c vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3 $ same as the 32-unit bit
+xe c en vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3 $ same as the 32-unit bit
+.ends
+
+* dac enable, held high while ck toggles
+* The dac currents run continuously while the clock runs and are steered to vdd during reset, so the steering
+* nodes never move with the clock. en is recharged on every high phase of ck and bled by a unit-sized device, so
+* the dacs switch off about 100 ns after ck stops low.
+xenp en ckb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ recharges en each cycle
+xenl en ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bleeds under 1 ua
+xen1p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ buffer, static
+xen1n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ buffer, static
+xen2p dacen enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the enable switches
+xen2n dacen enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives the enable switches
 
 * slicer p at +h1 + offp, slicer n at -h1 + offn
 xsap inp inn ck spp snp qp vdd vss dfe_strongarm
-xh1p snp snp ck h1_6 h1_5 h1_4 h1_3 h1_2 h1_1 h1_0 ib_dac vss dfe_dac
-xoffp snp spp ck offp_6 offp_5 offp_4 offp_3 offp_2 offp_1 offp_0 ib_dac vss dfe_dac
+xcaspp spp ck cspp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ steering, 0.8 ma at the largest code
+xcassp snp ck csnp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xcaspp
+xdmppp vdd ckb cspp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the steering device
+xdmpsp vdd ckb csnp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the steering device
+xh1p csnp cspp csnp cspp dacen h1_6 h1_5 h1_4 h1_3 h1_2 h1_1 h1_0 ib_dac vss dfe_dac
+xoffp csnp cspp cspp csnp dacen offp_6 offp_5 offp_4 offp_3 offp_2 offp_1 offp_0 ib_dac vss dfe_dac
+xflpp cspp dacen ib_dac vss dfe_floor
+xflsp csnp dacen ib_dac vss dfe_floor
 xsan inp inn ck spn snn qn vdd vss dfe_strongarm
-xh1n spn spn ck h1_6 h1_5 h1_4 h1_3 h1_2 h1_1 h1_0 ib_dac vss dfe_dac
-xoffn snn spn ck offn_6 offn_5 offn_4 offn_3 offn_2 offn_1 offn_0 ib_dac vss dfe_dac
+xcaspn spn ck cspn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ steering, 0.8 ma at the largest code
+xcassn snn ck csnn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xcaspn
+xdmppn vdd ckb cspn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the steering device
+xdmpsn vdd ckb csnn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the steering device
+xh1n cspn csnn cspn csnn dacen h1_6 h1_5 h1_4 h1_3 h1_2 h1_1 h1_0 ib_dac vss dfe_dac
+xoffn csnn cspn cspn csnn dacen offn_6 offn_5 offn_4 offn_3 offn_2 offn_1 offn_0 ib_dac vss dfe_dac
+xflpn cspn dacen ib_dac vss dfe_floor
+xflsn csnn dacen ib_dac vss dfe_floor
 
 * select, force pins it to pick
 xfip forceb force vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static, minimum
@@ -94,8 +141,8 @@ xm5n m nm1 km3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26
 xm6n km3 nm2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the latch input
 
 * retiming latch, transparent while ck is low
-xckp ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ local inverse clock, four gates
-xckn ckb ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ local inverse clock, four gates
+xckp ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=6.32 $ inverse clock, four dump gates
+xckn ckb ck vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverse clock, four dump gates
 xtin la ckb m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ input gate, minimum
 xtip la ck m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ input gate, minimum
 xl1p lb la vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ storage inverter

@@ -22,7 +22,7 @@ xm1p outn gp sp vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=11.
 xm1n outp gn sn vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=11.6 pd=98 ps=98 $ matches xm1p
 
 * degeneration
-xrs sp sn vss sky130_fd_pr__res_high_po_1p41 l=1.4 $ 600 ohm, dc gain and the height of the boost
+xrs sp sn vss sky130_fd_pr__res_high_po_1p41 l=1.18 $ 550 ohm, dc gain and the height of the boost
 xcs sp sn sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.06 pF, zero near 250 MHz
 
 * loads

@@ -37,10 +37,10 @@ cw_bus_n vsn vss 50f $ wire load estimate
 .control
 op
 let out_cm = (v(vsp)+v(vsn))/2
-let supply_current = -i(vsup)
-let power = 1000*supply_current*v(vdd)
+let supply_current = -1000*i(vsup)
+let power = supply_current*v(vdd)
 echo "out_cm_v = $&out_cm"
-echo "supply_ma = $&supply_current" 
+echo "supply_ma = $&supply_current"
 echo "power_mw = $&power"
 
 ac dec 100 1e6 10e9
@@ -69,6 +69,8 @@ save @m.xgain.xmtp.msky130_fd_pr__nfet_01v8[vds] @m.xgain.xmtp.msky130_fd_pr__nf
 save @m.xgain.xmtn.msky130_fd_pr__nfet_01v8[vds] @m.xgain.xmtn.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xgain.xm2p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xgain.xm2p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.xgain.xm2n.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xgain.xm2n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xgain.xmfp.msky130_fd_pr__nfet_01v8[vds] @m.xgain.xmfp.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xgain.xmfn.msky130_fd_pr__nfet_01v8[vds] @m.xgain.xmfn.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xgain.xmsp.msky130_fd_pr__nfet_01v8[vds] @m.xgain.xmsp.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xgain.xmsn.msky130_fd_pr__nfet_01v8[vds] @m.xgain.xmsn.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xgain.xm3p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xgain.xm3p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
@@ -125,6 +127,12 @@ let sat_margin = min(sat_margin, least_xm2p)
 let margin_xm2n = @m.xgain.xm2n.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xgain.xm2n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 meas tran least_xm2n min margin_xm2n from=24n to=40n
 let sat_margin = min(sat_margin, least_xm2n)
+let margin_xmfp = @m.xgain.xmfp.msky130_fd_pr__nfet_01v8[vds] - @m.xgain.xmfp.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran least_xmfp min margin_xmfp from=24n to=40n
+let sat_margin = min(sat_margin, least_xmfp)
+let margin_xmfn = @m.xgain.xmfn.msky130_fd_pr__nfet_01v8[vds] - @m.xgain.xmfn.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran least_xmfn min margin_xmfn from=24n to=40n
+let sat_margin = min(sat_margin, least_xmfn)
 let margin_xmsp = @m.xgain.xmsp.msky130_fd_pr__nfet_01v8[vds] - @m.xgain.xmsp.msky130_fd_pr__nfet_01v8[vdsat]
 meas tran least_xmsp min margin_xmsp from=24n to=40n
 let sat_margin = min(sat_margin, least_xmsp)

@@ -1,7 +1,4 @@
 #!/usr/bin/env python3
-import os
-import resource
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,31 +8,33 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import measure, prbs, stimulus, waveform  # noqa: E402
+from model import measure, prbs, spice, stimulus, superpose, waveform  # noqa: E402
 
 UI = 500e-12
 CLOCK_PERIOD = 2 * UI
+WORD_PERIOD = 8 * UI
 CLOCK_EDGE = 50e-12
 DATA_EDGE = 60e-12
 DRIVE = 0.8
-SOURCE_OHMS = 50
-IREF = 20e-6
+SWING = 0.8
 STEP = 5e-12
 SETTLE_BITS = 40
-COMPARED_BITS = 260
-LATENCY_BITS = 48
-PREAMBLE = 6e-9
+COMPARED_BITS = 254
+SENT_BITS = 381
+DATA_START = 6e-9
+PULSE_START = 10e-9
 PULSE_GAP = 20e-9
+APERTURE = 30e-12
 AGGRESSOR_PHASES = (0.3, 0.7)
 AGGRESSOR_SEEDS = (0x1A5, 0x0C3)
 VICTIM_SEED = 0x5B
 CODE_OHMS = 1000
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
+DAC_CODE = 40
+DAC_RAMP = 40e-3
+DAC_CYCLES = 160
+INPUT_COMMON_MODE = 1.15
+ERROR_MARGIN = 15e-3
+PHASES = 41
 
 
 class LaneError(RuntimeError):
@@ -43,28 +42,21 @@ class LaneError(RuntimeError):
 
 
 @dataclass
-class Corner:
-    name: str
-    vdd: float
-    header: Path
-    netlist: Path
-    folder: Path
-
-    @classmethod
-    def from_environment(cls):
-        try:
-            return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
-                       Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-                       Path(os.environ["SIGNOFF_DIR"]))
-        except KeyError as missing:
-            raise LaneError(f"environment variable {missing} is not set") from None
-
-
-@dataclass
 class Codes:
     h1: int = 0
     dlev: int = 0
     offsets: tuple = (0, 0, 0, 0, 0, 0)
+
+
+@dataclass
+class Timing:
+    sample_offset: float
+    buffer_delay: float
+    launch: float
+
+
+def bus(name, width):
+    return " ".join(f"{name}_{bit}" for bit in range(width - 1, -1, -1))
 
 
 def bus_bits(value, width, signed=False):
@@ -75,14 +67,7 @@ def bus_bits(value, width, signed=False):
     return [(value >> bit) & 1 for bit in range(width)]
 
 
-def code_sources(corner, codes, cal=0, force=0, pick=0, pd=0, en_clk=1, en_demux=1):
-    levels = {"cal": cal, "force": force, "pick": pick, "pd": pd, "en_clk": en_clk, "en_demux": en_demux}
-    buses = [("h1", codes.h1, 7, False), ("dlev", codes.dlev, 8, False)]
-    for name, value in zip(("offp_a", "offn_a", "offp_b", "offn_b", "off_ea", "off_eb"), codes.offsets):
-        buses.append((name, value, 7, True))
-    for name, value, width, signed in buses:
-        for bit, level in enumerate(bus_bits(value, width, signed)):
-            levels[f"{name}_{bit}"] = level
+def code_sources(corner, levels):
     lines = []
     for node, level in levels.items():
         lines.append(f"vset_{node} set_{node} 0 {level * corner.vdd:.4f}")
@@ -90,108 +75,291 @@ def code_sources(corner, codes, cal=0, force=0, pick=0, pd=0, en_clk=1, en_demux
     return lines
 
 
+def lane_levels(codes, cal=0, force=0, pick=0, pd=0, en_clk=1, en_demux=1):
+    levels = {"cal": cal, "force": force, "pick": pick, "pd": pd, "en_clk": en_clk, "en_demux": en_demux}
+    buses = [("h1", codes.h1, 7, False), ("dlev", codes.dlev, 8, False)]
+    for name, value in zip(("offp_a", "offn_a", "offp_b", "offn_b", "off_ea", "off_eb"), codes.offsets):
+        buses.append((name, value, 7, True))
+    for name, value, width, signed in buses:
+        for bit, level in enumerate(bus_bits(value, width, signed)):
+            levels[f"{name}_{bit}"] = level
+    return levels
+
+
 def lane_ports():
-    def bus(name, width):
-        return " ".join(f"{name}_{bit}" for bit in range(width - 1, -1, -1))
     return ("padp padn ck0 ck180 iref cal force pick pd en_clk en_demux "
             f"{bus('h1', 7)} {bus('offp_a', 7)} {bus('offn_a', 7)} {bus('offp_b', 7)} {bus('offn_b', 7)} "
             f"{bus('off_ea', 7)} {bus('off_eb', 7)} {bus('dlev', 8)} {bus('rx_data', 8)} {bus('rx_err', 8)} "
             "clk_word vdd vss")
 
 
-def driver_lines(name, positive, negative, points):
-    half = [(time, level / 2) for time, level in points]
-    return [stimulus.pwl_source(f"v{name}p", f"{name}p_src", half),
-            f"r{name}p {name}p_src {positive} {SOURCE_OHMS}",
-            stimulus.pwl_source(f"v{name}n", f"{name}n_src", [(t, -v) for t, v in half]),
-            f"r{name}n {name}n_src {negative} {SOURCE_OHMS}"]
-
-
 def clock_lines(corner):
-    rise = CLOCK_EDGE / 0.8
-    high = CLOCK_PERIOD / 2 - rise
-    return [f"vck0 ck0_src 0 pulse(0 {corner.vdd} {UI} {rise} {rise} {high} {CLOCK_PERIOD})",
-            f"rck0 ck0_src ck0 {SOURCE_OHMS}",
-            f"vck180 ck180_src 0 pulse({corner.vdd} 0 {UI} {rise} {rise} {high} {CLOCK_PERIOD})",
-            f"rck180 ck180_src ck180 {SOURCE_OHMS}"]
+    ramp = CLOCK_EDGE / 0.8
+    high = CLOCK_PERIOD / 2 - ramp
+    return [f"vck0 ck0_src 0 pulse(0 {corner.vdd} {UI} {ramp} {ramp} {high} {CLOCK_PERIOD})",
+            f"rck0 ck0_src ck0 {spice.SOURCE_OHMS}",
+            f"vck180 ck180_src 0 pulse({corner.vdd} 0 {UI} {ramp} {ramp} {high} {CLOCK_PERIOD})",
+            f"rck180 ck180_src ck180 {spice.SOURCE_OHMS}"]
 
 
-def deck(corner, title, victim, aggressors, codes, stop, probes):
-    lines = [title, f".include {corner.header}", f".include {corner.netlist}",
-             f".include {ROOT / 'analog' / 'rx_lane.spice'}", f".include {ROOT / 'channel' / 'host_lane.spice'}", "",
-             f"vdd vdd 0 {corner.vdd}", "vss vss 0 0",
-             "iref 0 iref 20u", "riref iref 0 1meg", ""]
+def first_clock_edge():
+    return UI + CLOCK_EDGE / 0.8 / 2
+
+
+def supply_lines(corner):
+    return [f".include {corner.header}", f".include {corner.netlist}", "",
+            f"vdd vdd 0 {corner.vdd}", "vss vss 0 0", "iref 0 iref 20u", "riref iref 0 1meg", ""]
+
+
+def lane_deck(corner, title, victim, aggressors, codes, analysis, probes, output):
+    lines = [title] + supply_lines(corner)
+    lines += [f".include {ROOT / 'analog' / 'rx_lane.spice'}", f".include {ROOT / 'channel' / 'host_lane.spice'}"]
     lines += clock_lines(corner)
-    lines += driver_lines("tx", "txp", "txn", victim)
-    lines += driver_lines("a1", "a1p", "a1n", aggressors[0])
-    lines += driver_lines("a2", "a2p", "a2n", aggressors[1])
+    lines += spice.driver_lines("tx", "txp", "txn", victim)
+    lines += spice.driver_lines("a1", "a1p", "a1n", aggressors[0])
+    lines += spice.driver_lines("a2", "a2p", "a2n", aggressors[1])
     lines += ["xchannel txp txn a1p a1n a2p a2n padp padn host_lane", ""]
-    lines += code_sources(corner, codes)
-    lines += ["", f"xlane {lane_ports()} rx_lane", "",
-              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-              f"tran {STEP} {stop}", f"linearize {' '.join(probes)}",
-              f"wrdata waves.txt {' '.join(probes)}", "quit", ".endc", ".end", ""]
+    lines += code_sources(corner, lane_levels(codes))
+    lines += ["", f"xlane {lane_ports()} rx_lane", ""]
+    lines += spice.control_lines(analysis, probes, output)
     return "\n".join(lines)
 
 
-def run_ngspice(corner, name, text):
-    folder = corner.folder
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    failed = [line for line in (result.stdout + result.stderr).splitlines()
-              if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()]
-    if result.returncode != 0 or failed:
-        raise LaneError(f"ngspice failed in {name}: {failed[:3] or result.returncode}")
-    return folder / "waves.txt", cpu
+def buffer_delay(time, ck0, ckout, vdd):
+    edges = measure.crossings(time, ck0, vdd / 2, rising=True)
+    buffered = measure.crossings(time, ckout, vdd / 2, rising=True)
+    delays = [buffered[buffered > edge][0] - edge for edge in edges[1:-1] if np.any(buffered > edge)]
+    if not delays:
+        raise LaneError("no buffered clock edge found")
+    return float(np.median(delays))
 
 
 def pulse_response(corner, codes):
-    """Single-UI pulse of both signs through channel and lane, clocks running; kickback cancels in the difference."""
-    quiet = [(0.0, 0.0)]
-    start = PREAMBLE + 4e-9
-    pulse = stimulus.pulse_points(start, UI, DATA_EDGE, DRIVE) + \
-        stimulus.pulse_points(start + PULSE_GAP, UI, DATA_EDGE, -DRIVE)
+    """Slicer-bus response to single-UI pulses of both signs, clocks and slicers running.
+
+    The second pulse is negative and one whole number of clock periods later, so half the
+    difference of the two windows is the pulse response with kickback and offset removed.
+    """
+    quiet = [(0.0, 0.0), (1e-9, 0.0)]
+    points = [(0.0, 0.0)] + stimulus.pulse_points(PULSE_START, UI, DATA_EDGE, DRIVE) \
+        + stimulus.pulse_points(PULSE_START + PULSE_GAP, UI, DATA_EDGE, -DRIVE)
     probes = ["v(xlane.vsp)", "v(xlane.vsn)", "v(ck0)", "v(xlane.cka)"]
-    text = deck(corner, "lane pulse response", pulse, (quiet, quiet), codes, start + 2 * PULSE_GAP, probes)
-    path, cpu = run_ngspice(corner, "pulse", text)
-    waves = waveform.read_wrdata(path, probes)
+    stop = PULSE_START + 2 * PULSE_GAP
+    text = lane_deck(corner, "lane pulse response", points, (quiet, quiet), codes,
+                     f"tran {STEP} {stop}", probes, "pulse.txt")
+    cpu = spice.run_ngspice(corner, "pulse", text)
+    waves = waveform.read_wrdata(corner.folder / "pulse.txt", probes, t_end=stop)
     time = waves["time"]
-    bus = waves["v(xlane.vsp)"] - waves["v(xlane.vsn)"]
-    window = (time >= start - 2e-9) & (time <= start + PULSE_GAP - 2e-9)
-    later = np.interp(time[window] + PULSE_GAP, time, bus)
-    response = (bus[window] - later) / 2
-    cursors = measure.pulse_cursors(time[window], response, start, UI)
-    edges = measure.crossings(time, waves["v(ck0)"], corner.vdd / 2, rising=True)
-    buffered = measure.crossings(time, waves["v(xlane.cka)"], corner.vdd / 2, rising=True)
-    delay = float(np.median([buffered[buffered > edge][0] - edge for edge in edges[2:-2]]))
-    return cursors, delay, cpu
+    slicer_bus = waves["v(xlane.vsp)"] - waves["v(xlane.vsn)"]
+    window = (time >= PULSE_START - 2e-9) & (time <= PULSE_START + PULSE_GAP - 2e-9)
+    later = np.interp(time[window] + PULSE_GAP, time, slicer_bus)
+    response = (slicer_bus[window] - later) / 2
+    delay = buffer_delay(time, waves["v(ck0)"], waves["v(xlane.cka)"], corner.vdd)
+    return time[window], response, delay, cpu
+
+
+def sampling_offset(time, response, pattern):
+    """Sampling time after launch, from the pulse response and the victim pattern.
+
+    Among the phases within half a UI before the peak at which the pattern's eye is closed
+    without the DFE, the one with the largest eye with h1 removed is taken, so every run
+    needs the loop-unrolled decision. Without such a phase the best eye with h1 removed is
+    taken and the fact is reported.
+    """
+    cursors = measure.pulse_cursors(time, response, PULSE_START, UI)
+    candidates = cursors.t_peak + np.linspace(-UI / 2, UI / 2, 41)
+    rows = []
+    for instant in candidates:
+        train = superpose.cursor_train(time, response, instant, UI, pre=1, post=30)
+        plain, cancelled = superpose.eye_heights(train, pattern, pre=1)
+        rows.append((instant, plain, cancelled, train[1], train[2]))
+    closed = [row for row in rows if row[1] < 0 and row[0] <= cursors.t_peak]
+    chosen = max(closed or rows, key=lambda row: row[2])
+    return chosen[0] - PULSE_START, chosen, bool(closed)
 
 
 def dac_step(corner):
-    raise NotImplementedError
+    """Threshold of slicer P against its h1 code, from slow input ramps around code 0 and DAC_CODE."""
+    ramp_time = DAC_CYCLES * CLOCK_PERIOD
+    start = 4 * CLOCK_PERIOD
+    nominal = 2e-3
+    points = []
+    for index, code in enumerate((0, DAC_CODE)):
+        begin = start + index * (ramp_time + 4 * CLOCK_PERIOD)
+        centre = code * nominal
+        points += [(begin, centre - DAC_RAMP), (begin + ramp_time, centre + DAC_RAMP)]
+    points = [(0.0, points[0][1])] + points
+    switch = start + ramp_time + 2 * CLOCK_PERIOD
+    stop = points[-1][0] + CLOCK_PERIOD
+    levels = lane_levels(Codes(), force=1, pick=1)
+    lines = ["dac step"] + supply_lines(corner)
+    lines += clock_lines(corner)
+    lines += [stimulus.pwl_source("vinp", "inp_src", [(t, INPUT_COMMON_MODE + v / 2) for t, v in points]),
+              stimulus.pwl_source("vinn", "inn_src", [(t, INPUT_COMMON_MODE - v / 2) for t, v in points]),
+              f"rinp inp_src inp {spice.SOURCE_OHMS}", f"rinn inn_src inn {spice.SOURCE_OHMS}"]
+    h1_levels = {f"h1_{bit}": level for bit, level in enumerate(bus_bits(DAC_CODE, 7))}
+    for node, level in levels.items():
+        if node.startswith("h1_") and h1_levels[node]:
+            lines.append(f"vset_{node} set_{node} 0 pwl(0 0 {switch:.6g} 0 {switch + 50e-12:.6g} {corner.vdd})")
+            lines.append(f"rset_{node} set_{node} {node} {CODE_OHMS}")
+        elif node.startswith(("h1_", "offp_a", "offn_a", "force", "pick", "pd", "en_clk")):
+            lines += code_sources(corner, {node: level})
+    lines += ["xbias iref pd ib_ctle ib_gain ib_dac ib_tail vdd vss rx_bias",
+              "rctle_load ib_ctle vss 10k", "rgain_load ib_gain vss 10k",
+              "xbuf ck0 ck en_clk vdd vss clk_buf",
+              f"xphase inp inn ck {bus('h1', 7)} {bus('offp_a', 7)} {bus('offn_a', 7)} vss force pick d "
+              "ib_dac vdd vss dfe_phase", ""]
+    probes = ["v(inp)", "v(inn)", "v(ck)", "v(d)"]
+    lines += spice.control_lines(f"tran {STEP} {stop}", probes, "dac.txt")
+    cpu = spice.run_ngspice(corner, "dac", "\n".join(lines))
+    waves = waveform.read_wrdata(corner.folder / "dac.txt", probes, t_end=stop)
+    time = waves["time"]
+    edges = measure.crossings(time, waves["v(ck)"], corner.vdd / 2, rising=True)
+    edges = edges[edges + 0.9 * CLOCK_PERIOD < time[-1]]
+    differential = waveform.sample(time, waves["v(inp)"] - waves["v(inn)"], edges)
+    decisions = waveform.sample(time, waves["v(d)"], edges + 0.9 * CLOCK_PERIOD) > corner.vdd / 2
+    thresholds = []
+    for index in range(2):
+        begin = start + index * (ramp_time + 4 * CLOCK_PERIOD)
+        inside = (edges > begin + 2 * CLOCK_PERIOD) & (edges < begin + ramp_time - CLOCK_PERIOD)
+        thresholds.append(ramp_threshold(differential[inside], decisions[inside]))
+    return (thresholds[1] - thresholds[0]) / DAC_CODE, thresholds[0], cpu
 
 
-def lane_run(corner, codes, cursors, buffer_delay):
-    raise NotImplementedError
+def ramp_threshold(inputs, decisions):
+    """Input at the first 0 -> 1 change of a rising ramp; fails unless the decisions change once."""
+    changes = np.flatnonzero(np.diff(decisions.astype(int)) != 0)
+    if len(changes) == 0:
+        raise LaneError("slicer never changed over the ramp")
+    if decisions[0] or not decisions[-1] or len(changes) > 3:
+        raise LaneError(f"slicer ramp is not monotonic ({len(changes)} changes)")
+    first = changes[0]
+    return float((inputs[first] + inputs[first + 1]) / 2)
+
+
+def lane_run(corner, codes, timing, victim_bits):
+    aggressors = []
+    for phase, seed in zip(AGGRESSOR_PHASES, AGGRESSOR_SEEDS):
+        bits = prbs.prbs9(SENT_BITS + 4, seed)
+        aggressors.append(stimulus.pwl_nrz(bits, UI, DATA_EDGE, DRIVE, DATA_START + phase * UI))
+    victim = stimulus.pwl_nrz(victim_bits, UI, DATA_EDGE, DRIVE, timing.launch)
+    words = (SETTLE_BITS + COMPARED_BITS) // 8 + 2
+    stop = words * WORD_PERIOD + 4 * WORD_PERIOD
+    probes = ["v(padp)", "v(padn)", "v(xlane.vsp)", "v(xlane.vsn)", "v(xlane.ck250)", "i(vdd)"]
+    probes += [f"v(rx_data_{bit})" for bit in range(8)] + [f"v(rx_err_{bit})" for bit in range(8)]
+    text = lane_deck(corner, "lane prbs7", victim, aggressors, codes, f"tran {STEP} {stop}", probes, "lane.txt")
+    cpu = spice.run_ngspice(corner, "lane", text)
+    return waveform.read_wrdata(corner.folder / "lane.txt", probes, t_end=stop), cpu
+
+
+def received_stream(waves, prefix, vdd):
+    time = waves["time"]
+    edges = measure.crossings(time, waves["v(xlane.ck250)"], vdd / 2, rising=True)
+    edges = edges[edges + WORD_PERIOD / 2 < time[-1]]
+    columns = np.column_stack([waves[f"v({prefix}_{bit})"] for bit in range(8)])
+    _, words = measure.digital_words(time, columns, edges, vdd, WORD_PERIOD / 2)
+    return measure.serialise(words)
+
+
+def error_slicer_check(levels, errors, first_phase_a, h1_volts, dlev_volts):
+    """Clear mismatches of rx_err against the sampled slicer input less the intended threshold.
+
+    Error slicer A (even stream positions) compares against dlev + h1, B against dlev - h1.
+    Only bits farther than ERROR_MARGIN from the threshold are judged.
+    """
+    positions = np.arange(len(levels))
+    phase_a = (positions % 2) == (0 if first_phase_a else 1)
+    thresholds = np.where(phase_a, dlev_volts + h1_volts, dlev_volts - h1_volts)
+    clear = np.abs(levels - thresholds) > ERROR_MARGIN
+    expected = levels > thresholds
+    mismatches = int(np.sum(clear & (expected != errors.astype(bool))))
+    return mismatches, int(np.sum(clear))
 
 
 def main():
-    corner = Corner.from_environment()
-    cursors, delay, cpu = pulse_response(corner, Codes())
-    print(f"h0_mv = {cursors.h0 * 1e3:.2f}")
-    print(f"h1_mv = {cursors.h1 * 1e3:.2f}")
-    print(f"clock_buffer_ps = {delay * 1e12:.1f}")
-    print(f"pulse_cpu_s = {cpu:.1f}")
+    corner = spice.Corner.from_environment()
+    victim_bits = prbs.prbs7(SENT_BITS, VICTIM_SEED)
+    cpu = 0.0
+
+    step, zero_threshold, seconds = dac_step(corner)
+    cpu += seconds
+    if not 0.5e-3 < step < 8e-3:
+        raise LaneError(f"DAC step of {step * 1e3:.3f} mV is outside any working range")
+
+    time, response, delay, seconds = pulse_response(corner, Codes())
+    cpu += seconds
+    offset, chosen, closed = sampling_offset(time, response, prbs.prbs7(127, VICTIM_SEED))
+    h0, h1 = chosen[3], chosen[4]
+    codes = Codes(h1=int(np.clip(round(h1 / step), 0, 127)), dlev=int(np.clip(round(h0 / step), 0, 255)))
+
+    sampling_edge = first_clock_edge() + delay + APERTURE
+    launch = DATA_START + (sampling_edge - offset - DATA_START) % UI
+    timing = Timing(offset, delay, launch)
+    waves, seconds = lane_run(corner, codes, timing, victim_bits)
+    cpu += seconds
+
+    received = received_stream(waves, "rx_data", corner.vdd)[:SETTLE_BITS + COMPARED_BITS]
+    comparison = measure.align_and_compare(victim_bits, received, settle_bits=SETTLE_BITS,
+                                           min_compared=COMPARED_BITS, max_latency=126)
+    first = SETTLE_BITS - comparison.latency
+    compared = victim_bits[first:first + comparison.bits_compared]
+    t_first = launch + first * UI + offset
+    t_last = t_first + comparison.bits_compared * UI
+
+    time = waves["time"]
+    mean = measure.mean_check(time, waves["v(padp)"] - waves["v(padn)"],
+                              t_first - offset, t_last - offset, SWING)
+    energy = measure.energy_per_bit(time, waves["i(vdd)"], corner.vdd, t_first, t_last,
+                                    comparison.bits_compared)
+    slicer_bus = waves["v(xlane.vsp)"] - waves["v(xlane.vsn)"]
+    phases = np.linspace(-UI / 2, UI / 2, PHASES)
+    eye = measure.eye_h1_removed(time, slicer_bus, compared, t_first, UI, phases)
+    levels = waveform.sample(time, slicer_bus, t_first + np.arange(len(compared)) * UI)
+    plain = measure.plain_height(levels, compared)
+
+    errors = received_stream(waves, "rx_err", corner.vdd)[SETTLE_BITS:SETTLE_BITS + comparison.bits_compared]
+    mismatches, judged = error_slicer_check(levels, errors, (SETTLE_BITS % 2) == 0,
+                                            codes.h1 * step, codes.dlev * step)
+
+    figures = {
+        "bit_errors": comparison.errors,
+        "bits_compared": comparison.bits_compared,
+        "latency_bits": comparison.latency,
+        "energy_pj": energy,
+        "pad_mean_pct": mean.share,
+        "eye_height_mv": eye.height * 1e3 / 2,
+        "eye_width_ui": eye.width,
+        "eye_phase_ps": eye.phase * 1e12,
+        "eye_plain_mv": plain * 1e3 / 2,
+        "eye_at_sampling_mv": eye.heights[PHASES // 2] * 1e3 / 2,
+        "h0_mv": h0 * 1e3,
+        "h1_mv": h1 * 1e3,
+        "fit_h0_mv": eye.c0 * 1e3,
+        "fit_h1_mv": eye.c1 * 1e3,
+        "predicted_plain_mv": chosen[1] * 1e3 / 2,
+        "predicted_dfe_mv": chosen[2] * 1e3 / 2,
+        "closed_without_dfe": int(closed),
+        "sampling_offset_ps": offset * 1e12,
+        "clock_buffer_ps": delay * 1e12,
+        "dac_step_mv": step * 1e3,
+        "slicer_threshold_mv": zero_threshold * 1e3,
+        "h1_code": codes.h1,
+        "dlev_code": codes.dlev,
+        "error_slicer_mismatches": mismatches,
+        "error_slicer_judged": judged,
+        "cpu_s": cpu,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if not mean.passed:
+        raise LaneError(f"mean pad differential {mean.share:.3f}% of the swing exceeds {mean.limit}%")
+    if judged < 50:
+        raise LaneError(f"only {judged} error-slicer decisions were clear of the threshold")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (LaneError, measure.MeasureError, waveform.WaveformError) as problem:
+    except (LaneError, spice.SpiceError, measure.MeasureError, waveform.WaveformError, ValueError) as problem:
         print(f"lane bench failed: {problem}", file=sys.stderr)
         sys.exit(1)

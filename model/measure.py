@@ -257,6 +257,17 @@ def eye_h1_removed(t, v, bits, t_first, ui, phases):
                float(fits[best, 1]), float(fits[best, 2]), heights)
 
 
+def plain_height(samples, bits):
+    """Eye of samples taken at one phase with no cursor removed: lowest one less highest zero."""
+    signs = 2.0 * check_bits(bits) - 1.0
+    samples = np.asarray(samples, dtype=float)
+    if samples.shape != signs.shape:
+        raise MeasureError(f"{samples.size} samples for {signs.size} bits")
+    if not (np.any(signs > 0) and np.any(signs < 0)):
+        raise MeasureError("bits need both symbols")
+    return float(samples[signs > 0].min() - samples[signs < 0].max())
+
+
 def h1_removed_height(samples, signs):
     current, previous = signs[1:], signs[:-1]
     design = np.column_stack([current, previous, np.ones_like(current)])

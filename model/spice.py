@@ -1,0 +1,71 @@
+import os
+import resource
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from model import stimulus
+
+SOURCE_OHMS = 50
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                       Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                       Path(os.environ["SIGNOFF_DIR"]))
+        except KeyError as missing:
+            raise SpiceError(f"environment variable {missing} is not set") from None
+
+
+def driver_lines(name, positive, negative, points):
+    """Differential bench driver, 50 ohm a side; points give the open-circuit differential voltage."""
+    half = [(time, level / 2) for time, level in points]
+    return [stimulus.pwl_source(f"v{name}p", f"{name}p_src", half),
+            f"r{name}p {name}p_src {positive} {SOURCE_OHMS}",
+            stimulus.pwl_source(f"v{name}n", f"{name}n_src", [(time, -level) for time, level in half]),
+            f"r{name}n {name}n_src {negative} {SOURCE_OHMS}"]
+
+
+def control_lines(analysis, probes, output):
+    return [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+            analysis, f"linearize {' '.join(probes)}", f"wrdata {output} {' '.join(probes)}",
+            "quit", ".endc", ".end", ""]
+
+
+def run_ngspice(corner, name, text):
+    """Runs one deck in the corner's folder; returns the CPU seconds that ngspice took."""
+    folder = corner.folder
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    failed = [line for line in log.splitlines()
+              if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
+              or "timestep too small" in line.lower()]
+    if result.returncode != 0 or failed:
+        raise SpiceError(f"ngspice failed in {name}: {failed[:3] or result.returncode}")
+    return cpu
