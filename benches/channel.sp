@@ -64,7 +64,7 @@ echo "loss_db = $&loss_db"
 echo "fext_near_db = $&fext1_db"
 echo "fext_far_db = $&fext2_db"
 
-* passband point for the dc bin, between the 340 kHz coupling corner and the channel roll-off
+* passband point for the dc bin, between the 480 kHz coupling corner and the channel roll-off
 ac lin 1 4meg 4meg
 let h_low = v(rx1p) - v(rx1n)
 wrdata channel_ac_low.txt h_low

@@ -58,9 +58,9 @@ def read_pulse(path):
 def dc_value(frequency_low, h_low, max_phase=0.2):
     """Passband value that stands in for the dc bin of an AC-coupled channel.
 
-    The coupling capacitors make the true dc transfer zero, but their 0.47 us time constant
+    The coupling capacitors make the true dc transfer zero, but their 0.33 us time constant
     lies far outside the pulse window, so the window sees the passband value. The point sits
-    between the 340 kHz coupling corner and the channel's own roll-off, where the two phase
+    between the 480 kHz coupling corner and the channel's own roll-off, where the two phase
     terms (coupling lead, 4 ns delay lag) are each under 0.1 rad; a larger phase means the
     point is near one of them.
     """

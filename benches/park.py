@@ -22,14 +22,16 @@ def host_drive(level):
     A park of 50 us is over 100 coupling time constants, so the operating point with the
     driver already parked stands in for it and the run starts just before wake.
     """
-    parked = 1 if level > 0 else 0
-    bits = [parked] + list(prbs.prbs7(int((WAKE_WINDOW + 40e-9) / UI)))
-    return stimulus.pwl_nrz(bits, UI, EDGE, DRIVE, WAKE - UI, start="bit"), WAKE
+    bits = prbs.prbs7(int((WAKE_WINDOW + 40e-9) / UI))
+    if level == 0:
+        return stimulus.pwl_nrz(bits, UI, EDGE, DRIVE, WAKE, start="mean"), WAKE
+    parked = [1 if level > 0 else 0]
+    return stimulus.pwl_nrz(parked + list(bits), UI, EDGE, DRIVE, WAKE - UI, start="bit"), WAKE
 
 
 def parked_baseline(corner, level):
     points, wake = host_drive(level)
-    name = "park_high" if level > 0 else "park_low"
+    name = {1: "park_high", -1: "park_low", 0: "park_none"}[level]
     probes = ["v(padp)", "v(padn)"]
     lines = [f"parked host, level {level:+d}", f".include {corner.header}", f".include {corner.netlist}",
              f".include {ROOT / 'channel' / 'host_lane.spice'}", "",
@@ -43,18 +45,18 @@ def parked_baseline(corner, level):
     cpu = spice.run_ngspice(corner, name, "\n".join(lines))
     waves = waveform.read_wrdata(corner.folder / f"{name}.txt", probes, t_end=end)
     pad = waves["v(padp)"] - waves["v(padn)"]
-    share = measure.pad_mean_share(waves["time"], pad, end - PATTERN * UI, end, SWING)
-    return share, cpu
+    mean = measure.window_mean(waves["time"], pad, end - PATTERN * UI, end)
+    return mean, cpu
 
 
 def main():
     corner = spice.Corner.from_environment()
-    shares, total = [], 0.0
-    for level in (+1, -1):
-        share, cpu = parked_baseline(corner, level)
-        shares.append(share)
+    means, total = {}, 0.0
+    for level in (0, +1, -1):
+        means[level], cpu = parked_baseline(corner, level)
         total += cpu
-    print(f"baseline_pct = {measure.worst(shares, 'high')[1]:.4f}")
+    shifts = {level: 100 * abs(means[level] - means[0]) / SWING for level in (+1, -1)}
+    print(f"baseline_pct = {measure.worst(shifts, 'high')[1]:.4f}")
     print(f"cpu_s = {total:.1f}")
 
 

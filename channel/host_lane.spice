@@ -72,8 +72,8 @@ kfext2_2 lcon_vn2 lcon_bp2 0.51
 kfext2_3 lcon_vn3 lcon_bp3 0.51
 
 * victim coupling capacitors and receive pads
-ccpl_p vpc rxp 4.7n
-ccpl_n vnc rxn 4.7n
+ccpl_p vpc rxp 3.3n
+ccpl_n vnc rxn 3.3n
 cpad_rxp rxp 0 200f
 cpad_rxn rxn 0 200f
 

@@ -301,13 +301,17 @@ def energy_per_bit(t, i_supply, vdd, t0, t1, nbits, current="ngspice"):
     return float(energy / nbits * 1e12)
 
 
+def window_mean(t, v, t0, t1):
+    """Time average of v over [t0, t1], with its sign."""
+    times, values = window(t, v, t0, t1)
+    return float(np.trapezoid(values, times) / (t1 - t0))
+
+
 def pad_mean_share(t, v_diff, t0, t1, swing):
     """Time average of the pad differential over [t0, t1] as a percentage of swing (both V)."""
     if not swing > 0:
         raise MeasureError(f"swing must be positive, got {swing}")
-    times, values = window(t, v_diff, t0, t1)
-    mean = np.trapezoid(values, times) / (t1 - t0)
-    return float(100.0 * abs(mean) / swing)
+    return float(100.0 * abs(window_mean(t, v_diff, t0, t1)) / swing)
 
 
 @dataclass

@@ -462,7 +462,11 @@ def test_r7_bit_start_fails_mean_check():
     t, pad = r7_pad(case)
     failing = mean_check(t, pad, t0, t1, case["swing"])
     assert not failing.passed
-    assert failing.share > 40.0
+    # the first bit's step decays through the coupling capacitor over the window
+    tau = case["coupling_tau"]
+    decay = tau * (np.exp(-(t0 - victim["delay"]) / tau) - np.exp(-(t1 - victim["delay"]) / tau)) / (t1 - t0)
+    expected = 100 * case["amplitude"] * decay / case["swing"]
+    assert failing.share == pytest.approx(expected, rel=0.1)
 
     t, pad = r7_pad(case, start_override="mean")
     passing = mean_check(t, pad, t0, t1, case["swing"])
@@ -481,3 +485,14 @@ def test_mean_start_needs_whole_periods():
     check = mean_check(t, pad, t0, t1, case["swing"])
     assert not check.passed
     assert 1.5 < check.share < 2.5
+
+
+def test_window_mean_keeps_its_sign():
+    from model.measure import window_mean
+    t = np.linspace(0.0, 100e-9, 1001)
+    assert window_mean(t, np.full_like(t, -0.02), 0.0, 100e-9) == pytest.approx(-0.02)
+    ramp = t / 100e-9
+    assert window_mean(t, ramp, 0.0, 100e-9) == pytest.approx(0.5)
+    assert window_mean(t, ramp, 50e-9, 100e-9) == pytest.approx(0.75)
+    with pytest.raises(ValueError):
+        window_mean(t, ramp, 50e-9, 150e-9)

@@ -6,4 +6,4 @@
 | wrdata_rc.sp | | the deck that writes wrdata_rc.txt |
 | r7_bit_start.json | test_measure.py | a lane stimulus whose victim driver starts on its first bit level, hand-written |
 
-In r7_bit_start.json each driver reaches the victim pad through a 4.7 nF coupling capacitor in series with 100 ohm (tau = 0.47 us) and a flat gain. The aggressor gain of 0.0158 is the -36 dB far-end crosstalk. The test builds the pad waveform from this description, once as written and once with every driver started at its pattern mean.
+In r7_bit_start.json each driver reaches the victim pad through a 3.3 nF coupling capacitor in series with 100 ohm (tau = 0.33 us) and a flat gain. The aggressor gain of 0.0158 is the -36 dB far-end crosstalk. The test builds the pad waveform from this description, once as written and once with every driver started at its pattern mean.
