@@ -12,8 +12,8 @@ xloadp rp rn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xloadn rn rp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xloadp
 xrstp rp ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets within the low half period
 xrstn rn ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets within the low half period
-xrstsp sp ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharges sp, clears dac charge
-xrstsn sn ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharges sn, clears dac charge
+xrstsp sp ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries the dac share left in reset
+xrstsn sn ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries the dac share left in reset
 
 * nand sr latch on the regeneration nodes
 xsap1 q rp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small load on rp
@@ -31,82 +31,79 @@ xsbn2 ks2 q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 * steering node does not change with the code. Both switches keep one on-resistance per unit, so every bit
 * sees the degeneration of the bias diode. Twin units with their code switch held off balance the two sides.
 .subckt dfe_dac low lowtwin high hightwin en b6 b5 b4 b3 b2 b1 b0 ib vss
-xu0 low ib u0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
-xt0 lowtwin ib t0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ load twin of xu0
+xu0 low ib u0 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dac unit
+xt0 lowtwin ib t0 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load twin of xu0
 xs0 u0 b0 c0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ code, 4x the unit-4 resistance
 xo0 t0 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ twin code switch, held off
 xe0 c0 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ enable, 4x the unit-4 resistance
-xu1 low ib u1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
-xt1 lowtwin ib t1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ load twin of xu1
+xu1 low ib u1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dac unit
+xt1 lowtwin ib t1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load twin of xu1
 xs1 u1 b1 c1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ code, 2x the unit-4 resistance
 xo1 t1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ twin code switch, held off
 xe1 c1 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ enable, 2x the unit-4 resistance
-xu2 low ib u2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
-xt2 lowtwin ib t2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ load twin of xu2
+xu2 low ib u2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dac unit
+xt2 lowtwin ib t2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load twin of xu2
 xs2 u2 b2 c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ code, minimum, unit-4 reference
 xo2 t2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ twin code switch, held off
 xe2 c2 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ enable, minimum, unit-4 reference
-xu3 low ib u3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
-xt3 lowtwin ib t3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ load twin of xu3
+xu3 low ib u3 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dac unit
+xt3 lowtwin ib t3 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load twin of xu3
 xs3 u3 b3 c3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ code, same as the bias diode
 xo3 t3 vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twin code switch, held off
 xe3 c3 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ enable, same as the bias diode
-xu4 low ib u4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
-xt4 lowtwin ib t4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ load twin of xu4
+xu4 low ib u4 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dac unit
+xt4 lowtwin ib t4 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load twin of xu4
 xs4 u4 b4 c4 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ code, 2x the unit-8 width
 xo4 t4 vss vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ twin code switch, held off
 xe4 c4 en vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ enable, 2x the unit-8 width
-xu5 low ib u5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=32 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
-xt5 lowtwin ib t5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=32 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ load twin of xu5
+xu5 low ib u5 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dac unit
+xt5 lowtwin ib t5 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load twin of xu5
 xs5 u5 b5 c5 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3 $ code, 4x the unit-8 width
 xo5 t5 vss vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3 $ twin code switch, held off
 xe5 c5 en vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3 $ enable, 4x the unit-8 width
-xu6 high ib u6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=64 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
-xt6 hightwin ib t6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=64 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ load twin of xu6
+xu6 high ib u6 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dac unit
+xt6 hightwin ib t6 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load twin of xu6
 xs6 u6 b6 c6 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=2 ad=0.97 as=1.95 pd=7.3 ps=14.6 $ code, 8x the unit-8 width
 xo6 t6 vss vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=2 ad=0.97 as=1.95 pd=7.3 ps=14.6 $ twin code switch, held off
 xe6 c6 en vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=2 ad=0.97 as=1.95 pd=7.3 ps=14.6 $ enable, 8x the unit-8 width
 .ends
 
-* common floor current on every steering node
-* A fixed 32-unit current keeps the steering nodes low at small codes, so the steering devices stay saturated
-* through integration. It cancels between the two sides.
-.subckt dfe_floor node en ib vss
-xu node ib u vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=32 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 32 units
-xs u en c vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3 $ same as the 32-unit bit
-xe c en vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3 $ same as the 32-unit bit
-.ends
-
 * dac enable, held high while ck toggles
 * The dac currents run continuously while the clock runs and are steered to vdd during reset, so the steering
-* nodes never move with the clock. en is recharged on every high phase of ck and bled by a unit-sized device, so
-* the dacs switch off about 100 ns after ck stops low.
-xenp en ckb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ recharges en each cycle
+* nodes hold their level across the clock. en is recharged on every high phase of ck and bled by a long device,
+* so the dacs switch off about 100 ns after ck stops low.
+xenp en ckb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharges en in one cycle
 xenl en ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bleeds under 1 ua
-xen1p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ buffer, static
-xen1n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ buffer, static
-xen2p dacen enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the enable switches
-xen2n dacen enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives the enable switches
+xen1p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ buffer, fanout four
+xen1n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ buffer, fanout four
+xen2p dacen enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=6.32 $ 80 ff of enable gates in 100 ps
+xen2n dacen enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 80 ff of enable gates in 100 ps
+
+* steering bias
+* The steering devices sit at a fixed gate level vh (about 1.05 V), which holds the steering nodes near 0.6 V,
+* below the integration nodes until regeneration, so the dac capacitance never discharges into them. During
+* reset a wider dump device with its gate at vh takes most of the dac current to vdd.
+xvhs vh vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 10 ua, kept on in idle
+xvhd vh vh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ diode sets vh near 1.05 v
+xvhc vh vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pf, absorbs the dump gate charge
+xdgu dg ck vh vh sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=6.32 $ own well at vh, 60 ff of dump gates
+xdgd dg ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds them with the clock edge
 
 * slicer p at +h1 + offp, slicer n at -h1 + offn
 xsap inp inn ck spp snp qp vdd vss dfe_strongarm
-xcaspp spp ck cspp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ steering, 0.8 ma at the largest code
-xcassp snp ck csnp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xcaspp
-xdmppp vdd ckb cspp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the steering device
-xdmpsp vdd ckb csnp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the steering device
+xcaspp spp vh cspp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, 0.8 ma at the largest code
+xcassp snp vh csnp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xcaspp
+xdmppp vdd dg cspp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.6 $ 4x the steering device, takes most of the reset current
+xdmpsp vdd dg csnp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.6 $ 4x the steering device, takes most of the reset current
 xh1p csnp cspp csnp cspp dacen h1_6 h1_5 h1_4 h1_3 h1_2 h1_1 h1_0 ib_dac vss dfe_dac
 xoffp csnp cspp cspp csnp dacen offp_6 offp_5 offp_4 offp_3 offp_2 offp_1 offp_0 ib_dac vss dfe_dac
-xflpp cspp dacen ib_dac vss dfe_floor
-xflsp csnp dacen ib_dac vss dfe_floor
 xsan inp inn ck spn snn qn vdd vss dfe_strongarm
-xcaspn spn ck cspn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ steering, 0.8 ma at the largest code
-xcassn snn ck csnn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xcaspn
-xdmppn vdd ckb cspn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the steering device
-xdmpsn vdd ckb csnn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the steering device
+xcaspn spn vh cspn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, 0.8 ma at the largest code
+xcassn snn vh csnn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xcaspn
+xdmppn vdd dg cspn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.6 $ 4x the steering device, takes most of the reset current
+xdmpsn vdd dg csnn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.6 $ 4x the steering device, takes most of the reset current
 xh1n cspn csnn cspn csnn dacen h1_6 h1_5 h1_4 h1_3 h1_2 h1_1 h1_0 ib_dac vss dfe_dac
 xoffn csnn cspn cspn csnn dacen offn_6 offn_5 offn_4 offn_3 offn_2 offn_1 offn_0 ib_dac vss dfe_dac
-xflpn cspn dacen ib_dac vss dfe_floor
-xflsn csnn dacen ib_dac vss dfe_floor
 
 * select, force pins it to pick
 xfip forceb force vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static, minimum
@@ -141,8 +138,8 @@ xm5n m nm1 km3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26
 xm6n km3 nm2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the latch input
 
 * retiming latch, transparent while ck is low
-xckp ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=6.32 $ inverse clock, four dump gates
-xckn ckb ck vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverse clock, four dump gates
+xckp ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverse clock, latch and gate drivers
+xckn ckb ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverse clock, latch and gate drivers
 xtin la ckb m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ input gate, minimum
 xtip la ck m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ input gate, minimum
 xl1p lb la vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ storage inverter

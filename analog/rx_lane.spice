@@ -37,4 +37,19 @@ xdmda da cka ck500 ck250 rx_data_6 rx_data_4 rx_data_2 rx_data_0 en_demux vdd vs
 xdmdb db ckb ck500 ck250 rx_data_7 rx_data_5 rx_data_3 rx_data_1 en_demux vdd vss demux_1to4
 xdmea ea cka ck500 ck250 rx_err_6 rx_err_4 rx_err_2 rx_err_0 en_demux vdd vss demux_1to4
 xdmeb eb ckb ck500 ck250 rx_err_7 rx_err_5 rx_err_3 rx_err_1 en_demux vdd vss demux_1to4
+
+* wire load estimates
+cw_ctlep ctlep vss 20f
+cw_ctlen ctlen vss 20f
+cw_vsp vsp vss 60f
+cw_vsn vsn vss 60f
+cw_cka cka vss 50f
+cw_ckb ckb vss 50f
+cw_ck500 ck500 vss 50f
+cw_ck250 ck250 vss 50f
+cw_da da vss 20f
+cw_db db vss 20f
+cw_ea ea vss 20f
+cw_eb eb vss 20f
+cw_ib_dac ib_dac vss 50f
 .ends

@@ -15,9 +15,9 @@ vck180 ck180_source 0 pulse({vdd} 0 0.5n 50p 50p 450p 1n)
 rck180 ck180_source ck180 50
 
 * enables
-* en_demux drops at 41.3 ns and returns at 48.3 ns. en of phase a drops 15 ps before a rising
+* en_demux drops at 41.3 ns and returns at 56.3 ns. en of phase a drops 15 ps before a rising
 * ck0 edge and returns 15 ps before a falling one, the two worst places for a runt.
-ven_demux en_demux 0 pwl(0 {vdd} 41.3n {vdd} 41.35n 0 48.3n 0 48.35n {vdd})
+ven_demux en_demux 0 pwl(0 {vdd} 41.3n {vdd} 41.35n 0 56.3n 0 56.35n {vdd})
 ven_a en_a 0 pwl(0 {vdd} 42.46n {vdd} 42.51n 0 49.96n 0 50.01n {vdd})
 ven_b en_b 0 {vdd}
 
@@ -42,9 +42,12 @@ xword_p word_tree clk_word vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as
 xword_n word_tree clk_word 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * data sources
-* prbs7 (x^7 + x^6 + 1, seed 1111111): even bits to phase a, odd bits to phase b, one bit per ns each.
-* Each source drives an inverter sized like the dfe_phase retiming latch output, so the pwl levels
-* are inverted. d changes about 550 ps after its sampling edge, e about 120 ps after it.
+* d carries prbs7 (x^7 + x^6 + 1, seed 1111111), even bits to phase a and odd bits to phase b, one
+* bit per ns each. e alternates, so every serial node in the error demuxes toggles each ns and the
+* slack around the ck500 edges can always be measured.
+* each source drives an inverter sized like the dfe_phase retiming latch output, so the pwl levels
+* are inverted. with the typical 200 ps clk_buf delay, d changes about 550 ps after its sampling
+* edge and e about 120 ps after it.
 vpattern_a pattern_a 0 pwl
 + 0 0 4n 0 4.05n {vdd} 10n {vdd} 10.05n 0 11n 0
 + 11.05n {vdd} 16n {vdd} 16.05n 0 18n 0 18.05n {vdd} 22n {vdd}
@@ -114,7 +117,7 @@ cw_qeb_1 qeb_1 0 10f $ wire load estimate
 cw_qeb_2 qeb_2 0 10f $ wire load estimate
 cw_qeb_3 qeb_3 0 10f $ wire load estimate
 
-.tran 10p 60n
+.tran 10p 66n
 
 .control
 save vdd ck0 ck180 ck_a ck_b ck500 ck250 clk_word en_demux
@@ -155,6 +158,8 @@ meas tran div_power avg div_supply_power from=16n to=40n
 meas tran demux_power avg demux_supply_power from=16n to=40n
 let buf_power_mw = buf_power*1e3
 let div_power_mw = div_power*1e3
+meas tran div_idle_power avg div_supply_power from=47n to=55n
+let div_idle_power_mw = div_idle_power*1e3
 let demux_power_mw = demux_power*1e3
 
 * divider
@@ -180,7 +185,8 @@ let edge = 1
 let edge_at = 0
 while edge_at lt 38n
   meas tran edge_at when xdemux_ea.half=$&mid cross=$&edge
-  if edge_at gt 20n
+  let checked = (edge_at gt 20n) * (edge_at lt 38n)
+  if checked
     let search = edge_at - 1n
     meas tran before_a when xdemux_ea.serial=$&mid cross=1 td=$&search
     meas tran after_a when xdemux_ea.serial=$&mid cross=1 td=$&edge_at
@@ -230,7 +236,8 @@ let word = 1
 let word_at = 0
 while word_at lt 40n
   meas tran word_at when v(ck250)=$&mid rise=$&word
-  if word_at gt 10n
+  let checked = (word_at gt 10n) * (word_at lt 40n)
+  if checked
     let launch = floor(word_at*1e9 - 0.525 - 0.5 - 0.3)
     let sample_at = word_at + 2n
     let i = 0
@@ -252,20 +259,20 @@ while word_at lt 40n
   let word = word + 1
 end
 
-* en_demux = 0, q held and ck500, ck250 parked low
+* en_demux = 0: q held, ck500 and ck250 parked low
 let demux_hold_swing_mv = 0
 let i = 0
 while i lt 4
-  meas tran q_top max v(qda_$&i) from=41.5n to=48.3n
-  meas tran q_bottom min v(qda_$&i) from=41.5n to=48.3n
+  meas tran q_top max v(qda_$&i) from=41.5n to=56.3n
+  meas tran q_bottom min v(qda_$&i) from=41.5n to=56.3n
   let swing = (q_top - q_bottom)*1e3
   if swing gt demux_hold_swing_mv
     let demux_hold_swing_mv = swing
   end
   let i = i + 1
 end
-meas tran ck500_parked max v(ck500) from=44n to=48.3n
-meas tran ck250_parked max v(ck250) from=46n to=48.3n
+meas tran ck500_parked max v(ck500) from=44n to=56.3n
+meas tran ck250_parked max v(ck250) from=47n to=56.3n
 meas tran ck_a_parked max v(ck_a) from=44n to=50n
 let ck500_parked_mv = ck500_parked*1e3
 let ck250_parked_mv = ck250_parked*1e3
@@ -275,7 +282,7 @@ let ck_a_parked_mv = ck_a_parked*1e3
 let ck_a_min_high_ps = 1e6
 let pulse = 1
 let rise_at = 0
-while rise_at lt 58n
+while rise_at lt 64n
   meas tran rise_at when v(ck_a)=$&low rise=$&pulse td=36n
   meas tran fall_at when v(ck_a)=$&low fall=1 td=$&rise_at
   let width = (fall_at - rise_at)*1e12
@@ -287,7 +294,7 @@ end
 let ck500_min_high_ps = 1e6
 let pulse = 1
 let rise_at = 0
-while rise_at lt 56n
+while rise_at lt 62n
   meas tran rise_at when v(ck500)=$&low rise=$&pulse td=36n
   meas tran fall_at when v(ck500)=$&low fall=1 td=$&rise_at
   let width = (fall_at - rise_at)*1e12
@@ -299,7 +306,7 @@ end
 let ck250_min_high_ps = 1e6
 let pulse = 1
 let rise_at = 0
-while rise_at lt 53n
+while rise_at lt 59n
   meas tran rise_at when v(ck250)=$&low rise=$&pulse td=36n
   meas tran fall_at when v(ck250)=$&low fall=1 td=$&rise_at
   let width = (fall_at - rise_at)*1e12
@@ -321,6 +328,7 @@ echo buf_fall_ps = $&buf_fall_ps
 echo buf_rise_10_90_ps = $&buf_rise_10_90_ps
 echo buf_power_mw = $&buf_power_mw
 echo div_power_mw = $&div_power_mw
+echo div_idle_power_mw = $&div_idle_power_mw
 echo demux_power_mw = $&demux_power_mw
 echo div_ck500_delay_ps = $&div_ck500_delay_ps
 echo div_ck250_delay_ps = $&div_ck250_delay_ps

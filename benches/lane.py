@@ -17,7 +17,8 @@ CLOCK_EDGE = 50e-12
 DATA_EDGE = 60e-12
 DRIVE = 0.8
 SWING = 0.8
-STEP = 5e-12
+STEP = 25e-12
+RESOLUTION = 5e-12
 SETTLE_BITS = 40
 COMPARED_BITS = 254
 SENT_BITS = 381
@@ -30,11 +31,12 @@ AGGRESSOR_SEEDS = (0x1A5, 0x0C3)
 VICTIM_SEED = 0x5B
 CODE_OHMS = 1000
 DAC_CODE = 40
-DAC_RAMP = 40e-3
-DAC_CYCLES = 160
+DAC_RAMPS = ((-40e-3, 40e-3), (-20e-3, 240e-3))
+DAC_CYCLES = 100
 INPUT_COMMON_MODE = 1.15
-ERROR_MARGIN = 15e-3
+ERROR_MARGIN = 50e-3
 PHASES = 41
+MEAN_LIMIT = 1.0
 
 
 class LaneError(RuntimeError):
@@ -51,6 +53,7 @@ class Codes:
 @dataclass
 class Timing:
     sample_offset: float
+    peak_offset: float
     buffer_delay: float
     launch: float
 
@@ -93,6 +96,23 @@ def lane_ports():
             "clk_word vdd vss")
 
 
+def slicer_lane():
+    """rx_lane without its demultiplexers and divider: the slicer bus loaded exactly as in the lane."""
+    dropped = ("rx_data_", "rx_err_", "clk_word", "en_demux")
+    kept, ports = [], []
+    text = (ROOT / "analog" / "rx_lane.spice").read_text().replace("\n+", " ")
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "rx_lane"]:
+            ports = [word for word in words[2:] if not word.startswith(dropped)]
+            kept.append(" ".join([".subckt", "rx_slicers"] + ports))
+        elif not words or not (words[0].lower().startswith(("xdm", "xdiv")) or "ck500" in words or "ck250" in words):
+            kept.append(line)
+    if not ports:
+        raise LaneError("analog/rx_lane.spice has no rx_lane subcircuit")
+    return "\n".join(kept), " ".join(ports)
+
+
 def clock_lines(corner):
     ramp = CLOCK_EDGE / 0.8
     high = CLOCK_PERIOD / 2 - ramp
@@ -111,16 +131,27 @@ def supply_lines(corner):
             f"vdd vdd 0 {corner.vdd}", "vss vss 0 0", "iref 0 iref 20u", "riref iref 0 1meg", ""]
 
 
-def lane_deck(corner, title, victim, aggressors, codes, analysis, probes, output):
+def transient(stop):
+    return f"tran {RESOLUTION} {stop:.6g} 0 {STEP}"
+
+
+def lane_deck(corner, title, victim, aggressors, codes, analysis, probes, output, whole=True):
     lines = [title] + supply_lines(corner)
-    lines += [f".include {ROOT / 'analog' / 'rx_lane.spice'}", f".include {ROOT / 'channel' / 'host_lane.spice'}"]
+    lines += [f".include {ROOT / 'channel' / 'host_lane.spice'}"]
+    if whole:
+        lines += [f".include {ROOT / 'analog' / 'rx_lane.spice'}"]
+        instance = f"xlane {lane_ports()} rx_lane"
+    else:
+        subckt, ports = slicer_lane()
+        lines += [subckt]
+        instance = f"xlane {ports} rx_slicers"
     lines += clock_lines(corner)
     lines += spice.driver_lines("tx", "txp", "txn", victim)
     lines += spice.driver_lines("a1", "a1p", "a1n", aggressors[0])
     lines += spice.driver_lines("a2", "a2p", "a2n", aggressors[1])
     lines += ["xchannel txp txn a1p a1n a2p a2n padp padn host_lane", ""]
     lines += code_sources(corner, lane_levels(codes))
-    lines += ["", f"xlane {lane_ports()} rx_lane", ""]
+    lines += ["", instance, ""]
     lines += spice.control_lines(analysis, probes, output)
     return "\n".join(lines)
 
@@ -146,9 +177,9 @@ def pulse_response(corner, codes):
     probes = ["v(xlane.vsp)", "v(xlane.vsn)", "v(ck0)", "v(xlane.cka)"]
     stop = PULSE_START + 2 * PULSE_GAP
     text = lane_deck(corner, "lane pulse response", points, (quiet, quiet), codes,
-                     f"tran {STEP} {stop}", probes, "pulse.txt")
+                     transient(stop), probes, "pulse.txt", whole=False)
     cpu = spice.run_ngspice(corner, "pulse", text)
-    waves = waveform.read_wrdata(corner.folder / "pulse.txt", probes, t_end=stop)
+    waves = waveform.read_wrdata(corner.folder / "pulse.txt", probes, t_end=stop - RESOLUTION)
     time = waves["time"]
     slicer_bus = waves["v(xlane.vsp)"] - waves["v(xlane.vsn)"]
     window = (time >= PULSE_START - 2e-9) & (time <= PULSE_START + PULSE_GAP - 2e-9)
@@ -170,24 +201,26 @@ def sampling_offset(time, response, pattern):
     candidates = cursors.t_peak + np.linspace(-UI / 2, UI / 2, 41)
     rows = []
     for instant in candidates:
-        train = superpose.cursor_train(time, response, instant, UI, pre=1, post=30)
+        train = superpose.cursor_train(time, response, instant, UI, pre=1, post=24)
         plain, cancelled = superpose.eye_heights(train, pattern, pre=1)
         rows.append((instant, plain, cancelled, train[1], train[2]))
     closed = [row for row in rows if row[1] < 0 and row[0] <= cursors.t_peak]
     chosen = max(closed or rows, key=lambda row: row[2])
-    return chosen[0] - PULSE_START, chosen, bool(closed)
+    return chosen[0] - PULSE_START, chosen, bool(closed), cursors.t_peak - PULSE_START
 
 
 def dac_step(corner):
-    """Threshold of slicer P against its h1 code, from slow input ramps around code 0 and DAC_CODE."""
+    """Threshold of slicer P against its h1 code, from slow input ramps at code 0 and DAC_CODE.
+
+    The second ramp is wide and coarse because its threshold is only known roughly; its
+    resolution divided by DAC_CODE still resolves the step to well under 0.1 mV.
+    """
     ramp_time = DAC_CYCLES * CLOCK_PERIOD
     start = 4 * CLOCK_PERIOD
-    nominal = 2e-3
     points = []
-    for index, code in enumerate((0, DAC_CODE)):
+    for index, (low, high) in enumerate(DAC_RAMPS):
         begin = start + index * (ramp_time + 4 * CLOCK_PERIOD)
-        centre = code * nominal
-        points += [(begin, centre - DAC_RAMP), (begin + ramp_time, centre + DAC_RAMP)]
+        points += [(begin, low), (begin + ramp_time, high)]
     points = [(0.0, points[0][1])] + points
     switch = start + ramp_time + 2 * CLOCK_PERIOD
     stop = points[-1][0] + CLOCK_PERIOD
@@ -210,9 +243,9 @@ def dac_step(corner):
               f"xphase inp inn ck {bus('h1', 7)} {bus('offp_a', 7)} {bus('offn_a', 7)} vss force pick d "
               "ib_dac vdd vss dfe_phase", ""]
     probes = ["v(inp)", "v(inn)", "v(ck)", "v(d)"]
-    lines += spice.control_lines(f"tran {STEP} {stop}", probes, "dac.txt")
+    lines += spice.control_lines(transient(stop), probes, "dac.txt")
     cpu = spice.run_ngspice(corner, "dac", "\n".join(lines))
-    waves = waveform.read_wrdata(corner.folder / "dac.txt", probes, t_end=stop)
+    waves = waveform.read_wrdata(corner.folder / "dac.txt", probes, t_end=stop - RESOLUTION)
     time = waves["time"]
     edges = measure.crossings(time, waves["v(ck)"], corner.vdd / 2, rising=True)
     edges = edges[edges + 0.9 * CLOCK_PERIOD < time[-1]]
@@ -247,30 +280,31 @@ def lane_run(corner, codes, timing, victim_bits):
     stop = words * WORD_PERIOD + 4 * WORD_PERIOD
     probes = ["v(padp)", "v(padn)", "v(xlane.vsp)", "v(xlane.vsn)", "v(xlane.ck250)", "i(vdd)"]
     probes += [f"v(rx_data_{bit})" for bit in range(8)] + [f"v(rx_err_{bit})" for bit in range(8)]
-    text = lane_deck(corner, "lane prbs7", victim, aggressors, codes, f"tran {STEP} {stop}", probes, "lane.txt")
+    text = lane_deck(corner, "lane prbs7", victim, aggressors, codes, transient(stop), probes, "lane.txt")
     cpu = spice.run_ngspice(corner, "lane", text)
-    return waveform.read_wrdata(corner.folder / "lane.txt", probes, t_end=stop), cpu
+    return waveform.read_wrdata(corner.folder / "lane.txt", probes, t_end=stop - RESOLUTION), cpu
 
 
 def received_stream(waves, prefix, vdd):
     time = waves["time"]
     edges = measure.crossings(time, waves["v(xlane.ck250)"], vdd / 2, rising=True)
     edges = edges[edges + WORD_PERIOD / 2 < time[-1]]
-    columns = np.column_stack([waves[f"v({prefix}_{bit})"] for bit in range(8)])
-    _, words = measure.digital_words(time, columns, edges, vdd, WORD_PERIOD / 2)
-    return measure.serialise(words)
+    columns = [waves[f"v({prefix}_{bit})"] for bit in range(8)]
+    return measure.serialise(measure.digital_words(time, columns, edges, vdd, WORD_PERIOD / 2))
 
 
-def error_slicer_check(levels, errors, first_phase_a, h1_volts, dlev_volts):
+def error_slicer_check(levels, errors, first_phase_a, h1_volts, dlev_volts, margin=ERROR_MARGIN):
     """Clear mismatches of rx_err against the sampled slicer input less the intended threshold.
 
     Error slicer A (even stream positions) compares against dlev + h1, B against dlev - h1.
-    Only bits farther than ERROR_MARGIN from the threshold are judged.
+    Only bits farther than margin from the threshold are judged. The margin covers the error
+    slicers' DAC error, whose code curves are not measured in this bench, while a swapped
+    hsign moves both thresholds by 2 h1.
     """
     positions = np.arange(len(levels))
     phase_a = (positions % 2) == (0 if first_phase_a else 1)
     thresholds = np.where(phase_a, dlev_volts + h1_volts, dlev_volts - h1_volts)
-    clear = np.abs(levels - thresholds) > ERROR_MARGIN
+    clear = np.abs(levels - thresholds) > margin
     expected = levels > thresholds
     mismatches = int(np.sum(clear & (expected != errors.astype(bool))))
     return mismatches, int(np.sum(clear))
@@ -288,16 +322,40 @@ def main():
 
     time, response, delay, seconds = pulse_response(corner, Codes())
     cpu += seconds
-    offset, chosen, closed = sampling_offset(time, response, prbs.prbs7(127, VICTIM_SEED))
+    offset, chosen, closed, peak = sampling_offset(time, response, prbs.prbs7(127, VICTIM_SEED))
     h0, h1 = chosen[3], chosen[4]
     codes = Codes(h1=int(np.clip(round(h1 / step), 0, 127)), dlev=int(np.clip(round(h0 / step), 0, 255)))
 
     sampling_edge = first_clock_edge() + delay + APERTURE
     launch = DATA_START + (sampling_edge - offset - DATA_START) % UI
-    timing = Timing(offset, delay, launch)
+    timing = Timing(offset, peak, delay, launch)
     waves, seconds = lane_run(corner, codes, timing, victim_bits)
     cpu += seconds
+    figures = lane_figures(corner, waves, codes, timing, victim_bits, step)
+    figures.update({
+        "h0_mv": h0 * 1e3,
+        "h1_mv": h1 * 1e3,
+        "predicted_plain_mv": chosen[1] * 1e3 / 2,
+        "predicted_dfe_mv": chosen[2] * 1e3 / 2,
+        "closed_without_dfe": int(closed),
+        "sampling_offset_ps": offset * 1e12,
+        "clock_buffer_ps": delay * 1e12,
+        "dac_step_mv": step * 1e3,
+        "slicer_threshold_mv": zero_threshold * 1e3,
+        "h1_code": codes.h1,
+        "dlev_code": codes.dlev,
+        "cpu_s": cpu,
+    })
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if figures["pad_mean_pct"] > MEAN_LIMIT:
+        raise LaneError(f"mean pad differential {figures['pad_mean_pct']:.3f}% of the swing exceeds {MEAN_LIMIT}%")
+    if figures["error_slicer_judged"] < 50:
+        raise LaneError(f"only {figures['error_slicer_judged']} error-slicer decisions were clear of the threshold")
 
+
+def lane_figures(corner, waves, codes, timing, victim_bits, step):
+    offset, launch = timing.sample_offset, timing.launch
     received = received_stream(waves, "rx_data", corner.vdd)[:SETTLE_BITS + COMPARED_BITS]
     comparison = measure.align_and_compare(victim_bits, received, settle_bits=SETTLE_BITS,
                                            min_compared=COMPARED_BITS, max_latency=126)
@@ -308,20 +366,20 @@ def main():
 
     time = waves["time"]
     mean = measure.mean_check(time, waves["v(padp)"] - waves["v(padn)"],
-                              t_first - offset, t_last - offset, SWING)
+                              t_first - offset, t_last - offset, SWING, limit=MEAN_LIMIT)
     energy = measure.energy_per_bit(time, waves["i(vdd)"], corner.vdd, t_first, t_last,
                                     comparison.bits_compared)
     slicer_bus = waves["v(xlane.vsp)"] - waves["v(xlane.vsn)"]
-    phases = np.linspace(-UI / 2, UI / 2, PHASES)
+    phases = timing.peak_offset - offset + np.linspace(-UI / 2, UI / 2, PHASES)
     eye = measure.eye_h1_removed(time, slicer_bus, compared, t_first, UI, phases)
+    at_sampling = measure.eye_h1_removed(time, slicer_bus, compared, t_first, UI, [-RESOLUTION, 0, RESOLUTION])
     levels = waveform.sample(time, slicer_bus, t_first + np.arange(len(compared)) * UI)
     plain = measure.plain_height(levels, compared)
 
     errors = received_stream(waves, "rx_err", corner.vdd)[SETTLE_BITS:SETTLE_BITS + comparison.bits_compared]
     mismatches, judged = error_slicer_check(levels, errors, (SETTLE_BITS % 2) == 0,
                                             codes.h1 * step, codes.dlev * step)
-
-    figures = {
+    return {
         "bit_errors": comparison.errors,
         "bits_compared": comparison.bits_compared,
         "latency_bits": comparison.latency,
@@ -329,32 +387,15 @@ def main():
         "pad_mean_pct": mean.share,
         "eye_height_mv": eye.height * 1e3 / 2,
         "eye_width_ui": eye.width,
-        "eye_phase_ps": eye.phase * 1e12,
+        "eye_phase_ps": (eye.phase + offset - timing.peak_offset) * 1e12,
         "eye_plain_mv": plain * 1e3 / 2,
-        "eye_at_sampling_mv": eye.heights[PHASES // 2] * 1e3 / 2,
-        "h0_mv": h0 * 1e3,
-        "h1_mv": h1 * 1e3,
+        "eye_at_sampling_mv": at_sampling.heights[1] * 1e3 / 2,
+        "fit_h1_at_sampling_mv": at_sampling.c1 * 1e3,
         "fit_h0_mv": eye.c0 * 1e3,
         "fit_h1_mv": eye.c1 * 1e3,
-        "predicted_plain_mv": chosen[1] * 1e3 / 2,
-        "predicted_dfe_mv": chosen[2] * 1e3 / 2,
-        "closed_without_dfe": int(closed),
-        "sampling_offset_ps": offset * 1e12,
-        "clock_buffer_ps": delay * 1e12,
-        "dac_step_mv": step * 1e3,
-        "slicer_threshold_mv": zero_threshold * 1e3,
-        "h1_code": codes.h1,
-        "dlev_code": codes.dlev,
         "error_slicer_mismatches": mismatches,
         "error_slicer_judged": judged,
-        "cpu_s": cpu,
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    if not mean.passed:
-        raise LaneError(f"mean pad differential {mean.share:.3f}% of the swing exceeds {mean.limit}%")
-    if judged < 50:
-        raise LaneError(f"only {judged} error-slicer decisions were clear of the threshold")
 
 
 if __name__ == "__main__":
