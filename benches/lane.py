@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -31,7 +32,7 @@ AGGRESSOR_SEEDS = (0x1A5, 0x0C3)
 VICTIM_SEED = 0x5B
 CODE_OHMS = 1000
 DAC_CODE = 40
-DAC_RAMPS = ((-40e-3, 40e-3), (-20e-3, 240e-3))
+DAC_RAMPS = ((-40e-3, 40e-3), (-20e-3, 500e-3))
 DAC_CYCLES = 100
 INPUT_COMMON_MODE = 1.15
 ERROR_MARGIN = 50e-3
@@ -310,6 +311,13 @@ def error_slicer_check(levels, errors, first_phase_a, h1_volts, dlev_volts, marg
     return mismatches, int(np.sum(clear))
 
 
+def drawn_block_extracted(configuration):
+    """True once the configuration gives dfe_phase a layout, so that signoff simulates its extraction."""
+    with open(configuration, "rb") as handle:
+        cells = tomllib.load(handle).get("cell", [])
+    return any(cell.get("name") == "dfe_phase" and cell.get("layout") for cell in cells)
+
+
 def main():
     corner = spice.Corner.from_environment()
     victim_bits = prbs.prbs7(SENT_BITS, VICTIM_SEED)
@@ -335,8 +343,8 @@ def main():
     figures.update({
         "h0_mv": h0 * 1e3,
         "h1_mv": h1 * 1e3,
-        "predicted_plain_mv": chosen[1] * 1e3 / 2,
-        "predicted_dfe_mv": chosen[2] * 1e3 / 2,
+        "predicted_plain_mv": chosen[1] * 1e3,
+        "predicted_dfe_mv": chosen[2] * 1e3,
         "closed_without_dfe": int(closed),
         "sampling_offset_ps": offset * 1e12,
         "clock_buffer_ps": delay * 1e12,
@@ -346,6 +354,11 @@ def main():
         "dlev_code": codes.dlev,
         "cpu_s": cpu,
     })
+    extracted = drawn_block_extracted(ROOT / "signoff" / "imaro.toml")
+    figures["dfe_phase_extracted"] = int(extracted)
+    if corner.name != "tt" and not extracted:
+        # the every-corner row needs the drawn dfe_phase; the schematic result is printed apart
+        figures["bit_errors_schematic"] = figures.pop("bit_errors")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if figures["pad_mean_pct"] > MEAN_LIMIT:
@@ -385,11 +398,11 @@ def lane_figures(corner, waves, codes, timing, victim_bits, step):
         "latency_bits": comparison.latency,
         "energy_pj": energy,
         "pad_mean_pct": mean.share,
-        "eye_height_mv": eye.height * 1e3 / 2,
+        "eye_height_mv": eye.height * 1e3,
         "eye_width_ui": eye.width,
         "eye_phase_ps": (eye.phase + offset - timing.peak_offset) * 1e12,
-        "eye_plain_mv": plain * 1e3 / 2,
-        "eye_at_sampling_mv": at_sampling.heights[1] * 1e3 / 2,
+        "eye_plain_mv": plain * 1e3,
+        "eye_at_sampling_mv": at_sampling.heights[1] * 1e3,
         "fit_h1_at_sampling_mv": at_sampling.c1 * 1e3,
         "fit_h0_mv": eye.c0 * 1e3,
         "fit_h1_mv": eye.c1 * 1e3,

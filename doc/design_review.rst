@@ -42,9 +42,9 @@ covers the case. A case whose part is not built yet is on signoff/pending.
        reaches only 89 to 104 mV at ff, -40 C and a 7-bit dlev falls below the largest main cursor.
      - serious
      - The DAC unit current comes from a replica of the slicer input pair. h1 has 7 bits and dlev 8 bits.
-     - slicer bench code sweep at every corner (rows h1_range, trim_range), not built yet; slicer_tb prints
-       the step at the corner it is run.
-     - replica built; rows pending
+     - slicer bench code sweep at every corner (rows h1_range, trim_range), not built yet; the lane bench
+       measures the step at each corner it runs
+     - open: the codes have 7 and 8 bits, but rx_bias still mirrors iref into ib_dac without the replica
    * - R4
      - The error slicer decides near dlev + h1, where its pair is compressed, so sign-sign LMS settles on an
        h1 code that cancels only 0.8 of h1.
@@ -114,17 +114,18 @@ covers the case. A case whose part is not built yet is on signoff/pending.
      - A host that parks its output during idle charges the coupling capacitors to the full swing. With 100 nF
        the baseline is still 326 mV at the pads 2048 ns after wake.
      - serious
-     - Coupling capacitors of 4.7 nF (0.47 us), which leave a few millivolts at 2048 ns.
-     - parked-host run
-     - see status in the text below
+     - Coupling capacitors of 3.3 nF (about 0.33 us). The 4.7 nF first tried left 1.13% of the swing at ss.
+     - park bench, row parked_host_baseline: both parked levels against a run that never parked, at every
+       corner
+     - fixed
    * - C3
      - No row checks the error slicers on transistors, and the polarity of hsign and e was undefined. With
        opposite readings in circuit and logic, h1 runs to the top of its range while every row passes.
      - serious
      - hsign = 1 adds h1 to dlev and e = 1 means the input lies above the threshold. The lane bench compares
        rx_err bit by bit with the sampled slicer input less the intended threshold.
-     - lane bench, figure lane.error_slicer_mismatches
-     - see status in the text below
+     - lane bench, row error_slicer_polarity (figure lane.error_slicer_mismatches) at every corner
+     - fixed
    * - C4
      - The drawn block is never signed off as layout, so rows labelled as extracted can pass on the
        schematic.

@@ -91,3 +91,18 @@ def test_sampling_offset_picks_a_phase_that_needs_the_dfe():
     assert chosen[0] <= peak
     assert offset == pytest.approx(chosen[0] - lane.PULSE_START)
     assert peak_offset == pytest.approx(1e-9, abs=5e-12)
+
+
+def test_drawn_block_extracted_follows_the_layout_key(tmp_path):
+    configuration = tmp_path / "imaro.toml"
+    configuration.write_text('[library]\ncells = ["dfe_phase"]\n')
+    assert not lane.drawn_block_extracted(configuration)
+    configuration.write_text('[[cell]]\nname = "dfe_phase"\nlayout = "build/gds/dfe_phase.gds"\n')
+    assert lane.drawn_block_extracted(configuration)
+    configuration.write_text('[[cell]]\nname = "err_slicer"\nlayout = "build/gds/err_slicer.gds"\n')
+    assert not lane.drawn_block_extracted(configuration)
+
+
+def test_drawn_block_check_without_configuration_fails(tmp_path):
+    with pytest.raises(OSError):
+        lane.drawn_block_extracted(tmp_path / "missing.toml")

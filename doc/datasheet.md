@@ -1,0 +1,140 @@
+# Imaro receiver slice datasheet
+
+Imaro receives one 2 Gb/s NRZ lane from the host board and delivers 16-bit words at 125 MHz in SKY130 at 1.8 V
++-5%, -40 C to 105 C. The analog lane samples at half rate on two complementary 1 GHz clocks (ck0, ck180) and takes
+a 20 uA reference current. Termination, a source-degenerated CTLE and a Cherry-Hooper gain stage drive a slicer bus
+shared by six StrongARM slicers. Each phase has a one-tap loop-unrolled DFE (slicers at +h1 and -h1, SR latches,
+a mux steered by the other phase's decision and a retiming latch) and an error slicer, and four CMOS 1:4
+demultiplexers deliver rx_data[7:0] and rx_err[7:0] at 250 MHz. The SystemVerilog controller, the Python lane model
+and the drawn dfe_phase are not built yet (signoff/pending).
+
+Every figure below is from a schematic run with the kit's device models and the project's channel model. None is
+from the model or from an extracted layout.
+
+## Lane
+
+LANE_TABLE
+
+The lane bench (benches/lane.py) first measures the DAC step of a dfe_phase, then runs single-UI pulses of both
+signs through the channel and the lane without its demultiplexers, with the clocks and all six slicers running. From
+the pulse response it chooses the sampling phase, the h1 code (h1 over the step) and the dlev code (main cursor over
+the step). The whole lane then carries 381 bits of PRBS7 with two independent PRBS9 aggressors at 0.3 and 0.7 UI,
+every driver starting at its pattern mean. The demultiplexer outputs are sampled at the middle of each 250 MHz
+period, serialised with rx_data_0 first, aligned with the sent bits and compared over 254 bits after 40 settling
+bits. The energy is the vdd supply energy over the compared bits divided by their number, clock buffers included.
+The eye at the slicer input is taken on the compared bits with h1 removed by least squares on the known bits, over
+one UI of phases centred on the pulse peak.
+
+The sampling phase is taken ahead of the pulse peak, at the phase where the PRBS7 eye without the DFE is closed and
+the eye with h1 removed is largest (both predicted by superposing the pulse response on the pattern), so that every
+run depends on the loop-unrolled decision and its retiming latch. The front end equalises the channel so fully that
+h1 is near zero at the peak itself.
+
+A run compares 254 bits and proves no low error rate. ngspice's devices are silent in transient, so the runs hold no
+noise.
+
+## Ports of rx_lane
+
+| Port | Direction | Description |
+|---|---|---|
+| padp, padn | in | receiver pads, AC-coupled by the channel's 3.3 nF capacitors |
+| ck0, ck180 | in | 1 GHz clock phases, rail to rail |
+| iref | in | 20 uA into the pin |
+| cal | in | 1 opens the pad switches of rx_ctle and ties its gates to vcm |
+| force, pick | in | force = 1 routes slicer P (pick = 1) or N (pick = 0) of both phases to d |
+| pd | in | 1 powers down rx_ctle, rx_gain and the front-end bias currents |
+| en_clk | in | 1 runs both clk_buf, 0 parks the slicer clocks low |
+| en_demux | in | 1 runs ck500, ck250 and the demultiplexers, 0 parks them |
+| h1[6:0] | in | unsigned h1 code, shared by all six slicers |
+| offp_a, offn_a, offp_b, offn_b [6:0] | in | two's complement offset codes of the data slicers |
+| off_ea, off_eb [6:0] | in | two's complement offset codes of the error slicers |
+| dlev[7:0] | in | unsigned error-slicer level |
+| rx_data[7:0] | out | eight consecutive decisions, rx_data_0 the earliest, changing on the rising edge of ck250 |
+| rx_err[7:0] | out | error-slicer decisions of the same bits |
+| clk_word | out | 125 MHz word clock, toggles on the falling edge of ck250 |
+| vdd, vss | supply | 1.8 V |
+
+Error slicer A (ck0) compares against dlev + h1 and error slicer B (ck180) against dlev - h1, because the lane top
+ties hsign to vdd and vss. A slicer decides 1 when inp - inn lies above its threshold. In dfe_phase, sel = 1 (the
+previous bit was 1) selects slicer P at +h1 and sel = 0 selects slicer N at -h1. Codes are at 1.8 V logic levels.
+
+## Channel model
+
+host_lane is the host board lane from the bench driver to the receiver pads. Each of its six conductors (the victim
+pair and two neighbouring pairs) is a 50 ohm stripline of 4.0 ns with 3 ohm of dc resistance. The bulk of the delay
+is one lossless line of 3.6 ns, and the loss sits in four 0.1 ns segments with parallel R-L rungs for the skin
+effect and series R-C rungs for the dielectric loss. A 90 ps connector of three pi sections a pin couples aggressor
+1 (nearer) and aggressor 2 (farther) into the victim by mutual inductance. Every pad at both ends carries 200 fF,
+and the victim is AC-coupled by 3.3 nF a side ahead of the receiver pads. The model is valid to about 5 GHz.
+
+CHANNEL_TABLE
+
+The coupling capacitors were chosen so that a host that parks its output during idle leaves little baseline at wake.
+The park bench starts from either parked level, sends PRBS7 from the wake instant and compares the mean pad
+differential over the PRBS7 period that ends 2048 ns after wake with a run that never parked.
+
+PARK_TABLE
+
+## Front end
+
+rx_term terminates each pad with 50 ohm of kit poly to vcm, which a 30 k and 60 k poly divider sets at two thirds of
+vdd. rx_ctle is one source-degenerated lvt NMOS pair (1.25 mA a side) with poly loads, 550 ohm and 1.06 pF of
+degeneration, and series transmission gates that cal opens. rx_gain is a Cherry-Hooper stage: a degenerated
+transadmittance pair drives a tailless transimpedance pair through lvt source followers with their bodies tied to
+their sources, and a common-mode loop holds the slicer bus at 0.64 vdd. The followers need an isolated p-well.
+
+The figures below come from frontend_tb (`signoff sim signoff/imaro.toml frontend_tb`, schematic) with the slicer bus
+loaded by an estimate of six slicers (150 fF) and 50 fF of wire a side. Gains run from the pads to the slicer bus,
+and DC gain is read at 1 MHz.
+
+| Figure | tt, 27 C | ss, 1.71 V, -40 C | ss, 1.71 V, 105 C | ff, 1.89 V, -40 C |
+|---|---|---|---|---|
+| DC gain (dB) | -0.98 | 0.96 | -0.70 | -1.11 |
+| gain at 1 GHz over DC (dB) | 9.01 | 9.37 | 9.61 | 7.75 |
+| peak gain (dB) at frequency (GHz) | 8.97 at 1.55 | 10.33 at 0.98 | 9.16 at 1.26 | 8.64 at 2.00 |
+| compression, 500 mVppd at 250 MHz (dB) | 0.13 | 0.32 | 0.22 | 0.21 |
+| least Vds - Vdsat in rx_gain (mV) | 213 | 155 | 139 | 172 |
+| slicer bus common mode (V) | 1.151 | 1.091 | 1.095 | 1.207 |
+| supply current (mA) | 8.06 | 7.34 | 7.25 | 9.08 |
+
+The termination measures 50.5 ohm a side at tt, 58.2 ohm at ss, 105 C and 43.3 ohm at ff, -40 C, outside the plan's
++-10% at both extremes.
+
+## Slicers and bias
+
+Each StrongARM slicer has an NMOS input pair of 2 um, a NAND SR latch and two binary current DACs of 7 bits, one for
+h1 and one for its own offset. The DAC units run continuously while the clock runs and are steered to vdd during
+reset, so their current reaches the integration nodes from the start of every evaluation. Bits 0 to 5 sink from one
+integration node and bit 6 (weight -64 of an offset code) from the other. err_slicer adds an 8-bit dlev DAC and
+signs its h1 DAC with hsign. rx_bias mirrors iref into 50 uA for rx_ctle, 100 uA for rx_gain and the ib_dac gate
+line, and in power-down cuts the front-end branches at their drains while ib_dac keeps its charge. The replica of
+the slicer input pair that should set the DAC unit current is not built yet, so the step is not held over corners.
+
+The lane bench measures the step of slicer P of a dfe_phase at each corner as the mean from h1 code 0 to 40
+(lane.dac_step_mv, LANE_STEP). The curve over the whole range, the offsets before and after trim and the decision
+delay have no bench yet.
+
+## Clocking
+
+clk_buf is a NAND gate and three inverters for one phase, with en retimed by a flop on the falling edge of ckin.
+clk_div has its own three-inverter buffer on ck0, which is never gated, and TSPC dividers on the falling edge of ck0
+for ck500, ck250 and clk_word. en_demux parks ck500 and ck250 low while the dividers and clk_word keep running.
+demux_1to4 captures d on the rising edge of its own phase clock and retimes four bits to the rising edge of ck250.
+After a ck250 edge launched by the ck0 falling edge F, phase A's q_i holds the bit sampled at F - 5.5 ns + i ns and
+phase B's q_i the bit sampled at F - 5 ns + i ns, so rx_data_0 to rx_data_7 are consecutive bits.
+
+The figures come from clocking_tb (`signoff sim signoff/imaro.toml clocking_tb`, schematic) with about 200 fF of
+estimated slicer clock load on each clk_buf.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| clk_buf delay (ps) | 200 | 253 | 159 |
+| clk_buf output rise, 20 to 80% (ps) | 47 | 56 | 38 |
+| one clk_buf with its load (mW) | 1.67 | 1.53 | 1.83 |
+| clk_div, running / en_demux = 0 (mW) | 0.32 / 0.14 | 0.29 / 0.13 | 0.35 / 0.15 |
+| one demux_1to4 (mW) | 0.11 | 0.10 | 0.12 |
+| least demux slack at the ck500 edges (ps) | 236 | 151 | 190 |
+| demux errors over 128 bits | 0 | 0 | 0 |
+
+The dividers have no reset. From arbitrary start states they divide correctly from the first falling edge of ck0,
+but one shortened pulse can appear before it, so the logic must stay in reset over the first word clocks.

@@ -1,0 +1,171 @@
+# Design notes
+
+Each entry records a design failure met while building the lane, with its cause and its fix. Figures name the run that made them, and all of them come from schematics or the channel model.
+
+## Lane
+
+### Coupling capacitors against a host parked in idle
+
+With 100 nF coupling capacitors (tau about 10 us) a host that holds one level through idle leaves the pads with nearly the full swing as offset 2048 ns after wake (C2 of the design review, by analysis: 326 mV). The capacitors were first cut to 4.7 nF. The parked-host bench (park, schematic rx_term and channel model) then gave 0.80% of the swing at tt but 1.13% at ss, where the high resistor corner lengthens tau to about 0.54 us, against the 1% that the bench holds. The capacitors are now 3.3 nF (tau about 0.33 us). The bench gives at most 0.22% (at ss). It also compares the parked runs with a run that never parked, so that the pattern's own mean no longer counts as baseline.
+
+### Parked-host run time
+
+The first parked-host deck simulated the 50 us park itself. `tran 20p` caps ngspice's step at 20 ps, so the run took 2.6 million steps and 7 GB. A park of 50 us is over 100 coupling time constants, so the deck now starts from the operating point with the driver already parked and simulates only the 2048 ns after wake (about 20 CPU seconds a run).
+
+### Lane run time
+
+The whole lane holds about 1,270 MOSFETs, 670 of them in the four demultiplexers. With `tran 5p` ngspice held its step at 5 ps and 8 ns of the lane took 120 CPU seconds. The decks now use a 5 ps output step with a 25 ps maximum step (`tran 5p T 0 25p`), which needs a quarter of the time points. The pulse-response deck leaves out the demultiplexers and the divider, which do not load the slicer bus.
+
+### No h1 left at the pulse peak
+
+The front end equalises the host lane so well that h1 at the pulse peak is near zero (-0.5 mV against h0 = 243 mV at tt, lane pulse deck). At that phase both slicers of a phase decide alike, and a lane run would not show whether the loop-unrolled path and its retiming latch work. Lowering the CTLE's boost raised h1 only to about 0.45 h0 while h2 and h3 grew (pulse runs with the degeneration capacitor at 0.1 to 1.06 pF, and with 0.6 to 2 pF on the CTLE outputs), so the eye without the DFE stayed open. The lane bench therefore samples ahead of the peak, at the phase within half a UI before it where the PRBS7 eye without the DFE is closed and the eye with h1 removed is largest, both predicted by superposing the pulse response on the victim pattern.
+
+## Channel
+
+### Far-end crosstalk short of the specification with a 60 ps connector
+
+The first connector section was 3 nH and 1.2 pF a pin (50 ohm, 60 ps) with k = 0.6 between the victim's p pin and aggressor 1's n pin, and between the victim's n pin and aggressor 2's p pin. The .ac run gave -38.1 dB of far-end crosstalk at 1 GHz for both aggressors, against the specification's -36 dB. The cause is that every aggressor reaches the connector through its own 14 dB of trace loss, so the connector alone must couple about -22 dB differential at 1 GHz. The connector was lengthened to 4.5 nH and 1.8 pF a pin (90 ps, connector plus breakout) and k was set to 0.535 for aggressor 1 and 0.51 for aggressor 2, which gives -35.31 dB and -35.71 dB (signoff sim channel run, tt). The coupling is purely inductive because mutual capacitance subtracts from far-end crosstalk.
+
+### Loss stops rising above about 6 GHz
+
+Each segment has two skin rungs and two dielectric rungs, fitted to sqrt(f) and f between 0.1 and 5 GHz. Above the highest rung corners (1.7 and 2.7 GHz) each rung becomes a plain resistor, so the loss per segment saturates. The victim transfer flattens near -45 dB from 8 to 10 GHz, with a notch near 7.4 GHz where the connector coupling resonates, instead of falling on towards -80 dB. A third rung pair a segment would fix it but costs 48 nodes, so it was not added. The pulse of a 2 Gb/s signal with 60 ps edges holds little energy there, and the pulse check against the inverse FFT is unaffected because it covers the same netlist (0.02%).
+
+### Test input with repeated time points
+
+The first synthetic pulse file in tests/test_channel_post.py merged a 5 ps grid with the pulse corners, and after printing with ten digits two time points became equal. channel_post.py rejects a waveform whose time does not increase, so the good case failed. The case now rounds and merges the points before writing them. The check in channel_post.py was kept.
+
+## Front end
+
+### Termination spread
+The termination cannot hold 100 ohm +-10% over the signoff corners with kit poly alone. The res_high_po head resistance moves +-12.5% with the res corner and the body +14%/-15%, and generic poly moves +15%/-13% before its temperature coefficient. Each side is therefore two res_high_po_5p73 strips (l = 0.5) in parallel, which keeps the head share high and the temperature drift small. Measured per side: 50.5 ohm at tt, 27 C, 58.2 ohm at ss, 105 C and 43.3 ohm at ff, -40 C (schematic, run /work/runs/frontend/r_*.sp), so 101, 116 and 87 ohm differential. The +-10% budget is missed at ss and ff. A trimmed or replica-tuned termination would be needed to meet it.
+
+### Output common mode of a resistor-loaded gain stage
+A resistor-loaded stage with a mirrored current gives an output common mode of vdd - I R. Because ss pairs 1.71 V with res high and ff pairs 1.89 V with res low, no drop fits 1.0 to 1.3 V at both ends (the drop would have to be above 0.69 V and below 0.62 V). rx_gain therefore has a common-mode loop. It senses the slicer bus through two 20 kohm resistors, compares it with 0.64 vdd, and sets the current through the level-shift resistors between the followers and the tailless transimpedance gates.
+
+### Level-shift bypass
+With a 0.45 pF bypass across the level-shift resistor, the capacitive divider against the transimpedance gate lost 2.2 dB at 1 GHz. The bypass is now 2.4 pF and the gain stage is within 0.6 dB of its DC gain at 1.5 GHz at tt.
+
+### Compression of the transadmittance pair
+With 0.4 mA tails and 300 ohm of degeneration, compression at ss, -40 C was 1.07 dB because the differential current reached 70% of the tail. The tails are now 0.8 mA with 450 ohm, and compression is 0.32 dB at ss, -40 C.
+
+### Starved followers at ss, -40 C
+When all of the follower current flowed through the level-shift resistors, the loop cut it to 33 uA at ss, -40 C, and the gain stage fell 4.4 dB by 1.5 GHz. A fixed 0.25 mA sink now sits at each follower source, and only the loop current flows through the 2.2 kohm shift resistor.
+
+### Loop amplifier headroom
+The common-mode amplifier's reference-side device kept only 65 mV above Vdsat at ss, -40 C, because the PMOS mirror's Vsg was large. The mirror is now 32/0.5 and the input pair 20/0.5, and that device keeps 155 mV.
+
+### Power-down of the tailless stage
+With pd asserted, the followers lost their sinks and lifted the transimpedance gates, so the tailless stage drew 8.8 mA. A PMOS header now opens the follower drains and two clamps pull the transimpedance gates low. With pd asserted at tt, the bench supply reads 0.47 mA, of which 0.15 mA is the bench bias currents into the clamped pins and 0.04 mA is the two dividers. The remaining 0.28 mA has not been traced yet.
+
+### Pulse response through the host lane
+The single-zero CTLE cannot cancel the slow skin-effect tail of the host lane. At tt, with the pulse sampled at its peak, h1 is about zero and h3 is 16 mV (see the datasheet). A larger Cs removes the tail but drives h1 and h2 negative, which the unsigned h1 code cannot cancel. A low-frequency shelf in the degeneration made the tail larger. The chosen Cs of 1.06 pF keeps h1 and h2 near zero or positive.
+
+## Slicers
+
+### DAC code switches on the integration nodes inverted the threshold
+
+The first DAC put each bit's code switch between the StrongARM integration node and its unit sources, with the
+units gated by ck at their sources. At tt the h1 code moved the threshold the wrong way (about -1.3 mV per code).
+The evaluation discharges the integration nodes from vdd in about 20 ps, so a switched-in bit acted as added
+capacitance on its node (unit drains, up to 64 of them) rather than as a current. The unit drains were moved behind
+a shared device per side so that the integration nodes see one drain whatever the code.
+
+### Unequal junction load gave a systematic offset
+
+With the h1 sub-DAC and the low offset bits on one node and only bit 6 on the other, the code switch junctions were
+unequal (about 8 um of switch width against 2 um) and slicer N showed a large offset at code 0. Every code switch and
+every unit group now has an identical twin on the opposite node, with its code switch held off.
+
+### Cascode with its gate at vdd reversed during evaluation
+
+With the DAC behind an NMOS cascode whose gate was at vdd, the steering nodes sat near 1.3 V. The integration nodes
+fall below that within 30 ps, the cascode conducted backwards and about 100 fF of DAC capacitance discharged into
+the integration nodes. The slicer slowed (regeneration not finished within 200 ps) and the DAC step fell to about a
+third with an offset of -45 mV at code 0. The cascode gate was lowered to a local level vh (about 1.05 V), which keeps
+the steering nodes near 0.6 V.
+
+### Steered DAC current, the version in the tree
+
+Gating the units by ck left the steering node to discharge at the start of every evaluation, and the DAC current
+reached the integration nodes only after the decision. The cells in the tree therefore run the units continuously
+and steer their current to vdd during reset (dump devices at a local gate level vh, units enabled by a
+clock-activity detector). In the slicer bench (slicer_tb, tt) the steering nodes of this version fell to about
+0.15 V within a few cycles, because the dump gate driver, fed from the weak vh node, reached only 0.6 V in the reset
+half period, and the slicer then took about 300 ps. The cells were briefly returned to clock-gated units behind code
+switches on the integration nodes, where the joined drain capacitance sets the threshold shift. In the lane bench's
+DAC deck, with the slicer clocked through clk_buf, that version moved the threshold the wrong way (about +9 mV at h1
+code 0 and below -12 mV at code 40). The steered version gave +3.29 mV a code there and carried PRBS7 without error
+at tt, so it was kept. The steering-node collapse that the slicer bench shows is not resolved.
+
+### Testbench faults found on the way
+
+- ngspice `compose ... values` reads "0.03 -0.28" as one difference, so the search windows were short by a value and
+  shifted. The windows are now set element by element.
+- All threshold slicers first shared one source resistor on inn. Their kickback through it gave -17 mV of apparent
+  offset at code 0 (tt). Each slicer now has its own source resistor on both inputs.
+- All threshold slicers first shared one 50 ohm clock source, which slowed their clock edge and changed the DAC step.
+  Each slicer now has its own 50 ohm clock source.
+- The operating point of the full bench took about 1800 iterations (gmin stepping failed, source stepping used),
+  about 55 s of every search step. `.option gmin=1e-10` brings it to about 460.
+
+### Open: threshold against code and the step of each cell
+
+For the clock-gated version, run slicer_tb tt gave a dfe_phase step of 1.67 mV a code near h1 = 32 and 162 mV at
+h1 = 127, a bend of about 29 steps at full scale, and an err_slicer step of only 0.4 to 0.5 mV a code because its
+integration nodes carry three times the code switch load. The steered version in the tree gives 3.29 mV a code on
+average from h1 = 0 to 40 in the lane bench's DAC deck (tt), against the 2 mV aimed at. Its curve over the whole
+range and the err_slicer step have not been measured. The lane therefore sets dlev from the dfe_phase step, and
+the error-slicer check in the lane bench allows 50 mV of threshold error.
+
+### Open: slow decisions and a double-low SR latch input
+
+With the DAC load on the integration nodes the StrongARM takes about 250 to 300 ps to resolve at tt, and with small
+inputs both regeneration nodes can fall before one recovers, which leaves the NAND SR latch in a random state when
+reset releases both inputs. The decision check (20 mV, alternating) and the loop-unrolled pattern both failed in run
+slicer_tb tt. The lane run at tt, whose smallest slicer inputs are larger, made no error.
+
+## Clocking
+
+### clk_buf output stage too weak for the estimated load
+
+The first chain (final inverter 16 um n / 32 um p) drove the 250 fF load estimate with a 108 ps rise (10 to 90 %) and a 215 ps delay at tt. The pull-up of the last stage and the slope of the stage before it set the edge. The chain was rebuilt with a fanout of about four per stage and a final stage of 30 um n / 60 um p. Run clocking_tb at tt (schematic) now gives 47 ps rise and 38 ps fall (20 to 80 %), 70 ps rise (10 to 90 %), 200 ps delay and 1.67 mW.
+
+### Latch keepers wired gate-to-source
+
+In the first netlists of clk_buf and clk_div the clocked keeper PMOS had its gate and source swapped (`master master_hold_p ckin vdd` in place of `master ckin master_hold_p vdd`). This was found on reading the netlists before any simulation and fixed in every latch.
+
+### Demux pairs swapped with the dividers on the rising edge of ck0
+
+With the TSPC dividers clocked on the rising edge of ck0, ck500 switched 460 ps after that edge, and the phase-A serial stream inside the demux changed about 280 ps after it. Each ck500 edge then saw the newest phase-A bit but the previous phase-B bit, so phase B ran one bit ahead of phase A in every word (rx_data_1 older than rx_data_0), and the slack to the phase-A change was only about 180 ps. The cause is that all the delays involved are a few gate delays after a ck0 edge. The divider input buffer now has three inverters, so the dividers run on the falling edge of ck0 and every ck500 edge falls between the phase-B change and the next phase-A change. Words are in order, and clocking_tb measures 236 ps setup and 241 ps hold slack at tt (151 ps least, at ss).
+
+### Testbench comparisons parsed as redirection
+
+In the ngspice control language, `>` and `<` inside `let` and `if` are taken as output redirection. The first bench therefore printed demux_errors = 0 without comparing anything. All comparisons now use `gt` and `lt`. To confirm that the check can fail, the expected-bit index was shifted by one word in a copy of the deck, and the bench reported 111 errors in 144 bits.
+
+### Word checked after en_demux had stopped the demux
+
+The word loop ran one ck250 edge past the end of the data window, into the interval where en_demux = 0 holds q, and reported 5 errors at ff. The held word was correct, and the loop now checks only edges inside the window.
+
+### Time step and run time
+
+`.tran 2p` caps the ngspice time step at 2 ps, which made the bench about four times slower than `.tran 10p`. At 10 ps the bench takes about 3.5 CPU minutes a corner. A 20 ps step shifted the measured rise time by about 2 ps and was not used.
+
+### Divider start-up
+
+The TSPC dividers have no reset. clk_div alone was started from all internal nodes at 0 V and from three seeded random sets of node voltages (uic, tt). In every case ck500, ck250 and clk_word divide correctly from the first falling edge of ck0 on (periods 2, 4 and 8 ns). Before that first edge, an arbitrary state can leave one shortened pulse on ck500, ck250 or clk_word (one of the random states gave a 180 ps clk_word pulse at 0.16 ns). The enable flops also power up in an arbitrary state, so ck500 and ck250 can stay parked for up to one more ck500 or ck250 period. The logic must therefore be held in reset over the first word clocks after power-up. These runs are not part of clocking_tb.
+
+## Measurements
+
+
+### Mean start with a partial pattern period
+
+The pad mean check failed with every driver started at its pattern mean when the victim sent 300 bits of PRBS7 (2.09% of the swing, synthetic first-order model). The cause is that 300 bits hold 145 ones, so the start level (-13.3 mV at 0.4 V amplitude) lies 16 mV below the mean over the 254 compared bits (two whole periods, +3.1 mV), and the coupling of the 100 nF model then used moved less than 1 mV in a run. The fix is to send whole periods of PRBS7 (381 bits, three periods) and compare whole periods (254 bits). The case with 381 bits passes at 0.05%. test_mean_start_needs_whole_periods keeps the 300-bit run as a case that must fail.
+
+### Crossing interpolation not covered
+
+A fault that moved both interpolated ends of an eye by one phase step passed the first version of the tests, because the width and the centre are differences and means of the two ends. The fix was a test whose positive run reaches the last phase, so only one end is interpolated, and a tighter tolerance (0.2 ps) on the pulse centre.
+
+### Cursor eye with h1 not covered
+
+Adding h1 to the cursor eye of pulse_cursors passed the first tests, because their pulses had h1 = 0. The fix was a pulse with a plateau that only the first post-cursor sees (h1 = 90 mV), which leaves t_centre unchanged.
+
