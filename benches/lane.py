@@ -277,8 +277,8 @@ def lane_run(corner, codes, timing, victim_bits):
         bits = prbs.prbs9(SENT_BITS + 4, seed)
         aggressors.append(stimulus.pwl_nrz(bits, UI, DATA_EDGE, DRIVE, DATA_START + phase * UI))
     victim = stimulus.pwl_nrz(victim_bits, UI, DATA_EDGE, DRIVE, timing.launch)
-    words = (SETTLE_BITS + COMPARED_BITS) // 8 + 2
-    stop = words * WORD_PERIOD + 4 * WORD_PERIOD
+    words = -(-(SETTLE_BITS + COMPARED_BITS) // 8)
+    stop = (words + 3) * WORD_PERIOD
     probes = ["v(padp)", "v(padn)", "v(xlane.vsp)", "v(xlane.vsn)", "v(xlane.ck250)", "i(vdd)"]
     probes += [f"v(rx_data_{bit})" for bit in range(8)] + [f"v(rx_err_{bit})" for bit in range(8)]
     text = lane_deck(corner, "lane prbs7", victim, aggressors, codes, transient(stop), probes, "lane.txt")
