@@ -32,7 +32,8 @@ AGGRESSOR_SEEDS = (0x1A5, 0x0C3)
 VICTIM_SEED = 0x5B
 CODE_OHMS = 1000
 DAC_CODE = 40
-DAC_RAMPS = ((-40e-3, 40e-3), (-20e-3, 500e-3))
+DAC_RAMPS = ((-40e-3, 40e-3), (-20e-3, 240e-3), (-20e-3, 240e-3))
+DAC_CODES = (0, DAC_CODE, DAC_CODE // 2)
 DAC_CYCLES = 100
 INPUT_COMMON_MODE = 1.15
 ERROR_MARGIN = 50e-3
@@ -211,10 +212,10 @@ def sampling_offset(time, response, pattern):
 
 
 def dac_step(corner):
-    """Threshold of slicer P against its h1 code, from slow input ramps at code 0 and DAC_CODE.
+    """Threshold of slicer P against its h1 code, from slow input ramps at the codes of DAC_CODES.
 
-    The second ramp is wide and coarse because its threshold is only known roughly; its
-    resolution divided by DAC_CODE still resolves the step to well under 0.1 mV.
+    The later ramps are wide and coarse because their thresholds are only known roughly; the
+    resolution divided by the code still resolves the step to about 0.1 mV.
     """
     ramp_time = DAC_CYCLES * CLOCK_PERIOD
     start = 4 * CLOCK_PERIOD
@@ -223,7 +224,6 @@ def dac_step(corner):
         begin = start + index * (ramp_time + 4 * CLOCK_PERIOD)
         points += [(begin, low), (begin + ramp_time, high)]
     points = [(0.0, points[0][1])] + points
-    switch = start + ramp_time + 2 * CLOCK_PERIOD
     stop = points[-1][0] + CLOCK_PERIOD
     levels = lane_levels(Codes(), force=1, pick=1)
     lines = ["dac step"] + supply_lines(corner)
@@ -231,12 +231,21 @@ def dac_step(corner):
     lines += [stimulus.pwl_source("vinp", "inp_src", [(t, INPUT_COMMON_MODE + v / 2) for t, v in points]),
               stimulus.pwl_source("vinn", "inn_src", [(t, INPUT_COMMON_MODE - v / 2) for t, v in points]),
               f"rinp inp_src inp {spice.SOURCE_OHMS}", f"rinn inn_src inn {spice.SOURCE_OHMS}"]
-    h1_levels = {f"h1_{bit}": level for bit, level in enumerate(bus_bits(DAC_CODE, 7))}
+    for bit in range(7):
+        steps = []
+        for index, code in enumerate(DAC_CODES):
+            switch = start + index * (ramp_time + 4 * CLOCK_PERIOD) - 2 * CLOCK_PERIOD
+            steps += [(max(switch, 0.0), bus_bits(code, 7)[bit] * corner.vdd)]
+        points_bit = []
+        for time, level in steps:
+            if points_bit:
+                points_bit += [(time, points_bit[-1][1]), (time + 50e-12, level)]
+            else:
+                points_bit = [(0.0, level)]
+        lines.append(stimulus.pwl_source(f"vset_h1_{bit}", f"set_h1_{bit}", stimulus.dedupe(points_bit)))
+        lines.append(f"rset_h1_{bit} set_h1_{bit} h1_{bit} {CODE_OHMS}")
     for node, level in levels.items():
-        if node.startswith("h1_") and h1_levels[node]:
-            lines.append(f"vset_{node} set_{node} 0 pwl(0 0 {switch:.6g} 0 {switch + 50e-12:.6g} {corner.vdd})")
-            lines.append(f"rset_{node} set_{node} {node} {CODE_OHMS}")
-        elif node.startswith(("h1_", "offp_a", "offn_a", "force", "pick", "pd", "en_clk")):
+        if node.startswith(("offp_a", "offn_a", "force", "pick", "pd", "en_clk")):
             lines += code_sources(corner, {node: level})
     lines += ["xbias iref pd ib_ctle ib_gain ib_dac ib_tail vdd vss rx_bias",
               "rctle_load ib_ctle vss 10k", "rgain_load ib_gain vss 10k",
@@ -253,11 +262,20 @@ def dac_step(corner):
     differential = waveform.sample(time, waves["v(inp)"] - waves["v(inn)"], edges)
     decisions = waveform.sample(time, waves["v(d)"], edges + 0.9 * CLOCK_PERIOD) > corner.vdd / 2
     thresholds = []
-    for index in range(2):
+    for index in range(len(DAC_CODES)):
         begin = start + index * (ramp_time + 4 * CLOCK_PERIOD)
         inside = (edges > begin + 2 * CLOCK_PERIOD) & (edges < begin + ramp_time - CLOCK_PERIOD)
-        thresholds.append(ramp_threshold(differential[inside], decisions[inside]))
-    return (thresholds[1] - thresholds[0]) / DAC_CODE, thresholds[0], cpu
+        try:
+            thresholds.append(ramp_threshold(differential[inside], decisions[inside]))
+        except LaneError:
+            thresholds.append(None)
+    if thresholds[0] is None:
+        raise LaneError("slicer threshold at code 0 lies outside its ramp")
+    # a large step puts the threshold of DAC_CODE beyond its ramp; half the code is used then
+    for code, threshold in zip(DAC_CODES[1:], thresholds[1:]):
+        if threshold is not None:
+            return (threshold - thresholds[0]) / code, thresholds[0], cpu
+    raise LaneError("slicer thresholds at both DAC codes lie outside their ramps")
 
 
 def ramp_threshold(inputs, decisions):
@@ -370,8 +388,15 @@ def main():
 def lane_figures(corner, waves, codes, timing, victim_bits, step):
     offset, launch = timing.sample_offset, timing.launch
     received = received_stream(waves, "rx_data", corner.vdd)[:SETTLE_BITS + COMPARED_BITS]
-    comparison = measure.align_and_compare(victim_bits, received, settle_bits=SETTLE_BITS,
-                                           min_compared=COMPARED_BITS, max_latency=126)
+    unique = 1
+    try:
+        comparison = measure.align_and_compare(victim_bits, received, settle_bits=SETTLE_BITS,
+                                               min_compared=COMPARED_BITS, max_latency=126)
+    except measure.AlignmentError:
+        # a lane with many errors has no clear latency; its best one still counts every error it shows
+        unique = 0
+        comparison = measure.align_and_compare(victim_bits, received, settle_bits=SETTLE_BITS,
+                                               min_compared=COMPARED_BITS, max_latency=126, uniqueness=10.0)
     first = SETTLE_BITS - comparison.latency
     compared = victim_bits[first:first + comparison.bits_compared]
     t_first = launch + first * UI + offset
@@ -396,6 +421,7 @@ def lane_figures(corner, waves, codes, timing, victim_bits, step):
         "bit_errors": comparison.errors,
         "bits_compared": comparison.bits_compared,
         "latency_bits": comparison.latency,
+        "alignment_unique": unique,
         "energy_pj": energy,
         "pad_mean_pct": mean.share,
         "eye_height_mv": eye.height * 1e3,
