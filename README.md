@@ -22,7 +22,28 @@ one-tap loop-unrolled DFE.
 
 ## Results
 
-RESULTS_TABLE
+Figures come from the pre-landing runs of `make test` (signoff run, whole) on this tree's benches. All lane
+figures are from schematic transistors with the channel model, none from the model or an extracted layout. The
+lane bench prints eye openings as ones' lowest less zeros' highest (mVppd).
+
+| Row or figure | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| channel_loss, loss at 1 GHz with pads (dB) | at least 14.0 | 14.27 | 14.27 | 14.27 | channel bench, channel model |
+| channel_fext_near / channel_fext_far at 1 GHz (dB) | at least -36.0 | -35.31 / -35.71 | same | same | channel bench, channel model |
+| channel_pulse_vs_s21, worst sample (% of peak) | at most 5 | 0.41 | 0.41 | 0.41 | channel bench, channel model |
+| prbs_typical, bit errors in 254 bits, both aggressors | 0 | 0 | | | lane bench, schematic |
+| lane bit errors at the other corners (schematic) | | | 0 | about 56 (22%) | lane bench, schematic |
+| prbs_bits_compared | at least 254 | 254 | 254 | 254 | lane bench, schematic |
+| energy_per_bit (pJ) | at most 28 | 8.97 | 7.56 | | lane bench, schematic |
+| eye at the slicer input, h1 removed, best phase (mVppd) | | 344 | 455 | | lane bench, schematic |
+| the same at the sampling phase, and without the DFE (mVppd) | | 160, -34 | 228, 5 | | lane bench, schematic |
+| parked_host_baseline (% of swing) | at most 1 | 0.14 | 0.22 | 0.08 | park bench, schematic rx_term and channel model |
+| error_slicer_polarity, clear mismatches / judged | 0 | 0 / 193 | 26 / 199 | | lane bench, schematic |
+
+The ff lane fails: in the last pre-landing run about 22% of the compared bits were wrong at the best latency, and
+its cause is not found yet. Every row that is not met, and every row, cell and fault of the specification that is
+not built yet (the model, the slicer, frontend, decision and idle benches, the logic, the flow, the drawn dfe_phase
+and the planted faults), stands in signoff/pending with its reason.
 
 The lane rows run the whole transistor lane (every block of the data path as schematic transistors, the channel
 as its RLGC model) in ngspice. A run compares 254 bits after 40 settling bits, which proves no low error rate:

@@ -13,7 +13,27 @@ from the model or from an extracted layout.
 
 ## Lane
 
-LANE_TABLE
+The figures below are from the pre-landing `make test` runs of the lane bench (schematic transistors, channel
+model). The ff errors are from the last of those runs, whose DAC step came from a wider ramp than the bench now uses.
+The ff pulse cursors and DAC step are from separate runs of the bench's pulse and DAC decks at ff.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| bit errors in 254 compared bits (PRBS7, two PRBS9 aggressors) | 0 | 0 | about 56, 22% (fails) |
+| latency from sent to received bit (bits) | 26 | 26 | 26, not unique |
+| energy per bit, vdd supply over the compared bits (pJ) | 8.97 | 7.56 | not reported |
+| eye at the slicer input with h1 removed, best phase (mVppd) | 344 | 455 | |
+| eye width with h1 removed (UI) | 0.88 | 0.92 | |
+| eye with h1 removed at the sampling phase (mVppd) | 160 | 228 | |
+| eye without the DFE at the sampling phase (mVppd) | -34 | 5 | |
+| pulse h0 and h1 at the sampling phase (mV) | 153, 112 | 191, 124 | 134, 87 |
+| pulse h0 and h1 at the peak (mV) | 243, -0.5 | | |
+| clk_buf delay in the lane (ps) | 186 | 236 | |
+| DAC step of slicer P, mean from code 0 (mV) | 3.05 | 1.26 | 5.95 |
+| h1 code, dlev code | 37, 50 | 99, 152 | |
+| error-slicer decisions, clear mismatches / judged | 0 / 193 | 26 / 199 | |
+| mean pad differential over the compared bits (% of swing) | 0.051 | 0.056 | |
+| CPU seconds of the lane bench | 1789 | 1670 | |
 
 The lane bench (benches/lane.py) first measures the DAC step of a dfe_phase, then runs single-UI pulses of both
 signs through the channel and the lane without its demultiplexers, with the clocks and all six slicers running. From
@@ -67,13 +87,25 @@ effect and series R-C rungs for the dielectric loss. A 90 ps connector of three 
 1 (nearer) and aggressor 2 (farther) into the victim by mutual inductance. Every pad at both ends carries 200 fF,
 and the victim is AC-coupled by 3.3 nF a side ahead of the receiver pads. The model is valid to about 5 GHz.
 
-CHANNEL_TABLE
+The figures come from the channel bench (`signoff sim signoff/imaro.toml channel`, channel model). The channel has no
+corner dependence, and tt, ss and ff give the same values.
+
+| Figure | Value | Limit |
+|---|---|---|
+| differential loss at 1 GHz, pads included (dB) | 14.27 | at least 14.0 |
+| far-end crosstalk from aggressor 1 at 1 GHz (dB) | -35.31 | at least -36.0 |
+| far-end crosstalk from aggressor 2 at 1 GHz (dB) | -35.71 | at least -36.0 |
+| transient pulse against the inverse FFT of S21, worst sample (% of peak) | 0.41 | at most 5 |
+| passband transfer at 4 MHz (dB) | -0.32 | |
+| peak of a 500 ps pulse of 0.8 V open-circuit differential (mV) | 165.6 | |
 
 The coupling capacitors were chosen so that a host that parks its output during idle leaves little baseline at wake.
 The park bench starts from either parked level, sends PRBS7 from the wake instant and compares the mean pad
 differential over the PRBS7 period that ends 2048 ns after wake with a run that never parked.
 
-PARK_TABLE
+| Figure (park bench, schematic rx_term and channel model) | tt | ss | ff |
+|---|---|---|---|
+| baseline 2048 ns after wake, worse parked level (% of the 800 mVppd swing) | 0.14 | 0.22 | 0.08 |
 
 ## Front end
 
@@ -111,7 +143,7 @@ line, and in power-down cuts the front-end branches at their drains while ib_dac
 the slicer input pair that should set the DAC unit current is not built yet, so the step is not held over corners.
 
 The lane bench measures the step of slicer P of a dfe_phase at each corner as the mean from h1 code 0 to 40
-(lane.dac_step_mv, LANE_STEP). The curve over the whole range, the offsets before and after trim and the decision
+(lane.dac_step_mv, 3.05 mV at tt, 1.26 mV at ss and 5.95 mV at ff against the 2 mV aimed at). The curve over the whole range, the offsets before and after trim and the decision
 delay have no bench yet.
 
 ## Clocking

@@ -20,6 +20,23 @@ The whole lane holds about 1,270 MOSFETs, 670 of them in the four demultiplexers
 
 The front end equalises the host lane so well that h1 at the pulse peak is near zero (-0.5 mV against h0 = 243 mV at tt, lane pulse deck). At that phase both slicers of a phase decide alike, and a lane run would not show whether the loop-unrolled path and its retiming latch work. Lowering the CTLE's boost raised h1 only to about 0.45 h0 while h2 and h3 grew (pulse runs with the degeneration capacitor at 0.1 to 1.06 pF, and with 0.6 to 2 pF on the CTLE outputs), so the eye without the DFE stayed open. The lane bench therefore samples ahead of the peak, at the phase within half a UI before it where the PRBS7 eye without the DFE is closed and the eye with h1 removed is largest, both predicted by superposing the pulse response on the victim pattern.
 
+### DAC step measured on a fast ramp cost the typical corner its margin
+
+At ff the threshold at h1 code 40 lay beyond the 240 mV ramp of the DAC deck (step above 5.5 mV a code), and the
+bench stopped. Widening that ramp to 500 mV made its input climb 5.2 mV a clock instead of 2.6 mV. At tt the step then
+read 2.80 mV a code instead of 3.05 mV, the h1 code rose from 37 to 40, and the lane made 5 errors in 254 bits where
+it had made none (pre-landing make test runs). The step of the steered DAC depends on the ramp's speed, which points
+at the memory of its steering nodes. The deck now keeps the 240 mV ramp for code 40 and adds a third ramp at code 20,
+which is used only when the threshold at code 40 leaves its ramp (5.95 mV a code at ff).
+
+### Lane fails at the fast corner
+
+In the last pre-landing run the ff lane got about 22% of the compared bits wrong at its best latency (26 bits, the
+same as at tt and ss), with h1 and dlev codes of 19 and 29. The bench then stopped on the alignment check, so the
+row gave no value. The cause has not been found. The bench now reports the errors at the best latency with
+alignment_unique = 0 when no latency is clearly best. The DAC step at ff is three times the step at tt, so one code
+moves the threshold by 6 mV and the replica of R3 is the first suspect.
+
 ## Channel
 
 ### Far-end crosstalk short of the specification with a 60 ps connector
