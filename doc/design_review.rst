@@ -85,7 +85,8 @@ covers the case. A case whose part is not built yet is on signoff/pending.
    * - R9
      - The front-end bench loaded the slicer bus with four slicers where the lane has six.
      - moderate
-     - The lane top carries six slicers on the bus, and the pulse-response deck is the lane itself.
+     - The lane top carries six slicers on the bus, and the pulse-response deck is the lane top without its
+       demultiplexers and divider, which do not load the bus.
      - lane bench pulse step (benches/lane.py); analog/rx_lane.spice
      - fixed
    * - R10
@@ -125,7 +126,8 @@ covers the case. A case whose part is not built yet is on signoff/pending.
      - hsign = 1 adds h1 to dlev and e = 1 means the input lies above the threshold. The lane bench compares
        rx_err bit by bit with the sampled slicer input less the intended threshold.
      - lane bench, row error_slicer_polarity (figure lane.error_slicer_mismatches) at every corner
-     - fixed
+     - polarity defined and met at tt (0 of 193); row pending, because at ss 26 of 199 decisions miss the
+       threshold that a straight DAC curve would give
    * - C4
      - The drawn block is never signed off as layout, so rows labelled as extracted can pass on the
        schematic.
