@@ -56,7 +56,6 @@ class Codes:
 class Timing:
     sample_offset: float
     peak_offset: float
-    buffer_delay: float
     launch: float
 
 
@@ -232,21 +231,15 @@ def dac_step(corner):
               stimulus.pwl_source("vinn", "inn_src", [(t, INPUT_COMMON_MODE - v / 2) for t, v in points]),
               f"rinp inp_src inp {spice.SOURCE_OHMS}", f"rinn inn_src inn {spice.SOURCE_OHMS}"]
     for bit in range(7):
-        steps = []
-        for index, code in enumerate(DAC_CODES):
+        levels_bit = [bus_bits(code, 7)[bit] * corner.vdd for code in DAC_CODES]
+        points_bit = [(0.0, levels_bit[0])]
+        for index in range(1, len(DAC_CODES)):
             switch = start + index * (ramp_time + 4 * CLOCK_PERIOD) - 2 * CLOCK_PERIOD
-            steps += [(max(switch, 0.0), bus_bits(code, 7)[bit] * corner.vdd)]
-        points_bit = []
-        for time, level in steps:
-            if points_bit:
-                points_bit += [(time, points_bit[-1][1]), (time + 50e-12, level)]
-            else:
-                points_bit = [(0.0, level)]
+            points_bit += [(switch, levels_bit[index - 1]), (switch + 50e-12, levels_bit[index])]
         lines.append(stimulus.pwl_source(f"vset_h1_{bit}", f"set_h1_{bit}", stimulus.dedupe(points_bit)))
         lines.append(f"rset_h1_{bit} set_h1_{bit} h1_{bit} {CODE_OHMS}")
-    for node, level in levels.items():
-        if node.startswith(("offp_a", "offn_a", "force", "pick", "pd", "en_clk")):
-            lines += code_sources(corner, {node: level})
+    kept = ("offp_a", "offn_a", "force", "pick", "pd", "en_clk")
+    lines += code_sources(corner, {node: level for node, level in levels.items() if node.startswith(kept)})
     lines += ["xbias iref pd ib_ctle ib_gain ib_dac ib_tail vdd vss rx_bias",
               "rctle_load ib_ctle vss 10k", "rgain_load ib_gain vss 10k",
               "xbuf ck0 ck en_clk vdd vss clk_buf",
@@ -354,7 +347,7 @@ def main():
 
     sampling_edge = first_clock_edge() + delay + APERTURE
     launch = DATA_START + (sampling_edge - offset - DATA_START) % UI
-    timing = Timing(offset, peak, delay, launch)
+    timing = Timing(offset, peak, launch)
     waves, seconds = lane_run(corner, codes, timing, victim_bits)
     cpu += seconds
     figures = lane_figures(corner, waves, codes, timing, victim_bits, step)
