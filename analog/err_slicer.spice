@@ -1,75 +1,143 @@
 .subckt err_slicer inp inn ck h1_6 h1_5 h1_4 h1_3 h1_2 h1_1 h1_0 hsign dlev_7 dlev_6 dlev_5 dlev_4
 + dlev_3 dlev_2 dlev_1 dlev_0 off_6 off_5 off_4 off_3 off_2 off_1 off_0 e ib_dac vdd vss
 
-* strongarm with nand sr latch, q = 1 when inp - inn exceeds the dac threshold
-.subckt err_strongarm inp inn ck sp sn q vdd vss
-xtail tail ck vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, sets the integration time
+* strongarm with sr latch, q = 1 when inp - inn exceeds refp - refn
+* The reference pair equals the input pair and has an equal current-source tail, so the threshold is
+* refp - refn whatever the common mode of either pair. A switch tail would start the integration in weak
+* inversion, where a 20 mV common-mode difference moved the threshold gain by 14%.
+.subckt err_strongarm inp inn refp refn ck tb sp sn q vdd vss
+xswi si ck vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail switch, input pair
+xcsi tail tb si vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 150 ua, four times the bias diode
+xswr sr ck vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail switch, reference pair
+xcsr tailr tb sr vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xcsi
 xinp sp inp tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm against a light input load
 xinn sn inn tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xinp
+xrfp sn refp tailr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference pair, equal to the input pair
+xrfn sp refn tailr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xrfp
 xregp rp rn sp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration gm, light on sp
 xregn rn rp sn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xregp
 xloadp rp rn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the losing output back high
 xloadn rn rp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xloadp
 xrstp rp ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets within the low half period
 xrstn rn ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets within the low half period
-xrstsp sp ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries the dac share left in reset
-xrstsn sn ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries the dac share left in reset
+xrstsp sp ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets the integration node
+xrstsn sn ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets the integration node
+* buffers keep the load on rp and rn the same whatever the latch holds
+* A nand latch on rp and rn loaded them by its state and gave the threshold 15 mV of hysteresis.
+xbpp rpb rp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum, equal load on rp
+xbpn rpb rp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, equal load on rp
+xbnp rnb rn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matched to xbpp
+xbnn rnb rn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched to xbpn
 
-* nand sr latch on the regeneration nodes
-xsap1 q rp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small load on rp
-xsap2 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum with margin
-xsan1 q rp ks1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ stacked pair, small load on rp
-xsan2 ks1 qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ stacked pair
-xsbp1 qb rn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ mirror of the q side
-xsbp2 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ mirror of the q side
-xsbn1 qb rn ks2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ mirror of the q side
-xsbn2 ks2 q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ mirror of the q side
+* nor sr latch, set by rpb and reset by rnb
+xsap1 ks1 rnb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ stacked pair, twice the nmos
+xsap2 q qb ks1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ stacked pair
+xsan1 q rnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xsan2 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xsbp1 ks2 rpb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ mirror of the q side
+xsbp2 qb q ks2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ mirror of the q side
+xsbn1 qb rpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ mirror of the q side
+xsbn2 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ mirror of the q side
 .ends
 
-* binary current dac, bits 0..5 sink from low, bit 6 from high
-* Every bit is a number of identical unit cells (unit, code switch, enable switch), as is the
-* bias diode in rx_bias, so every unit carries the diode's cell current. Twin cells with their
-* switch held off balance the junction load of the two steering nodes.
-.subckt err_dac low lowtwin high hightwin en b6 b5 b4 b3 b2 b1 b0 ib vss
-xu0 low ib u0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
-xs0 u0 b0 c0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one per unit cell
-xe0 c0 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one per unit cell
-xu1 low ib u1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
-xs1 u1 b1 c1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one per unit cell
-xe1 c1 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one per unit cell
-xu2 low ib u2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
-xs2 u2 b2 c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one per unit cell
-xe2 c2 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one per unit cell
-xu3 low ib u3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
-xs3 u3 b3 c3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one per unit cell
-xe3 c3 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one per unit cell
-xu4 low ib u4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
-xs4 u4 b4 c4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one per unit cell
-xe4 c4 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one per unit cell
-xu5 low ib u5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
-xs5 u5 b5 c5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one per unit cell
-xe5 c5 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one per unit cell
-xu6 high ib u6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
-xs6 u6 b6 c6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one per unit cell
-xe6 c6 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one per unit cell
-xtlow lowtwin ib tlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=63 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ junction twins of the low units
-xolow tlow vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=63 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ twin switches, held off
-xthigh hightwin ib thigh vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ junction twins of the high units
-xohigh thigh vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ twin switches, held off
+* binary current dac steering unit currents between the two reference lines
+* A unit sinks from up when its bit is 1 and from down when it is 0, so the sum on both lines and their
+* common mode stay fixed. Every unit cell is a unit, an enable switch and two steering switches, as are
+* the cells of the bias diode in rx_bias. The signed dac steers bit 6 the other way, as two's complement.
+.subckt err_dac up down en b6 b5 b4 b3 b2 b1 b0 ib vdd vss
+xi0p bb0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit inverter
+xi0n bb0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter
+xu0 c0 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
+xe0 u0 en c0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xa0 up b0 u0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xb0 down bb0 u0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xi1p bb1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit inverter
+xi1n bb1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter
+xu1 c1 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
+xe1 u1 en c1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xa1 up b1 u1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xb1 down bb1 u1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xi2p bb2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit inverter
+xi2n bb2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter
+xu2 c2 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
+xe2 u2 en c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xa2 up b2 u2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xb2 down bb2 u2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xi3p bb3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit inverter
+xi3n bb3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter
+xu3 c3 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
+xe3 u3 en c3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xa3 up b3 u3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xb3 down bb3 u3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xi4p bb4 b4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit inverter
+xi4n bb4 b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter
+xu4 c4 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
+xe4 u4 en c4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xa4 up b4 u4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xb4 down bb4 u4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xi5p bb5 b5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit inverter
+xi5n bb5 b5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter
+xu5 c5 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
+xe5 u5 en c5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xa5 up b5 u5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xb5 down bb5 u5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xi6p bb6 b6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit inverter
+xi6n bb6 b6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter
+xu6 c6 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
+xe6 u6 en c6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xa6 up b6 u6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xb6 down bb6 u6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
 .ends
 
-.subckt err_dac128 low lowtwin en b ib vss
-xu low ib u vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
-xs u b c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one per unit cell
-xe c en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one per unit cell
-xt lowtwin ib t vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ junction twins of xu
-xo t vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ twin switches, held off
+.subckt err_sdac up down en b6 b5 b4 b3 b2 b1 b0 ib vdd vss
+xi0p bb0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit inverter
+xi0n bb0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter
+xu0 c0 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
+xe0 u0 en c0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xa0 up b0 u0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xb0 down bb0 u0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xi1p bb1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit inverter
+xi1n bb1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter
+xu1 c1 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
+xe1 u1 en c1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xa1 up b1 u1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xb1 down bb1 u1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xi2p bb2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit inverter
+xi2n bb2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter
+xu2 c2 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
+xe2 u2 en c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xa2 up b2 u2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xb2 down bb2 u2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xi3p bb3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit inverter
+xi3n bb3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter
+xu3 c3 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
+xe3 u3 en c3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xa3 up b3 u3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xb3 down bb3 u3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xi4p bb4 b4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit inverter
+xi4n bb4 b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter
+xu4 c4 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
+xe4 u4 en c4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xa4 up b4 u4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xb4 down bb4 u4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xi5p bb5 b5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit inverter
+xi5n bb5 b5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter
+xu5 c5 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
+xe5 u5 en c5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xa5 up b5 u5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xb5 down bb5 u5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xi6p bb6 b6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit inverter
+xi6n bb6 b6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter
+xu6 c6 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
+xe6 u6 en c6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xa6 down b6 u6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xb6 up bb6 u6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
 .ends
+
 
 * dac enable, held high while ck toggles
-* The dac currents run continuously while the clock runs and are steered to vdd during reset, so the steering
-* nodes hold their level across the clock. en is recharged on every high phase of ck and bled by a long device,
-* so the dacs switch off about 100 ns after ck stops low.
+* en is recharged on every high phase of ck and bled by a long device, so the dac currents stop about
+* 100 ns after ck stops low.
 xenp en ckb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharges en in one cycle
 xenl en ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bleeds under 1 ua
 xen1p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ buffer, fanout four
@@ -77,47 +145,92 @@ xen1n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 xen2p dacen enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=6.32 $ 80 ff of enable gates in 100 ps
 xen2n dacen enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 80 ff of enable gates in 100 ps
 
-* h1 sign, enables the h1 sub-dac on one side only
-xhip hsignb hsign vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static inverter
-xhin hsignb hsign vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static inverter
-xa1p npos hsign vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static nand
-xa2p npos dacen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static nand
-xa1n npos hsign ka1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static nand
-xa2n ka1 dacen vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static nand
-xa3p enpos npos vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 ff of enable gates
-xa3n enpos npos vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 ff of enable gates
-xb1p nneg hsignb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static nand
-xb2p nneg dacen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static nand
-xb1n nneg hsignb kb1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static nand
-xb2n kb1 dacen vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static nand
-xb3p enneg nneg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 ff of enable gates
-xb3n enneg nneg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 ff of enable gates
+* h1 sign, a pass-gate mux a bit inverts the h1 code with hsign low
+xhsp hsignb hsign vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static inverter
+xhsn hsignb hsign vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static inverter
+xhi0p h1b_0 h1_0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static inverter
+xhi0n h1b_0 h1_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static inverter
+xht0n g_0 hsign h1_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes h1 with hsign high
+xht0p g_0 hsignb h1_0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes h1 with hsign high
+xhf0n g_0 hsignb h1b_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes h1b with hsign low
+xhf0p g_0 hsign h1b_0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes h1b with hsign low
+xhi1p h1b_1 h1_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static inverter
+xhi1n h1b_1 h1_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static inverter
+xht1n g_1 hsign h1_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes h1 with hsign high
+xht1p g_1 hsignb h1_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes h1 with hsign high
+xhf1n g_1 hsignb h1b_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes h1b with hsign low
+xhf1p g_1 hsign h1b_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes h1b with hsign low
+xhi2p h1b_2 h1_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static inverter
+xhi2n h1b_2 h1_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static inverter
+xht2n g_2 hsign h1_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes h1 with hsign high
+xht2p g_2 hsignb h1_2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes h1 with hsign high
+xhf2n g_2 hsignb h1b_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes h1b with hsign low
+xhf2p g_2 hsign h1b_2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes h1b with hsign low
+xhi3p h1b_3 h1_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static inverter
+xhi3n h1b_3 h1_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static inverter
+xht3n g_3 hsign h1_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes h1 with hsign high
+xht3p g_3 hsignb h1_3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes h1 with hsign high
+xhf3n g_3 hsignb h1b_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes h1b with hsign low
+xhf3p g_3 hsign h1b_3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes h1b with hsign low
+xhi4p h1b_4 h1_4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static inverter
+xhi4n h1b_4 h1_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static inverter
+xht4n g_4 hsign h1_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes h1 with hsign high
+xht4p g_4 hsignb h1_4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes h1 with hsign high
+xhf4n g_4 hsignb h1b_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes h1b with hsign low
+xhf4p g_4 hsign h1b_4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes h1b with hsign low
+xhi5p h1b_5 h1_5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static inverter
+xhi5n h1b_5 h1_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static inverter
+xht5n g_5 hsign h1_5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes h1 with hsign high
+xht5p g_5 hsignb h1_5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes h1 with hsign high
+xhf5n g_5 hsignb h1b_5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes h1b with hsign low
+xhf5p g_5 hsign h1b_5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes h1b with hsign low
+xhi6p h1b_6 h1_6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static inverter
+xhi6n h1b_6 h1_6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static inverter
+xht6n g_6 hsign h1_6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes h1 with hsign high
+xht6p g_6 hsignb h1_6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes h1 with hsign high
+xhf6n g_6 hsignb h1b_6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes h1b with hsign low
+xhf6p g_6 hsign h1b_6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes h1b with hsign low
 
-* steering bias
-* The steering devices sit at a fixed gate level vh (about 1.05 V), which holds the steering nodes near 0.6 V,
-* below the integration nodes until regeneration, so the dac capacitance never discharges into them. During
-* reset a wider dump device with its gate at vh takes most of the dac current to vdd. vh comes from a
-* follower because the dump gate driver draws its charge from it every cycle.
-xvhs vr vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 10 ua, kept on in idle
-xvr1 vr vr vm vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ upper diode of the reference
-xvr2 vm vm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lower diode of the reference
-xvf vdd vr vh vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=6.32 $ follower, sources the dump gate charge
-xvb vh vm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 10 ua sink under the follower
-xvhc vh vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pf, absorbs the dump gate charge
-xdgu dg ck vh vh sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=6.32 $ own well at vh, 60 ff of dump gates
-xdgd dg ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds them with the clock edge
+* tail bias, the current-source gate line of the slicer tails
+xtu tbe ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sixteen dac units, 9 ua
+xte tbg dacen tbe vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stops the tails with the dacs
+xtp tbg tbg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pmos diode
+xtm tb tbg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four copies, 37 ua
+xtd tb tb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, a quarter of a tail
+xtc tb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pf, holds the line against tail kicks
 
 * slicer at dlev +- h1 + off
-xsa inp inn ck sp sn e vdd vss err_strongarm
-xcasp sp vh csp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, 1.6 ma at the largest code
-xcasn sn vh csn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xcasp
-xdmpp vdd dg csp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.6 $ 4x the cascode, takes most of the reset current
-xdmpn vdd dg csn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.6 $ 4x the cascode, takes most of the reset current
-xdlev csn csp csn csp dacen dlev_6 dlev_5 dlev_4 dlev_3 dlev_2 dlev_1 dlev_0 ib_dac vss err_dac
-xdlev7 csn csp dacen dlev_7 ib_dac vss err_dac128
-xh1pos csn csp csn csp enpos h1_6 h1_5 h1_4 h1_3 h1_2 h1_1 h1_0 ib_dac vss err_dac
-xh1neg csp csn csp csn enneg h1_6 h1_5 h1_4 h1_3 h1_2 h1_1 h1_0 ib_dac vss err_dac
-xoff csn csp csp csn dacen off_6 off_5 off_4 off_3 off_2 off_1 off_0 ib_dac vss err_dac
+* Both reference lines hang from unit resistors of the kind that sets the unit current in rx_bias. The
+* common-mode drop is eight units in parallel because this slicer sinks 890 unit currents.
+xsa inp inn refp refn ck tb sp sn e vdd vss err_strongarm
+xrc0 vdd t vss sky130_fd_pr__res_high_po_0p69 l=3.13 $ common-mode drop, eight units in parallel
+xrc1 vdd t vss sky130_fd_pr__res_high_po_0p69 l=3.13 $ common-mode drop, eight units in parallel
+xrc2 vdd t vss sky130_fd_pr__res_high_po_0p69 l=3.13 $ common-mode drop, eight units in parallel
+xrc3 vdd t vss sky130_fd_pr__res_high_po_0p69 l=3.13 $ common-mode drop, eight units in parallel
+xrc4 vdd t vss sky130_fd_pr__res_high_po_0p69 l=3.13 $ common-mode drop, eight units in parallel
+xrc5 vdd t vss sky130_fd_pr__res_high_po_0p69 l=3.13 $ common-mode drop, eight units in parallel
+xrc6 vdd t vss sky130_fd_pr__res_high_po_0p69 l=3.13 $ common-mode drop, eight units in parallel
+xrc7 vdd t vss sky130_fd_pr__res_high_po_0p69 l=3.13 $ common-mode drop, eight units in parallel
+xrp t refp vss sky130_fd_pr__res_high_po_0p69 l=3.13 $ one unit, a step is two unit currents through it
+xrn t refn vss sky130_fd_pr__res_high_po_0p69 l=3.13 $ matches xrp
+xcp refp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pf, holds the line against kickback
+xcn refn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matches xcp
+xdlev refn refp dacen dlev_6 dlev_5 dlev_4 dlev_3 dlev_2 dlev_1 dlev_0 ib_dac vdd vss err_dac
+xd7p dlevb_7 dlev_7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ bit inverter
+xd7n dlevb_7 dlev_7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bit inverter
+xad7 refn dlev_7 md7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xbd7 refp dlevb_7 md7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xud7 cd7 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dlev bit 7
+xed7 md7 dacen cd7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xh1 refn refp dacen g_6 g_5 g_4 g_3 g_2 g_1 g_0 ib_dac vdd vss err_dac
+xoff refn refp dacen off_6 off_5 off_4 off_3 off_2 off_1 off_0 ib_dac vdd vss err_sdac
+xsma refn vdd mma vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=254 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xuma cma ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=254 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ centres dlev at code zero
+xema mma dacen cma vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=254 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xamh refn hsign mmh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=127 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xbmh refp hsignb mmh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=127 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xumh cmh ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=127 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ centres h1 at code zero
+xemh mmh dacen cmh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=127 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
 
 * inverse clock
 xckp ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the enable recharge gate
