@@ -17,7 +17,7 @@ FIRST_EDGE = 1e-9
 RESOLUTION = 5e-12
 STEP = 25e-12
 CODE_OHMS = 1000
-COMMON_MODE = 1.15
+COMMON_RATIO = 0.64
 NOMINAL_STEP = 2e-3
 INTEGRATOR_FARADS = 1e-12
 UPDATE_START = 0.82e-9
@@ -361,8 +361,8 @@ def tracker_lines(corner, plan, partner):
     middle = corner.vdd / 2
     lines += [f"cest_{p} est_{p} 0 {INTEGRATOR_FARADS}",
               f"best_{p} 0 est_{p} i = -v(g_{p})*tanh(20*(v({tracker.decision})-{middle})) - v(r_{p})*v(est_{p})*1e-2",
-              f"bsp_{p} sp_{p} 0 v = {COMMON_MODE} + (v(est_{p}) + v(w_{p}))/2",
-              f"bsn_{p} sn_{p} 0 v = {COMMON_MODE} - (v(est_{p}) + v(w_{p}))/2",
+              f"bsp_{p} sp_{p} 0 v = {COMMON_RATIO * corner.vdd:.4g} + (v(est_{p}) + v(w_{p}))/2",
+              f"bsn_{p} sn_{p} 0 v = {COMMON_RATIO * corner.vdd:.4g} - (v(est_{p}) + v(w_{p}))/2",
               f"rsp_{p} sp_{p} inp_{p} {spice.SOURCE_OHMS}", f"rsn_{p} sn_{p} inn_{p} {spice.SOURCE_OHMS}",
               cell_ports(tracker, partner)]
     return lines
@@ -401,7 +401,7 @@ def deck(corner, schedules, stop, loads):
             lines += tracker_lines(corner, plan, partner.output if partner else "zero")
         lines.append("")
     probes = probe_names(schedules, loads)
-    # KLU finds the operating point singular on the floating nodes behind the held-off twin switches;
+    # KLU finds the operating point singular on the unit nodes behind open enable switches;
     # a 1 Tohm shunt on every node removes that
     lines.append(".options rshunt=1e12")
     # keep only the probed vectors; the whole linearity deck would otherwise hold gigabytes of node voltages
@@ -431,7 +431,7 @@ def search_results(waves, plan):
     results = {}
     for label, instant, span, tests, level in plan.searches:
         value = float(waveform.sample(time, estimate, [instant])[0])
-        if abs(value) > span * (1 - 8 / 2 ** tests):
+        if abs(value) >= span * (1 - 2.0 ** -tests) - 1e-6:
             SATURATED.append(f"{tracker.name}.{label}")
         results[label] = value + level
     return results

@@ -46,7 +46,8 @@ NOISE_POINTS = 10
 NOISE_BAND = (1e6, 20e9)
 CLOCK_SUPPLY_STEP = 50e-3
 CLOCK_SUPPLY_CYCLES = 8
-INPUT_COMMON_MODE = 1.15
+# the slicer bus sits at rx_gain's common-mode reference, 0.64 of vdd
+INPUT_COMMON_RATIO = 0.64
 ERROR_MARGIN = 50e-3
 PHASES = 41
 NEGLIGIBLE = 0.10
@@ -319,9 +320,10 @@ def dac_curves(corner):
     points = [(0.0, points[0][1])] + points
     stop = points[-1][0] + CLOCK_PERIOD
 
+    common = INPUT_COMMON_RATIO * corner.vdd
     lines = ["dac code curves"] + supply_lines(corner) + clock_lines(corner)
-    lines += [stimulus.pwl_source("vinp", "inp_src", [(t, INPUT_COMMON_MODE + v / 2) for t, v in points]),
-              stimulus.pwl_source("vinn", "inn_src", [(t, INPUT_COMMON_MODE - v / 2) for t, v in points])]
+    lines += [stimulus.pwl_source("vinp", "inp_src", [(t, common + v / 2) for t, v in points]),
+              stimulus.pwl_source("vinn", "inn_src", [(t, common - v / 2) for t, v in points])]
     for slicer, buses in DAC_BUSES.items():
         lines += [f"r{slicer}inp inp_src {slicer}_inp {spice.SOURCE_OHMS}",
                   f"r{slicer}inn inn_src {slicer}_inn {spice.SOURCE_OHMS}"]
@@ -446,7 +448,7 @@ def clock_supply(corner):
     lines += [stimulus.pwl_source("vddck", "vddck", [(0.0, corner.vdd), (half, corner.vdd),
                                                        (half + 1e-9, low)])]
     lines += code_sources(corner, {"pd": 0, "en_clk": 1, "force": 1, "pick": 1, "en_demux": 1})
-    lines += [f"vinp inp 0 {INPUT_COMMON_MODE + 0.01}", f"vinn inn 0 {INPUT_COMMON_MODE - 0.01}", "vslow slow 0 0",
+    lines += [f"vinp inp 0 {INPUT_COMMON_RATIO * corner.vdd + 0.01}", f"vinn inn 0 {INPUT_COMMON_RATIO * corner.vdd - 0.01}", "vslow slow 0 0",
               "xbias iref pd ib_ctle ib_gain ib_dac ib_tail vdd vss rx_bias",
               "rctle_load ib_ctle vss 10k", "rgain_load ib_gain vss 10k",
               "xbuf ck0 cka en_clk vddck vss clk_buf",
