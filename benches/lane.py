@@ -39,7 +39,8 @@ AGGRESSOR_PHASES = (0.3, 0.7)
 AGGRESSOR_SEEDS = (0x1A5, 0x0C3)
 VICTIM_SEED = 0x5B
 CODE_OHMS = 1000
-DAC_START = 4 * CLOCK_PERIOD
+# the slicer tails and reference lines start with the clock and settle in about 10 ns
+DAC_START = 16 * CLOCK_PERIOD
 DAC_CYCLES = 64
 DAC_GAP = 4
 NOISE_POINTS = 10
