@@ -143,8 +143,10 @@ def code_points(kind):
     return points, fits
 
 
+# error slicers at about the lane's trained dlev; at dlev 120 + h1 40 (about 370 mV) error slicer A
+# alternates over 3 mV of a slow ramp
 MEMORY_CODES = {"p": {"h1": 40, "offp": 0}, "n": {"h1": 40, "offn": 0},
-                "ea": {"dlev": 120, "h1": 40, "off": 0}, "eb": {"dlev": 120, "h1": 40, "off": 0}}
+                "ea": {"dlev": 72, "h1": 40, "off": 0}, "eb": {"dlev": 72, "h1": 40, "off": 0}}
 
 
 def linearity_trackers():
