@@ -319,7 +319,7 @@ corner still takes about 550 to 580 CPU seconds (tt, ss at both temperature ends
 with its 44 instances and the memory deck with its 16-cycle histories take about 4 minutes each, against the
 3 minutes aimed at.
 
-### Open: threshold against code and the step of each cell
+### Injected-current thresholds: code against threshold
 
 The dac bench searches the threshold of each slicer type at fixed codes, one slicer instance a code point, by a
 successive approximation on its own 50 ohm input (schematic). The table gives slicer P and the worst of all
@@ -343,7 +343,7 @@ only slowly, and part of this may be the memory below, because the search starts
 beyond the search range (384 mV about a guess of 2 mV a code) enter the figures at the range edge, so the worst
 deviations are lower bounds where the bench reports saturated searches.
 
-### Open: memory after ramps and runs of one level
+### Injected-current thresholds: memory after ramps and runs of one level
 
 At one code (h1 = 40, dlev = 120) every slicer type is searched again after a slow ramp, after a fast ramp and after
 16 ones or 16 zeros. The thresholds spread by at least 1.7 steps at tt, 11 at ss and 105 C, 6.5 at ss and -40 C, 2.6
@@ -352,6 +352,39 @@ schematic). These are lower bounds, because the searches that follow the first o
 range. At tt, h1 = 40, the slow ramp and the search after a fast ramp put the threshold of slicer P above 179 mV,
 while the searches after 16 ones and after 16 zeros put it below 176 and 172 mV, so the threshold follows the input
 history. The slow settling of ib_dac and vh adds a drift on top.
+
+### Slicer thresholds from reference lines
+
+The injected-current DAC above could not be made straight or free of memory, and three further attempts are
+recorded here (dac decks of benches/dac.py run outside signoff with the kit's corner files, schematic).
+
+1. The dump gates were driven from vh through an NMOS pass device on the inverse clock, as L3 suggested. The
+   thresholds moved (slicer P at h1 = 40 from 176 to 56 mV at tt) but every near search still ran to the edge
+   of its range. Repeated searches over 250 ns showed the threshold drifting down by about 150 mV at tt and ff.
+   The steering nodes swing with the integration nodes every cycle and kick the ib_dac line, whose bias diode
+   (eight units, 16 uA) needs about 100 ns to recover 22 pF of unit gates. This design was dropped.
+2. Each StrongARM got a reference pair equal to its input pair on the same switch tail, driven by two
+   reference lines that hang from unit poly resistors; the DAC units steer current between the lines. The step
+   came out exact at small codes, but the threshold gain was 0.86, because the lines sat 21 mV below the input
+   common mode and a switch tail starts the integration in weak inversion. At start-up the enable switches at
+   the unit sources kicked ib_dac up by 90 mV, the unit currents grew about tenfold and the lines fell to 0.5 V.
+   The enable switch moved to the unit drain, and the bias diode grew to 256 units (146 uA).
+3. Each pair got its own current-source tail, so the split of each tail current, and with it the threshold,
+   no longer depends on the common mode. A slow ramp then showed 15 mV of hysteresis about the expected
+   threshold. The NAND SR latch on rp and rn loads them by its own state. Inverters on rp and rn ahead of a NOR
+   latch brought the hysteresis under 1 mV (1 mV steps, tt), and the threshold at h1 = 40 equals the lines'
+   difference (93.5 mV against 94.1 mV).
+
+With 300 uA tails the step is 2.28 mV at tt, 2.23 mV at ss and 105 C and 2.21 mV at ss and -40 C for slicer P and
+N (least-squares fit of the code sweep, 2.17 to 2.35 over every sub-DAC and corner run), so it stays within 5% of
+tt. The data slicers stay within 0.7 steps of a line up to 280 mV and bend by 2.9 to 3.7 steps at 440 mV (h1 = 127
+with an offset code of 63). The error slicer with w = 2 pairs bent by 16 to 146 steps at high dlev, because its
+pairs leave their linear range near 300 mV; with w = 1 pairs it stays within 1 step up to 590 mV (dlev = 255) at tt
+and bends by 2.2 to 5 steps only at 1 V (every code at its top). At dlev = 120 with h1 = 40, about 370 mV, error
+slicer A alternates over 3 mV of a slow ramp; at the lane's trained level (about 260 mV) it does not.
+
+The decision delay at ss rose from 407 ps to 601 ps with 150 uA tails and fell to 476 ps with 600 uA tails, still
+above the 400 ps target. The reference lines took 0.1 pF or 0.2 pF with the same result, and 0.2 pF was kept.
 
 ### Decision delay and the SR latch inputs
 
