@@ -211,12 +211,13 @@ class Schedule:
         self.run_search(label, SEARCH_RANGE, SEARCH_TESTS, lead=())
 
     def run_search(self, label, span, tests, lead):
+        start = self.at(self.cycle)
         for index in range(tests):
             for level in lead:
                 self.sample(self.level + level)
             self.sample(self.level, span / 2 ** (index + 1))
         self.searches.append((label, self.at(self.cycle - 1, UPDATE_START + UPDATE_LENGTH + 15e-12), span, tests,
-                              self.levels[self.cycle - 1]))
+                              self.levels[self.cycle - 1], start))
 
     def slow_ramp(self, label):
         first = self.cycle
@@ -431,9 +432,11 @@ def search_results(waves, plan):
     time = waves["time"]
     estimate = waves[f"v(est_{tracker.name})"]
     results = {}
-    for label, instant, span, tests, level in plan.searches:
-        value = float(waveform.sample(time, estimate, [instant])[0])
-        if abs(value) >= span * (1 - 2.0 ** -tests) - 1e-6:
+    for label, instant, span, tests, level, start in plan.searches:
+        value, before = waveform.sample(time, estimate, [instant, start])
+        value = float(value)
+        # a search that moved its estimate by the whole reach of its steps ended at the edge of its range
+        if abs(value - before) >= span * (1 - 2.0 ** -tests) - 1e-6:
             SATURATED.append(f"{tracker.name}.{label}")
         results[label] = value + level
     return results

@@ -230,3 +230,16 @@ def test_linearity_parts_need_pairs_and_one_grid(monkeypatch):
     monkeypatch.setattr(dac, "simulate", shifted)
     with pytest.raises(dac.BenchError):
         dac.simulate_in_parts(None, "linearity", [Plan(group) for group in range(4)], 2)
+
+
+def test_near_search_flagged_only_when_it_used_its_whole_reach():
+    plan = dac.memory_schedules(dac.memory_trackers())[0]
+    label, instant, span, tests, level, start = next(search for search in plan.searches if search[0] == "ones")
+    reach = span * (1 - 2.0 ** -tests)
+    for moved, flagged in ((reach, True), (-reach, True), (reach - span / 2 ** tests, False)):
+        dac.SATURATED.clear()
+        time = np.array([0.0, start, instant, plan.at(plan.cycle) + 1e-9])
+        estimate = np.array([0.05, 0.05, 0.05 + moved, 0.05 + moved])
+        found = dac.search_results({"time": time, f"v(est_{plan.tracker.name})": estimate}, plan)
+        assert found["ones"] == pytest.approx(0.05 + moved + level)
+        assert (f"{plan.tracker.name}.ones" in dac.SATURATED) == flagged
