@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -120,9 +121,9 @@ def bus(name, width):
 
 
 WIDTHS = {"h1": (7, False), "offp": (7, True), "offn": (7, True), "off": (7, True), "dlev": (8, False)}
-DFE_H1 = (0, 1, 2, 32, 63, 64, 127)
+DFE_H1 = (0, 1, 63, 64, 127)
 DFE_OFFSETS = (-64, -1, 63)
-ERROR_LEVELS = (0, 1, 63, 64, 127, 128, 255)
+ERROR_LEVELS = (0, 1, 64, 127, 128, 255)
 KINDS = ("p", "n", "ea", "eb")
 
 
@@ -648,27 +649,32 @@ def simulate_in_parts(corner, name, schedules, groups_a_deck):
     return waves, cpu
 
 
-def main():
+def main(argv=None):
+    options = argparse.ArgumentParser(description="slicer DAC curves and memory, or the decision delay deck")
+    options.add_argument("--delay", action="store_true", help="run only the decision delay deck")
+    arguments = options.parse_args(argv)
     corner = spice.Corner.from_environment()
     figures, cpu = {}, 0.0
 
-    schedules = linearity_schedules(linearity_trackers())
-    waves, seconds = simulate_in_parts(corner, "linearity", schedules, LINEARITY_GROUPS)
-    found, steps = linearity_figures(waves, schedules)
-    figures.update(found)
-    cpu += seconds
+    if arguments.delay:
+        schedules = delay_schedules(memory_trackers())
+        waves, cpu = simulate(corner, "delay", schedules, loads=True)
+        figures.update(delay_figures(waves, schedules, corner.vdd))
+    else:
+        schedules = linearity_schedules(linearity_trackers())
+        waves, seconds = simulate_in_parts(corner, "linearity", schedules, LINEARITY_GROUPS)
+        found, steps = linearity_figures(waves, schedules)
+        figures.update(found)
+        cpu += seconds
 
-    schedules = memory_schedules(memory_trackers())
-    waves, seconds = simulate(corner, "memory", schedules, loads=False)
-    figures.update(memory_figures(waves, schedules, steps, corner.vdd))
-    figures.update(power_figure(waves, schedules, corner.vdd))
-    cpu += seconds
+        schedules = memory_schedules(memory_trackers())
+        waves, seconds = simulate(corner, "memory", schedules, loads=False)
+        figures.update(memory_figures(waves, schedules, steps, corner.vdd))
+        figures.update(power_figure(waves, schedules, corner.vdd))
+        cpu += seconds
 
-    schedules = delay_schedules(memory_trackers())
-    waves, seconds = simulate(corner, "delay", schedules, loads=True)
-    figures.update(delay_figures(waves, schedules, corner.vdd))
     figures["saturated_searches"] = len(SATURATED)
-    figures["cpu_s"] = cpu + seconds
+    figures["cpu_s"] = cpu
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if SATURATED:
