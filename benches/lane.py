@@ -127,13 +127,23 @@ def slicer_lane():
     return "\n".join(kept), " ".join(ports)
 
 
-def clock_lines(corner):
+def clock_lines(corner, behavioural_until=None):
+    """Clock phases from pulse sources, or up to behavioural_until from behavioural sources of the same shape."""
     ramp = CLOCK_EDGE / 0.8
     high = CLOCK_PERIOD / 2 - ramp
-    return [f"vck0 ck0_src 0 pulse(0 {corner.vdd} {UI} {ramp} {ramp} {high} {CLOCK_PERIOD})",
-            f"rck0 ck0_src ck0 {spice.SOURCE_OHMS}",
-            f"vck180 ck180_src 0 pulse({corner.vdd} 0 {UI} {ramp} {ramp} {high} {CLOCK_PERIOD})",
-            f"rck180 ck180_src ck180 {spice.SOURCE_OHMS}"]
+    if behavioural_until is None:
+        sources = [f"vck0 ck0_src 0 pulse(0 {corner.vdd} {UI} {ramp} {ramp} {high} {CLOCK_PERIOD})",
+                   f"vck180 ck180_src 0 pulse({corner.vdd} 0 {UI} {ramp} {ramp} {high} {CLOCK_PERIOD})"]
+    else:
+        points = [(0.0, 0.0)]
+        for edge in UI + CLOCK_PERIOD * np.arange(int(behavioural_until // CLOCK_PERIOD) + 1):
+            points += [(edge, 0.0), (edge + ramp, corner.vdd), (edge + ramp + high, corner.vdd),
+                       (edge + 2 * ramp + high, 0.0)]
+        sources = [stimulus.pwl_function_source("bck0", "ck0_src", points),
+                   stimulus.pwl_function_source("bck180", "ck180_src",
+                                                [(time, corner.vdd - level) for time, level in points])]
+    return [sources[0], f"rck0 ck0_src ck0 {spice.SOURCE_OHMS}",
+            sources[1], f"rck180 ck180_src ck180 {spice.SOURCE_OHMS}"]
 
 
 def first_clock_edge():
@@ -149,7 +159,10 @@ def transient(stop):
     return f"tran {RESOLUTION} {stop:.6g} 0 {STEP}"
 
 
-def lane_deck(corner, title, victim, aggressors, codes, analysis, probes, output, whole=True):
+def lane_deck(corner, title, victim, aggressors, codes, analysis, probes, output, whole=True,
+              behavioural_until=None):
+    """Lane deck; with behavioural_until the clocks and drivers are behavioural sources, which set no breakpoints."""
+    breakpoints = behavioural_until is None
     lines = [title] + supply_lines(corner)
     lines += [f".include {ROOT / 'channel' / 'host_lane.spice'}"]
     if whole:
@@ -159,10 +172,10 @@ def lane_deck(corner, title, victim, aggressors, codes, analysis, probes, output
         subckt, ports = slicer_lane()
         lines += [subckt]
         instance = f"xlane {ports} rx_slicers"
-    lines += clock_lines(corner)
-    lines += spice.driver_lines("tx", "txp", "txn", victim)
-    lines += spice.driver_lines("a1", "a1p", "a1n", aggressors[0])
-    lines += spice.driver_lines("a2", "a2p", "a2n", aggressors[1])
+    lines += clock_lines(corner, behavioural_until)
+    lines += spice.driver_lines("tx", "txp", "txn", victim, breakpoints)
+    lines += spice.driver_lines("a1", "a1p", "a1n", aggressors[0], breakpoints)
+    lines += spice.driver_lines("a2", "a2p", "a2n", aggressors[1], breakpoints)
     lines += ["xchannel txp txn a1p a1n a2p a2n padp padn host_lane", ""]
     lines += code_sources(corner, lane_levels(codes))
     lines += ["", instance, ""]
@@ -493,7 +506,13 @@ def lane_run(corner, codes, timing, victim_bits):
     stop = lane_stop()
     probes = ["v(padp)", "v(padn)", "v(xlane.vsp)", "v(xlane.vsn)", "v(xlane.ck250)", "i(vdd)"]
     probes += [f"v(rx_data_{bit})" for bit in range(8)] + [f"v(rx_err_{bit})" for bit in range(8)]
-    text = lane_deck(corner, "lane prbs7", victim, aggressors, codes, transient(stop), probes, "lane.txt")
+    # Every corner of a PWL or pulse source is a breakpoint that cuts the next step to a tenth, so
+    # this deck drives behavioural sources. Against the PWL deck (tt and ff, schematic) it kept every
+    # bit, moved both eye figures by under 0.8% and took 0.7 of the CPU time. The common-mode swing, a
+    # peak-to-peak of kickback spikes that follows the step size, read 7 to 8% lower (8% higher at
+    # trtol = 1). Device bypass is left off, because at ff it gave a false operating point.
+    text = lane_deck(corner, "lane prbs7", victim, aggressors, codes, transient(stop), probes, "lane.txt",
+                     behavioural_until=stop)
     cpu = spice.run_ngspice(corner, "lane", text)
     return waveform.read_wrdata(corner.folder / "lane.txt", probes, t_end=stop - RESOLUTION), cpu
 

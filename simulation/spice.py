@@ -37,21 +37,29 @@ class Corner:
             raise SpiceError(f"environment variable {missing} is not set") from None
 
 
-def driver_lines(name, positive, negative, points):
-    """Differential bench driver, 50 ohm a side; points give the open-circuit differential voltage."""
+def driver_lines(name, positive, negative, points, breakpoints=True):
+    """Differential bench driver, 50 ohm a side; points give the open-circuit differential voltage.
+
+    Without breakpoints the two sides are behavioural sources of the same waveform.
+    """
     half = [(time, level / 2) for time, level in points]
-    return [stimulus.pwl_source(f"v{name}p", f"{name}p_src", half),
-            f"r{name}p {name}p_src {positive} {SOURCE_OHMS}",
-            stimulus.pwl_source(f"v{name}n", f"{name}n_src", [(time, -level) for time, level in half]),
-            f"r{name}n {name}n_src {negative} {SOURCE_OHMS}"]
+    opposite = [(time, -level) for time, level in half]
+    if breakpoints:
+        sources = [stimulus.pwl_source(f"v{name}p", f"{name}p_src", half),
+                   stimulus.pwl_source(f"v{name}n", f"{name}n_src", opposite)]
+    else:
+        sources = [stimulus.pwl_function_source(f"b{name}p", f"{name}p_src", half),
+                   stimulus.pwl_function_source(f"b{name}n", f"{name}n_src", opposite)]
+    return [sources[0], f"r{name}p {name}p_src {positive} {SOURCE_OHMS}",
+            sources[1], f"r{name}n {name}n_src {negative} {SOURCE_OHMS}"]
 
 
 def control_lines(analysis, probes, output):
     # klu for transients only, because it breaks .noise
     options = [".options klu"] if analysis.split()[0].lower() == "tran" else []
-    return options + [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-            analysis, f"linearize {' '.join(probes)}", f"wrdata {output} {' '.join(probes)}",
-            "quit", ".endc", ".end", ""]
+    return options + [f".save {' '.join(probes)}", ".control", "set wr_singlescale", "set wr_vecnames",
+                      "option numdgt=7", analysis, f"linearize {' '.join(probes)}",
+                      f"wrdata {output} {' '.join(probes)}", "quit", ".endc", ".end", ""]
 
 
 def run_ngspice(corner, name, text):

@@ -69,19 +69,32 @@ def dedupe(points):
     return kept
 
 
-def pwl_text(points, per_line=6):
-    """ngspice source value `pwl(t0 v0 t1 v1 ...)` with '+' continuation lines."""
+def pwl_lines(points, separator, per_line=6):
     if len(points) == 0:
         raise ValueError("no PWL points")
     times = np.array([t for t, _ in points])
     if np.any(np.diff(times) <= 0):
         raise ValueError("PWL times must increase")
 
-    pairs = [f"{t:.12g} {v:.12g}" for t, v in points]
-    lines = [" ".join(pairs[i:i + per_line]) for i in range(0, len(pairs), per_line)]
-    return "pwl(\n+ " + "\n+ ".join(lines) + " )"
+    pairs = [f"{t:.12g}{separator}{v:.12g}" for t, v in points]
+    return [separator.join(pairs[i:i + per_line]) for i in range(0, len(pairs), per_line)]
+
+
+def pwl_text(points, per_line=6):
+    """ngspice source value `pwl(t0 v0 t1 v1 ...)` with '+' continuation lines."""
+    return "pwl(\n+ " + "\n+ ".join(pwl_lines(points, " ", per_line)) + " )"
 
 
 def pwl_source(name, node, points):
     """Voltage source line from `node` to ground with the PWL value of `points`."""
     return f"{name} {node} 0 {pwl_text(points)}"
+
+
+def pwl_function_source(name, node, points):
+    """Behavioural source line from `node` to ground with the value pwl(time, ...) of `points`.
+
+    Unlike a PWL voltage source it sets no breakpoints, so its corners are left to the step control.
+    """
+    if not name.lower().startswith("b"):
+        raise ValueError(f"a behavioural source name starts with b, got {name!r}")
+    return f"{name} {node} 0 v=pwl(time,\n+ " + ",\n+ ".join(pwl_lines(points, ", ")) + " )"

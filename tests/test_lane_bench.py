@@ -34,6 +34,28 @@ def test_lane_levels_set_every_code_bit():
     assert levels["force"] == 1 and levels["pick"] == 0 and levels["pd"] == 0
 
 
+def test_behavioural_clocks_follow_the_pulse_sources():
+    corner = lane.spice.Corner("tt", 1.8, Path("h"), Path("n"), Path("."))
+    pulses = lane.clock_lines(corner)
+    assert pulses[0].startswith("vck0 ck0_src 0 pulse(") and pulses[2].startswith("vck180 ck180_src 0 pulse(")
+    stop = 20e-9
+    lines = lane.clock_lines(corner, behavioural_until=stop)
+    assert lines[1] == pulses[1] and lines[3] == pulses[3]
+    waves = []
+    for line in (lines[0], lines[2]):
+        numbers = line.split("pwl(time,", 1)[1].replace("+", " ").replace(",", " ").replace(")", " ").split()
+        waves.append(np.array(numbers, dtype=float).reshape(-1, 2).T)
+    ramp = lane.CLOCK_EDGE / 0.8
+    time = np.arange(0.0, stop, 1e-12)
+    phase = (time - lane.UI) % lane.CLOCK_PERIOD
+    rising = np.clip(phase / ramp, 0, 1)
+    falling = np.clip((phase - lane.CLOCK_PERIOD / 2) / ramp, 0, 1)
+    expected = np.where(time < lane.UI, 0.0, 1.8 * (rising - falling))
+    assert waves[0][0][-1] >= stop
+    assert np.interp(time, *waves[0]) == pytest.approx(expected, abs=1e-9)
+    assert np.interp(time, *waves[1]) == pytest.approx(1.8 - expected, abs=1e-9)
+
+
 def test_ramp_threshold_finds_the_first_change():
     inputs = np.linspace(-0.04, 0.04, 81)
     decisions = inputs > 0.0105

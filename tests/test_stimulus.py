@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from simulation.stimulus import pattern_mean, pulse_points, pwl_nrz, pwl_source, pwl_text
+from simulation.stimulus import pattern_mean, pulse_points, pwl_function_source, pwl_nrz, pwl_source, pwl_text
 
 UI = 500e-12
 EDGE = 60e-12
@@ -104,3 +104,12 @@ def test_pulse_points():
 def test_pwl_source_line():
     line = pwl_source("vtxp", "txp_src", [(0.0, 0.0), (1e-9, 0.2)])
     assert line == "vtxp txp_src 0 pwl(\n+ 0 0 1e-09 0.2 )"
+
+
+def test_pwl_function_source_line():
+    line = pwl_function_source("btxp", "txp_src", [(0.0, 0.0), (1e-9, 0.2)])
+    assert line == "btxp txp_src 0 v=pwl(time,\n+ 0, 0, 1e-09, 0.2 )"
+    with pytest.raises(ValueError):
+        pwl_function_source("vtxp", "txp_src", [(0.0, 0.0), (1e-9, 0.2)])
+    with pytest.raises(ValueError):
+        pwl_function_source("btxp", "txp_src", [(1e-9, 0.0), (1e-9, 0.2)])

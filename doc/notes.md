@@ -16,6 +16,12 @@ The first parked-host deck simulated the 50 us park itself. `tran 20p` caps ngsp
 
 The whole lane holds about 1,270 MOSFETs, 670 of them in the four demultiplexers. With `tran 5p` ngspice held its step at 5 ps and 8 ns of the lane took 120 CPU seconds. The decks now use a 5 ps output step with a 25 ps maximum step (`tran 5p T 0 25p`), which needs a quarter of the time points. The pulse-response deck leaves out the demultiplexers and the divider, which do not load the slicer bus.
 
+### Breakpoints of the lane deck's sources
+
+The whole-lane deck took 1.80 CPU seconds a simulated bit at tt in a whole clean-clone run, against the 1.5 s of finding L6. Device loads took about three quarters of its time, and every corner of the PWL drivers and the pulse clocks was a breakpoint after which ngspice cut the next step to a tenth. The deck now drives behavioural sources of the same waveforms (`v=pwl(time, ...)`), which set no breakpoints, and saves only its probes. In the lane bench (schematic) it took 419 CPU seconds at tt and 529 at ff against 620 and 731 for the old deck run beside it on a loaded machine, with 42,541 Newton iterations at tt instead of 61,420, the same bit errors and both eye figures within 0.8%.
+
+Device bypass (`.options bypass=1`) saved about another third of the time at tt, but at ff it converged to a false operating point with the pads at 0.94 V instead of 1.26 V, and the slicer bus took about 90 ns to recover, so it is not used.
+
 ### No h1 left at the pulse peak
 
 The front end equalises the host lane so well that h1 at the pulse peak is near zero (-0.5 mV against h0 = 243 mV at tt, lane pulse deck). At that phase both slicers of a phase decide alike, and a lane run would not show whether the loop-unrolled path and its retiming latch work. Lowering the CTLE's boost raised h1 only to about 0.45 h0 while h2 and h3 grew (pulse runs with the degeneration capacitor at 0.1 to 1.06 pF, and with 0.6 to 2 pF on the CTLE outputs), so the eye without the DFE stayed open. The lane bench therefore samples ahead of the peak, at the phase within half a UI before it where the PRBS7 eye without the DFE is closed and the eye with h1 removed is largest, both predicted by superposing the pulse response on the victim pattern.
