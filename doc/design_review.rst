@@ -24,10 +24,10 @@ covers the case. A case whose part is not built yet is on signoff/pending.
      - serious
      - A latch after each mux, transparent while its own clock is low, holds d. The d of one phase steers the
        other phase's mux and feeds the demux. The mux output settles within 850 ps of its clock edge.
-     - lane bench at every corner, sampling where the eye is closed without the DFE (row prbs_typical and
-       the schematic results at ss and ff). The decision bench with this pattern and the hold case at ff is
-       not built yet.
-     - fixed in dfe_phase; decision bench pending
+     - decision bench, rows r1_pattern_errors at every corner and hold_case_errors at ff, -40 C (inputs up
+       to 400 mV); lane bench at every corner, sampling where the eye is closed without the DFE
+     - met on the schematic: no decision lost in 18 at tt, ss (-40 C and 105 C) and ff, none in 18 in the
+       hold case, and the mux output settled within 610 ps (decision bench runs)
    * - R2
      - In rx_gain at ss, 1.71 V, -40 C, an NMOS follower with its body at vss leaves the transimpedance pair
        without headroom. The chain as first drawn needs about 1.9 V.
@@ -197,10 +197,11 @@ simulation or a charge count before it was taken. No limit was eased.
      - serious
      - Clock to mux output within 400 ps for 20 mV at ss, both temperature ends, with both latch inputs never
        low together.
-     - dac bench, rows decision_delay_schematic_ps and latch_double_low_cycles; the row decision_delay comes
-       with the drawn block
+     - dac bench, rows decision_delay_schematic_ps and latch_double_low_cycles; decision bench with both
+       phases running, whose row decision_delay comes with the drawn block
      - partly: no double-low cycle at any corner; 376 ps at ss, -40 C and 407 ps at ss, 105 C against the 400 ps
-       target (schematic); the delay row stands in signoff/pending
+       target (dac bench, schematic); with the select changing during the decision the decision bench gives
+       576 ps at ss, -40 C and 575 ps at ss, 105 C (schematic); the delay rows stand in signoff/pending
    * - L6
      - A lane bench run cost 1,670 to 2,425 CPU seconds a corner on the Sparse 1.3 solver.
      - serious

@@ -325,3 +325,55 @@ def mean_check(t, v_diff, t0, t1, swing, limit=1.0):
     """Pad mean check: passed only when pad_mean_share stays at or below `limit` percent."""
     share = pad_mean_share(t, v_diff, t0, t1, swing)
     return MeanCheck(share, limit, bool(share <= limit))
+
+
+# decisions against a clock
+
+def edges_near(t, clock, level, nominal, before, after):
+    """The one rising crossing of `level` by the clock within [n - before, n + after] of each nominal time n."""
+    rises = crossings(t, clock, level, rising=True)
+    found = []
+    for time in np.atleast_1d(np.asarray(nominal, dtype=float)):
+        near = rises[(rises >= time - before) & (rises <= time + after)]
+        if len(near) != 1:
+            raise MeasureError(f"{len(near)} rising clock crossings near {time:.6g} s, need one")
+        found.append(near[0])
+    return np.array(found)
+
+
+def settle_times(t, v, level, starts, within):
+    """Time from each start to the last crossing of `level` by v, either way, within `within`; nan where none."""
+    if not within > 0:
+        raise MeasureError(f"within must be positive, got {within}")
+    changes = np.sort(np.concatenate([crossings(t, v, level, rising=True), crossings(t, v, level, rising=False)]))
+    times = []
+    for start in np.atleast_1d(np.asarray(starts, dtype=float)):
+        if start < t[0] or start + within > t[-1]:
+            raise MeasureError(f"window {start:.6g} s + {within:.3g} s leaves the trace")
+        inside = changes[(changes > start) & (changes <= start + within)]
+        times.append(inside[-1] - start if len(inside) else np.nan)
+    return np.array(times)
+
+
+def logic_levels(t, v, times, vdd):
+    """Levels of v at `times` as 1, 0, or -1 where v lies within 10% of vdd of half supply."""
+    if not vdd > 0:
+        raise MeasureError(f"vdd must be positive, got {vdd}")
+    values = sample(t, v, times)
+    levels = (values > vdd / 2).astype(np.int8)
+    levels[np.abs(values - vdd / 2) < 0.1 * vdd] = -1
+    return levels
+
+
+def lost_decisions(sent, *readings):
+    """Count of sent bits that any reading, taken bit for bit, gives otherwise or leaves undecided."""
+    sent = check_bits(sent)
+    if not readings:
+        raise MeasureError("no reading to compare")
+    lost = np.zeros(sent.size, dtype=bool)
+    for reading in readings:
+        reading = np.asarray(reading)
+        if reading.shape != sent.shape:
+            raise MeasureError(f"a reading of {reading.size} levels for {sent.size} bits")
+        lost |= reading != sent
+    return int(lost.sum())

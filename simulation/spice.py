@@ -1,6 +1,7 @@
 import os
 import resource
 import subprocess
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -71,3 +72,10 @@ def run_ngspice(corner, name, text):
     if result.returncode != 0 or failed:
         raise SpiceError(f"ngspice failed in {name}: {failed[:3] or result.returncode}")
     return cpu
+
+
+def layout_given(configuration, cell):
+    """True once the configuration gives the cell a layout, so that signoff simulates its extraction."""
+    with open(configuration, "rb") as handle:
+        cells = tomllib.load(handle).get("cell", [])
+    return any(entry.get("name") == cell and entry.get("layout") for entry in cells)

@@ -6,8 +6,9 @@ import numpy as np
 import pytest
 
 from simulation.measure import (AlignmentError, MeasureError, UndecidedLevel, align_and_compare, crossings,
-                           digital_words, energy_per_bit, eye_h1_removed, mean_check, pad_mean_share,
-                           pulse_cursors, serialise, worst)
+                           digital_words, edges_near, energy_per_bit, eye_h1_removed, logic_levels,
+                           lost_decisions, mean_check, pad_mean_share, pulse_cursors, serialise,
+                           settle_times, worst)
 from model.prbs import prbs7, prbs9
 from simulation.stimulus import pwl_nrz
 from simulation.waveform import WaveformError
@@ -111,6 +112,84 @@ def test_digital_words_bad_input():
         digital_words(t, columns, [5e-9, 1e-9], VDD, 2e-9)
     with pytest.raises(MeasureError):
         digital_words(t, columns, [], VDD, 2e-9)
+
+
+# decisions against a clock
+
+def test_edges_near_finds_the_one_rise_by_each_nominal_time():
+    t = np.arange(0, 10e-9, 5e-12)
+    v = clock(t, 1e-9, 1.2e-9)
+    found = edges_near(t, v, VDD / 2, [2e-9, 5e-9], 0.1e-9, 0.4e-9)
+    assert found == pytest.approx([2.225e-9, 5.225e-9], abs=1e-15)
+
+
+@pytest.mark.parametrize("before, after", [(0.1e-9, 0.1e-9), (0.1e-9, 1.5e-9)])
+def test_edges_near_needs_exactly_one_rise(before, after):
+    t = np.arange(0, 10e-9, 5e-12)
+    with pytest.raises(MeasureError, match="rising clock crossings"):
+        edges_near(t, clock(t, 1e-9, 1.2e-9), VDD / 2, [2e-9], before, after)
+
+
+def output(t, changes):
+    """A logic trace that starts low and toggles at each time, with 20 ps ramps."""
+    v = np.zeros_like(t)
+    level = 0.0
+    for time in changes:
+        target = VDD - level
+        v = np.where(t >= time, level + (target - level) * np.clip((t - time) / 20e-12, 0, 1), v)
+        level = target
+    return v
+
+
+def test_settle_times_take_the_last_crossing_and_skip_quiet_windows():
+    t = np.arange(0, 6e-9, 1e-12)
+    v = output(t, [1.3e-9, 1.35e-9, 1.42e-9, 3.31e-9])
+    found = settle_times(t, v, VDD / 2, [1e-9, 3e-9, 4.5e-9], 1e-9)
+    assert found[0] == pytest.approx(0.43e-9, abs=1e-12)
+    assert found[1] == pytest.approx(0.32e-9, abs=1e-12)
+    assert np.isnan(found[2])
+
+
+def test_settle_times_bad_input():
+    t = np.arange(0, 3e-9, 1e-12)
+    v = output(t, [1.3e-9])
+    with pytest.raises(MeasureError):
+        settle_times(t, v, VDD / 2, [2.5e-9], 1e-9)
+    with pytest.raises(MeasureError):
+        settle_times(t, v, VDD / 2, [1e-9], 0.0)
+    v[100] = math.nan
+    with pytest.raises(WaveformError):
+        settle_times(t, v, VDD / 2, [1e-9], 1e-9)
+
+
+def test_logic_levels_with_undecided_samples():
+    t = np.arange(0, 5e-9, 10e-12)
+    v = VDD * np.interp(t, [0, 1e-9, 2e-9, 3e-9, 4e-9], [0.0, 0.35, 0.5, 0.65, 1.0])
+    assert logic_levels(t, v, [1e-9, 1.5e-9, 2e-9, 3e-9, 4e-9], VDD).tolist() == [0, -1, -1, 1, 1]
+    with pytest.raises(MeasureError):
+        logic_levels(t, v, [1e-9], 0.0)
+    with pytest.raises(WaveformError):
+        logic_levels(t, v, [6e-9], VDD)
+
+
+def test_lost_decisions_counts_each_bit_once():
+    sent = [1, 0, 0, 1, 1]
+    capture = np.array([1, 1, 0, 1, -1])
+    hold = np.array([1, 1, 0, 0, 1])
+    assert lost_decisions(sent, capture) == 2
+    assert lost_decisions(sent, hold) == 2
+    assert lost_decisions(sent, capture, hold) == 3
+    assert lost_decisions(sent, hold, capture) == 3
+    assert lost_decisions(sent, np.array(sent)) == 0
+
+
+def test_lost_decisions_bad_input():
+    with pytest.raises(MeasureError):
+        lost_decisions([1, 0, 1])
+    with pytest.raises(MeasureError):
+        lost_decisions([1, 0, 1], np.array([1, 0]))
+    with pytest.raises(ValueError):
+        lost_decisions([1, 2, 1], np.array([1, 0, 1]))
 
 
 def test_serialise_order():

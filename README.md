@@ -54,7 +54,7 @@ schematic transistors, and none from an extracted layout. Eye openings are ones'
 
 The ff lane fails with the codes that the logic trains on the model, and the slicer DACs miss their linearity,
 memory and delay rows. Every row that is not met, and every row, cell and fault of the specification that is not
-built yet (the slicer, decision and idle benches, the flow, the 2.5 Gb/s lane, the drawn dfe_phase and its faults),
+built yet (the slicer and idle benches, the flow, the 2.5 Gb/s lane, the drawn dfe_phase and its faults),
 stands in signoff/pending with its reason.
 
 The lane rows run the whole transistor lane (every block of the data path as schematic transistors, the channel
@@ -95,7 +95,7 @@ machine.
 |---|---|
 | analog/ | one leaf subcircuit a file, and rx_lane.spice, the lane top that the decks include |
 | channel/ | host_lane.spice, the host-lane channel model, and the script that plots it |
-| benches/ | ngspice decks and the command benches (lane.py with the model bench, frontend.py, dac.py, logic.py, coldstart.py, park.py) |
+| benches/ | ngspice decks and the command benches (lane.py with the model bench, frontend.py, dac.py, decision.py, logic.py, coldstart.py, park.py) |
 | model/ | the lane model: PRBS, superposition, peak-distortion analysis, budgets, error-rate estimate, parameter set and the word-level lane |
 | simulation/ | the ngspice runner, stimulus, waveform reading and measurements that the benches share |
 | rtl/ | rx_logic in SystemVerilog: word stage, sequencer, offset calibration, adaptation, PRBS7 checker, registers |

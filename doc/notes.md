@@ -396,6 +396,33 @@ Neither SR latch of any of the six slicers saw both inputs below half supply in 
 higher input stayed above 0.99 V. The six slicers took 1.58 mW at tt with h1 = 40 and dlev = 120 (0.88 to 2.70 mW
 over the corners run).
 
+### Decision delay with both phases running
+
+The decision bench runs both dfe_phase as rx_lane wires them on one slicer bus, each d loaded by a demux_1to4 and
+steering the other phase's mux. With a 20 mV input alternating on each phase and h1 at code 0, the mux output
+settles 427 ps after the buffered clock edge at tt, 576 ps at ss and -40 C, 575 ps at ss and 105 C and 339 ps at ff
+and -40 C (decision bench runs, schematic). That meets the specification's 700 ps on the schematic but misses the
+400 ps design target by more than the dac bench shows with its mux pinned by force.
+
+The worst edges are those on which the decision rises while the select changes. The other phase's retiming latch
+opens on this phase's rising edge, so its d reaches the select gates about 400 ps after the edge (ss, -40 C), when
+the SR latch outputs are still rising. The StrongARM outputs cross half supply about 110 ps after the edge, and the
+NOR latch then takes about 230 ps to raise q through its stacked PMOS pair, against about 160 ps to pull it low.
+The mux output first follows the old selection and crosses half supply at 576 ps. With the select steady, the same
+rising decision settles in 437 to 455 ps. A faster pull-up in the SR latch or a select that settles before the
+slicers resolve would shorten it.
+
+### Decision bench against a transparent retiming latch
+
+With h0 = 140 mV and h1 = 80 mV at the slicer input and the h1 code at 80 mV, the decision bench lost no decision in
+18 at tt, ss (-40 C and 105 C) and ff, and none in 18 in the hold case at ff (inputs up to 400 mV). To confirm that
+the check can fail, a copy of dfe_phase had its retiming latch held transparent (input gates always on, feedback
+gates always off), which is the mux alone that R1 of the design review found. At ff and -40 C the bench then lost
+4 of 18 decisions in the R1 section, R1's own 1, 0, 0 with the middle bit on phase B among them, and 4 of 18 in
+the hold case (decision bench run on the copy, schematic). In every one d was right when the demux captured it and had flipped halfway through its hold, where it steers the
+other phase's mux, so the bench reads d at both times. At tt an earlier version of the bench (a PRBS4 pattern) lost
+none on the same copy, because the next decision, its d and the select then take longer than the clock period.
+
 ### dac bench ran the machine out of memory
 
 In the first clean-clone run of the test command the dac bench failed at tt, ss and ff with ngspice killed (exit -9).
