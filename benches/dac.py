@@ -455,26 +455,30 @@ def ramp_threshold(waves, plan, first, last, vdd):
 
 
 def threshold_from_ramp(inputs, decisions):
-    """Input midway across the first 0 -> 1 change of a rising ramp.
+    """Middle and width of the band over which a rising ramp's decisions turn from 0 to 1.
 
-    A ramp that never changes gives the end it stayed beyond, a bound on the threshold.
+    Near its threshold a slicer may alternate for a few samples; the band runs from the first change to the last.
+    A ramp that never changes gives the end it stayed beyond, a bound on the threshold, and no band.
     """
     decisions = np.asarray(decisions, dtype=bool)
     if len(inputs) != len(decisions) or len(inputs) < 2:
         raise BenchError("ramp needs matching inputs and decisions")
+    inputs = np.asarray(inputs, dtype=float)
     if np.any(np.diff(inputs) <= 0):
         raise BenchError("ramp input does not rise")
-    changes = np.flatnonzero(np.diff(decisions.astype(int)) != 0)
-    if len(changes) > 3:
-        raise BenchError(f"ramp decisions change {len(changes)} times")
-    if decisions[0] and decisions[-1]:
-        return float(inputs[0])
-    if not decisions[0] and not decisions[-1]:
-        return float(inputs[-1])
-    if decisions[0]:
-        raise BenchError("ramp decisions fall from 1 to 0")
-    first = changes[0]
-    return float((inputs[first] + inputs[first + 1]) / 2)
+    if np.all(decisions):
+        return float(inputs[0]), 0.0
+    if not np.any(decisions):
+        return float(inputs[-1]), 0.0
+    if decisions[0] or not decisions[-1]:
+        raise BenchError("ramp decisions do not turn from 0 to 1")
+    first = np.flatnonzero(decisions)[0]
+    last = np.flatnonzero(~decisions)[-1]
+    low = (inputs[first - 1] + inputs[first]) / 2
+    high = (inputs[last] + inputs[last + 1]) / 2 if last > first else low
+    if high - low > (inputs[-1] - inputs[0]) / 2:
+        raise BenchError("ramp decisions alternate over half the ramp")
+    return float((low + high) / 2), float(high - low)
 
 
 def line_deviation(codes, thresholds):
@@ -563,13 +567,16 @@ def memory_figures(waves, schedules, steps, vdd):
         kind = plan.tracker.kind
         found = search_results(waves, plan)
         _, first, last = plan.ramps[0]
-        memory = {"slow": ramp_threshold(waves, plan, first, last, vdd),
+        slow, band = ramp_threshold(waves, plan, first, last, vdd)
+        # a band of alternating decisions on the slow ramp counts as spread of the threshold
+        memory = {"slow_low": slow - band / 2, "slow_high": slow + band / 2,
                   "fast": found["fast"], "ones": found["ones"], "zeros": found["zeros"]}
         step = steps[kind]
-        figures[f"ramp_memory_steps_{kind}"] = abs(memory["slow"] - memory["fast"]) / step
+        figures[f"ramp_band_steps_{kind}"] = band / step
+        figures[f"ramp_memory_steps_{kind}"] = max(abs(memory[end] - memory["fast"]) for end in ("slow_low", "slow_high")) / step
         figures[f"history_memory_steps_{kind}"] = abs(memory["ones"] - memory["zeros"]) / step
         figures[f"threshold_memory_steps_{kind}"] = (max(memory.values()) - min(memory.values())) / step
-    for name in ("ramp_memory_steps", "history_memory_steps", "threshold_memory_steps"):
+    for name in ("ramp_band_steps", "ramp_memory_steps", "history_memory_steps", "threshold_memory_steps"):
         figures[name] = max(figures[f"{name}_{kind}"] for kind in KINDS)
     return figures
 

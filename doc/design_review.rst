@@ -40,18 +40,26 @@ covers the case. A case whose part is not built yet is on signoff/pending.
      - A DAC unit current mirrored from iref gives a step that falls with the slicer gm, so a 6-bit h1 code
        reaches only 89 to 104 mV at ff, -40 C and a 7-bit dlev falls below the largest main cursor.
      - serious
-     - The DAC unit current comes from a replica of the slicer input pair. h1 has 7 bits and dlev 8 bits.
-     - dac bench code sweep at every corner (slicer P at h1 = 32 printed); rows h1_range and trim_range come
-       with the slicer bench
-     - open: the codes have 7 and 8 bits, but rx_bias still mirrors iref into ib_dac without the replica; the
-       dac bench gives 160 mV at h1 = 32 at tt and 76 mV at ss, 105 C (schematic)
+     - The threshold is the difference of two reference lines into a reference pair equal to the input pair,
+       so no gm enters the step. The lines hang from unit poly resistors and the unit current comes from a loop
+       in rx_bias that holds a quarter of vdd across twelve units of the same resistor, so the step is a fixed
+       fraction of vdd. h1 has 7 bits and dlev 8 bits.
+     - dac bench code sweep at every corner; lane bench DAC deck near the lane's codes; slicer bench rows
+       h1_range and trim_range
+     - fixed: data slicer step 2.33 mV at tt, 2.20 mV at ss and 2.46 mV at ff, error slicer h1 step within 3%
+       of the data slicers' (lane bench DAC decks, schematic)
    * - R4
      - The error slicer decides near dlev + h1, where its pair is compressed, so sign-sign LMS settles on an
        h1 code that cancels only 0.8 of h1.
      - serious
      - Threshold against code stays within half a step of a straight line over every slicer's whole range.
+       The reference pair sees the same compression as the input pair, so the balance holds at large
+       thresholds as long as both pairs stay out of saturation.
      - dac bench, row dac_linearity_steps (worst deviation from a least-squares line, every slicer type)
-     - open: 193 to 236 steps over the corners (dac bench, schematic); the row stands in signoff/pending
+     - partly: every slicer type stays within one step up to about 300 mV and the error slicers up to 600 mV;
+       the data slicers bend by 3.1 steps at 440 mV (h1 = 127 with offset 63) and the error slicers by up to
+       6 steps at 1 V (every code at its top), where the pairs saturate (dac bench, schematic); the row stands in
+       signoff/pending
    * - R5
      - Idle kept one clock buffer running beside an unlisted vcm divider, about 2.3 mW against 1.0 mW.
        Gating that buffer instead would stop the word clock.
@@ -172,18 +180,20 @@ simulation or a charge count before it was taken. No limit was eased.
      - DAC units carried 4.3 uA where 2 uA was planned, and units of different bits carried 3.69 to 4.33 uA,
        because the ib_dac diode and the bit switches differed from the unit.
      - serious
-     - Every bit is 2^k identical unit cells, each a unit with its own code and enable switch, and the ib_dac
-       diode is eight such cells with both switches closed.
-     - dac bench code sweep at every corner; the step tracking of R3 is still open
+     - Every bit is 2^k identical unit cells (unit, enable switch at its drain, two steering switches), and the
+       ib_dac diode is 256 such cells with their switches closed.
+     - dac bench code sweep at every corner
      - fixed by construction; the current of each bit was not measured on its own
    * - L3
      - vh could not drive the dump gates, so the DAC current flowed through the reset devices and the threshold
        depended on the input's history.
      - serious
-     - vh now comes from a follower. The steering nodes still follow the integration nodes down after each
-       decision and are only partly recharged in reset.
-     - dac bench, row threshold_memory_steps (slow and fast ramp, 16 ones, 16 zeros)
-     - open: at least 3.0 steps at tt and 11.1 at ss, 105 C (schematic); the row stands in signoff/pending
+     - The DAC current no longer reaches the integration nodes. It flows steadily into the reference lines,
+       whose difference drives the reference pair. A NOR SR latch behind inverters replaced the NAND latch,
+       whose state loaded rp and rn and gave 15 mV of hysteresis.
+     - dac bench, row threshold_memory_steps (slow and fast ramp, 16 ones, 16 zeros), at the error slicers'
+       trained dlev
+     - fixed at tt: 0.22 steps for the data slicers and 0.25 for the error slicers (dac bench, schematic)
    * - L4
      - rx_gain's common-mode amplifier drew about 0.42 mA in power-down because the outputs floated to vdd.
      - serious

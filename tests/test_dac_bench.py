@@ -43,7 +43,17 @@ def test_every_code_point_has_its_own_instance_and_clock_group():
 def test_ramp_threshold_between_the_samples_that_change():
     inputs = np.linspace(-4e-3, 4e-3, 33)
     decisions = inputs > 1.1e-3
-    assert dac.threshold_from_ramp(inputs, decisions) == pytest.approx(1.125e-3, abs=1e-9)
+    assert dac.threshold_from_ramp(inputs, decisions) == pytest.approx((1.125e-3, 0.0), abs=1e-9)
+
+
+def test_ramp_band_of_alternating_decisions_gives_its_middle_and_width():
+    inputs = np.linspace(-4e-3, 4e-3, 17)
+    decisions = inputs > 1.0e-3
+    decisions[np.isclose(inputs, 0.5e-3)] = True
+    decisions[np.isclose(inputs, 1.0e-3)] = False
+    middle, band = dac.threshold_from_ramp(inputs, decisions)
+    assert band == pytest.approx(1.0e-3, abs=1e-9)
+    assert middle == pytest.approx(0.75e-3, abs=1e-9)
 
 
 def test_ramp_without_one_clean_change_fails():
@@ -55,8 +65,8 @@ def test_ramp_without_one_clean_change_fails():
 
 def test_ramp_that_never_changes_gives_the_bound_it_stayed_beyond():
     inputs = np.linspace(-4e-3, 4e-3, 17)
-    assert dac.threshold_from_ramp(inputs, np.zeros(17, bool)) == pytest.approx(4e-3)
-    assert dac.threshold_from_ramp(inputs, np.ones(17, bool)) == pytest.approx(-4e-3)
+    assert dac.threshold_from_ramp(inputs, np.zeros(17, bool)) == pytest.approx((4e-3, 0.0))
+    assert dac.threshold_from_ramp(inputs, np.ones(17, bool)) == pytest.approx((-4e-3, 0.0))
 
 
 def test_ramp_that_falls_fails():
@@ -155,7 +165,7 @@ def test_ramp_threshold_reads_the_schedule_levels():
             window = (time >= plan.at(cycle)) & (time < plan.at(cycle + 1))
             decision[window] = 1.8
     waves = {"time": time, f"v(est_{tracker.name})": np.zeros_like(time), f"v({tracker.decision})": decision}
-    assert dac.ramp_threshold(waves, plan, first, last, 1.8) == pytest.approx(0.05125, abs=1e-6)
+    assert dac.ramp_threshold(waves, plan, first, last, 1.8) == pytest.approx((0.05125, 0.0), abs=1e-6)
 
 
 def test_power_from_the_mean_supply_current_over_the_slow_ramp():
