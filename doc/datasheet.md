@@ -184,42 +184,40 @@ tree. The aggressor cost misses 30% at tt and ff, where the specification sets n
 
 ## Slicers and bias
 
-Each StrongARM slicer has an NMOS input pair of 2 um, a NAND SR latch and two binary current DACs of 7 bits, one for
-h1 and one for its own offset. Every bit is 2^k identical unit cells, each a unit with its own code and enable
-switch, so every unit carries the same current. The DAC units run continuously while the clock runs and are steered
-to vdd during reset by dump devices whose gate level vh comes from a follower. Bits 0 to 5 sink from one
-integration node and bit 6 (weight -64 of an offset code) from the other. err_slicer adds an 8-bit dlev DAC and
-signs its h1 DAC with hsign. rx_bias mirrors iref into 50 uA for rx_ctle, 100 uA for rx_gain and the ib_dac gate
-line, whose diode is eight unit cells with both switches closed. In power-down it cuts the front-end branches at
-their drains while ib_dac keeps its charge. The replica of the slicer input pair that should set the DAC unit
-current is not built yet, so the step is not held over corners.
+Each slicer is a StrongARM with an NMOS input pair of 2 um and an equal reference pair, each pair on its own
+600 uA current-source tail behind a clock switch. The threshold is the difference of the reference pair's gate
+voltages, the reference lines refp and refn, so it does not depend on the pair's gain or on the common mode of
+either pair. Inverters on the regeneration nodes feed a NOR SR latch, which keeps the load on rp and rn the same
+whatever the latch holds.
 
-The dac bench (whole clean-clone run of the test command, schematic) finds each slicer's threshold by successive
-approximation at each code point on its own slicer instance, and runs a memory deck and a delay deck. The threshold
-is not yet a straight line of the code, and it depends on the input's history, so the rows dac_linearity_steps,
-threshold_memory_steps and decision_delay_schematic_ps stand in signoff/pending.
+Each reference line hangs from a unit poly resistor (res_high_po_0p69, 3.13 um, about 2 kohm) below a common-mode
+resistor, and binary current-steering DACs move unit currents between the two lines. A unit cell is a unit
+device on ib_dac, an enable switch at its drain and two steering switches, and bit k has 2^k cells. The sum of
+the currents on the two lines never changes, so their common mode stays near 0.64 of vdd, where rx_gain holds the
+slicer bus. A bank of fixed units centres code zero. A step is two unit currents through one resistor. dfe_phase
+has an h1 DAC and an offset DAC a slicer (offp and offn in two's complement, bit 6 steered the other way).
+err_slicer sums an 8-bit dlev DAC, an h1 DAC whose bits hsign inverts through pass-gate muxes, and its offset
+DAC. The DACs and the tail bias stop about 100 ns after the clock stops.
 
-| Figure (dac bench, schematic) | tt | ss, 105 C | ss, -40 C | ff, -40 C |
-|---|---|---|---|---|
-| slicer P step, least-squares line over the range (mV a code) | 3.51 | 1.25 | 1.19 | 5.09 |
-| worst deviation of any slicer type from its line (steps) | 212 | 198 | 236 | 193 |
-| threshold spread after slow and fast ramps, 16 ones, 16 zeros (steps, lower bound) | 3.0 | 11.1 | 7.1 | 2.5 |
-| buffered clock to mux output, 20 mV (ps) | 317 | 407 | 376 | 251 |
-| six slicers with their DACs (mW) | 1.58 | 0.99 | 0.88 | 2.70 |
-| cycles with both SR-latch inputs low | 0 | 0 | 0 | 0 |
+rx_bias holds a quarter of vdd across twelve units of the slicers' resistor with a small loop (PMOS input pair,
+1 pF), and copies that current eight times into the ib_dac diode of 256 unit cells, about 0.57 uA a unit at tt.
+The DAC step is then a fixed fraction of vdd at every corner and temperature. The loop keeps running in
+power-down, when the diode branch is cut and ib_dac keeps its charge. rx_bias also mirrors iref into 50 uA for
+rx_ctle and 100 uA for rx_gain, cut at their drains in power-down.
 
-The lane bench reads the steps near the codes that the lane uses, on a data slicer picked to P, one picked to N and an
-error slicer, each on its own rx_bias (lane bench runs, schematic).
-
-| Figure (lane bench DAC deck, schematic) | tt | ss | ff |
+| Figure (schematic) | tt | ss | ff |
 |---|---|---|---|
-| data slicer h1 step, codes 0 to 30 (mV a code) | 2.30 | 1.89 | 1.63 |
-| error slicer h1 step, codes 0 to 20 (mV a code) | 3.05 | 2.48 | 2.15 |
-| error slicer dlev step, codes 0 to 30 (mV a code) | 2.13 | 1.27 | 1.60 |
-| data slicer threshold at code zero (mV) | 8.95 | 5.30 | 12.64 |
+| data slicer h1 step near the lane's codes, lane bench DAC deck (mV a code) | 2.33 | 2.20 | 2.46 |
+| error slicer h1 and dlev steps, lane bench DAC deck (mV a code) | 2.38, 2.33 | 2.15, 2.20 | 2.37, 2.46 |
+| data slicer threshold at code zero, lane bench DAC deck (mV) | 0.27 | 0.33 | 0.22 |
 
-The h1 code means about 30% more on the error slicers than on the data slicers at every corner near these codes,
-although every slicer has the same h1 cell. The logic adapts h1 on the error slicers.
+The dac bench finds each slicer's threshold by successive approximation at each code point on its own slicer
+instance, runs a memory deck at one code (h1 = 40, and dlev = 72 on the error slicers), and the delay bench runs
+the decision delay deck. Every slicer type stays within one step of a line up to about 300 mV. The data slicers
+bend by about 3 steps at 440 mV (h1 = 127 with an offset code of 63), and the error slicers by up to 6 steps at
+1 V, where the pairs saturate, so dac_linearity_steps stands in signoff/pending. Near 260 mV error slicer A
+alternates over a band of about 2 mV of a slow ramp, which the memory figure counts as spread. The figures of a
+whole run are in the README.
 
 ## Clocking
 
