@@ -35,9 +35,9 @@ xm22 gate_stack enable vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 * driver chain
 xm23 stage1 gated_bar vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fanout of four
 xm24 stage1 gated_bar vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fanout of four
-xm25 stage2 stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fanout of four
-xm26 stage2 stage1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fanout of four
-xm27 ckout stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 47 ps rise (20 to 80 %) into 250 ff
-xm28 ckout stage2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=10 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 38 ps fall (20 to 80 %) into 250 ff
+xm25 stage2 stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fanout of four
+xm26 stage2 stage1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fanout of four
+xm27 ckout stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=10 mult=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 47 ps rise (20 to 80 %) into 250 ff
+xm28 ckout stage2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=10 mult=10 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 38 ps fall (20 to 80 %) into 250 ff
 
 .ends

@@ -53,40 +53,40 @@ xa0 up b0 u0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 xb0 down bb0 u0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
 xi1p bb1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit inverter
 xi1n bb1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter
-xu1 c1 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
-xe1 u1 en c1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
-xa1 up b1 u1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
-xb1 down bb1 u1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xu1 c1 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
+xe1 u1 en c1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xa1 up b1 u1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xb1 down bb1 u1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
 xi2p bb2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit inverter
 xi2n bb2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter
-xu2 c2 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
-xe2 u2 en c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
-xa2 up b2 u2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
-xb2 down bb2 u2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xu2 c2 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
+xe2 u2 en c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xa2 up b2 u2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xb2 down bb2 u2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
 xi3p bb3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit inverter
 xi3n bb3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter
-xu3 c3 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
-xe3 u3 en c3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
-xa3 up b3 u3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
-xb3 down bb3 u3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xu3 c3 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
+xe3 u3 en c3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xa3 up b3 u3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xb3 down bb3 u3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
 xi4p bb4 b4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit inverter
 xi4n bb4 b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter
-xu4 c4 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
-xe4 u4 en c4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
-xa4 up b4 u4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
-xb4 down bb4 u4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xu4 c4 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
+xe4 u4 en c4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xa4 up b4 u4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xb4 down bb4 u4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
 xi5p bb5 b5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit inverter
 xi5n bb5 b5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter
-xu5 c5 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
-xe5 u5 en c5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
-xa5 up b5 u5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
-xb5 down bb5 u5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xu5 c5 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
+xe5 u5 en c5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xa5 up b5 u5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xb5 down bb5 u5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
 xi6p bb6 b6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit inverter
 xi6n bb6 b6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter
-xu6 c6 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
-xe6 u6 en c6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
-xa6 up b6 u6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
-xb6 down bb6 u6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xu6 c6 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=64 mult=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
+xe6 u6 en c6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 mult=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xa6 up b6 u6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 mult=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xb6 down bb6 u6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 mult=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
 .ends
 
 .subckt dfe_sdac up down en b6 b5 b4 b3 b2 b1 b0 ib vdd vss
@@ -98,40 +98,40 @@ xa0 up b0 u0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 xb0 down bb0 u0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
 xi1p bb1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit inverter
 xi1n bb1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter
-xu1 c1 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
-xe1 u1 en c1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
-xa1 up b1 u1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
-xb1 down bb1 u1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xu1 c1 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
+xe1 u1 en c1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xa1 up b1 u1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xb1 down bb1 u1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
 xi2p bb2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit inverter
 xi2n bb2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter
-xu2 c2 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
-xe2 u2 en c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
-xa2 up b2 u2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
-xb2 down bb2 u2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xu2 c2 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
+xe2 u2 en c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xa2 up b2 u2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xb2 down bb2 u2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
 xi3p bb3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit inverter
 xi3n bb3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter
-xu3 c3 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
-xe3 u3 en c3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
-xa3 up b3 u3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
-xb3 down bb3 u3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xu3 c3 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
+xe3 u3 en c3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xa3 up b3 u3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xb3 down bb3 u3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
 xi4p bb4 b4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit inverter
 xi4n bb4 b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter
-xu4 c4 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
-xe4 u4 en c4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
-xa4 up b4 u4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
-xb4 down bb4 u4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xu4 c4 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
+xe4 u4 en c4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xa4 up b4 u4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xb4 down bb4 u4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
 xi5p bb5 b5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit inverter
 xi5n bb5 b5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter
-xu5 c5 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
-xe5 u5 en c5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
-xa5 up b5 u5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
-xb5 down bb5 u5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xu5 c5 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
+xe5 u5 en c5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xa5 up b5 u5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xb5 down bb5 u5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
 xi6p bb6 b6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit inverter
 xi6n bb6 b6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter
-xu6 c6 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
-xe6 u6 en c6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
-xa6 down b6 u6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
-xb6 up bb6 u6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xu6 c6 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=64 mult=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
+xe6 u6 en c6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 mult=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xa6 down b6 u6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 mult=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xb6 up bb6 u6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 mult=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
 .ends
 
 
@@ -146,10 +146,10 @@ xen2p dacen enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 
 xen2n dacen enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 80 ff of enable gates in 100 ps
 
 * tail bias, the current-source gate line of the slicer tails
-xtu tbe ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sixteen dac units, 9 ua
-xte tbg dacen tbe vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stops the tails with the dacs
+xtu tbe ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sixteen dac units, 9 ua
+xte tbg dacen tbe vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stops the tails with the dacs
 xtp tbg tbg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pmos diode
-xtm tb tbg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four copies, 37 ua
+xtm tb tbg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four copies, 37 ua
 xtd tb tb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, a quarter of a tail
 xtc tb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pf, holds the line against tail kicks
 
@@ -164,9 +164,9 @@ xcpp refpp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pf, holds the line aga
 xcnp refnp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matches xcpp
 xh1p refnp refpp dacen h1_6 h1_5 h1_4 h1_3 h1_2 h1_1 h1_0 ib_dac vdd vss dfe_dac
 xoffp refnp refpp dacen offp_6 offp_5 offp_4 offp_3 offp_2 offp_1 offp_0 ib_dac vdd vss dfe_sdac
-xmsp refnp vdd mp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=126 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ closed steering switch
-xmup cp ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=126 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ centres h1 and offp at code zero
-xmep mp dacen cp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=126 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xmsp refnp vdd mp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=126 mult=126 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ closed steering switch
+xmup cp ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=126 mult=126 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ centres h1 and offp at code zero
+xmep mp dacen cp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=126 mult=126 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
 
 * slicer n at -h1 + offn
 xsan inp inn refpn refnn ck tb spn snn qn vdd vss dfe_strongarm
@@ -177,9 +177,9 @@ xcpn refpn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pf, holds the line aga
 xcnn refnn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matches xcpn
 xh1n refpn refnn dacen h1_6 h1_5 h1_4 h1_3 h1_2 h1_1 h1_0 ib_dac vdd vss dfe_dac
 xoffn refnn refpn dacen offn_6 offn_5 offn_4 offn_3 offn_2 offn_1 offn_0 ib_dac vdd vss dfe_sdac
-xmsn refpn vdd mn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ closed steering switch
-xmun cn ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ centres -h1 and offn at code zero
-xmen mn dacen cn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xmsn refpn vdd mn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=128 mult=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ closed steering switch
+xmun cn ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=128 mult=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ centres -h1 and offn at code zero
+xmen mn dacen cn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=128 mult=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
 
 
 * select, force pins it to pick

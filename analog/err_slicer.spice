@@ -53,40 +53,40 @@ xa0 up b0 u0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 xb0 down bb0 u0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
 xi1p bb1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit inverter
 xi1n bb1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter
-xu1 c1 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
-xe1 u1 en c1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
-xa1 up b1 u1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
-xb1 down bb1 u1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xu1 c1 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
+xe1 u1 en c1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xa1 up b1 u1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xb1 down bb1 u1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
 xi2p bb2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit inverter
 xi2n bb2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter
-xu2 c2 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
-xe2 u2 en c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
-xa2 up b2 u2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
-xb2 down bb2 u2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xu2 c2 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
+xe2 u2 en c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xa2 up b2 u2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xb2 down bb2 u2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
 xi3p bb3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit inverter
 xi3n bb3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter
-xu3 c3 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
-xe3 u3 en c3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
-xa3 up b3 u3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
-xb3 down bb3 u3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xu3 c3 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
+xe3 u3 en c3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xa3 up b3 u3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xb3 down bb3 u3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
 xi4p bb4 b4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit inverter
 xi4n bb4 b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter
-xu4 c4 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
-xe4 u4 en c4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
-xa4 up b4 u4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
-xb4 down bb4 u4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xu4 c4 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
+xe4 u4 en c4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xa4 up b4 u4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xb4 down bb4 u4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
 xi5p bb5 b5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit inverter
 xi5n bb5 b5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter
-xu5 c5 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
-xe5 u5 en c5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
-xa5 up b5 u5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
-xb5 down bb5 u5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xu5 c5 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
+xe5 u5 en c5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xa5 up b5 u5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xb5 down bb5 u5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
 xi6p bb6 b6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit inverter
 xi6n bb6 b6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter
-xu6 c6 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
-xe6 u6 en c6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
-xa6 up b6 u6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
-xb6 down bb6 u6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xu6 c6 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=64 mult=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
+xe6 u6 en c6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 mult=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xa6 up b6 u6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 mult=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xb6 down bb6 u6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 mult=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
 .ends
 
 .subckt err_sdac up down en b6 b5 b4 b3 b2 b1 b0 ib vdd vss
@@ -98,40 +98,40 @@ xa0 up b0 u0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 xb0 down bb0 u0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
 xi1p bb1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit inverter
 xi1n bb1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter
-xu1 c1 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
-xe1 u1 en c1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
-xa1 up b1 u1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
-xb1 down bb1 u1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xu1 c1 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
+xe1 u1 en c1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xa1 up b1 u1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xb1 down bb1 u1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
 xi2p bb2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit inverter
 xi2n bb2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter
-xu2 c2 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
-xe2 u2 en c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
-xa2 up b2 u2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
-xb2 down bb2 u2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xu2 c2 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
+xe2 u2 en c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xa2 up b2 u2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xb2 down bb2 u2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
 xi3p bb3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit inverter
 xi3n bb3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter
-xu3 c3 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
-xe3 u3 en c3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
-xa3 up b3 u3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
-xb3 down bb3 u3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xu3 c3 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
+xe3 u3 en c3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xa3 up b3 u3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xb3 down bb3 u3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
 xi4p bb4 b4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit inverter
 xi4n bb4 b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter
-xu4 c4 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
-xe4 u4 en c4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
-xa4 up b4 u4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
-xb4 down bb4 u4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xu4 c4 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
+xe4 u4 en c4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xa4 up b4 u4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xb4 down bb4 u4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
 xi5p bb5 b5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit inverter
 xi5n bb5 b5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter
-xu5 c5 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
-xe5 u5 en c5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
-xa5 up b5 u5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
-xb5 down bb5 u5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xu5 c5 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
+xe5 u5 en c5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xa5 up b5 u5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xb5 down bb5 u5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
 xi6p bb6 b6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit inverter
 xi6n bb6 b6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit inverter
-xu6 c6 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
-xe6 u6 en c6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
-xa6 down b6 u6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
-xb6 up bb6 u6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xu6 c6 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=64 mult=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cells as the bias diode
+xe6 u6 en c6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 mult=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xa6 down b6 u6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 mult=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xb6 up bb6 u6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 mult=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
 .ends
 
 
@@ -192,10 +192,10 @@ xhf6n g_6 hsignb h1b_6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 xhf6p g_6 hsign h1b_6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes h1b with hsign low
 
 * tail bias, the current-source gate line of the slicer tails
-xtu tbe ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sixteen dac units, 9 ua
-xte tbg dacen tbe vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stops the tails with the dacs
+xtu tbe ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sixteen dac units, 9 ua
+xte tbg dacen tbe vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stops the tails with the dacs
 xtp tbg tbg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pmos diode
-xtm tb tbg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four copies, 37 ua
+xtm tb tbg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four copies, 37 ua
 xtd tb tb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, a quarter of a tail
 xtc tb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pf, holds the line against tail kicks
 
@@ -218,19 +218,19 @@ xcn refn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matches xcp
 xdlev refn refp dacen dlev_6 dlev_5 dlev_4 dlev_3 dlev_2 dlev_1 dlev_0 ib_dac vdd vss err_dac
 xd7p dlevb_7 dlev_7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ bit inverter
 xd7n dlevb_7 dlev_7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bit inverter
-xad7 refn dlev_7 md7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
-xbd7 refp dlevb_7 md7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
-xud7 cd7 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dlev bit 7
-xed7 md7 dacen cd7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xad7 refn dlev_7 md7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=128 mult=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xbd7 refp dlevb_7 md7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=128 mult=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xud7 cd7 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=128 mult=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dlev bit 7
+xed7 md7 dacen cd7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=128 mult=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
 xh1 refn refp dacen g_6 g_5 g_4 g_3 g_2 g_1 g_0 ib_dac vdd vss err_dac
 xoff refn refp dacen off_6 off_5 off_4 off_3 off_2 off_1 off_0 ib_dac vdd vss err_sdac
-xsma refn vdd mma vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=254 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
-xuma cma ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=254 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ centres dlev at code zero
-xema mma dacen cma vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=254 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
-xamh refn hsign mmh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=127 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
-xbmh refp hsignb mmh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=127 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
-xumh cmh ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=127 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ centres h1 at code zero
-xemh mmh dacen cmh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=127 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xsma refn vdd mma vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=254 mult=254 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xuma cma ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=254 mult=254 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ centres dlev at code zero
+xema mma dacen cma vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=254 mult=254 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
+xamh refn hsign mmh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=127 mult=127 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xbmh refp hsignb mmh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=127 mult=127 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering, one per unit cell
+xumh cmh ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=127 mult=127 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ centres h1 at code zero
+xemh mmh dacen cmh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=127 mult=127 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
 
 * inverse clock
 xckp ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the enable recharge gate

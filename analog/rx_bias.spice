@@ -40,7 +40,7 @@ xrr8 r8 r9 vss sky130_fd_pr__res_high_po_0p69 l=3.13 $ twelve units of the slice
 xrr9 r9 r10 vss sky130_fd_pr__res_high_po_0p69 l=3.13 $ twelve units of the slicer reference resistor
 xrr10 r10 r11 vss sky130_fd_pr__res_high_po_0p69 l=3.13 $ twelve units of the slicer reference resistor
 xrr11 r11 vss vss sky130_fd_pr__res_high_po_0p69 l=3.13 $ twelve units of the slicer reference resistor
-xdcm dcm og vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight copies of xrp, 150 ua for the diode
+xdcm dcm og vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight copies of xrp, 150 ua for the diode
 
 * dac unit gate line
 * The diode is 256 dac unit cells, each a unit with its steering and enable switches closed. In power
@@ -48,8 +48,8 @@ xdcm dcm og vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 
 xdcs dd pd dcm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, 150 ua
 xdgn dd pdb ib_dac vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ closes the diode while running
 xdgp dd pd ib_dac vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ closes the diode while running
-xds dd vdd du vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=256 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as a closed steering switch
-xdu dc ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=256 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 256 dac unit cells, stiff against the enable kick of 3,300 units
-xde du pdb dc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=256 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as a closed enable switch
+xds dd vdd du vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=256 mult=256 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as a closed steering switch
+xdu dc ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=256 mult=256 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 256 dac unit cells, stiff against the enable kick of 3,300 units
+xde du pdb dc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=256 mult=256 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as a closed enable switch
 xdc ib_dac vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf, holds the line
 .ends
