@@ -71,3 +71,87 @@ def run_ngspice(corner, name, text):
     if result.returncode != 0 or failed:
         raise SpiceError(f"ngspice failed in {name}: {failed[:3] or result.returncode}")
     return cpu
+
+
+class Session:
+    """One ngspice process in pipe mode, driven a few commands at a time.
+
+    A bench that picks its next stimulus from the last decision runs its whole search in one process, so the
+    mismatch drawn at the start holds for every decision.
+    """
+
+    def __init__(self, corner, name, text):
+        self.folder = corner.folder
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
+        (self.folder / f"{name}.sp").write_text(text)
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.batches = 0
+        self.before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.command("set noaskquit", "set nomoremode")
+
+    def command(self, *lines):
+        """Runs the lines and returns what ngspice printed for them."""
+        self.batches += 1
+        marker = f"batch {self.batches} done"
+        try:
+            self.process.stdin.write("\n".join(lines) + f"\necho {marker}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SpiceError(f"ngspice stopped before batch {self.batches}") from None
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(output))
+                raise SpiceError(f"ngspice stopped in batch {self.batches}: {lines[:2]}")
+            if line.strip() == marker:
+                break
+            output.append(line)
+        self.log.write("".join(output))
+        check_batch(output, lines)
+        return [line.rstrip("\n") for line in output]
+
+    def measure(self, name, text):
+        """Runs one meas command and returns its value; a measure that fails raises."""
+        output = self.command(f"meas tran {name} {text}")
+        values = [line.split("=", 1)[1] for line in output
+                  if line.split("=", 1)[0].strip().lower() == name.lower() and "=" in line]
+        if len(values) != 1:
+            raise SpiceError(f"measure {name} ({text}) gave no value")
+        try:
+            return float(values[0].split()[0])
+        except (ValueError, IndexError):
+            raise SpiceError(f"measure {name} ({text}) printed {values[0].strip()!r}") from None
+
+    def close(self):
+        """Ends ngspice and returns the CPU seconds that it took."""
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        rest = self.process.stdout.read()
+        self.log.write(rest)
+        self.log.close()
+        code = self.process.wait()
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - self.before
+        if code != 0:
+            raise SpiceError(f"ngspice ended with code {code}")
+        return cpu
+
+
+def check_batch(output, lines):
+    """Raises on an error line, or on an interrupt that no stop point explains.
+
+    The first stop of a transient can repeat a note left by the operating point's gmin stepping ("too
+    many iterations without convergence") in place of "pause requested", so a stop is recognised by its
+    own line.
+    """
+    text = [line.strip().lower() for line in output]
+    failed = [line for line in text if line.startswith(("error", "fatal")) or "timestep too small" in line]
+    interrupts = sum("simulation interrupted" in line for line in text)
+    pauses = sum("condition met: stop" in line for line in text)
+    if failed or interrupts != pauses:
+        raise SpiceError(f"ngspice failed on {lines[:2]}: {failed[:3] or 'interrupted without a stop point'}")

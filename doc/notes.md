@@ -404,6 +404,72 @@ the kernel's out-of-memory killer stopped it. The linearity instances now run in
 on one time grid, about 1.8 GB each. Each deck has its own rx_bias, so fewer instances share an ib_dac line than
 before, and the thresholds can differ a little from the single deck's.
 
+### Slicer bench
+
+The slicer bench (benches/slicer.py) measures both slicers of one dfe_phase, schematic, driven as in the lane:
+inputs through 50 ohm at 0.64 vdd, the clock from a clk_buf fed through 50 ohm with 50 ps edges, ib_dac from an
+rx_bias on 20 uA, and every code through 1 kohm. A whole sample runs in one ngspice process in pipe mode, so the
+mismatch drawn at its start holds for every decision. The bench stops the transient once a clock cycle, reads d,
+and sets the input or the codes for the cycle after next, with P on even and N on odd cycles. Thresholds are
+searched by successive approximation to 0.25 mV. The offset code is trimmed by successive approximation at zero
+input, as the calibration logic does, and the trimmed threshold is then searched again. The run without mismatch
+also measures the offset code's moves at h1 = 0 and at the h1 code nearest 100 mV, and the h1 full scale. The
+table gives the runs of `signoff sim signoff/imaro.toml slicer --corner CORNER --samples 30`. Sigma is the RMS of
+the 60 offsets (P and N) about zero.
+
+| Corner | Untrimmed offset, worst / sigma (mV) | Trimmed offset, worst / sigma (mV) | Samples over 10 mV | Trim range (mV) | h1 range (mV) |
+|---|---|---|---|---|---|
+| tt | 128.1 / 42.9 | 37.1 / 5.9 | 3 | 149.1 | 310.2 |
+| ss | 128.1 / 39.1 | 28.6 / 5.6 | 2 | 134.0 | 277.2 |
+| ff | 129.4 / 46.3 | 53.1 / 9.9 | 6 | 151.1 | 312.2 |
+
+The h1 step is 2.44 mV a code at tt, 2.19 mV at ss and 2.46 mV at ff, so the h1 code nearest 100 mV is 41, 46
+and 41.
+
+### Trimmed offset at the carries of the offset code
+
+offset_after_trim is missed at every corner (table above). In the worst samples the trim ends next to a carry of
+the offset code, most often between codes 0 and -1, where bit 6 takes over from bits 0 to 5. In tt sample 7 the
+threshold of slicer P is +5.9 mV at code 0 and about -37 mV at code -1, a jump of about 17 steps. The successive
+approximation keeps the last code below zero, as the calibration logic does, and leaves -37 mV.
+
+The jump comes from the way the cells declare their unit groups. Every DAC bit (and the centring group, the tail
+bias and the clock buffer) is one instance with m = 2^k, and none gives mult. The kit's models draw the threshold
+mismatch once an instance, scaled by 1/sqrt(l w mult), so a bit of 64 units carries the mismatch of one unit on
+all 64, eight times the sigma of 64 separate units. In tt sample 1 the reference lines of both slicers stood 52
+and 53 mV apart at code zero, and 3.6 and 2.2 mV with mult = m added in a copy of the netlist (8 ns transient runs,
+schematic). With the same copy the worst samples trimmed to 1.1 mV (tt sample 7), 4.4 mV (ff sample 7), 1.6 mV
+(ss sample 20), 1.1 mV (tt sample 14) and 2.1 mV (ff sample 16), against 37.1, 53.1, 28.6, 15.1 and 33.6 mV. The
+cells keep m alone, so the row stands in signoff/pending. The fix is to give every multiplied device mult equal to
+its m, in dfe_phase, err_slicer, rx_bias and clk_buf.
+
+### Thresholds that followed the time step
+
+The first runs of the slicer bench used the trapezoidal rule with a 25 ps largest step, as the dac and lane decks
+do. Against a 5 ps run the thresholds of one mismatch sample (tt, seed 1) moved by up to 1.5 mV near zero, and at
+h1 = 127 the nominal threshold read 380 and 400 mV (P and N) against 309 and 311 mV. Gear integration at 25 ps
+came within 2 mV near zero and read 319 and 324 mV at h1 = 127. A 10 ps step stays within 0.25 mV of the 5 ps
+run near zero and within 1.5 mV at h1 = 127, and the bench uses it. The near-threshold decision of the StrongARM
+needs the small step, not the settling of the reference lines. The DAC curves of the dac and lane benches, which
+still run 25 ps, were not rerun.
+
+### Metastable decision of the symmetric slicer
+
+Without mismatch the two halves of a slicer are equal, so its threshold at code zero is exactly zero, and the first
+test of the search and the first trim trial sit on it. At ss the first nominal run stopped because d read 1.29 V
+(0.76 vdd) 1.3 ns after the edge. The bench now takes such a decision by its nearer rail, counts it as
+slow_decisions, and fails a search whose slow decision lies more than 0.25 mV from its result.
+
+### Slicer bench CPU
+
+A mismatch sample took 29.5 to 72 CPU seconds (mean 45 to 50 at each corner), against 10 s in the plan. The spread
+follows the load on the machine (about 30 s with few other runs). Every decision costs one clock cycle of dfe_phase,
+clk_buf and rx_bias (about 360 MOSFETs) at the 10 ps step, and a sample needs 77 to 104 cycles: 11 tests a slicer
+at code zero, six trim trials of six cycles each, and 7 tests a slicer at the trimmed code (11 more where that
+search ends at its 16 mV edge). The run without mismatch also measures the ranges, 241 cycles in all (130 to 142 s). d carries
+20 fF of wire and no demux_1to4, which made a cycle over 40% dearer (20 ns probe runs, tt) and does not load the
+slicers.
+
 ## Clocking
 
 ### clk_buf output stage too weak for the estimated load
