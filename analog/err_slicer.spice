@@ -22,6 +22,7 @@ xrstp rp ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xrstn rn ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets within the low half period
 xrstsp sp ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets the integration node fully, 0.25 steps of memory against 0.65 at w = 1
 xrstsn sn ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xrstsp
+xeqs sp ck sn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equalises sp and sn in reset, so no decision leaves a difference behind
 * buffers keep the load on rp and rn the same whatever the latch holds
 * A nand latch on rp and rn loaded them by its state and gave the threshold 15 mV of hysteresis.
 xbpp rpb rp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum, equal load on rp

@@ -220,3 +220,80 @@ simulation or a charge count before it was taken. No limit was eased.
      - lane bench figure lane_cpu_per_bit_s
      - partly: 1.09 CPU seconds a simulated bit at tt with few other runs on the machine (lane deck 350 s),
        but 1.80 in a whole clean-clone run of the test command, where every bench shares the eight cores
+
+Review of the reference-line slicers
+------------------------------------
+
+The slicers were redrawn with reference pairs and reference lines (notes, Slicer thresholds from reference
+lines). The change was reviewed like the plan, by a reviewer who had no part in it and got only the
+requirements and the three netlists (dfe_phase, err_slicer, rx_bias at an intermediate version with 300 uA
+error-slicer tails). The reviewer ran about 350 schematic simulations at tt, ss and ff, both temperature ends,
+and reported seven faults, each with its failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - S1
+     - At h1 + offset code 70 the data slicer alternates over a band of 5.5 mV at tt (6.5 mV at ss, -40 C),
+       because sp and sn are still 30 mV below vdd at the clock edge and differ by 2.5 to 3 mV with the last
+       decision.
+     - serious
+     - Reset devices of w = 2 on sp and sn and a PMOS equaliser between them, in both cells; the reviewer's
+       copy with these showed no band at tt and ss, -40 C.
+     - dac bench memory deck (row threshold_memory_steps), slow ramp band counted as spread
+     - fixed in the cells; see the row's figures
+   * - S2
+     - The DAC step moved by -10.4% at ss, -40 C and +12.8% at ff, 105 C from tt, against the 10% aim. The
+       step is vdd/768 by design (5% with the supply), the copy device of rx_bias ran at 0.34 V against 1.28 V
+       of drain on the replica device, and the loop's tail was in triode at ss, -40 C.
+     - serious
+     - Replica and copy devices at l = 4, and a low-threshold input pair in the loop. The step over the unit
+       resistor is then 0.96 to 0.98 of vdd/768 at every corner (operating point of rx_bias).
+     - lane bench DAC deck at every corner; slicer bench h1_range
+     - partly: the supply's 5% stays by design; the threshold gain of S4 adds to it
+   * - S3
+     - A code meant 2.73 mV on the data slicers and 2.50 mV on the error slicers at ff, 105 C, so adaptation
+       over-cancels h1 by about 9 mV at 100 mV.
+     - serious
+     - The error slicer's StrongARM is now equal to the data slicers' (2 um pairs, 600 uA tails), so both
+       have the same threshold gain and sample at the same instant.
+     - lane bench, error-slicer and data-slicer steps of the DAC deck; row error_slicer_polarity
+     - fixed in the cells; not rerun by the reviewer
+   * - S4
+     - The reference lines sit 46 mV below to 13 mV above the bus common mode over the corners, and the tail
+       devices fall into triode within 75 ps of the clock edge, so the threshold gain reaches 1.09 at ff,
+       105 C (1.011 with the bus moved onto the lines).
+     - moderate
+     - Not fixed. The lines' common mode is a fixed fraction of vdd like rx_gain's reference, but the
+       loop and resistor drops differ.
+     - dac bench code sweep; lane bench DAC deck
+     - open
+   * - S5
+     - Devices multiplied by m carried the mismatch of one unit, because the kit scales mismatch by its own
+       mult parameter. Line offset sigma was 22 mV against 6.3 mV.
+     - serious
+     - mult equal to m on every multiplied device of every cell.
+     - slicer bench mismatch run (rows offset_after_trim, offset_before_trim)
+     - fixed
+   * - S6
+     - A unit of w 0.42, l 1 has 14% current sigma, so the h1 DAC's midscale step has a sigma of 1.9 steps and
+       can be non-monotonic.
+     - moderate
+     - Not fixed. A unit of w 1, l 4 would give about 0.6 steps at about ten times the unit area and gate
+       load on ib_dac.
+     - slicer bench mismatch run
+     - open
+   * - S7
+     - The six slicers take 4.81 mW at tt, against the plan's 3.0 mW. The static line and tail-bias currents
+       alone are 3.8 mW.
+     - moderate
+     - Not fixed; energy per bit stays under the specification's 28 pJ.
+     - lane bench, row energy_per_bit
+     - open
