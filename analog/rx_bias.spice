@@ -27,7 +27,7 @@ xo2 om vrep ot vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 xo3 om om vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
 xo4 og om vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load, output side
 xoc og vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pf, dominant pole of the loop
-xrp vrep og vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ about 19 ua into the replica, long against the drain difference to xdcm
+xrp vrep og vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 19 ua into the replica
 xrr0 vrep r1 vss sky130_fd_pr__res_high_po_0p69 l=3.13 $ twelve units of the slicer reference resistor
 xrr1 r1 r2 vss sky130_fd_pr__res_high_po_0p69 l=3.13 $ twelve units of the slicer reference resistor
 xrr2 r2 r3 vss sky130_fd_pr__res_high_po_0p69 l=3.13 $ twelve units of the slicer reference resistor
@@ -40,7 +40,7 @@ xrr8 r8 r9 vss sky130_fd_pr__res_high_po_0p69 l=3.13 $ twelve units of the slice
 xrr9 r9 r10 vss sky130_fd_pr__res_high_po_0p69 l=3.13 $ twelve units of the slicer reference resistor
 xrr10 r10 r11 vss sky130_fd_pr__res_high_po_0p69 l=3.13 $ twelve units of the slicer reference resistor
 xrr11 r11 vss vss sky130_fd_pr__res_high_po_0p69 l=3.13 $ twelve units of the slicer reference resistor
-xdcm dcm og vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=8 mult=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ eight copies of xrp, 150 ua for the diode
+xdcm dcm og vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight copies of xrp, 150 ua for the diode; at l = 4 the loop took over 50 ns to recover from the kicks through its drain
 
 * dac unit gate line
 * The diode is 256 dac unit cells, each a unit with its steering and enable switches closed. In power

@@ -254,10 +254,12 @@ and reported seven faults, each with its failing case.
        step is vdd/768 by design (5% with the supply), the copy device of rx_bias ran at 0.34 V against 1.28 V
        of drain on the replica device, and the loop's tail was in triode at ss, -40 C.
      - serious
-     - Replica and copy devices at l = 4, and a low-threshold input pair in the loop. The step over the unit
-       resistor is then 0.96 to 0.98 of vdd/768 at every corner (operating point of rx_bias).
+     - A low-threshold input pair keeps the loop's tail out of triode. The step over the unit resistor is then
+       0.93 to 0.97 of vdd/768 at every corner (operating point of rx_bias). Replica and copy devices at l = 4
+       brought that to 0.96 to 0.98 but slowed the loop, so the thresholds drifted by over 10 mV in the first
+       60 ns of the dac bench's memory deck, and they stay at l = 1.
      - lane bench DAC deck at every corner; slicer bench h1_range
-     - partly: the supply's 5% stays by design; the threshold gain of S4 adds to it
+     - partly: the supply's 5% stays by design, and the threshold gain of S4 adds to it
    * - S3
      - A code meant 2.73 mV on the data slicers and 2.50 mV on the error slicers at ff, 105 C, so adaptation
        over-cancels h1 by about 9 mV at 100 mV.
