@@ -389,6 +389,18 @@ pairs leave their linear range near 300 mV; with w = 1 pairs it stays within 1 s
 and bends by 2.2 to 5 steps only at 1 V (every code at its top). At dlev = 120 with h1 = 40, about 370 mV, error
 slicer A alternates over 3 mV of a slow ramp; at the lane's trained level (about 260 mV) it does not.
 
+A review of the cells (design review, S1 to S7) found three more faults that simulation showed. The integration
+nodes were not fully reset, so a decision left up to 3 mV between sp and sn and the data slicer alternated over a
+5.5 mV band at code 70; reset devices of w = 2 and an equaliser fixed it. Devices multiplied by m carried the
+mismatch of one unit, because the kit scales mismatch by its own mult parameter; every multiplied device now
+carries mult = m, and the slicer bench's worst trimmed offset at ff fell from 53.1 mV to 4.1 mV (30 samples,
+schematic). The copy device of rx_bias ran at 0.34 V of drain against 1.28 V on the replica; replica and copy at
+l = 4 held the step within 2% of vdd/768, but the loop then recovered so slowly from the kicks through the copy
+device that the thresholds of the memory deck drifted by over 10 mV in 60 ns, so both went back to l = 1. The
+error slicer got the data slicers' StrongARM, because its narrower pairs on smaller tails sampled about 40 ps
+later: at ss three error-slicer decisions on steep transitions disagreed with the bus sampled at the data
+slicers' instant, and none did afterwards (lane bench runs, schematic).
+
 The decision delay at ss rose from 407 ps to 601 ps with 150 uA tails and fell to 476 ps with 600 uA tails, still
 above the 400 ps target. The reference lines took 0.1 pF or 0.2 pF with the same result, and 0.2 pF was kept.
 
