@@ -3,7 +3,7 @@ VENV := $(CURDIR)/.venv
 export PATH := $(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff pending lane channel venv clean
+.PHONY: all test pytest layout signoff pending lane channel venv clean
 
 all: test
 
@@ -18,6 +18,10 @@ test: venv pytest signoff pending
 
 pytest:
 	python3 -m pytest -q
+
+layout:
+	@test -n "$(PYTHON_EXE)" || { echo "layout: PYTHON_EXE must name a python with the klayout module" >&2; exit 1; }
+	$(PYTHON_EXE) layout/dfe_phase.py
 
 signoff:
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done

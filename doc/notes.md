@@ -404,6 +404,25 @@ slicers' instant, and none did afterwards (lane bench runs, schematic).
 The decision delay at ss rose from 407 ps to 601 ps with 150 uA tails and fell to 476 ps with 600 uA tails, still
 above the 400 ps target. The reference lines took 0.1 pF or 0.2 pF with the same result, and 0.2 pF was kept.
 
+### Drawn dfe_phase misses the decision delay at the slow corner
+
+From the clock edge at the block to the mux output turning to the right decision for a 20 mV input, the extracted
+dfe_phase (layout/dfe_phase.py, Magic, capacitance only) takes 945.55 ps at ss and 105 C and 935.98 ps at -40 C
+against 700 ps (phase_delay bench, extracted layout). In the same bench the schematic takes 596.81 and 542.53 ps. At
+ss the mux output arrives after the retiming latch has closed, and d misses 6 of 10 decisions. At tt the extracted
+block takes 696.8 ps at -40 C and 723.01 ps at 105 C, and at ff 498.03 and 538.35 ps, with no miss at d.
+
+The cause is wiring capacitance on the decision path. With every wiring capacitor of the extracted netlist removed,
+the ss, 105 C run takes 634.46 ps. In the first drawing the mux sat in the middle of a 31 um logic row between the
+two strongarms: qp carried 5.7 fF of wiring and the path of slicer n was longer than that of slicer p. The mux now
+stands between the two latches with the select, latch storage and enable gates in a row above them, and sp and sn
+rise straight from the pairs to their reset devices. That brought qp and qn to about 4 fF and the slow corner from
+about 956 to 945.55 ps. Halving every wiring capacitor of the first extraction still left about 800 ps, so the
+layout alone cannot reach 700 ps. The nor latch (1.68 um stacked pmos pulling q up) and the mux gates (0.84 um) need
+stronger devices in analog/dfe_phase.spice; the row stands in signoff/pending until then.
+
+## Clocking
+
 ### Decision delay and the SR latch inputs
 
 For a 20 mV input alternating about the threshold at code 0, the mux output of dfe_phase follows the buffered clock
