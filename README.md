@@ -22,11 +22,11 @@ one-tap loop-unrolled DFE.
 
 ## Results
 
-Figures marked CI come from a whole clean-clone run of the test command on this tree with the slicer cells before
-their last two changes (DAC time-outs and the error_slicer_polarity pending row aside, the same tree), stopped before
-the model, dac and slicer benches had finished; the other figures come from single-bench runs (`signoff sim`) of the
-same cells, as marked. Lane figures are from schematic transistors with the channel model, model figures from the
-model on block simulations of schematic transistors, and none from an extracted layout.
+Figures marked CI come from a whole clean-clone run of the test command on this tree's cells and benches, with
+the earlier, shorter bench time-outs, read before the model, dac and slicer benches had finished. The other
+figures come from single-bench runs (`signoff sim`) of the same cells unless marked. Lane figures are from
+schematic transistors with the channel model, model figures from the model on block simulations of schematic
+transistors, and none from an extracted layout.
 
 | Row or figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -39,14 +39,14 @@ model on block simulations of schematic transistors, and none from an extracted 
 | error_slicer_polarity, clear mismatches / judged | 0 | 0 / 191 | 1 / 197 | 0 / 193 | lane bench, schematic (tt, ss CI) |
 | trained h1 and dlev codes | | 52, 67 | 61, 84 | 37, 56 | logic on the model (tt, ss CI) |
 | data slicer h1 step near the lane's codes (mV a code) | | 2.33 | 2.20 | 2.46 | lane bench DAC deck, schematic |
-| offset_after_trim, worst of 30 samples (mV) | at most 10 | | | 4.1 | slicer bench, schematic, single run |
-| offset_before_trim, worst of 30 samples (mV) | reported | | | 61.1 | slicer bench, schematic, single run |
-| trim_range / h1_range (mV) | at least 50 / 100 | 149 / 310 | 134 / 277 | 151 / 311 | slicer bench, schematic |
+| offset_after_trim, worst of 30 samples (mV) | at most 10 | | | 4.1 | slicer bench, schematic, single run before the equaliser |
+| offset_before_trim, worst of 30 samples (mV) | reported | | | 61.1 | slicer bench, schematic, single run before the equaliser |
+| trim_range / h1_range (mV) | at least 50 / 100 | 149 / 310 | 134 / 277 | 151 / 311 | slicer bench, schematic, single runs before the equaliser |
 | r1_pattern_errors, decisions lost in 18 | 0 | 0 | 0 (CI) | 0 | decision bench, schematic |
-| decision_delay, clock to selected decision for 20 mV (ps) | at most 700 at ss, extracted | 427 | 579 / 575 (CI, -40 C / 105 C) | 339 | decision bench, schematic |
+| decision_delay, clock to selected decision for 20 mV (ps) | at most 700 at ss, extracted | 427 | 579 / 575 (CI, -40 C / 105 C) | 339 | decision bench, schematic; the drawing of the earlier netlist gave 946 ps extracted at ss |
 | decision_delay_schematic_ps, delay deck (ps) | at most 400 at ss | 367 | 463 / 491 (CI, -40 C / 105 C) | 278 | delay bench, schematic, CI |
 | latch_double_low_cycles | 0 | 0 | 0 | 0 | delay bench, schematic, CI |
-| dac_linearity_steps, worst slicer type | at most 0.5 | 3.1 | | | dac bench, schematic, single run |
+| dac_linearity_steps, worst slicer type | at most 0.5 | 3.1 | | | dac bench, schematic, single run before the equaliser |
 | lane deck CPU seconds a simulated bit | | 2.07 | 2.01 | | lane bench in the CI run |
 
 The earlier rows of this table (front end, logic, coldstart, park, model eye) are unchanged by the slicer change
