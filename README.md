@@ -33,11 +33,11 @@ transistors, and none from an extracted layout.
 | channel_loss, loss at 1 GHz with pads (dB) | at least 14.0 | 14.27 | 14.27 | 14.27 | channel bench, channel model |
 | channel_fext_near / channel_fext_far at 1 GHz (dB) | at least -36.0 | -35.31 / -35.71 | same | same | channel bench, channel model |
 | prbs_typical, bit errors in 254 bits, both aggressors | 0 | 0 | | | lane bench, schematic, CI |
-| lane bit errors at the other corners (schematic) | | | 0 (CI) | 0 (single run, error slicer before its last change) | lane bench, schematic |
-| energy_per_bit (pJ) | at most 28 | 11.15 | 9.45 | 13.13 | lane bench, schematic (tt, ss CI) |
-| model_agreement (%) | at most 20 | 2.3 | 3.8 | 6.1 | lane bench, model against schematic (tt, ss CI) |
-| error_slicer_polarity, clear mismatches / judged | 0 | 0 / 191 | 1 / 197 | 0 / 193 | lane bench, schematic (tt, ss CI) |
-| trained h1 and dlev codes | | 52, 67 | 61, 84 | 37, 56 | logic on the model (tt, ss CI) |
+| lane bit errors at the other corners (schematic) | | | 0 | 0 | lane bench, schematic, CI |
+| energy_per_bit (pJ) | at most 28 | 11.15 | 9.45 | 13.28 | lane bench, schematic, CI |
+| model_agreement (%) | at most 20 | 2.3 | 3.8 | 4.2 | lane bench, model against schematic, CI |
+| error_slicer_polarity, clear mismatches / judged | 0 | 0 / 191 | 1 / 197 | 0 / 193 | lane bench, schematic, CI |
+| trained h1 and dlev codes | | 52, 67 | 61, 84 | 36, 55 | logic on the model, CI |
 | data slicer h1 step near the lane's codes (mV a code) | | 2.33 | 2.20 | 2.46 | lane bench DAC deck, schematic |
 | offset_after_trim, worst of 30 samples (mV) | at most 10 | | | 4.1 | slicer bench, schematic, single run before the equaliser |
 | offset_before_trim, worst of 30 samples (mV) | reported | | | 61.1 | slicer bench, schematic, single run before the equaliser |
@@ -47,7 +47,7 @@ transistors, and none from an extracted layout.
 | decision_delay_schematic_ps, delay deck (ps) | at most 400 at ss | 367 | 463 / 491 (CI, -40 C / 105 C) | 278 | delay bench, schematic, CI |
 | latch_double_low_cycles | 0 | 0 | 0 | 0 | delay bench, schematic, CI |
 | dac_linearity_steps, worst slicer type | at most 0.5 | 3.1 | | | dac bench, schematic, single run before the equaliser |
-| lane deck CPU seconds a simulated bit | | 2.07 | 2.01 | | lane bench in the CI run |
+| lane deck CPU seconds a simulated bit | | 2.07 | 2.01 | 2.37 | lane bench in the CI run, eight cores fully loaded |
 
 The earlier rows of this table (front end, logic, coldstart, park, model eye) are unchanged by the slicer change
 in their design and were last read in the previous whole run: eye_height 205.2 / 279.6 / 121.2 mV, eye_width
