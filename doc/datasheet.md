@@ -15,26 +15,26 @@ bench. None is from an extracted layout.
 
 ## Lane
 
-The figures below are from one lane bench run a corner on this tree (`signoff sim signoff/imaro.toml lane --corner
-CORNER`, schematic transistors and channel model), with three corners and other benches sharing the machine.
+The figures below are from a whole clean-clone run of the test command on this tree (lane bench, schematic
+transistors and channel model), with every bench sharing the machine's eight cores.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| bit errors in 254 compared bits (PRBS7, two PRBS9 aggressors) | 0 | 0 | 33 (fails) |
-| latency from sent to received bit (bits) | 26 | 26 | 26, not unique |
-| energy per bit, vdd supply over the compared bits (pJ) | 9.26 | 7.74 | 11.27 |
-| eye at the slicer input with h1 removed, best phase (mVppd) | 373 | 455 | 272 |
+| bit errors in 254 compared bits (PRBS7, two PRBS9 aggressors) | 0 | 0 | 0 |
+| latency from sent to received bit (bits) | 26 | 26 | 26 |
+| energy per bit, vdd supply over the compared bits (pJ) | 11.15 | 9.45 | 13.28 |
+| eye at the slicer input with h1 removed, best phase (mVppd) | 374 | 453 | 272 |
 | eye width with h1 removed (UI) | 0.88 | 0.91 | 0.83 |
-| eye with h1 removed at the sampling phase (mVppd) | 171 | 209 | 128 |
-| the model's eye on the same sequences and phase (mVppd), and its error (%) | 178, 4.0 | 202, 3.6 | 134, 4.9 |
-| eye without the DFE at the sampling phase (mVppd) | -38 | -34 | -34 |
-| pulse h0 and h1 at the sampling phase (mV) | 153, 112 | 182, 134 | 134, 87 |
-| clk_buf delay in the lane (ps) | 186 | 236 | 146 |
-| h1 code, dlev code, from the logic's training on the model | 37, 73 | 54, 142 | 40, 85 |
-| error-slicer decisions, clear mismatches / judged | 3 / 190 | 20 / 197 | 1 / 193 |
-| slicer-bus common-mode swing over the compared bits (mV) | 24 | 24 | 27 |
-| mean pad differential over the compared bits (% of swing) | 0.051 | 0.057 | 0.046 |
-| CPU seconds of the model steps, of the lane deck, and of the lane deck a simulated bit | 311, 636, 1.99 | 293, 566, 1.77 | 349, 705, 2.20 |
+| eye with h1 removed at the sampling phase (mVppd) | 174 | 212 | 129 |
+| the model's eye on the same sequences and phase (mVppd), and its error (%) | 178, 2.3 | 204, 3.8 | 134, 4.2 |
+| eye without the DFE at the sampling phase (mVppd) | -38 | -34 | -32 |
+| pulse h0 and h1 at the sampling phase (mV) | 153, 112 | 183, 133 | 134, 87 |
+| clk_buf delay in the lane (ps) | 190 | 241 | 150 |
+| h1 code, dlev code, from the logic's training on the model | 52, 67 | 61, 84 | 36, 55 |
+| error-slicer decisions, clear mismatches / judged | 0 / 191 | 1 / 197 | 0 / 193 |
+| slicer-bus common-mode swing over the compared bits (mV) | 10.9 | 13.2 | 13.1 |
+| mean pad differential over the compared bits (% of swing) | 0.046 | 0.055 | 0.051 |
+| CPU seconds of the model steps, of the lane deck, and of the lane deck a simulated bit | 909, 663, 2.07 | 802, 642, 2.01 | 985, 759, 2.37 |
 
 The lane bench (benches/lane.py) first runs the model bench's steps at its corner: single-UI pulses of the victim
 and both aggressors through the channel and the lane without its demultiplexers, with the clocks and all six
@@ -46,12 +46,6 @@ pattern mean. The demultiplexer outputs are sampled at the middle of each 250 MH
 first, aligned with the sent bits and compared over 254 bits after 40 settling bits. The energy is the vdd supply
 energy over the compared bits divided by their number, clock buffers included. The eye at the slicer input is taken
 on the compared bits with h1 removed by least squares on the known bits.
-
-The ff lane fails. With the h1 code of 40 that the logic trained it made 33 errors, and in a second run with the
-h1 code of 53 that the data slicers' measured step gives for the pulse's h1 it made 85. The data slicers' threshold in
-the running lane is therefore not the one that the DAC deck reads at that corner, and the slicers' dependence on the
-input's history (row threshold_memory_steps) and their bent DAC curve (row dac_linearity_steps) are the likely
-causes. Both rows stand in signoff/pending.
 
 The sampling phase is taken ahead of the pulse peak, at the phase where the PRBS7 eye without the DFE is closed and
 the eye with h1 removed is largest (both predicted by superposing the pulse response on the pattern), so that every
