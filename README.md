@@ -39,14 +39,15 @@ transistors, and none from an extracted layout.
 | error_slicer_polarity, clear mismatches / judged | 0 | 0 / 191 | 1 / 197 | 0 / 193 | lane bench, schematic, CI |
 | trained h1 and dlev codes | | 52, 67 | 61, 84 | 36, 55 | logic on the model, CI |
 | data slicer h1 step near the lane's codes (mV a code) | | 2.33 | 2.20 | 2.46 | lane bench DAC deck, schematic |
-| offset_after_trim, worst of 30 samples (mV) | at most 10 | | | 4.1 | slicer bench, schematic, single run before the equaliser |
+| offset_after_trim, worst of 30 samples (mV) | at most 10 | 40.6 (5 of 30 over 10, CI) | | 4.1 (single run before the equaliser) | slicer bench, schematic |
 | offset_before_trim, worst of 30 samples (mV) | reported | | | 61.1 | slicer bench, schematic, single run before the equaliser |
-| trim_range / h1_range (mV) | at least 50 / 100 | 149 / 310 | 134 / 277 | 151 / 311 | slicer bench, schematic, single runs before the equaliser |
+| trim_range / h1_range (mV) | at least 50 / 100 | 143 / 292 | 137 / 275 | 151 / 311 (single run before the equaliser) | slicer bench, schematic, tt and ss CI |
 | r1_pattern_errors, decisions lost in 18 | 0 | 0 | 0 (CI) | 0 | decision bench, schematic |
 | decision_delay, clock to selected decision for 20 mV (ps) | at most 700 at ss, extracted | 427 | 579 / 575 (CI, -40 C / 105 C) | 339 | decision bench, schematic; the drawing of the earlier netlist gave 946 ps extracted at ss |
 | decision_delay_schematic_ps, delay deck (ps) | at most 400 at ss | 367 | 463 / 491 (CI, -40 C / 105 C) | 278 | delay bench, schematic, CI |
 | latch_double_low_cycles | 0 | 0 | 0 | 0 | delay bench, schematic, CI |
-| dac_linearity_steps, worst slicer type | at most 0.5 | 3.1 | | | dac bench, schematic, single run before the equaliser |
+| dac_linearity_steps, worst slicer type | at most 0.5 | 38.6 (error slicer A) | 5.6 | | dac bench, schematic, CI |
+| threshold_memory_steps | at most 0.5 | 0.73 (error slicer A) | 0.41 | | dac bench, schematic, CI |
 | lane deck CPU seconds a simulated bit | | 2.07 | 2.01 | 2.37 | lane bench in the CI run, eight cores fully loaded |
 
 The earlier rows of this table (front end, logic, coldstart, park, model eye) are unchanged by the slicer change
