@@ -109,11 +109,10 @@ class Tracker:
 
 
 def bits(value, width, signed=False):
-    low, high = (-(1 << (width - 1)), (1 << (width - 1)) - 1) if signed else (0, (1 << width) - 1)
-    if not low <= value <= high:
-        raise BenchError(f"code {value} outside {low}..{high}")
-    value &= (1 << width) - 1
-    return [(value >> bit) & 1 for bit in range(width)]
+    try:
+        return stimulus.code_bits(value, width, signed)
+    except ValueError as problem:
+        raise BenchError(str(problem)) from None
 
 
 def bus(name, width):

@@ -5,7 +5,6 @@ import re
 import resource
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -79,11 +78,10 @@ def bus(name, width):
 
 
 def bus_bits(value, width, signed=False):
-    low, high = (-(1 << (width - 1)), (1 << (width - 1)) - 1) if signed else (0, (1 << width) - 1)
-    if not low <= value <= high:
-        raise LaneError(f"code {value} outside {low}..{high}")
-    value &= (1 << width) - 1
-    return [(value >> bit) & 1 for bit in range(width)]
+    try:
+        return stimulus.code_bits(value, width, signed)
+    except ValueError as problem:
+        raise LaneError(str(problem)) from None
 
 
 def code_sources(corner, levels):
@@ -547,9 +545,7 @@ def error_slicer_check(levels, errors, first_phase_a, h1_volts, dlev_volts, marg
 
 def drawn_block_extracted(configuration):
     """True once the configuration gives dfe_phase a layout, so that signoff simulates its extraction."""
-    with open(configuration, "rb") as handle:
-        cells = tomllib.load(handle).get("cell", [])
-    return any(cell.get("name") == "dfe_phase" and cell.get("layout") for cell in cells)
+    return spice.layout_given(configuration, "dfe_phase")
 
 
 @dataclass

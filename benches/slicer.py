@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from simulation import spice  # noqa: E402
+from simulation import spice, stimulus  # noqa: E402
 
 PERIOD = 1e-9
 CLOCK_EDGE = 50e-12
@@ -67,11 +67,10 @@ class BenchError(RuntimeError):
 
 
 def bits(value, width, signed=False):
-    low, high = (-(1 << (width - 1)), (1 << (width - 1)) - 1) if signed else (0, (1 << width) - 1)
-    if not low <= value <= high:
-        raise BenchError(f"code {value} outside {low}..{high}")
-    value &= (1 << width) - 1
-    return [(value >> bit) & 1 for bit in range(width)]
+    try:
+        return stimulus.code_bits(value, width, signed)
+    except ValueError as problem:
+        raise BenchError(str(problem)) from None
 
 
 def tests_for(span):

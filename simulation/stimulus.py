@@ -1,6 +1,15 @@
 import numpy as np
 
 
+def code_bits(value, width, signed=False):
+    """Bits of a code word, least significant first; signed codes are two's complement."""
+    low, high = (-(1 << (width - 1)), (1 << (width - 1)) - 1) if signed else (0, (1 << width) - 1)
+    if not low <= value <= high:
+        raise ValueError(f"code {value} outside {low}..{high}")
+    value &= (1 << width) - 1
+    return [(value >> bit) & 1 for bit in range(width)]
+
+
 def pattern_mean(bits, amplitude):
     bits = check_bits(bits)
     return amplitude * (2.0 * bits.mean() - 1.0)
