@@ -21,8 +21,12 @@ TIME_STEP = 5e-12
 
 # With a 25 ps largest step the thresholds of one sample moved by up to 1.5 mV near zero and by 70 mV at
 # full h1 against a 5 ps run, and gear integration at 25 ps still moved them by 2 mV. A 10 ps step keeps
-# them within 0.25 mV of the 5 ps run (tt, nominal and one mismatch sample).
+# them within 0.25 mV of the 5 ps run (tt, nominal and one mismatch sample). A mismatch sample measures
+# thresholds within 64 mV of zero only, where a 15 ps step stayed within 0.1 mV of the 10 ps run (tt and
+# ss, one sample each) for a quarter less CPU time; it moved the h1 full scale by 3.4 mV, so the run
+# without mismatch keeps 10 ps.
 MAX_STEP = 10e-12
+SAMPLE_MAX_STEP = 15e-12
 
 # Each edge k of the source clock (at FIRST_EDGE + k PERIOD) decides on the input set two edges earlier.
 # d holds that decision from the retiming latch while the next edge's slicer evaluates, so it is read
@@ -33,27 +37,36 @@ READ_DELAY = 1.3e-9
 UPDATE_DELAY = 1.78e-9
 PICK_DELAY = 0.4e-9
 BUFFER_DELAY_RANGE = (0.05e-9, 0.28e-9)
+CLOCK_CHECK = 0.2e-9
 
 # The threshold search is a successive approximation on the input with a final bracket of 0.25 mV. The
-# wide span of 256 mV each side covers an offset well beyond the offset code's reach (64 codes of about
-# 2.5 mV), and the nominal h1 full scale with a step anywhere from 0.3 to 4.3 mV a code. A threshold
-# predicted from steps already measured on the same slicer gets 64 mV each side, over 20 codes of DAC
-# error. The trimmed offset gets 16 mV each side first, and a search that ends at the edge of that range
-# is repeated over the wide span.
+# untrimmed offset gets 64 mV each side of zero, the trimmed offset -7 to +1 mV, since the trim leaves
+# the threshold below zero by about a code, and a threshold predicted from steps already measured on
+# the same slicer gets 64 mV each side. A search that ends at the edge of its range is repeated over
+# the wide span of 256 mV each side, which also covers the nominal h1 full scale with a step anywhere
+# from 0.3 to 4.3 mV a code.
 RESOLUTION = 0.25e-3
 WIDE_SPAN = 0.512
+ZERO_SPAN = 0.128
 NEAR_SPAN = 0.128
-TRIMMED_SPAN = 0.032
+TRIMMED_CENTRE = -3e-3
+TRIMMED_SPAN = 0.008
 NOMINAL_STEP = 2.3e-3
 
-# The reference lines settle with a time constant of about 0.8 ns, so a code change of up to full scale
-# waits seven edges (under 0.1 mV left). A trim trial waits three (about 1 mV left of its largest step),
-# because a trial only has to tell the sign of a threshold, and the trimmed offset is then measured after
-# four more edges, since the last trials move the code by a step or two.
+# A trim trial is simulated only where the untrimmed threshold leaves its outcome open, taking the offset
+# step anywhere from 1.5 to 3.5 mV a code (2.1 to 2.5 mV at the three corners) and 4 mV for the bends of
+# the code. A trim whose trimmed search then ends outside its range is repeated with every trial simulated.
+STEP_RANGE = (1.5e-3, 3.5e-3)
+TRIAL_MARGIN = 4e-3
+
+# A code change settles on the reference lines with a time constant of 0.85 ns (ss, 105 C). A move, taken
+# at 2.6 mV a code, is left to settle to 0.05 mV before a search and to 0.25 mV before a trim trial, which
+# only has to tell the sign of a threshold. The first test waits three edges after the start.
+LINE_TIME_CONSTANT = 0.9e-9
+CODE_STEP = 2.6e-3
+SEARCH_SETTLED = 0.05e-3
+TRIAL_SETTLED = 0.25e-3
 WARMUP_EDGES = 3
-SETTLE_EDGES = 7
-TRIM_SETTLE_EDGES = 3
-TRIMMED_SETTLE_EDGES = 4
 TARGET_H1 = 0.1
 
 SLICERS = ("p", "n")
@@ -149,6 +162,7 @@ class Trim:
     width: int = 7
     result: int = field(init=False, default=0)
     bit: int = field(init=False)
+    inferred: int = field(init=False, default=0)
 
     def __post_init__(self):
         self.bit = self.width - 1
@@ -191,11 +205,29 @@ class Trial:
 
 @dataclass
 class Stage:
-    """Codes held while each slicer's task runs; settle is the count of edges before the first test."""
+    """Codes held while each slicer's task runs, and how closely a code change settles before the first test."""
     name: str
     codes: dict
-    settle: int
     tasks: dict
+    settled: float = SEARCH_SETTLED
+
+
+def outcome(offset, code):
+    """The trial decision at code that follows from the untrimmed threshold offset, or None if it is open."""
+    low, high = sorted(code * step for step in STEP_RANGE)
+    if offset + high + TRIAL_MARGIN < 0:
+        return 1
+    if offset + low - TRIAL_MARGIN > 0:
+        return 0
+    return None
+
+
+def settle_edges(move, settled):
+    """Edges to wait after a code change, beyond the two before the next input, for move to settle."""
+    if move <= settled:
+        return 0
+    time = LINE_TIME_CONSTANT * math.log(move / settled) - (2 * PERIOD - UPDATE_DELAY)
+    return max(0, math.ceil(time / PERIOD - 1e-9))
 
 
 def plan(results, ranges):
@@ -203,44 +235,83 @@ def plan(results, ranges):
     zero = {"h1": 0, "offp": 0, "offn": 0}
 
     # untrimmed offset
-    stage = Stage("zero", zero, WARMUP_EDGES, {s: Search(f"{s}.zero", 0.0, WIDE_SPAN) for s in SLICERS})
+    stage = Stage("zero", zero, {s: Search(f"{s}.zero", 0.0, ZERO_SPAN) for s in SLICERS})
     yield stage
-    store(results, stage, "zero")
-
-    # trim, whose first trial at code zero with the input at zero is the zero search's first test
-    trims = {s: Trim(s) for s in SLICERS}
+    openers = {}
     for s, search in stage.tasks.items():
         probe, decision = search.decisions[0]
-        if probe != 0.0 or trims[s].code != 0:
+        if probe != 0.0:
             raise BenchError(f"search {search.name} did not start at zero")
-        trims[s].record(decision)
-    while not trims["p"].finished:
-        yield Stage("trim", dict(zero, offp=trims["p"].code, offn=trims["n"].code), TRIM_SETTLE_EDGES,
-                    {s: Trial(trims[s]) for s in SLICERS})
-    for s in SLICERS:
-        results[s]["trim_code"] = trims[s].code
+        openers[s] = decision
+    found = yield from widen(stage)
+    store(results, found, "zero")
+
+    # trim, whose first trial at code zero with the input at zero is the zero search's first test
+    trims = yield from trim_plan(results, SLICERS, openers, zero, infer=True)
+    codes = dict(zero, **{OFFSET_BUS[s]: trims[s].code for s in SLICERS})
 
     # trimmed offset
-    codes = dict(zero, offp=trims["p"].code, offn=trims["n"].code)
-    stage = Stage("trimmed", codes, TRIMMED_SETTLE_EDGES,
-                  {s: Search(f"{s}.trimmed", 0.0, TRIMMED_SPAN) for s in SLICERS})
+    stage = Stage("trimmed", codes, {s: Search(f"{s}.trimmed", TRIMMED_CENTRE, TRIMMED_SPAN) for s in SLICERS})
     yield stage
-    wide = {s: Search(f"{s}.trimmed", 0.0, WIDE_SPAN) for s, task in stage.tasks.items() if task.at_edge}
-    if wide:
-        yield Stage("trimmed wide", codes, 0, wide)
-    stage.tasks.update(wide)
-    store(results, stage, "trimmed")
+    found = dict(stage.tasks)
+    outside = [s for s, task in found.items() if task.at_edge]
+    if outside:
+        again = [s for s in outside if trims[s].inferred]
+        if again:
+            trims.update((yield from trim_plan(results, again, openers, codes, infer=False)))
+            codes = dict(codes, **{OFFSET_BUS[s]: trims[s].code for s in again})
+        wide = {s: Search(f"{s}.trimmed", 0.0, WIDE_SPAN) for s in outside}
+        yield Stage("trimmed wide", codes, wide)
+        found.update(wide)
+    store(results, found, "trimmed")
+    for s in SLICERS:
+        results[s]["trim_code"] = trims[s].code
+        results[s]["trials_inferred"] = trims[s].inferred
     if ranges:
         yield from range_plan(results, zero)
 
 
+def widen(stage):
+    """Repeats over the wide span, about the same centre, each narrower search of stage that ended at its edge."""
+    wide = {s: Search(task.name, task.centre, WIDE_SPAN) for s, task in stage.tasks.items()
+            if task.at_edge and task.span < WIDE_SPAN}
+    if wide:
+        yield Stage(f"{stage.name} wide", stage.codes, wide)
+    return dict(stage.tasks, **wide)
+
+
+def widened(stage):
+    yield stage
+    return (yield from widen(stage))
+
+
+def trim_plan(results, slicers, openers, codes, infer):
+    """Successive approximation on the offset codes of slicers, the other codes held as in codes."""
+    trims = {s: Trim(s) for s in slicers}
+    for s, trim in trims.items():
+        trim.record(openers[s])
+    while True:
+        tasks = {}
+        for s, trim in trims.items():
+            while not trim.finished:
+                known = outcome(results[s]["zero"], trim.code) if infer else None
+                if known is None:
+                    tasks[s] = Trial(trim)
+                    break
+                trim.record(known)
+                trim.inferred += 1
+        if not tasks:
+            return trims
+        yield Stage("trim", dict(codes, **{OFFSET_BUS[s]: trim.code for s, trim in trims.items()}), tasks,
+                    TRIAL_SETTLED)
+
+
 def range_plan(results, zero):
     # h1 full scale
-    stage = Stage("h1_full", dict(zero, h1=127), SETTLE_EDGES,
+    stage = Stage("h1_full", dict(zero, h1=127),
                   {s: Search(f"{s}.h1_full", results[s]["zero"] + H1_SIGN[s] * 127 * NOMINAL_STEP, WIDE_SPAN)
                    for s in SLICERS})
-    yield stage
-    store(results, stage, "h1_full")
+    store(results, (yield from widened(stage)), "h1_full")
     steps = {s: H1_SIGN[s] * (results[s]["h1_full"] - results[s]["zero"]) / 127 for s in SLICERS}
     for s in SLICERS:
         results[s]["h1_step"] = steps[s]
@@ -251,34 +322,30 @@ def range_plan(results, zero):
         return Search(f"{s}.{point}", guess, NEAR_SPAN)
 
     # offset code ends at h1 zero
-    stage = Stage("offset_high", dict(zero, offp=63, offn=63), SETTLE_EDGES,
+    stage = Stage("offset_high", dict(zero, offp=63, offn=63),
                   {s: near(s, "offset_high", results[s]["zero"] + 63 * steps[s]) for s in SLICERS})
-    yield stage
-    store(results, stage, "offset_high")
+    store(results, (yield from widened(stage)), "offset_high")
     moves = {s: results[s]["offset_high"] - results[s]["zero"] for s in SLICERS}
 
-    stage = Stage("offset_low", dict(zero, offp=-64, offn=-64), SETTLE_EDGES,
+    stage = Stage("offset_low", dict(zero, offp=-64, offn=-64),
                   {s: near(s, "offset_low", results[s]["zero"] - moves[s] * 64 / 63) for s in SLICERS})
-    yield stage
-    store(results, stage, "offset_low")
+    store(results, (yield from widened(stage)), "offset_low")
 
     # offset code ends at h1 near 100 mV
-    stage = Stage("h1_zero", dict(zero, h1=h1), SETTLE_EDGES,
+    stage = Stage("h1_zero", dict(zero, h1=h1),
                   {s: near(s, "h1_zero", results[s]["zero"] + H1_SIGN[s] * h1 * steps[s]) for s in SLICERS})
-    yield stage
-    store(results, stage, "h1_zero")
+    store(results, (yield from widened(stage)), "h1_zero")
 
     for point, code in (("h1_offset_high", 63), ("h1_offset_low", -64)):
         base = point.replace("h1_", "")
-        stage = Stage(point, dict(zero, h1=h1, offp=code, offn=code), SETTLE_EDGES,
+        stage = Stage(point, dict(zero, h1=h1, offp=code, offn=code),
                       {s: near(s, point, results[s]["h1_zero"] + results[s][base] - results[s]["zero"])
                        for s in SLICERS})
-        yield stage
-        store(results, stage, point)
+        store(results, (yield from widened(stage)), point)
 
 
-def store(results, stage, point):
-    for s, task in stage.tasks.items():
+def store(results, tasks, point):
+    for s, task in tasks.items():
         results[s][point] = task.threshold()
 
 
@@ -370,6 +437,11 @@ def deck(corner):
     lines += ["* slicer pair under test", f"xdut inp inn ck {ports} sel force pick d ib_dac vdd vss dfe_phase",
               f"cw_d d vss {OUTPUT_LOAD:.6g}", ""]
 
+    # clk_buf's enable flop holds either state at the operating point, and in 7 of 30 tt samples it came up
+    # disabled, which left the slicer tails unbiased for about 20 ns; it starts enabled, as after its
+    # first falling edge with en high
+    lines += [".ic v(xbuf.slave)=0"]
+
     # KLU finds the operating point singular on the unit nodes behind open enable switches;
     # a 1 Tohm shunt on every node removes that
     lines += [".options klu rshunt=1e12", ".save v(d) v(ck)", ".end", ""]
@@ -379,9 +451,10 @@ def deck(corner):
 class Bench:
     """Runs the stages of a plan in one ngspice session, one stop point an edge."""
 
-    def __init__(self, session, vdd):
+    def __init__(self, session, vdd, max_step=MAX_STEP):
         self.session = session
         self.vdd = vdd
+        self.max_step = max_step
         self.common = COMMON_RATIO * vdd
         self.level = 0.0
         self.codes = {}
@@ -392,7 +465,7 @@ class Bench:
 
     def start(self):
         self.session.command(f"stop when time > {self.stop_time(0):.6g}",
-                             f"tran {TIME_STEP:.6g} {edge_time(10000):.6g} 0 {MAX_STEP:.6g}")
+                             f"tran {TIME_STEP:.6g} {edge_time(10000):.6g} 0 {self.max_step:.6g}")
 
     def stop_time(self, edge):
         return edge_time(edge) + UPDATE_DELAY
@@ -411,8 +484,9 @@ class Bench:
         return int(level > self.vdd / 2), clear
 
     def set_codes(self, codes):
-        """Alters the code sources that change; returns whether any did."""
+        """Alters the code sources that change; returns the largest move of a threshold, at CODE_STEP a code."""
         commands = []
+        before = dict(self.codes)
         for name, value in codes.items():
             width, signed = BUSES[name]
             old = bits(self.codes.get(name, 0), width, signed)
@@ -422,7 +496,11 @@ class Bench:
             self.codes[name] = value
         if commands:
             self.session.command(*commands)
-        return bool(commands)
+
+        def change(name):
+            return abs(self.codes.get(name, 0) - before.get(name, 0))
+
+        return max((change("h1") + change(OFFSET_BUS[s])) * CODE_STEP for s in SLICERS)
 
     def set_input(self, level):
         """Ramps the differential input to level for the edge two after the current one."""
@@ -446,7 +524,8 @@ class Bench:
                 stage = next(stages, None)
                 if stage is None:
                     break
-                first = self.edge + 2 + (stage.settle if self.set_codes(stage.codes) else 0)
+                settle = settle_edges(self.set_codes(stage.codes), stage.settled)
+                first = max(self.edge + 2 + settle, 2 + WARMUP_EDGES)
             target = self.edge + 2
             task = stage.tasks.get(slicer_of(target))
             if task is not None and not task.finished:
@@ -455,6 +534,12 @@ class Bench:
                     self.pending[target] = task
             self.advance()
         self.edges_used = self.edge
+
+    def check_clock(self):
+        """Fails a run whose ck did not start high, which it does only with the clk_buf enable set at the start."""
+        level = self.session.measure("clock_start", f"find v(ck) at={CLOCK_CHECK:.6g}")
+        if level < 0.9 * self.vdd:
+            raise BenchError(f"ck starts at {level:.3f} V, so clk_buf started disabled")
 
     def buffer_delay(self):
         rise = self.session.measure("clock_rise", f"when v(ck)={self.vdd / 2:.6g} rise=2")
@@ -471,11 +556,13 @@ def main():
     # the ranges are judged on the run without mismatch, and a sample measures the offsets alone to
     # keep the 30 samples of a corner within their CPU time
     ranges = not os.environ.get("SIGNOFF_SEED")
+    max_step = MAX_STEP if ranges else SAMPLE_MAX_STEP
     session = spice.Session(corner, "slicer", deck(corner))
     results = {s: {} for s in SLICERS}
     try:
-        bench = Bench(session, corner.vdd)
+        bench = Bench(session, corner.vdd, max_step)
         bench.run(plan(results, ranges))
+        bench.check_clock()
         delay = bench.buffer_delay()
     finally:
         cpu = session.close()
@@ -483,6 +570,7 @@ def main():
     found = figures(results, ranges)
     for s in SLICERS:
         found[f"trim_code_{s}"] = results[s]["trim_code"]
+        found[f"trials_inferred_{s}"] = results[s]["trials_inferred"]
         if ranges:
             found[f"h1_step_mv_{s}"] = results[s]["h1_step"] * 1e3
     if ranges:
@@ -490,6 +578,7 @@ def main():
     found["clock_buffer_delay_ps"] = delay * 1e12
     found["edges"] = bench.edges_used
     found["slow_decisions"] = bench.slow_reads
+    found["max_step_ps"] = max_step * 1e12
     found["cpu_s"] = cpu
     for name, value in found.items():
         print(f"{name} = {value:.6g}")

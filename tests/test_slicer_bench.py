@@ -48,7 +48,8 @@ def test_search_tests_reach_the_resolution():
     assert slicer.tests_for(0.512) == 11
     assert slicer.tests_for(0.128) == 9
     assert slicer.tests_for(0.032) == 7
-    for span in (slicer.WIDE_SPAN, slicer.NEAR_SPAN, slicer.TRIMMED_SPAN):
+    assert slicer.tests_for(slicer.TRIMMED_SPAN) == 5
+    for span in (slicer.WIDE_SPAN, slicer.ZERO_SPAN, slicer.NEAR_SPAN, slicer.TRIMMED_SPAN):
         assert span / 2 ** slicer.tests_for(span) <= slicer.RESOLUTION
 
 
@@ -240,14 +241,25 @@ def test_trimmed_offset_beyond_the_near_range_is_searched_again_wide(bent, other
 
 def test_plan_without_ranges_stops_after_the_trim():
     results = run_direct(Model({"p": 0.01, "n": -0.01}, {"p": 2.4e-3, "n": 2.4e-3}), ranges=False)
-    assert set(results["p"]) == {"zero", "trim_code", "trimmed"}
+    assert set(results["p"]) == {"zero", "trim_code", "trials_inferred", "trimmed"}
 
 
-def test_plan_fails_on_a_dac_too_bent_for_its_prediction():
+def test_plan_searches_wide_where_a_dac_is_too_bent_for_its_prediction():
     class Bent(Model):
         def threshold(self, s, codes):
             value = super().threshold(s, codes)
             return value - 0.08 if codes.get("offp", 0) == -64 and s == "p" else value
+
+    results = run_direct(Bent({"p": 0.0, "n": 0.0}, {"p": 2.4e-3, "n": 2.4e-3}))
+    assert results["p"]["offset_low"] == pytest.approx(-64 * 2.4e-3 - 0.08, abs=slicer.RESOLUTION / 2)
+    assert results["n"]["offset_low"] == pytest.approx(-64 * 2.4e-3, abs=slicer.RESOLUTION / 2)
+
+
+def test_plan_fails_on_a_threshold_beyond_the_wide_span():
+    class Bent(Model):
+        def threshold(self, s, codes):
+            value = super().threshold(s, codes)
+            return value - 0.4 if codes.get("offp", 0) == -64 and s == "p" else value
 
     with pytest.raises(slicer.BenchError):
         run_direct(Bent({"p": 0.0, "n": 0.0}, {"p": 2.4e-3, "n": 2.4e-3}))
@@ -315,13 +327,17 @@ class FakeSession:
     def measure(self, name, text):
         if text.startswith("when v(ck)"):
             return slicer.edge_time(1) + 0.18e-9
+        if text.startswith("find v(ck)"):
+            return VDD
         read = float(text.split("at=")[1])
         assert read < self.now
         edge = round((read - slicer.READ_DELAY - slicer.FIRST_EDGE) / slicer.PERIOD)
         when = slicer.edge_time(edge)
-        changes = [change for change, *_ in self.code_history if change <= when]
-        self.settled.append(when - max(changes))
         s = slicer.slicer_of(edge)
+        last = max(change for change, *_ in self.code_history if change <= when)
+        before, after = self.codes_at(last - 1e-12), self.codes_at(when)
+        codes = sum(abs(after.get(name, 0) - before.get(name, 0)) for name in ("h1", slicer.OFFSET_BUS[s]))
+        self.settled.append((when - last, codes * slicer.CODE_STEP, self.input_at(when)))
         return VDD if self.input_at(when) > self.model.threshold(s, self.codes_at(when)) else 0.0
 
 
@@ -349,9 +365,26 @@ def test_bench_pipeline_reads_each_decision_of_its_own_edge_and_slicer(model):
 
 
 def test_bench_settles_after_each_code_change():
-    session = FakeSession(Model({"p": 0.01, "n": 0.02}, {"p": 2.4e-3, "n": 2.4e-3}))
+    session = FakeSession(Model({"p": 0.0213, "n": -0.0174}, {"p": 2.4e-3, "n": 2.4e-3}))
     slicer.Bench(session, VDD).run(slicer.plan({s: {} for s in slicer.SLICERS}, ranges=True))
-    assert min(session.settled) >= slicer.TRIM_SETTLE_EDGES * slicer.PERIOD
+    residuals = [move * math.exp(-settled / slicer.LINE_TIME_CONSTANT) for settled, move, _ in session.settled]
+    assert max(residuals) <= slicer.TRIAL_SETTLED
+    searched = [move * math.exp(-settled / slicer.LINE_TIME_CONSTANT)
+                for settled, move, probe in session.settled if probe != 0.0]
+    assert max(searched) <= slicer.SEARCH_SETTLED
+    assert max(move for _, move, _ in session.settled) > 0.3
+
+
+def test_settle_grows_with_the_move():
+    assert slicer.settle_edges(0.0, slicer.SEARCH_SETTLED) == 0
+    assert slicer.settle_edges(slicer.SEARCH_SETTLED / 2, slicer.SEARCH_SETTLED) == 0
+    edges = [slicer.settle_edges(code * slicer.CODE_STEP, slicer.SEARCH_SETTLED) for code in (1, 4, 32, 127)]
+    assert edges == sorted(edges) and edges[0] < edges[-1]
+    for code in (1, 8, 64, 191):
+        move = code * slicer.CODE_STEP
+        for settled in (slicer.SEARCH_SETTLED, slicer.TRIAL_SETTLED):
+            wait = slicer.settle_edges(move, settled) * slicer.PERIOD + 2 * slicer.PERIOD - slicer.UPDATE_DELAY
+            assert move * math.exp(-wait / slicer.LINE_TIME_CONSTANT) <= settled
 
 
 def test_slow_decision_at_the_threshold_is_kept():
@@ -388,3 +421,66 @@ def test_clock_buffer_outside_the_timing_window_fails():
 
     with pytest.raises(slicer.BenchError):
         slicer.Bench(Slow(None), VDD).buffer_delay()
+
+
+def test_trial_outcome_from_the_untrimmed_offset():
+    assert slicer.outcome(0.02, -32) == 1
+    assert slicer.outcome(0.02, 32) == 0
+    assert slicer.outcome(0.02, -8) is None
+    assert slicer.outcome(-0.05, 0) == 1
+    assert slicer.outcome(0.0, 8) == 0
+    assert slicer.outcome(0.0, -2) is None
+
+
+def full_trim(monkeypatch, model, ranges=False):
+    with monkeypatch.context() as patch:
+        patch.setattr(slicer, "outcome", lambda offset, code: None)
+        return run_direct(model, ranges)
+
+
+@pytest.mark.parametrize("offsets", [(0.0, 0.0), (0.0421, -0.0093), (-0.0612, 0.0157), (0.0029, -0.1203)])
+@pytest.mark.parametrize("steps", [(2.1e-3, 2.2e-3), (2.45e-3, 2.35e-3), (2.6e-3, 2.5e-3)])
+def test_inferred_trials_give_the_full_trim(monkeypatch, offsets, steps):
+    model = Model(dict(zip(slicer.SLICERS, offsets)), dict(zip(slicer.SLICERS, steps)))
+    inferred = run_direct(model, ranges=False)
+    full = full_trim(monkeypatch, model)
+    for s in slicer.SLICERS:
+        assert inferred[s]["trim_code"] == full[s]["trim_code"]
+        assert inferred[s]["trimmed"] == pytest.approx(full[s]["trimmed"], abs=1e-9)
+        assert full[s]["trials_inferred"] == 0
+    assert inferred["p"]["trials_inferred"] + inferred["n"]["trials_inferred"] > 0
+
+
+def test_a_trim_misled_by_a_bent_code_is_repeated_in_full(monkeypatch):
+    class Jump(Model):
+        """Codes of slicer P at -16 and below lie 30 mV above the line."""
+        def threshold(self, s, codes):
+            value = super().threshold(s, codes)
+            return value + 0.03 if s == "p" and codes.get("offp", 0) <= -16 else value
+
+    model = Jump({"p": 0.03, "n": -0.011}, {"p": 2.4e-3, "n": 2.4e-3})
+    results = run_direct(model, ranges=False)
+    full = full_trim(monkeypatch, model)
+    assert full["p"]["trim_code"] == -26
+    assert results["p"]["trim_code"] == -26 and results["p"]["trials_inferred"] == 0
+    assert results["p"]["trimmed"] == pytest.approx(0.03 - 26 * 2.4e-3 + 0.03, abs=slicer.RESOLUTION / 2)
+    assert results["n"]["trim_code"] == full["n"]["trim_code"]
+
+
+def test_clock_that_started_low_fails():
+    class Low(FakeSession):
+        def measure(self, name, text):
+            return 0.0 if text.startswith("find v(ck)") else super().measure(name, text)
+
+    with pytest.raises(slicer.BenchError):
+        slicer.Bench(Low(None), VDD).check_clock()
+    slicer.Bench(FakeSession(None), VDD).check_clock()
+
+
+def test_deck_starts_clk_buf_enabled():
+    class Corner:
+        vdd = 1.8
+        header = "header.spice"
+        netlist = "cells.spice"
+
+    assert ".ic v(xbuf.slave)=0" in slicer.deck(Corner()).splitlines()
