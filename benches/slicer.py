@@ -21,12 +21,9 @@ TIME_STEP = 5e-12
 
 # With a 25 ps largest step the thresholds of one sample moved by up to 1.5 mV near zero and by 70 mV at
 # full h1 against a 5 ps run, and gear integration at 25 ps still moved them by 2 mV. A 10 ps step keeps
-# them within 0.25 mV of the 5 ps run (tt, nominal and one mismatch sample). A mismatch sample measures
-# thresholds within 64 mV of zero only, where a 15 ps step stayed within 0.1 mV of the 10 ps run (tt and
-# ss, one sample each) for a quarter less CPU time; it moved the h1 full scale by 3.4 mV, so the run
-# without mismatch keeps 10 ps.
+# them within 0.25 mV of the 5 ps run (tt, nominal and one mismatch sample). A 15 ps step moved both
+# untrimmed offsets of tt sample 7 by 0.5 mV.
 MAX_STEP = 10e-12
-SAMPLE_MAX_STEP = 15e-12
 
 # Each edge k of the source clock (at FIRST_EDGE + k PERIOD) decides on the input set two edges earlier.
 # d holds that decision from the retiming latch while the next edge's slicer evaluates, so it is read
@@ -60,12 +57,12 @@ STEP_RANGE = (1.5e-3, 3.5e-3)
 TRIAL_MARGIN = 4e-3
 
 # A code change settles on the reference lines with a time constant of 0.85 ns (ss, 105 C). A move, taken
-# at 2.6 mV a code, is left to settle to 0.05 mV before a search and to 0.25 mV before a trim trial, which
+# at 2.6 mV a code, is left to settle to 0.05 mV before a search and to 0.5 mV before a trim trial, which
 # only has to tell the sign of a threshold. The first test waits three edges after the start.
 LINE_TIME_CONSTANT = 0.9e-9
 CODE_STEP = 2.6e-3
 SEARCH_SETTLED = 0.05e-3
-TRIAL_SETTLED = 0.25e-3
+TRIAL_SETTLED = 0.5e-3
 WARMUP_EDGES = 3
 TARGET_H1 = 0.1
 
@@ -451,10 +448,9 @@ def deck(corner):
 class Bench:
     """Runs the stages of a plan in one ngspice session, one stop point an edge."""
 
-    def __init__(self, session, vdd, max_step=MAX_STEP):
+    def __init__(self, session, vdd):
         self.session = session
         self.vdd = vdd
-        self.max_step = max_step
         self.common = COMMON_RATIO * vdd
         self.level = 0.0
         self.codes = {}
@@ -465,7 +461,7 @@ class Bench:
 
     def start(self):
         self.session.command(f"stop when time > {self.stop_time(0):.6g}",
-                             f"tran {TIME_STEP:.6g} {edge_time(10000):.6g} 0 {self.max_step:.6g}")
+                             f"tran {TIME_STEP:.6g} {edge_time(10000):.6g} 0 {MAX_STEP:.6g}")
 
     def stop_time(self, edge):
         return edge_time(edge) + UPDATE_DELAY
@@ -556,11 +552,10 @@ def main():
     # the ranges are judged on the run without mismatch, and a sample measures the offsets alone to
     # keep the 30 samples of a corner within their CPU time
     ranges = not os.environ.get("SIGNOFF_SEED")
-    max_step = MAX_STEP if ranges else SAMPLE_MAX_STEP
     session = spice.Session(corner, "slicer", deck(corner))
     results = {s: {} for s in SLICERS}
     try:
-        bench = Bench(session, corner.vdd, max_step)
+        bench = Bench(session, corner.vdd)
         bench.run(plan(results, ranges))
         bench.check_clock()
         delay = bench.buffer_delay()
@@ -578,7 +573,6 @@ def main():
     found["clock_buffer_delay_ps"] = delay * 1e12
     found["edges"] = bench.edges_used
     found["slow_decisions"] = bench.slow_reads
-    found["max_step_ps"] = max_step * 1e12
     found["cpu_s"] = cpu
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
