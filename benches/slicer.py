@@ -57,12 +57,12 @@ STEP_RANGE = (1.5e-3, 3.5e-3)
 TRIAL_MARGIN = 4e-3
 
 # A code change settles on the reference lines with a time constant of 0.85 ns (ss, 105 C). A move, taken
-# at 2.6 mV a code, is left to settle to 0.05 mV before a search and to 0.5 mV before a trim trial, which
+# at 2.6 mV a code, is left to settle to 0.05 mV before a search and to 0.25 mV before a trim trial, which
 # only has to tell the sign of a threshold. The first test waits three edges after the start.
 LINE_TIME_CONSTANT = 0.9e-9
 CODE_STEP = 2.6e-3
 SEARCH_SETTLED = 0.05e-3
-TRIAL_SETTLED = 0.5e-3
+TRIAL_SETTLED = 0.25e-3
 WARMUP_EDGES = 3
 TARGET_H1 = 0.1
 
