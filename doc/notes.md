@@ -472,27 +472,49 @@ before, and the thresholds can differ a little from the single deck's.
 
 The slicer bench (benches/slicer.py) measures both slicers of one dfe_phase, schematic, driven as in the lane:
 inputs through 50 ohm at 0.64 vdd, the clock from a clk_buf fed through 50 ohm with 50 ps edges, ib_dac from an
-rx_bias on 20 uA, and every code through 1 kohm. A whole sample runs in one ngspice process in pipe mode, so the
-mismatch drawn at its start holds for every decision. The bench stops the transient once a clock cycle, reads d,
-and sets the input or the codes for the cycle after next, with P on even and N on odd cycles. Thresholds are
-searched by successive approximation to 0.25 mV. The offset code is trimmed by successive approximation at zero
-input, as the calibration logic does, and the trimmed threshold is then searched again. The run without mismatch
-also measures the offset code's moves at h1 = 0 and at the h1 code nearest 100 mV, and the h1 full scale. The
-table gives the runs of `signoff sim signoff/imaro.toml slicer --corner CORNER --samples 30`. Sigma is the RMS of
-the 60 offsets (P and N) about zero.
+rx_bias on 20 uA, and every code through 1 kohm. The enable flop of clk_buf is set at the operating point, and a run
+whose ck does not start high fails. A whole sample runs in one ngspice process in pipe mode, so the mismatch drawn
+at its start holds for every decision. The bench stops the transient once a clock cycle, reads d, and sets the
+input or the codes for the cycle after next, with P on even and N on odd cycles.
 
-| Corner | Untrimmed offset, worst / sigma (mV) | Trimmed offset, worst / sigma (mV) | Samples over 10 mV | Trim range (mV) | h1 range (mV) |
+Thresholds are searched by successive approximation to 0.25 mV. The untrimmed offset is searched within 64 mV of
+zero, the trimmed offset from -7 to +1 mV, and each range point within 64 mV of its prediction. A search that ends
+at the edge of its range is repeated over 256 mV each side. The offset code is trimmed by successive approximation
+at zero input, as the calibration logic does, and the trimmed threshold is then searched again. The trims of both
+slicers run together, as in the logic, because a code change on one slicer moves the other slightly (32 codes on
+slicer P moved the reference lines of slicer N by 0.35 mV in a probe run at ss). A trim trial whose outcome follows
+from the untrimmed offset, with a step anywhere from 1.5 to 3.5 mV a code and 4 mV to spare, is not simulated, and
+a trim whose trimmed search ends outside its range is repeated with every trial simulated. Two to four of the six
+trials of a slicer are simulated in a sample.
+
+The reference lines settle after a code change with a time constant of 0.85 ns at ss (0.66 ns at tt, probe runs
+with a 32-code step). The bench takes 2.6 mV a code and 0.9 ns, and waits until a change has settled to 0.05 mV
+before a search and to 0.25 mV before a trim trial, which only has to tell the sign of a threshold. The run without
+mismatch also measures the offset code's moves at h1 = 0 and at the h1 code nearest 100 mV, and the h1 full scale.
+
+The table gives the runs of `signoff sim signoff/imaro.toml slicer --corner CORNER --samples 30 -j 2` (schematic).
+Sigma is the RMS of the 60 offsets (P and N) about zero. No sample trimmed to more than 10 mV.
+
+| Corner | Untrimmed offset, worst / sigma (mV) | Trimmed offset, worst / sigma (mV) | Trim range (mV) | h1 range (mV) | h1 step (mV a code) |
 |---|---|---|---|---|---|
-| tt | 128.1 / 42.9 | 37.1 / 5.9 | 3 | 149.1 | 310.2 |
-| ss | 128.1 / 39.1 | 28.6 / 5.6 | 2 | 134.0 | 277.2 |
-| ff | 129.4 / 46.3 | 53.1 / 9.9 | 6 | 151.1 | 312.2 |
+| tt | 71.4 / 24.5 | 2.9 / 1.4 | 143.5 | 291.7 | 2.30 |
+| ss | 69.9 / 24.3 | 4.6 / 1.6 | 136.7 | 275.5 | 2.17 |
+| ff | 72.9 / 24.9 | 3.9 / 1.5 | 150.9 | 308.7 | 2.43 |
 
-The h1 step is 2.44 mV a code at tt, 2.19 mV at ss and 2.46 mV at ff, so the h1 code nearest 100 mV is 41, 46
-and 41.
+The h1 code nearest 100 mV is 44, 46 and 41. The worst trimmed offset, slicer P of ss sample 6 at code -9, lies
+next to the carry of bit 3: the trial at code -8 read a threshold above zero, so the threshold steps there by at
+least 4.6 mV, about two codes. Against the CI run of the bench before these changes, the 23 tt samples whose clock
+buffer had started enabled read the same untrimmed offsets on all 46 slicers and the same trimmed offsets on 44. One
+differed by 0.25 mV, and slicer N of sample 2 ended two codes lower (2.6 against 0.1 mV). Its threshold at code -16,
+next to the carry of bit 4, lies within about 0.2 mV of zero, so the trial there can go either way.
+
+The planted fault dfe_offset_bits (tests/faults) swaps bits 6 and 5 of slicer P's offset code. The run without
+mismatch then reads a trim range of -77.2 mV at tt (schematic, a patched copy under `signoff sim`).
 
 ### Trimmed offset at the carries of the offset code
 
-offset_after_trim is missed at every corner (table above). In the worst samples the trim ends next to a carry of
+Before the fix below, offset_after_trim was missed at every corner, with 37.1, 28.6 and 53.1 mV worst at tt, ss
+and ff (slicer bench runs of 30 samples, schematic). In the worst samples the trim ends next to a carry of
 the offset code, most often between codes 0 and -1, where bit 6 takes over from bits 0 to 5. In tt sample 7 the
 threshold of slicer P is +5.9 mV at code 0 and about -37 mV at code -1, a jump of about 17 steps. The successive
 approximation keeps the last code below zero, as the calibration logic does, and leaves -37 mV.
@@ -503,9 +525,31 @@ mismatch once an instance, scaled by 1/sqrt(l w mult), so a bit of 64 units carr
 all 64, eight times the sigma of 64 separate units. In tt sample 1 the reference lines of both slicers stood 52
 and 53 mV apart at code zero, and 3.6 and 2.2 mV with mult = m added in a copy of the netlist (8 ns transient runs,
 schematic). With the same copy the worst samples trimmed to 1.1 mV (tt sample 7), 4.4 mV (ff sample 7), 1.6 mV
-(ss sample 20), 1.1 mV (tt sample 14) and 2.1 mV (ff sample 16), against 37.1, 53.1, 28.6, 15.1 and 33.6 mV. The
-cells keep m alone, so the row stands in signoff/pending. The fix is to give every multiplied device mult equal to
-its m, in dfe_phase, err_slicer, rx_bias and clk_buf.
+(ss sample 20), 1.1 mV (tt sample 14) and 2.1 mV (ff sample 16), against 37.1, 53.1, 28.6, 15.1 and 33.6 mV. Every
+multiplied device in dfe_phase, err_slicer, rx_bias and clk_buf now carries mult equal to its m.
+
+### Samples whose clock buffer started disabled
+
+In a whole CI run at tt, 5 of 30 samples trimmed to more than 10 mV (40.6 mV worst) and two read an untrimmed
+offset of exactly 128.1 mV, the edge of the search. These five and two more with smaller errors were the samples in
+which the enable flop of clk_buf came up reset at the operating point (samples 5, 15, 17, 19, 24, 28 and 29). The
+flop holds either state there, and which one it takes follows the mismatch. ck then stayed low until the first
+falling edge of ckin, the DAC enable of dfe_phase was discharged, and the tail bias line tb started at 0.27 V
+against 1.02 V in the other samples. tb rose with a time constant of about 3 ns and came within 1 mV of its final
+1.118 V only after about 20 ns (probe run of tt sample 24, schematic), while the first tests came at 6 and 7 ns.
+Without tail current a slicer does not decide, and its SR latch keeps its state, so the first tests read 0 whatever
+the input. Each search then took every later decision for an offset just above its first probe, which gave 0.1 mV
+or 128.1 mV, and the trim, whose first trial is the search's first test, took the wrong sign and ended at code -1
+or 0.
+
+The deck now sets the flop with `.ic v(xbuf.slave)=0`, the state it takes at the first falling edge of ckin with en
+high, and the bench fails a run whose ck does not start high. With the search plan of that run, tt sample 24 then
+reads 8.6 and 35.4 mV untrimmed and 0.4 and 1.4 mV trimmed, and the same to the last bit with the first test 12
+cycles later. tb still starts at its
+operating point of 1.02 V and settles to 1.115 V within about 10 ns (probe run of tt sample 1), which moved no
+threshold by a search step. The lane bench's decks also start clk_buf A with its enable reset (operating points of
+the CI run at tt, ss and ff), and whether the lane's first compared bits come after its tails have settled was not
+checked.
 
 ### Thresholds that followed the time step
 
@@ -517,6 +561,12 @@ run near zero and within 1.5 mV at h1 = 127, and the bench uses it. The near-thr
 needs the small step, not the settling of the reference lines. The DAC curves of the dac and lane benches, which
 still run 25 ps, were not rerun.
 
+A 15 ps step was tried for the mismatch samples, which measure thresholds near zero only. It stayed within 0.06 mV
+(untrimmed) and 0.1 mV (trimmed) of the 10 ps run in tt sample 1 and within 0.05 mV in ss sample 2 (thresholds
+searched to 1/64 mV, schematic), and it took a quarter to a third less CPU time a cycle. In a run of 30 tt samples,
+however, it moved both untrimmed offsets of sample 7 by 0.5 mV and the trim code of its slicer P by one, against the
+same bench at 10 ps, so the samples stay at 10 ps. A 20 ps step moved an untrimmed offset of tt sample 1 by 0.5 mV.
+
 ### Metastable decision of the symmetric slicer
 
 Without mismatch the two halves of a slicer are equal, so its threshold at code zero is exactly zero, and the first
@@ -526,13 +576,23 @@ slow_decisions, and fails a search whose slow decision lies more than 0.25 mV fr
 
 ### Slicer bench CPU
 
-A mismatch sample took 29.5 to 72 CPU seconds (mean 45 to 50 at each corner), against 10 s in the plan. The spread
-follows the load on the machine (about 30 s with few other runs). Every decision costs one clock cycle of dfe_phase,
-clk_buf and rx_bias (about 360 MOSFETs) at the 10 ps step, and a sample needs 77 to 104 cycles: 11 tests a slicer
-at code zero, six trim trials of six cycles each, and 7 tests a slicer at the trimmed code (11 more where that
-search ends at its 16 mV edge). The run without mismatch also measures the ranges, 241 cycles in all (130 to 142 s). d carries
-20 fF of wire and no demux_1to4, which made a cycle over 40% dearer (20 ns probe runs, tt) and does not load the
-slicers.
+Every decision costs one clock cycle of dfe_phase, clk_buf and rx_bias (about 360 MOSFETs) at the 10 ps step, and
+the largest step sets the count of time points. A sample first needed 77 to 104 cycles: 11 tests a slicer at code
+zero, six trim trials of six cycles each, and 7 tests a slicer at the trimmed code (11 more where that search ended
+at its 16 mV edge). It took 50 to 93 CPU seconds in the CI run at tt, and about 30 s with few other runs.
+
+A sample now needs 50 to 92 cycles (mean 64 to 66 at the three corners): 9 tests a slicer at code zero, the trim
+trials that the untrimmed offset leaves open, each after the settling its own code move needs, and 5 tests a slicer
+at the trimmed code. In the runs of the table a sample took 22.8 to 66.8 CPU seconds (mean 42, 38 and 38 at tt, ss
+and ff) while 6 to 10 other simulations shared the 8 cores. There a cycle cost about 0.5 s and the operating point
+1.5 s (21 ns batch run of tt sample 7). At the 30 s for 77 cycles seen with few other runs, a mean sample would take
+about 25 s, still above the 20 s aimed at. A 15 ps step would have saved a quarter to a third but moved thresholds
+(see above). Trim trials settled to 0.5 mV instead of 0.25 mV saved about three cycles in a count on a straight-line
+model and were not kept. The run without mismatch needs 215 cycles, 116 to 129 s in the same runs, against 241
+cycles and 160 to 180 s before.
+
+d carries 20 fF of wire and no demux_1to4, which made a cycle over 40% dearer (20 ns probe runs, tt) and does not
+load the slicers.
 
 ## Clocking
 
