@@ -16,31 +16,36 @@ PERIOD = 1e-9
 CLOCK_EDGE = 50e-12
 FIRST_EDGE = 1e-9
 RESOLUTION = 5e-12
-STEP = 25e-12
+# at 25 ps the threshold of slicer P at h1 = 127 read 8 mV high against 10 ps and 5 ps, which agreed
+STEP = 10e-12
+DELAY_STEP = 25e-12
 CODE_OHMS = 1000
 COMMON_RATIO = 0.64
-NOMINAL_STEP = 2e-3
+DESIGN_STEPS = 768
 INTEGRATOR_FARADS = 1e-12
 UPDATE_START = 0.82e-9
 UPDATE_LENGTH = 0.1e-9
 PATTERN_CHANGE = 0.75e-9
 PATTERN_EDGE = 20e-12
 CODE_CHANGE = 0.95e-9
-SETTLE_CYCLES = 2
-SEARCH_RANGE = 0.384
-SEARCH_TESTS = 12
-NEAR_RANGE = 4e-3
+SETTLE_CYCLES = 1
+SEARCH_MARGIN = 12e-3
+SEARCH_SHARE = 0.1
+SEARCH_TESTS = 9
+DELAY_TESTS = 5
+NEAR_RANGE = 3e-3
 NEAR_TESTS = 3
 HISTORY_CYCLES = 16
 HISTORY_LEVEL = 0.15
 FAST_RAMP_CYCLES = 7
 FAST_RAMP_SLOPE = 16e-3
-SLOW_RAMP_SPAN = 4e-3
-SLOW_RAMP_SLOPE = 0.5e-3
+SLOW_RAMP_SPAN = 1.25e-3
+SLOW_RAMP_SLOPE = 0.25e-3
 DELAY_INPUT = 20e-3
-DELAY_CYCLES = 10
-WARMUP_CYCLES = 4
-LINEARITY_GROUPS = 6
+DELAY_CYCLES = 6
+# the tail bias line tb settles over about 10 ns after the clock starts, and a search run before
+# that ended up to 15 mV low at 600 mV on error slicer A (tt)
+WARMUP_CYCLES = 8
 
 
 class BenchError(RuntimeError):
@@ -57,21 +62,18 @@ class Tracker:
     """One slicer instance whose threshold is searched by a successive approximation on its own input.
 
     kind is p or n (the two slicers of dfe_phase) or ea and eb (err_slicer with hsign 1 and 0). Trackers
-    of one group share a clock buffer, and even groups run on ck0, odd groups on ck180.
+    of one group share a clock buffer, which runs on ck0 for phase a and on ck180 for phase b.
     """
     name: str
     kind: str
     group: int
     points: list
     memory: dict
+    phase: str = "a"
 
     @property
     def cell(self):
         return "dfe_phase" if self.kind in ("p", "n") else "err_slicer"
-
-    @property
-    def phase(self):
-        return "a" if self.group % 2 == 0 else "b"
 
     @property
     def sign(self):
@@ -120,26 +122,38 @@ def bus(name, width):
 
 
 WIDTHS = {"h1": (7, False), "offp": (7, True), "offn": (7, True), "off": (7, True), "dlev": (8, False)}
-DFE_H1 = (0, 1, 63, 64, 127)
-DFE_OFFSETS = (-64, -1, 63)
-ERROR_LEVELS = (0, 1, 64, 127, 128, 255)
+DFE_H1 = (0, 64, 127)
+DFE_OFFSETS = (-64, 63)
+ERROR_LEVELS = (0, 127, 128, 255)
 KINDS = ("p", "n", "ea", "eb")
 
 
 def code_points(kind):
-    """Code points of one slicer kind and the indices of the points that move each sub-DAC alone."""
+    """Code points of one slicer kind and the indices of the points that move each sub-DAC alone.
+
+    Each kind gets both ends of its own code range, the carry of its largest bit and each sub-DAC at full
+    scale; between those points the curves stayed straight.
+    """
     if kind in ("p", "n"):
         own = "offp" if kind == "p" else "offn"
         points = [{"h1": code, own: 0} for code in DFE_H1]
-        points += [{"h1": 0, own: code} for code in DFE_OFFSETS] + [{"h1": 127, own: 63}]
+        points += [{"h1": 0, own: code} for code in DFE_OFFSETS]
+        points.append({"h1": 127, own: 63 if kind == "p" else -64})
         fits = {"h1": list(range(len(DFE_H1))), "off": [0] + [len(DFE_H1) + i for i in range(len(DFE_OFFSETS))]}
         return points, fits
-    points = [{"dlev": code, "h1": 0, "off": 0} for code in ERROR_LEVELS]
-    points += [{"dlev": 128, "h1": 127, "off": 0}, {"dlev": 128, "h1": 0, "off": -64},
-               {"dlev": 128, "h1": 0, "off": 63}, {"dlev": 255, "h1": 127, "off": 63}]
-    middle = ERROR_LEVELS.index(128)
-    count = len(ERROR_LEVELS)
-    fits = {"dlev": list(range(count)), "h1": [middle, count], "off": [middle, count + 1, count + 2]}
+    if kind == "ea":
+        points = [{"dlev": code, "h1": 0, "off": 0} for code in ERROR_LEVELS]
+        points += [{"dlev": 128, "h1": 127, "off": 0}, {"dlev": 128, "h1": 0, "off": -64},
+                   {"dlev": 128, "h1": 0, "off": 63}, {"dlev": 255, "h1": 127, "off": 63},
+                   {"dlev": 0, "h1": 0, "off": -64}]
+        middle = ERROR_LEVELS.index(128)
+        count = len(ERROR_LEVELS)
+        fits = {"dlev": list(range(count)), "h1": [middle, count], "off": [middle, count + 1, count + 2]}
+        return points, fits
+    points = [{"dlev": code, "h1": 0, "off": 0} for code in (0, 128, 255)]
+    points += [{"dlev": 128, "h1": 127, "off": 0}, {"dlev": 255, "h1": 0, "off": 63},
+               {"dlev": 0, "h1": 127, "off": -64}]
+    fits = {"dlev": [0, 1, 2], "h1": [1, 3], "off": [2, 4]}
     return points, fits
 
 
@@ -150,22 +164,24 @@ MEMORY_CODES = {"p": {"h1": 40, "offp": 0}, "n": {"h1": 40, "offn": 0},
 
 
 def linearity_trackers():
-    """One instance a code point; each group has one dfe_phase and one err_slicer on its own clock buffer."""
-    dfe = [(kind, point) for kind in ("p", "n") for point in code_points(kind)[0]]
-    error = [(kind, point) for kind in ("ea", "eb") for point in code_points(kind)[0]]
-    trackers = []
-    for group in range(max(len(dfe), len(error))):
-        for members in (dfe, error):
-            if group < len(members):
-                kind, point = members[group]
-                trackers.append(Tracker(f"{kind}{group}", kind, group, [point], MEMORY_CODES[kind]))
-    return trackers
+    """One instance a code point, each in a deck of its own."""
+    points = [(kind, point) for kind in KINDS for point in code_points(kind)[0]]
+    return [Tracker(f"{kind}{index}", kind, index, [point], MEMORY_CODES[kind])
+            for index, (kind, point) in enumerate(points)]
 
 
 def memory_trackers():
-    """Slicer P and error slicer A on phase a, slicer N and error slicer B on phase b."""
+    """One instance of each slicer kind, each in a deck of its own."""
     return [Tracker(kind, kind, 0 if kind in ("p", "ea") else 1, [MEMORY_CODES[kind]], MEMORY_CODES[kind])
             for kind in KINDS]
+
+
+def delay_trackers():
+    """Slicer P and error slicer A on phase a, slicer N and error slicer B on phase b."""
+    trackers = memory_trackers()
+    for tracker in trackers:
+        tracker.phase = "a" if tracker.group % 2 == 0 else "b"
+    return trackers
 
 
 def total_code(tracker, point):
@@ -202,13 +218,15 @@ class Schedule:
             self.steps[self.cycle] = step
         self.cycle += 1
 
-    def search(self, label, point, guess):
+    def search(self, label, point, guess, tests=None):
+        """Successive approximation about a guess, over a range that grows with the guess."""
+        tests = SEARCH_TESTS if tests is None else tests
         self.codes[self.cycle] = dict(self.tracker.fixed, **point)
         self.level = guess
         for _ in range(SETTLE_CYCLES):
             self.resets.add(self.cycle)
             self.sample(guess)
-        self.run_search(label, SEARCH_RANGE, SEARCH_TESTS, lead=())
+        self.run_search(label, 2 * (SEARCH_MARGIN + SEARCH_SHARE * abs(guess)), tests, lead=())
 
     def run_search(self, label, span, tests, lead):
         start = self.at(self.cycle)
@@ -283,30 +301,36 @@ class Schedule:
         return points
 
 
-def warm_up(tracker):
+def warm_up(tracker, guess):
     plan = Schedule(tracker)
     plan.codes[0] = dict(tracker.fixed, **tracker.points[0])
     for _ in range(WARMUP_CYCLES - SETTLE_CYCLES):
         plan.resets.add(plan.cycle)
-        plan.sample(0.0)
+        plan.sample(guess)
     return plan
 
 
-def linearity_schedules(trackers):
+def design_step(vdd):
+    return vdd / DESIGN_STEPS
+
+
+def linearity_schedules(trackers, vdd):
     schedules = []
     for tracker in trackers:
-        plan = warm_up(tracker)
-        plan.search("point", tracker.points[0], NOMINAL_STEP * total_code(tracker, tracker.points[0]))
+        guess = design_step(vdd) * total_code(tracker, tracker.points[0])
+        plan = warm_up(tracker, guess)
+        plan.search("point", tracker.points[0], guess)
         plan.sample(plan.level)
         schedules.append(plan)
     return schedules
 
 
-def memory_schedules(trackers):
+def memory_schedules(trackers, vdd):
     schedules = []
     for tracker in trackers:
-        plan = warm_up(tracker)
-        plan.search("memory", tracker.memory, NOMINAL_STEP * total_code(tracker, tracker.memory))
+        guess = design_step(vdd) * total_code(tracker, tracker.memory)
+        plan = warm_up(tracker, guess)
+        plan.search("memory", tracker.memory, guess)
         plan.slow_ramp("slow")
         fast = [-FAST_RAMP_SLOPE * cycles for cycles in range(FAST_RAMP_CYCLES, 0, -1)]
         plan.run_search("fast", NEAR_RANGE, NEAR_TESTS, lead=fast)
@@ -322,8 +346,8 @@ def delay_schedules(trackers):
     for tracker in trackers:
         zero = {name: 0 for name in tracker.memory}
         tracker.points = [zero]
-        plan = warm_up(tracker)
-        plan.search("zero", zero, 0.0)
+        plan = warm_up(tracker, 0.0)
+        plan.search("zero", zero, 0.0, DELAY_TESTS)
         plan.alternate(DELAY_CYCLES)
         plan.sample(plan.level)
         schedules.append(plan)
@@ -371,7 +395,7 @@ def tracker_lines(corner, plan, partner):
     return lines
 
 
-def deck(corner, schedules, stop, loads):
+def deck(corner, schedules, stop, loads, step=STEP):
     lines = ["slicer dac thresholds, memory and decision delay",
              f".include {corner.header}", f".include {corner.netlist}", "",
              f"vdd vdd 0 {corner.vdd}", f"vdds vdds 0 {corner.vdd}", "vss vss 0 0",
@@ -385,9 +409,12 @@ def deck(corner, schedules, stop, loads):
     # both clocks start high, so the dac enables are charged at the operating point and no
     # enable transient disturbs the dac gate line at the start
     lines += [f"vck0 ck0_src 0 pulse({corner.vdd} 0 {FIRST_EDGE - PERIOD / 2 - ramp / 2} {ramp} {ramp} {high} {PERIOD})",
-              f"rck0 ck0_src ck0 {spice.SOURCE_OHMS}",
-              f"vck180 ck180_src 0 pulse({corner.vdd} 0 {FIRST_EDGE - ramp / 2} {ramp} {ramp} {high} {PERIOD})",
-              f"rck180 ck180_src ck180 {spice.SOURCE_OHMS}", ""]
+              f"rck0 ck0_src ck0 {spice.SOURCE_OHMS}"]
+    # every clock edge cuts the time step, so ck180 runs only where a slicer needs it
+    if any(plan.tracker.phase == "b" for plan in schedules):
+        lines += [f"vck180 ck180_src 0 pulse({corner.vdd} 0 {FIRST_EDGE - ramp / 2} {ramp} {ramp} {high} {PERIOD})",
+                  f"rck180 ck180_src ck180 {spice.SOURCE_OHMS}"]
+    lines.append("")
     dfe = {plan.tracker.group: plan.tracker for plan in schedules if plan.tracker.cell == "dfe_phase"}
     for group in sorted({plan.tracker.group for plan in schedules}):
         members = [plan for plan in schedules if plan.tracker.group == group]
@@ -409,7 +436,7 @@ def deck(corner, schedules, stop, loads):
     lines.append(".options rshunt=1e12")
     # keep only the probed vectors; the whole linearity deck would otherwise hold gigabytes of node voltages
     lines += [f".save {probe}" for probe in probes]
-    lines += spice.control_lines(f"tran {RESOLUTION} {stop:.6g} 0 {STEP}", probes, "out.txt")
+    lines += spice.control_lines(f"tran {RESOLUTION} {stop:.6g} 0 {step}", probes, "out.txt")
     return "\n".join(lines), probes
 
 
@@ -450,6 +477,8 @@ def ramp_threshold(waves, plan, first, last, vdd):
     estimate = waveform.sample(time, waves[f"v(est_{tracker.name})"], edges)
     inputs = estimate + np.array([plan.levels[cycle] for cycle in cycles])
     decisions = waveform.sample(time, waves[f"v({tracker.decision})"], edges + UPDATE_START) > vdd / 2
+    if decisions.any() and not decisions.all() and (decisions[0] or not decisions[-1]):
+        SATURATED.append(f"{tracker.name}.slow")
     return threshold_from_ramp(inputs, decisions)
 
 
@@ -457,7 +486,8 @@ def threshold_from_ramp(inputs, decisions):
     """Middle and width of the band over which a rising ramp's decisions turn from 0 to 1.
 
     Near its threshold a slicer may alternate for a few samples; the band runs from the first change to the last.
-    A ramp that never changes gives the end it stayed beyond, a bound on the threshold, and no band.
+    A band that reaches an end of the ramp is cut there, and a ramp that never changes gives the end it stayed
+    beyond; both are bounds.
     """
     decisions = np.asarray(decisions, dtype=bool)
     if len(inputs) != len(decisions) or len(inputs) < 2:
@@ -469,14 +499,14 @@ def threshold_from_ramp(inputs, decisions):
         return float(inputs[0]), 0.0
     if not np.any(decisions):
         return float(inputs[-1]), 0.0
-    if decisions[0] or not decisions[-1]:
-        raise BenchError("ramp decisions do not turn from 0 to 1")
+    half = len(decisions) // 2
+    if np.mean(decisions[:half]) > np.mean(decisions[-half:]):
+        raise BenchError("ramp decisions fall from 1 to 0")
     first = np.flatnonzero(decisions)[0]
     last = np.flatnonzero(~decisions)[-1]
-    low = (inputs[first - 1] + inputs[first]) / 2
-    high = (inputs[last] + inputs[last + 1]) / 2 if last > first else low
-    if high - low > (inputs[-1] - inputs[0]) / 2:
-        raise BenchError("ramp decisions alternate over half the ramp")
+    low = (inputs[first - 1] + inputs[first]) / 2 if first > 0 else inputs[0]
+    high = (inputs[last] + inputs[last + 1]) / 2 if last < len(inputs) - 1 else inputs[-1]
+    high = max(high, low)
     return float((low + high) / 2), float(high - low)
 
 
@@ -534,11 +564,12 @@ def double_lows(time, left, right, start, stop, vdd):
 
 
 def linearity_figures(waves, schedules):
+    """Figures of the code sweep; waves holds the waveforms of each tracker under its name."""
     figures, steps = {}, {}
     for kind in KINDS:
         plans = [plan for plan in schedules if plan.tracker.kind == kind]
         tracker = plans[0].tracker
-        thresholds = [search_results(waves, plan)["point"] for plan in plans]
+        thresholds = [search_results(waves[plan.tracker.name], plan)["point"] for plan in plans]
         codes = [total_code(plan.tracker, plan.tracker.points[0]) for plan in plans]
         step, offset, worst = line_deviation(codes, thresholds)
         steps[kind] = abs(step)
@@ -564,9 +595,9 @@ def memory_figures(waves, schedules, steps, vdd):
     figures = {}
     for plan in schedules:
         kind = plan.tracker.kind
-        found = search_results(waves, plan)
+        found = search_results(waves[plan.tracker.name], plan)
         _, first, last = plan.ramps[0]
-        slow, band = ramp_threshold(waves, plan, first, last, vdd)
+        slow, band = ramp_threshold(waves[plan.tracker.name], plan, first, last, vdd)
         # a band of alternating decisions on the slow ramp counts as spread of the threshold
         memory = {"slow_low": slow - band / 2, "slow_high": slow + band / 2,
                   "fast": found["fast"], "ones": found["ones"], "zeros": found["zeros"]}
@@ -613,45 +644,39 @@ def delay_figures(waves, schedules, vdd):
 
 
 def power_figure(waves, schedules, vdd):
-    plan = schedules[0]
-    _, first, last = plan.ramps[0]
-    start, stop = plan.at(first + 2), plan.at(last - 2)
-    time, current = waveform.window(waves["time"], waves["i(vdds)"], start, stop)
-    charge = np.sum((current[1:] + current[:-1]) / 2 * np.diff(time))
-    return {"slicer_power_mw": -charge / (stop - start) * vdd * 1e3}
+    """Supply power of the slicers over the middle of their slow ramps, summed over the decks."""
+    power = 0.0
+    for plan in schedules:
+        _, first, last = plan.ramps[0]
+        start, stop = plan.at(first + 2), plan.at(last - 2)
+        time, current = waveform.window(waves[plan.tracker.name]["time"], waves[plan.tracker.name]["i(vdds)"],
+                                        start, stop)
+        charge = np.sum((current[1:] + current[:-1]) / 2 * np.diff(time))
+        power += -charge / (stop - start) * vdd
+    return {"slicer_power_mw": power * 1e3}
 
 
 def schedule_stop(schedules):
     return max(plan.at(plan.cycle) for plan in schedules) + PERIOD / 2
 
 
-def simulate(corner, name, schedules, loads, stop=None):
+def simulate(corner, name, schedules, loads, stop=None, step=STEP):
     stop = schedule_stop(schedules) if stop is None else stop
-    text, probes = deck(corner, schedules, stop, loads)
+    text, probes = deck(corner, schedules, stop, loads, step)
     cpu = spice.run_ngspice(corner, name, text.replace("out.txt", f"{name}.txt"))
     return waveform.read_wrdata(corner.folder / f"{name}.txt", probes, t_end=stop - RESOLUTION), cpu
 
 
-def simulate_in_parts(corner, name, schedules, groups_a_deck):
-    """The linearity instances in several decks of whole group pairs, on one time grid.
+def simulate_each(corner, name, schedules):
+    """Each tracker in a deck of its own, run one after the other.
 
-    All 44 instances in one deck took over 6 GB, and several corners running at once ran the
-    machine out of memory. Each deck keeps its own rx_bias, so fewer instances share an ib_dac line.
+    A deck holding many instances took several times their summed CPU time, because every decision of
+    one instance cuts the time step of all, and 44 instances in one deck took over 6 GB.
     """
-    if groups_a_deck % 2:
-        raise BenchError("a deck must hold whole pairs of groups, because each dfe_phase selects by its partner")
-    stop = schedule_stop(schedules)
-    groups = sorted({plan.tracker.group for plan in schedules})
     waves, cpu = {}, 0.0
-    for part, first in enumerate(range(0, len(groups), groups_a_deck)):
-        chosen = set(groups[first:first + groups_a_deck])
-        part_waves, seconds = simulate(corner, f"{name}{part}", [plan for plan in schedules
-                                                                if plan.tracker.group in chosen], False, stop)
+    for plan in schedules:
+        waves[plan.tracker.name], seconds = simulate(corner, f"{name}_{plan.tracker.name}", [plan], False)
         cpu += seconds
-        if "time" in waves and not np.array_equal(waves["time"], part_waves["time"]):
-            raise BenchError(f"deck {name}{part} has another time grid")
-        for probe, values in part_waves.items():
-            waves.setdefault(probe, values)
     return waves, cpu
 
 
@@ -663,18 +688,18 @@ def main(argv=None):
     figures, cpu = {}, 0.0
 
     if arguments.delay:
-        schedules = delay_schedules(memory_trackers())
-        waves, cpu = simulate(corner, "delay", schedules, loads=True)
+        schedules = delay_schedules(delay_trackers())
+        waves, cpu = simulate(corner, "delay", schedules, loads=True, step=DELAY_STEP)
         figures.update(delay_figures(waves, schedules, corner.vdd))
     else:
-        schedules = linearity_schedules(linearity_trackers())
-        waves, seconds = simulate_in_parts(corner, "linearity", schedules, LINEARITY_GROUPS)
+        schedules = linearity_schedules(linearity_trackers(), corner.vdd)
+        waves, seconds = simulate_each(corner, "linearity", schedules)
         found, steps = linearity_figures(waves, schedules)
         figures.update(found)
         cpu += seconds
 
-        schedules = memory_schedules(memory_trackers())
-        waves, seconds = simulate(corner, "memory", schedules, loads=False)
+        schedules = memory_schedules(memory_trackers(), corner.vdd)
+        waves, seconds = simulate_each(corner, "memory", schedules)
         figures.update(memory_figures(waves, schedules, steps, corner.vdd))
         figures.update(power_figure(waves, schedules, corner.vdd))
         cpu += seconds

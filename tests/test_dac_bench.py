@@ -28,16 +28,22 @@ def test_total_code_takes_the_sign_of_h1():
     assert dac.total_code(trackers["p"], {"h1": 10, "offp": 5}) == 15
 
 
-def test_every_code_point_has_its_own_instance_and_clock_group():
+def test_every_code_point_has_its_own_instance_and_clock():
     trackers = dac.linearity_trackers()
     for kind in dac.KINDS:
         points = [tracker.points[0] for tracker in trackers if tracker.kind == kind]
         assert points == dac.code_points(kind)[0]
     assert len({tracker.name for tracker in trackers}) == len(trackers)
-    for tracker in trackers:
-        assert tracker.phase == ("a" if tracker.group % 2 == 0 else "b")
-    groups = [sorted(t.cell for t in trackers if t.group == group) for group in {t.group for t in trackers}]
-    assert all(len(cells) == len(set(cells)) for cells in groups)
+    assert len({tracker.group for tracker in trackers}) == len(trackers)
+    assert {tracker.phase for tracker in trackers} == {"a"}
+    assert [tracker.phase for tracker in dac.delay_trackers()] == ["a", "b", "a", "b"]
+
+
+@pytest.mark.parametrize("kind, low, high", [("p", -64, 190), ("n", -191, 63), ("ea", -64, 445), ("eb", -191, 318)])
+def test_code_points_reach_both_ends_of_each_range(kind, low, high):
+    tracker = next(tracker for tracker in dac.linearity_trackers() if tracker.kind == kind)
+    codes = [dac.total_code(tracker, point) for point in dac.code_points(kind)[0]]
+    assert min(codes) == low and max(codes) == high
 
 
 def test_ramp_threshold_between_the_samples_that_change():
@@ -56,9 +62,15 @@ def test_ramp_band_of_alternating_decisions_gives_its_middle_and_width():
     assert middle == pytest.approx(0.75e-3, abs=1e-9)
 
 
-def test_ramp_without_one_clean_change_fails():
-    with pytest.raises(dac.BenchError):
-        dac.threshold_from_ramp(np.linspace(0, 1, 9), np.arange(9) % 2 == 0)
+def test_ramp_alternating_to_its_ends_gives_the_whole_ramp_as_a_band():
+    inputs = np.linspace(0, 1e-3, 11)
+    middle, band = dac.threshold_from_ramp(inputs, np.arange(11) % 2 == 1)
+    assert band == pytest.approx(0.95e-3) and middle == pytest.approx(0.525e-3)
+    middle, band = dac.threshold_from_ramp(inputs, (np.arange(11) % 2 == 0) | (np.arange(11) > 6))
+    assert band == pytest.approx(0.55e-3) and middle == pytest.approx(0.275e-3)
+
+
+def test_ramp_with_falling_decisions_fails():
     with pytest.raises(dac.BenchError):
         dac.threshold_from_ramp(np.linspace(0, 1, 9), np.arange(9) < 4)
 
@@ -137,9 +149,11 @@ def test_schedule_updates_follow_each_test_and_codes_change_between_searches():
     tracker = dac.memory_trackers()[0]
     plan = dac.Schedule(tracker)
     plan.search("first", {"h1": 3, "offp": 0}, 6e-3)
-    plan.search("second", {"h1": 5, "offp": 0}, 10e-3)
+    plan.search("second", {"h1": 5, "offp": 0}, -10e-3)
     assert len(plan.steps) == 2 * dac.SEARCH_TESTS
-    assert plan.steps[dac.SETTLE_CYCLES] == pytest.approx(dac.SEARCH_RANGE / 2)
+    assert plan.steps[dac.SETTLE_CYCLES] == pytest.approx(dac.SEARCH_MARGIN + dac.SEARCH_SHARE * 6e-3)
+    second_span = plan.searches[1][2]
+    assert second_span == pytest.approx(2 * (dac.SEARCH_MARGIN + dac.SEARCH_SHARE * 10e-3))
     gain = plan.gain_points()
     assert all(b[0] > a[0] for a, b in zip(gain, gain[1:]))
     second = dac.SETTLE_CYCLES + dac.SEARCH_TESTS
@@ -165,26 +179,33 @@ def test_ramp_threshold_reads_the_schedule_levels():
             window = (time >= plan.at(cycle)) & (time < plan.at(cycle + 1))
             decision[window] = 1.8
     waves = {"time": time, f"v(est_{tracker.name})": np.zeros_like(time), f"v({tracker.decision})": decision}
-    assert dac.ramp_threshold(waves, plan, first, last, 1.8) == pytest.approx((0.05125, 0.0), abs=1e-6)
+    above = min(level for level in plan.levels.values() if level > 0.0512)
+    below = max(level for level in plan.levels.values() if level <= 0.0512)
+    assert above - below == pytest.approx(dac.SLOW_RAMP_SLOPE)
+    assert dac.ramp_threshold(waves, plan, first, last, 1.8) == pytest.approx(((above + below) / 2, 0.0), abs=1e-7)
 
 
-def test_power_from_the_mean_supply_current_over_the_slow_ramp():
-    tracker = dac.memory_trackers()[0]
-    plan = dac.Schedule(tracker)
-    plan.slow_ramp("slow")
-    time = np.arange(0, plan.at(plan.cycle) + 1e-9, 1e-12)
-    current = np.where((time % 1e-9) < 0.5e-9, -2e-3, -1e-3)
-    figure = dac.power_figure({"time": time, "i(vdds)": current}, [plan], 1.8)
-    assert figure["slicer_power_mw"] == pytest.approx(1.5e-3 * 1.8 * 1e3, rel=0.01)
+def test_power_from_the_mean_supply_current_over_the_slow_ramp_summed_over_decks():
+    plans, waves = [], {}
+    for tracker, amps in zip(dac.memory_trackers()[:2], (1e-3, 3e-3)):
+        plan = dac.Schedule(tracker)
+        plan.slow_ramp("slow")
+        time = np.arange(0, plan.at(plan.cycle) + 1e-9, 1e-12)
+        waves[tracker.name] = {"time": time, "i(vdds)": np.where((time % 1e-9) < 0.5e-9, -2 * amps, -amps)}
+        plans.append(plan)
+    figure = dac.power_figure(waves, plans, 1.8)
+    assert figure["slicer_power_mw"] == pytest.approx((1.5e-3 + 4.5e-3) * 1.8 * 1e3, rel=0.01)
 
 
 def ideal_linearity_waves(bend=0.0):
-    schedules = dac.linearity_schedules(dac.linearity_trackers())
-    waves = {"time": np.array([0.0, 1e-6])}
+    schedules = dac.linearity_schedules(dac.linearity_trackers(), 1.8)
+    waves = {}
     for plan in schedules:
         code = dac.total_code(plan.tracker, plan.tracker.points[0])
-        threshold = 2e-3 * code + (bend if plan.tracker.name == "p6" else 0.0)
-        waves[f"v(est_{plan.tracker.name})"] = np.full(2, threshold - plan.searches[0][4])
+        bent = plan.tracker.kind == "p" and plan.tracker.points[0] == {"h1": 0, "offp": 63}
+        threshold = 2e-3 * code + (bend if bent else 0.0)
+        name = plan.tracker.name
+        waves[name] = {"time": np.array([0.0, 1e-6]), f"v(est_{name})": np.full(2, threshold - plan.searches[0][4])}
     return waves, schedules
 
 
@@ -201,49 +222,27 @@ def test_linearity_figures_of_an_ideal_dac():
 
 def test_linearity_figures_find_one_bent_point():
     figures, _ = dac.linearity_figures(*ideal_linearity_waves(bend=8e-3))
-    assert 3.0 < figures["linearity_steps_p"] < 4.5
+    assert 2.5 < figures["linearity_steps_p"] < 4.0
     assert figures["linearity_steps_n"] == pytest.approx(0, abs=1e-6)
 
 
-class Plan:
-    def __init__(self, group):
-        self.tracker = type("Tracker", (), {"group": group})()
-        self.cycle = 10
-
-    def at(self, cycle):
-        return cycle * 1e-9
-
-
-def test_linearity_parts_merge_on_one_grid(monkeypatch):
+def test_each_tracker_runs_in_its_own_deck(monkeypatch):
     calls = []
 
-    def fake(corner, name, schedules, loads, stop):
-        calls.append(sorted(plan.tracker.group for plan in schedules))
-        time = np.arange(0.0, stop, 1e-9)
-        return {"time": time, **{f"v(g{plan.tracker.group})": time * plan.tracker.group for plan in schedules}}, 1.5
+    def fake(corner, name, schedules, loads):
+        calls.append((name, [plan.tracker.name for plan in schedules], loads))
+        return {"time": np.array([0.0, 1e-9]), "tag": name}, 1.5
 
     monkeypatch.setattr(dac, "simulate", fake)
-    waves, cpu = dac.simulate_in_parts(None, "linearity", [Plan(group) for group in range(5)], 2)
-    assert calls == [[0, 1], [2, 3], [4]]
-    assert cpu == 4.5
-    assert waves["v(g3)"][2] == 3 * waves["time"][2] and "v(g4)" in waves
-
-
-def test_linearity_parts_need_pairs_and_one_grid(monkeypatch):
-    with pytest.raises(dac.BenchError):
-        dac.simulate_in_parts(None, "linearity", [Plan(0), Plan(1)], 3)
-
-    def shifted(corner, name, schedules, loads, stop):
-        first = min(plan.tracker.group for plan in schedules)
-        return {"time": np.arange(0.0, stop, 1e-9) + first * 1e-12}, 1.0
-
-    monkeypatch.setattr(dac, "simulate", shifted)
-    with pytest.raises(dac.BenchError):
-        dac.simulate_in_parts(None, "linearity", [Plan(group) for group in range(4)], 2)
+    plans = dac.memory_schedules(dac.memory_trackers(), 1.8)
+    waves, cpu = dac.simulate_each(None, "memory", plans)
+    assert calls == [(f"memory_{kind}", [kind], False) for kind in dac.KINDS]
+    assert cpu == pytest.approx(1.5 * len(dac.KINDS))
+    assert waves["eb"]["tag"] == "memory_eb"
 
 
 def test_near_search_flagged_only_when_it_used_its_whole_reach():
-    plan = dac.memory_schedules(dac.memory_trackers())[0]
+    plan = dac.memory_schedules(dac.memory_trackers(), 1.8)[0]
     label, instant, span, tests, level, start = next(search for search in plan.searches if search[0] == "ones")
     reach = span * (1 - 2.0 ** -tests)
     for moved, flagged in ((reach, True), (-reach, True), (reach - span / 2 ** tests, False)):
