@@ -132,7 +132,7 @@ def code_points(kind):
     """Code points of one slicer kind and the indices of the points that move each sub-DAC alone.
 
     Each kind gets both ends of its own code range, the carry of its largest bit and each sub-DAC at full
-    scale; between those points the curves stayed straight.
+    scale.
     """
     if kind in ("p", "n"):
         own = "offp" if kind == "p" else "offn"

@@ -56,9 +56,10 @@ covers the case. A case whose part is not built yet is on signoff/pending.
        The reference pair sees the same compression as the input pair, so the balance holds at large
        thresholds as long as both pairs stay out of saturation.
      - dac bench, row dac_linearity_steps (worst deviation from a least-squares line, every slicer type)
-     - partly: every slicer type stays within one step up to about 300 mV and the error slicers up to 600 mV;
-       the data slicers bend by 3.1 steps at 440 mV (h1 = 127 with offset 63) and the error slicers by up to
-       6 steps at 1 V (every code at its top), where the pairs saturate (dac bench, schematic); the row stands in
+     - open: over their whole range the data slicers deviate by 1.1 to 3.2 steps and the error slicers by 4 to
+       40 steps at tt, ss and ff (dac bench, schematic), because the error slicers keep part of their last
+       decision at large codes and the reference pair kicks its own lines; a copy of the cells with tail
+       equalisers, stronger resets and 1 pF lines gave 1.17 steps at tt and 1.37 at ss; the row stands in
        signoff/pending
    * - R5
      - Idle kept one clock buffer running beside an unlisted vcm divider, about 2.3 mW against 1.0 mW.
@@ -193,7 +194,8 @@ simulation or a charge count before it was taken. No limit was eased.
        whose state loaded rp and rn and gave 15 mV of hysteresis.
      - dac bench, row threshold_memory_steps (slow and fast ramp, 16 ones, 16 zeros), at the error slicers'
        trained dlev
-     - fixed at tt: 0.22 steps for the data slicers and 0.25 for the error slicers (dac bench, schematic)
+     - partly: 0.16 steps for the data slicers and 0.51 for error slicer A at tt (dac bench, schematic); the
+       memory of the last decision grows with the code (see S1)
    * - L4
      - rx_gain's common-mode amplifier drew about 0.42 mA in power-down because the outputs floated to vdd.
      - serious
@@ -248,7 +250,8 @@ and reported seven faults, each with its failing case.
      - Reset devices of w = 2 on sp and sn and a PMOS equaliser between them, in both cells; the reviewer's
        copy with these showed no band at tt and ss, -40 C.
      - dac bench memory deck (row threshold_memory_steps), slow ramp band counted as spread
-     - fixed in the cells; see the row's figures
+     - partly: the band at code 70 is gone, but the floating tails and sp and sn still keep part of the last
+       decision, and error slicer A alternates over 1 mV of a slow ramp at 260 mV (dac bench, tt, schematic)
    * - S2
      - The DAC step moved by -10.4% at ss, -40 C and +12.8% at ff, 105 C from tt, against the 10% aim. The
        step is vdd/768 by design (5% with the supply), the copy device of rx_bias ran at 0.34 V against 1.28 V

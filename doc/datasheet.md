@@ -205,13 +205,13 @@ rx_ctle and 100 uA for rx_gain, cut at their drains in power-down.
 | error slicer h1 and dlev steps, lane bench DAC deck (mV a code) | 2.38, 2.33 | 2.15, 2.20 | 2.37, 2.46 |
 | data slicer threshold at code zero, lane bench DAC deck (mV) | 0.27 | 0.33 | 0.22 |
 
-The dac bench finds each slicer's threshold by successive approximation at each code point on its own slicer
-instance, runs a memory deck at one code (h1 = 40, and dlev = 72 on the error slicers), and the delay bench runs
-the decision delay deck. Every slicer type stays within one step of a line up to about 300 mV. The data slicers
-bend by about 3 steps at 440 mV (h1 = 127 with an offset code of 63), and the error slicers by up to 6 steps at
-1 V, where the pairs saturate, so dac_linearity_steps stands in signoff/pending. Near 260 mV error slicer A
-alternates over a band of about 2 mV of a slow ramp, which the memory figure counts as spread. The figures of a
-whole run are in the README.
+The dac bench finds each slicer's threshold by successive approximation at each code point, on a slicer instance
+and deck of its own, runs a memory deck at one code (h1 = 40, and dlev = 72 on the error slicers), and the delay
+bench runs the decision delay deck. Over their whole range the data slicers stay within 1.1 to 3.2 steps of a
+line at tt, ss and ff (dac bench, schematic). The error slicers keep part of their last decision at large codes
+and deviate by 4 to 40 steps, and near 260 mV error slicer A alternates over a band of about 1 mV of a slow ramp, which the memory figure
+counts as spread. Both rows stand in signoff/pending (design notes, Slicer thresholds on a settled bench). The
+figures of a whole run are in the README.
 
 ## Clocking
 

@@ -323,7 +323,7 @@ With ngspice keeping every node voltage, the linearity deck of the dac bench (44
 and was killed by the kernel while other runs shared the machine. The decks now save only the probed vectors. A
 corner still takes about 550 to 580 CPU seconds (tt, ss at both temperature ends), of which the linearity deck
 with its 44 instances and the memory deck with its 16-cycle histories take about 4 minutes each, against the
-3 minutes aimed at.
+3 minutes aimed at. The bench as it stands is described under Slicer thresholds on a settled bench.
 
 ### Injected-current thresholds: code against threshold
 
@@ -404,6 +404,82 @@ slicers' instant, and none did afterwards (lane bench runs, schematic).
 The decision delay at ss rose from 407 ps to 601 ps with 150 uA tails and fell to 476 ps with 600 uA tails, still
 above the 400 ps target. The reference lines took 0.1 pF or 0.2 pF with the same result, and 0.2 pF was kept.
 
+### Slicer thresholds on a settled bench
+
+The clean-clone figures of the dac bench (38.6 steps of linearity and 0.73 steps of memory at tt) came in part
+from the bench and in part from the cells. The bench was corrected first (dac bench runs and single decks of its
+schedules, tt, schematic).
+
+- The point that gave 38.6 steps was error slicer A at dlev = 255, h1 = 127 and offset 63 (445 codes, lines
+  about 1 V apart). Its search read 858 mV in the clean-clone deck, 1018 mV in a deck of five instances and
+  965 mV in a deck of its own. At that code the slicer keeps several millivolts of its last decision (below), so
+  a successive approximation ends wherever its path leads. The point tilted the fitted line, and the other points
+  of error slicer A looked 3 to 14 steps off. The pairs do not saturate there: with the memory removed in a copy
+  of the cells (attempt 3 below) the same point read 1050.7 mV, on the line.
+- With a 25 ps largest step slicer P at h1 = 127 read 302.1 mV, against 294.2 mV at 10 ps and at 5 ps. The bench
+  now runs 10 ps, as the slicer bench does.
+- The tail bias line tb is pumped by the tails at every clock edge and settles about 10 ns after the clock
+  starts (error slicer from 1.158 V at 1 ns to 1.103 V at 10 ns, data slicer from 1.22 V to 1.137 V at 16 ns).
+  Its settled level moves by about 5 mV with the code. Searches of error slicer A at dlev = 255 that started at
+  the second and at the fifth cycle read 591.8 and 606.9 mV, so every search now follows seven cycles at its
+  guess.
+- A deck of several instances took several times their summed CPU time (five instances for 15 ns took 76 CPU s,
+  one alone 8.4 s), because every decision cuts the time step of all. Every instance now runs in a deck of its
+  own, and no deck needs more than a few hundred megabytes.
+
+The code points reach both ends of each slicer's range (P from -64 to 190 codes, N from -191 to 63, error slicer
+A from -64 to 445 and B from -191 to 318), the carry of the largest bit and each sub-DAC at full scale. Each
+search starts at vdd/768 a code, the design step, and reaches 24 mV plus a fifth of its guess on either side in
+nine tests. The memory searches reach 3 mV in three tests and the slow ramp rises 0.25 mV a cycle, so one memory
+reading resolves 0.16 steps. A slow ramp whose band of alternating decisions reaches an end of the ramp is
+counted as a search at the edge of its range.
+
+Error slicer A's band at 260 mV in the clean-clone run (one decision out of order within 1 mV) is the smallest
+case of a memory that grows with the code. At dlev = 255 (600 mV) the slow ramp alternated over all of its
+2.5 mV, and the thresholds after 16 ones and after 16 zeros were 2.6 mV apart (1.1 steps). At the clock edge the
+floating tail nodes of the input and reference pairs still differed by up to 7 mV after a 0 and by under 1 mV
+after a 1, and sp and sn were 38 mV below vdd and 1 mV apart with the last decision. An unbalanced pair turns a
+difference at its tail into a differential current at the start of the integration, so the offset grows with the
+code.
+
+The data slicers compress at the ends of their range. At h1 = 127 with an offset of 63, P read 430.1 mV with its
+lines 440.5 mV apart and N read -429.3 mV against -442.7 mV. The reference pair kicks its own gates, which hang
+from one unit resistor and 0.2 pF, while the input is held by its source, and the kick grows as the pair
+unbalances. The error slicers read above their lines at large codes (601.3 to 603.5 mV at dlev = 255 against
+585.5 mV), which was not analysed.
+
+Three attempts were made in copies of dfe_phase and err_slicer, each on top of the one before, and run outside
+signoff with the kit's corner files (schematic).
+
+| Attempt | Change in both StrongARMs | Result |
+|---|---|---|
+| 1 | NMOS (w 1) between tail and tailr on a local inverse clock | At tt and dlev = 255 the memory fell to 1.1 mV (0.48 steps) with a 0.5 mV band, and to 0.375 mV (0.16 steps) at the bench's memory code. Linearity points moved by at most 1.3 mV (single decks). |
+| 2 | Reset devices of sp and sn at w 4, equaliser at w 2 | At tt and dlev = 255 the memory fell to 0.375 mV (0.16 steps) with no band, and read 0.75 mV at the memory code (single decks). |
+| 3 | Reference-line capacitors of 1 pF | At tt linearity 1.17 steps (P 0.53, N 0.88, A 1.17, B 1.07) and memory 0.17 steps with no band, at ss 1.37 steps (P 0.16, N 0.10, A 1.37, B 0.75) and 0.62 steps (A 0.62, B 0.56, no band), 5.18 mW at tt (dac bench). The decision delay at ss and 105 C rose from 489.8 ps to 501.5 ps (delay deck). |
+
+The 1 pF capacitors alone on the original cells moved P at 190 codes from 430.1 to 435.8 mV and N at -191 codes
+from -429.3 to -433.2 mV, so the kick on the lines makes about half of the data slicers' compression. In
+attempt 3 the step of the data slicers is 2.26 mV and that of the error slicers 2.36 mV, 4% apart, against 2% in
+the cells, which adds to the h1 error of finding S3. Attempt 3 was run at tt and ss, and it is not in the cells.
+
+The dac bench at the three corners (signoff sim runs, schematic, the cells as they stand):
+
+| Corner | Linearity P, N, A, B (steps) | Memory P, N, A, B (steps) | Fitted step P, N, A, B (mV) | CPU s |
+|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 2.22, 3.04, 15.12, 4.03 | 0.16, 0.16, 0.51, 0.16 | 2.289, 2.283, 2.224, 2.381 | 569 |
+| ss, 1.71 V, 105 C | 1.16, 1.08, 13.39, 6.10 | 0.17, 0.17, 0.91 or more, 0.49 | 2.155, 2.154, 2.342, 2.241 | 564 |
+| ff, 1.89 V, -40 C | 2.69, 3.16, 40.0 or more, 11.91 | 0.16, 0.16, 0.49, 0.15 | 2.403, 2.397, 2.827, 2.536 | 586 |
+
+At ss the slow ramp of error slicer A alternated up to its end, and at ff its search at 445 codes ended at the
+edge of its range (1.34 V), so those two figures are bounds. The error slicers' fitted steps carry their bends.
+
+The dac bench now takes 564 to 586 CPU s a corner (machine shared, load about 8) against 922 s at tt before, so
+it misses the 300 s aim. Each
+linearity point takes 18 cycles at 10 ps (about 11 CPU s), and each memory deck 155 cycles (about 80 CPU s), of
+which the 16-cycle histories before the searches after ones and zeros take 102. The delay bench runs five
+search tests and six alternating cycles, and takes 72 CPU s at tt and 84 s at ss and 105 C against 126 to 148 s,
+with the same figures (366.0 ps at tt against 366.6 ps, 489.8 ps at ss and 105 C against 490.6 ps).
+
 ### Drawn dfe_phase misses the decision delay at the slow corner
 
 From the clock edge at the block to the mux output turning to the right decision for a 20 mV input, the extracted
@@ -466,7 +542,8 @@ In the first clean-clone run of the test command the dac bench failed at tt, ss 
 Its linearity deck held all 44 slicer instances and took over 6 GB, and with five dac runs and three lane runs at once
 the kernel's out-of-memory killer stopped it. The linearity instances now run in decks of six groups (12 instances)
 on one time grid, about 1.8 GB each. Each deck has its own rx_bias, so fewer instances share an ib_dac line than
-before, and the thresholds can differ a little from the single deck's.
+before, and the thresholds can differ a little from the single deck's. Every instance has since moved to a deck of
+its own (Slicer thresholds on a settled bench).
 
 ### Slicer bench
 
@@ -514,8 +591,8 @@ do. Against a 5 ps run the thresholds of one mismatch sample (tt, seed 1) moved 
 h1 = 127 the nominal threshold read 380 and 400 mV (P and N) against 309 and 311 mV. Gear integration at 25 ps
 came within 2 mV near zero and read 319 and 324 mV at h1 = 127. A 10 ps step stays within 0.25 mV of the 5 ps
 run near zero and within 1.5 mV at h1 = 127, and the bench uses it. The near-threshold decision of the StrongARM
-needs the small step, not the settling of the reference lines. The DAC curves of the dac and lane benches, which
-still run 25 ps, were not rerun.
+needs the small step, not the settling of the reference lines. The dac bench now runs 10 ps as well (Slicer
+thresholds on a settled bench). The lane bench still runs 25 ps, and its DAC curves were not rerun.
 
 ### Metastable decision of the symmetric slicer
 
