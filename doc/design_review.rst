@@ -59,8 +59,8 @@ covers the case. A case whose part is not built yet is on signoff/pending.
      - open: over their whole range the data slicers deviate by 1.1 to 3.2 steps and the error slicers by 4 to
        40 steps at tt, ss and ff (dac bench, schematic), because the error slicers keep part of their last
        decision at large codes and the reference pair kicks its own lines; a copy of the cells with tail
-       equalisers, stronger resets and 1 pF lines gave 1.17 steps at tt and 1.37 at ss; the row stands in
-       signoff/pending
+       equalisers, stronger resets and 1 pF lines gave 1.17 steps at tt, 1.37 at ss and 2.49 at ff; the row
+       stands in signoff/pending
    * - R5
      - Idle kept one clock buffer running beside an unlisted vcm divider, about 2.3 mW against 1.0 mW.
        Gating that buffer instead would stop the word clock.

@@ -455,12 +455,13 @@ signoff with the kit's corner files (schematic).
 |---|---|---|
 | 1 | NMOS (w 1) between tail and tailr on a local inverse clock | At tt and dlev = 255 the memory fell to 1.1 mV (0.48 steps) with a 0.5 mV band, and to 0.375 mV (0.16 steps) at the bench's memory code. Linearity points moved by at most 1.3 mV (single decks). |
 | 2 | Reset devices of sp and sn at w 4, equaliser at w 2 | At tt and dlev = 255 the memory fell to 0.375 mV (0.16 steps) with no band, and read 0.75 mV at the memory code (single decks). |
-| 3 | Reference-line capacitors of 1 pF | At tt linearity 1.17 steps (P 0.53, N 0.88, A 1.17, B 1.07) and memory 0.17 steps with no band, at ss 1.37 steps (P 0.16, N 0.10, A 1.37, B 0.75) and 0.62 steps (A 0.62, B 0.56, no band), 5.18 mW at tt (dac bench). The decision delay at ss and 105 C rose from 489.8 ps to 501.5 ps (delay deck). |
+| 3 | Reference-line capacitors of 1 pF | At tt linearity 1.17 steps (P 0.53, N 0.88, A 1.17, B 1.07) and memory 0.17 steps with no band, at ss 1.37 steps (P 0.16, N 0.10, A 1.37, B 0.75) and 0.62 steps (A 0.62, B 0.56, no band), at ff 2.49 steps (P 1.99, N 2.49, A 2.35, B 1.09) and 0.16 steps, 5.18 mW at tt (dac bench). The decision delay at ss and 105 C rose from 489.8 ps to 501.5 ps (delay deck). |
 
 The 1 pF capacitors alone on the original cells moved P at 190 codes from 430.1 to 435.8 mV and N at -191 codes
 from -429.3 to -433.2 mV, so the kick on the lines makes about half of the data slicers' compression. In
 attempt 3 the step of the data slicers is 2.26 mV and that of the error slicers 2.36 mV, 4% apart, against 2% in
-the cells, which adds to the h1 error of finding S3. Attempt 3 was run at tt and ss, and it is not in the cells.
+the cells, which adds to the h1 error of finding S3. At ff the data slicers still compress by 2 to 2.5 steps at
+the ends of their range. Attempt 3 is not in the cells.
 
 The dac bench at the three corners (signoff sim runs, schematic, the cells as they stand):
 
@@ -477,8 +478,9 @@ The dac bench now takes 564 to 586 CPU s a corner (machine shared, load about 8)
 it misses the 300 s aim. Each
 linearity point takes 18 cycles at 10 ps (about 11 CPU s), and each memory deck 155 cycles (about 80 CPU s), of
 which the 16-cycle histories before the searches after ones and zeros take 102. The delay bench runs five
-search tests and six alternating cycles, and takes 72 CPU s at tt and 84 s at ss and 105 C against 126 to 148 s,
-with the same figures (366.0 ps at tt against 366.6 ps, 489.8 ps at ss and 105 C against 490.6 ps).
+search tests and six alternating cycles. It takes 70 to 85 CPU s a run at tt and ss against 126 to 148 s, with the
+same figures (366.0 ps at tt against 366.6 ps, 489.8 ps at ss and 105 C against 490.6 ps and 461.7 ps at ss and
+-40 C against 462.6 ps, signoff sim runs, schematic).
 
 ### Drawn dfe_phase misses the decision delay at the slow corner
 
