@@ -415,7 +415,7 @@ schedules, tt, schematic).
   965 mV in a deck of its own. At that code the slicer keeps several millivolts of its last decision (below), so
   a successive approximation ends wherever its path leads. The point tilted the fitted line, and the other points
   of error slicer A looked 3 to 14 steps off. The pairs do not saturate there: with the memory removed in a copy
-  of the cells (attempt 3 below) the same point read 1050.7 mV, on the line.
+  of the cells (attempt 3 below) the same point read 1050.7 mV at tt, on the line.
 - With a 25 ps largest step slicer P at h1 = 127 read 302.1 mV, against 294.2 mV at 10 ps and at 5 ps. The bench
   now runs 10 ps, as the slicer bench does.
 - The tail bias line tb is pumped by the tails at every clock edge and settles about 10 ns after the clock
@@ -475,12 +475,11 @@ At ss the slow ramp of error slicer A alternated up to its end, and at ff its se
 edge of its range (1.34 V), so those two figures are bounds. The error slicers' fitted steps carry their bends.
 
 The dac bench now takes 564 to 586 CPU s a corner (machine shared, load about 8) against 922 s at tt before, so
-it misses the 300 s aim. Each
-linearity point takes 18 cycles at 10 ps (about 11 CPU s), and each memory deck 155 cycles (about 80 CPU s), of
-which the 16-cycle histories before the searches after ones and zeros take 102. The delay bench runs five
-search tests and six alternating cycles. It takes 70 to 85 CPU s a run at tt and ss against 126 to 148 s, with the
-same figures (366.0 ps at tt against 366.6 ps, 489.8 ps at ss and 105 C against 490.6 ps and 461.7 ps at ss and
--40 C against 462.6 ps, signoff sim runs, schematic).
+it misses the 300 s aim. Each linearity point takes 18 cycles at 10 ps (about 11 CPU s), and each memory deck
+155 cycles (about 80 CPU s), of which the 16-cycle histories before the searches after ones and zeros take 102.
+The delay bench runs five search tests and six alternating cycles. It takes 70 to 85 CPU s a run at tt and ss
+against 126 to 148 s, with the same figures (366.0 ps at tt against 366.6 ps, 489.8 ps at ss and 105 C against
+490.6 ps, and 461.7 ps at ss and -40 C against 462.6 ps, signoff sim runs, schematic).
 
 ### Drawn dfe_phase misses the decision delay at the slow corner
 
