@@ -250,8 +250,8 @@ and reported seven faults, each with its failing case.
      - Reset devices of w = 2 on sp and sn and a PMOS equaliser between them, in both cells; the reviewer's
        copy with these showed no band at tt and ss, -40 C.
      - dac bench memory deck (row threshold_memory_steps), slow ramp band counted as spread
-     - partly: the band at code 70 is gone, but the floating tails and sp and sn still keep part of the last
-       decision, and error slicer A alternates over 1 mV of a slow ramp at 260 mV (dac bench, tt, schematic)
+     - partly: the floating tails and sp and sn still keep part of the last decision, and error slicer A
+       alternates over 1 mV of a slow ramp at 260 mV (dac bench, tt, schematic)
    * - S2
      - The DAC step moved by -10.4% at ss, -40 C and +12.8% at ff, 105 C from tt, against the 10% aim. The
        step is vdd/768 by design (5% with the supply), the copy device of rx_bias ran at 0.34 V against 1.28 V
