@@ -670,8 +670,8 @@ def simulate(corner, name, schedules, loads, stop=None, step=STEP):
 def simulate_each(corner, name, schedules):
     """Each tracker in a deck of its own, run one after the other.
 
-    A deck holding many instances took several times their summed CPU time, because every decision of
-    one instance cuts the time step of all, and 44 instances in one deck took over 6 GB.
+    Five instances in one deck took nearly twice the CPU time of five decks of one, and 44 instances in one
+    deck took over 6 GB.
     """
     waves, cpu = {}, 0.0
     for plan in schedules:
