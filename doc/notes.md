@@ -424,8 +424,8 @@ schedules, tt, schematic).
   the second and at the fifth cycle read 591.8 and 606.9 mV, so every search now follows seven cycles at its
   guess.
 - A deck of several instances took nearly twice their summed CPU time (five instances for 15 ns took 76 CPU s,
-  an error slicer alone 8.4 s). Every instance now runs in a deck of its own, and no deck needs more than a few hundred
-  megabytes.
+  an error slicer alone 8.4 s). Every instance now runs in a deck of its own, and no deck needs more than a few
+  hundred megabytes.
 
 The code points reach both ends of each slicer's range (P from -64 to 190 codes, N from -191 to 63, error slicer
 A from -64 to 445 and B from -191 to 318), the carry of the largest bit and each sub-DAC at full scale. Each
