@@ -185,6 +185,23 @@ def test_ramp_threshold_reads_the_schedule_levels():
     assert dac.ramp_threshold(waves, plan, first, last, 1.8) == pytest.approx(((above + below) / 2, 0.0), abs=1e-7)
 
 
+def test_slow_ramp_alternating_to_its_end_is_flagged_as_a_bound():
+    tracker = dac.memory_trackers()[0]
+    plan = dac.Schedule(tracker)
+    plan.slow_ramp("slow")
+    _, first, last = plan.ramps[0]
+    time = np.arange(0, plan.at(last) + 1e-9, 5e-12)
+    decision = np.zeros_like(time)
+    for cycle in range(first, last, 2):
+        decision[(time >= plan.at(cycle)) & (time < plan.at(cycle + 1))] = 1.8
+    waves = {"time": time, f"v(est_{tracker.name})": np.zeros_like(time), f"v({tracker.decision})": decision}
+    dac.SATURATED.clear()
+    middle, band = dac.ramp_threshold(waves, plan, first, last, 1.8)
+    assert dac.SATURATED == [f"{tracker.name}.slow"]
+    assert band == pytest.approx(2 * dac.SLOW_RAMP_SPAN - dac.SLOW_RAMP_SLOPE / 2, abs=1e-7)
+    dac.SATURATED.clear()
+
+
 def test_power_from_the_mean_supply_current_over_the_slow_ramp_summed_over_decks():
     plans, waves = [], {}
     for tracker, amps in zip(dac.memory_trackers()[:2], (1e-3, 3e-3)):
