@@ -24,6 +24,8 @@ DATA_EDGE = 60e-12
 DRIVE = 0.8
 SWING = 0.8
 STEP = 25e-12
+LANE_STEP = 30e-12
+LANE_RELTOL = 3e-3
 RESOLUTION = 5e-12
 SETTLE_BITS = 40
 COMPARED_BITS = 254
@@ -33,19 +35,23 @@ PULSE_START = 10e-9
 PULSE_GAP = 20e-9
 PULSE_BEFORE = 2e-9
 AGGRESSOR_LAG = 5e-9
-APERTURE = 30e-12
 AGGRESSOR_PHASES = (0.3, 0.7)
 AGGRESSOR_SEEDS = (0x1A5, 0x0C3)
 VICTIM_SEED = 0x5B
 CODE_OHMS = 1000
 # the slicer tails and reference lines start with the clock and settle in about 10 ns
 DAC_START = 16 * CLOCK_PERIOD
-DAC_CYCLES = 64
 DAC_GAP = 4
 NOISE_POINTS = 10
 NOISE_BAND = (1e6, 20e9)
 CLOCK_SUPPLY_STEP = 50e-3
 CLOCK_SUPPLY_CYCLES = 8
+# aperture sweep: ramps as steep as the lane's bus transitions, crossing zero at stepped instants
+APERTURE_SWING = 0.2
+APERTURE_RAMP = 125e-12
+APERTURE_SPAN = (15e-12, 115e-12)
+APERTURE_STEP = 5e-12
+APERTURE_START = 10 * CLOCK_PERIOD
 # the slicer bus sits at rx_gain's common-mode reference, 0.64 of vdd
 INPUT_COMMON_RATIO = 0.64
 ERROR_MARGIN = 50e-3
@@ -155,12 +161,12 @@ def supply_lines(corner):
             f"vdd vdd 0 {corner.vdd}", "vss vss 0 0", "iref 0 iref 20u", "riref iref 0 1meg", ""]
 
 
-def transient(stop):
-    return f"tran {RESOLUTION} {stop:.6g} 0 {STEP}"
+def transient(stop, step=STEP):
+    return f"tran {RESOLUTION} {stop:.6g} 0 {step}"
 
 
 def lane_deck(corner, title, victim, aggressors, codes, analysis, probes, output, whole=True,
-              behavioural_until=None):
+              behavioural_until=None, options=()):
     """Lane deck; with behavioural_until the clocks and drivers are behavioural sources, which set no breakpoints."""
     breakpoints = behavioural_until is None
     lines = [title] + supply_lines(corner)
@@ -178,7 +184,7 @@ def lane_deck(corner, title, victim, aggressors, codes, analysis, probes, output
     lines += spice.driver_lines("a2", "a2p", "a2n", aggressors[1], breakpoints)
     lines += ["xchannel txp txn a1p a1n a2p a2n padp padn host_lane", ""]
     lines += code_sources(corner, lane_levels(codes))
-    lines += ["", instance, ""]
+    lines += ["", instance, ""] + list(options)
     lines += spice.control_lines(analysis, probes, output)
     return "\n".join(lines)
 
@@ -223,7 +229,7 @@ def pulse_responses(corner, codes):
     probes = ["v(xlane.vsp)", "v(xlane.vsn)", "v(ck0)", "v(xlane.cka)"]
     stop = PULSE_START + len(HADAMARD) * PULSE_GAP + AGGRESSOR_LAG - PULSE_BEFORE + 2 * RESOLUTION
     text = lane_deck(corner, "lane pulse responses", drives[0], drives[1:], codes,
-                     transient(stop), probes, "pulse.txt", whole=False)
+                     transient(stop), probes, "pulse.txt", whole=False, behavioural_until=stop)
     cpu = spice.run_ngspice(corner, "pulse", text)
     waves = waveform.read_wrdata(corner.folder / "pulse.txt", probes, t_end=stop - RESOLUTION)
     time = waves["time"]
@@ -263,17 +269,20 @@ def sampling_offset(elapsed, response, pattern):
 @dataclass
 class DacWindow:
     ramp: tuple
+    cycles: int
     p: dict
     n: dict
     e: dict
 
 
-# codes a window: P (dfe_phase, pick = 1), N (dfe_phase, pick = 0), E (err_slicer, hsign = 1)
+# Codes a window: P (dfe_phase, pick = 1), N (dfe_phase, pick = 0), E (err_slicer, hsign = 1). N sees the
+# ramp inverted, so that its negative thresholds fall on the same ramps. At code 30 every threshold lies
+# near 70 mV (steps of 2.2 to 2.5 mV at every corner), and each ramp leaves over 20 mV to spare either side.
 DAC_WINDOWS = (
-    DacWindow((-40e-3, 40e-3), {}, {}, {}),
-    DacWindow((-20e-3, 240e-3), {"h1": 30}, {}, {"dlev": 30}),
-    DacWindow((-150e-3, 150e-3), {"offp": 15}, {"offn": -15}, {"h1": 20}),
-    DacWindow((-150e-3, 150e-3), {}, {"h1": 20}, {"off": 15}),
+    DacWindow((-10e-3, 10e-3), 16, {}, {}, {}),
+    DacWindow((45e-3, 95e-3), 18, {"h1": 30}, {"h1": 30}, {"dlev": 30}),
+    DacWindow((45e-3, 95e-3), 18, {"offp": 30}, {"offn": -30}, {"h1": 30}),
+    DacWindow((45e-3, 95e-3), 18, {}, {}, {"off": 30}),
 )
 DAC_BUSES = {"p": (("h1", 7, False), ("offp", 7, True), ("offn", 7, True)),
              "n": (("h1", 7, False), ("offp", 7, True), ("offn", 7, True)),
@@ -298,7 +307,11 @@ class DacCurves:
 
 
 def window_start(index):
-    return DAC_START + index * (DAC_CYCLES + DAC_GAP) * CLOCK_PERIOD
+    return DAC_START + sum(window.cycles + DAC_GAP for window in DAC_WINDOWS[:index]) * CLOCK_PERIOD
+
+
+def window_measured(slicer, index):
+    return index == 0 or bool(getattr(DAC_WINDOWS[index], slicer))
 
 
 def code_schedule(prefix, width, signed, codes, vdd):
@@ -324,21 +337,21 @@ def dac_curves(corner):
     three slicers the step read far smaller than on a slicer alone. Steps are taken against
     the code-zero thresholds of the first window.
     """
-    ramp_time = DAC_CYCLES * CLOCK_PERIOD
     points = []
     for index, window in enumerate(DAC_WINDOWS):
         begin = window_start(index)
-        points += [(begin, window.ramp[0]), (begin + ramp_time, window.ramp[1])]
+        points += [(begin, window.ramp[0]), (begin + window.cycles * CLOCK_PERIOD, window.ramp[1])]
     points = [(0.0, points[0][1])] + points
     stop = points[-1][0] + CLOCK_PERIOD
 
     common = INPUT_COMMON_RATIO * corner.vdd
-    lines = ["dac code curves"] + supply_lines(corner) + clock_lines(corner)
-    lines += [stimulus.pwl_source("vinp", "inp_src", [(t, common + v / 2) for t, v in points]),
-              stimulus.pwl_source("vinn", "inn_src", [(t, common - v / 2) for t, v in points])]
+    lines = ["dac code curves"] + supply_lines(corner) + clock_lines(corner, behavioural_until=stop)
+    lines += [stimulus.pwl_function_source("binp", "inp_src", [(t, common + v / 2) for t, v in points]),
+              stimulus.pwl_function_source("binn", "inn_src", [(t, common - v / 2) for t, v in points])]
     for slicer, buses in DAC_BUSES.items():
-        lines += [f"r{slicer}inp inp_src {slicer}_inp {spice.SOURCE_OHMS}",
-                  f"r{slicer}inn inn_src {slicer}_inn {spice.SOURCE_OHMS}"]
+        positive, negative = ("inn_src", "inp_src") if slicer == "n" else ("inp_src", "inn_src")
+        lines += [f"r{slicer}inp {positive} {slicer}_inp {spice.SOURCE_OHMS}",
+                  f"r{slicer}inn {negative} {slicer}_inn {spice.SOURCE_OHMS}"]
         for name, width, signed in buses:
             codes = [getattr(window, slicer).get(name, 0) for window in DAC_WINDOWS]
             lines += code_schedule(f"{slicer}_{name}", width, signed, codes, corner.vdd)
@@ -364,31 +377,36 @@ def dac_curves(corner):
     thresholds = {}
     for slicer, clock in (("p", "v(cka)"), ("n", "v(ckn)"), ("e", "v(cka)")):
         thresholds[slicer] = slicer_thresholds(waves, slicer, clock, corner.vdd)
-    p, n, e = thresholds["p"], thresholds["n"], thresholds["e"]
-    codes = {slicer: [getattr(window, slicer) for window in DAC_WINDOWS] for slicer in "pne"}
+
+    def step(slicer, name):
+        index = next(index for index, window in enumerate(DAC_WINDOWS) if name in getattr(window, slicer))
+        return (thresholds[slicer][index] - thresholds[slicer][0]) / getattr(DAC_WINDOWS[index], slicer)[name]
+
     return DacCurves(
-        h1=(p[1] - p[0]) / codes["p"][1]["h1"],
-        h1_n=-(n[3] - n[0]) / codes["n"][3]["h1"],
-        dlev=(e[1] - e[0]) / codes["e"][1]["dlev"],
-        err_h1=(e[2] - e[0]) / codes["e"][2]["h1"],
-        offset_p=(p[2] - p[0]) / codes["p"][2]["offp"],
-        offset_n=(n[2] - n[0]) / codes["n"][2]["offn"],
-        err_offset=(e[3] - e[0]) / codes["e"][3]["off"],
+        h1=step("p", "h1"), h1_n=-step("n", "h1"), dlev=step("e", "dlev"), err_h1=step("e", "h1"),
+        offset_p=step("p", "offp"), offset_n=step("n", "offn"), err_offset=step("e", "off"),
         thresholds=thresholds, cpu=cpu)
 
 
 def slicer_thresholds(waves, slicer, clock, vdd):
+    """Threshold of the slicer in each window that sets one of its codes, and in the code-zero window."""
     time = waves["time"]
     edges = measure.crossings(time, waves[clock], vdd / 2, rising=True)
     edges = edges[edges + 0.9 * CLOCK_PERIOD < time[-1]]
     differential = waveform.sample(time, waves[f"v({slicer}_inp)"] - waves[f"v({slicer}_inn)"], edges)
     decisions = waveform.sample(time, waves[f"v(d{slicer})"], edges + 0.9 * CLOCK_PERIOD) > vdd / 2
-    thresholds = []
-    for index in range(len(DAC_WINDOWS)):
+    thresholds = {}
+    for index, window in enumerate(DAC_WINDOWS):
+        if not window_measured(slicer, index):
+            continue
         begin = window_start(index)
-        inside = (edges > begin + 2 * CLOCK_PERIOD) & (edges < begin + (DAC_CYCLES - 1) * CLOCK_PERIOD)
+        inside = (edges > begin + 2 * CLOCK_PERIOD) & (edges < begin + (window.cycles - 1) * CLOCK_PERIOD)
+        inputs, decided = differential[inside], decisions[inside]
         try:
-            thresholds.append(ramp_threshold(differential[inside], decisions[inside]))
+            if inputs[-1] < inputs[0]:
+                thresholds[index] = -ramp_threshold(-inputs, ~decided)
+            else:
+                thresholds[index] = ramp_threshold(inputs, decided)
         except LaneError as problem:
             raise LaneError(f"slicer {slicer.upper()}, window {index}: {problem}") from None
     return thresholds
@@ -445,31 +463,89 @@ def printed(log, name):
 class ClockSupply:
     delay: float
     change: float
+    aperture_data: float
+    aperture_error: float
     cpu: float
 
 
-def clock_supply(corner):
-    """clk_buf delay at its supply and at CLOCK_SUPPLY_STEP below, loaded as clk_buf A in the lane.
+def aperture_crossings(buffer_estimate):
+    """Zero crossings of the aperture sweep, one a clock cycle from APERTURE_START, rising and falling in turn.
 
-    Only the buffer's own supply steps, so the change is the buffer's sensitivity alone.
+    The crossings step through APERTURE_SPAN after the estimated buffered edge, those of the falling
+    ramps half a step later than those of the rising ones.
     """
-    half = CLOCK_SUPPLY_CYCLES * CLOCK_PERIOD
-    stop = 2 * half + CLOCK_PERIOD
+    rising_delays = np.arange(APERTURE_SPAN[0], APERTURE_SPAN[1] + APERTURE_STEP / 2, 2 * APERTURE_STEP)
+    delays = np.column_stack([rising_delays, rising_delays + APERTURE_STEP]).ravel()[:-1]
+    cycles = round(APERTURE_START / CLOCK_PERIOD) + np.arange(len(delays))
+    edges = first_clock_edge() + cycles * CLOCK_PERIOD
+    return edges + buffer_estimate + delays, (np.arange(len(delays)) % 2) == 0
+
+
+def aperture_points(crossings, rising, common, sign):
+    half = APERTURE_SWING / 2
+    level = -half
+    points = [(0.0, common + sign * level / 2)]
+    for crossing, up in zip(crossings, rising):
+        target = half if up else -half
+        points += [(crossing - APERTURE_RAMP / 2, common + sign * level / 2),
+                   (crossing + APERTURE_RAMP / 2, common + sign * target / 2)]
+        level = target
+    return points
+
+
+def sampling_instant(delays, rising, decisions):
+    """Delay after the buffered edge at which a crossing of the slicer input stops deciding the new level.
+
+    A rising crossing before the slicer samples gives 1 and a falling one gives 0. The instant of
+    each direction is taken midway between its last early and first late crossing, and the two are
+    averaged so that the slicer's offset drops out.
+    """
+    instants = []
+    for direction in (True, False):
+        chosen = rising == direction
+        order = np.argsort(delays[chosen])
+        ordered = delays[chosen][order]
+        early = decisions[chosen][order] == direction
+        changes = np.flatnonzero(np.diff(early.astype(int)) != 0)
+        if not early[0] or early[-1] or len(changes) != 1:
+            raise LaneError(f"{'rising' if direction else 'falling'} aperture sweep gave no single change "
+                            f"({len(changes)} changes)")
+        instants.append((ordered[changes[0]] + ordered[changes[0] + 1]) / 2)
+    return float(np.mean(instants))
+
+
+def clock_supply(corner, buffer_estimate):
+    """clk_buf delay at its supply and at CLOCK_SUPPLY_STEP below, loaded as clk_buf A in the lane,
+    and the sampling instants of a data slicer and an error slicer after the buffered edge.
+
+    Only the buffer's own supply steps, so the change is the buffer's sensitivity alone. The
+    slicers see a sweep of steep ramps while the supply is nominal.
+    """
+    crossings, rising = aperture_crossings(buffer_estimate)
+    half = (np.ceil(crossings[-1] / CLOCK_PERIOD) + 2) * CLOCK_PERIOD
+    stop = half + CLOCK_SUPPLY_CYCLES * CLOCK_PERIOD + CLOCK_PERIOD
     low = corner.vdd - CLOCK_SUPPLY_STEP
-    lines = ["clock buffer supply sensitivity"] + supply_lines(corner) + clock_lines(corner)
+    common = INPUT_COMMON_RATIO * corner.vdd
+    lines = ["clock buffer supply sensitivity"] + supply_lines(corner) + clock_lines(corner, behavioural_until=stop)
     lines += [stimulus.pwl_source("vddck", "vddck", [(0.0, corner.vdd), (half, corner.vdd),
                                                        (half + 1e-9, low)])]
     lines += code_sources(corner, {"pd": 0, "en_clk": 1, "force": 1, "pick": 1, "en_demux": 1})
-    lines += [f"vinp inp 0 {INPUT_COMMON_RATIO * corner.vdd + 0.01}", f"vinn inn 0 {INPUT_COMMON_RATIO * corner.vdd - 0.01}", "vslow slow 0 0",
-              "xbias iref pd ib_ctle ib_gain ib_dac ib_tail vdd vss rx_bias",
+    lines += [stimulus.pwl_function_source("binp", "inp_src", aperture_points(crossings, rising, common, 1)),
+              stimulus.pwl_function_source("binn", "inn_src", aperture_points(crossings, rising, common, -1)),
+              "vslow slow 0 0"]
+    for slicer in ("d", "e"):
+        lines += [f"r{slicer}inp inp_src {slicer}_inp {spice.SOURCE_OHMS}",
+                  f"r{slicer}inn inn_src {slicer}_inn {spice.SOURCE_OHMS}"]
+    lines += ["xbias iref pd ib_ctle ib_gain ib_dac ib_tail vdd vss rx_bias",
               "rctle_load ib_ctle vss 10k", "rgain_load ib_gain vss 10k",
               "xbuf ck0 cka en_clk vddck vss clk_buf",
-              f"xphase inp inn cka {' '.join(['vss'] * 21)} vss force pick d ib_dac vdd vss dfe_phase",
-              f"xerr inp inn cka {' '.join(['vss'] * 7)} vdd {' '.join(['vss'] * 15)} e ib_dac vdd vss err_slicer",
+              f"xphase d_inp d_inn cka {' '.join(['vss'] * 21)} vss force pick d ib_dac vdd vss dfe_phase",
+              f"xerr e_inp e_inn cka {' '.join(['vss'] * 7)} vdd {' '.join(['vss'] * 15)} e ib_dac vdd vss "
+              "err_slicer",
               "xdmd d cka slow slow qd3 qd2 qd1 qd0 en_demux vdd vss demux_1to4",
               "xdme e cka slow slow qe3 qe2 qe1 qe0 en_demux vdd vss demux_1to4",
               "cw_cka cka vss 50f", ""]
-    probes = ["v(ck0)", "v(cka)"]
+    probes = ["v(ck0)", "v(cka)", "v(d)", "v(e)"]
     lines += spice.control_lines(transient(stop), probes, "clock.txt")
     cpu = spice.run_ngspice(corner, "clock", "\n".join(lines))
     waves = waveform.read_wrdata(corner.folder / "clock.txt", probes, t_end=stop - RESOLUTION)
@@ -478,7 +554,17 @@ def clock_supply(corner):
     second = time > half + 2e-9
     before = buffer_delay(time[first], waves["v(ck0)"][first], waves["v(cka)"][first], corner.vdd)
     after = buffer_delay(time[second], waves["v(ck0)"][second], waves["v(cka)"][second], corner.vdd, low)
-    return ClockSupply(before, after - before, cpu)
+
+    clock_edges = measure.crossings(time[first], waves["v(cka)"][first], corner.vdd / 2, rising=True)
+    edges = clock_edges[np.searchsorted(clock_edges, crossings - CLOCK_PERIOD / 2)]
+    instants = []
+    for output in ("v(d)", "v(e)"):
+        decisions = waveform.sample(time, waves[output], edges + 0.9 * CLOCK_PERIOD) > corner.vdd / 2
+        try:
+            instants.append(sampling_instant(crossings - edges, rising, decisions))
+        except LaneError as problem:
+            raise LaneError(f"slicer {output}: {problem}") from None
+    return ClockSupply(before, after - before, instants[0], instants[1], cpu)
 
 
 def ramp_threshold(inputs, decisions):
@@ -505,15 +591,19 @@ def lane_run(corner, codes, timing, victim_bits):
         aggressors.append(stimulus.pwl_nrz(bits, UI, DATA_EDGE, DRIVE, DATA_START + phase * UI))
     victim = stimulus.pwl_nrz(victim_bits, UI, DATA_EDGE, DRIVE, timing.launch)
     stop = lane_stop()
-    probes = ["v(padp)", "v(padn)", "v(xlane.vsp)", "v(xlane.vsn)", "v(xlane.ck250)", "i(vdd)"]
+    probes = ["v(padp)", "v(padn)", "v(xlane.vsp)", "v(xlane.vsn)", "v(xlane.ck250)", "v(xlane.cka)",
+              "v(xlane.ckb)", "i(vdd)"]
     probes += [f"v(rx_data_{bit})" for bit in range(8)] + [f"v(rx_err_{bit})" for bit in range(8)]
     # Every corner of a PWL or pulse source is a breakpoint that cuts the next step to a tenth, so
     # this deck drives behavioural sources. Against the PWL deck (tt and ff, schematic) it kept every
     # bit, moved both eye figures by under 0.8% and took 0.7 of the CPU time. The common-mode swing, a
     # peak-to-peak of kickback spikes that follows the step size, read 7 to 8% lower (8% higher at
     # trtol = 1). Device bypass is left off, because at ff it gave a false operating point.
-    text = lane_deck(corner, "lane prbs7", victim, aggressors, codes, transient(stop), probes, "lane.txt",
-                     behavioural_until=stop)
+    # A looser reltol and a longer largest step cut the Newton iterations by 29% in the first 30 ns at tt
+    # and moved the slicer bus by 0.85 mV rms (3.3 mV at most). The block decks keep the default reltol,
+    # because their thresholds and pulse responses are read to a fraction of a millivolt.
+    text = lane_deck(corner, "lane prbs7", victim, aggressors, codes, transient(stop, LANE_STEP), probes,
+                     "lane.txt", behavioural_until=stop, options=[f".options reltol={LANE_RELTOL:g}"])
     cpu = spice.run_ngspice(corner, "lane", text)
     return waveform.read_wrdata(corner.folder / "lane.txt", probes, t_end=stop - RESOLUTION), cpu
 
@@ -572,7 +662,7 @@ def build_model(corner, generator):
             raise LaneError(f"{name} step of {value * 1e3:.3f} mV a code is not a working DAC step")
     pulses = pulse_responses(corner, Codes())
     frontend = frontend_noise(corner, Codes())
-    clock = clock_supply(corner)
+    clock = clock_supply(corner, pulses.buffer_delay)
     sampling, chosen, closed, peak = sampling_offset(pulses.elapsed, pulses.victim, prbs.prbs7(127, VICTIM_SEED))
 
     # peak-distortion eye against phase
@@ -626,6 +716,8 @@ def build_model(corner, generator):
         "clock_supply_step_mv": CLOCK_SUPPLY_STEP * 1e3,
         "clock_supply_deduction_ps": timing.supply_ps,
         "clock_buffer_ps": clock.delay * 1e12,
+        "aperture_data_ps": clock.aperture_data * 1e12,
+        "aperture_error_ps": clock.aperture_error * 1e12,
         "ber_log10_estimate": rate.log10,
         "ber_margin_mv": rate.margin_mv,
         "ber_sigma_mv": rate.sigma_mv,
@@ -745,7 +837,7 @@ def main(argv=None):
 
     victim_bits = prbs.prbs7(SENT_BITS, VICTIM_SEED)
     codes, training_cpu = decide_codes(corner)
-    sampling_edge = first_clock_edge() + lane_model.pulses.buffer_delay + APERTURE
+    sampling_edge = first_clock_edge() + lane_model.clock.delay + lane_model.clock.aperture_data
     launch = DATA_START + (sampling_edge - lane_model.sampling - DATA_START) % UI
     timing = Timing(lane_model.sampling, lane_model.peak, launch)
     waves, seconds = lane_run(corner, codes, timing, victim_bits)
@@ -757,7 +849,9 @@ def main(argv=None):
         "predicted_dfe_mv": lane_model.chosen[2] * 1e3,
         "closed_without_dfe": int(lane_model.closed),
         "sampling_offset_ps": lane_model.sampling * 1e12,
-        "clock_buffer_ps": lane_model.pulses.buffer_delay * 1e12,
+        "clock_buffer_ps": lane_model.clock.delay * 1e12,
+        "aperture_data_ps": lane_model.clock.aperture_data * 1e12,
+        "aperture_error_ps": lane_model.clock.aperture_error * 1e12,
         "dac_step_mv": lane_model.dac.h1 * 1e3,
         "dac_dlev_mv": lane_model.dac.dlev * 1e3,
         "dac_err_h1_mv": lane_model.dac.err_h1 * 1e3,
@@ -818,7 +912,10 @@ def lane_figures(corner, waves, codes, timing, victim_bits, lane_model):
     plain = measure.plain_height(levels, compared)
 
     errors = received_stream(waves, "rx_err", corner.vdd)[SETTLE_BITS:SETTLE_BITS + comparison.bits_compared]
-    mismatches, judged = error_slicer_check(levels, errors, (SETTLE_BITS % 2) == 0,
+    clock = lane_model.clock
+    edges, lags = decision_edges(time, waves, corner.vdd, t_first - clock.aperture_data, len(compared))
+    error_levels = waveform.sample(time, slicer_bus, edges + clock.aperture_error)
+    mismatches, judged = error_slicer_check(error_levels, errors, (SETTLE_BITS % 2) == 0,
                                             codes.h1 * lane_model.dac.err_h1, codes.dlev * lane_model.dac.dlev)
     model_height, model_error = model_agreement(lane_model, launch, compared, t_first, at_sampling.heights[1])
     bus_times, common_mode = waveform.window(time, (waves["v(xlane.vsp)"] + waves["v(xlane.vsn)"]) / 2,
@@ -843,7 +940,27 @@ def lane_figures(corner, waves, codes, timing, victim_bits, lane_model):
         "model_eye_at_sampling_mv": model_height * 1e3,
         "model_error_pct": model_error,
         "cm_swing_mv": float(np.ptp(common_mode)) * 1e3,
+        "edge_lag_a_ps": lags[0] * 1e12,
+        "edge_lag_b_ps": lags[1] * 1e12,
     }
+
+
+def decision_edges(time, waves, vdd, first_edge, count):
+    """Buffered clock edge of every compared decision, from clock A for even positions and clock B for odd
+    ones, and the mean lag of each phase's edges behind the edges that the data was aligned to."""
+    expected = first_edge + np.arange(count) * UI
+    phase_a = (np.arange(count) % 2) == (0 if SETTLE_BITS % 2 == 0 else 1)
+    nearest = np.empty(count)
+    for phase, chosen in (("a", phase_a), ("b", ~phase_a)):
+        edges = measure.crossings(time, waves[f"v(xlane.ck{phase})"], vdd / 2, rising=True)
+        if len(edges) == 0:
+            raise LaneError(f"no rising edge of clock {phase.upper()} in the lane run")
+        index = np.clip(np.searchsorted(edges, expected[chosen] - UI / 2), 0, len(edges) - 1)
+        nearest[chosen] = edges[index]
+    lags = nearest - expected
+    if np.any(np.abs(lags) > UI / 4):
+        raise LaneError(f"a buffered clock edge lies {np.abs(lags).max() * 1e12:.0f} ps from its expected time")
+    return nearest, (float(lags[phase_a].mean()), float(lags[~phase_a].mean()))
 
 
 if __name__ == "__main__":

@@ -103,7 +103,10 @@ def pwl_function_source(name, node, points):
     """Behavioural source line from `node` to ground with the value pwl(time, ...) of `points`.
 
     Unlike a PWL voltage source it sets no breakpoints, so its corners are left to the step control.
+    ngspice extends the last segment of pwl() beyond its last point, so the last level is held by one
+    more point a second later.
     """
     if not name.lower().startswith("b"):
         raise ValueError(f"a behavioural source name starts with b, got {name!r}")
-    return f"{name} {node} 0 v=pwl(time,\n+ " + ",\n+ ".join(pwl_lines(points, ", ")) + " )"
+    held = list(points) + [(points[-1][0] + 1.0, points[-1][1])] if points else points
+    return f"{name} {node} 0 v=pwl(time,\n+ " + ",\n+ ".join(pwl_lines(held, ", ")) + " )"

@@ -205,37 +205,60 @@ def test_parameter_set_samples_the_cursors_at_the_sampling_phase():
     assert parameters["noise_rms_mv"] == pytest.approx(1.8)
 
 
-def synthetic_dac_waves(thresholds):
+def synthetic_dac_waves(thresholds, slicer="p", inverted=False):
     period = lane.CLOCK_PERIOD
     stop = lane.window_start(len(lane.DAC_WINDOWS)) + period
     time = np.arange(0, stop, 10e-12)
     points = []
     for index, window in enumerate(lane.DAC_WINDOWS):
         begin = lane.window_start(index)
-        points += [(begin, window.ramp[0]), (begin + lane.DAC_CYCLES * period, window.ramp[1])]
+        points += [(begin, window.ramp[0]), (begin + window.cycles * period, window.ramp[1])]
     points = [(0.0, points[0][1])] + points
     differential = np.interp(time, [t for t, _ in points], [v for _, v in points])
+    if inverted:
+        differential = -differential
     clock = 1.8 * (((time - 0.6e-9) % period) < period / 2) * (time > 0.6e-9)
     edges = 0.6e-9 + np.arange(int(stop / period)) * period
-    window_of = np.clip(np.searchsorted([lane.window_start(i) for i in range(1, 4)], edges, side="right"), 0, 3)
+    starts = [lane.window_start(i) for i in range(1, len(lane.DAC_WINDOWS))]
+    window_of = np.clip(np.searchsorted(starts, edges, side="right"), 0, len(lane.DAC_WINDOWS) - 1)
     decided = np.interp(edges, time, differential) > np.array(thresholds)[window_of]
     latest = np.searchsorted(edges + 0.3e-9, time, side="right") - 1
     decision = np.where(latest >= 0, 1.8 * decided[np.clip(latest, 0, None)], 0.0)
-    return {"time": time, "v(p_inp)": 1.0 + differential / 2, "v(p_inn)": 1.0 - differential / 2,
-            "v(cka)": clock, "v(dp)": decision}
+    return {"time": time, f"v({slicer}_inp)": 1.0 + differential / 2, f"v({slicer}_inn)": 1.0 - differential / 2,
+            "v(cka)": clock, f"v(d{slicer})": decision}
+
+
+def test_dac_windows_follow_one_another():
+    starts = [lane.window_start(index) for index in range(len(lane.DAC_WINDOWS) + 1)]
+    assert starts[0] == lane.DAC_START
+    for index, window in enumerate(lane.DAC_WINDOWS):
+        assert starts[index + 1] - starts[index] == pytest.approx((window.cycles + lane.DAC_GAP) * lane.CLOCK_PERIOD)
+        assert window.ramp[0] < window.ramp[1]
 
 
 def test_slicer_thresholds_read_each_window():
-    thresholds = [0.009, 0.1, -0.05, 0.02]
+    thresholds = [0.004, 0.07, 0.065, 0.0]
     waves = synthetic_dac_waves(thresholds)
     read = lane.slicer_thresholds(waves, "p", "v(cka)", 1.8)
-    steps = [(window.ramp[1] - window.ramp[0]) / lane.DAC_CYCLES for window in lane.DAC_WINDOWS]
-    for got, want, step in zip(read, thresholds, steps):
-        assert got == pytest.approx(want, abs=step)
+    assert sorted(read) == [0, 1, 2]
+    for index in read:
+        window = lane.DAC_WINDOWS[index]
+        step = (window.ramp[1] - window.ramp[0]) / window.cycles
+        assert read[index] == pytest.approx(thresholds[index], abs=step)
+
+
+def test_slicer_thresholds_of_an_inverted_ramp_keep_their_sign():
+    thresholds = [0.0005, -0.07, -0.06, 0.0]
+    waves = synthetic_dac_waves(thresholds, slicer="n", inverted=True)
+    read = lane.slicer_thresholds(waves, "n", "v(cka)", 1.8)
+    for index in read:
+        window = lane.DAC_WINDOWS[index]
+        step = (window.ramp[1] - window.ramp[0]) / window.cycles
+        assert read[index] == pytest.approx(thresholds[index], abs=step)
 
 
 def test_slicer_thresholds_of_a_stuck_slicer_fail():
-    waves = synthetic_dac_waves([0.009, 0.1, -0.05, 0.02])
+    waves = synthetic_dac_waves([0.004, 0.07, 0.065, 0.0])
     waves["v(dp)"] = np.zeros_like(waves["time"])
     with pytest.raises(lane.LaneError, match="slicer P, window 0"):
         lane.slicer_thresholds(waves, "p", "v(cka)", 1.8)
@@ -275,3 +298,56 @@ def test_model_agreement_superposes_the_run_sequences():
     assert doubled == pytest.approx(2 * height, rel=1e-6)
     late, _ = lane.model_agreement(agreement_model(), launch, compared, t_first + lane.UI / 2, 0.3)
     assert late < height - 0.05
+
+
+def test_aperture_sweep_crosses_zero_at_the_stepped_delays():
+    crossings, rising = lane.aperture_crossings(200e-12)
+    assert rising[0] and not rising[1] and len(crossings) == len(rising)
+    delays = crossings - lane.first_clock_edge() - 200e-12
+    steps = np.round(delays / lane.CLOCK_PERIOD) * lane.CLOCK_PERIOD
+    assert delays[0] - steps[0] == pytest.approx(lane.APERTURE_SPAN[0])
+    assert delays[-1] - steps[-1] == pytest.approx(lane.APERTURE_SPAN[1])
+    points = np.array(lane.aperture_points(crossings, rising, 1.0, 1)).T
+    differential = 2 * (np.interp(crossings, *points) - 1.0)
+    assert differential == pytest.approx(0.0, abs=1e-9)
+    after = 2 * (np.interp(crossings + lane.APERTURE_RAMP / 2, *points) - 1.0)
+    assert after == pytest.approx(np.where(rising, 1, -1) * lane.APERTURE_SWING / 2)
+
+
+def test_sampling_instant_is_where_late_crossings_stop_counting():
+    delays = np.repeat(np.arange(0, 101, 5) * 1e-12, 2)
+    rising = np.tile([True, False], 21)
+    early = delays < 47e-12
+    decisions = np.where(rising, early, ~early)
+    assert lane.sampling_instant(delays, rising, decisions) == pytest.approx(47.5e-12)
+    offset = np.where(rising, delays < 52e-12, ~(delays < 42e-12))
+    assert lane.sampling_instant(delays, rising, offset) == pytest.approx(47.5e-12)
+
+
+def test_sampling_instant_of_a_stuck_or_noisy_slicer_fails():
+    delays = np.repeat(np.arange(0, 101, 5) * 1e-12, 2)
+    rising = np.tile([True, False], 21)
+    with pytest.raises(lane.LaneError):
+        lane.sampling_instant(delays, rising, np.ones(42, dtype=bool))
+    noisy = np.where(rising, delays < 47e-12, ~(delays < 47e-12))
+    noisy[10] = ~noisy[10]
+    with pytest.raises(lane.LaneError):
+        lane.sampling_instant(delays, rising, noisy)
+
+
+def test_decision_edges_follow_each_phase_clock():
+    time = np.arange(0, 40e-9, 1e-12)
+    first = 10.2e-9
+    ramp = 60e-12
+
+    def clock(start):
+        phase = (time - start) % lane.CLOCK_PERIOD
+        return 1.8 * np.clip(np.minimum(phase, lane.CLOCK_PERIOD / 2 - phase + ramp) / ramp, 0, 1)
+
+    # clock B rises 12 ps later than the bench expects, clock A on time
+    waves = {"v(xlane.cka)": clock(first - ramp / 2), "v(xlane.ckb)": clock(first + lane.UI + 12e-12 - ramp / 2)}
+    edges, lags = lane.decision_edges(time, waves, 1.8, first, 20)
+    assert lags[0] == pytest.approx(0.0, abs=1e-12) and lags[1] == pytest.approx(12e-12, abs=1e-12)
+    assert edges[1] - edges[0] == pytest.approx(lane.UI + 12e-12, abs=1e-12)
+    with pytest.raises(lane.LaneError):
+        lane.decision_edges(time, waves, 1.8, first + lane.UI / 2, 20)

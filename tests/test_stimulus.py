@@ -108,7 +108,7 @@ def test_pwl_source_line():
 
 def test_pwl_function_source_line():
     line = pwl_function_source("btxp", "txp_src", [(0.0, 0.0), (1e-9, 0.2)])
-    assert line == "btxp txp_src 0 v=pwl(time,\n+ 0, 0, 1e-09, 0.2 )"
+    assert line == "btxp txp_src 0 v=pwl(time,\n+ 0, 0, 1e-09, 0.2, 1.000000001, 0.2 )"
     with pytest.raises(ValueError):
         pwl_function_source("vtxp", "txp_src", [(0.0, 0.0), (1e-9, 0.2)])
     with pytest.raises(ValueError):

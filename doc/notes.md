@@ -62,6 +62,57 @@ h0 (code 66 at 2.40 mV against 152.8 mV). The error slicers' offset step was the
 up to 5 mV below zero and dlev settled that much higher. With the unit-cell DACs the offset step is 3.1 mV and the
 case passes (dlev 73 at 2.13 mV, 2.9 mV from h0).
 
+### Error-slicer decisions judged at an assumed sampling instant
+
+In a whole clean-clone run one error-slicer decision of 197 disagreed at ss, none of 191 at tt and none of 193 at ff
+(lane bench, schematic). The disagreeing bit was a phase B decision of 1 with the bus at 2.0 mV against a computed
+dlev - h1 of 53.5 mV. Every phase B decision near its threshold fell on a transition, where the bus moved by about
+1.6 mV a picosecond, and the decisions of 1 in those runs reached down to about 5 mV at tt and ss and 27 mV at ff.
+The slicer was not wrong. The bench read the bus 30 ps after the buffered clock edge, an aperture that no deck had
+measured. With the bus read 35 ps later at tt and ss and 25 ps later at ff, the same runs' decisions agreed with the
+computed thresholds at every margin, on both phases. Phase A never showed it, because its threshold (dlev + h1, about
+270 to 320 mV) lies where the bus is flat.
+
+The clock deck now measures the sampling instant of a data slicer and an error slicer on the lane's clock load. Their
+inputs get ramps as steep as the bus transitions (200 mV in 125 ps) whose zero crossings step from 15 to 115 ps after
+the buffered edge, rising and falling in turn, and the instant is where a crossing stops deciding the new level. The
+lane's data are aligned to the clock deck's buffer delay plus the data slicer's instant, and each error-slicer
+decision is judged against the bus at its own buffered edge in the run (cka for phase A, ckb for phase B) plus the
+error slicer's instant. The 50 mV band is unchanged. The lane bench runs below (schematic) read:
+
+| Corner | buffer delay (ps) | data slicer instant (ps) | error slicer instant (ps) | mismatches / judged | phase B decisions change at (mV) | computed dlev - h1 (mV) |
+|---|---|---|---|---|---|---|
+| tt | 193.1 | 46.1 | 50.9 | 0 / 196 | 53.7 to 58.5 | 51.8 |
+| ss | 243.5 | 61.4 | 61.4 | 0 / 196 | 40.5 to 58.1 | 47.6 |
+| ff | FF_DELAY | FF_DATA | FF_ERROR | FF_MISMATCH | FF_CHANGE | FF_COMPUTED |
+
+The instants are resolved to 5 ps, which is 8 mV on a transition. Shifting the reading by 10 ps either way brought
+back disagreements beyond 10 mV at tt and ss, so the measured instant is the right one to that resolution.
+
+### Lane deck tolerances
+
+A 30 ns cut of the tt lane deck spent 78% of its time loading about 1,600 MOSFETs, with 7,945 Newton iterations over
+1,619 time points (243 rejected by the truncation error). The rejections did not change with itl4 = 25, and abstol =
+1e-10 saved 1% of the iterations. The cut was rerun with other settings and its slicer bus compared with the original:
+
+| Setting | Newton iterations | bus difference, rms and largest (mV) |
+|---|---|---|
+| default (reltol 1e-3, largest step 25 ps) | 7,945 | |
+| largest step 15 ps | 9,436 | |
+| largest step 50 ps | 7,295 | 1.66, 7.62 |
+| method = gear | 11,878 | |
+| reltol 3e-3 | 6,495 | 0.62, 2.08 |
+| reltol 5e-3 | 6,200 | 0.44, 1.85, with the word clock one sample off |
+| reltol 3e-3, largest step 40 ps | 4,756 | 2.25, 8.48 |
+| reltol 3e-3, largest step 30 ps | 5,666 | 0.85, 3.28 |
+
+The lane deck now runs at reltol 3e-3 with a 30 ps largest step. The block decks keep the default reltol and 25 ps,
+because their thresholds and pulse responses are read to a fraction of a millivolt. In the lane bench runs below the
+lane deck took 407.7 CPU seconds at tt (1.27 s a simulated bit) and 364.7 s at ss (1.14 s), against 662.6 s (2.07 s)
+and 642.2 s (2.01 s) in the clean-clone run on a fully loaded machine. These runs shared the machine with other
+runs too (load average about 7 on eight cores). The whole lane bench took 788.5 s at tt and 702.2 s at ss against
+1,575 s and 1,450 s.
+
 ## Model
 
 The model bench (`signoff sim signoff/imaro.toml model --corner CORNER`, which runs benches/lane.py --model) runs four
@@ -162,11 +213,31 @@ disagreed.
 
 ### Bench CPU
 
-The model bench takes 189 to 215 CPU seconds at tt, 164 to 201 at ss and 275 at ff, above the 150 s aimed at, with the
-pulse deck at 60 to 116 s and the DAC deck at 92 to 133 s. The spread follows the load on the machine. The DAC ramps were cut from
-100 to 64 clocks, which saves about 34 CPU seconds, and each of the four windows reads three slicers. The lane bench
-runs the same decks first, so it took 537 CPU seconds at tt (350 s in the lane deck) and 838 at ss (534 s in the lane
-deck, on a loaded machine).
+The model bench took 189 to 275 CPU seconds a corner with the earlier slicers. With the reference-line slicers it
+took about 900 s a corner in a whole clean-clone run, and 658 s at tt in a single run (pulse deck 197 s, DAC deck
+390 s, noise 43 s, clock 28 s). The DAC deck ran four 64-clock ramps of 80 to 300 mV. With steps of 2.2 to 2.5 mV a
+code at every corner, the thresholds at code 30 all lie near 70 mV, so every window now sets code 30 (offset N -30)
+and ramps from 45 to 95 mV in 18 clocks. Slicer N sees the ramp inverted, which puts its negative thresholds on the
+same ramp, and the code-zero window ramps from -10 to 10 mV in 16 clocks. The deck fell from 288 to 102 clocks. The
+steps it reads (tt) lie between 2.25 and 2.36 mV a code, against 2.15 to 2.45 mV from the longer, coarser ramps.
+The pulse, DAC and clock decks now drive behavioural clocks and inputs, which saved about 6% in the pulse deck.
+
+The single model bench run at tt then took 399 s (pulse 186 s, DAC 123 s, noise 40 s, clock 51 s), with the clock
+deck longer for the sampling-instant sweep (see the lane notes), on a machine loaded by other runs. Against the run
+before, eye_height_mv moved from 201.0 to 199.8 mV, eye_width_ui from 0.667 to 0.661 and aggressor_cost_pct from
+31.26 to 31.32. The model part of the lane bench took 377 s at tt and 333 s at ss.
+
+Both operating points of the noise deck need true gmin stepping, about 1,600 Newton iterations each (38 of its 43 s
+at tt). More direct Newton iterations (itl1 = 400) took longer, and holding ck180 high left the stepping as it was,
+so the deck is unchanged.
+
+### Behavioural sources run on past their last point
+
+The first pulse deck with behavioural drivers put 586 mV on the slicer bus at 90 ns, with no pulse in flight, and the
+bench stopped on a closed eye. ngspice extends the last segment of a `pwl()` function beyond its last point, and a
+single pulse ends on a falling edge, so the drive kept falling. The lane deck had not shown it, because its NRZ
+drives end on a flat segment and its clocks run past the end of the run. Every behavioural source now carries one
+more point, a second after its last, at its last level.
 
 ## Channel
 
