@@ -276,13 +276,14 @@ class DacWindow:
 
 
 # Codes a window: P (dfe_phase, pick = 1), N (dfe_phase, pick = 0), E (err_slicer, hsign = 1). N sees the
-# ramp inverted, so that its negative thresholds fall on the same ramps. At code 30 every threshold lies
-# near 70 mV (steps of 2.2 to 2.5 mV at every corner), and each ramp leaves over 20 mV to spare either side.
+# ramp inverted, so that its negative thresholds fall on the same ramps. At code 60 every threshold lies
+# between 125 and 155 mV (steps of 2.1 to 2.6 mV at every corner). A ramp resolves each threshold to half its
+# rise a clock, so a step to about 0.03 mV a code.
 DAC_WINDOWS = (
     DacWindow((-10e-3, 10e-3), 16, {}, {}, {}),
-    DacWindow((45e-3, 95e-3), 18, {"h1": 30}, {"h1": 30}, {"dlev": 30}),
-    DacWindow((45e-3, 95e-3), 18, {"offp": 30}, {"offn": -30}, {"h1": 30}),
-    DacWindow((45e-3, 95e-3), 18, {}, {}, {"off": 30}),
+    DacWindow((110e-3, 170e-3), 24, {"h1": 60}, {"h1": 60}, {"dlev": 60}),
+    DacWindow((110e-3, 170e-3), 24, {"offp": 60}, {"offn": -60}, {"h1": 60}),
+    DacWindow((110e-3, 170e-3), 24, {}, {}, {"off": 60}),
 )
 DAC_BUSES = {"p": (("h1", 7, False), ("offp", 7, True), ("offn", 7, True)),
              "n": (("h1", 7, False), ("offp", 7, True), ("offn", 7, True)),

@@ -237,7 +237,7 @@ def test_dac_windows_follow_one_another():
 
 
 def test_slicer_thresholds_read_each_window():
-    thresholds = [0.004, 0.07, 0.065, 0.0]
+    thresholds = [0.004, 0.14, 0.135, 0.0]
     waves = synthetic_dac_waves(thresholds)
     read = lane.slicer_thresholds(waves, "p", "v(cka)", 1.8)
     assert sorted(read) == [0, 1, 2]
@@ -248,7 +248,7 @@ def test_slicer_thresholds_read_each_window():
 
 
 def test_slicer_thresholds_of_an_inverted_ramp_keep_their_sign():
-    thresholds = [0.0005, -0.07, -0.06, 0.0]
+    thresholds = [0.0005, -0.14, -0.125, 0.0]
     waves = synthetic_dac_waves(thresholds, slicer="n", inverted=True)
     read = lane.slicer_thresholds(waves, "n", "v(cka)", 1.8)
     for index in read:
@@ -258,7 +258,7 @@ def test_slicer_thresholds_of_an_inverted_ramp_keep_their_sign():
 
 
 def test_slicer_thresholds_of_a_stuck_slicer_fail():
-    waves = synthetic_dac_waves([0.004, 0.07, 0.065, 0.0])
+    waves = synthetic_dac_waves([0.004, 0.14, 0.135, 0.0])
     waves["v(dp)"] = np.zeros_like(waves["time"])
     with pytest.raises(lane.LaneError, match="slicer P, window 0"):
         lane.slicer_thresholds(waves, "p", "v(cka)", 1.8)

@@ -78,16 +78,17 @@ inputs get ramps as steep as the bus transitions (200 mV in 125 ps) whose zero c
 the buffered edge, rising and falling in turn, and the instant is where a crossing stops deciding the new level. The
 lane's data are aligned to the clock deck's buffer delay plus the data slicer's instant, and each error-slicer
 decision is judged against the bus at its own buffered edge in the run (cka for phase A, ckb for phase B) plus the
-error slicer's instant. The 50 mV band is unchanged. The lane bench runs below (schematic) read:
+error slicer's instant. The 50 mV band is unchanged. The lane bench runs of this tree
+(`signoff sim signoff/imaro.toml lane --corner CORNER`, schematic) read:
 
 | Corner | buffer delay (ps) | data slicer instant (ps) | error slicer instant (ps) | mismatches / judged | phase B decisions change at (mV) | computed dlev - h1 (mV) |
 |---|---|---|---|---|---|---|
-| tt | 193.1 | 46.1 | 50.9 | 0 / 196 | 53.7 to 58.5 | 51.8 |
-| ss | 243.5 | 61.4 | 61.4 | 0 / 196 | 40.5 to 58.1 | 47.6 |
-| ff | FF_DELAY | FF_DATA | FF_ERROR | FF_MISMATCH | FF_CHANGE | FF_COMPUTED |
+| tt | 193.1 | 46.1 | 50.9 | 0 / 196 | 45.1 to 45.3 | 52.8 |
+| ss | 243.5 | 61.4 | 61.4 | 0 / 198 | 40.5 to 58.1 | 47.8 |
+| ff | 151.7 | 38.4 | 38.4 | 0 / 194 | 52.8 to 53.5 | 56.6 |
 
-The instants are resolved to 5 ps, which is 8 mV on a transition. Shifting the reading by 10 ps either way brought
-back disagreements beyond 10 mV at tt and ss, so the measured instant is the right one to that resolution.
+The instants are resolved to 5 ps, which is 8 mV on a transition. Reading the bus 10 ps earlier or 15 ps later
+brought back disagreements beyond 10 mV at every corner, so the measured instant holds to about that resolution.
 
 ### Lane deck tolerances
 
@@ -107,11 +108,11 @@ A 30 ns cut of the tt lane deck spent 78% of its time loading about 1,600 MOSFET
 | reltol 3e-3, largest step 30 ps | 5,666 | 0.85, 3.28 |
 
 The lane deck now runs at reltol 3e-3 with a 30 ps largest step. The block decks keep the default reltol and 25 ps,
-because their thresholds and pulse responses are read to a fraction of a millivolt. In the lane bench runs below the
-lane deck took 407.7 CPU seconds at tt (1.27 s a simulated bit) and 364.7 s at ss (1.14 s), against 662.6 s (2.07 s)
-and 642.2 s (2.01 s) in the clean-clone run on a fully loaded machine. These runs shared the machine with other
-runs too (load average about 7 on eight cores). The whole lane bench took 788.5 s at tt and 702.2 s at ss against
-1,575 s and 1,450 s.
+because their thresholds and pulse responses are read to a fraction of a millivolt. In the lane bench runs above the
+lane deck took 386.8 CPU seconds at tt (1.21 s a simulated bit), 340.9 s at ss (1.07 s) and 528.0 s at ff (1.65 s), against
+662.6 s (2.07 s), 642.2 s (2.01 s) and 758.8 s (2.37 s) in the clean-clone run on a fully loaded machine. These runs
+shared the machine with other runs too (load average about 7 to 8 on eight cores), two of them at once. The whole
+lane bench took 762.1 s at tt, 712.3 s at ss and 960.7 s at ff against 1,575 s, 1,450 s and 1,749 s.
 
 ## Model
 
@@ -215,11 +216,17 @@ disagreed.
 
 The model bench took 189 to 275 CPU seconds a corner with the earlier slicers. With the reference-line slicers it
 took about 900 s a corner in a whole clean-clone run, and 658 s at tt in a single run (pulse deck 197 s, DAC deck
-390 s, noise 43 s, clock 28 s). The DAC deck ran four 64-clock ramps of 80 to 300 mV. With steps of 2.2 to 2.5 mV a
-code at every corner, the thresholds at code 30 all lie near 70 mV, so every window now sets code 30 (offset N -30)
-and ramps from 45 to 95 mV in 18 clocks. Slicer N sees the ramp inverted, which puts its negative thresholds on the
-same ramp, and the code-zero window ramps from -10 to 10 mV in 16 clocks. The deck fell from 288 to 102 clocks. The
-steps it reads (tt) lie between 2.25 and 2.36 mV a code, against 2.15 to 2.45 mV from the longer, coarser ramps.
+390 s, noise 43 s, clock 28 s). The DAC deck ran four 64-clock ramps of 80 to 300 mV. Its steps are 2.1 to 2.6 mV a
+code at every corner, so each window now sets one code magnitude for all three slicers and ramps only across the
+thresholds that this gives at every corner. Slicer N sees the ramp inverted, which puts its negative thresholds on
+the same ramp. The code-zero window ramps from -10 to 10 mV in 16 clocks.
+
+The first such deck set code 30 and ramped from 45 to 95 mV in 18 clocks (102 clocks in all), which resolves a step
+to about 0.09 mV a code. The thresholds of all three slicers then fell on the same few points of the ramp, so the
+steps came out in two groups one resolution apart (2.343 and 2.252 mV at tt, 2.526 and 2.437 mV at ff). At ff the
+logic's training case then failed its h1 check by 0.03 mV (code 33, 2.47 mV from h1 against an err_h1 step of
+2.437 mV) and the lane bench stopped. The deck now sets code 60 (offset N -60) and ramps from 110 to 170 mV in 24
+clocks (120 clocks in all), which resolves a step to about 0.03 mV a code.
 The pulse, DAC and clock decks now drive behavioural clocks and inputs, which saved about 6% in the pulse deck.
 
 The single model bench run at tt then took 399 s (pulse 186 s, DAC 123 s, noise 40 s, clock 51 s), with the clock
