@@ -121,27 +121,29 @@ block decks at the corner and then the model. The pulse deck carries the victim 
 channel to the slicer bus of rx_lane without its demultiplexers, with all six slicers clocked, in four windows with
 Hadamard signs. The DAC deck ramps the inputs of a data slicer picked to P, one picked to N and an error slicer. The
 noise deck runs .noise on the same front end and slicer load with the sparse solver. The clock deck steps the supply
-of a clk_buf loaded as clk_buf A is in the lane. The lane bench runs the same steps before the transistor lane. The
-figures below come from the model on schematic blocks (model bench runs of this tree, one a corner).
+of a clk_buf loaded as clk_buf A is in the lane, and finds the sampling instants of a data slicer and an error slicer
+on that clock. The lane bench runs the same steps before the transistor lane. The figures below come from the model
+on schematic blocks (model bench runs of this tree, one a corner).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| eye_height_mv (budget form) | 201.4 | 280.1 | 103.9 |
-| eye_width_ui | 0.67 | 0.71 | 0.50 |
-| aggressor_cost_pct | 30.4 | 27.1 | 42.2 |
-| peak-distortion inner eye, both aggressors (mV) | 249.3 | 328.2 | 150.8 |
-| worst aggressor cursor sums (mV) | 22.6, 21.5 | 26.6, 25.5 | 20.0, 18.0 |
-| front-end noise at the bus (mV rms) | 1.79 | 1.91 | 1.65 |
-| clk_buf delay change for a 50 mV supply step (ps) | 8.0 | 9.8 | 4.7 |
-| bench CPU (s) | 215 | 201 | 275 |
+| eye_height_mv (budget form) | 199.9 | 278.8 | 117.3 |
+| eye_width_ui | 0.66 | 0.70 | 0.56 |
+| aggressor_cost_pct | 31.3 | 27.3 | 38.7 |
+| peak-distortion inner eye, both aggressors (mV) | 245.7 | 326.9 | 160.6 |
+| worst aggressor cursor sums (mV) | 23.3, 22.3 | 26.6, 25.7 | 18.8, 18.3 |
+| front-end noise at the bus (mV rms) | 1.68 | 1.85 | 1.49 |
+| clk_buf delay change for a 50 mV supply step (ps) | 7.6 | 9.1 | 9.4 |
+| bench CPU (s) | 406 | 313 | 414 |
 
 The residual offset in the budget is the specification's 10 mV because no slicer bench measures it yet, and the bench
 prints residual_offset_from_specification = 1. The 50 mV step on the clock buffer's supply is an assumption of the
 budget, not a measured supply noise. The error rate is a Gaussian estimate at the eye centre from the front-end noise
 and 1.5 ps rms of clock jitter. The transistor lane holds no noise and proves no low error rate.
 
-In the typical lane run (`signoff sim signoff/imaro.toml lane --corner tt`) the model's eye over the run's own
-sequences at the sampling phase was 176.8 mV against 159.7 mV on the transistors, an error of 10.7%.
+In the lane bench runs (`signoff sim signoff/imaro.toml lane --corner CORNER`) the model's eye over the run's own
+sequences at the sampling phase was 187.7 mV against 178.9 mV on the transistors at tt (an error of 4.9%), 203.1 mV
+against 204.6 mV at ss (0.8%) and 141.9 mV against 136.8 mV at ff (3.8%).
 
 The planted fault tests/faults/ctle_degeneration_cap.patch sets the CTLE degeneration capacitor to a tenth. On a
 patched copy the model bench at ss gave eye_height_mv = -42.4 mV and eye_width_ui = 0 against 280.1 mV and 0.71 UI clean.
@@ -226,13 +228,15 @@ to about 0.09 mV a code. The thresholds of all three slicers then fell on the sa
 steps came out in two groups one resolution apart (2.343 and 2.252 mV at tt, 2.526 and 2.437 mV at ff). At ff the
 logic's training case then failed its h1 check by 0.03 mV (code 33, 2.47 mV from h1 against an err_h1 step of
 2.437 mV) and the lane bench stopped. The deck now sets code 60 (offset N -60) and ramps from 110 to 170 mV in 24
-clocks (120 clocks in all), which resolves a step to about 0.03 mV a code.
-The pulse, DAC and clock decks now drive behavioural clocks and inputs, which saved about 6% in the pulse deck.
+clocks (120 clocks in all), which resolves a step to about 0.03 mV a code. The pulse, DAC and clock decks now drive
+behavioural clocks and inputs, which saved about 6% in the pulse deck.
 
-The single model bench run at tt then took 399 s (pulse 186 s, DAC 123 s, noise 40 s, clock 51 s), with the clock
-deck longer for the sampling-instant sweep (see the lane notes), on a machine loaded by other runs. Against the run
-before, eye_height_mv moved from 201.0 to 199.8 mV, eye_width_ui from 0.667 to 0.661 and aggressor_cost_pct from
-31.26 to 31.32. The model part of the lane bench took 377 s at tt and 333 s at ss.
+The model bench then took 406 CPU seconds at tt (pulse 187 s, DAC 125 s, noise 42 s, clock 52 s), 313 s at ss
+(pulse 134 s, DAC 127 s, noise 23 s, clock 29 s) and 414 s at ff (pulse 182 s, DAC 142 s, noise 30 s, clock 60 s),
+with the clock deck longer for the sampling-instant sweep (see the lane notes). These runs shared a machine loaded by other runs (load average about 7 to 8 on eight cores), so
+the 300 s aimed at for a quiet machine is not shown. Against the run before, at tt, eye_height_mv moved from 201.0 to
+199.9 mV, eye_width_ui from 0.667 to 0.661 and aggressor_cost_pct from 31.26 to 31.32. The model part of the lane
+bench took 371 s at tt, 366 s at ss and 428 s at ff.
 
 Both operating points of the noise deck need true gmin stepping, about 1,600 Newton iterations each (38 of its 43 s
 at tt). More direct Newton iterations (itl1 = 400) took longer, and holding ck180 high left the stepping as it was,
