@@ -62,6 +62,58 @@ h0 (code 66 at 2.40 mV against 152.8 mV). The error slicers' offset step was the
 up to 5 mV below zero and dlev settled that much higher. With the unit-cell DACs the offset step is 3.1 mV and the
 case passes (dlev 73 at 2.13 mV, 2.9 mV from h0).
 
+### Error-slicer decisions judged at an assumed sampling instant
+
+In a whole clean-clone run one error-slicer decision of 197 disagreed at ss, none of 191 at tt and none of 193 at ff
+(lane bench, schematic). The disagreeing bit was a phase B decision of 1 with the bus at 2.0 mV against a computed
+dlev - h1 of 53.5 mV. Every phase B decision near its threshold fell on a transition, where the bus moved by about
+1.6 mV a picosecond, and the decisions of 1 in those runs reached down to about 5 mV at tt and ss and 27 mV at ff.
+The slicer was not wrong. The bench read the bus 30 ps after the buffered clock edge, an aperture that no deck had
+measured. With the bus read 35 ps later at tt and ss and 25 ps later at ff, the same runs' decisions agreed with the
+computed thresholds at every margin, on both phases. Phase A never showed it, because its threshold (dlev + h1, about
+270 to 320 mV) lies where the bus is flat.
+
+The clock deck now measures the sampling instant of a data slicer and an error slicer on the lane's clock load. Their
+inputs get ramps as steep as the bus transitions (200 mV in 125 ps) whose zero crossings step from 15 to 115 ps after
+the buffered edge, rising and falling in turn, and the instant is where a crossing stops deciding the new level. The
+lane's data are aligned to the clock deck's buffer delay plus the data slicer's instant, and each error-slicer
+decision is judged against the bus at its own buffered edge in the run (cka for phase A, ckb for phase B) plus the
+error slicer's instant. The 50 mV band is unchanged. The lane bench runs of this tree
+(`signoff sim signoff/imaro.toml lane --corner CORNER`, schematic) read:
+
+| Corner | buffer delay (ps) | data slicer instant (ps) | error slicer instant (ps) | mismatches / judged | phase B decisions change at (mV) | computed dlev - h1 (mV) |
+|---|---|---|---|---|---|---|
+| tt | 193.1 | 46.1 | 50.9 | 0 / 196 | 45.1 to 45.3 | 52.8 |
+| ss | 243.5 | 61.4 | 61.4 | 0 / 198 | 40.5 to 58.1 | 47.8 |
+| ff | 151.7 | 38.4 | 38.4 | 0 / 194 | 52.8 to 53.5 | 56.6 |
+
+The instants are resolved to 5 ps, which is 8 mV on a transition. Reading the bus 10 ps earlier or 15 ps later
+brought back disagreements beyond 10 mV at every corner, so the measured instant holds to about that resolution.
+
+### Lane deck tolerances
+
+A 30 ns cut of the tt lane deck spent 78% of its time loading about 1,600 MOSFETs, with 7,945 Newton iterations over
+1,619 time points (243 rejected by the truncation error). The rejections did not change with itl4 = 25, and abstol =
+1e-10 saved 1% of the iterations. The cut was rerun with other settings and its slicer bus compared with the original:
+
+| Setting | Newton iterations | bus difference, rms and largest (mV) |
+|---|---|---|
+| default (reltol 1e-3, largest step 25 ps) | 7,945 | |
+| largest step 15 ps | 9,436 | |
+| largest step 50 ps | 7,295 | 1.66, 7.62 |
+| method = gear | 11,878 | |
+| reltol 3e-3 | 6,495 | 0.62, 2.08 |
+| reltol 5e-3 | 6,200 | 0.44, 1.85, with the word clock one sample off |
+| reltol 3e-3, largest step 40 ps | 4,756 | 2.25, 8.48 |
+| reltol 3e-3, largest step 30 ps | 5,666 | 0.85, 3.28 |
+
+The lane deck now runs at reltol 3e-3 with a 30 ps largest step. The block decks keep the default reltol and 25 ps,
+because their thresholds and pulse responses are read to a fraction of a millivolt. In the lane bench runs above the
+lane deck took 386.8 CPU seconds at tt (1.21 s a simulated bit), 340.9 s at ss (1.07 s) and 528.0 s at ff (1.65 s), against
+662.6 s (2.07 s), 642.2 s (2.01 s) and 758.8 s (2.37 s) in the clean-clone run on a fully loaded machine. These runs
+shared the machine with other runs too (load average about 7 to 8 on eight cores), two of them at once. The whole
+lane bench took 762.1 s at tt, 712.3 s at ss and 960.7 s at ff against 1,575 s, 1,450 s and 1,749 s.
+
 ## Model
 
 The model bench (`signoff sim signoff/imaro.toml model --corner CORNER`, which runs benches/lane.py --model) runs four
@@ -69,27 +121,29 @@ block decks at the corner and then the model. The pulse deck carries the victim 
 channel to the slicer bus of rx_lane without its demultiplexers, with all six slicers clocked, in four windows with
 Hadamard signs. The DAC deck ramps the inputs of a data slicer picked to P, one picked to N and an error slicer. The
 noise deck runs .noise on the same front end and slicer load with the sparse solver. The clock deck steps the supply
-of a clk_buf loaded as clk_buf A is in the lane. The lane bench runs the same steps before the transistor lane. The
-figures below come from the model on schematic blocks (model bench runs of this tree, one a corner).
+of a clk_buf loaded as clk_buf A is in the lane, and finds the sampling instants of a data slicer and an error slicer
+on that clock. The lane bench runs the same steps before the transistor lane. The figures below come from the model
+on schematic blocks (model bench runs of this tree, one a corner).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| eye_height_mv (budget form) | 201.4 | 280.1 | 103.9 |
-| eye_width_ui | 0.67 | 0.71 | 0.50 |
-| aggressor_cost_pct | 30.4 | 27.1 | 42.2 |
-| peak-distortion inner eye, both aggressors (mV) | 249.3 | 328.2 | 150.8 |
-| worst aggressor cursor sums (mV) | 22.6, 21.5 | 26.6, 25.5 | 20.0, 18.0 |
-| front-end noise at the bus (mV rms) | 1.79 | 1.91 | 1.65 |
-| clk_buf delay change for a 50 mV supply step (ps) | 8.0 | 9.8 | 4.7 |
-| bench CPU (s) | 215 | 201 | 275 |
+| eye_height_mv (budget form) | 199.9 | 278.8 | 117.3 |
+| eye_width_ui | 0.66 | 0.70 | 0.56 |
+| aggressor_cost_pct | 31.3 | 27.3 | 38.7 |
+| peak-distortion inner eye, both aggressors (mV) | 245.7 | 326.9 | 160.6 |
+| worst aggressor cursor sums (mV) | 23.3, 22.3 | 26.6, 25.7 | 18.8, 18.3 |
+| front-end noise at the bus (mV rms) | 1.68 | 1.85 | 1.49 |
+| clk_buf delay change for a 50 mV supply step (ps) | 7.6 | 9.1 | 9.4 |
+| bench CPU (s) | 406 | 313 | 414 |
 
 The residual offset in the budget is the specification's 10 mV because no slicer bench measures it yet, and the bench
 prints residual_offset_from_specification = 1. The 50 mV step on the clock buffer's supply is an assumption of the
 budget, not a measured supply noise. The error rate is a Gaussian estimate at the eye centre from the front-end noise
 and 1.5 ps rms of clock jitter. The transistor lane holds no noise and proves no low error rate.
 
-In the typical lane run (`signoff sim signoff/imaro.toml lane --corner tt`) the model's eye over the run's own
-sequences at the sampling phase was 176.8 mV against 159.7 mV on the transistors, an error of 10.7%.
+In the lane bench runs (`signoff sim signoff/imaro.toml lane --corner CORNER`) the model's eye over the run's own
+sequences at the sampling phase was 187.7 mV against 178.9 mV on the transistors at tt (an error of 4.9%), 203.1 mV
+against 204.6 mV at ss (0.8%) and 141.9 mV against 136.8 mV at ff (3.8%).
 
 The planted fault tests/faults/ctle_degeneration_cap.patch sets the CTLE degeneration capacitor to a tenth. On a
 patched copy the model bench at ss gave eye_height_mv = -42.4 mV and eye_width_ui = 0 against 280.1 mV and 0.71 UI clean.
@@ -162,11 +216,39 @@ disagreed.
 
 ### Bench CPU
 
-The model bench takes 189 to 215 CPU seconds at tt, 164 to 201 at ss and 275 at ff, above the 150 s aimed at, with the
-pulse deck at 60 to 116 s and the DAC deck at 92 to 133 s. The spread follows the load on the machine. The DAC ramps were cut from
-100 to 64 clocks, which saves about 34 CPU seconds, and each of the four windows reads three slicers. The lane bench
-runs the same decks first, so it took 537 CPU seconds at tt (350 s in the lane deck) and 838 at ss (534 s in the lane
-deck, on a loaded machine).
+The model bench took 189 to 275 CPU seconds a corner with the earlier slicers. With the reference-line slicers it
+took about 900 s a corner in a whole clean-clone run, and 658 s at tt in a single run (pulse deck 197 s, DAC deck
+390 s, noise 43 s, clock 28 s). The DAC deck ran four 64-clock ramps of 80 to 300 mV. Its steps are 2.1 to 2.6 mV a
+code at every corner, so each window now sets one code magnitude for all three slicers and ramps only across the
+thresholds that this gives at every corner. Slicer N sees the ramp inverted, which puts its negative thresholds on
+the same ramp. The code-zero window ramps from -10 to 10 mV in 16 clocks.
+
+The first such deck set code 30 and ramped from 45 to 95 mV in 18 clocks (102 clocks in all), which resolves a step
+to about 0.09 mV a code. The thresholds of all three slicers then fell on the same few points of the ramp, so the
+steps came out in two groups one resolution apart (2.343 and 2.252 mV at tt, 2.526 and 2.437 mV at ff). At ff the
+logic's training case then failed its h1 check by 0.03 mV (code 33, 2.47 mV from h1 against an err_h1 step of
+2.437 mV) and the lane bench stopped. The deck now sets code 60 (offset N -60) and ramps from 110 to 170 mV in 24
+clocks (120 clocks in all), which resolves a step to about 0.03 mV a code. The pulse, DAC and clock decks now drive
+behavioural clocks and inputs, which saved about 6% in the pulse deck.
+
+The model bench then took 406 CPU seconds at tt (pulse 187 s, DAC 125 s, noise 42 s, clock 52 s), 313 s at ss
+(pulse 134 s, DAC 127 s, noise 23 s, clock 29 s) and 414 s at ff (pulse 182 s, DAC 142 s, noise 30 s, clock 60 s),
+with the clock deck longer for the sampling-instant sweep (see the lane notes). These runs shared a machine loaded by other runs (load average about 7 to 8 on eight cores), so
+the 300 s aimed at for a quiet machine is not shown. Against the run before, at tt, eye_height_mv moved from 201.0 to
+199.9 mV, eye_width_ui from 0.667 to 0.661 and aggressor_cost_pct from 31.26 to 31.32. The model part of the lane
+bench took 371 s at tt, 366 s at ss and 428 s at ff.
+
+Both operating points of the noise deck need true gmin stepping, about 1,600 Newton iterations each (38 of its 43 s
+at tt). More direct Newton iterations (itl1 = 400) took longer, and holding ck180 high left the stepping as it was,
+so the deck is unchanged.
+
+### Behavioural sources run on past their last point
+
+The first pulse deck with behavioural drivers put 586 mV on the slicer bus at 90 ns, with no pulse in flight, and the
+bench stopped on a closed eye. ngspice extends the last segment of a `pwl()` function beyond its last point, and a
+single pulse ends on a falling edge, so the drive kept falling. The lane deck had not shown it, because its NRZ
+drives end on a flat segment and its clocks run past the end of the run. Every behavioural source now carries one
+more point, a second after its last, at its last level.
 
 ## Channel
 
