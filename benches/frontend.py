@@ -229,7 +229,9 @@ def transient_control(devices, output, periods):
 def loop_control(node=LOOP_NODE):
     probe = f"v.{GAIN_PATH}.vprobe"
     source = f"i.{GAIN_PATH}.iprobe"
-    return [".options klu", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+    # gmin stepping from the start: at ff with high-corner resistors, 27 C, the first direct Newton
+    # iteration of the operating point overflowed a resistor model's body expression
+    return [".options klu noopiter", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
             f"ac {LOOP_SWEEP}",
             f"let tv = -v({GAIN_PATH}.{node})/v({GAIN_PATH}.{node}_probe)",
             "let tv_re = real(tv)", "let tv_im = imag(tv)", "wrdata loop_voltage.txt tv_re tv_im",
