@@ -11,10 +11,15 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parents[1]
 
 # device sizes of analog/dfe_phase.spice in um; gate lengths not named here are 0.15
-TAIL_SWITCH_W, TAIL_SOURCE_W, TAIL_SOURCE_L = 2.0, 4.0, 0.5  # xswi xswr, xcsi xcsr
-PAIR_W, REGEN_W, LOAD_W = 2.0, 1.0, 1.0  # xinp xinn xrfp xrfn, xregp xregn, xload* xrst*
-BUFFER_W, NOR_W = (0.42, 0.84), (0.42, 1.68)  # xb*n and xb*p, xs*n* and xs*p* (nmos, pmos)
-GATE_W = {"select": (0.84, 0.84),  # xf1* xf2* xg* xe* xm*
+TAIL_SWITCH_W, TAIL_SOURCE_W, TAIL_SOURCE_L = 8.0, 16.0, 0.5  # xswi xswr, xcsi xcsr
+PAIR_W, REGEN_W, LOAD_W = 2.0, 1.0, 1.0  # xinp xinn xrfp xrfn, xregp xregn, xload* xrstp xrstn xeqs
+NODE_RESET_W = 2.0  # xrstsp xrstsn, two fingers of LOAD_W
+LATCH_W = {"buffer": (0.42, 0.84),  # xb*n and xb*p (nmos, pmos)
+           "second": (0.84, 1.68),  # xc*n and xc*p
+           "driver": (1.0, 2.0),  # xsdn xsbdn, xsup xsbup
+           "keeper": (0.42, 0.42)}  # xk*
+GATE_W = {"select": (0.84, 0.84),  # xf1* xf2* xg* xe*
+          "mux": (1.0, 2.0),  # xm*
           "inverter": (0.42, 0.84),  # xfi* xsb* xl1*
           "clock": (1.0, 2.0),  # xckn xckp
           "output": (1.0, 2.0),  # xdn xdp
@@ -263,6 +268,8 @@ def run(d, layer, y, x1, x2, width=0.14):
 TAIL_W = TAIL_SOURCE_W / 4
 if abs(TAIL_SWITCH_W - 2 * TAIL_W) > 1e-9:
     raise ValueError("the tail strip draws the switch as two fingers of a quarter of the source width")
+if abs(NODE_RESET_W - 2 * LOAD_W) > 1e-9:
+    raise ValueError("the load strip draws each integration-node reset as two fingers")
 PAIR_FINGER = PAIR_W / 2
 TAIL_Y = 1.1
 INPUT_TAIL_Y = round(TAIL_Y + TAIL_W + 0.97, 3)
@@ -270,14 +277,12 @@ PAIR_Y = round(INPUT_TAIL_Y + TAIL_W + 1.27, 3)
 REGEN_Y = round(PAIR_Y + PAIR_FINGER + 0.86, 3)
 LOAD_Y = round(REGEN_Y + REGEN_W + 1.25, 3)
 CROSS_Y = (round(REGEN_Y + REGEN_W + 0.3, 3), round(REGEN_Y + REGEN_W + 0.74, 3))
-RN_Y, RNB_Y = round(REGEN_Y + REGEN_W - 0.14, 3), round(REGEN_Y + REGEN_W + 1.18, 3)
-LATCH_X = 3.4
-LATCH_N_Y = round(RN_Y - 0.44 - max(BUFFER_W[0], NOR_W[0]), 3)
-LATCH_P_Y = round(RNB_Y + 0.37, 3)
-HEAD_Y = round(LATCH_P_Y + max(BUFFER_W[1], NOR_W[1]) + 0.34, 3)
-Q_Y, QB_Y = round(HEAD_Y + 0.43, 3), round(HEAD_Y + 0.87, 3)
-SUPPLY_Y = round(HEAD_Y + 1.23, 3)
-LATCH_VSS = round(LATCH_N_Y - 0.95, 3)
+RN_Y = round(REGEN_Y + REGEN_W - 0.14, 3)
+EQ_Y = round(LOAD_Y + LOAD_W + 0.95, 3)
+SUPPLY_Y = round(EQ_Y + LOAD_W + 0.6, 2)
+LATCH_X = 4.2
+LATCH_ROWS = 7
+JOG_X = {"rp": 2.5, "rn": 3.0}
 
 
 def tail_strip(d, y, source, tail, bridge_below):
@@ -300,6 +305,9 @@ def tail_strip(d, y, source, tail, bridge_below):
             d.box("poly", left, y - 0.35, right, y - 0.13)
     for index in (1, 3, 5):
         via1(d, strip.sd[index][0], y + TAIL_W / 2)
+    for index in (2, 4):
+        x = strip.sd[index][0]
+        d.box("met1", x - 0.115, y, x + 0.115, top)
     run(d, "met2", y + TAIL_W / 2, strip.sd[1][0], strip.sd[5][0])
     return strip
 
@@ -359,8 +367,9 @@ def strongarm(d):
     # regeneration pair and loads, each side an inverter whose gate takes the other side's output
     regen = [Strip(d, -1.025, REGEN_Y, REGEN_W, ["sp", ("rn", 0.15), "rp"], "n"),
              Strip(d, 0.295, REGEN_Y, REGEN_W, ["rn", ("rp", 0.15), "sn"], "n")]
-    load = Strip(d, -1.465, LOAD_Y, LOAD_W, ["sp", ("ck", 0.15), "vdd", ("rn", 0.15), "rp", ("ck", 0.15), "vdd",
-                                             ("ck", 0.15), "rn", ("rp", 0.15), "vdd", ("ck", 0.15), "sn"], "p")
+    load = Strip(d, -1.905, LOAD_Y, LOAD_W, ["vdd", ("ck", 0.15), "sp", ("ck", 0.15), "vdd", ("rn", 0.15), "rp",
+                                             ("ck", 0.15), "vdd", ("ck", 0.15), "rn", ("rp", 0.15), "vdd",
+                                             ("ck", 0.15), "sn", ("ck", 0.15), "vdd"], "p")
     load_top = LOAD_Y + LOAD_W
     for sign, strip in ((-1, regen[0]), (1, regen[1])):
         gate = strip.gates[0]
@@ -371,26 +380,37 @@ def strongarm(d):
     for point in ((0.44, CROSS_Y[0]), (-0.88, CROSS_Y[0]), (-0.44, CROSS_Y[1]), (0.88, CROSS_Y[1]), (0.44, RN_Y)):
         via1(d, *point)
     run(d, "met2", CROSS_Y[0], -0.88, 0.44)
-    d.box("poly", -1.175, load_top + 0.35, 1.175, load_top + 0.62)
-    for index in (0, 2, 3, 5):
+    d.box("poly", -2.465, load_top + 0.35, load.gates[-1][1], load_top + 0.62)
+    for index in (0, 1, 3, 4, 6, 7):
         left, right, _ = load.gates[index]
         d.box("poly", left, load_top + 0.13, right, load_top + 0.35)
-    d.box("poly", -1.95, load_top + 0.35, -1.175, load_top + 0.62)
-    gate_contact(d, -1.8, load_top + 0.485)
-    pins["ck"].append((-1.8, load_top + 0.485))
-    for x in (-0.88, 0.0, 0.88):
+    gate_contact(d, -2.3, load_top + 0.485)
+    pins["ck"].append((-2.3, load_top + 0.485))
+    for x in (-1.76, -0.88, 0.88, 1.76):
         d.box("met1", x - 0.115, load_top, x + 0.115, SUPPLY_Y + 0.2)
-    d.box("nwell", -2.75, LOAD_Y - 0.25, 8.9, SUPPLY_Y + 0.75)
-    tap(d, -2.5, SUPPLY_Y + 0.05, 8.5, SUPPLY_Y + 0.48, "n")
-    d.box("met1", -3.2, SUPPLY_Y, 10.4, SUPPLY_Y + 0.53)
+    for x in (-0.88, 0.0, 0.88):
+        via1(d, x, LOAD_Y + 0.5)
+    run(d, "met2", LOAD_Y + 0.5, -0.88, 0.88)
+
+    # equaliser above the loads, gate dropped onto the clock bar
+    equaliser = Strip(d, -0.525, EQ_Y, LOAD_W, [("sp", 0.45), ("ck", 0.15), ("sn", 0.45)], "p")
+    d.box("poly", -0.075, load_top + 0.5, 0.075, EQ_Y - 0.13)
+    for sign in (-1, 1):
+        riser(d, "met1", sign * 1.32, LOAD_Y, EQ_Y + 0.5)
+        for x in (sign * 1.32, equaliser.sd[0 if sign < 0 else 1][0]):
+            via1(d, x, EQ_Y + 0.5, across=False)
+        run(d, "met2", EQ_Y + 0.5, sign * 1.32, equaliser.sd[0 if sign < 0 else 1][0])
+    d.box("nwell", -2.75, LOAD_Y - 0.25, 2.75, SUPPLY_Y + 0.7)
+    tap(d, -2.5, SUPPLY_Y + 0.05, 2.5, SUPPLY_Y + 0.48, "n")
+    d.box("met1", -3.2, SUPPLY_Y, LATCH_X, SUPPLY_Y + 0.53)
 
     # clock and tail bias lines between the rows
-    for x, y in ((0, ck_bar), (-3.55, ck_bar), (-3.55, load_top + 0.485), (-1.8, load_top + 0.485),
+    for x, y in ((0, ck_bar), (-3.55, ck_bar), (-3.55, load_top + 0.485), (-2.3, load_top + 0.485),
                  (0, TAIL_Y - 0.3), (3.55, TAIL_Y - 0.3), (3.55, pins["tb"][1][1]), (0, pins["tb"][1][1])):
         via1(d, x, y)
     d.path("met2", [(0, ck_bar), (-3.55, ck_bar)], 0.14)
     riser(d, "met1", -3.55, ck_bar, load_top + 0.485)
-    d.path("met2", [(-3.55, load_top + 0.485), (-1.8, load_top + 0.485)], 0.14)
+    d.path("met2", [(-3.55, load_top + 0.485), (-2.3, load_top + 0.485)], 0.14)
     d.path("met2", [(0, TAIL_Y - 0.3), (3.55, TAIL_Y - 0.3)], 0.14)
     riser(d, "met1", 3.55, TAIL_Y - 0.3, pins["tb"][1][1])
     d.path("met2", [(3.55, pins["tb"][1][1]), (0, pins["tb"][1][1])], 0.14)
@@ -399,74 +419,52 @@ def strongarm(d):
     return pins
 
 
+def pair_cell(outputs, gates, widths, p_gates=None):
+    """Two devices on one diffusion about a shared supply, outputs at the ends; p_gates differ from gates."""
+    n = [(outputs[0], 0.6), (gates[0], 0.15), "vss", (gates[1], 0.15), (outputs[1], 0.6)]
+    top = p_gates or gates
+    p = [(outputs[0], 0.6), (top[0], 0.15), "vdd", (top[1], 0.15), (outputs[1], 0.6)]
+    return (n, p, *widths)
+
+
+# buffers on rp and rn, second inverters, drivers of q and qb, and the keeper pair
+LATCH_CELLS = [
+    pair_cell(("rpb", "rnb"), ("rp", "rn"), LATCH_W["buffer"]),
+    pair_cell(("rpc", "rnc"), ("rpb", "rnb"), LATCH_W["second"]),
+    pair_cell(("q", "qb"), ("rnb", "rpb"), LATCH_W["driver"], p_gates=("rpc", "rnc")),
+    pair_cell(("q", "qb"), ("qb", "q"), LATCH_W["keeper"]),
+]
+# a driver's nmos and pmos gates take separate heads, so their rows stand two apart
+LATCH_FIXED_ROWS = {"rpb": 0, "rnb": 1, "qb": 1, "rn": 2, "q": 2, "rp": 3, "rpc": 3, "rnc": 4}
+
+
+def row_base(cells, count, rail):
+    """Bottom of a logic_row's nmos that puts the lower edge of its vdd rail at rail."""
+    wn = max(cell[2] for cell in cells)
+    wp = max(cell[3] for cell in cells)
+    return round(rail - 0.55 - wp - 0.34 - (count - 1) * ROW_STEP - 0.45 - wn, 2)
+
+
 def latch(d, pins):
-    """Buffers on rp and rn and the nor latch that they set and reset, to the right of the strongarm."""
-    x, low, high = LATCH_X, LATCH_N_Y, LATCH_P_Y
-    run(d, "met2", CROSS_Y[1], -0.44, x + 0.675)
-    run(d, "met2", RN_Y, 0.44, x + 1.115)
+    """Buffers on rp and rn and the sr latch that they set and reset, right of the strongarm."""
+    y_n = row_base(LATCH_CELLS, LATCH_ROWS, SUPPLY_Y)
+    row = logic_row(d, LATCH_X, y_n, LATCH_CELLS, LATCH_ROWS, LATCH_FIXED_ROWS,
+                    {"rp": JOG_X["rp"], "rn": JOG_X["rn"], "q": ("end", 0.6)})
+    if abs(row["top"] - 0.5 - SUPPLY_Y) > 1e-6:
+        raise ValueError("the latch's vdd rail misses the strongarm's")
 
-    # buffers, rp to rpb and rn to rnb
-    parts = [("rpb", 0.6), ("rp", 0.15), "vss", ("rn", 0.15), ("rnb", 0.6)]
-    n = Strip(d, x, low, BUFFER_W[0], parts, "n")
-    p = Strip(d, x, high, BUFFER_W[1], [part if part != "vss" else "vdd" for part in parts], "p")
-    for left, right, _ in n.gates:
-        d.box("poly", left, low + BUFFER_W[0] + 0.13, right, high - 0.13)
-    gate_contact(d, n.gate_x(0), CROSS_Y[1], across=False)
-    gate_contact(d, n.gate_x(1), RN_Y, across=False)
-    for index in (0, 2):
-        riser(d, "met1", n.sd[index][0], n.bars[index][1] - 0.1, p.bars[index][0] + 0.1)
-    d.box("met1", n.sd[1][0] - 0.115, LATCH_VSS + 0.2, n.sd[1][0] + 0.115, n.bars[1][1])
-    d.box("met1", p.sd[1][0] - 0.115, p.bars[1][0], p.sd[1][0] + 0.115, SUPPLY_Y + 0.2)
-    for point in ((n.gate_x(0), CROSS_Y[1]), (n.gate_x(1), RN_Y), (n.sd[0][0], CROSS_Y[0]), (n.sd[2][0], RNB_Y)):
-        via1(d, *point, across=False)
+    # rp and rn over from the regeneration pair
+    for net, y, start in (("rp", CROSS_Y[1], -0.44), ("rn", RN_Y, 0.44)):
+        x = JOG_X[net]
+        d.path("met2", [(start, y), (x, y), (x, row["row_y"][net])], 0.14)
 
-    # nor latch, q = nor(rnb, qb) and qb = nor(rpb, q)
-    x = n.x1 + 0.27
-    n1 = Strip(d, x, low, NOR_W[0], [("q", 0.6), ("qb", 0.15), "vss", ("rnb", 0.15), "q"], "n")
-    n2 = Strip(d, n1.x1 + 0.27, low, NOR_W[0], ["qb", ("rpb", 0.15), "vss", ("q", 0.15), ("qb", 0.6)], "n")
-    p = Strip(d, x, high, NOR_W[1], [("q", 0.6), ("qb", 0.15), None, ("rnb", 0.15), ("vdd", n2.x0 - n1.gates[1][1] + 0.29),
-                                     ("rpb", 0.15), None, ("q", 0.15), ("qb", 0.6)], "p")
-    columns = [n1.gates[0], n1.gates[1], n2.gates[0], n2.gates[1]]
-    for left, right, _ in columns:
-        d.box("poly", left, low + NOR_W[0] + 0.13, right, high - 0.13)
-    rnb, rpb = n1.gate_x(1), n2.gate_x(0)
-    gate_contact(d, rnb, RNB_Y, across=False)
-    gate_contact(d, rpb, CROSS_Y[0], across=False)
-    for point in ((rnb, RNB_Y), (rpb, CROSS_Y[0])):
-        via1(d, *point, across=False)
-    run(d, "met2", CROSS_Y[0], n.sd[0][0], rpb)
-    run(d, "met2", RNB_Y, n.sd[2][0], rnb)
-    q, qb = n1.sd[0][0], n2.sd[2][0]
-    riser(d, "met1", q, n1.bars[0][1] - 0.1, p.bars[0][0] + 0.1)
-    riser(d, "met1", qb, n2.bars[2][1] - 0.1, p.bars[4][0] + 0.1)
-    for strip in (n1, n2):
-        for index in (0, 2):
-            via1(d, strip.sd[index][0], low + NOR_W[0] / 2)
-        run(d, "met2", low + NOR_W[0] / 2, strip.sd[0][0], strip.sd[2][0])
-        d.box("met1", strip.sd[1][0] - 0.115, LATCH_VSS + 0.2, strip.sd[1][0] + 0.115, strip.bars[1][1])
-    d.box("met1", p.sd[2][0] - 0.115, p.bars[2][0], p.sd[2][0] + 0.115, SUPPLY_Y + 0.2)
-
-    # cross coupling above the pmos
-    top = high + NOR_W[1]
-    for index in (0, 3):
-        left, right, _ = columns[index]
-        d.box("poly", left, top + 0.13, right, HEAD_Y)
-        gate_contact(d, (left + right) / 2, HEAD_Y, across=False)
-    qb_gate, q_gate = n1.gate_x(0), n2.gate_x(1)
-    riser(d, "met1", q, p.bars[0][1] - 0.1, Q_Y)
-    riser(d, "met1", qb, p.bars[4][1] - 0.1, QB_Y)
-    riser(d, "met1", q_gate, HEAD_Y, Q_Y, width=0.27)
-    riser(d, "met1", qb_gate, HEAD_Y, QB_Y)
-    for point in ((q, Q_Y), (q_gate, Q_Y), (qb, QB_Y), (qb_gate, QB_Y)):
-        via1(d, *point, across=False)
-    run(d, "met2", Q_Y, q, q_gate + 1.0)
-    run(d, "met2", QB_Y, qb_gate, qb)
-
-    # latch supplies
-    tap(d, LATCH_X, LATCH_VSS, qb + 0.2, LATCH_VSS + 0.43, "p")
-    d.box("met1", LATCH_X - 0.1, LATCH_VSS, 9.3, LATCH_VSS + 0.45)
-    d.box("met1", 8.9, 0.0, 9.3, LATCH_VSS + 0.45)
-    pins["q"] = [(q_gate + 1.0, Q_Y)]
+    # vss rail down to the tails' rail
+    right = round(row["x_end"] + 0.3, 3)
+    d.box("met1", -3.2, 0.0, right, 0.43)
+    d.box("met1", right - 0.4, 0.0, right, y_n - 0.55)
+    d.box("nwell", 2.75, row["y_p"] - 0.4, LATCH_X, SUPPLY_Y + 0.7)
+    pins["q"] = [(round(row["x_end"] + 0.6, 3), row["row_y"]["q"])]
+    pins["vss_y"] = round(y_n - 1.05, 3)
 
 
 # dac unit cells: one column of diffusion, gates as poly lines along the row, nodes as met1 straps along it
@@ -698,7 +696,7 @@ class Shifted:
 ROW_STEP = 0.5
 
 
-def logic_row(d, x0, y_n, cells, count, fixed_rows, stubs=None, well_tap=True):
+def logic_row(d, x0, y_n, cells, count, fixed_rows, stubs=None, well_tap=True, jumps=()):
     """CMOS gates side by side: nmos at y_n, pmos above, gate heads and per-net met2 rows between them.
 
     cells lists (nmos parts, pmos parts, nmos width, pmos width) for Strip. Gates at the same place in both
@@ -706,8 +704,8 @@ def logic_row(d, x0, y_n, cells, count, fixed_rows, stubs=None, well_tap=True):
     net's other drains on a strip join it over that strip. Each net takes one of count met2 rows in the gap,
     the first free one unless fixed_rows names it; a net may be split into pieces named net:piece. A pmos gate
     beside a shared gate of its net is bridged to it. A net in stubs has its row reach out to the x given there,
-    where other levels take it. Without well_tap the row leaves its well to a neighbour's tap. Returns the pins of
-    each net and the row heights.
+    where other levels take it. Each jump (net, other, x) joins the rows of two pieces by met1 at x. Without
+    well_tap the row leaves its well to a neighbour's tap. Returns the pins of each net and the row heights.
     """
     wn_max = max(cell[2] for cell in cells)
     wp_max = max(cell[3] for cell in cells)
@@ -763,14 +761,24 @@ def logic_row(d, x0, y_n, cells, count, fixed_rows, stubs=None, well_tap=True):
     x_end = round(x - 0.27, 3)
     for (left, right), net, _, _ in heads:
         pins.setdefault(net, []).append(round((left + right) / 2, 3))
-    stubs = {net: round(x_end + x[1], 3) if isinstance(x, tuple) else x for net, x in (stubs or {}).items()}
+    def place(x):
+        return round(x_end + x[1], 3) if isinstance(x, tuple) else x
+
+    stubs = {net: place(x) for net, x in (stubs or {}).items()}
+    jumps = [(net, other, place(x)) for net, other, x in jumps]
     reach = {net: pins[net] + [x] for net, x in stubs.items()}
+    for net, other, x in jumps:
+        for name in (net, other):
+            reach[name] = reach.get(name, pins[name]) + [x]
 
     # rows, first fit on padded spans
     rows, taken = dict(fixed_rows), {}
     spans = {net: (min(reach.get(net, xs)) - 0.25, max(reach.get(net, xs)) + 0.25) for net, xs in pins.items()}
     for net, index in rows.items():
-        taken.setdefault(index, []).append(spans[net])
+        span = spans[net]
+        if any(not (span[1] < a or span[0] > b) for a, b in taken.get(index, [])):
+            raise ValueError(f"fixed row {index} of {net} overlaps another net")
+        taken.setdefault(index, []).append(span)
     for net in sorted(pins, key=lambda name: spans[name][0]):
         if net in rows:
             continue
@@ -795,6 +803,11 @@ def logic_row(d, x0, y_n, cells, count, fixed_rows, stubs=None, well_tap=True):
         ends = reach.get(net, xs)
         if len(ends) > 1:
             run(d, "met2", y, min(ends), max(ends))
+    for net, other, x in jumps:
+        low, high = sorted((row_y[net], row_y[other]))
+        via1(d, x, low, across=False)
+        via1(d, x, high, across=False)
+        riser(d, "met1", x, low, high)
     d.box("npc", x0, gap0 - 0.185, x_end, gap0 + (count - 1) * ROW_STEP + 0.185)
 
     d.box("met1", x0 - 0.3, y_n - 1.05, x_end + 0.3, y_n - 0.55)
@@ -819,22 +832,22 @@ def nand_cell(top, bottom, y, widths):
 
 
 def mux_logic(d, y_n):
-    """The mux between the two latches, m = qp when s is high, and the input gate of the retiming latch."""
+    """The mux between the two latches, m = qp when s is high, and the input gate of the retiming latch.
+
+    Each pass gate needs its nmos gate two rows below its pmos gate, so s and sb each run on two rows, joined
+    at the ends of the row.
+    """
     n, p = GATE_W["pass"]
-    cells = [nand_cell("qp", "s", "nm1", GATE_W["select"]), nand_cell("nm1", "nm2", "m", GATE_W["select"]),
+    cells = [([("qp", 0.6), ("s:low", 0.15), ("m", 0.6)], [("qp", 0.6), ("sb", 0.15), ("m", 0.6)], *GATE_W["mux"]),
              ([("m", 0.6), ("ckb", 0.15), ("la", 0.6)], [("m", 0.6), ("ck", 0.15), ("la", 0.6)], n, p),
-             nand_cell("qn", "sb", "nm2", GATE_W["select"])]
-    stubs = {"qp": -0.9, "qn": ("end", 0.9), "s": 1.2, "ckb": 3.6, "ck": 4.9, "la": 5.6, "sb": ("end", 0.3)}
-    return logic_row(d, 0.0, y_n, cells, MUX_ROWS, {"ckb": 0, "ck": 2}, stubs)
+             ([("m", 0.6), ("sb:low", 0.15), ("qn", 0.6)], [("m", 0.6), ("s", 0.15), ("qn", 0.6)], *GATE_W["mux"])]
+    stubs = {"qp": -0.9, "qn": ("end", 0.9), "s": 0.3, "ckb": 1.7, "ck": 2.6, "la": 3.5, "sb": 4.3}
+    fixed = {"sb:low": 0, "ckb": 0, "s:low": 1, "ck": 2, "s": 3, "sb": 4, "m": 5}
+    jumps = [("s:low", "s", -0.45), ("sb:low", "sb", ("end", 0.45))]
+    return logic_row(d, 0.0, y_n, cells, MUX_ROWS, fixed, stubs, jumps=jumps)
 
 
-def row_height(cells, count):
-    """From the bottom of a logic_row's nmos to the top of its vdd rail."""
-    return round(max(cell[2] for cell in cells) + 0.45 + (count - 1) * ROW_STEP + 0.34 + max(cell[3] for cell in cells)
-                 + 1.05, 3)
-
-
-MUX_ROWS = 7
+MUX_ROWS = LATCH_ROWS
 CONTROL_CELLS = [
     inverter_cell("force", "forceb", *GATE_W["inverter"]),
     nand_cell("force", "pick", "nf1", GATE_W["select"]),
@@ -991,12 +1004,18 @@ def build(layout):
 
     # mux between the latches, and the control row above, upside down so that the supplies meet
     mux_cell = Drawing(layout, "mux")
-    mux = mux_logic(mux_cell, round(base + SUPPLY_Y - row_height(
-        [nand_cell("", "", "", GATE_W["select"]), (None, None) + GATE_W["pass"]], MUX_ROWS) + 0.5, 3))
+    latch_y = row_base(LATCH_CELLS, LATCH_ROWS, SUPPLY_Y)
+    mux_y = row_base([(None, None, *GATE_W["mux"]), (None, None, *GATE_W["pass"])], MUX_ROWS, SUPPLY_Y)
+    if mux_y != latch_y:
+        raise ValueError("the mux rows and rails must line up with the latches'")
+    mux = mux_logic(mux_cell, round(base + mux_y, 3))
     mux_cell.merge_implants()
     mux_width = mux["x_end"]
     top.place(mux_cell, -mux_width / 2, 0)
-    slicer_x = round(mux_width / 2 + 0.6 + 9.3, 3)
+    latch_end = round(LATCH_X + row_width(LATCH_CELLS), 3)
+    latch_right = round(latch_end + 0.3, 3)
+    # the latch's q stub ends where the mux's qp and qn stubs do
+    slicer_x = round(mux_width / 2 + 1.5 + latch_end, 3)
     control_width = row_width(CONTROL_CELLS)
     shared = {net: mux["stubs"][net] - mux_width / 2 for net in ("s", "sb", "la", "ckb")}
     shared["ck:low"] = mux["stubs"]["ck"] - mux_width / 2
@@ -1083,7 +1102,9 @@ def build(layout):
         for x, y in (sa["refp"][0], sa["refn"][0]):
             stack(v, local(x), base + y, 4)
             v.path("met4", [(local(x), base + y), (local(x), l1 if x > 0 else l2)], 0.6)
-            via3(v, local(x), l1 if x > 0 else l2)
+            # refn lands on l2 beside the capacitor's rise and shares its via
+            if x > 0 or abs(local(x) - (centre_x - 1.0)) > 1.0:
+                via3(v, local(x), l1 if x > 0 else l2)
         for (x, y), line_y in ((sa["inp"][0], inp_y), (sa["inn"][0], inn_y)):
             stack(v, local(x), base + y, 3)
             v.path("met3", [(local(x), base + y), (local(x), line_y), (0, line_y)], 0.3)
@@ -1097,15 +1118,16 @@ def build(layout):
         via1(v, local(-4.2), base + SUPPLY_Y + 0.27)
         riser(v, "met1", local(-4.2), base + SUPPLY_Y + 0.27, line["vdd"])
         via1(v, local(-4.2), line["vdd"], across=False)
-        v.box("met1", mux_width / 2 + 0.2, base + SUPPLY_Y, local(10.3), base + SUPPLY_Y + 0.5)
-        v.box("met1", mux_width / 2 + 0.2, base + LATCH_VSS, local(9.2), base + LATCH_VSS + 0.18)
-        v.box("nwell", mux_width / 2 + 0.3, mux["y_p"] - 0.4, local(8.8), base + SUPPLY_Y + 0.7)
+        v.box("met1", mux_width / 2 + 0.2, base + SUPPLY_Y, local(latch_right - 0.1), base + SUPPLY_Y + 0.5)
+        v.box("met1", mux_width / 2 + 0.2, base + sa["vss_y"], local(latch_right - 0.1), base + sa["vss_y"] + 0.5)
+        v.box("nwell", mux_width / 2 + 0.3, mux["y_p"] - 0.4, local(latch_right), base + SUPPLY_Y + 0.7)
 
         # latch output into the mux
         q_y = mux["row_y"]["qn" if side == "n" else "qp"]
         q_x = mux_width / 2 + 0.9
-        run(v, "met2", base + Q_Y, local(sa["q"][0][0]), q_x)
-        riser(v, "met2", q_x, q_y, base + Q_Y)
+        (x, y), = sa["q"]
+        run(v, "met2", base + y, local(x), q_x)
+        riser(v, "met2", q_x, q_y, base + y)
 
         # control row supply, out past the strongarm to risers onto the vss line
         outer = slicer_x + 9.2
@@ -1119,9 +1141,10 @@ def build(layout):
         v.box("rpm", slicer_x + 4.365, base + 0.7, slicer_x + 8.835, base + 0.7 + RESISTOR_LENGTH + 4.56)
         joint = middle + RESISTOR_LENGTH / 2 + 0.89
         v.box("met1", slicer_x + 4.7, joint, slicer_x + 8.5, joint + 0.3)
+        # the drops end on their vias, because the capacitor's rise to l1 stands below them
         for (x, y), target in ((heads[0][1], l1), (heads[2][1], l2)):
             stack(v, x, y, 4)
-            v.path("met4", [(x, y), (x, target)], 0.6)
+            v.box("met4", x - 0.3, target - 0.165, x + 0.3, y + 0.3)
             via3(v, x, target)
         x, y = heads[1][1]
         riser(v, "met1", x, y, line["vdd"])
@@ -1139,8 +1162,8 @@ def build(layout):
             stack(v, bias_x + x, base + 0.5 + y, 3)
             v.path("met3", [(bias_x + x, base + 0.5 + y), (bias_x + x, tb_y), (local(3.55), tb_y)], 0.3)
             low = caps[2] + half
-            v.path("met4", [(centre_x + half - 0.5, low), (centre_x + half + 1.6, low), (centre_x + half + 1.6, tb_y)], 0.6)
-            via3(v, centre_x + half + 1.6, tb_y)
+            v.path("met4", [(centre_x + half - 0.5, low), (centre_x + half + 2.8, low), (centre_x + half + 2.8, tb_y)], 0.6)
+            via3(v, centre_x + half + 2.8, tb_y)
 
         # code inputs at the bottom edge; h1 is shared by both halves
         for bit, x in dac[0][1]["b_x"].items():
