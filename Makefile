@@ -23,7 +23,7 @@ layout:
 	@test -n "$(PYTHON_EXE)" || { echo "layout: PYTHON_EXE must name a python with the klayout module" >&2; exit 1; }
 	$(PYTHON_EXE) layout/dfe_phase.py
 
-signoff:
+signoff: layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 pending:

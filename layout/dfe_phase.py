@@ -24,7 +24,7 @@ GATE_W = {"select": (0.84, 0.84),  # xf1* xf2* xg* xe*
           "clock": (1.0, 2.0),  # xckn xckp
           "output": (1.0, 2.0),  # xdn xdp
           "keeper": (0.42, 0.42),  # xl2*
-          "pass": (0.42, 0.84),  # xtin xtip
+          "clocked": (0.84, 1.68),  # xtin xtdn, xtip xtdp
           "feedback": (0.42, 0.42),  # xtfn xtfp
           "buffer": (0.5, 1.0),  # xen1*
           "driver": (2.0, 2.0)}  # xen2n, and each of the two fingers of xen2p
@@ -832,14 +832,15 @@ def nand_cell(top, bottom, y, widths):
 
 
 def mux_logic(d, y_n):
-    """The mux between the two latches, m = qp when s is high, and the input gate of the retiming latch.
+    """The mux between the two latches, m = qp when s is high, and the clocked input inverter of the retiming latch.
 
     Each pass gate needs its nmos gate two rows below its pmos gate, so s and sb each run on two rows, joined
     at the ends of the row.
     """
-    n, p = GATE_W["pass"]
+    n, p = GATE_W["clocked"]
     cells = [([("qp", 0.6), ("s:low", 0.15), ("m", 0.6)], [("qp", 0.6), ("sb", 0.15), ("m", 0.6)], *GATE_W["mux"]),
-             ([("m", 0.6), ("ckb", 0.15), ("la", 0.6)], [("m", 0.6), ("ck", 0.15), ("la", 0.6)], n, p),
+             ([("la", 0.6), ("ckb", 0.15), None, ("m", 0.15), "vss"], [("la", 0.6), ("ck", 0.15), None, ("m", 0.15), "vdd"],
+              n, p),
              ([("m", 0.6), ("sb:low", 0.15), ("qn", 0.6)], [("m", 0.6), ("s", 0.15), ("qn", 0.6)], *GATE_W["mux"])]
     stubs = {"qp": -0.9, "qn": ("end", 0.9), "s": 0.3, "ckb": 1.7, "ck": 2.6, "la": 3.5, "sb": 4.3}
     fixed = {"sb:low": 0, "ckb": 0, "s:low": 1, "ck": 2, "s": 3, "sb": 4, "m": 5}
@@ -858,7 +859,7 @@ CONTROL_CELLS = [
     inverter_cell("la", "lb", *GATE_W["inverter"]),
     inverter_cell("lb", "lf", *GATE_W["keeper"]),
     ([("la", 0.6), ("ck:low", 0.15), ("lf", 0.6)], [("la", 0.6), ("ckb", 0.15), ("lf", 0.6)], *GATE_W["feedback"]),
-    inverter_cell("lb", "d", *GATE_W["output"]),
+    inverter_cell("la", "d", *GATE_W["output"]),
     ([("en", 0.6), ("ib_dac", BLEED_L), "vss"], [("en", 0.6), ("ckb", 0.15), "vdd"], BLEED_W, RECHARGE_W),
     inverter_cell("en", "enb", *GATE_W["buffer"]),
     ([("dacen", 0.6), ("enb", 0.15), "vss"], [("dacen", 0.6), ("enb", 0.15), "vdd", ("enb", 0.15), ("dacen", 0.6)],
@@ -1005,7 +1006,7 @@ def build(layout):
     # mux between the latches, and the control row above, upside down so that the supplies meet
     mux_cell = Drawing(layout, "mux")
     latch_y = row_base(LATCH_CELLS, LATCH_ROWS, SUPPLY_Y)
-    mux_y = row_base([(None, None, *GATE_W["mux"]), (None, None, *GATE_W["pass"])], MUX_ROWS, SUPPLY_Y)
+    mux_y = row_base([(None, None, *GATE_W["mux"]), (None, None, *GATE_W["clocked"])], MUX_ROWS, SUPPLY_Y)
     if mux_y != latch_y:
         raise ValueError("the mux rows and rails must line up with the latches'")
     mux = mux_logic(mux_cell, round(base + mux_y, 3))
