@@ -3,7 +3,7 @@ VENV := $(CURDIR)/.venv
 export PATH := $(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest layout signoff pending lane channel venv clean
+.PHONY: all test pytest gds layout signoff pending lane channel venv clean
 
 all: test
 
@@ -19,9 +19,13 @@ test: venv pytest signoff pending
 pytest:
 	python3 -m pytest -q
 
-layout:
-	@test -n "$(PYTHON_EXE)" || { echo "layout: PYTHON_EXE must name a python with the klayout module" >&2; exit 1; }
+gds:
+	@test -n "$(PYTHON_EXE)" || { echo "gds: PYTHON_EXE must name a python with the klayout module" >&2; exit 1; }
 	$(PYTHON_EXE) layout/dfe_phase.py
+
+layout: gds
+	signoff extract signoff/dfe_phase.toml dfe_phase
+	python3 layout/merge_parallel.py build/extracted/dfe_phase.spice build/extracted/dfe_phase_merged.spice
 
 signoff: layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
