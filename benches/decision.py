@@ -40,7 +40,6 @@ PATTERN_REPEATS = 2
 R1_CURSORS = (0.14, 0.08)
 HOLD_CURSORS = (0.26, 0.14)
 HOLD_PROCESS = "ff"
-CONFIGURATION = ROOT / "signoff" / "imaro.toml"
 LANE = ROOT / "analog" / "rx_lane.spice"
 LANE_PARTS = ("xbufa", "xbufb", "xdfea", "xdfeb", "xdmda", "xdmdb",
               "cw_vsp", "cw_vsn", "cw_cka", "cw_ckb", "cw_da", "cw_db", "cw_ib_dac")
@@ -147,6 +146,17 @@ def code_points(codes, samples, bit, vdd):
             change = samples[index] - UI / 2
             points += [(change, levels[index - 1] * vdd), (change + CODE_EDGE, levels[index] * vdd)]
     return points
+
+
+def extracted(netlist):
+    """True when the netlist gives dfe_phase flat, as extracted, rather than as the schematic with its strongarms.
+
+    signoff sim --schematic passes the schematic even where the configuration names a layout, so the cells are read.
+    """
+    text = Path(netlist).read_text().lower()
+    if ".subckt dfe_phase " not in text:
+        raise BenchError(f"{netlist} holds no dfe_phase")
+    return ".subckt dfe_strongarm " not in text
 
 
 def lane_lines(path=LANE):
@@ -318,7 +328,7 @@ def main():
 
     edges = phase_edges(waves, stream, delays, corner.vdd)
     delay = decision_delays(waves, stream, edges, corner.vdd)
-    drawn = spice.layout_given(CONFIGURATION, "dfe_phase")
+    drawn = extracted(corner.netlist)
     figures = {"clock_buffer_ps": max(delays) * 1e12}
     # the row needs the drawn dfe_phase extracted; the schematic result is printed apart
     figures["delay_ps" if drawn else "delay_schematic_ps"] = measure.worst(delay * 1e12, "high")[1]
