@@ -145,8 +145,9 @@ covers the case. A case whose part is not built yet is on signoff/pending.
      - serious
      - A configuration of kind analog for dfe_phase, and decision and every-corner lane benches that load its
        extracted netlist and fail when it is missing.
-     - rows decision_delay and prbs_every_corner stay pending until the layout exists
-     - not built yet
+     - signoff/dfe_phase.toml (DRC, LVS, extraction, row phase_delay); signoff/imaro.toml gives dfe_phase its
+       layout, so every bench of the lane simulates the extraction; rows decision_delay and prbs_every_corner
+     - built: decision_delay met on the extraction at ss (decision bench); prbs_every_corner not yet run on it
 
 Review of the first lane
 ------------------------
@@ -209,9 +210,9 @@ simulation or a charge count before it was taken. No limit was eased.
        low together.
      - dac bench, rows decision_delay_schematic_ps and latch_double_low_cycles; decision bench with both
        phases running, whose row decision_delay comes with the drawn block
-     - partly: no double-low cycle at any corner; 376 ps at ss, -40 C and 407 ps at ss, 105 C against the 400 ps
-       target (dac bench, schematic); with the select changing during the decision the decision bench gives
-       576 ps at ss, -40 C and 575 ps at ss, 105 C (schematic); the delay rows stand in signoff/pending
+     - met on the schematic: no double-low cycle and 331 ps at ss, -40 C and 341 ps at ss, 105 C (delay bench,
+       schematic); on the extracted block the decision bench gives 561 ps at ss, -40 C and 545 ps at ss, 105 C;
+       the delay bench cannot yet probe the extraction, so its rows stand in signoff/pending
    * - L6
      - A lane bench run cost 1,670 to 2,425 CPU seconds a corner on the Sparse 1.3 solver.
      - serious

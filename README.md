@@ -26,7 +26,9 @@ Figures marked CI come from a whole clean-clone run of the test command on this 
 the earlier, shorter bench time-outs, read before the model, dac and slicer benches had finished. The other
 figures come from single-bench runs (`signoff sim`) of the same cells unless marked. Lane figures are from
 schematic transistors with the channel model, model figures from the model on block simulations of schematic
-transistors, and none from an extracted layout.
+transistors. dfe_phase's SR latch, mux and retiming latch changed after the whole run, and only the decision bench,
+the delay bench and the phase_delay deck were run again at ss on the new cell. The decision_delay row comes from the
+extracted layout of dfe_phase, which every bench of signoff/imaro.toml now simulates.
 
 | Row or figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -42,10 +44,10 @@ transistors, and none from an extracted layout.
 | offset_after_trim, worst of 30 samples (mV) | at most 10 | 40.6 (5 of 30 over 10, CI) | | 4.1 (single run before the equaliser) | slicer bench, schematic |
 | offset_before_trim, worst of 30 samples (mV) | reported | | | 61.1 | slicer bench, schematic, single run before the equaliser |
 | trim_range / h1_range (mV) | at least 50 / 100 | 143 / 292 | 137 / 275 | 151 / 311 (single run before the equaliser) | slicer bench, schematic, tt and ss CI |
-| r1_pattern_errors, decisions lost in 18 | 0 | 0 | 0 (CI) | 0 | decision bench, schematic |
-| decision_delay, clock to selected decision for 20 mV (ps) | at most 700 at ss, extracted | 427 | 579 / 575 (CI, -40 C / 105 C) | 339 | decision bench, schematic; the drawing of the earlier netlist gave 946 ps extracted at ss |
-| decision_delay_schematic_ps, delay deck (ps) | at most 400 at ss | 367 | 463 / 491 (CI, -40 C / 105 C) | 278 | delay bench, schematic, CI |
-| latch_double_low_cycles | 0 | 0 | 0 | 0 | delay bench, schematic, CI |
+| r1_pattern_errors, decisions lost in 18 | 0 | | 0 | | decision bench at ss, extracted dfe_phase |
+| decision_delay, clock to selected decision for 20 mV (ps) | at most 700 at ss, extracted | | 561 / 545 (-40 C / 105 C) | | decision bench at ss, extracted dfe_phase |
+| decision_delay_schematic_ps, delay deck (ps) | at most 400 at ss | | 331 / 341 (-40 C / 105 C) | | delay bench at ss, schematic; the bench cannot yet probe the extraction |
+| latch_double_low_cycles | 0 | | 0 | | delay bench at ss, schematic |
 | dac_linearity_steps, worst slicer type | at most 0.5 | 38.6 (error slicer A) | 5.6 | | dac bench, schematic, CI |
 | threshold_memory_steps | at most 0.5 | 0.73 (error slicer A) | 0.41 | | dac bench, schematic, CI |
 | lane deck CPU seconds a simulated bit | | 2.07 | 2.01 | 2.37 | lane bench in the CI run, eight cores fully loaded |
@@ -61,6 +63,28 @@ The lane rows run the whole transistor lane (every block of the data path as sch
 as its RLGC model) in ngspice. A run compares 254 bits after 40 settling bits, which proves no low error rate:
 ngspice's devices are silent in transient, so the run holds no noise. The channel is the project's own model and
 no compliance with a standard is claimed.
+
+## Layout
+
+dfe_phase is drawn by layout/dfe_phase.py with KLayout's Python module. It writes build/layout/dfe_phase.gds and
+the picture below, and `make layout` then extracts the block with `signoff extract` and merges the extraction's
+parallel unit devices (layout/merge_parallel.py) into the netlist that the lane's benches simulate. The block
+measures 148.68 x 87.75 um (13,047 um2) with 1,523 fF of wiring. `signoff run signoff/dfe_phase.toml` finds no
+violation in the kit's KLayout deck or in Magic's full rules and matches the layout to the schematic (296 devices,
+31 ports).
+
+![dfe_phase](doc/img/dfe_phase_layout.png)
+
+The DAC arrays fill the lower part, with the reference capacitors over the h1 arrays. The two strongarms stand
+mirrored above them, each with its SR latch facing the mux in the middle, and the select logic and retiming latch
+lie upside down above the mux. Clock to selected decision for 20 mV at ss:
+
+| Run | -40 C (ps) | 105 C (ps) |
+|---|---|---|
+| phase_delay deck, schematic | 331.0 | 338.5 |
+| phase_delay deck, extracted (`signoff run signoff/dfe_phase.toml`) | 560.0 | 541.8 |
+| decision bench, schematic (`signoff sim signoff/imaro.toml decision --corner ss --schematic`) | 334.3 | 342.8 |
+| decision bench, extracted (`signoff sim signoff/imaro.toml decision --corner ss`) | 561.2 | 545.3 |
 
 ## Sign-off
 
@@ -78,7 +102,8 @@ The test command, which CI runs on every landing, is:
 make test
 ```
 
-It runs the pytest suite, then `signoff run` on each configuration in signoff/, and prints signoff/pending. The
+It runs the pytest suite, draws and extracts dfe_phase (`make layout`, which needs $PYTHON_EXE to name a Python
+with the klayout module), then runs `signoff run` on each configuration in signoff/, and prints signoff/pending. The
 lane alone at the typical corner runs with:
 
 ```
@@ -100,6 +125,7 @@ machine.
 | simulation/ | the ngspice runner, stimulus, waveform reading and measurements that the benches share |
 | rtl/ | rx_logic in SystemVerilog: word stage, sequencer, offset calibration, adaptation, PRBS7 checker, registers |
 | verif/ | the cocotb bench of rx_logic on Icarus around the word-level lane, its typical parameter set and the training entry |
-| signoff/ | imaro.toml, the locked imaro.limits.toml and the pending list |
+| layout/ | dfe_phase.py, the drawing of dfe_phase, and merge_parallel.py, which merges parallel devices of its extraction |
+| signoff/ | imaro.toml, the locked imaro.limits.toml, dfe_phase.toml for the drawn block and the pending list |
 | doc/ | datasheet, design review, design notes and plots |
 | tests/ | pytest cases; tests/cases holds inputs that the project writes |

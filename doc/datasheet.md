@@ -7,11 +7,11 @@ shared by six StrongARM slicers. Each phase has a one-tap loop-unrolled DFE (sli
 a mux steered by the other phase's decision and a retiming latch) and an error slicer, and four CMOS 1:4
 demultiplexers deliver rx_data[7:0] and rx_err[7:0] at 250 MHz. The SystemVerilog controller rx_logic calibrates
 the slicer offsets, adapts h1 and dlev and checks PRBS7 on the word clock, and a Python model turns pulse responses
-simulated at each corner into eye figures and the parameters on which the logic trains. The drawn dfe_phase is not
-built yet (signoff/pending).
+simulated at each corner into eye figures and the parameters on which the logic trains. dfe_phase is drawn, and
+the lane's benches simulate its extracted layout.
 
-Each table names the bench that made its figures and whether they come from the schematic, the model or the logic
-bench. None is from an extracted layout.
+Each table names the bench that made its figures and whether they come from the schematic, the model, the logic
+bench or an extracted layout.
 
 ## Lane
 
@@ -181,8 +181,11 @@ tree. The aggressor cost misses 30% at tt and ff, where the specification sets n
 Each slicer is a StrongARM with an NMOS input pair of 2 um and an equal reference pair, each pair on its own
 600 uA current-source tail behind a clock switch. The threshold is the difference of the reference pair's gate
 voltages, the reference lines refp and refn, so it does not depend on the pair's gain or on the common mode of
-either pair. Inverters on the regeneration nodes feed a NOR SR latch, which keeps the load on rp and rn the same
-whatever the latch holds.
+either pair. A minimum inverter on each regeneration node keeps the load on rp and rn the same whatever the SR
+latch holds. The latch sets q through one PMOS driven by rp inverted twice and resets it through one NMOS on rn
+inverted once, qb mirrors it, and a weak inverter pair holds the state while the strongarm resets. A pass-gate mux
+steered by sel selects qp or qn, and the retiming latch takes m through a clocked inverter, so the mux drives only
+gates.
 
 Each reference line hangs from a unit poly resistor (res_high_po_0p69, 3.13 um, about 2 kohm) below a common-mode
 resistor, and binary current-steering DACs move unit currents between the two lines. A unit cell is a unit
@@ -212,6 +215,25 @@ bend by about 3 steps at 440 mV (h1 = 127 with an offset code of 63), and the er
 1 V, where the pairs saturate, so dac_linearity_steps stands in signoff/pending. Near 260 mV error slicer A
 alternates over a band of about 2 mV of a slow ramp, which the memory figure counts as spread. The figures of a
 whole run are in the README.
+
+### Layout of dfe_phase
+
+layout/dfe_phase.py draws dfe_phase, 148.68 x 87.75 um (13,047 um2), with 1,523 fF of wiring capacitance in
+Magic's extraction. The DAC unit arrays carry dummies at their edges and the reference capacitors stand over the h1
+arrays. The two strongarms are mirror images, each with its input and reference pairs interleaved, and their SR
+latches face the mux in the middle. `signoff run signoff/dfe_phase.toml` finds no DRC violation (the kit's KLayout
+deck and Magic's full rules) and an LVS match.
+
+![dfe_phase](img/dfe_phase_layout.png)
+
+| Clock to selected decision, 20 mV, ss | Schematic, -40 C / 105 C (ps) | Extracted, -40 C / 105 C (ps) |
+|---|---|---|
+| phase_delay deck, d loaded by 20 fF | 331.0 / 338.5 | 560.0 / 541.8 |
+| decision bench, both phases with their demuxes | 334.3 / 342.8 | 561.2 / 545.3 |
+
+The extracted figures come from `signoff run signoff/dfe_phase.toml` and `signoff sim signoff/imaro.toml decision
+--corner ss`, the schematic ones from the same benches with --schematic. The decision bench lost none of the 18
+decisions of the R1 pattern at ss on the extraction, and the mux output settled within 686 ps of its edge.
 
 ## Clocking
 

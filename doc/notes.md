@@ -421,6 +421,62 @@ about 956 to 945.55 ps. Halving every wiring capacitor of the first extraction s
 layout alone cannot reach 700 ps. The nor latch (1.68 um stacked pmos pulling q up) and the mux gates (0.84 um) need
 stronger devices in analog/dfe_phase.spice; the row stands in signoff/pending until then.
 
+### Decision path rebuilt for the drawn block
+
+The drawing of the earlier netlist missed 700 ps by about 240 ps, and halving its wiring still left about 800 ps,
+so the decision path was made faster in the netlist before the block was drawn again. Each change was run in the
+phase_delay deck on the schematic at ss (`signoff sim signoff/dfe_phase.toml phase_delay --corner ss --schematic`,
+with a copy of the deck that also timed the inner nodes). The table gives the worse of -40 C and 105 C.
+
+| Decision path | Delay at ss (ps) |
+|---|---|
+| NOR SR latch, nand mux (netlist as it stood) | 490.4 |
+| buffers, NOR latch and mux gates twice as wide | 483.4 |
+| the same with a pass-gate mux | 415.4 |
+| the same with the NOR latch's pull-up stack at 5.04 um | 441.8 |
+| SR latch driven both ways, pass-gate mux, buffers at their first size | 328.0 |
+| the same with second inverters of 1 and 2 um and drivers of 1.5 and 3 um | 334.3 |
+
+The NOR latch raised q only after qb had fallen, through a stacked PMOS pair (about 75 ps at ss, 105 C), and wider
+gates only added load, to rp and rn among others. The latch now sets q through one PMOS on rpc (rp inverted twice)
+and resets it through one NMOS on rnb, qb is its mirror image, and two 0.42 um inverters hold the state while the
+strongarm resets. rp and rn still drive one minimum inverter each, whose output returns low every cycle whatever
+the latch holds.
+
+The first extraction of that netlist lost 7 and 6 of the 18 decisions of the R1 pattern at ss, -40 C and 105 C
+(decision bench, extracted dfe_phase), with the mux output settling up to 963 ps after its edge, while the
+schematic lost none. Only the keepers hold q while ck is low, and the retiming latch's input transmission gate
+then joined m and q to la, which still held the previous bit. q and m were pulled towards it, and d was mid-rail
+when the demux took it. An and-or-invert mux on qbp and qbn would load qb with gates only, but it took 393.4 ps
+on the schematic at ss, 105 C, because its falling output waits for qb to rise through the second inverter. The
+retiming latch now takes m through a clocked inverter (la = not m, d driven from la), so the pass-gate mux drives
+only gates. The schematic takes 331.0 and 338.5 ps at ss, -40 C and 105 C in the phase_delay deck, and the R1
+pattern loses no decision at ss on the extraction.
+
+### Extracted netlist too large for the lane's decks
+
+Magic's extraction lists every DAC unit as a device of its own, 4,348 transistors in one dfe_phase against 296 in
+the schematic. The decision bench on it took over 7 GB in one deck, and its ss, 105 C run was killed by the
+kernel (exit -9) in the clock deck. `make layout` therefore merges the parallel devices of the extraction into
+multiplied ones (layout/merge_parallel.py: m and mult equal to their count, mean junction areas and perimeters,
+every capacitor kept), and signoff/imaro.toml simulates that netlist. The decision bench at ss then took 76 to 78
+CPU seconds a temperature. The kind-analog configuration keeps Magic's own netlist.
+
+### Drawn dfe_phase for the current netlist
+
+| Figure | Schematic | Extracted |
+|---|---|---|
+| phase_delay deck, ss, -40 C / 105 C (ps) | 331.0 / 338.5 | 560.0 / 541.8 |
+| decision bench delay, ss, -40 C / 105 C (ps) | 334.3 / 342.8 | 561.2 / 545.3 |
+| decision bench R1 pattern, ss, decisions lost / settling (ps) | 0 / 409 | 0 / 686 |
+| delay bench, ss, -40 C / 105 C (ps) | 331.0 / 341.0 | not run (see below) |
+
+The extracted figures come from `signoff run signoff/dfe_phase.toml` (Magic, capacitance only, 1,523 fF of
+wiring) and `signoff sim signoff/imaro.toml decision --corner ss` on the merged extraction, the schematic ones from
+the same benches with --schematic and from `signoff sim signoff/imaro.toml delay --corner ss --schematic`. The
+wiring still adds about 220 ps at ss. The delay bench probes the regeneration nodes as v(X.xsap.rp), which the flat
+extraction names X.xsap_rp, so it stops on the drawn block.
+
 ## Clocking
 
 ### Decision delay and the SR latch inputs
