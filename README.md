@@ -44,8 +44,8 @@ extracted layout of dfe_phase, which every bench of signoff/imaro.toml now simul
 | offset_after_trim, worst of 30 samples (mV) | at most 10 | 40.6 (5 of 30 over 10, CI) | | 4.1 (single run before the equaliser) | slicer bench, schematic |
 | offset_before_trim, worst of 30 samples (mV) | reported | | | 61.1 | slicer bench, schematic, single run before the equaliser |
 | trim_range / h1_range (mV) | at least 50 / 100 | 143 / 292 | 137 / 275 | 151 / 311 (single run before the equaliser) | slicer bench, schematic, tt and ss CI |
-| r1_pattern_errors, decisions lost in 18 | 0 | | 0 | | decision bench at ss, extracted dfe_phase |
-| decision_delay, clock to selected decision for 20 mV (ps) | at most 700 at ss, extracted | | 561 / 545 (-40 C / 105 C) | | decision bench at ss, extracted dfe_phase |
+| r1_pattern_errors, decisions lost in 18 | 0 | 0 | 0 | 0 (hold case at ff also 0) | decision bench, extracted dfe_phase |
+| decision_delay, clock to selected decision for 20 mV (ps) | at most 700 at ss, extracted | 407 / 411 | 561 / 545 | 313 / 324 | decision bench, extracted dfe_phase, -40 C / 105 C |
 | decision_delay_schematic_ps, delay deck (ps) | at most 400 at ss | | 331 / 341 (-40 C / 105 C) | | delay bench at ss, schematic; the bench cannot yet probe the extraction |
 | latch_double_low_cycles | 0 | | 0 | | delay bench at ss, schematic |
 | dac_linearity_steps, worst slicer type | at most 0.5 | 38.6 (error slicer A) | 5.6 | | dac bench, schematic, CI |
