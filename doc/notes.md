@@ -474,7 +474,8 @@ CPU seconds a temperature. The kind-analog configuration keeps Magic's own netli
 The extracted figures come from `signoff run signoff/dfe_phase.toml` (Magic, capacitance only, 1,523 fF of
 wiring) and `signoff sim signoff/imaro.toml decision --corner ss` on the merged extraction, the schematic ones from
 the same benches with --schematic and from `signoff sim signoff/imaro.toml delay --corner ss --schematic`. The
-wiring still adds about 220 ps at ss. The delay bench probes the regeneration nodes as v(X.xsap.rp), which the flat
+wiring still adds about 220 ps at ss. At tt and ff the extracted block takes 407 and 411 ps and 313 and 324 ps
+(-40 C and 105 C) and loses no decision of the R1 pattern, nor of the hold case at ff (decision bench, extracted). The delay bench probes the regeneration nodes as v(X.xsap.rp), which the flat
 extraction names X.xsap_rp, so it stops on the drawn block.
 
 ## Clocking
