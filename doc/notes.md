@@ -469,7 +469,7 @@ CPU seconds a temperature. The kind-analog configuration keeps Magic's own netli
 | phase_delay deck, ss, -40 C / 105 C (ps) | 331.0 / 338.5 | 560.0 / 541.8 |
 | decision bench delay, ss, -40 C / 105 C (ps) | 334.3 / 342.8 | 561.2 / 545.3 |
 | decision bench R1 pattern, ss, decisions lost / settling (ps) | 0 / 409 | 0 / 686 |
-| delay bench, ss, -40 C / 105 C (ps) | 331.0 / 341.0 | not run (see below) |
+| delay bench, ss, -40 C / 105 C (ps) | 331.0 / 341.0 | stops on the probe names (see below) |
 
 The extracted figures come from `signoff run signoff/dfe_phase.toml` (Magic, capacitance only, 1,523 fF of
 wiring) and `signoff sim signoff/imaro.toml decision --corner ss` on the merged extraction, the schematic ones from
