@@ -21,10 +21,10 @@ LATCH_W = {"buffer": (0.42, 0.84),  # xb*n and xb*p (nmos, pmos)
 GATE_W = {"select": (0.84, 0.84),  # xf1* xf2* xg* xe*
           "mux": (1.0, 2.0),  # xm*
           "inverter": (0.42, 0.84),  # xfi* xsb* xl1*
-          "clock": (1.0, 2.0),  # xckn xckp
-          "output": (1.0, 2.0),  # xdn xdp
+          "clock": (2.0, 2.0),  # xckn, and each of the two fingers of xckp
+          "output": (2.0, 2.0),  # xdn, and each of the two fingers of xdp
           "keeper": (0.42, 0.42),  # xl2*
-          "clocked": (0.84, 1.68),  # xtin xtdn, xtip xtdp
+          "clocked": (1.0, 2.0),  # xtin xtdn, xtip xtdp
           "feedback": (0.42, 0.42),  # xtfn xtfp
           "buffer": (0.5, 1.0),  # xen1*
           "driver": (2.0, 2.0)}  # xen2n, and each of the two fingers of xen2p
@@ -855,11 +855,12 @@ CONTROL_CELLS = [
     nand_cell("sel", "forceb", "ns1", GATE_W["select"]),
     nand_cell("ns1", "nf1", "s", GATE_W["select"]),
     inverter_cell("s", "sb", *GATE_W["inverter"]),
-    inverter_cell("ck:high", "ckb", *GATE_W["clock"]),
+    ([("ckb", 0.6), ("ck:high", 0.15), "vss"], [("ckb", 0.6), ("ck:high", 0.15), "vdd", ("ck:high", 0.15), ("ckb", 0.6)],
+     *GATE_W["clock"]),
     inverter_cell("la", "lb", *GATE_W["inverter"]),
     inverter_cell("lb", "lf", *GATE_W["keeper"]),
     ([("la", 0.6), ("ck:low", 0.15), ("lf", 0.6)], [("la", 0.6), ("ckb", 0.15), ("lf", 0.6)], *GATE_W["feedback"]),
-    inverter_cell("la", "d", *GATE_W["output"]),
+    ([("d", 0.6), ("la", 0.15), "vss"], [("d", 0.6), ("la", 0.15), "vdd", ("la", 0.15), ("d", 0.6)], *GATE_W["output"]),
     ([("en", 0.6), ("ib_dac", BLEED_L), "vss"], [("en", 0.6), ("ckb", 0.15), "vdd"], BLEED_W, RECHARGE_W),
     inverter_cell("en", "enb", *GATE_W["buffer"]),
     ([("dacen", 0.6), ("enb", 0.15), "vss"], [("dacen", 0.6), ("enb", 0.15), "vdd", ("enb", 0.15), ("dacen", 0.6)],
@@ -1020,7 +1021,7 @@ def build(layout):
     control_width = row_width(CONTROL_CELLS)
     shared = {net: mux["stubs"][net] - mux_width / 2 for net in ("s", "sb", "la", "ckb")}
     shared["ck:low"] = mux["stubs"]["ck"] - mux_width / 2
-    shared.update({"ib_dac": 6.6, "dacen": 9.0})
+    shared.update({"ib_dac": 6.85, "dacen": 9.0})
     stubs = {net: round(x + control_width / 2, 3) for net, x in shared.items()}
     stubs.update({"force": 0.1, "pick": 3.025, "sel": 4.335, "ck:high": 7.9, "d": ("end", -6.0)})
     control_cell = Drawing(layout, "control")
