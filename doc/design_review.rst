@@ -147,7 +147,8 @@ covers the case. A case whose part is not built yet is on signoff/pending.
        extracted netlist and fail when it is missing.
      - signoff/dfe_phase.toml (DRC, LVS, extraction, row phase_delay); signoff/imaro.toml gives dfe_phase its
        layout, so every bench of the lane simulates the extraction; rows decision_delay and prbs_every_corner
-     - built: decision_delay met on the extraction at ss (decision bench); prbs_every_corner not yet run on it
+     - built: decision_delay met on the extraction at ss (decision bench); the lane at ss on the extraction makes
+       13 errors in 254 bits, so prbs_every_corner stands in signoff/pending
 
 Review of the first lane
 ------------------------
@@ -210,8 +211,8 @@ simulation or a charge count before it was taken. No limit was eased.
        low together.
      - dac bench, rows decision_delay_schematic_ps and latch_double_low_cycles; decision bench with both
        phases running, whose row decision_delay comes with the drawn block
-     - met on the schematic: no double-low cycle and 331 ps at ss, -40 C and 341 ps at ss, 105 C (delay bench,
-       schematic); on the extracted block the decision bench gives 561 ps at ss, -40 C and 545 ps at ss, 105 C;
+     - met on the schematic: no double-low cycle and 334 ps at ss, -40 C and 344 ps at ss, 105 C (delay bench,
+       schematic); on the extracted block the decision bench gives 575 ps at ss, -40 C and 558 ps at ss, 105 C;
        the delay bench cannot yet probe the extraction, so its rows stand in signoff/pending
    * - L6
      - A lane bench run cost 1,670 to 2,425 CPU seconds a corner on the Sparse 1.3 solver.

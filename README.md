@@ -44,9 +44,10 @@ extracted layout of dfe_phase, which every bench of signoff/imaro.toml now simul
 | offset_after_trim, worst of 30 samples (mV) | at most 10 | 40.6 (5 of 30 over 10, CI) | | 4.1 (single run before the equaliser) | slicer bench, schematic |
 | offset_before_trim, worst of 30 samples (mV) | reported | | | 61.1 | slicer bench, schematic, single run before the equaliser |
 | trim_range / h1_range (mV) | at least 50 / 100 | 143 / 292 | 137 / 275 | 151 / 311 (single run before the equaliser) | slicer bench, schematic, tt and ss CI |
-| r1_pattern_errors, decisions lost in 18 | 0 | 0 | 0 | 0 (hold case at ff also 0) | decision bench, extracted dfe_phase |
-| decision_delay, clock to selected decision for 20 mV (ps) | at most 700 at ss, extracted | 407 / 411 | 561 / 545 | 313 / 324 | decision bench, extracted dfe_phase, -40 C / 105 C |
-| decision_delay_schematic_ps, delay deck (ps) | at most 400 at ss | | 331 / 341 (-40 C / 105 C) | | delay bench at ss, schematic; the bench cannot yet probe the extraction |
+| r1_pattern_errors, decisions lost in 18 | 0 | | 0 | 0 (hold case also 0) | decision bench, extracted dfe_phase |
+| decision_delay, clock to selected decision for 20 mV (ps) | at most 700 at ss, extracted | | 575 / 558 | 328 / 340 | decision bench, extracted dfe_phase, -40 C / 105 C |
+| decision_delay_schematic_ps, delay deck (ps) | at most 400 at ss | | 334 / 344 (-40 C / 105 C) | | delay bench at ss, schematic; the bench cannot yet probe the extraction |
+| lane bit errors on the extracted dfe_phase | | | 13 | | lane bench at ss, extracted dfe_phase (doc/notes.md) |
 | latch_double_low_cycles | 0 | | 0 | | delay bench at ss, schematic |
 | dac_linearity_steps, worst slicer type | at most 0.5 | 38.6 (error slicer A) | 5.6 | | dac bench, schematic, CI |
 | threshold_memory_steps | at most 0.5 | 0.73 (error slicer A) | 0.41 | | dac bench, schematic, CI |
@@ -69,7 +70,7 @@ no compliance with a standard is claimed.
 dfe_phase is drawn by layout/dfe_phase.py with KLayout's Python module. It writes build/layout/dfe_phase.gds and
 the picture below, and `make layout` then extracts the block with `signoff extract` and merges the extraction's
 parallel unit devices (layout/merge_parallel.py) into the netlist that the lane's benches simulate. The block
-measures 148.68 x 87.75 um (13,047 um2) with 1,523 fF of wiring. `signoff run signoff/dfe_phase.toml` finds no
+measures 148.68 x 87.75 um (13,047 um2) with 1,525 fF of wiring. `signoff run signoff/dfe_phase.toml` finds no
 violation in the kit's KLayout deck or in Magic's full rules and matches the layout to the schematic (296 devices,
 31 ports).
 
@@ -81,10 +82,10 @@ lie upside down above the mux. Clock to selected decision for 20 mV at ss:
 
 | Run | -40 C (ps) | 105 C (ps) |
 |---|---|---|
-| phase_delay deck, schematic | 331.0 | 338.5 |
-| phase_delay deck, extracted (`signoff run signoff/dfe_phase.toml`) | 560.0 | 541.8 |
-| decision bench, schematic (`signoff sim signoff/imaro.toml decision --corner ss --schematic`) | 334.3 | 342.8 |
-| decision bench, extracted (`signoff sim signoff/imaro.toml decision --corner ss`) | 561.2 | 545.3 |
+| phase_delay deck, schematic | 333.7 | 341.9 |
+| phase_delay deck, extracted (`signoff run signoff/dfe_phase.toml`) | 562.3 | 543.9 |
+| decision bench, schematic (`signoff sim signoff/imaro.toml decision --corner ss --schematic`) | 345.2 | 394.4 |
+| decision bench, extracted (`signoff sim signoff/imaro.toml decision --corner ss`) | 575.4 | 557.7 |
 
 ## Sign-off
 

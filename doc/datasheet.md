@@ -218,7 +218,7 @@ whole run are in the README.
 
 ### Layout of dfe_phase
 
-layout/dfe_phase.py draws dfe_phase, 148.68 x 87.75 um (13,047 um2), with 1,523 fF of wiring capacitance in
+layout/dfe_phase.py draws dfe_phase, 148.68 x 87.75 um (13,047 um2), with 1,525 fF of wiring capacitance in
 Magic's extraction. The DAC unit arrays carry dummies at their edges and the reference capacitors stand over the h1
 arrays. The two strongarms are mirror images, each with its input and reference pairs interleaved, and their SR
 latches face the mux in the middle. `signoff run signoff/dfe_phase.toml` finds no DRC violation (the kit's KLayout
@@ -228,12 +228,14 @@ deck and Magic's full rules) and an LVS match.
 
 | Clock to selected decision, 20 mV, ss | Schematic, -40 C / 105 C (ps) | Extracted, -40 C / 105 C (ps) |
 |---|---|---|
-| phase_delay deck, d loaded by 20 fF | 331.0 / 338.5 | 560.0 / 541.8 |
-| decision bench, both phases with their demuxes | 334.3 / 342.8 | 561.2 / 545.3 |
+| phase_delay deck, d loaded by 20 fF | 333.7 / 341.9 | 562.3 / 543.9 |
+| decision bench, both phases with their demuxes | 345.2 / 394.4 | 575.4 / 557.7 |
 
 The extracted figures come from `signoff run signoff/dfe_phase.toml` and `signoff sim signoff/imaro.toml decision
 --corner ss`, the schematic ones from the same benches with --schematic. The decision bench lost none of the 18
-decisions of the R1 pattern at ss on the extraction, and the mux output settled within 686 ps of its edge.
+decisions of the R1 pattern at ss on the extraction, and the mux output settled within 488 ps of its edge. d
+reaches the demux up to 975 ps after its edge on the extraction at ss, and the lane at ss on the extracted block
+makes 13 errors in 254 bits (doc/notes.md).
 
 ## Clocking
 

@@ -450,8 +450,22 @@ then joined m and q to la, which still held the previous bit. q and m were pulle
 when the demux took it. An and-or-invert mux on qbp and qbn would load qb with gates only, but it took 393.4 ps
 on the schematic at ss, 105 C, because its falling output waits for qb to rise through the second inverter. The
 retiming latch now takes m through a clocked inverter (la = not m, d driven from la), so the pass-gate mux drives
-only gates. The schematic takes 331.0 and 338.5 ps at ss, -40 C and 105 C in the phase_delay deck, and the R1
-pattern loses no decision at ss on the extraction.
+only gates. The schematic took 331.0 and 338.5 ps at ss, -40 C and 105 C in the phase_delay deck, and the R1
+pattern lost no decision at ss on the extraction.
+
+### Lane errors at the slow corner on the extracted block
+
+The lane at ss on the extracted dfe_phase (`signoff sim signoff/imaro.toml lane --corner ss`) made 63 errors in 254
+bits, 62 of them ones read as zeros, against none on the schematic of the same cells. In the decision bench on the
+extraction (ss, 105 C) d crossed half supply up to 930 ps after its own clock edge (median 885 ps), against 745 ps on
+the schematic, so the demux, which takes d on the next edge 1 ns later, was left with too little setup time. The
+retiming latch opens only when ck falls, about 515 ps after the edge, and la then took about 180 ps to fall, because
+its pull-down waits for ckb, and d about 175 ps more. The inverse clock of dfe_phase grew from 2 / 1 um to 4 / 2 um,
+the clocked input inverter to 1 / 2 um and the d driver to 2 / 4 um. d then settled by 815 ps (median) and at most
+975 ps, the latest after the 20 mV decisions, and the lane at ss made 13 errors, 12 of them ones read as zeros,
+with 1 of 199 clear error-slicer decisions disagreeing (lane bench, extracted dfe_phase). The fix left is a retiming
+latch whose la does not wait for ckb, or la kept short by moving the clocked inverter next to the storage inverter
+in the control row.
 
 ### Extracted netlist too large for the lane's decks
 
@@ -466,16 +480,17 @@ CPU seconds a temperature. The kind-analog configuration keeps Magic's own netli
 
 | Figure | Schematic | Extracted |
 |---|---|---|
-| phase_delay deck, ss, -40 C / 105 C (ps) | 331.0 / 338.5 | 560.0 / 541.8 |
-| decision bench delay, ss, -40 C / 105 C (ps) | 334.3 / 342.8 | 561.2 / 545.3 |
-| decision bench R1 pattern, ss, decisions lost / settling (ps) | 0 / 409 | 0 / 686 |
-| delay bench, ss, -40 C / 105 C (ps) | 331.0 / 341.0 | stops on the probe names (see below) |
+| phase_delay deck, ss, -40 C / 105 C (ps) | 333.7 / 341.9 | 562.3 / 543.9 |
+| decision bench delay, ss, -40 C / 105 C (ps) | 345.2 / 394.4 | 575.4 / 557.7 |
+| decision bench R1 pattern, ss, decisions lost / settling (ps) | 0 / 308 | 0 / 488 |
+| delay bench, ss, -40 C / 105 C (ps) | 333.6 / 344.0 | stops on the probe names (see below) |
+| lane, ss, bit errors in 254 | 0 (before the last resizing) | 13 |
 
-The extracted figures come from `signoff run signoff/dfe_phase.toml` (Magic, capacitance only, 1,523 fF of
+The extracted figures come from `signoff run signoff/dfe_phase.toml` (Magic, capacitance only, 1,525 fF of
 wiring) and `signoff sim signoff/imaro.toml decision --corner ss` on the merged extraction, the schematic ones from
 the same benches with --schematic and from `signoff sim signoff/imaro.toml delay --corner ss --schematic`. The
-wiring still adds about 220 ps at ss. At tt and ff the extracted block takes 407 and 411 ps and 313 and 324 ps
-(-40 C and 105 C) and loses no decision of the R1 pattern, nor of the hold case at ff (decision bench, extracted). The delay bench probes the regeneration nodes as v(X.xsap.rp), which the flat
+wiring still adds about 220 ps at ss. At ff the extracted block takes 328 and 340 ps (-40 C and 105 C) and loses
+no decision of the R1 pattern, nor of the hold case (decision bench, extracted). The delay bench probes the regeneration nodes as v(X.xsap.rp), which the flat
 extraction names X.xsap_rp, so it stops on the drawn block.
 
 ## Clocking
