@@ -490,8 +490,8 @@ The extracted figures come from `signoff run signoff/dfe_phase.toml` (Magic, cap
 wiring) and `signoff sim signoff/imaro.toml decision --corner ss` on the merged extraction, the schematic ones from
 the same benches with --schematic and from `signoff sim signoff/imaro.toml delay --corner ss --schematic`. The
 wiring still adds about 220 ps at ss. At ff the extracted block takes 328 and 340 ps (-40 C and 105 C) and loses
-no decision of the R1 pattern, nor of the hold case (decision bench, extracted). The delay bench probes the regeneration nodes as v(X.xsap.rp), which the flat
-extraction names X.xsap_rp, so it stops on the drawn block.
+no decision of the R1 pattern, nor of the hold case (decision bench, extracted). The delay bench probes the
+regeneration nodes as v(X.xsap.rp), which the flat extraction names X.xsap_rp, so it stops on the drawn block.
 
 ## Clocking
 
