@@ -47,7 +47,7 @@ extracted layout of dfe_phase, which every bench of signoff/imaro.toml now simul
 | r1_pattern_errors, decisions lost in 18 | 0 | | 0 | 0 (hold case also 0) | decision bench, extracted dfe_phase |
 | decision_delay, clock to selected decision for 20 mV (ps) | at most 700 at ss, extracted | | 575 / 558 | 328 / 340 | decision bench, extracted dfe_phase, -40 C / 105 C |
 | decision_delay_schematic_ps, delay deck (ps) | at most 400 at ss | | 334 / 344 (-40 C / 105 C) | | delay bench at ss, schematic; the bench cannot yet probe the extraction |
-| lane bit errors on the extracted dfe_phase | | | 13 | | lane bench at ss, extracted dfe_phase (doc/notes.md) |
+| lane bit errors on the extracted dfe_phase | | 0 | 13 | | lane bench, extracted dfe_phase (doc/notes.md) |
 | latch_double_low_cycles | 0 | | 0 | | delay bench at ss, schematic |
 | dac_linearity_steps, worst slicer type | at most 0.5 | 38.6 (error slicer A) | 5.6 | | dac bench, schematic, CI |
 | threshold_memory_steps | at most 0.5 | 0.73 (error slicer A) | 0.41 | | dac bench, schematic, CI |

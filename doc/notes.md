@@ -463,7 +463,8 @@ retiming latch opens only when ck falls, about 515 ps after the edge, and la the
 its pull-down waits for ckb, and d about 175 ps more. The inverse clock of dfe_phase grew from 2 / 1 um to 4 / 2 um,
 the clocked input inverter to 1 / 2 um and the d driver to 2 / 4 um. d then settled by 815 ps (median) and at most
 975 ps, the latest after the 20 mV decisions, and the lane at ss made 13 errors, 12 of them ones read as zeros,
-with 1 of 199 clear error-slicer decisions disagreeing (lane bench, extracted dfe_phase). The fix left is a retiming
+with 1 of 199 clear error-slicer decisions disagreeing (lane bench, extracted dfe_phase). At tt the lane on the
+extraction made no error. The fix left is a retiming
 latch whose la does not wait for ckb, or la kept short by moving the clocked inverter next to the storage inverter
 in the control row.
 
