@@ -250,6 +250,45 @@ single pulse ends on a falling edge, so the drive kept falling. The lane deck ha
 drives end on a flat segment and its clocks run past the end of the run. Every behavioural source now carries one
 more point, a second after its last, at its last level.
 
+## Crossed corners
+
+Besides the three locked corners, every block's shortest bench was run once outside CI at four crossings of
+the specification's ranges, defined in benches/crossed_corners.toml: ss at 1.71 V and -40 C with high-corner
+passives (slow and cold), ff at 1.71 V and 105 C with low-corner passives (fast and hot at low supply), ss at
+1.71 V and 105 C with low-corner passives, and ff at 1.89 V and -40 C with high-corner passives. The runs were
+`signoff sim benches/crossed_corners.toml BENCH --corner CROSSING`, schematic. The frontend bench sweeps its own
+temperatures (-40, 27 and 105 C) at each crossing.
+
+| Bench | ss cold | ff hot, 1.71 V | ss, low passives | ff, high passives |
+|---|---|---|---|---|
+| coldstart wait margin (ns) | 218,420 | 434,740 | 434,744 | 203,197 |
+| park baseline (%) | 0.198 | 0.090 | 0.089 | 0.200 |
+| frontend compression, worst (dB) | 0.32 | 0.17 | 0.38 | 0.18 |
+| frontend common-mode phase margin, worst (deg) | 85.4 | 80.9 | 85.7 | 74.8 |
+| frontend saturation margin, worst (mV) | 127.4 | 129.6 | 127.6 | 164.8 |
+| frontend power-down current (uA) | 61.0 | 75.8 | 73.6 | 66.5 |
+| front-end gain at 1 GHz (dB) | 10.3 | 3.7 | 4.1 | 11.4 |
+| clocking: demux errors in 128 bits, setup / hold slack (ps) | 0, 309 / 124 | 0, 217 / 257 | 0, 306 / 151 | 0, 190 / 284 |
+| delay deck, clock to mux output at 20 mV (ps) | 341 | 246 | 333 | 231 |
+| double-low latch cycles | 0 | 0 | 0 | 0 |
+| slicer trim range / h1 range (mV) | 132.2 / 270.2 | 132.4 / 271.5 | 134.8 / 272.2 | 153.3 / 310.5 |
+| model eye height (mV) / width (UI) / aggressor cost (%) | not run | 79.0 / 0.54 / 39.9 | 77.1 / 0.48 / 40.8 | not run |
+
+The gain figure is the frontend_tb deck's; at the locked corners it reads 8.0 dB (tt), 8.9 dB (ss) and 6.7 dB
+(ff). The delay and slicer rows ran on dfe_phase with its set-reset latch driven both ways and its pass-gate
+mux, before the last decision-path changes.
+
+Two cases failed. At ff with high-corner passives and 27 C the first direct Newton iteration of the frontend
+loop deck's operating point overflowed a resistor model's body expression, and ngspice printed an error before
+gmin stepping found the operating point. The loop deck now starts from gmin stepping (`.options noopiter`),
+which gives the same phase margins at tt to the last digit and 74.8 degrees at that crossing.
+
+With low-corner resistors and 105 C the front end loses about 6 dB of gain at 1 GHz, because the gain stage
+is loaded by resistors while its transconductance falls with temperature. The model eye stays above the
+specification's 60 mV (79.0 and 77.1 mV), but the aggressor cost reaches 39.9% and 40.8% against the 30% that the
+specification sets at the slow corner. The cure is a bias that holds gm times R of the gain stage constant; it
+is not built, and the case stands in signoff/pending as crossed-aggressor-cost.
+
 ## Channel
 
 ### Far-end crosstalk short of the specification with a 60 ps connector
