@@ -213,17 +213,19 @@ simulation or a charge count before it was taken. No limit was eased.
        low together.
      - dac bench, rows decision_delay_schematic_ps and latch_double_low_cycles; decision bench with both
        phases running, whose row decision_delay comes with the drawn block
-     - met on the schematic: no double-low cycle and 334 ps at ss, -40 C and 344 ps at ss, 105 C (delay bench,
-       schematic); on the extracted block the decision bench gives 575 ps at ss, -40 C and 558 ps at ss, 105 C;
-       the delay bench cannot yet probe the extraction, so its rows stand in signoff/pending
+     - met on the schematic: no double-low cycle and 334 ps at ss, -40 C and 345 ps at ss, 105 C (delay bench,
+       schematic, whole clean-clone run); on the extracted block the decision bench gives 575 ps at ss, -40 C
+       and 558 ps at ss, 105 C; signoff/imaro.toml does not give dfe_phase its layout key yet, and the delay
+       bench cannot yet probe the extraction
    * - L6
      - A lane bench run cost 1,670 to 2,425 CPU seconds a corner on the Sparse 1.3 solver.
      - serious
      - KLU in every transient deck (never with .noise); the lane bench prints the lane deck's CPU seconds a
        simulated bit.
      - lane bench figure lane_cpu_per_bit_s
-     - partly: 1.09 CPU seconds a simulated bit at tt with few other runs on the machine (lane deck 350 s),
-       but 1.80 in a whole clean-clone run of the test command, where every bench shares the eight cores
+     - fixed: 1.37 CPU seconds a simulated bit at tt in a whole clean-clone run of the test command, where every
+       bench shares the eight cores (1.26 at ss, 1.95 at ff), with the lane deck at reltol 3e-3 and a 30 ps
+       largest step (notes, Lane deck tolerances)
 
 Review of the reference-line slicers
 ------------------------------------

@@ -22,43 +22,47 @@ one-tap loop-unrolled DFE.
 
 ## Results
 
-Figures marked CI come from a whole clean-clone run of the test command on this tree's cells and benches, with
-the earlier, shorter bench time-outs, read before the model, dac and slicer benches had finished. The other
-figures come from single-bench runs (`signoff sim`) of the same cells unless marked. Lane figures are from
-schematic transistors with the channel model, model figures from the model on block simulations of schematic
-transistors. dfe_phase's SR latch, mux and retiming latch changed after the whole run, and only the decision bench,
-the delay bench and the phase_delay deck were run again at ss on the new cell. The decision_delay row comes from the
-extracted layout of dfe_phase, which every bench of signoff/imaro.toml now simulates.
+Figures marked CI come from a whole clean-clone run of the test command on this tree (32.4 minutes on eight cores,
+186 CPU minutes). The others come from single-bench runs (`signoff sim`) of the same cells, as marked. Lane figures
+are from schematic transistors with the channel model, model figures from the model on block simulations of
+schematic transistors. signoff/imaro.toml does not give dfe_phase its layout key yet, so its benches simulate the
+schematic. The extracted figures come from runs with the key and the merged extraction given, and from
+signoff/dfe_phase.toml.
 
 | Row or figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| channel_loss, loss at 1 GHz with pads (dB) | at least 14.0 | 14.27 | 14.27 | 14.27 | channel bench, channel model |
-| channel_fext_near / channel_fext_far at 1 GHz (dB) | at least -36.0 | -35.31 / -35.71 | same | same | channel bench, channel model |
+| channel_loss, loss at 1 GHz with pads (dB) | at least 14.0 | 14.27 | 14.27 | 14.27 | channel bench, channel model, CI |
+| channel_fext_near / channel_fext_far at 1 GHz (dB) | at least -36.0 | -35.31 / -35.71 | same | same | channel bench, channel model, CI |
 | prbs_typical, bit errors in 254 bits, both aggressors | 0 | 0 | | | lane bench, schematic, CI |
 | lane bit errors at the other corners (schematic) | | | 0 | 0 | lane bench, schematic, CI |
-| energy_per_bit (pJ) | at most 28 | 11.15 | 9.45 | 13.28 | lane bench, schematic, CI |
-| model_agreement (%) | at most 20 | 2.3 | 3.8 | 4.2 | lane bench, model against schematic, CI |
-| error_slicer_polarity, clear mismatches / judged | 0 | 0 / 191 | 1 / 197 | 0 / 193 | lane bench, schematic, CI |
-| trained h1 and dlev codes | | 52, 67 | 61, 84 | 36, 55 | logic on the model, CI |
-| data slicer h1 step near the lane's codes (mV a code) | | 2.33 | 2.20 | 2.46 | lane bench DAC deck, schematic |
-| offset_after_trim, worst of 30 samples (mV) | at most 10 | 40.6 (5 of 30 over 10, CI) | | 4.1 (single run before the equaliser) | slicer bench, schematic |
-| offset_before_trim, worst of 30 samples (mV) | reported | | | 61.1 | slicer bench, schematic, single run before the equaliser |
-| trim_range / h1_range (mV) | at least 50 / 100 | 143 / 292 | 137 / 275 | 151 / 311 (single run before the equaliser) | slicer bench, schematic, tt and ss CI |
-| r1_pattern_errors, decisions lost in 18 | 0 | | 0 | 0 (hold case also 0) | decision bench, extracted dfe_phase |
-| decision_delay, clock to selected decision for 20 mV (ps) | at most 700 at ss, extracted | | 575 / 558 | 328 / 340 | decision bench, extracted dfe_phase, -40 C / 105 C |
-| decision_delay_schematic_ps, delay deck (ps) | at most 400 at ss | | 334 / 344 (-40 C / 105 C) | | delay bench at ss, schematic; the bench cannot yet probe the extraction |
-| lane bit errors on the extracted dfe_phase | | 0 | 13 | | lane bench, extracted dfe_phase (doc/notes.md) |
-| latch_double_low_cycles | 0 | | 0 | | delay bench at ss, schematic |
-| dac_linearity_steps, worst slicer type | at most 0.5 | 38.6 (error slicer A) | 5.6 | | dac bench, schematic, CI |
-| threshold_memory_steps | at most 0.5 | 0.73 (error slicer A) | 0.41 | | dac bench, schematic, CI |
-| lane deck CPU seconds a simulated bit | | 2.07 | 2.01 | 2.37 | lane bench in the CI run, eight cores fully loaded |
+| energy_per_bit (pJ) | at most 28 | 11.22 | 9.51 | 13.36 | lane bench, schematic, CI |
+| eye_height (mV) / eye_width (UI) | at least 60 / 0.35 at ss | 199.5 / 0.65 | 279.2 / 0.70 | 117.4 / 0.56 | model bench, model, CI |
+| aggressor_cost (%) | at most 30 at ss | 31.4 | 27.2 | 38.6 | model bench, model, CI |
+| model_agreement (%) | at most 20 | 5.5 | 0.5 | 4.9 | lane bench, model against schematic, CI |
+| error_slicer_polarity, clear mismatches / judged | 0 | 0 / 189 | 0 / 198 | 0 / 196 | lane bench, schematic, CI |
+| trained h1 and dlev codes | | 50, 67 | 62, 84 | 33, 58 | logic on the model, CI |
+| data slicer h1 step near the lane's codes (mV a code) | | 2.34 | 2.17 | 2.50 | lane bench DAC deck, schematic, CI |
+| bus common-mode swing (mV) | | 10.5 | 13.3 | 13.4 | lane bench, schematic, CI |
+| frontend_compression (dB), -40 C / 105 C | at most 1 at ss | | 0.322 / 0.209 | | frontend bench, schematic, CI |
+| frontend_cm_phase_margin, worst of -40, 27 and 105 C (deg) | at least 60 | 80.0 | 85.4 | 77.0 | frontend bench, schematic, CI |
+| frontend_power_down, worst temperature (uA) | at most 150 | 69.7 | 61.0 | 83.1 | frontend bench, schematic, CI |
+| offset_after_trim, worst / sigma of 30 samples (mV) | at most 10 | 4.1 / 1.6 | 4.6 / 1.6 | 3.9 / 1.5 | slicer bench, schematic; tt CI, ss and ff single runs |
+| offset_before_trim, worst / sigma of 30 samples (mV) | reported | 55.4 / 25.9 | 69.9 / 24.3 | 72.9 / 24.9 | slicer bench, schematic; tt CI, ss and ff single runs |
+| trim_range / h1_range (mV) | at least 50 / 100 | 143.7 / 291.7 | 136.7 / 275.5 | 150.9 / 308.7 | slicer bench, schematic, CI |
+| r1_pattern_errors, decisions lost in 18 | 0 | 0 | 0 | 0 (hold case also 0) | decision bench, schematic, CI |
+| decision bench, clock to selected decision for 20 mV (ps), -40 C / 105 C | | | 345.2 / 394.4 | | decision bench, schematic, CI |
+| decision_delay, the same on the extraction (ps), -40 C / 105 C | at most 700 at ss | | 575.4 / 557.7 | | decision bench, extracted dfe_phase, single run |
+| decision_delay_schematic_ps, delay deck (ps), -40 C / 105 C | at most 400 at ss | 268.9 | 334.4 / 344.6 | 205.8 | delay bench, schematic, CI |
+| latch_double_low_cycles | 0 | 0 | 0 | 0 | delay bench, schematic, CI |
+| lane bit errors on the extracted dfe_phase | | 0 | 13 | not run | lane bench, extracted dfe_phase, single runs (doc/notes.md) |
+| dac_linearity_steps, worst slicer type | at most 0.5 | 15.1 | 13.4 | 40.0 or more | dac bench, schematic, CI |
+| threshold_memory_steps | at most 0.5 | 0.51 | 0.91 or more | 0.49 | dac bench, schematic, CI |
+| lane deck CPU seconds a simulated bit | | 1.37 | 1.26 | 1.95 | lane bench, CI, eight cores fully loaded |
 
-The earlier rows of this table (front end, logic, coldstart, park, model eye) are unchanged by the slicer change
-in their design and were last read in the previous whole run: eye_height 205.2 / 279.6 / 121.2 mV, eye_width
-0.67 / 0.71 / 0.56 UI, aggressor_cost 29.9 / 27.2 / 36.9%, frontend_compression 0.323 / 0.209 dB at ss, common-mode
-phase margin 80.0 / 85.4 / 77.0 degrees; the front end's power-down current rose to 59.7 uA at ss with the new
-rx_bias loop (frontend bench, ss, schematic). Every row that is not met, and every row, cell and fault of the
-specification that is not built yet, stands in signoff/pending with its reason.
+The logic bench reported no failure, no unknown output and a wake within 164 word clocks (CI), the coldstart wait
+margin was 319,621 ns at tt and the parked-host baseline 0.22% at ss (CI). The four planted faults of signoff/imaro.toml and the layout fault of signoff/dfe_phase.toml were all caught (CI).
+Every row that is not met, and every row, cell and fault of the specification that is not built yet, stands in
+signoff/pending with its reason.
 
 The lane rows run the whole transistor lane (every block of the data path as schematic transistors, the channel
 as its RLGC model) in ngspice. A run compares 254 bits after 40 settling bits, which proves no low error rate:
@@ -69,7 +73,7 @@ no compliance with a standard is claimed.
 
 dfe_phase is drawn by layout/dfe_phase.py with KLayout's Python module. It writes build/layout/dfe_phase.gds and
 the picture below, and `make layout` then extracts the block with `signoff extract` and merges the extraction's
-parallel unit devices (layout/merge_parallel.py) into the netlist that the lane's benches simulate. The block
+parallel unit devices (layout/merge_parallel.py) into the netlist that the lane's benches simulate once signoff/imaro.toml names it. The block
 measures 148.68 x 87.75 um (13,047 um2) with 1,525 fF of wiring. `signoff run signoff/dfe_phase.toml` finds no
 violation in the kit's KLayout deck or in Magic's full rules and matches the layout to the schematic (296 devices,
 31 ports).
@@ -85,7 +89,7 @@ lie upside down above the mux. Clock to selected decision for 20 mV at ss:
 | phase_delay deck, schematic | 333.7 | 341.9 |
 | phase_delay deck, extracted (`signoff run signoff/dfe_phase.toml`) | 562.3 | 543.9 |
 | decision bench, schematic (`signoff sim signoff/imaro.toml decision --corner ss --schematic`) | 345.2 | 394.4 |
-| decision bench, extracted (`signoff sim signoff/imaro.toml decision --corner ss`) | 575.4 | 557.7 |
+| decision bench, extracted (`signoff sim signoff/imaro.toml decision --corner ss`, layout key given) | 575.4 | 557.7 |
 
 ## Sign-off
 
@@ -103,7 +107,7 @@ The test command, which CI runs on every landing, is:
 make test
 ```
 
-It runs the pytest suite, draws and extracts dfe_phase (`make layout`, which needs $PYTHON_EXE to name a Python
+It runs the pytest suite, draws dfe_phase (`make gds`, which needs $PYTHON_EXE to name a Python
 with the klayout module), then runs `signoff run` on each configuration in signoff/, and prints signoff/pending. The
 lane alone at the typical corner runs with:
 

@@ -7,8 +7,9 @@ shared by six StrongARM slicers. Each phase has a one-tap loop-unrolled DFE (sli
 a mux steered by the other phase's decision and a retiming latch) and an error slicer, and four CMOS 1:4
 demultiplexers deliver rx_data[7:0] and rx_err[7:0] at 250 MHz. The SystemVerilog controller rx_logic calibrates
 the slicer offsets, adapts h1 and dlev and checks PRBS7 on the word clock, and a Python model turns pulse responses
-simulated at each corner into eye figures and the parameters on which the logic trains. dfe_phase is drawn, and
-the lane's benches simulate its extracted layout.
+simulated at each corner into eye figures and the parameters on which the logic trains. dfe_phase is drawn and signed off
+as layout on its own. The lane's benches still simulate its schematic, because on the extraction the lane misses
+bits at the slow corner (Layout of dfe_phase).
 
 Each table names the bench that made its figures and whether they come from the schematic, the model, the logic
 bench or an extracted layout.
@@ -22,19 +23,20 @@ transistors and channel model), with every bench sharing the machine's eight cor
 |---|---|---|---|
 | bit errors in 254 compared bits (PRBS7, two PRBS9 aggressors) | 0 | 0 | 0 |
 | latency from sent to received bit (bits) | 26 | 26 | 26 |
-| energy per bit, vdd supply over the compared bits (pJ) | 11.15 | 9.45 | 13.28 |
-| eye at the slicer input with h1 removed, best phase (mVppd) | 374 | 453 | 272 |
-| eye width with h1 removed (UI) | 0.88 | 0.91 | 0.83 |
-| eye with h1 removed at the sampling phase (mVppd) | 174 | 212 | 129 |
-| the model's eye on the same sequences and phase (mVppd), and its error (%) | 178, 2.3 | 204, 3.8 | 134, 4.2 |
-| eye without the DFE at the sampling phase (mVppd) | -38 | -34 | -32 |
-| pulse h0 and h1 at the sampling phase (mV) | 153, 112 | 183, 133 | 134, 87 |
-| clk_buf delay in the lane (ps) | 190 | 241 | 150 |
-| h1 code, dlev code, from the logic's training on the model | 52, 67 | 61, 84 | 36, 55 |
-| error-slicer decisions, clear mismatches / judged | 0 / 191 | 1 / 197 | 0 / 193 |
-| slicer-bus common-mode swing over the compared bits (mV) | 10.9 | 13.2 | 13.1 |
-| mean pad differential over the compared bits (% of swing) | 0.046 | 0.055 | 0.051 |
-| CPU seconds of the model steps, of the lane deck, and of the lane deck a simulated bit | 909, 663, 2.07 | 802, 642, 2.01 | 985, 759, 2.37 |
+| energy per bit, vdd supply over the compared bits (pJ) | 11.22 | 9.51 | 13.36 |
+| eye at the slicer input with h1 removed, best phase (mVppd) | 371 | 449 | 271 |
+| eye width with h1 removed (UI) | 0.86 | 0.89 | 0.84 |
+| eye with h1 removed at the sampling phase (mVppd) | 168 | 205 | 136 |
+| the model's eye on the same sequences and phase (mVppd), and its error (%) | 177, 5.5 | 204, 0.5 | 143, 4.9 |
+| eye without the DFE at the sampling phase (mVppd) | -45 | -41 | -18 |
+| pulse h0 and h1 at the sampling phase (mV) | 151, 114 | 181, 134 | 137, 83 |
+| clk_buf delay in the lane (ps) | 194 | 244 | 153 |
+| slicer sampling instant after the buffered edge, data / error slicers (ps) | 51.5 / 51.5 | 61.3 / 61.3 | 37.6 / 42.6 |
+| h1 code, dlev code, from the logic's training on the model | 50, 67 | 62, 84 | 33, 58 |
+| error-slicer decisions, clear mismatches / judged | 0 / 189 | 0 / 198 | 0 / 196 |
+| slicer-bus common-mode swing over the compared bits (mV) | 10.5 | 13.3 | 13.4 |
+| mean pad differential over the compared bits (% of swing) | 0.049 | 0.056 | 0.048 |
+| CPU seconds of the model steps, of the lane deck, and of the lane deck a simulated bit | 359, 438, 1.37 | 342, 403, 1.26 | 473, 624, 1.95 |
 
 The lane bench (benches/lane.py) first runs the model bench's steps at its corner: single-UI pulses of the victim
 and both aggressors through the channel and the lane without its demultiplexers, with the clocks and all six
@@ -158,23 +160,25 @@ The model (model/) takes the pulse responses, DAC steps, front-end noise and clk
 bench simulates at the same corner (`signoff sim signoff/imaro.toml model`, schematic blocks). Its eye height is the
 peak-distortion inner eye with h1 removed and both aggressors at their worst phase, less 2 x 7.0 sigma of the
 front-end noise, less twice the residual offset after trim and less one DAC step. The residual offset is the
-specification's 10 mV, because no slicer bench measures it yet. The eye width takes from the peak-distortion width
+specification's 10 mV. The eye width takes from the peak-distortion width
 2 x 7.0 x 1.5 ps of clock jitter, 10 ps of duty-cycle error and the clk_buf delay change for an assumed 50 mV supply
 step. The error rate is a Gaussian estimate at the eye centre from the front-end noise and the clock jitter, and the
 transistor runs prove no low error rate.
 
-| Figure (model bench, model on schematic blocks) | tt | ss | Limit |
-|---|---|---|---|
-| eye_height (mV) | 205.2 | 279.6 | at least 60 at ss (121.2 at ff) |
-| eye_width (UI) | 0.67 | 0.71 | at least 0.35 at ss (0.56 at ff) |
-| aggressor_cost (%) | 29.9 | 27.2 | at most 30 at ss (36.9 at ff) |
-| peak-distortion inner eye with both aggressors (mV) | 250.9 | 327.4 | |
-| front-end noise at the slicer bus (mV rms) | 1.68 | 1.85 | |
-| clk_buf delay change for 50 mV of supply (ps) | 8.1 | 9.9 | |
-| error-rate estimate (log10) | -1004 | -1453 | |
+| Figure (model bench, model on schematic blocks) | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| eye_height (mV) | 199.5 | 279.2 | 117.4 | at least 60 at ss |
+| eye_width (UI) | 0.65 | 0.70 | 0.56 | at least 0.35 at ss |
+| aggressor_cost (%) | 31.4 | 27.2 | 38.6 | at most 30 at ss |
+| peak-distortion inner eye with both aggressors (mV) | 245.4 | 327.3 | 160.7 | |
+| front-end noise at the slicer bus (mV rms) | 1.68 | 1.85 | 1.49 | |
+| clk_buf delay change for 50 mV of supply (ps) | 7.4 | 8.3 | 7.6 | |
+| error-rate estimate (log10) | -955 | -1465 | -467 | |
 
-The ff figures in the limit column come from the model bench in a whole clean-clone run of the test command on this
-tree. The aggressor cost misses 30% at tt and ff, where the specification sets no limit.
+The figures come from the model bench in a whole clean-clone run of the test command on this tree. The aggressor
+cost misses 30% at tt and ff, where the specification sets no limit. The slicer bench measures at most 4.6 mV after
+trim (30 samples at each corner), below the 10 mV that the budget takes, and the benches share no results, so the
+budget keeps the specification's figure.
 
 ## Slicers and bias
 
@@ -231,11 +235,13 @@ deck and Magic's full rules) and an LVS match.
 | phase_delay deck, d loaded by 20 fF | 333.7 / 341.9 | 562.3 / 543.9 |
 | decision bench, both phases with their demuxes | 345.2 / 394.4 | 575.4 / 557.7 |
 
-The extracted figures come from `signoff run signoff/dfe_phase.toml` and `signoff sim signoff/imaro.toml decision
---corner ss`, the schematic ones from the same benches with --schematic. The decision bench lost none of the 18
+The extracted figures come from `signoff run signoff/dfe_phase.toml` and from `signoff sim signoff/imaro.toml decision
+--corner ss` with dfe_phase's layout key and its merged extraction given in signoff/imaro.toml, the schematic ones
+from the same benches on the schematic. signoff/imaro.toml does not carry that key yet. The decision bench lost none of the 18
 decisions of the R1 pattern at ss on the extraction, and the mux output settled within 488 ps of its edge. d
 reaches the demux up to 975 ps after its edge on the extraction at ss, and the lane at ss on the extracted block
-makes 13 errors in 254 bits (doc/notes.md).
+makes 13 errors in 254 bits (doc/notes.md), against none at tt. The demux captures d at the next rising edge of
+its phase clock, so d must settle earlier, or the capture move later, before the key goes in.
 
 ## Clocking
 
