@@ -269,19 +269,30 @@ temperatures (-40, 27 and 105 C) at each crossing.
 | frontend power-down current (uA) | 61.0 | 75.8 | 73.6 | 66.5 |
 | front-end gain at 1 GHz (dB) | 10.3 | 3.7 | 4.1 | 11.4 |
 | clocking: demux errors in 128 bits, setup / hold slack (ps) | 0, 309 / 124 | 0, 217 / 257 | 0, 306 / 151 | 0, 190 / 284 |
-| delay deck, clock to mux output at 20 mV (ps) | 341 | 246 | 333 | 231 |
+| delay deck, clock to mux output at 20 mV, 105 C (ps) | 344.6 | 248.9 | 336.5 | 233.9 |
+| decision bench, R1 pattern and hold case, decisions lost | 0 in 18, hold not run | 0 and 0 in 18 with a 9 ns warm-up | 0 in 18, hold not run | 0 and 0 in 18 |
 | double-low latch cycles | 0 | 0 | 0 | 0 |
 | slicer trim range / h1 range (mV) | 132.2 / 270.2 | 132.4 / 271.5 | 134.8 / 272.2 | 153.3 / 310.5 |
 | model eye height (mV) / width (UI) / aggressor cost (%) | not run | 79.0 / 0.54 / 39.9 | 77.1 / 0.48 / 40.8 | not run |
 
 The gain figure is the frontend_tb deck's; at the locked corners it reads 8.0 dB (tt), 8.9 dB (ss) and 6.7 dB
-(ff). The delay and slicer rows ran on dfe_phase with its set-reset latch driven both ways and its pass-gate
-mux, before the last decision-path changes.
+(ff). The slicer rows ran on dfe_phase with its set-reset latch driven both ways and its pass-gate mux, before
+the last changes to the retiming latch input and the d driver, which do not load the slicers. The delay and
+decision rows ran on the cells as they stand. The decision bench runs its hold case at ff only, and its delay
+row at the crossings reads the schematic figure, as at the locked corners.
 
-Two cases failed. At ff with high-corner passives and 27 C the first direct Newton iteration of the frontend
+Three cases failed. At ff with high-corner passives and 27 C the first direct Newton iteration of the frontend
 loop deck's operating point overflowed a resistor model's body expression, and ngspice printed an error before
 gmin stepping found the operating point. The loop deck now starts from gmin stepping (`.options noopiter`),
 which gives the same phase margins at tt to the last digit and 74.8 degrees at that crossing.
+
+At ff, 1.71 V, 105 C with low-corner passives the decision bench stopped because phase A's mux output did not
+follow the 20 mV bits of its delay section. The slicers start deciding only about 8.3 ns into the run there,
+against 3 ns of warm-up in the bench. The start was not probed; the likely cause is the DAC enable and the
+tail bias line, which charge from the clock's first cycles. With a 9 ns warm-up in a copy of the
+bench the same crossing gave 0 decisions lost in the R1 pattern and in the hold case and 293 ps of delay. The
+lane bench waits 16 clock periods before its DAC ramps and 40 bits before it compares, and the wake wait of the
+sequencer is far longer, so the block is left as it is.
 
 With low-corner resistors and 105 C the front end loses about 6 dB of gain at 1 GHz, because the gain stage
 is loaded by resistors while its transconductance falls with temperature. The model eye stays above the
