@@ -250,6 +250,16 @@ single pulse ends on a falling edge, so the drive kept falling. The lane deck ha
 drives end on a flat segment and its clocks run past the end of the run. Every behavioural source now carries one
 more point, a second after its last, at its last level.
 
+## Test command run time
+
+A whole clean-clone run of the test command with an empty HOME took 32.4 minutes on the eight cores and 186 CPU
+minutes (`time .ci/run`). The largest shares were the lane bench (800, 748 and 1,102 CPU s at tt, ss and ff), the
+dac bench (about 640 s a corner), the slicer bench (30 samples of 28 to 55 s at tt, 40 s on average, and about
+145 s a corner without mismatch), the twelve frontend runs (about 107 s each), the model bench (336 to 477 s a
+corner) and the four faults (about 1,900 s, most of it the CTLE fault's three model runs). On a two-core machine
+the same CPU time would take about 95 minutes, inside the 120-minute limit but without much margin; the slicer
+sample (about 20 s planned) and the dac bench (about 300 s planned) are the known excess.
+
 ## Crossed corners
 
 Besides the three locked corners, every block's shortest bench was run once outside CI at four crossings of
