@@ -953,14 +953,12 @@ def decision_edges(time, waves, vdd, first_edge, count):
     phase_a = (np.arange(count) % 2) == (0 if SETTLE_BITS % 2 == 0 else 1)
     nearest = np.empty(count)
     for phase, chosen in (("a", phase_a), ("b", ~phase_a)):
-        edges = measure.crossings(time, waves[f"v(xlane.ck{phase})"], vdd / 2, rising=True)
-        if len(edges) == 0:
-            raise LaneError(f"no rising edge of clock {phase.upper()} in the lane run")
-        index = np.clip(np.searchsorted(edges, expected[chosen] - UI / 2), 0, len(edges) - 1)
-        nearest[chosen] = edges[index]
+        try:
+            nearest[chosen] = measure.edges_near(time, waves[f"v(xlane.ck{phase})"], vdd / 2, expected[chosen],
+                                                 UI / 4, UI / 4)
+        except measure.MeasureError as problem:
+            raise LaneError(f"clock {phase.upper()}: {problem}") from None
     lags = nearest - expected
-    if np.any(np.abs(lags) > UI / 4):
-        raise LaneError(f"a buffered clock edge lies {np.abs(lags).max() * 1e12:.0f} ps from its expected time")
     return nearest, (float(lags[phase_a].mean()), float(lags[~phase_a].mean()))
 
 
