@@ -148,17 +148,6 @@ def code_points(codes, samples, bit, vdd):
     return points
 
 
-def extracted(netlist):
-    """True when the netlist gives dfe_phase flat, as extracted, rather than as the schematic with its strongarms.
-
-    signoff sim --schematic passes the schematic even where the configuration names a layout, so the cells are read.
-    """
-    text = Path(netlist).read_text().lower()
-    if ".subckt dfe_phase " not in text:
-        raise BenchError(f"{netlist} holds no dfe_phase")
-    return ".subckt dfe_strongarm " not in text
-
-
 def lane_lines(path=LANE):
     """Both phases, their clock buffers, data demuxes and wire loads, as rx_lane wires them."""
     statements = []
@@ -328,7 +317,7 @@ def main():
 
     edges = phase_edges(waves, stream, delays, corner.vdd)
     delay = decision_delays(waves, stream, edges, corner.vdd)
-    drawn = extracted(corner.netlist)
+    drawn = spice.dfe_phase_extracted(corner.netlist)
     figures = {"clock_buffer_ps": max(delays) * 1e12}
     # the row needs the drawn dfe_phase extracted; the schematic result is printed apart
     figures["delay_ps" if drawn else "delay_schematic_ps"] = measure.worst(delay * 1e12, "high")[1]

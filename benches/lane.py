@@ -634,11 +634,6 @@ def error_slicer_check(levels, errors, first_phase_a, h1_volts, dlev_volts, marg
     return mismatches, int(np.sum(clear))
 
 
-def drawn_block_extracted(configuration):
-    """True once the configuration gives dfe_phase a layout, so that signoff simulates its extraction."""
-    return spice.layout_given(configuration, "dfe_phase")
-
-
 @dataclass
 class LaneModel:
     pulses: Pulses
@@ -866,7 +861,7 @@ def main(argv=None):
         "lane_cpu_per_bit_s": seconds / (lane_stop() / UI),
         "cpu_s": cpu + training_cpu + seconds,
     })
-    extracted = drawn_block_extracted(ROOT / "signoff" / "imaro.toml")
+    extracted = spice.dfe_phase_extracted(corner.netlist)
     figures["dfe_phase_extracted"] = int(extracted)
     if corner.name != "tt" and not extracted:
         # the every-corner row needs the drawn dfe_phase; the schematic result is printed apart

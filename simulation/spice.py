@@ -1,7 +1,6 @@
 import os
 import resource
 import subprocess
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -82,11 +81,17 @@ def run_ngspice(corner, name, text):
     return cpu
 
 
-def layout_given(configuration, cell):
-    """True once the configuration gives the cell a layout, so that signoff simulates its extraction."""
-    with open(configuration, "rb") as handle:
-        cells = tomllib.load(handle).get("cell", [])
-    return any(entry.get("name") == cell and entry.get("layout") for entry in cells)
+def dfe_phase_extracted(netlist):
+    """True when the corner's cells give dfe_phase flat, as extracted, rather than as the schematic with its
+    strongarms.
+
+    signoff sim --schematic passes the schematic even where the configuration names a layout, so the cells
+    are read, not the configuration.
+    """
+    text = Path(netlist).read_text().lower()
+    if ".subckt dfe_phase " not in text:
+        raise SpiceError(f"{netlist} holds no dfe_phase")
+    return ".subckt dfe_strongarm " not in text
 
 
 class Session:

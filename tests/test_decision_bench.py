@@ -142,25 +142,3 @@ def test_a_missed_delay_bit_fails():
     found = decision.phase_edges(waves, stream, (0.2e-9, 0.2e-9), VDD)
     with pytest.raises(decision.BenchError, match="missed"):
         decision.decision_delays(waves, stream, found, VDD)
-
-
-def test_layout_given_follows_the_cell_entry(tmp_path):
-    configuration = tmp_path / "imaro.toml"
-    configuration.write_text('[library]\ncells = ["dfe_phase"]\n')
-    assert not spice.layout_given(configuration, "dfe_phase")
-    configuration.write_text('[[cell]]\nname = "dfe_phase"\nlayout = "build/gds/dfe_phase.gds"\n')
-    assert spice.layout_given(configuration, "dfe_phase")
-    assert not spice.layout_given(configuration, "err_slicer")
-    with pytest.raises(OSError):
-        spice.layout_given(tmp_path / "missing.toml", "dfe_phase")
-
-
-def test_extraction_told_from_the_schematic_by_its_strongarms(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt dfe_strongarm inp inn\n.ends\n.subckt dfe_phase inp inn\nxsap a b dfe_strongarm\n.ends\n")
-    assert not decision.extracted(netlist)
-    netlist.write_text("* dfe_phase, extracted by Magic\n.subckt dfe_phase inp inn\nX0 a b c d nfet\n.ends dfe_phase\n")
-    assert decision.extracted(netlist)
-    netlist.write_text(".subckt rx_bias iref\n.ends\n")
-    with pytest.raises(decision.BenchError, match="no dfe_phase"):
-        decision.extracted(netlist)

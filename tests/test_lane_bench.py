@@ -117,21 +117,6 @@ def test_sampling_offset_picks_a_phase_that_needs_the_dfe():
     assert peak_offset == pytest.approx(peak, abs=5e-12)
 
 
-def test_drawn_block_extracted_follows_the_layout_key(tmp_path):
-    configuration = tmp_path / "imaro.toml"
-    configuration.write_text('[library]\ncells = ["dfe_phase"]\n')
-    assert not lane.drawn_block_extracted(configuration)
-    configuration.write_text('[[cell]]\nname = "dfe_phase"\nlayout = "build/gds/dfe_phase.gds"\n')
-    assert lane.drawn_block_extracted(configuration)
-    configuration.write_text('[[cell]]\nname = "err_slicer"\nlayout = "build/gds/err_slicer.gds"\n')
-    assert not lane.drawn_block_extracted(configuration)
-
-
-def test_drawn_block_check_without_configuration_fails(tmp_path):
-    with pytest.raises(OSError):
-        lane.drawn_block_extracted(tmp_path / "missing.toml")
-
-
 def test_printed_reads_one_ngspice_print_line():
     log = "Note: no error\nonoise_total = 1.787333e-03\nbus_offset_cal = -2.5e-04\n"
     assert lane.printed(log, "onoise_total") == pytest.approx(1.787333e-3)

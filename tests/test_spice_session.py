@@ -52,3 +52,14 @@ def test_session_error_raises(tmp_path):
             session.command("alter nothere dc = 1", "tran 1p 1n 0 10p", "print v(nothere)")
     finally:
         session.close()
+
+
+def test_extraction_told_from_the_schematic_by_its_strongarms(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt dfe_strongarm inp inn\n.ends\n.subckt dfe_phase inp inn\nxsap a b dfe_strongarm\n.ends\n")
+    assert not spice.dfe_phase_extracted(netlist)
+    netlist.write_text("* dfe_phase, extracted by Magic\n.subckt dfe_phase inp inn\nX0 a b c d nfet\n.ends dfe_phase\n")
+    assert spice.dfe_phase_extracted(netlist)
+    netlist.write_text(".subckt rx_bias iref\n.ends\n")
+    with pytest.raises(spice.SpiceError, match="no dfe_phase"):
+        spice.dfe_phase_extracted(netlist)
