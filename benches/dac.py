@@ -91,11 +91,15 @@ class Tracker:
     def decision(self):
         return f"{self.instance}.q{self.kind}" if self.cell == "dfe_phase" else self.output
 
-    @property
-    def latches(self):
-        if self.cell == "dfe_phase":
-            return (f"{self.instance}.xsap", f"{self.instance}.xsan")
-        return (f"{self.instance}.xsa",)
+    def latch_outputs(self, flat=False):
+        """Probes of each StrongARM's outputs, rp with rn.
+
+        The flat extraction of dfe_phase names a strongarm's nets xsap_rp where the schematic has xsap.rp.
+        """
+        if self.cell != "dfe_phase":
+            return [(f"v({self.instance}.xsa.rp)", f"v({self.instance}.xsa.rn)")]
+        join = "_" if flat else "."
+        return [tuple(f"v({self.instance}.{latch}{join}{net})" for net in ("rp", "rn")) for latch in ("xsap", "xsan")]
 
     @property
     def offset(self):
@@ -430,7 +434,7 @@ def deck(corner, schedules, stop, loads, step=STEP):
             partner = dfe.get(group ^ 1)
             lines += tracker_lines(corner, plan, partner.output if partner else "zero")
         lines.append("")
-    probes = probe_names(schedules, loads)
+    probes = probe_names(schedules, loads, loads and spice.dfe_phase_extracted(corner.netlist))
     # KLU finds the operating point singular on the unit nodes behind open enable switches;
     # a 1 Tohm shunt on every node removes that
     lines.append(".options rshunt=1e12")
@@ -440,7 +444,7 @@ def deck(corner, schedules, stop, loads, step=STEP):
     return "\n".join(lines), probes
 
 
-def probe_names(schedules, delays):
+def probe_names(schedules, delays, flat=False):
     probes = ["i(vdds)"]
     for plan in schedules:
         tracker = plan.tracker
@@ -449,8 +453,8 @@ def probe_names(schedules, delays):
             probes += [f"v(ck{tracker.phase}{tracker.group})", f"v({tracker.output})"]
             if tracker.cell == "dfe_phase":
                 probes.append(f"v({tracker.instance}.m)")
-            for latch in tracker.latches:
-                probes += [f"v({latch}.rp)", f"v({latch}.rn)"]
+            for outputs in tracker.latch_outputs(flat):
+                probes += list(outputs)
     return list(dict.fromkeys(probes))
 
 
@@ -611,7 +615,7 @@ def memory_figures(waves, schedules, steps, vdd):
     return figures
 
 
-def delay_figures(waves, schedules, vdd):
+def delay_figures(waves, schedules, vdd, flat=False):
     time = waves["time"]
     figures, delays, latch_delays, error_delays = {}, [], [], []
     double, least = 0, vdd
@@ -630,9 +634,8 @@ def delay_figures(waves, schedules, vdd):
             latch_delays += found[1]
         else:
             error_delays += found[0]
-        for latch in tracker.latches:
-            count, level = double_lows(time, waves[f"v({latch}.rp)"], waves[f"v({latch}.rn)"],
-                                       plan.at(first), plan.at(last), vdd)
+        for left, right in tracker.latch_outputs(flat):
+            count, level = double_lows(time, waves[left], waves[right], plan.at(first), plan.at(last), vdd)
             double += count
             least = min(least, level)
     figures["decision_delay_ps"] = max(delays) * 1e12
@@ -690,7 +693,9 @@ def main(argv=None):
     if arguments.delay:
         schedules = delay_schedules(delay_trackers())
         waves, cpu = simulate(corner, "delay", schedules, loads=True, step=DELAY_STEP)
-        figures.update(delay_figures(waves, schedules, corner.vdd))
+        flat = spice.dfe_phase_extracted(corner.netlist)
+        figures.update(delay_figures(waves, schedules, corner.vdd, flat))
+        figures["dfe_phase_extracted"] = int(flat)
     else:
         schedules = linearity_schedules(linearity_trackers(), corner.vdd)
         waves, seconds = simulate_each(corner, "linearity", schedules)

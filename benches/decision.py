@@ -32,7 +32,8 @@ HELD_PAIRS = 3
 FLIPPED_PAIRS = 3
 # the reference lines take about 3 ns to settle within 1 mV after an h1 code step (ss, -40 C)
 SETTLE_BITS = 6
-TAIL_BITS = 3
+# the last bit's capture stage is read until its next capture, two periods after the bit's own
+TAIL_BITS = 5
 # every three-bit window in nine cyclic windows; the odd length puts each window on the other phase in
 # the second period
 PATTERN = (0, 0, 0, 1, 0, 1, 1, 1, 0)
@@ -44,7 +45,12 @@ LANE = ROOT / "analog" / "rx_lane.spice"
 LANE_PARTS = ("xbufa", "xbufb", "xdfea", "xdfeb", "xdmda", "xdmdb",
               "cw_vsp", "cw_vsn", "cw_cka", "cw_ckb", "cw_da", "cw_db", "cw_ib_dac")
 PHASES = ("a", "b")
-PROBES = ["v(cka)", "v(ckb)", "v(xdfea.m)", "v(xdfeb.m)", "v(da)", "v(db)"]
+CAPTURE_AFTER = 1.5 * PERIOD
+SERIAL_LEAD = 100e-12
+PROBES = ["v(cka)", "v(ckb)", "v(xdfea.m)", "v(xdfeb.m)", "v(da)", "v(db)",
+          "v(xdmda.ck_bar)", "v(xdmdb.ck_bar)", "v(xdmda.serial)", "v(xdmdb.serial)",
+          "v(xdfea.qp)", "v(xdfea.qn)", "v(xdfeb.qp)", "v(xdfeb.qn)",
+          "v(xdfea.s)", "v(xdfea.sb)", "v(xdfeb.s)", "v(xdfeb.sb)"]
 
 
 class BenchError(RuntimeError):
@@ -270,21 +276,134 @@ def decision_delays(waves, stream, edges, vdd):
     return np.array(delays)
 
 
-def section_errors(waves, stream, edges, name, vdd):
-    """Decisions lost in one section, d read where its demux captures it and halfway through its hold.
+@dataclass
+class Capture:
+    """Where the demux takes each bit: ck falling at its master, and the master shut once ck_bar has risen."""
+    indices: np.ndarray
+    falls: np.ndarray
+    closes: np.ndarray
 
-    The demux takes d on the next rising edge of the bit's own clock, where the retiming latch closes;
-    d then steers the other phase's mux until the latch opens half a period later.
-    """
+
+def section_indices(stream, name):
     section = stream.section(name)
-    indices = np.arange(section.first, section.stop)
-    capture = edges[indices + 2]
-    readings = [np.empty(len(indices), dtype=np.int8) for _ in range(2)]
+    return np.arange(section.first, section.stop)
+
+
+def clock_falls(waves, phase, nominal, vdd):
+    return measure.edges_near(waves["time"], waves[f"v(ck{phase})"], vdd / 2, nominal, 0.2e-9, 0.2e-9, rising=False)
+
+
+def capture_instants(waves, stream, edges, indices, vdd):
+    """The demux takes a bit sampled at edge t on the falling edge of its own clock near t + 1.5 periods.
+
+    The retiming latch holds d only from its closing rising edge to the next falling edge.
+    """
+    falls, closes = np.empty(len(indices)), np.empty(len(indices))
     for offset, phase in enumerate(PHASES):
         chosen = indices % 2 == offset
-        for reading, shift in zip(readings, (0.0, UI / 2)):
-            reading[chosen] = measure.logic_levels(waves["time"], waves[f"v(d{phase})"], capture[chosen] + shift, vdd)
-    return measure.lost_decisions(stream.bits[indices], *readings), len(indices)
+        falls[chosen] = clock_falls(waves, phase, edges[indices[chosen]] + CAPTURE_AFTER, vdd)
+        rises = measure.edges_near(waves["time"], waves[f"v(xdmd{phase}.ck_bar)"], vdd / 2, falls[chosen],
+                                   0.1e-9, 0.2e-9)
+        closes[chosen] = np.maximum(falls[chosen], rises)
+    return Capture(indices, falls, closes)
+
+
+def capture_errors(waves, stream, capture, vdd):
+    """Bits that the capture stage's output gives otherwise or leaves undecided.
+
+    serial is read as the slave closes on the rising edge, and again just before the next capture.
+    """
+    readings = [np.empty(len(capture.indices), dtype=np.int8) for _ in range(2)]
+    instants = (capture.falls + PERIOD / 2, capture.falls + PERIOD - SERIAL_LEAD)
+    for offset, phase in enumerate(PHASES):
+        chosen = capture.indices % 2 == offset
+        for reading, times in zip(readings, instants):
+            reading[chosen] = measure.logic_levels(waves["time"], waves[f"v(xdmd{phase}.serial)"], times[chosen], vdd)
+    return measure.lost_decisions(stream.bits[capture.indices], *readings)
+
+
+def capture_margins(waves, capture, vdd):
+    """When d last came within 10% of vdd of the rail that it holds at each capture, its setup to ck falling,
+    and its hold from the shut master to d's first move out of that band; nan where d does not cross it.
+
+    Setup is taken to the start of the master's closing and hold from its end, so both are the lesser reading.
+    A d still outside the band at its capture has no setup. A crossing between one capture of a phase and the
+    next belongs to the later bit.
+    """
+    settled, moved = np.empty(len(capture.indices)), np.empty(len(capture.indices))
+    for offset, phase in enumerate(PHASES):
+        output = waves[f"v(d{phase})"]
+        held = waveform.sample(waves["time"], output, capture.falls)
+        for level, side in ((0.9 * vdd, held > vdd / 2), (0.1 * vdd, held <= vdd / 2)):
+            chosen = (capture.indices % 2 == offset) & side
+            falls = capture.falls[chosen]
+            settled[chosen] = falls - PERIOD + measure.settle_times(waves["time"], output, level, falls - PERIOD,
+                                                                    PERIOD)
+            moved[chosen] = falls + measure.first_moves(waves["time"], output, level, falls, PERIOD)
+            unsettled = chosen & ((held < level) if level > vdd / 2 else (held > level))
+            settled[unsettled] = capture.falls[unsettled]
+    return settled, capture.falls - settled, moved - capture.closes
+
+
+def d_delays(stream, edges, indices, settled):
+    """Worst time from the clock edge to d settled within 10% of vdd of its rail, over the bits whose select moves
+    while they resolve and over those whose select holds."""
+    switching = stream.bits[indices - 1] != stream.bits[indices - 3]
+    to_d = settled - edges[indices]
+    return (worst_finite(to_d[switching], "high", "d with the select moving"),
+            worst_finite(to_d[~switching], "high", "d with the select held"))
+
+
+def selected_q_levels(waves, stream, edges, indices, vdd):
+    """Least high and greatest low level of the selected slicer's q while its retiming latch is transparent.
+
+    The select is the other phase's last decision, so q comes from slicer P after a one and from N after a zero.
+    """
+    opens = np.empty(len(indices))
+    for offset, phase in enumerate(PHASES):
+        chosen = indices % 2 == offset
+        opens[chosen] = clock_falls(waves, phase, edges[indices[chosen]] + PERIOD / 2, vdd)
+    highs, lows = [], []
+    for index, start in zip(indices, opens):
+        slicer = "qp" if stream.bits[index - 1] else "qn"
+        least, greatest = measure.window_extremes(waves["time"], waves[f"v(xdfe{PHASES[index % 2]}.{slicer})"],
+                                                  [start], [edges[index + 2]])
+        if stream.bits[index]:
+            highs.append(least[0])
+        else:
+            lows.append(greatest[0])
+    if not highs or not lows:
+        raise BenchError("the selected q levels need ones and zeros")
+    return measure.worst(highs, "low")[1], measure.worst(lows, "high")[1]
+
+
+def select_delays(waves, start, stop, vdd):
+    """Worst time from sel crossing half supply to s and to sb reaching 90% of their swing, both phases."""
+    found = {"s": [], "sb": []}
+    for offset, phase in enumerate(PHASES):
+        select = waves[f"v(d{PHASES[1 - offset]})"]
+        for rising in (True, False):
+            changes = measure.crossings(waves["time"], select, vdd / 2, rising=rising)
+            changes = changes[(changes >= start) & (changes <= stop)]
+            for name, up in (("s", rising), ("sb", not rising)):
+                level = (0.9 if up else 0.1) * vdd
+                found[name] += list(measure.first_moves(waves["time"], waves[f"v(xdfe{phase}.{name})"], level,
+                                                        changes, PERIOD, rising=up))
+    worst = {}
+    for name, delays in found.items():
+        if not delays:
+            raise BenchError("sel never changed")
+        if not np.all(np.isfinite(delays)):
+            raise BenchError(f"{name} did not reach 90% of its swing within a period of a sel change")
+        worst[name] = measure.worst(delays, "high")[1]
+    return worst["s"], worst["sb"]
+
+
+def worst_finite(values, direction, what):
+    values = [value for value in values if np.isfinite(value)]
+    if not values:
+        raise BenchError(f"no bit gives {what}")
+    return measure.worst(values, direction)[1]
 
 
 def section_settling(waves, stream, edges, name, vdd):
@@ -324,11 +443,40 @@ def main():
     figures["delay_edges"] = len(delay)
     figures["dfe_phase_extracted"] = int(drawn)
     for section in stream.sections[1:]:
-        errors, count = section_errors(waves, stream, edges, section.name, corner.vdd)
-        figures[f"{section.name}_errors"] = errors
-        figures[f"{section.name}_bits"] = count
         figures[f"{section.name}_settle_ps"] = section_settling(waves, stream, edges, section.name, corner.vdd) * 1e12
         figures[f"{section.name}_h1_code"] = stream.codes[section.first]
+
+    # every bit judged where its demux captures it
+    errors, setups, holds, highs, lows = 0, [], [], [], []
+    for section in stream.sections:
+        indices = section_indices(stream, section.name)
+        capture = capture_instants(waves, stream, edges, indices, corner.vdd)
+        lost = capture_errors(waves, stream, capture, corner.vdd)
+        figures[f"{section.name}_errors"] = lost
+        figures[f"{section.name}_bits"] = len(indices)
+        errors += lost
+        settled, setup, hold = capture_margins(waves, capture, corner.vdd)
+        setups += list(setup)
+        holds += list(hold)
+        high, low = selected_q_levels(waves, stream, edges, indices, corner.vdd)
+        figures[f"{section.name}_q_high_min_v"] = high
+        figures[f"{section.name}_q_low_max_v"] = low
+        highs.append(high)
+        lows.append(low)
+        if section.name == "delay":
+            switching, held = d_delays(stream, edges, indices, settled)
+            figures["d_delay_switching_ps"] = switching * 1e12
+            figures["d_delay_held_ps"] = held * 1e12
+    figures["capture_errors"] = errors
+    figures["capture_setup_ps"] = worst_finite(np.array(setups) * 1e12, "low", "a setup time")
+    figures["capture_hold_ps"] = worst_finite(np.array(holds) * 1e12, "low", "a hold time")
+    figures["q_high_min_v"] = min(highs)
+    figures["q_low_max_v"] = max(lows)
+
+    start = edges[stream.section("delay").first]
+    to_s, to_sb = select_delays(waves, start, waves["time"][-1] - PERIOD, corner.vdd)
+    figures["select_to_s_ps"] = to_s * 1e12
+    figures["select_to_sb_ps"] = to_sb * 1e12
     figures["cpu_s"] = cpu
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -329,14 +329,16 @@ def mean_check(t, v_diff, t0, t1, swing, limit=1.0):
 
 # decisions against a clock
 
-def edges_near(t, clock, level, nominal, before, after):
-    """The one rising crossing of `level` by the clock within [n - before, n + after] of each nominal time n."""
-    rises = crossings(t, clock, level, rising=True)
+def edges_near(t, clock, level, nominal, before, after, rising=True):
+    """The one rising (or falling) crossing of `level` by the clock within [n - before, n + after] of each
+    nominal time n."""
+    rises = crossings(t, clock, level, rising=rising)
     found = []
     for time in np.atleast_1d(np.asarray(nominal, dtype=float)):
         near = rises[(rises >= time - before) & (rises <= time + after)]
         if len(near) != 1:
-            raise MeasureError(f"{len(near)} rising clock crossings near {time:.6g} s, need one")
+            raise MeasureError(f"{len(near)} {'rising' if rising else 'falling'} clock crossings near "
+                               f"{time:.6g} s, need one")
         found.append(near[0])
     return np.array(found)
 
@@ -353,6 +355,44 @@ def settle_times(t, v, level, starts, within):
         inside = changes[(changes > start) & (changes <= start + within)]
         times.append(inside[-1] - start if len(inside) else np.nan)
     return np.array(times)
+
+
+def first_moves(t, v, level, starts, within, rising=None):
+    """Time from each start to the first crossing of `level` by v within `within`; nan where none.
+
+    rising=None takes crossings either way, True or False only upward or downward ones.
+    """
+    if not within > 0:
+        raise MeasureError(f"within must be positive, got {within}")
+    t, v = check_trace(t, v)
+    if rising is None:
+        changes = np.concatenate([crossings(t, v, level, rising=True), crossings(t, v, level, rising=False)])
+    else:
+        changes = crossings(t, v, level, rising=rising)
+    changes = np.sort(changes)
+    times = []
+    for start in np.atleast_1d(np.asarray(starts, dtype=float)):
+        if start < t[0] or start + within > t[-1]:
+            raise MeasureError(f"window {start:.6g} s + {within:.3g} s leaves the trace")
+        inside = changes[(changes > start) & (changes <= start + within)]
+        times.append(inside[0] - start if len(inside) else np.nan)
+    return np.array(times)
+
+
+def window_extremes(t, v, starts, stops):
+    """Least and greatest value of v over each window [start, stop], both ends interpolated in."""
+    starts = np.atleast_1d(np.asarray(starts, dtype=float))
+    stops = np.atleast_1d(np.asarray(stops, dtype=float))
+    if starts.shape != stops.shape or starts.size == 0:
+        raise MeasureError(f"{starts.size} window starts for {stops.size} stops")
+    least, greatest = [], []
+    for start, stop in zip(starts, stops):
+        if not stop > start:
+            raise MeasureError(f"window {start:.6g} .. {stop:.6g} s is empty")
+        _, values = window(t, v, start, stop)
+        least.append(values.min())
+        greatest.append(values.max())
+    return np.array(least), np.array(greatest)
 
 
 def logic_levels(t, v, times, vdd):

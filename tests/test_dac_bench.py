@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import dac  # noqa: E402
+from simulation import spice  # noqa: E402
 
 
 def test_bits_unsigned_and_twos_complement():
@@ -269,3 +270,32 @@ def test_near_search_flagged_only_when_it_used_its_whole_reach():
         found = dac.search_results({"time": time, f"v(est_{plan.tracker.name})": estimate}, plan)
         assert found["ones"] == pytest.approx(0.05 + moved + level)
         assert (f"{plan.tracker.name}.ones" in dac.SATURATED) == flagged
+
+
+def test_latch_probes_follow_the_flat_extraction_of_dfe_phase():
+    slicer, _, error, _ = dac.delay_trackers()
+    assert slicer.latch_outputs() == [("v(xp.xsap.rp)", "v(xp.xsap.rn)"), ("v(xp.xsan.rp)", "v(xp.xsan.rn)")]
+    assert slicer.latch_outputs(flat=True) == [("v(xp.xsap_rp)", "v(xp.xsap_rn)"), ("v(xp.xsan_rp)", "v(xp.xsan_rn)")]
+    assert error.latch_outputs(flat=True) == [("v(xea.xsa.rp)", "v(xea.xsa.rn)")]
+
+
+@pytest.mark.parametrize("flat", [True, False])
+def test_delay_deck_probes_the_cells_it_is_given(tmp_path, flat):
+    cells = ".subckt dfe_phase inp inn\n.ends\n"
+    if not flat:
+        cells += ".subckt dfe_strongarm inp inn\n.ends\n"
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells)
+    corner = spice.Corner("tt", 1.8, tmp_path / "header.spice", netlist, tmp_path)
+    _, probes = dac.deck(corner, dac.delay_schedules(dac.delay_trackers()), 40e-9, loads=True)
+    assert ("v(xp.xsap_rp)" in probes) == flat
+    assert ("v(xp.xsap.rp)" in probes) == (not flat)
+    assert "v(xea.xsa.rn)" in probes
+
+
+def test_delay_deck_without_dfe_phase_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt err_slicer a\n.ends\n")
+    corner = spice.Corner("tt", 1.8, tmp_path / "header.spice", netlist, tmp_path)
+    with pytest.raises(spice.SpiceError, match="no dfe_phase"):
+        dac.deck(corner, dac.delay_schedules(dac.delay_trackers()), 40e-9, loads=True)

@@ -9,6 +9,7 @@ from simulation import spice
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import decision  # noqa: E402
+from simulation import measure  # noqa: E402
 
 VDD = 1.8
 
@@ -85,10 +86,43 @@ def test_lane_lines_without_a_part_fail(tmp_path):
         decision.lane_lines(lane)
 
 
-def waves_for(stream, delays, settle, readings=None):
-    """Ideal waves: each phase's mux output settles `settle` after the edge, and d follows on the falling edge."""
+def section_errors(waves, stream, edges, name):
+    indices = decision.section_indices(stream, name)
+    capture = decision.capture_instants(waves, stream, edges, indices, VDD)
+    return decision.capture_errors(waves, stream, capture, VDD), len(indices)
+
+
+def steps(time, changes, first=0.0):
+    """A trace that starts at `first` and steps to each (time, level)."""
+    trace = np.full_like(time, first)
+    for change, level in changes:
+        trace[time >= change] = level
+    return trace
+
+
+def ramps(time, changes, first, width):
+    """A trace that starts at `first` and ramps linearly over `width` to each (time, level)."""
+    points, level = [(0.0, first)], first
+    for change, target in changes:
+        points += [(change, level), (change + width, target)]
+        level = target
+    return np.interp(time, *zip(*points))
+
+
+def waves_for(stream, delays, settle, readings=None, d_after=None, serial=None):
+    """Ideal waves of both phases.
+
+    Each mux output settles `settle` after its edge, d starts a 100 ps ramp `d_after` after it (0.7 ns unless
+    given), both slicers
+    resolve 0.3 ns after the edge, and the demux's serial takes `serial` (the readings unless given) 0.1 ns
+    after the falling edge a period and a half after the bit's edge. ck_bar lags ck by 30 ps, s follows sel
+    after 50 ps on a 100 ps ramp, and sb starts 120 ps after sel.
+    """
     time = np.arange(0, decision.source_edge(len(stream.bits)) + 0.5e-9, 1e-12)
     edges = decision.sampling_times(len(stream.bits), delays)
+    bits = stream.bits if readings is None else readings
+    d_after = np.full(len(bits), 0.7e-9) if d_after is None else d_after
+    serial = bits if serial is None else serial
     waves = {"time": time}
     for offset, phase in enumerate(decision.PHASES):
         chosen = np.arange(offset, len(stream.bits), 2)
@@ -96,14 +130,24 @@ def waves_for(stream, delays, settle, readings=None):
         for edge in edges[chosen]:
             clock[(time >= edge - 10e-12) & (time < edge + 0.49e-9)] = VDD
         waves[f"v(ck{phase})"] = clock
-        m = np.zeros_like(time)
-        d = np.zeros_like(time)
-        for index in chosen:
-            bit = stream.bits[index] if readings is None else readings[index]
-            m[time >= edges[index] + settle[index]] = bit * VDD
-            d[time >= edges[index] + decision.UI] = bit * VDD
-        waves[f"v(xdfe{phase}.m)"] = m
-        waves[f"v(d{phase})"] = d
+        waves[f"v(xdmd{phase}.ck_bar)"] = VDD - np.interp(time - 30e-12, time, clock)
+        waves[f"v(xdfe{phase}.m)"] = steps(time, [(edges[index] + settle[index], bits[index] * VDD) for index in chosen])
+        waves[f"v(d{phase})"] = ramps(time, [(edges[index] + d_after[index], bits[index] * VDD) for index in chosen],
+                                      0.0, 100e-12)
+        waves[f"v(xdmd{phase}.serial)"] = steps(time, [(edges[index] + 1.59e-9, serial[index] * VDD)
+                                                       for index in chosen])
+        q = steps(time, [(edges[index] + 0.3e-9, bits[index] * VDD) for index in chosen])
+        waves[f"v(xdfe{phase}.qp)"] = q
+        waves[f"v(xdfe{phase}.qn)"] = q.copy()
+    for offset, phase in enumerate(decision.PHASES):
+        select = waves[f"v(d{decision.PHASES[1 - offset]})"]
+        changes = [(change, level) for rising, level in ((True, VDD), (False, 0.0))
+                   for change in measure.crossings(time, select, VDD / 2, rising=rising)]
+        changes.sort()
+        waves[f"v(xdfe{phase}.s)"] = ramps(time, [(change + 50e-12, level) for change, level in changes], 0.0,
+                                           100e-12)
+        waves[f"v(xdfe{phase}.sb)"] = ramps(time, [(change + 120e-12, VDD - level) for change, level in changes],
+                                            VDD, 100e-12)
     return waves, edges
 
 
@@ -119,7 +163,7 @@ def test_delays_and_errors_of_ideal_phases(early):
     delays = decision.decision_delays(waves, stream, found, VDD)
     assert max(delays) == pytest.approx(460e-12, abs=2e-12)
     assert min(delays) == pytest.approx(310e-12, abs=2e-12)
-    assert decision.section_errors(waves, stream, found, "r1", VDD) == (0, 18)
+    assert section_errors(waves, stream, found, "r1") == (0, 18)
     assert decision.section_settling(waves, stream, found, "r1", VDD) == pytest.approx(310e-12, abs=2e-12)
 
 
@@ -131,7 +175,7 @@ def test_wrong_decisions_are_counted():
     readings[section.stop - 1] ^= 1
     waves, edges = waves_for(stream, (0.2e-9, 0.2e-9), np.full(len(stream.bits), 300e-12), readings)
     found = decision.phase_edges(waves, stream, (0.2e-9, 0.2e-9), VDD)
-    assert decision.section_errors(waves, stream, found, "r1", VDD) == (2, 18)
+    assert section_errors(waves, stream, found, "r1") == (2, 18)
 
 
 def test_a_missed_delay_bit_fails():
@@ -142,3 +186,242 @@ def test_a_missed_delay_bit_fails():
     found = decision.phase_edges(waves, stream, (0.2e-9, 0.2e-9), VDD)
     with pytest.raises(decision.BenchError, match="missed"):
         decision.decision_delays(waves, stream, found, VDD)
+
+
+DELAYS = (0.2e-9, 0.2e-9)
+
+
+def ideal(hold=True, **changes):
+    stream = decision.build_stream(VDD, hold=hold)
+    waves, edges = waves_for(stream, DELAYS, np.full(len(stream.bits), 300e-12), **changes)
+    return stream, waves, decision.phase_edges(waves, stream, DELAYS, VDD)
+
+
+def moving_bits(stream, name, count):
+    """Bits of a section on which d changes after a bit of the same section, the first and the last ones."""
+    first = stream.section(name).first
+    indices = [index for index in decision.section_indices(stream, name)
+               if stream.bits[index] != stream.bits[index - 2] and index - 2 >= first]
+    return indices[:count], indices[-count:]
+
+
+def test_capture_on_the_falling_edge_a_period_and_a_half_after_the_bit():
+    stream, waves, edges = ideal()
+    indices = decision.section_indices(stream, "r1")
+    capture = decision.capture_instants(waves, stream, edges, indices, VDD)
+    assert capture.falls - edges[indices] == pytest.approx(np.full(len(indices), 1.5e-9), abs=1.5e-12)
+    assert capture.closes - capture.falls == pytest.approx(np.full(len(indices), 30e-12), abs=1.5e-12)
+
+
+def test_every_section_is_judged_at_the_capture_stage_not_at_d():
+    stream, waves, edges = ideal()
+    for name in ("delay", "r1", "hold"):
+        assert section_errors(waves, stream, edges, name)[0] == 0
+
+    # d wrong everywhere but the capture stage right: nothing lost
+    readings = 1 - stream.bits
+    _, waves, edges = ideal(readings=readings, serial=stream.bits)
+    for name in ("delay", "r1", "hold"):
+        assert section_errors(waves, stream, edges, name)[0] == 0
+
+
+@pytest.mark.parametrize("name", ["delay", "r1", "hold"])
+def test_bits_lost_at_the_capture_stage_are_counted_in_each_section(name):
+    stream = decision.build_stream(VDD, hold=True)
+    serial = stream.bits.copy()
+    section = stream.section(name)
+    serial[[section.first, section.first + 3, section.stop - 1]] ^= 1
+    _, waves, edges = ideal(serial=serial)
+    assert section_errors(waves, stream, edges, name) == (3, section.stop - section.first)
+
+
+def test_a_capture_stage_that_drifts_before_the_next_capture_or_sits_undecided_loses_the_bit():
+    stream, waves, edges = ideal()
+    section = stream.section("r1")
+    time = waves["time"]
+    first, second = section.first + 2, section.first + 5
+    for index, level in ((first, (1 - stream.bits[first]) * VDD), (second, VDD / 2)):
+        serial = waves[f"v(xdmd{decision.PHASES[index % 2]}.serial)"]
+        late = (time > edges[index] + 2.3e-9) & (time < edges[index] + 2.45e-9)
+        serial[late if index == first else (time > edges[index] + 1.9e-9) & (time < edges[index] + 2.1e-9)] = level
+    assert section_errors(waves, stream, edges, "r1") == (2, 18)
+
+
+def test_capture_stage_missing_fails():
+    stream, waves, edges = ideal()
+    del waves["v(xdmdb.serial)"]
+    with pytest.raises(KeyError):
+        section_errors(waves, stream, edges, "r1")
+
+
+def test_a_clock_without_its_falling_edge_fails():
+    stream, waves, edges = ideal()
+    waves["v(cka)"] = np.full_like(waves["time"], VDD)
+    with pytest.raises(measure.MeasureError, match="falling"):
+        decision.capture_instants(waves, stream, edges, decision.section_indices(stream, "r1"), VDD)
+
+
+@pytest.mark.parametrize("late_first", [True, False])
+def test_setup_and_hold_of_known_moves(late_first):
+    stream = decision.build_stream(VDD, hold=True)
+    early, late = moving_bits(stream, "r1", 2)
+    slow, fast = (early[0], late[-1]) if late_first else (late[-1], early[0])
+    d_after = np.full(len(stream.bits), 0.7e-9)
+    d_after[slow] = 0.95e-9
+    d_after[fast] = 0.6e-9
+    _, waves, edges = ideal(d_after=d_after)
+    indices = decision.section_indices(stream, "r1")
+    capture = decision.capture_instants(waves, stream, edges, indices, VDD)
+    settled, setup, hold = decision.capture_margins(waves, capture, VDD)
+
+    # the clock crosses half supply 10.5 ps ahead of the nominal edge that d is timed from, and d's ramp
+    # reaches the 90% or 10% line after 90 ps
+    moved = stream.bits[indices] != stream.bits[indices - 2]
+    assert np.isnan(setup[~moved]).all()
+    assert settled[moved] - edges[indices[moved]] == pytest.approx(d_after[indices[moved]] + 100.5e-12, abs=1e-12)
+    assert decision.worst_finite(setup, "low", "setup") == pytest.approx(449.5e-12, abs=1.5e-12)
+    assert setup[list(indices).index(slow)] == pytest.approx(449.5e-12, abs=1.5e-12)
+
+    # hold of the bit before the fast one on its phase, from the shut master to the first 10% of the ramp
+    assert decision.worst_finite(hold, "low", "hold") == pytest.approx(90.5e-12, abs=1.5e-12)
+    quiet = stream.bits[indices + 2] == stream.bits[indices]
+    assert np.isnan(hold[quiet]).all()
+
+
+def test_a_move_while_the_master_closes_gives_negative_hold():
+    stream = decision.build_stream(VDD, hold=True)
+    (index,), _ = moving_bits(stream, "hold", 1)
+    d_after = np.full(len(stream.bits), 0.7e-9)
+    d_after[index] = 0.5e-9
+    _, waves, edges = ideal(d_after=d_after)
+    capture = decision.capture_instants(waves, stream, edges, decision.section_indices(stream, "hold"), VDD)
+    _, _, hold = decision.capture_margins(waves, capture, VDD)
+    assert decision.worst_finite(hold, "low", "hold") == pytest.approx(-9.5e-12, abs=1.5e-12)
+
+
+def test_margins_of_a_d_that_never_moves_fail():
+    stream, waves, edges = ideal()
+    waves["v(da)"] = np.zeros_like(waves["time"])
+    waves["v(db)"] = np.zeros_like(waves["time"])
+    capture = decision.capture_instants(waves, stream, edges, decision.section_indices(stream, "r1"), VDD)
+    _, setup, hold = decision.capture_margins(waves, capture, VDD)
+    with pytest.raises(decision.BenchError, match="setup"):
+        decision.worst_finite(setup, "low", "a setup time")
+
+
+def test_delay_section_has_bits_with_the_select_moving_and_held():
+    stream = decision.build_stream(VDD, hold=False)
+    indices = decision.section_indices(stream, "delay")
+    moved = stream.bits[indices] != stream.bits[indices - 2]
+    switching = stream.bits[indices - 1] != stream.bits[indices - 3]
+    assert (moved & switching).sum() >= 4
+    assert (moved & ~switching).sum() >= 1
+
+
+@pytest.mark.parametrize("slow_held", [True, False])
+def test_clock_to_d_split_by_the_select(slow_held):
+    stream = decision.build_stream(VDD, hold=False)
+    indices = decision.section_indices(stream, "delay")
+    moved = stream.bits[indices] != stream.bits[indices - 2]
+    switching = stream.bits[indices - 1] != stream.bits[indices - 3]
+    held_bit = indices[moved & ~switching][0]
+    switching_bit = indices[moved & switching][0]
+    d_after = np.full(len(stream.bits), 0.7e-9)
+    d_after[held_bit] = 0.9e-9 if slow_held else 0.6e-9
+    d_after[switching_bit] = 0.8e-9
+    _, waves, edges = ideal(hold=False, d_after=d_after)
+    capture = decision.capture_instants(waves, stream, edges, indices, VDD)
+    settled, _, _ = decision.capture_margins(waves, capture, VDD)
+    switching_delay, held_delay = decision.d_delays(stream, edges, indices, settled)
+    assert switching_delay == pytest.approx(0.9005e-9, abs=1.5e-12)
+    assert held_delay == pytest.approx((1.0005 if slow_held else 0.7005) * 1e-9, abs=1.5e-12)
+
+
+def bit_where(stream, name, current, previous):
+    return next(index for index in decision.section_indices(stream, name)
+                if stream.bits[index] == current and stream.bits[index - 1] == previous)
+
+
+def test_q_levels_of_the_selected_slicer_while_the_retiming_latch_is_transparent():
+    stream, waves, edges = ideal()
+    time = waves["time"]
+    assert decision.selected_q_levels(waves, stream, edges, decision.section_indices(stream, "r1"), VDD) == \
+        pytest.approx((VDD, 0.0))
+
+    # a one after a zero is taken from slicer N, a zero after a one from slicer P
+    one = bit_where(stream, "r1", 1, 0)
+    zero = bit_where(stream, "r1", 0, 1)
+    for index, selected, other, level, deeper in ((one, "qn", "qp", 1.3, 0.9), (zero, "qp", "qn", 0.35, 0.8)):
+        phase = decision.PHASES[index % 2]
+        inside = (time > edges[index] + 0.7e-9) & (time < edges[index] + 0.72e-9)
+        waves[f"v(xdfe{phase}.{selected})"][inside] = level
+        waves[f"v(xdfe{phase}.{other})"][inside] = deeper
+        # before the latch opens the slicer is still resolving, outside the window
+        early = (time > edges[index] + 0.1e-9) & (time < edges[index] + 0.12e-9)
+        waves[f"v(xdfe{phase}.{selected})"][early] = VDD / 2
+    high, low = decision.selected_q_levels(waves, stream, edges, decision.section_indices(stream, "r1"), VDD)
+    assert high == pytest.approx(1.3)
+    assert low == pytest.approx(0.35)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_q_levels_take_the_worst_bit(order):
+    stream, waves, edges = ideal()
+    time = waves["time"]
+    ones = [index for index in decision.section_indices(stream, "r1") if stream.bits[index] == 1]
+    first, last = ones[0], ones[-1]
+    for index, level in zip((first, last), (1.2, 1.5) if order == 0 else (1.5, 1.2)):
+        phase = decision.PHASES[index % 2]
+        inside = (time > edges[index] + 0.8e-9) & (time < edges[index] + 0.81e-9)
+        waves[f"v(xdfe{phase}.{'qp' if stream.bits[index - 1] else 'qn'})"][inside] = level
+    assert decision.selected_q_levels(waves, stream, edges, decision.section_indices(stream, "r1"), VDD)[0] == \
+        pytest.approx(1.2)
+
+
+def test_q_levels_need_ones_and_zeros():
+    stream, waves, edges = ideal()
+    ones = np.array([index for index in decision.section_indices(stream, "r1") if stream.bits[index] == 1])
+    with pytest.raises(decision.BenchError, match="ones and zeros"):
+        decision.selected_q_levels(waves, stream, edges, ones, VDD)
+
+
+def test_select_to_s_and_sb_at_ninety_percent():
+    stream, waves, edges = ideal(hold=False)
+    start = edges[stream.section("delay").first]
+    to_s, to_sb = decision.select_delays(waves, start, waves["time"][-1] - decision.PERIOD, VDD)
+    assert to_s == pytest.approx(140e-12, abs=1.5e-12)
+    assert to_sb == pytest.approx(210e-12, abs=1.5e-12)
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_select_delay_takes_the_slowest_change(slow_first):
+    stream, waves, edges = ideal(hold=False)
+    time = waves["time"]
+    start = edges[stream.section("delay").first]
+    changes = measure.crossings(time, waves["v(db)"], VDD / 2, rising=True)
+    changes = changes[changes >= start]
+    slow = changes[0] if slow_first else changes[-2]
+    span = (time > slow + 50e-12) & (time < slow + 400e-12)
+    waves["v(xdfea.s)"][span] = np.interp(time[span], [slow + 50e-12, slow + 250e-12], [0.0, VDD])
+    to_s, _ = decision.select_delays(waves, start, time[-1] - decision.PERIOD, VDD)
+    assert to_s == pytest.approx(230e-12, abs=1.5e-12)
+
+
+def test_an_s_that_never_switches_fully_fails():
+    stream, waves, edges = ideal(hold=False)
+    waves["v(xdfeb.s)"] = np.clip(waves["v(xdfeb.s)"], 0.0, 0.85 * VDD)
+    with pytest.raises(decision.BenchError, match="90%"):
+        decision.select_delays(waves, edges[stream.section("delay").first], waves["time"][-1] - decision.PERIOD, VDD)
+
+
+def test_a_d_still_moving_at_its_capture_has_no_setup():
+    stream = decision.build_stream(VDD, hold=True)
+    (index,), _ = moving_bits(stream, "r1", 1)
+    d_after = np.full(len(stream.bits), 0.7e-9)
+    d_after[index] = 1.45e-9
+    _, waves, edges = ideal(d_after=d_after)
+    indices = decision.section_indices(stream, "r1")
+    capture = decision.capture_instants(waves, stream, edges, indices, VDD)
+    _, setup, _ = decision.capture_margins(waves, capture, VDD)
+    assert setup[list(indices).index(index)] == 0.0
+    assert decision.worst_finite(setup, "low", "setup") == 0.0

@@ -7,8 +7,8 @@ import pytest
 
 from simulation.measure import (AlignmentError, MeasureError, UndecidedLevel, align_and_compare, crossings,
                            digital_words, edges_near, energy_per_bit, eye_h1_removed, logic_levels,
-                           lost_decisions, mean_check, pad_mean_share, pulse_cursors, serialise,
-                           settle_times, worst)
+                           first_moves, lost_decisions, mean_check, pad_mean_share, pulse_cursors, serialise,
+                           settle_times, window_extremes, worst)
 from model.prbs import prbs7, prbs9
 from simulation.stimulus import pwl_nrz
 from simulation.waveform import WaveformError
@@ -161,6 +161,60 @@ def test_settle_times_bad_input():
     with pytest.raises(WaveformError):
         settle_times(t, v, VDD / 2, [1e-9], 1e-9)
 
+
+
+def test_edges_near_finds_the_one_fall_when_asked():
+    t = np.arange(0, 10e-9, 5e-12)
+    v = clock(t, 1e-9, 1.2e-9)
+    found = edges_near(t, v, VDD / 2, [2.6e-9, 5.6e-9], 0.1e-9, 0.2e-9, rising=False)
+    assert found == pytest.approx([2.725e-9, 5.725e-9], abs=1e-15)
+    assert edges_near(t, v, VDD / 2, [2.1e-9], 0.1e-9, 0.2e-9) == pytest.approx([2.225e-9], abs=1e-15)
+    with pytest.raises(MeasureError, match="falling clock crossings"):
+        edges_near(t, v, VDD / 2, [2.1e-9], 0.1e-9, 0.2e-9, rising=False)
+
+
+def test_first_moves_take_the_first_crossing_either_way_or_one_way():
+    t = np.arange(0, 6e-9, 1e-12)
+    v = output(t, [1.3e-9, 1.35e-9, 1.42e-9, 3.31e-9])
+    found = first_moves(t, v, VDD / 2, [1e-9, 1.32e-9, 3e-9, 4.5e-9], 1e-9)
+    assert found[:3] == pytest.approx([0.31e-9, 0.04e-9, 0.32e-9], abs=1e-12)
+    assert np.isnan(found[3])
+    assert first_moves(t, v, VDD / 2, [1e-9], 1e-9, rising=False) == pytest.approx([0.36e-9], abs=1e-12)
+    assert first_moves(t, v, VDD / 2, [1.32e-9], 1e-9, rising=True) == pytest.approx([0.11e-9], abs=1e-12)
+    assert first_moves(t, v, 0.9 * VDD, [1e-9], 1e-9, rising=True) == pytest.approx([0.318e-9], abs=1e-12)
+
+
+def test_first_moves_bad_input():
+    t = np.arange(0, 3e-9, 1e-12)
+    v = output(t, [1.3e-9])
+    with pytest.raises(MeasureError):
+        first_moves(t, v, VDD / 2, [2.5e-9], 1e-9)
+    with pytest.raises(MeasureError):
+        first_moves(t, v, VDD / 2, [1e-9], 0.0)
+    v[100] = math.nan
+    with pytest.raises(WaveformError):
+        first_moves(t, v, VDD / 2, [1e-9], 1e-9)
+
+
+def test_window_extremes_with_interpolated_ends():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0]) * 1e-9
+    v = np.array([0.0, 1.0, 0.2, 1.5, 0.0])
+    least, greatest = window_extremes(t, v, [0.5e-9, 2.5e-9], [1.5e-9, 3.5e-9])
+    assert least == pytest.approx([0.5, 0.75])
+    assert greatest == pytest.approx([1.0, 1.5])
+
+
+def test_window_extremes_bad_input():
+    t = np.array([0.0, 1.0, 2.0]) * 1e-9
+    v = np.array([0.0, 1.0, 0.0])
+    with pytest.raises(MeasureError):
+        window_extremes(t, v, [0.5e-9, 1e-9], [1.5e-9])
+    with pytest.raises(MeasureError):
+        window_extremes(t, v, [1.5e-9], [0.5e-9])
+    with pytest.raises(MeasureError):
+        window_extremes(t, v, [], [])
+    with pytest.raises(WaveformError):
+        window_extremes(t, v, [0.5e-9], [2.5e-9])
 
 def test_logic_levels_with_undecided_samples():
     t = np.arange(0, 5e-9, 10e-12)

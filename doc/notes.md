@@ -752,6 +752,59 @@ the hold case (decision bench run on the copy, schematic). In every one d was ri
 other phase's mux, so the bench reads d at both times. At tt an earlier version of the bench (a PRBS4 pattern) lost
 none on the same copy, because the next decision, its d and the select then take longer than the clock period.
 
+### Decision bench at the demux capture
+
+With demux_1to4 capturing d on the falling edge of its phase clock, the decision bench judges every bit of all
+its sections (the 20 mV delay section, the R1 pattern and, at ff, the hold case) at the capture stage's output
+(serial inside each demux). serial is read as the slave closes, half a period after the capture, and again
+100 ps before the next capture. A bit that either reading gives otherwise or leaves within 10% of vdd of half
+supply is lost. r1_errors and hold_errors are the counts of their sections, and capture_errors the sum of all.
+
+The capture margins use the same instants. Setup runs from d's last entry into the band within 10% of vdd of
+the rail it holds at the capture to ck crossing half supply on its way down at the demux. Hold runs from the
+master's inverted clock (ck_bar) crossing half supply to d's first move out of that band. A d still outside the
+band at its capture is given no setup. Clock to d is read to the same settling point and split between bits
+whose select (the other phase's d) moves while they resolve and bits whose select holds. The q levels are those
+of the slicer that the mux passes, from the bit's own falling clock edge to its next rising edge.
+
+The table gives the runs of `signoff sim signoff/imaro.toml decision --corner CORNER` on the merged extraction of
+the drawn dfe_phase (the [[cell]] entry for dfe_phase added to signoff/imaro.toml for the runs, `make layout`).
+All lost no bit at the capture. The delay section is 12 bits, the R1 pattern and the hold case 18 each.
+
+| Corner | Setup (ps) | Hold (ps) | Clock to d, select moving / held (ps) | Least high q / greatest low q (V) | sel to s / sb at 90% (ps) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt, 27 C | 693.7 | 127.0 | 820.9 / 802.1 | 1.643 / 0.092 | 322.6 / 391.1 | 58.6 |
+| tt, -40 C | 706.7 | 121.4 | 809.4 / 795.1 | 1.647 / 0.052 | 330.0 / 383.4 | 53.2 |
+| tt, 105 C | 678.1 | 128.5 | 833.4 / 811.3 | 1.645 / 0.113 | 315.4 / 395.4 | 40.1 |
+| ss, -40 C | 334.5 | 175.0 | 1,184.8 / 921.7 | 1.125 / 0.092 | 426.0 / 521.8 | 69.7 |
+| ss, 105 C | 388.2 | 177.4 | 1,125.6 / 926.9 | 1.139 / 0.238 | 397.0 / 521.4 | 66.1 |
+| ff, -40 C (hold case) | 770.7 | 93.2 | 745.1 / 744.4 | 1.807 / 0.022 | 280.8 / 307.0 | 91.0 |
+| ff, 105 C | 751.6 | 99.2 | 760.9 / 756.5 | 1.765 / 0.024 | 275.0 / 312.0 | 81.1 |
+
+With the select pinned by force, the delay bench on the same extraction gives 852.6 ps (-40 C) and 840.1 ps
+(105 C) from the clock edge to d at ss (latched_decision_delay_ps of `signoff sim signoff/imaro.toml delay
+--corner ss`, 78.7 and 72.0 CPU seconds), against 1,184.8 and 1,125.6 ps with the select moving in the decision
+bench. The delay bench used to stop on the extraction, because it probed the strongarms' outputs as
+v(X.xsap.rp) where the flat netlist has v(X.xsap_rp). It now takes the names from spice.dfe_phase_extracted.
+
+The least high q at ss is not the droop of the design review's D4. With 20 mV at the slicers, q of a one crosses
+half supply 470 to 500 ps after the edge (ss, -40 C), and ck falls 520 ps after it, so q is still rising when the
+retiming latch opens. The least high level after q has settled is 1.42 V at ss, -40 C, where m is charged from q
+about 890 ps after the edge. In the R1 pattern (h0 = 140 mV) the least high q is 1.47 to 1.50 V at ss, read as
+the latch opens.
+
+The first version of the margins took both d's moves at half supply. At ff, -40 C it gave 139.7 ps of hold,
+while d leaves its band 93.2 ps after the master has shut. The band is used because a d that has started to move
+while the master closes already pulls the stored level.
+
+The planted fault tests/faults/dfe_latch_phase.patch (the retiming latch transparent while ck is high) was run
+in a copy of the project with its own extraction. At tt (-40 C, 27 C, 105 C) it lost no bit at the capture: d
+carries each bit one period late and the next decision reaches m too late to pass the latch before it closes,
+so the demux still takes the right value, but d is outside its band at a capture (setup 0 ps) and moves
+22.6 to 25.5 ps before the master has shut. At ff it lost 16 bits at -40 C (3 in the delay section, 7 in the R1
+pattern, 6 in the hold case) and 1 in the R1 pattern at 105 C, so r1_pattern_errors still catches it at ff
+(decision bench runs on the copy, extracted).
+
 ### dac bench ran the machine out of memory
 
 In the first clean-clone run of the test command the dac bench failed at tt, ss and ff with ngspice killed (exit -9).
