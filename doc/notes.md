@@ -786,6 +786,17 @@ With the select pinned by force, the delay bench on the same extraction gives 85
 --corner ss`, 78.7 and 72.0 CPU seconds), against 1,184.8 and 1,125.6 ps with the select moving in the decision
 bench. The delay bench used to stop on the extraction, because it probed the strongarms' outputs as
 v(X.xsap.rp) where the flat netlist has v(X.xsap_rp). It now takes the names from spice.dfe_phase_extracted.
+On the extraction it gives a mux delay (decision_delay_ps) of 410.0 and 408.8 ps at tt and 313.5 and 329.7 ps
+at ff (-40 C and 105 C), and 563.4 and 546.7 ps at ss, so the 400 ps design target of the row
+decision_delay_schematic_ps is missed at tt and ss once the extraction is configured (delay bench runs at tt, ss
+and ff, extracted). No strongarm saw both outputs low in one cycle in these runs.
+
+On the schematic (`signoff sim signoff/imaro.toml decision --corner CORNER --schematic`) the decision bench lost
+no bit at tt and ff, with 814.6 and 800.4 ps of setup and 60.7 and 69.4 ps of hold at tt (-40 C and 105 C), and
+847.1 and 831.5 ps of setup and 48.5 and 55.5 ps of hold at ff. The schematic's retiming latch and d driver
+pass the next bit sooner than the drawn block's, so the capture_hold row (50 ps at ff, -40 C) is missed on the
+schematic by 1.5 ps and met on the extraction with 93.2 ps. Clock to d with the select moving is 701.4 ps at tt
+and 671.3 ps at ff (-40 C), and sel reaches s and sb at 90% in 171 to 175 ps at tt and 141 to 143 ps at ff.
 
 The least high q at ss is not the droop of the design review's D4. With 20 mV at the slicers, q of a one crosses
 half supply 470 to 500 ps after the edge (ss, -40 C), and ck falls 520 ps after it, so q is still rising when the
