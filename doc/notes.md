@@ -796,7 +796,8 @@ no bit at tt and ff, with 814.6 and 800.4 ps of setup and 60.7 and 69.4 ps of ho
 847.1 and 831.5 ps of setup and 48.5 and 55.5 ps of hold at ff. The schematic's retiming latch and d driver
 pass the next bit sooner than the drawn block's, so the capture_hold row (50 ps at ff, -40 C) is missed on the
 schematic by 1.5 ps and met on the extraction with 93.2 ps. Clock to d with the select moving is 701.4 ps at tt
-and 671.3 ps at ff (-40 C), and sel reaches s and sb at 90% in 171 to 175 ps at tt and 141 to 143 ps at ff.
+and 671.3 ps at ff (-40 C), and sel brings s and sb to 90% of their swing in 171 to 180 ps at tt and 141 to
+149 ps at ff.
 
 The least high q at ss is not the droop of the design review's D4. With 20 mV at the slicers, q of a one crosses
 half supply 470 to 500 ps after the edge (ss, -40 C), and ck falls 520 ps after it, so q is still rising when the
