@@ -203,7 +203,7 @@ xtc tb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pf, holds the line against
 * slicer at dlev +- h1 + off
 * Both reference lines hang from unit resistors of the kind that sets the unit current in rx_bias. The
 * common-mode drop is eight units in parallel because this slicer sinks 890 unit currents.
-xsa inp inn refp refn ck tb sp sn e vdd vss err_strongarm
+xsa inp inn refp refn ck tb sp sn q vdd vss err_strongarm
 xrc0 vdd t vss sky130_fd_pr__res_high_po_0p69 l=3.13 $ common-mode drop, eight units in parallel
 xrc1 vdd t vss sky130_fd_pr__res_high_po_0p69 l=3.13 $ common-mode drop, eight units in parallel
 xrc2 vdd t vss sky130_fd_pr__res_high_po_0p69 l=3.13 $ common-mode drop, eight units in parallel
@@ -234,6 +234,22 @@ xumh cmh ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=127 mult=127 ad=0.1
 xemh mmh dacen cmh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=127 mult=127 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, one per unit cell
 
 * inverse clock
-xckp ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the enable recharge gate
-xckn ckb ck vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives the enable recharge gate
+xckp ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=6.32 $ as in dfe_phase, sets when la can fall
+xckn ckb ck vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as in dfe_phase, sets when la can fall
+
+* retiming latch, transparent while ck is low, la = not q
+* It copies the data slicers' latch, so e is held from the same instant as d and the demux can take both
+* on the falling edge of ck.
+xtin la ckb ktn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clocked input inverter, stacked
+xtdn ktn q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clocked input inverter, stacked
+xtip la ck ktp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clocked input inverter, stacked
+xtdp ktp q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clocked input inverter, stacked
+xl1p lb la vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ storage inverter
+xl1n lb la vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ storage inverter
+xl2p lf lb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
+xl2n lf lb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
+xtfn la ck lf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ feedback gate, minimum
+xtfp la ckb lf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ feedback gate, minimum
+xdp e la vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=6.32 $ as the data slicers' d driver
+xdn e la vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the data slicers' d driver
 .ends

@@ -42,58 +42,52 @@ xword_p word_tree clk_word vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as
 xword_n word_tree clk_word 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * data sources
-* d carries prbs7 (x^7 + x^6 + 1, seed 1111111), even bits to phase a and odd bits to phase b, one
-* bit per ns each. e alternates, so every serial node in the error demuxes toggles each ns and the
-* slack around the ck500 edges can always be measured.
-* each source drives an inverter sized like the dfe_phase retiming latch output, so the pwl levels
-* are inverted. with the typical 200 ps clk_buf delay, d changes about 550 ps after its sampling
-* edge and e about 120 ps after it.
+* d carries prbs7 (x^7 + x^6 + 1, seed 1111111), even bits to phase a and odd bits to phase b, and e
+* alternates, so every serial node of the error demuxes toggles each ns. each pattern is a decision that
+* an ideal latch, transparent while its phase clock is low, passes on through a delay line and an
+* inverter sized like the retiming latch output. phase a's d and phase b's e move late, settling about
+* 1060 ps after the sampling edge, and phase b's d and phase a's e move early, about 120 ps after the
+* falling edge, so every corner sees both ends of the window in which d and e are stable.
 vpattern_a pattern_a 0 pwl
-+ 0 0 4n 0 4.05n {vdd} 10n {vdd} 10.05n 0 11n 0
-+ 11.05n {vdd} 16n {vdd} 16.05n 0 18n 0 18.05n {vdd} 22n {vdd}
-+ 22.05n 0 23n 0 23.05n {vdd} 24n {vdd} 24.05n 0 25n 0
-+ 25.05n {vdd} 28n {vdd} 28.05n 0 32n 0 32.05n {vdd} 34n {vdd}
-+ 34.05n 0 35n 0 35.05n {vdd} 38n {vdd} 38.05n 0 39n 0
-+ 39.05n {vdd} 40n {vdd} 40.05n 0 42n 0 42.05n {vdd} 44n {vdd}
-+ 44.05n 0 47n 0 47.05n {vdd} 48n {vdd} 48.05n 0 49n 0
-+ 49.05n {vdd} 50n {vdd} 50.05n 0 51n 0 51.05n {vdd} 53n {vdd}
-+ 53.05n 0 58n 0 58.05n {vdd} 59n {vdd} 59.05n 0 60n 0
-+ 60.05n {vdd} 64n {vdd} 64.05n 0 67n 0 67.05n {vdd} 70n {vdd}
-+ 70.05n 0 71n 0 71.05n {vdd} 73n {vdd} 73.05n 0 74n 0
-+ 74.05n {vdd} 76n {vdd} 76.05n 0 78n 0 78.05n {vdd} 79n {vdd}
-+ 79.05n 0
-+ td=1.22n
++ 0 {vdd} 5n {vdd} 5.05n 0 11n 0 11.05n {vdd} 12n {vdd} 12.05n 0 17n 0 17.05n {vdd} 19n {vdd}
++ 19.05n 0 23n 0 23.05n {vdd} 24n {vdd} 24.05n 0 25n 0 25.05n {vdd} 26n {vdd} 26.05n 0 29n 0
++ 29.05n {vdd} 33n {vdd} 33.05n 0 35n 0 35.05n {vdd} 36n {vdd} 36.05n 0 39n 0 39.05n {vdd} 40n {vdd}
++ 40.05n 0 41n 0 41.05n {vdd} 43n {vdd} 43.05n 0 45n 0 45.05n {vdd} 48n {vdd} 48.05n 0 49n 0
++ 49.05n {vdd} 50n {vdd} 50.05n 0 51n 0 51.05n {vdd} 52n {vdd} 52.05n 0 54n 0 54.05n {vdd} 59n {vdd}
++ 59.05n 0 60n 0 60.05n {vdd} 61n {vdd} 61.05n 0 65n 0 65.05n {vdd}
 vpattern_b pattern_b 0 pwl
-+ 0 0 3n 0 3.05n {vdd} 6n {vdd} 6.05n 0 7n 0
-+ 7.05n {vdd} 9n {vdd} 9.05n 0 10n 0 10.05n {vdd} 12n {vdd}
-+ 12.05n 0 14n 0 14.05n {vdd} 15n {vdd} 15.05n 0 17n 0
-+ 17.05n {vdd} 18n {vdd} 18.05n 0 19n 0 19.05n {vdd} 20n {vdd}
-+ 20.05n 0 22n 0 22.05n {vdd} 23n {vdd} 23.05n 0 27n 0
-+ 27.05n {vdd} 28n {vdd} 28.05n 0 30n 0 30.05n {vdd} 33n {vdd}
-+ 33.05n 0 35n 0 35.05n {vdd} 36n {vdd} 36.05n 0 37n 0
-+ 37.05n {vdd} 39n {vdd} 39.05n 0 40n 0 40.05n {vdd} 41n {vdd}
-+ 41.05n 0 44n 0 44.05n {vdd} 45n {vdd} 45.05n 0 48n 0
-+ 48.05n {vdd} 50n {vdd} 50.05n 0 52n 0 52.05n {vdd} 54n {vdd}
-+ 54.05n 0 55n 0 55.05n {vdd} 56n {vdd} 56.05n 0 57n 0
-+ 57.05n {vdd} 58n {vdd} 58.05n 0 59n 0 59.05n {vdd} 60n {vdd}
-+ 60.05n 0 67n 0 67.05n {vdd} 73n {vdd} 73.05n 0 74n 0
-+ 74.05n {vdd} 79n {vdd} 79.05n 0
-+ td=1.72n
-vpattern_ea pattern_ea 0 pulse({vdd} 0 1.795n 50p 50p 950p 2n)
-vpattern_eb pattern_eb 0 pulse({vdd} 0 1.295n 50p 50p 950p 2n)
-
-xdrive_da_p d_a pattern_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdrive_da_n d_a pattern_a 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdrive_db_p d_b pattern_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdrive_db_n d_b pattern_b 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdrive_ea_p e_a pattern_ea vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdrive_ea_n e_a pattern_ea 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdrive_eb_p e_b pattern_eb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdrive_eb_n e_b pattern_eb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-cw_d_a d_a 0 10f $ wire load estimate
-cw_d_b d_b 0 10f $ wire load estimate
-cw_e_a e_a 0 10f $ wire load estimate
-cw_e_b e_b 0 10f $ wire load estimate
++ 0 {vdd} 4.5n {vdd} 4.55n 0 7.5n 0 7.55n {vdd} 8.5n {vdd} 8.55n 0 10.5n 0 10.55n {vdd} 11.5n {vdd}
++ 11.55n 0 13.5n 0 13.55n {vdd} 15.5n {vdd} 15.55n 0 16.5n 0 16.55n {vdd} 18.5n {vdd} 18.55n 0
++ 19.5n 0 19.55n {vdd} 20.5n {vdd} 20.55n 0 21.5n 0 21.55n {vdd} 23.5n {vdd} 23.55n 0 24.5n 0
++ 24.55n {vdd} 28.5n {vdd} 28.55n 0 29.5n 0 29.55n {vdd} 31.5n {vdd} 31.55n 0 34.5n 0 34.55n {vdd}
++ 36.5n {vdd} 36.55n 0 37.5n 0 37.55n {vdd} 38.5n {vdd} 38.55n 0 40.5n 0 40.55n {vdd} 41.5n {vdd}
++ 41.55n 0 42.5n 0 42.55n {vdd} 45.5n {vdd} 45.55n 0 46.5n 0 46.55n {vdd} 49.5n {vdd} 49.55n 0
++ 51.5n 0 51.55n {vdd} 53.5n {vdd} 53.55n 0 55.5n 0 55.55n {vdd} 56.5n {vdd} 56.55n 0 57.5n 0
++ 57.55n {vdd} 58.5n {vdd} 58.55n 0 59.5n 0 59.55n {vdd} 60.5n {vdd} 60.55n 0 61.5n 0 61.55n {vdd}
+vpattern_ea pattern_ea 0 pulse(0 {vdd} 2n 50p 50p 950p 2n)
+vpattern_eb pattern_eb 0 pulse({vdd} 0 2.5n 50p 50p 950p 2n)
+.param late_delay = 480p
+.param early_delay = 65p
+* the ideal latch is a smooth behavioural conductance, because a switch model cut the time step to about
+* a picosecond at every clock edge and made the run three times longer
+.subckt decision_source pattern ck out vdd vss delay=0
+btrack vss held i = 1e-12*(v(pattern) - v(held))*(1 - tanh((v(ck) - v(vdd)/2)/0.05))/20p
+chold held vss 1p
+blaunch launch vss v = v(vdd) - v(held)
+tdelay launch vss late vss z0=50 td={delay} rel=10
+rterm late vss 50
+rgate late gate 2k
+xdrive_p out gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=6.32
+xdrive_n out gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends
+xsource_da pattern_a ck_a d_a vdd 0 decision_source delay={late_delay}
+xsource_ea pattern_ea ck_a e_a vdd 0 decision_source delay={early_delay}
+xsource_db pattern_b ck_b d_b vdd 0 decision_source delay={early_delay}
+xsource_eb pattern_eb ck_b e_b vdd 0 decision_source delay={late_delay}
+cw_d_a d_a 0 20f $ wire and the other phase's select, estimate
+cw_d_b d_b 0 20f $ wire and the other phase's select, estimate
+cw_e_a e_a 0 20f $ wire load estimate
+cw_e_b e_b 0 20f $ wire load estimate
 
 * demuxes, data and error of each phase
 xdemux_da d_a ck_a ck500 ck250 qda_3 qda_2 qda_1 qda_0 en_demux vdd_demux 0 demux_1to4
@@ -121,9 +115,19 @@ cw_qeb_3 qeb_3 0 10f $ wire load estimate
 .tran 10p 66n
 
 .control
-save vdd ck0 ck180 ck_a ck_b ck500 ck250 clk_word en_demux
+save vdd ck0 ck180 ck_a ck_b ck500 ck250 clk_word en_demux d_a d_b e_a e_b
 + qda_0 qda_1 qda_2 qda_3 qea_0 qea_1 qea_2 qea_3 qdb_0 qdb_1 qdb_2 qdb_3 qeb_0 qeb_1 qeb_2 qeb_3
-+ xdemux_ea.half xdemux_ea.serial xdemux_eb.serial
++ xdemux_da.ck_bar xdemux_da.serial xdemux_da.half xdemux_da.half_bar xdemux_da.first_delayed
++ xdemux_da.first_bar xdemux_da.second xdemux_da.quarter xdemux_da.quarter_bar xdemux_da.next_0
++ xdemux_da.next_1 xdemux_da.next_2 xdemux_da.next_3 xdemux_ea.ck_bar xdemux_ea.serial
++ xdemux_ea.half xdemux_ea.half_bar xdemux_ea.first_delayed xdemux_ea.first_bar xdemux_ea.second
++ xdemux_ea.quarter xdemux_ea.quarter_bar xdemux_ea.next_0 xdemux_ea.next_1 xdemux_ea.next_2
++ xdemux_ea.next_3 xdemux_db.ck_bar xdemux_db.serial xdemux_db.half xdemux_db.half_bar
++ xdemux_db.first_delayed xdemux_db.first_bar xdemux_db.second xdemux_db.quarter xdemux_db.quarter_bar
++ xdemux_db.next_0 xdemux_db.next_1 xdemux_db.next_2 xdemux_db.next_3 xdemux_eb.ck_bar
++ xdemux_eb.serial xdemux_eb.half xdemux_eb.half_bar xdemux_eb.first_delayed xdemux_eb.first_bar
++ xdemux_eb.second xdemux_eb.quarter xdemux_eb.quarter_bar xdemux_eb.next_0 xdemux_eb.next_1
++ xdemux_eb.next_2 xdemux_eb.next_3
 + vbuf_a#branch vdiv#branch vdemux#branch
 run
 
@@ -172,93 +176,12 @@ meas tran word_idle_second when v(clk_word)=$&mid rise=2 td=42n
 let clk_word_idle_period_ns = (word_idle_second - word_idle_first)*1e9
 meas tran half_rise_at when v(ck500)=$&mid rise=1 td=30n
 let search = half_rise_at - 1n
-meas tran half_launch when v(ck0)=$&mid fall=1 td=$&search
+meas tran half_launch when v(ck0)=$&mid rise=1 td=$&search
 let div_ck500_delay_ps = (half_rise_at - half_launch)*1e12
 meas tran quarter_rise_at when v(ck250)=$&mid rise=1 td=30n
-let search = quarter_rise_at - 1.25n
-meas tran quarter_launch when v(ck0)=$&mid fall=1 td=$&search
+let search = quarter_rise_at - 1n
+meas tran quarter_launch when v(ck0)=$&mid rise=1 td=$&search
 let div_ck250_delay_ps = (quarter_rise_at - quarter_launch)*1e12
-
-* crossing into ck500, slack of each serial stream around every ck500 edge
-let demux_setup_ps = 1000
-let demux_hold_ps = 1000
-let edge = 1
-let edge_at = 0
-while edge_at lt 38n
-  meas tran edge_at when xdemux_ea.half=$&mid cross=$&edge
-  let checked = (edge_at gt 20n) * (edge_at lt 38n)
-  if checked
-    let search = edge_at - 1n
-    meas tran before_a when xdemux_ea.serial=$&mid cross=1 td=$&search
-    meas tran after_a when xdemux_ea.serial=$&mid cross=1 td=$&edge_at
-    meas tran before_b when xdemux_eb.serial=$&mid cross=1 td=$&search
-    meas tran after_b when xdemux_eb.serial=$&mid cross=1 td=$&edge_at
-    let slack = (edge_at - before_a)*1e12
-    if slack lt demux_setup_ps
-      let demux_setup_ps = slack
-    end
-    let slack = (edge_at - before_b)*1e12
-    if slack lt demux_setup_ps
-      let demux_setup_ps = slack
-    end
-    let slack = (after_a - edge_at)*1e12
-    if slack lt demux_hold_ps
-      let demux_hold_ps = slack
-    end
-    let slack = (after_b - edge_at)*1e12
-    if slack lt demux_hold_ps
-      let demux_hold_ps = slack
-    end
-  end
-  let edge = edge + 1
-end
-
-* expected bits
-let prbs = vector(170)
-let n = 0
-while n lt 7
-  let prbs[n] = 1
-  let n = n + 1
-end
-while n lt 170
-  let older = prbs[n-7]
-  let newer = prbs[n-6]
-  let prbs[n] = older + newer - 2*older*newer
-  let n = n + 1
-end
-
-* word check
-* at a ck250 rising edge launched by the ck0 falling edge f (ck0 rising edges at 0.525 ns + k),
-* q_i of phase a holds the bit sampled by ck0 rising edge k = f - 5 + i, q_i of phase b the bit
-* sampled 0.5 ns after it
-let demux_errors = 0
-let demux_bits = 0
-let word = 1
-let word_at = 0
-while word_at lt 40n
-  meas tran word_at when v(ck250)=$&mid rise=$&word
-  let checked = (word_at gt 10n) * (word_at lt 40n)
-  if checked
-    let launch = floor(word_at*1e9 - 0.525 - 0.5 - 0.3)
-    let sample_at = word_at + 2n
-    let i = 0
-    while i lt 4
-      let k = launch - 5 + i
-      let even = prbs[2*k]
-      let odd = prbs[2*k + 1]
-      let alternate = k - 2*floor(k/2)
-      meas tran level_da find v(qda_$&i) at=$&sample_at
-      meas tran level_db find v(qdb_$&i) at=$&sample_at
-      meas tran level_ea find v(qea_$&i) at=$&sample_at
-      meas tran level_eb find v(qeb_$&i) at=$&sample_at
-      let demux_errors = demux_errors + abs((level_da gt mid) - even) + abs((level_db gt mid) - odd)
-      let demux_errors = demux_errors + abs((level_ea gt mid) - alternate) + abs((level_eb gt mid) - 1 + alternate)
-      let demux_bits = demux_bits + 4
-      let i = i + 1
-    end
-  end
-  let word = word + 1
-end
 
 * en_demux = 0: q held, ck500 and ck250 parked low
 let demux_hold_swing_mv = 0
@@ -283,7 +206,8 @@ let ck_a_parked_mv = ck_a_parked*1e3
 let ck_a_min_high_ps = 1e6
 let pulse = 1
 let rise_at = 0
-while rise_at lt 64n
+let going = 1
+while going
   meas tran rise_at when v(ck_a)=$&low rise=$&pulse td=36n
   meas tran fall_at when v(ck_a)=$&low fall=1 td=$&rise_at
   let width = (fall_at - rise_at)*1e12
@@ -291,11 +215,13 @@ while rise_at lt 64n
     let ck_a_min_high_ps = width
   end
   let pulse = pulse + 1
+  let going = (rise_at lt 64n) * (pulse lt 60)
 end
 let ck500_min_high_ps = 1e6
 let pulse = 1
 let rise_at = 0
-while rise_at lt 62n
+let going = 1
+while going
   meas tran rise_at when v(ck500)=$&low rise=$&pulse td=36n
   meas tran fall_at when v(ck500)=$&low fall=1 td=$&rise_at
   let width = (fall_at - rise_at)*1e12
@@ -303,11 +229,13 @@ while rise_at lt 62n
     let ck500_min_high_ps = width
   end
   let pulse = pulse + 1
+  let going = (rise_at lt 62n) * (pulse lt 60)
 end
 let ck250_min_high_ps = 1e6
 let pulse = 1
 let rise_at = 0
-while rise_at lt 59n
+let going = 1
+while going
   meas tran rise_at when v(ck250)=$&low rise=$&pulse td=36n
   meas tran fall_at when v(ck250)=$&low fall=1 td=$&rise_at
   let width = (fall_at - rise_at)*1e12
@@ -315,12 +243,14 @@ while rise_at lt 59n
     let ck250_min_high_ps = width
   end
   let pulse = pulse + 1
+  let going = (rise_at lt 59n) * (pulse lt 60)
 end
 
-echo demux_errors = $&demux_errors
-echo demux_bits = $&demux_bits
-echo demux_setup_ps = $&demux_setup_ps
-echo demux_hold_ps = $&demux_hold_ps
+* waveforms for the word and margin checks of clocking_post.py
+set wr_singlescale
+set wr_vecnames
+wrdata clocking.txt ck_a ck_b ck500 ck250 d_a d_b e_a e_b qda_0 qda_1 qda_2 qda_3 qdb_0 qdb_1 qdb_2 qdb_3 qea_0 qea_1 qea_2 qea_3 qeb_0 qeb_1 qeb_2 qeb_3 xdemux_da.ck_bar xdemux_da.serial xdemux_da.half xdemux_da.half_bar xdemux_da.first_delayed xdemux_da.first_bar xdemux_da.second xdemux_da.quarter xdemux_da.quarter_bar xdemux_da.next_0 xdemux_da.next_1 xdemux_da.next_2 xdemux_da.next_3 xdemux_ea.ck_bar xdemux_ea.serial xdemux_ea.half xdemux_ea.half_bar xdemux_ea.first_delayed xdemux_ea.first_bar xdemux_ea.second xdemux_ea.quarter xdemux_ea.quarter_bar xdemux_ea.next_0 xdemux_ea.next_1 xdemux_ea.next_2 xdemux_ea.next_3 xdemux_db.ck_bar xdemux_db.serial xdemux_db.half xdemux_db.half_bar xdemux_db.first_delayed xdemux_db.first_bar xdemux_db.second xdemux_db.quarter xdemux_db.quarter_bar xdemux_db.next_0 xdemux_db.next_1 xdemux_db.next_2 xdemux_db.next_3 xdemux_eb.ck_bar xdemux_eb.serial xdemux_eb.half xdemux_eb.half_bar xdemux_eb.first_delayed xdemux_eb.first_bar xdemux_eb.second xdemux_eb.quarter xdemux_eb.quarter_bar xdemux_eb.next_0 xdemux_eb.next_1 xdemux_eb.next_2 xdemux_eb.next_3
+
 echo demux_hold_swing_mv = $&demux_hold_swing_mv
 echo buf_delay_ps = $&buf_delay_ps
 echo buf_skew_ps = $&buf_skew_ps
