@@ -1,17 +1,12 @@
 .subckt clk_div ck0 ck500 ck250 clk_word en_demux vdd vss
 
 * input buffer, never gated
-* four stages, so the dividers switch on the rising edge of ck0. the demuxes take their serial bits on
-* the falling edges of their phase clocks, and ck500 then falls between the phase-b and the next phase-a
-* change. the middle pair only delays ck500 towards the middle of that gap.
+* two stages, so the dividers switch on the rising edge of ck0. the demuxes take their serial bits on the
+* falling edges of their phase clocks, and ck500 then switches between the phase-b and the next phase-a change.
 xm1 ck0_bar ck0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small load on the ck0 line
 xm2 ck0_bar ck0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xm3 ck0_local ck0_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
-xm4 ck0_local ck0_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xm90 ck0_local_bar ck0_local vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
-xm91 ck0_local_bar ck0_local vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xm5 clock ck0_local_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives four divider gates
-xm6 clock ck0_local_bar vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives four divider gates
+xm5 clock ck0_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives four divider gates
+xm6 clock ck0_bar vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives four divider gates
 
 * divide by 2
 xm7 div2_p_stack div2_z vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pair, 1 ghz toggle

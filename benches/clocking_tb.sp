@@ -66,10 +66,11 @@ vpattern_b pattern_b 0 pwl
 + 57.55n {vdd} 58.5n {vdd} 58.55n 0 59.5n 0 59.55n {vdd} 60.5n {vdd} 60.55n 0 61.5n 0 61.55n {vdd}
 vpattern_ea pattern_ea 0 pulse(0 {vdd} 2n 50p 50p 950p 2n)
 vpattern_eb pattern_eb 0 pulse({vdd} 0 2.5n 50p 50p 950p 2n)
-.param late_delay = 480p
+.param late_delay = 466p
 .param early_delay = 65p
-* the ideal latch is a smooth behavioural conductance, because a switch model cut the time step to about
-* a picosecond at every clock edge and made the run three times longer
+* the ideal latch is a smooth conductance, because a switch model held the time step near a picosecond
+* and tripled the run time. the delay line needs rel=10, without which the run stopped on a time step
+* too small.
 .subckt decision_source pattern ck out vdd vss delay=0
 btrack vss held i = 1e-12*(v(pattern) - v(held))*(1 - tanh((v(ck) - v(vdd)/2)/0.05))/20p
 chold held vss 1p

@@ -240,33 +240,39 @@ The extracted figures come from `signoff run signoff/dfe_phase.toml` and from `s
 from the same benches on the schematic. signoff/imaro.toml does not carry that key yet. The decision bench lost none of the 18
 decisions of the R1 pattern at ss on the extraction, and the mux output settled within 488 ps of its edge. d
 reaches the demux up to 975 ps after its edge on the extraction at ss, and the lane at ss on the extracted block
-makes 13 errors in 254 bits (doc/notes.md), against none at tt. The demux captures d at the next rising edge of
-its phase clock, so d must settle earlier, or the capture move later, before the key goes in.
+makes 13 errors in 254 bits (doc/notes.md), against none at tt. The demux now captures d on the falling edge of
+its phase clock (see Clocking). The lane on the extracted block has not been rerun since.
 
 ## Clocking
 
 clk_buf is a NAND gate and three inverters for one phase, with en retimed by a flop on the falling edge of ckin.
-clk_div has its own three-inverter buffer on ck0, which is never gated, and TSPC dividers on the falling edge of ck0
+clk_div has its own two-inverter buffer on ck0, which is never gated, and TSPC dividers on the rising edge of ck0
 for ck500, ck250 and clk_word. en_demux parks ck500 and ck250 low while the dividers and clk_word keep running.
-demux_1to4 captures d on the rising edge of its own phase clock and retimes four bits to the rising edge of ck250.
-After a ck250 edge launched by the ck0 falling edge F, phase A's q_i holds the bit sampled at F - 5.5 ns + i ns and
-phase B's q_i the bit sampled at F - 5 ns + i ns, so rx_data_0 to rx_data_7 are consecutive bits.
+demux_1to4 captures d on the falling edge of its own phase clock, half a period after the retiming latch of
+dfe_phase or err_slicer has closed, and retimes four bits to the rising edge of ck250. After a ck250 edge launched
+by the ck0 rising edge R, phase A's q_i holds the bit sampled at the ck0 edge R - 6 ns + i ns and phase B's q_i
+the bit sampled at the ck180 edge R - 5.5 ns + i ns, so rx_data_0 to rx_data_7 are consecutive bits.
 
-The figures come from clocking_tb (`signoff sim signoff/imaro.toml clocking_tb`, schematic) with about 200 fF of
-estimated slicer clock load on each clk_buf.
+The figures come from clocking_tb (`signoff sim signoff/imaro.toml clocking_tb --corner CORNER`, schematic) with
+about 200 fF of estimated slicer clock load on each clk_buf. Its d and e come from ideal latches on the buffered
+phase clocks, settling 1,060 ps after the sampling edge or moving 120 ps after the falling edge.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | clk_buf delay (ps) | 200 | 253 | 159 |
 | clk_buf output rise, 20 to 80% (ps) | 47 | 56 | 38 |
 | one clk_buf with its load (mW) | 1.67 | 1.53 | 1.83 |
-| clk_div, running / en_demux = 0 (mW) | 0.32 / 0.14 | 0.29 / 0.13 | 0.35 / 0.15 |
+| clk_div, running / en_demux = 0 (mW) | 0.31 / 0.13 | 0.29 / 0.12 | 0.34 / 0.14 |
+| ck0 rising edge to ck500 (ps) | 429 | 564 | 343 |
 | one demux_1to4 (mW) | 0.11 | 0.10 | 0.12 |
-| least demux slack at the ck500 edges (ps) | 236 | 151 | 190 |
-| demux errors over 128 bits | 0 | 0 | 0 |
+| least capture setup / hold (ps) | 456.6 / 92.0 | 453.8 / 91.6 | 461.1 / 90.7 |
+| least setup / hold at the ck500 edges (ps) | 122.7 / 126.7 | 154.3 / 179.6 | 97.9 / 92.6 |
+| least setup / hold at the ck250 edges (ps) | 1014.7 / 94.2 | 1017.2 / 148.3 | 1017.3 / 58.9 |
+| bits out of order in the words | 0 of 96 | 0 of 96 | 0 of 96 |
 
-The dividers have no reset. From arbitrary start states they divide correctly from the first falling edge of ck0,
-but one shortened pulse can appear before it, so the logic must stay in reset over the first word clocks.
+The dividers have no reset. Started from arbitrary states (with the earlier three-inverter buffer), they divided
+correctly from the first clock edge on, but one shortened pulse can appear before it, so the logic must stay in
+reset over the first word clocks.
 
 ## Logic
 

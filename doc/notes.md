@@ -899,7 +899,52 @@ In the first netlists of clk_buf and clk_div the clocked keeper PMOS had its gat
 
 ### Demux pairs swapped with the dividers on the rising edge of ck0
 
-With the TSPC dividers clocked on the rising edge of ck0, ck500 switched 460 ps after that edge, and the phase-A serial stream inside the demux changed about 280 ps after it. Each ck500 edge then saw the newest phase-A bit but the previous phase-B bit, so phase B ran one bit ahead of phase A in every word (rx_data_1 older than rx_data_0), and the slack to the phase-A change was only about 180 ps. The cause is that all the delays involved are a few gate delays after a ck0 edge. The divider input buffer now has three inverters, so the dividers run on the falling edge of ck0 and every ck500 edge falls between the phase-B change and the next phase-A change. Words are in order, and clocking_tb measures 236 ps setup and 241 ps hold slack at tt (151 ps least, at ss).
+With the TSPC dividers clocked on the rising edge of ck0, ck500 switched 460 ps after that edge, and the phase-A serial stream inside the demux changed about 280 ps after it. Each ck500 edge then saw the newest phase-A bit but the previous phase-B bit, so phase B ran one bit ahead of phase A in every word (rx_data_1 older than rx_data_0), and the slack to the phase-A change was only about 180 ps. The cause is that all the delays involved are a few gate delays after a ck0 edge. The divider input buffer was given three inverters, so the dividers ran on the falling edge of ck0 and every ck500 edge fell between the phase-B change and the next phase-A change. Words were in order, and clocking_tb measured 236 ps setup and 241 ps hold slack at tt (151 ps least, at ss). That held while the demux captured d on the rising edge. Since the capture moved to the falling edge (below), the buffer has two inverters again.
+
+### Capture of d on the falling edge
+
+On the extracted dfe_phase at ss, d settles up to about 1,060 ps after its sampling edge, and the demux took it on the rising edge at 1,000 ps, the same edge that closes the retiming latch. The lane at ss on that extraction lost 13 of 254 bits, 12 of them ones read as zeros. The capture flop of demux_1to4 now takes d on the falling edge of its own phase clock (master transparent while ck is high), half a period after the retiming latch has closed. d is then stable from its settling to the latch opening again plus the latch delay, at least 120 ps after the falling edge at ff.
+
+The serial bit of each phase now changes a capture delay after the falling edge of its own clock, so the phase-B change comes half a period after the phase-A change of the same pair. clk_div's input buffer has two inverters, so the dividers switch on the rising edge of ck0 and every ck500 edge falls after the phase-B change and before the next phase-A change. The words are in order at every corner (table below).
+
+### Error slicer without a retiming latch
+
+err_slicer drove e straight from its SR latch, so e changed inside the high half of its clock, a few hundred picoseconds after the sampling edge. A falling-edge capture would have taken beside each d the error decision of the next sampling edge, one decision late. err_slicer now carries a copy of dfe_phase's retiming latch and d driver between its SR latch and e, with its inverse clock sized like dfe_phase's, so e is held over the same interval as d. The StrongARM, its clock and the port list are unchanged, so the error slicers still sample at the same instant as the data slicers.
+
+The lane bench at tt (`signoff sim signoff/imaro.toml lane --corner tt`, schematic dfe_phase) checks the polarity and the training with the latch in place. Its run on this design had not finished when this note was written.
+
+### Demux align latch hold
+
+The align latch, which moves the first bit of a pair to the falling edge of ck500, closes on the same ck500 edge that moves first_early. Its hold was 46.4 ps at ff (clocking_tb, schematic), under the 50 ps that every demux latch must keep. Two minimum inverters now delay its input, and the hold is 92.6 ps at ff.
+
+### Divider buffer with four inverters
+
+With the two-inverter buffer, the least ck500 margins were the second stage's setup at ff (97.9 ps) and the first stage's hold at ss (184.9 ps). To centre the edge, a pair of minimum inverters was added to the buffer. The pair delayed ck500 by about 41 ps at ff but by about 100 ps at ss, so the first stage's hold at ss fell to 82.9 ps while the second stage's setup at ff rose only to 139.4 ps (clocking_tb, schematic). The least margin was then smaller than before, and the buffer went back to two inverters.
+
+### Clocking bench on the new capture timing
+
+clocking_tb drives d and e of both phases from ideal latches that are transparent while their own buffered phase clock is low. Each latch passes a pattern bit through a delay line and an inverter sized like the retiming latch output. Phase A's d and phase B's e settle late, about 1,060 ps after their sampling edge, and phase B's d and phase A's e move early, about 120 ps after the falling edge. Every corner therefore sees both ends of the interval in which d and e are stable, and every demux sees both a late and an early source on one of the two phases.
+
+clocking_post.py reads the waveforms and prints, for each latch of the demuxes, the least setup from the input's last change to the first gate of the latch turning off, and the least hold from the last gate turning off to the input's next change, over every closing edge between 12 and 40 ns in all four demuxes. Both are taken at half supply. The words are compared with the PRBS7 stream at the best latency, and the error words at the same latency, so an order error in any demux counts. A stage whose inputs never change near a closing edge, a missing waveform or an undecided output level stops the script without figures.
+
+The first version of the ideal latch was a switch model. It held the time step near a picosecond (50,451 points over the 66 ns run) and took 8.5 CPU minutes at tt. The latch is now a smooth behavioural conductance. With it, the lossless delay line stopped the run at 2.26 ns on a time step too small until it was given rel=10. In that failed run the loops that look for runt pulses never ended, because a failed measure keeps its old value, so those loops now stop after 60 pulses.
+
+Run `signoff sim signoff/imaro.toml clocking_tb --corner CORNER` (schematic) gives:
+
+| Stage | tt setup / hold (ps) | ss setup / hold (ps) | ff setup / hold (ps) |
+|---|---|---|---|
+| capture flop, falling edge of the phase clock | 456.6 / 92.0 | 453.8 / 91.6 | 461.1 / 90.7 |
+| first bit, rising edge of ck500 | 166.7 / 274.4 | 220.4 / 184.9 | 130.1 / 322.1 |
+| second bit, falling edge of ck500 | 122.7 / 325.9 | 154.3 / 262.5 | 97.9 / 364.2 |
+| align latch | 1811.2 / 126.7 | 1738.2 / 179.6 | 1861.1 / 92.6 |
+| older-pair latches, falling edge of ck250 | 1058.0 / 825.4 | 1056.0 / 777.1 | 1059.8 / 859.4 |
+| output flops, rising edge of ck250 | 1014.7 / 94.2 | 1017.2 / 148.3 | 1017.3 / 58.9 |
+
+The words held no bit out of order in 96 at any corner. The early sources moved 128.2, 136.1 and 120.6 ps after their falling edge and the late ones settled 1,056.3, 1,060.0 and 1,052.9 ps after their sampling edge (tt, ss, ff). The capture setup is set by the late sources by construction. It shows where the capture edge lies in the plan's window for d, not how much setup the flop needs. The bench took 109, 113 and 107 CPU seconds at tt, ss and ff (user time of `signoff sim`, post script included).
+
+### Capture flop on the wrong edge
+
+tests/faults/demux_capture_edge.patch swaps the clocks of the capture flop back to the rising edge. On a copy of the tree with the patch applied, `signoff sim signoff/imaro.toml clocking_tb --corner tt` (schematic) put 48 of 96 bits out of order, so demux_word_order fails, while every margin row still passed. The margins are read around the edges that each latch is meant to use, so a latch on the wrong sense shows only in the word check.
 
 ### Testbench comparisons parsed as redirection
 
@@ -911,7 +956,7 @@ The word loop ran one ck250 edge past the end of the data window, into the inter
 
 ### Time step and run time
 
-`.tran 2p` caps the ngspice time step at 2 ps, which made the bench about four times slower than `.tran 10p`. At 10 ps the bench takes about 3.5 CPU minutes a corner. A 20 ps step shifted the measured rise time by about 2 ps and was not used.
+`.tran 2p` caps the ngspice time step at 2 ps, which made the bench about four times slower than `.tran 10p`. At 10 ps the bench took about 3.5 CPU minutes a corner with its PWL sources, and takes about 110 CPU seconds with the ideal latches. A 20 ps step shifted the measured rise time by about 2 ps and was not used.
 
 ### Divider start-up
 
