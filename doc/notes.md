@@ -911,7 +911,7 @@ The serial bit of each phase now changes a capture delay after the falling edge 
 
 err_slicer drove e straight from its SR latch, so e changed inside the high half of its clock, a few hundred picoseconds after the sampling edge. A falling-edge capture would have taken beside each d the error decision of the next sampling edge, one decision late. err_slicer now carries a copy of dfe_phase's retiming latch and d driver between its SR latch and e, with its inverse clock sized like dfe_phase's, so e is held over the same interval as d. The StrongARM, its clock and the port list are unchanged, so the error slicers still sample at the same instant as the data slicers.
 
-The lane bench at tt (`signoff sim signoff/imaro.toml lane --corner tt`, schematic dfe_phase) checks the polarity and the training with the latch in place. Its run on this design had not finished when this note was written.
+The lane bench at tt (`signoff sim signoff/imaro.toml lane --corner tt`, schematic, dfe_phase included) was run on this design. It gave 0 bit errors in 254 compared bits and 0 error-slicer mismatches in 191 judged decisions after training, with dlev at code 68. Its clock deck put the sampling instant of the error slicer 51.3 ps after the buffered edge, the same as the data slicer's. The run took 633 CPU seconds, 344 of them in the whole-lane deck. The dac bench, whose error-slicer tracker reads e from 0.82 ns after the edge, was not rerun with the latch.
 
 ### Demux align latch hold
 
