@@ -911,7 +911,7 @@ The serial bit of each phase now changes a capture delay after the falling edge 
 
 err_slicer drove e straight from its SR latch, so e changed inside the high half of its clock, a few hundred picoseconds after the sampling edge. A falling-edge capture would have taken beside each d the error decision of the next sampling edge, one decision late. err_slicer now carries a copy of dfe_phase's retiming latch and d driver between its SR latch and e, with its inverse clock sized like dfe_phase's, so e is held over the same interval as d. The StrongARM, its clock and the port list are unchanged, so the error slicers still sample at the same instant as the data slicers.
 
-The lane bench at tt (`signoff sim signoff/imaro.toml lane --corner tt`, schematic, dfe_phase included) was run on this design. It gave 0 bit errors in 254 compared bits and 0 error-slicer mismatches in 191 judged decisions after training, with dlev at code 68. Its clock deck put the sampling instant of the error slicer 51.3 ps after the buffered edge, the same as the data slicer's. The run took 633 CPU seconds, 344 of them in the whole-lane deck. The dac bench, whose error-slicer tracker reads e from 0.82 ns after the edge, was not rerun with the latch.
+The lane bench at tt (`signoff sim signoff/imaro.toml lane --corner tt`, schematic, dfe_phase included) was run on this design. It gave 0 bit errors in 254 compared bits and 0 error-slicer mismatches in 191 judged decisions after training, with dlev at code 68. Its clock deck put the sampling instant of the error slicer 51.3 ps after the buffered edge, the same as the data slicer's. The run took 633 CPU seconds, 344 of them in the whole-lane deck. The delay bench at ss (`signoff sim signoff/imaro.toml delay --corner ss`, schematic) gave 0 double-low latch cycles, 334.5 and 345.6 ps of decision delay at -40 and 105 C (333.6 and 344.0 ps before, in the same bench), and an error decision delay of 713.6 and 697.5 ps, within 3 ps of the data slicer's latched decision delay, so e now leaves its latch together with d. The dac bench at tt (`signoff sim signoff/imaro.toml dac --corner tt`, schematic), whose error-slicer tracker reads e from 0.82 ns after the edge, runs with the latch in place. It gave error slicer A a linearity of 16.9 steps and a threshold memory of 0.55 steps, against 15.1 and 0.51 steps in signoff/pending from before the latch, and both rows stay pending. Whether the latch's load on q or the search itself moved these figures was not examined.
 
 ### Demux align latch hold
 
@@ -923,7 +923,7 @@ With the two-inverter buffer, the least ck500 margins were the second stage's se
 
 ### Clocking bench on the new capture timing
 
-clocking_tb drives d and e of both phases from ideal latches that are transparent while their own buffered phase clock is low. Each latch passes a pattern bit through a delay line and an inverter sized like the retiming latch output. Phase A's d and phase B's e settle late, about 1,060 ps after their sampling edge, and phase B's d and phase A's e move early, about 120 ps after the falling edge. Every corner therefore sees both ends of the interval in which d and e are stable, and every demux sees both a late and an early source on one of the two phases.
+clocking_tb drives d and e of both phases from ideal latches that are transparent while their own buffered phase clock is low. Each latch passes a pattern bit through a delay line and an inverter sized like the retiming latch output. Phase A's d and phase B's e settle late, about 1,060 ps after their sampling edge, and phase B's d and phase A's e move early, about 120 ps after the falling edge. Every corner therefore sees both ends of the interval in which d and e are stable, and each phase and each kind of demux (data and error) gets one late and one early source.
 
 clocking_post.py reads the waveforms and prints, for each latch of the demuxes, the least setup from the input's last change to the first gate of the latch turning off, and the least hold from the last gate turning off to the input's next change, over every closing edge between 12 and 40 ns in all four demuxes. Both are taken at half supply. The words are compared with the PRBS7 stream at the best latency, and the error words at the same latency, so an order error in any demux counts. A stage whose inputs never change near a closing edge, a missing waveform or an undecided output level stops the script without figures.
 
