@@ -960,7 +960,7 @@ The word loop ran one ck250 edge past the end of the data window, into the inter
 
 ### Divider start-up
 
-The TSPC dividers have no reset. clk_div alone was started from all internal nodes at 0 V and from three seeded random sets of node voltages (uic, tt). In every case ck500, ck250 and clk_word divide correctly from the first falling edge of ck0 on (periods 2, 4 and 8 ns). Before that first edge, an arbitrary state can leave one shortened pulse on ck500, ck250 or clk_word (one of the random states gave a 180 ps clk_word pulse at 0.16 ns). The enable flops also power up in an arbitrary state, so ck500 and ck250 can stay parked for up to one more ck500 or ck250 period. The logic must therefore be held in reset over the first word clocks after power-up. These runs are not part of clocking_tb.
+The TSPC dividers have no reset. clk_div alone was started from all internal nodes at 0 V and from three seeded random sets of node voltages (uic, tt). In every case ck500, ck250 and clk_word divide correctly from the first falling edge of ck0 on (periods 2, 4 and 8 ns). Before that first edge, an arbitrary state can leave one shortened pulse on ck500, ck250 or clk_word (one of the random states gave a 180 ps clk_word pulse at 0.16 ns). The enable flops also power up in an arbitrary state, so ck500 and ck250 can stay parked for up to one more ck500 or ck250 period. The logic must therefore be held in reset over the first word clocks after power-up. These runs are not part of clocking_tb. They were made with the three-inverter input buffer and have not been repeated with the two-inverter one.
 
 ## Logic
 
