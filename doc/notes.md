@@ -911,7 +911,7 @@ The serial bit of each phase now changes a capture delay after the falling edge 
 
 err_slicer drove e straight from its SR latch, so e changed inside the high half of its clock, a few hundred picoseconds after the sampling edge. A falling-edge capture would have taken beside each d the error decision of the next sampling edge, one decision late. err_slicer now carries a copy of dfe_phase's retiming latch and d driver between its SR latch and e, with its inverse clock sized like dfe_phase's, so e is held over the same interval as d. The StrongARM, its clock and the port list are unchanged, so the error slicers still sample at the same instant as the data slicers.
 
-The lane bench at tt (`signoff sim signoff/imaro.toml lane --corner tt`, schematic, dfe_phase included) was run on this design. It gave 0 bit errors in 254 compared bits and 0 error-slicer mismatches in 191 judged decisions after training, with dlev at code 68. Its clock deck put the sampling instant of the error slicer 51.3 ps after the buffered edge, the same as the data slicer's. The run took 633 CPU seconds, 344 of them in the whole-lane deck. The delay bench at ss (`signoff sim signoff/imaro.toml delay --corner ss`, schematic) gave 0 double-low latch cycles, 334.5 and 345.6 ps of decision delay at -40 and 105 C (333.6 and 344.0 ps before, in the same bench), and an error decision delay of 713.6 and 697.5 ps, within 3 ps of the data slicer's latched decision delay, so e now leaves its latch together with d. The dac bench at tt (`signoff sim signoff/imaro.toml dac --corner tt`, schematic), whose error-slicer tracker reads e from 0.82 ns after the edge, runs with the latch in place. It gave error slicer A a linearity of 16.9 steps and a threshold memory of 0.55 steps, against 15.1 and 0.51 steps in signoff/pending from before the latch, and both rows stay pending. Whether the latch's load on q or the search itself moved these figures was not examined.
+The lane bench at tt (`signoff sim signoff/imaro.toml lane --corner tt`, schematic, dfe_phase included) was run on this design. It gave 0 bit errors in 254 compared bits and 0 error-slicer mismatches in 191 judged decisions after training, with dlev at code 68. Its clock deck put the sampling instant of the error slicer 51.3 ps after the buffered edge, the same as the data slicer's. The run took 633 CPU seconds, 344 of them in the whole-lane deck. The same bench at ss and ff (`--corner ss`, `--corner ff`, schematic) gave bit_errors_schematic = 0 in 254 bits at both, and 0 error-slicer mismatches in 201 and 196 judged decisions (642 and 837 CPU seconds). The delay bench at ss (`signoff sim signoff/imaro.toml delay --corner ss`, schematic) gave 0 double-low latch cycles, 334.5 and 345.6 ps of decision delay at -40 and 105 C (333.6 and 344.0 ps before, in the same bench), and an error decision delay of 713.6 and 697.5 ps, within 3 ps of the data slicer's latched decision delay, so e now leaves its latch together with d. The dac bench at tt (`signoff sim signoff/imaro.toml dac --corner tt`, schematic), whose error-slicer tracker reads e from 0.82 ns after the edge, runs with the latch in place. It gave error slicer A a linearity of 16.9 steps and a threshold memory of 0.55 steps, against 15.1 and 0.51 steps in signoff/pending from before the latch, and both rows stay pending. Whether the latch's load on q or the search itself moved these figures was not examined.
 
 ### Demux align latch hold
 
