@@ -1,8 +1,8 @@
 .subckt clk_div ck0 ck500 ck250 clk_word en_demux vdd vss
 
 * input buffer, never gated
-* two stages, so the dividers switch on the rising edge of ck0. the demuxes capture on the falling
-* edges of their phase clocks, and this puts the ck500 edges between the bit changes of the two phases.
+* two stages, so the dividers switch on the rising edge of ck0. the demuxes take their serial bits on the
+* falling edges of their phase clocks, and ck500 then switches between the phase-b and the next phase-a change.
 xm1 ck0_bar ck0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small load on the ck0 line
 xm2 ck0_bar ck0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xm5 clock ck0_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives four divider gates
