@@ -14,13 +14,17 @@ ROOT = Path(__file__).resolve().parents[1]
 TAIL_SWITCH_W, TAIL_SOURCE_W, TAIL_SOURCE_L = 8.0, 16.0, 0.5  # xswi xswr, xcsi xcsr
 PAIR_W, REGEN_W, LOAD_W = 2.0, 1.0, 1.0  # xinp xinn xrfp xrfn, xregp xregn, xload* xrstp xrstn xeqs
 NODE_RESET_W = 2.0  # xrstsp xrstsn, two fingers of LOAD_W
-LATCH_W = {"buffer": (0.42, 0.84),  # xb*n and xb*p (nmos, pmos)
-           "second": (0.84, 1.68),  # xc*n and xc*p
-           "driver": (1.0, 2.0),  # xsdn xsbdn, xsup xsbup
-           "keeper": (0.42, 0.42)}  # xk*
-GATE_W = {"select": (0.84, 0.84),  # xf1* xf2* xg* xe*
+LATCH_W = {"buffer": (0.42, 1.68),  # xb*n and each of the two fingers of xb*p (nmos, pmos)
+           "second": (0.42, 0.84),  # xc*n and xc*p
+           "set": (1.0, 2.0),  # xsdn, xsup
+           "reset": (1.0, 2.0),  # each of the two fingers of xsbdn, xsbup
+           "keeper": (0.42, 0.42),  # xk*
+           "output": (1.0, 2.0)}  # xqn and each of the two fingers of xqn2, each of the two fingers of xqp
+GATE_W = {"force": (0.84, 0.84),  # xf1* xf2*
+          "select": (2.0, 2.0),  # xg* xe*
+          "steer": (2.0, 2.0),  # xsbn, and each of the two fingers of xsbp
           "mux": (1.0, 2.0),  # xm*
-          "inverter": (0.42, 0.84),  # xfi* xsb* xl1*
+          "inverter": (0.42, 0.84),  # xfi* xl1*
           "clock": (2.0, 2.0),  # xckn, and each of the two fingers of xckp
           "output": (2.0, 2.0),  # xdn, and each of the two fingers of xdp
           "keeper": (0.42, 0.42),  # xl2*
@@ -280,9 +284,10 @@ CROSS_Y = (round(REGEN_Y + REGEN_W + 0.3, 3), round(REGEN_Y + REGEN_W + 0.74, 3)
 RN_Y = round(REGEN_Y + REGEN_W - 0.14, 3)
 EQ_Y = round(LOAD_Y + LOAD_W + 0.95, 3)
 SUPPLY_Y = round(EQ_Y + LOAD_W + 0.6, 2)
-LATCH_X = 4.2
+LATCH_X = 7.1
 LATCH_ROWS = 7
-JOG_X = {"rp": 2.5, "rn": 3.0}
+BUFFER_X, BUFFER_ROWS = 3.2, 3
+JUMP_X = {"rpb": 6.55, "rnb": 7.0}
 
 
 def tail_strip(d, y, source, tail, bridge_below):
@@ -427,15 +432,25 @@ def pair_cell(outputs, gates, widths, p_gates=None):
     return (n, p, *widths)
 
 
-# buffers on rp and rn, second inverters, drivers of q and qb, and the keeper pair
+# buffers on rp and rn in a short row of their own beside the regeneration pair; rp arrives on row 1 and rn
+# on row 0, a row apart where they run side by side
+BUFFER_CELLS = [(["vss", (gate, 0.15), (out, 0.6)], ["vdd", (gate, 0.15), (out, 0.6), (gate, 0.15), "vdd"], *LATCH_W["buffer"])
+                for gate, out in (("rp", "rpb"), ("rn", "rnb"))]
+BUFFER_FIXED_ROWS = {"rn": 0, "rp": 1, "rnb": 1, "rpb": 2}
+
+# second inverters, drivers of ql and qb, the keeper pair and the output
 LATCH_CELLS = [
-    pair_cell(("rpb", "rnb"), ("rp", "rn"), LATCH_W["buffer"]),
     pair_cell(("rpc", "rnc"), ("rpb", "rnb"), LATCH_W["second"]),
-    pair_cell(("q", "qb"), ("rnb", "rpb"), LATCH_W["driver"], p_gates=("rpc", "rnc")),
-    pair_cell(("q", "qb"), ("qb", "q"), LATCH_W["keeper"]),
+    ([("ql", 0.6), ("rnb", 0.15), "vss"], [("ql", 0.6), ("rpc", 0.15), "vdd"], *LATCH_W["set"]),
+    ([("qb", 0.6), ("rpb", 0.15), ("vss", 0.45), ("rpb", 0.15), ("qb", 0.6)], [("qb", 0.6), ("rnc", 0.15), "vdd"],
+     *LATCH_W["reset"]),
+    pair_cell(("ql", "qb"), ("qb", "ql"), LATCH_W["keeper"]),
+    ([("q", 0.6), ("qb", 0.15), "vss", ("rnb", 0.15), ("q", 0.45), ("rnb", 0.15), "vss"],
+     [("q", 0.6), ("qb", 0.15), ("vdd", 0.45), ("qb", 0.15), ("q", 0.6)],
+     *LATCH_W["output"]),
 ]
 # a driver's nmos and pmos gates take separate heads, so their rows stand two apart
-LATCH_FIXED_ROWS = {"rpb": 0, "rnb": 1, "qb": 1, "rn": 2, "q": 2, "rp": 3, "rpc": 3, "rnc": 4}
+LATCH_FIXED_ROWS = {"ql": 0, "q": 0, "qb": 1, "rpb": 2, "rnb": 3, "rnc": 4, "rpc": 5}
 
 
 def row_base(cells, count, rail):
@@ -449,14 +464,33 @@ def latch(d, pins):
     """Buffers on rp and rn and the sr latch that they set and reset, right of the strongarm."""
     y_n = row_base(LATCH_CELLS, LATCH_ROWS, SUPPLY_Y)
     row = logic_row(d, LATCH_X, y_n, LATCH_CELLS, LATCH_ROWS, LATCH_FIXED_ROWS,
-                    {"rp": JOG_X["rp"], "rn": JOG_X["rn"], "q": ("end", 0.6)})
+                    {"rpb": JUMP_X["rpb"], "rnb": JUMP_X["rnb"], "q": ("end", 0.6)})
     if abs(row["top"] - 0.5 - SUPPLY_Y) > 1e-6:
         raise ValueError("the latch's vdd rail misses the strongarm's")
 
-    # rp and rn over from the regeneration pair
-    for net, y, start in (("rp", CROSS_Y[1], -0.44), ("rn", RN_Y, 0.44)):
-        x = JOG_X[net]
-        d.path("met2", [(start, y), (x, y), (x, row["row_y"][net])], 0.14)
+    # buffers, rp level with its line over from the regeneration pair
+    buffer_y = round(CROSS_Y[1] - BUFFER_FIXED_ROWS["rp"] * ROW_STEP - LATCH_W["buffer"][0] - 0.45, 3)
+    buffer = logic_row(d, BUFFER_X, buffer_y, BUFFER_CELLS, BUFFER_ROWS, BUFFER_FIXED_ROWS,
+                       {"rpb": JUMP_X["rpb"], "rnb": JUMP_X["rnb"]})
+    if buffer["row_y"]["rp"] != CROSS_Y[1] or buffer["x_end"] + 0.11 > JUMP_X["rpb"] + 1e-6:
+        raise ValueError("the buffer row misses rp's line or the jumps to the latch")
+    # rnb steps down on met2; rpb passes it on met1
+    x = JUMP_X["rnb"]
+    riser(d, "met2", x, row["row_y"]["rnb"], buffer["row_y"]["rnb"])
+    x = JUMP_X["rpb"]
+    for y in (row["row_y"]["rpb"], buffer["row_y"]["rpb"]):
+        via1(d, x, y, across=False)
+    riser(d, "met1", x, row["row_y"]["rpb"], buffer["row_y"]["rpb"])
+    d.path("met2", [(-0.44, CROSS_Y[1]), (buffer["pins"]["rp"][0], CROSS_Y[1])], 0.14)
+    x = buffer["pins"]["rn"][0]
+    d.path("met2", [(0.44, RN_Y), (x, RN_Y), (x, buffer["row_y"]["rn"])], 0.14)
+
+    # buffer supplies, vdd from the loads' vdd bar and vss from the latch's rail
+    d.box("met1", 1.645, buffer["top"] - 0.5, BUFFER_X, buffer["top"])
+    left = round(buffer["x_end"] + 0.05, 3)
+    d.box("met1", left, y_n - 1.05, LATCH_X, y_n - 0.55)
+    d.box("met1", left, y_n - 1.05, left + 0.25, buffer_y - 0.6)
+    d.box("nwell", 2.7, buffer["y_p"] - 0.4, BUFFER_X, buffer["top"] + 0.7)
 
     # vss rail down to the tails' rail
     right = round(row["x_end"] + 0.3, 3)
@@ -851,10 +885,10 @@ def mux_logic(d, y_n):
 MUX_ROWS = LATCH_ROWS
 CONTROL_CELLS = [
     inverter_cell("force", "forceb", *GATE_W["inverter"]),
-    nand_cell("force", "pick", "nf1", GATE_W["select"]),
+    nand_cell("force", "pick", "nf1", GATE_W["force"]),
     nand_cell("sel", "forceb", "ns1", GATE_W["select"]),
     nand_cell("ns1", "nf1", "s", GATE_W["select"]),
-    inverter_cell("s", "sb", *GATE_W["inverter"]),
+    ([("sb", 0.6), ("s", 0.15), "vss"], [("sb", 0.6), ("s", 0.15), "vdd", ("s", 0.15), ("sb", 0.6)], *GATE_W["steer"]),
     ([("ckb", 0.6), ("ck:high", 0.15), "vss"], [("ckb", 0.6), ("ck:high", 0.15), "vdd", ("ck:high", 0.15), ("ckb", 0.6)],
      *GATE_W["clock"]),
     inverter_cell("la", "lb", *GATE_W["inverter"]),
@@ -972,6 +1006,7 @@ def stack(d, x, y, top):
 ARRAY_Y = 4.0
 LINE_GAP = {"L1": 0.6, "L2": 1.45, "ib": 2.1, "en": 2.6, "vss": 3.2, "vdd": 3.9}
 SLICER_GAP = 5.0
+SLICER_OVER_H1 = 3.755
 FIXED_UNITS = {"p": 126, "n": 128}
 
 
@@ -997,9 +1032,6 @@ def build(layout):
     pins = dac[0][1]
     reach_left, reach_right = -(pins["ntap"] - 0.385), pins["tap_right"] + 0.33
     fixed_left = -(fixed["p"][1]["tap_left"] - 0.33)
-    h1_x = 1.5 + reach_left
-    off_x = h1_x + 2 * reach_right + 1.0
-    fixed_x = off_x + reach_left + 1.0 + fixed_left
     y_top = ARRAY_Y + pins["height"]
     line = {name: round(y_top + gap, 3) for name, gap in LINE_GAP.items()}
     base = round(y_top + SLICER_GAP, 3)
@@ -1018,6 +1050,10 @@ def build(layout):
     latch_right = round(latch_end + 0.3, 3)
     # the latch's q stub ends where the mux's qp and qn stubs do
     slicer_x = round(mux_width / 2 + 1.5 + latch_end, 3)
+    # the arrays follow the strongarm, so that its reference drops land beside the capacitor rises
+    h1_x = max(1.5 + reach_left, round(slicer_x - SLICER_OVER_H1, 3))
+    off_x = h1_x + 2 * reach_right + 1.0
+    fixed_x = off_x + reach_left + 1.0 + fixed_left
     control_width = row_width(CONTROL_CELLS)
     shared = {net: mux["stubs"][net] - mux_width / 2 for net in ("s", "sb", "la", "ckb")}
     shared["ck:low"] = mux["stubs"]["ck"] - mux_width / 2
