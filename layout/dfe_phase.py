@@ -21,7 +21,7 @@ LATCH_W = {"buffer": (0.42, 1.68),  # xb*n and each of the two fingers of xb*p (
            "keeper": (0.42, 0.42),  # xk*
            "output": (1.0, 2.0)}  # xqn and each of the two fingers of xqn2, each of the two fingers of xqp
 GATE_W = {"force": (0.84, 0.84),  # xf1* xf2*
-          "select": (2.0, 2.0),  # xg* xe*
+          "select": (2.0, 2.0),  # xg*n xe*n, and each of the two fingers of xg*p xe*p
           "steer": (2.0, 2.0),  # xsbn, and each of the two fingers of xsbp
           "mux": (1.0, 2.0),  # xm*
           "inverter": (0.42, 0.84),  # xfi* xl1*
@@ -432,10 +432,10 @@ def pair_cell(outputs, gates, widths, p_gates=None):
     return (n, p, *widths)
 
 
-# buffers on rp and rn in a short row of their own beside the regeneration pair; rp arrives on row 1 and rn
-# on row 0, a row apart where they run side by side
-BUFFER_CELLS = [(["vss", (gate, 0.15), (out, 0.6)], ["vdd", (gate, 0.15), (out, 0.6), (gate, 0.15), "vdd"], *LATCH_W["buffer"])
-                for gate, out in (("rp", "rpb"), ("rn", "rnb"))]
+# buffers on rp and rn in a short row beside the regeneration pair. rp arrives on its crossing line (row 1),
+# and rn runs below it and rises to row 0 only at its own gate.
+BUFFER_CELLS = [(["vss", (gate, 0.15), (out, 0.6)], ["vdd", (gate, 0.15), (out, 0.6), (gate, 0.15), "vdd"],
+                 *LATCH_W["buffer"]) for gate, out in (("rp", "rpb"), ("rn", "rnb"))]
 BUFFER_FIXED_ROWS = {"rn": 0, "rp": 1, "rnb": 1, "rpb": 2}
 
 # second inverters, drivers of ql and qb, the keeper pair and the output
@@ -474,7 +474,7 @@ def latch(d, pins):
                        {"rpb": JUMP_X["rpb"], "rnb": JUMP_X["rnb"]})
     if buffer["row_y"]["rp"] != CROSS_Y[1] or buffer["x_end"] + 0.11 > JUMP_X["rpb"] + 1e-6:
         raise ValueError("the buffer row misses rp's line or the jumps to the latch")
-    # rnb steps down on met2; rpb passes it on met1
+    # rnb steps to the latch's row on met2, rpb over it on met1
     x = JUMP_X["rnb"]
     riser(d, "met2", x, row["row_y"]["rnb"], buffer["row_y"]["rnb"])
     x = JUMP_X["rpb"]
@@ -859,8 +859,12 @@ def inverter_cell(a, y, wn, wp):
     return ([(y, 0.6), (a, 0.15), "vss"], [(y, 0.6), (a, 0.15), "vdd"], wn, wp)
 
 
-def nand_cell(top, bottom, y, widths):
-    """y = nand(top, bottom); top is the nmos next to y."""
+def nand_cell(top, bottom, y, widths, double=False):
+    """y = nand(top, bottom); top is the nmos next to y. A double nand mirrors a second stack about its vss."""
+    if double:
+        return ([(y, 0.6), (top, 0.15), None, (bottom, 0.15), ("vss", 0.45), (bottom, 0.15), None, (top, 0.15), (y, 0.6)],
+                [(y, 0.6), (top, 0.15), "vdd", (bottom, 0.15), (y, 0.45), (bottom, 0.15), "vdd", (top, 0.15), (y, 0.6)],
+                *widths)
     return ([(y, 0.6), (top, 0.15), None, (bottom, 0.15), "vss"],
             [(y, 0.6), (top, 0.15), "vdd", (bottom, 0.15), y], *widths)
 
@@ -886,8 +890,8 @@ MUX_ROWS = LATCH_ROWS
 CONTROL_CELLS = [
     inverter_cell("force", "forceb", *GATE_W["inverter"]),
     nand_cell("force", "pick", "nf1", GATE_W["force"]),
-    nand_cell("sel", "forceb", "ns1", GATE_W["select"]),
-    nand_cell("ns1", "nf1", "s", GATE_W["select"]),
+    nand_cell("sel", "forceb", "ns1", GATE_W["select"], double=True),
+    nand_cell("ns1", "nf1", "s", GATE_W["select"], double=True),
     ([("sb", 0.6), ("s", 0.15), "vss"], [("sb", 0.6), ("s", 0.15), "vdd", ("s", 0.15), ("sb", 0.6)], *GATE_W["steer"]),
     ([("ckb", 0.6), ("ck:high", 0.15), "vss"], [("ckb", 0.6), ("ck:high", 0.15), "vdd", ("ck:high", 0.15), ("ckb", 0.6)],
      *GATE_W["clock"]),

@@ -22,8 +22,10 @@ one-tap loop-unrolled DFE.
 
 ## Results
 
-Figures marked CI come from a whole clean-clone run of the test command on this tree (32.4 minutes on eight cores,
-186 CPU minutes). The others come from single-bench runs (`signoff sim`) of the same cells, as marked. Lane figures
+Figures marked CI come from a whole clean-clone run of the test command (32.4 minutes on eight cores, 186 CPU
+minutes) on the tree before dfe_phase took its output inverters, skewed buffers and wider select gates. The
+benches of the slicers, the DAC and the lane were not run again on the present dfe_phase. The others come from
+single-bench runs (`signoff sim`) of the present cells, as marked. Lane figures
 are from schematic transistors with the channel model, model figures from the model on block simulations of
 schematic transistors. signoff/imaro.toml does not give dfe_phase its layout key yet, so its benches simulate the
 schematic. The extracted figures come from runs with the key and the merged extraction given, and from
@@ -50,11 +52,11 @@ signoff/dfe_phase.toml.
 | offset_before_trim, worst / sigma of 30 samples (mV) | reported | 55.4 / 25.9 | 69.9 / 24.3 | 72.9 / 24.9 | slicer bench, schematic; tt CI, ss and ff single runs |
 | trim_range / h1_range (mV) | at least 50 / 100 | 143.7 / 291.7 | 136.7 / 275.5 | 150.9 / 308.7 | slicer bench, schematic, CI |
 | r1_pattern_errors, decisions lost in 18 | 0 | 0 | 0 | 0 (hold case also 0) | decision bench, schematic, CI |
-| decision bench, clock to selected decision for 20 mV (ps), -40 C / 105 C | | | 345.2 / 394.4 | | decision bench, schematic, CI |
-| decision_delay, the same on the extraction (ps), -40 C / 105 C | at most 700 at ss | | 575.4 / 557.7 | | decision bench, extracted dfe_phase, single run |
-| decision_delay_schematic_ps, delay deck (ps), -40 C / 105 C | at most 400 at ss | 268.9 | 334.4 / 344.6 | 205.8 | delay bench, schematic, CI |
-| latch_double_low_cycles | 0 | 0 | 0 | 0 | delay bench, schematic, CI |
-| lane bit errors on the extracted dfe_phase | | 0 | 13 | not run | lane bench, extracted dfe_phase, single runs (doc/notes.md) |
+| decision bench, clock to selected decision for 20 mV (ps), -40 C / 105 C | | | 291.5 / 347.2 | | decision bench, schematic, single run |
+| decision_delay, the same on the extraction (ps), -40 C / 105 C | at most 700 at ss | | 536.4 / 491.2 | | decision bench, extracted dfe_phase, single run |
+| decision_delay_schematic_ps, delay deck (ps), -40 C / 105 C | at most 400 at ss | 240.2 | 283.6 / 319.5 | 186.1 | delay bench, schematic, single runs |
+| latch_double_low_cycles | 0 | 0 | 0 | 0 | delay bench, schematic, single runs |
+| lane bit errors on the extracted dfe_phase | | 0 | 13 | not run | lane bench, extracted dfe_phase before the buffer row, single runs (doc/notes.md) |
 | dac_linearity_steps, worst slicer type | at most 0.5 | 15.1 | 13.4 | 40.0 or more | dac bench, schematic, CI |
 | threshold_memory_steps | at most 0.5 | 0.51 | 0.91 or more | 0.49 | dac bench, schematic, CI |
 | lane deck CPU seconds a simulated bit | | 1.37 | 1.26 | 1.95 | lane bench, CI, eight cores fully loaded |
@@ -74,9 +76,9 @@ no compliance with a standard is claimed.
 dfe_phase is drawn by layout/dfe_phase.py with KLayout's Python module. It writes build/layout/dfe_phase.gds and
 the picture below, and `make layout` then extracts the block with `signoff extract` and merges the extraction's
 parallel unit devices (layout/merge_parallel.py) into the netlist that the lane's benches simulate once signoff/imaro.toml names it. The block
-measures 148.68 x 87.75 um (13,047 um2) with 1,525 fF of wiring. `signoff run signoff/dfe_phase.toml` finds no
-violation in the kit's KLayout deck or in Magic's full rules and matches the layout to the schematic (296 devices,
-31 ports).
+measures 158.00 x 87.75 um (13,864 um2) with 1,565 fF of wiring. `signoff run signoff/dfe_phase.toml` finds no
+violation in the kit's KLayout deck or in Magic's full rules and matches the layout to the schematic (333 devices
+as netgen counts them, 31 ports).
 
 ![dfe_phase](doc/img/dfe_phase_layout.png)
 
@@ -86,10 +88,10 @@ lie upside down above the mux. Clock to selected decision for 20 mV at ss:
 
 | Run | -40 C (ps) | 105 C (ps) |
 |---|---|---|
-| phase_delay deck, schematic | 333.7 | 341.9 |
-| phase_delay deck, extracted (`signoff run signoff/dfe_phase.toml`) | 562.3 | 543.9 |
-| decision bench, schematic (`signoff sim signoff/imaro.toml decision --corner ss --schematic`) | 345.2 | 394.4 |
-| decision bench, extracted (`signoff sim signoff/imaro.toml decision --corner ss`, layout key given) | 575.4 | 557.7 |
+| phase_delay deck, schematic | 282.6 | 316.2 |
+| phase_delay deck, extracted (`signoff run signoff/dfe_phase.toml`) | 437.2 | 476.7 |
+| decision bench, schematic (`signoff sim signoff/imaro.toml decision --corner ss --schematic`) | 291.5 | 347.2 |
+| decision bench, extracted (`signoff sim signoff/imaro.toml decision --corner ss`, layout key given) | 536.4 | 491.2 |
 
 ## Sign-off
 

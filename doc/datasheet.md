@@ -222,25 +222,27 @@ figures of a whole run are in the README.
 
 ### Layout of dfe_phase
 
-layout/dfe_phase.py draws dfe_phase, 148.68 x 87.75 um (13,047 um2), with 1,525 fF of wiring capacitance in
-Magic's extraction. The DAC unit arrays carry dummies at their edges and the reference capacitors stand over the h1
-arrays. The two strongarms are mirror images, each with its input and reference pairs interleaved, and their SR
-latches face the mux in the middle. `signoff run signoff/dfe_phase.toml` finds no DRC violation (the kit's KLayout
+layout/dfe_phase.py draws dfe_phase, 158.00 x 87.75 um (13,864 um2), with 1,565 fF of wiring capacitance in
+Magic's extraction, and writes the picture below. The DAC unit arrays carry dummies at their edges and the
+reference capacitors stand over the h1 arrays. The two strongarms are mirror images, each with its input and
+reference pairs interleaved, the buffers on rp and rn in a short row beside the regeneration pair, and their SR
+latches facing the mux in the middle. `signoff run signoff/dfe_phase.toml` finds no DRC violation (the kit's KLayout
 deck and Magic's full rules) and an LVS match.
 
 ![dfe_phase](img/dfe_phase_layout.png)
 
 | Clock to selected decision, 20 mV, ss | Schematic, -40 C / 105 C (ps) | Extracted, -40 C / 105 C (ps) |
 |---|---|---|
-| phase_delay deck, d loaded by 20 fF | 333.7 / 341.9 | 562.3 / 543.9 |
-| decision bench, both phases with their demuxes | 345.2 / 394.4 | 575.4 / 557.7 |
+| phase_delay deck, d loaded by 20 fF | 282.6 / 316.2 | 437.2 / 476.7 |
+| decision bench, both phases with their demuxes | 291.5 / 347.2 | 536.4 / 491.2 |
 
 The extracted figures come from `signoff run signoff/dfe_phase.toml` and from `signoff sim signoff/imaro.toml decision
 --corner ss` with dfe_phase's layout key and its merged extraction given in signoff/imaro.toml, the schematic ones
 from the same benches on the schematic. signoff/imaro.toml does not carry that key yet. The decision bench lost none of the 18
-decisions of the R1 pattern at ss on the extraction, and the mux output settled within 488 ps of its edge. d
-reaches the demux up to 975 ps after its edge on the extraction at ss, and the lane at ss on the extracted block
-makes 13 errors in 254 bits (doc/notes.md), against none at tt. The demux captures d at the next rising edge of
+decisions of the R1 pattern at ss on the extraction, and the mux output settled within 488 ps of its edge. On the
+drawing before the buffer row, d reached the demux up to 975 ps after its edge on the extraction at ss, and the
+lane at ss on the extracted block made 13 errors in 254 bits (doc/notes.md), against none at tt; neither was run
+on the present drawing. The demux captures d at the next rising edge of
 its phase clock, so d must settle earlier, or the capture move later, before the key goes in.
 
 ## Clocking

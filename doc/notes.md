@@ -713,6 +713,89 @@ wiring still adds about 220 ps at ss. At ff the extracted block takes 328 and 34
 no decision of the R1 pattern, nor of the hold case (decision bench, extracted). The delay bench probes the
 regeneration nodes as v(X.xsap.rp), which the flat extraction names X.xsap_rp, so it stops on the drawn block.
 
+
+### Regeneration wiring and select path redrawn
+
+The strongarm's SR latch now holds ql and qb only. q, the mux input, is a static inverter from qb (xqp of 4 um in
+two fingers, xqn of 1 um), so the pass gates and m never load a latch node and q is driven in every phase of ck.
+xqn2 (2 um on rnb) pulls q down a stage before qb rises and overcomes xqp for that stage only. The buffers on rp
+and rn are skewed to a pmos of 3.36 um and an nmos of 0.42 um, because only the rise of rpb and rnb is timed and
+their fall comes in reset. The second inverters now set only ql, which is off the decision path, and are
+minimum. The select nands are two stacks of 2 um each with pmos of 4 um, and the sb inverter is 2 / 4 um.
+
+In the drawing the two buffers stand in a short row of their own between the regeneration pair and the latch,
+with three gap rows instead of the latch's seven, so their gates cross a gap of 1.8 um instead of 3.8 um. rp
+leaves the regeneration pair on the level of its crossing line and reaches its buffer without a turn, and rn
+runs 0.88 um below it and rises to its buffer only at the gate. rn carries 0.36 fF more wiring than rp, because
+its line runs on to the second buffer; the offset that this adds was not measured. The buffers' outputs continue on the latch's gap
+rows (rnb on metal 2, rpb over a metal 1 jumper). The latch grew by the output inverter and the split drivers,
+so the strongarms moved outward and the DAC arrays follow them, to keep the reference drops beside the
+capacitor rises. The block is 158.00 x 87.75 um (13,864 um2) with 1,565 fF of wiring.
+
+| Figure | Before, schematic | Before, extracted | Now, schematic | Now, extracted |
+|---|---|---|---|---|
+| phase_delay deck, ss, -40 C / 105 C (ps) | 333.7 / 341.9 | 562.3 / 543.9 | 282.6 / 316.2 | 437.2 / 476.7 |
+| decision bench delay, ss, -40 C / 105 C (ps) | 345.2 / 394.4 | 575.4 / 557.7 | 291.5 / 347.2 | 536.4 / 491.2 |
+| wiring on rp / rn of slicer p (fF) | | 3.16 / 3.28 | | 2.68 / 3.04 |
+| rp-rn coupling of each strongarm (fF) | | 1.045 | | 0.661 |
+| wiring on rpb / rnb / rpc / rnc of slicer p (fF) | | 2.75 / 2.73 / 2.14 / 1.97 | | 3.96 / 4.67 / 1.61 / 1.84 |
+| sel to s at half supply / 90%, ss, -40 C (ps) | | 252.7 / 440.2 | | 159.0 / 242.6 |
+| sel to sb at half supply / 10%, ss, -40 C (ps) | | 402.9 / 488.4 | | 218.3 / 251.2 |
+| least high / greatest low of q while ck is low, ss, -40 C (V) | | 1.527 / 0.107 | | 1.579 / 0.062 |
+
+The phase_delay figures come from `signoff run signoff/dfe_phase.toml` (Magic's extraction, capacitance only) and
+`signoff sim signoff/dfe_phase.toml phase_delay --corner ss --schematic`, the wiring from the extracted netlist
+build/extracted/dfe_phase.spice. The decision bench ran as `signoff sim signoff/imaro.toml decision --corner ss`
+on the schematic and, on the merged extraction, with a copy of that configuration that gives dfe_phase its
+layout key. The select and q figures come from a deck outside the project on the merged
+extraction: both phases cross-coupled as in rx_lane, force low, h1 code 20, a 1100 pattern with a 20 mV margin,
+so that slicer p reads 0 and slicer n reads 1 at every phase-A decision and the select turns m over every cycle.
+The half-supply and 90% times are the worst of eight select edges after sel crosses half supply, and the q levels
+are the extremes of qp and qn of phase A over every low half of its clock.
+
+The drawing passes the hold case. In the decision bench on the merged extraction at ff, the hold case and the R1
+pattern lost no decision at -40 C and 105 C, and at ss the R1 pattern lost none. In the select deck at ff,
+-40 C, m moved 324 ps after the rising edge of its own clock at the earliest, against the 80 ps of latch and mux
+delay in the architecture's timing table (s reached half supply 94.7 ps after sel there).
+
+Failures met on the way:
+
+- q from a 2 um inverter on qb still fell to 1.499 V while charging m at ss, -40 C (select deck, extraction),
+  because the select moved m while ck was low. xqp became 4 um, and q now holds 1.579 V.
+- The wider latch moved the strongarms outward, and their resistor drops met the capacitors' metal 4 rises
+  (m4.2). The arrays now keep their distance to the strongarm (SLICER_OVER_H1).
+- Two nmos heads of one net 0.44 um apart broke the poly spacing (poly.2), so a 0.45 um source now stands between
+  them. A pmos finger bridged to its shared gate above an nmos gate of another net left that nmos gate without a
+  head, which LVS found as a floating gate, so the output cell's vdd source is 0.45 um.
+- rnb first changed rows over a metal 1 jumper whose two via pads stood 0.01 um apart (m1.2, m2.2). rnb now
+  steps down on metal 2, and only rpb takes the jumper.
+
+The extracted decision path stays 1.55 times the schematic at -40 C and 1.51 times at 105 C, against the aim of
+1.2. Three changes were made in turn, and each was run on the merged extraction in a copy of the phase_delay
+deck at ss, -40 C:
+
+| Attempt | Extracted, ss, -40 C (ps) |
+|---|---|
+| select and q changes in the earlier drawing | 585.4 |
+| 1: buffers in a row of their own, rp and rn a row apart | 580.0 |
+| 2: buffers 0.84 / 1.68 um | 534.1 |
+| 3: skewed buffers, minimum second inverters, xqp 4 um | 436.1 |
+
+The schematic took 282.4 ps after attempt 3, against 356.5 ps before it (the same copy of the deck), so the
+ratio barely moved while the extracted delay fell by 150 ps. On the extraction of the earlier drawing, deleting the wiring capacitors of rp and rn gave
+498.7 ps, those of rpb, rnb, rpc and rnc 546.3 ps, those of ql, qb, qp and qn 544.3 ps and the rp-rn coupling
+alone 544.6 ps (the same copy of the deck). The coupling that is left sits in the
+cross-coupled core, where each drain's contacts and riser stand beside the other side's gate, and the buffers'
+outputs now carry the run to the latch (4 to 4.7 fF). A latch drawn against the buffer row, with its own short
+rows, is the next step.
+
+The select path misses the aim of about 100 ps. Upsizing the nands and the sb inverter to 2 um gave 184.5 and
+249.4 ps to half supply, and a second stack in each nand 159.0 and 218.3 ps, because the wiring of s, sb and ns1
+grew with the cells (9.4, 7.1 and 6.6 fF). s still takes two stages and sb three, with the select logic in the
+control row above the mux. In the decision bench at ss on the extraction, where the select moves, clock to the
+settled mux output is 536.4 ps at -40 C and 491.2 ps at 105 C, against 437.2 and 476.7 ps with the select
+pinned.
+
 ## Clocking
 
 ### Decision delay and the SR latch inputs
