@@ -727,7 +727,10 @@ In the drawing the two buffers stand in a short row of their own between the reg
 with three gap rows instead of the latch's seven, so their gates cross a gap of 1.8 um instead of 3.8 um. rp
 leaves the regeneration pair on the level of its crossing line and reaches its buffer without a turn, and rn
 runs 0.88 um below it and rises to its buffer only at the gate. rn carries 0.36 fF more wiring than rp, because
-its line runs on to the second buffer; the offset that this adds was not measured. The buffers' outputs continue on the latch's gap
+its line runs on to the second buffer. With every code at zero, a slow ramp at tt (a deck outside the project,
+0.5 mV a cycle) found both slicers deciding at -3.6 mV on the merged extraction, against +2.4 mV (slicer p) and
++1.9 mV (slicer n) on the earlier drawing and -0.1 mV on the schematic. That is about 1.6 offset steps, small
+beside the spread that the offset trim takes out. The buffers' outputs continue on the latch's gap
 rows (rnb on metal 2, rpb over a metal 1 jumper). The latch grew by the output inverter and the split drivers,
 so the strongarms moved outward and the DAC arrays follow them, to keep the reference drops beside the
 capacitor rises. The block is 158.00 x 87.75 um (13,864 um2) with 1,565 fF of wiring.
