@@ -754,7 +754,9 @@ layout key. The select and q figures come from a deck outside the project on the
 extraction: both phases cross-coupled as in rx_lane, force low, h1 code 20, a 1100 pattern with a 20 mV margin,
 so that slicer p reads 0 and slicer n reads 1 at every phase-A decision and the select turns m over every cycle.
 The half-supply and 90% times are the worst of eight select edges after sel crosses half supply, and the q levels
-are the extremes of qp and qn of phase A over every low half of its clock.
+are the extremes of qp and qn of phase A over every low half of its clock. At ss, 105 C the same deck gave 156.6
+and 210.7 ps to half supply for s and sb, and q held 1.553 V and 0.086 V, within 10% of its rails but with less
+margin than at -40 C.
 
 The drawing passes the hold case. In the decision bench on the merged extraction at ff, the hold case and the R1
 pattern lost no decision at -40 C and 105 C, and at ss the R1 pattern lost none. In the select deck at ff,
