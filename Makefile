@@ -27,7 +27,7 @@ layout: gds
 	signoff extract signoff/dfe_phase.toml dfe_phase
 	python3 layout/merge_parallel.py build/extracted/dfe_phase.spice build/extracted/dfe_phase_merged.spice
 
-signoff: gds
+signoff: layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 pending:

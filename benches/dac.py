@@ -89,7 +89,8 @@ class Tracker:
 
     @property
     def decision(self):
-        return f"{self.instance}.q{self.kind}" if self.cell == "dfe_phase" else self.output
+        # the sr latch output, ahead of the retiming latch that holds d and e until the falling edge
+        return f"{self.instance}.q{self.kind}" if self.cell == "dfe_phase" else f"{self.instance}.q"
 
     def latch_outputs(self, flat=False):
         """Probes of each StrongARM's outputs, rp with rn.

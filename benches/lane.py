@@ -39,8 +39,9 @@ AGGRESSOR_PHASES = (0.3, 0.7)
 AGGRESSOR_SEEDS = (0x1A5, 0x0C3)
 VICTIM_SEED = 0x5B
 CODE_OHMS = 1000
-# the slicer tails and reference lines start with the clock and settle in about 10 ns
-DAC_START = 16 * CLOCK_PERIOD
+# the slicer tails and reference lines start with the clock, and dfe_phase's tail bias line, which feeds
+# four tails, settles in about 20 ns on the extraction at ss
+DAC_START = 24 * CLOCK_PERIOD
 DAC_GAP = 4
 NOISE_POINTS = 10
 NOISE_BAND = (1e6, 20e9)
@@ -51,10 +52,13 @@ APERTURE_SWING = 0.2
 APERTURE_RAMP = 125e-12
 APERTURE_SPAN = (15e-12, 115e-12)
 APERTURE_STEP = 5e-12
-APERTURE_START = 10 * CLOCK_PERIOD
+APERTURE_START = DAC_START
 # the slicer bus sits at rx_gain's common-mode reference, 0.64 of vdd
 INPUT_COMMON_RATIO = 0.64
 ERROR_MARGIN = 50e-3
+# the retiming latches hold d and e from the rising edge after their sampling edge to the falling edge
+# after that, so a decision is read midway between them
+DECISION_READ = 1.25 * CLOCK_PERIOD
 PHASES = 41
 NEGLIGIBLE = 0.10
 MEAN_LIMIT = 1.0
@@ -393,9 +397,9 @@ def slicer_thresholds(waves, slicer, clock, vdd):
     """Threshold of the slicer in each window that sets one of its codes, and in the code-zero window."""
     time = waves["time"]
     edges = measure.crossings(time, waves[clock], vdd / 2, rising=True)
-    edges = edges[edges + 0.9 * CLOCK_PERIOD < time[-1]]
+    edges = edges[edges + DECISION_READ < time[-1]]
     differential = waveform.sample(time, waves[f"v({slicer}_inp)"] - waves[f"v({slicer}_inn)"], edges)
-    decisions = waveform.sample(time, waves[f"v(d{slicer})"], edges + 0.9 * CLOCK_PERIOD) > vdd / 2
+    decisions = waveform.sample(time, waves[f"v(d{slicer})"], edges + DECISION_READ) > vdd / 2
     thresholds = {}
     for index, window in enumerate(DAC_WINDOWS):
         if not window_measured(slicer, index):
@@ -560,7 +564,7 @@ def clock_supply(corner, buffer_estimate):
     edges = clock_edges[np.searchsorted(clock_edges, crossings - CLOCK_PERIOD / 2)]
     instants = []
     for output in ("v(d)", "v(e)"):
-        decisions = waveform.sample(time, waves[output], edges + 0.9 * CLOCK_PERIOD) > corner.vdd / 2
+        decisions = waveform.sample(time, waves[output], edges + DECISION_READ) > corner.vdd / 2
         try:
             instants.append(sampling_instant(crossings - edges, rising, decisions))
         except LaneError as problem:
