@@ -20,8 +20,8 @@ LATCH_W = {"buffer": (0.42, 1.68),  # xb*n and each of the two fingers of xb*p (
            "reset": (1.0, 2.0),  # each of the two fingers of xsbdn, xsbup
            "keeper": (0.42, 0.42),  # xk*
            "output": (1.0, 2.0)}  # xqn and each of the two fingers of xqn2, each of the two fingers of xqp
-GATE_W = {"force": (0.84, 0.84),  # xf1* xf2*
-          "select": (2.0, 2.0),  # xg*n xe*n, and each of the two fingers of xg*p xe*p
+GATE_W = {"force": (0.42, 0.84),  # xt2n, xt2p
+          "select": (2.0, 2.0),  # each of the two fingers of xt1n and xt1p
           "steer": (2.0, 2.0),  # xsbn, and each of the two fingers of xsbp
           "mux": (1.0, 2.0),  # xm*
           "inverter": (0.42, 0.84),  # xfi* xl1*
@@ -886,12 +886,17 @@ def mux_logic(d, y_n):
     return logic_row(d, 0.0, y_n, cells, MUX_ROWS, fixed, stubs, jumps=jumps)
 
 
+
 MUX_ROWS = LATCH_ROWS
+# the control row stands right of the centre, so that the select gates sit over the mux
+CONTROL_SHIFT = 5.5
+# heads take rows 0 to 6 only, so the eighth row is left free of them
+CONTROL_ROWS = 7
 CONTROL_CELLS = [
     inverter_cell("force", "forceb", *GATE_W["inverter"]),
-    nand_cell("force", "pick", "nf1", GATE_W["force"]),
-    nand_cell("sel", "forceb", "ns1", GATE_W["select"], double=True),
-    nand_cell("ns1", "nf1", "s", GATE_W["select"], double=True),
+    ([("s", 0.6), ("force:low", 0.15), ("pick", 0.6)], [("s", 0.6), ("forceb", 0.15), ("pick", 0.6)], *GATE_W["force"]),
+    ([("s", 0.6), ("forceb", 0.15), ("sel", 0.6), ("forceb", 0.15), ("s", 0.6)],
+     [("s", 0.6), ("force", 0.15), ("sel", 0.6), ("force", 0.15), ("s", 0.6)], *GATE_W["select"]),
     ([("sb", 0.6), ("s", 0.15), "vss"], [("sb", 0.6), ("s", 0.15), "vdd", ("s", 0.15), ("sb", 0.6)], *GATE_W["steer"]),
     ([("ckb", 0.6), ("ck:high", 0.15), "vss"], [("ckb", 0.6), ("ck:high", 0.15), "vdd", ("ck:high", 0.15), ("ckb", 0.6)],
      *GATE_W["clock"]),
@@ -915,7 +920,10 @@ def row_width(cells):
 
 def control_logic(d, stubs):
     """Select, retiming latch storage and output, clock inverter and dac enable, drawn at y = 0 to be placed upside down."""
-    return logic_row(d, 0.0, 0.0, CONTROL_CELLS, 7, {"ck:low": 0, "ckb": 2, "ck:high": 4}, stubs, well_tap=False)
+    # each transmission gate takes its nmos gate two rows below its pmos gate, so force has a low piece
+    fixed = {"ck:low": 0, "ckb": 2, "la": 4, "ck:high": 5, "force:low": 0, "forceb": 2, "force": 4}
+    return logic_row(d, 0.0, 0.0, CONTROL_CELLS, CONTROL_ROWS, fixed, stubs, well_tap=False,
+                     jumps=[("force:low", "force", 1.175)])
 
 
 def tail_bias(d, cells):
@@ -1059,16 +1067,17 @@ def build(layout):
     off_x = h1_x + 2 * reach_right + 1.0
     fixed_x = off_x + reach_left + 1.0 + fixed_left
     control_width = row_width(CONTROL_CELLS)
+    control_x = round(CONTROL_SHIFT - control_width / 2, 3)
     shared = {net: mux["stubs"][net] - mux_width / 2 for net in ("s", "sb", "la", "ckb")}
     shared["ck:low"] = mux["stubs"]["ck"] - mux_width / 2
     shared.update({"ib_dac": 6.85, "dacen": 9.0})
-    stubs = {net: round(x + control_width / 2, 3) for net, x in shared.items()}
-    stubs.update({"force": 0.1, "pick": 3.025, "sel": 4.335, "ck:high": 7.9, "d": ("end", -6.0)})
+    stubs = {net: round(x - control_x, 3) for net, x in shared.items()}
+    stubs.update({"force": 0.1, "pick": 3.025, "sel": 2.2, "ck:high": 9.3, "d": ("end", -6.0)})
     control_cell = Drawing(layout, "control")
     control = control_logic(control_cell, stubs)
     control_cell.merge_implants()
     control_y = round(base + SUPPLY_Y + control["top"], 3)
-    top.place(control_cell, -control_width / 2, control_y, mirror_y=True)
+    top.place(control_cell, control_x, control_y, mirror_y=True)
     ck_y = round(control_y + 1.6, 3)
     strongarm_cell = Drawing(layout, "strongarm")
     sa = strongarm(strongarm_cell)
@@ -1173,7 +1182,8 @@ def build(layout):
 
         # control row supply, out past the strongarm to risers onto the vss line
         outer = slicer_x + 9.2
-        v.box("met1", control_width / 2, control_y + 0.55, outer + 0.07, control_y + 1.05)
+        edge = control_x + control_width if side == "n" else -control_x
+        v.box("met1", edge, control_y + 0.55, outer + 0.07, control_y + 1.05)
         riser(v, "met1", outer, line["vss"], control_y + 0.8)
         via1(v, outer, line["vss"], across=False)
 
@@ -1222,7 +1232,7 @@ def build(layout):
     for name in ("ib", "en", "vss", "vdd"):
         top.path("met2", [(-span, line[name]), (span, line[name])], 0.4 if name in ("vss", "vdd") else 0.14)
     def at_control(net):
-        return round(control["stubs"][net] - control_width / 2, 3), round(control_y - control["row_y"][net], 3)
+        return round(control["stubs"][net] + control_x, 3), round(control_y - control["row_y"][net], 3)
 
     def at_mux(net):
         return round(mux["stubs"][net] - mux_width / 2, 3), mux["row_y"][net]
