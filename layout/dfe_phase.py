@@ -450,7 +450,7 @@ LATCH_CELLS = [
      *LATCH_W["output"]),
 ]
 # a driver's nmos and pmos gates take separate heads, so their rows stand two apart
-LATCH_FIXED_ROWS = {"ql": 0, "q": 0, "qb": 1, "rpb": 2, "rnb": 3, "rnc": 4, "rpc": 5}
+LATCH_FIXED_ROWS = {"ql": 0, "q": 0, "rpb": 1, "qb": 2, "rnb": 3, "rnc": 4, "rpc": 5}
 
 
 def row_base(cells, count, rail):
