@@ -198,14 +198,26 @@ xmen mn dacen cn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=128 mult=128 ad=0.1
 
 
 * select, force pins it to pick
-* s follows sel through a transmission gate while force is low and pick through a second one while force is
-* high. The gate stages in front of s took 159 ps to half supply after sel at ss, -40 C on the extraction.
+* The select nands are two stacks each and the sb inverter 2 / 4 um, because s, sb and ns1 carry 7 to 9 fF of
+* wiring from the control row to the mux; with 0.84 um gates s took 440 ps to 90% after sel at ss, -40 C.
 xfip forceb force vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static, minimum
 xfin forceb force vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, minimum
-xt1n s forceb sel vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=0.58 pd=6.32 ps=4.58 $ sel to s
-xt1p s force sel vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=0.58 pd=6.32 ps=4.58 $ sel to s
-xt2n s force pick vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, minimum
-xt2p s forceb pick vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static, minimum
+xf1p nf1 force vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static, minimum
+xf2p nf1 pick vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static, minimum
+xf1n nf1 force kf1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static, minimum stack
+xf2n kf1 pick vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static, minimum stack
+xg1p ns1 forceb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=0.58 pd=6.32 ps=4.58 $ sel path, sets hold delay
+xg2p ns1 sel vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=0.58 pd=6.32 ps=4.58 $ sel path, sets hold delay
+xg1n ns1 sel kg1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sel path, two stacks
+xg2n kg1 forceb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sel path, two stacks
+xg3n ns1 sel kg2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sel path, two stacks
+xg4n kg2 forceb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sel path, two stacks
+xe1p s nf1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=0.58 pd=6.32 ps=4.58 $ drives two mux gates and the sb inverter
+xe2p s ns1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=0.58 pd=6.32 ps=4.58 $ drives two mux gates and the sb inverter
+xe1n s ns1 ke1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two stacks
+xe2n ke1 nf1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two stacks
+xe3n s ns1 ke2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two stacks
+xe4n ke2 nf1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two stacks
 xsbp sb s vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=6.32 $ two pass gates
 xsbn sb s vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two pass gates
 

@@ -20,8 +20,8 @@ LATCH_W = {"buffer": (0.42, 1.68),  # xb*n and each of the two fingers of xb*p (
            "reset": (1.0, 2.0),  # each of the two fingers of xsbdn, xsbup
            "keeper": (0.42, 0.42),  # xk*
            "output": (1.0, 2.0)}  # xqn and each of the two fingers of xqn2, each of the two fingers of xqp
-GATE_W = {"force": (0.42, 0.84),  # xt2n, xt2p
-          "select": (2.0, 2.0),  # each of the two fingers of xt1n and xt1p
+GATE_W = {"force": (0.84, 0.84),  # xf1* xf2*
+          "select": (2.0, 2.0),  # xg*n xe*n, and each of the two fingers of xg*p xe*p
           "steer": (2.0, 2.0),  # xsbn, and each of the two fingers of xsbp
           "mux": (1.0, 2.0),  # xm*
           "inverter": (0.42, 0.84),  # xfi* xl1*
@@ -889,14 +889,14 @@ def mux_logic(d, y_n):
 
 MUX_ROWS = LATCH_ROWS
 # the control row stands right of the centre, so that the select gates sit over the mux
-CONTROL_SHIFT = 5.5
+CONTROL_SHIFT = 3.3
 # heads take rows 0 to 6 only, so the eighth row is left free of them
 CONTROL_ROWS = 7
 CONTROL_CELLS = [
     inverter_cell("force", "forceb", *GATE_W["inverter"]),
-    ([("s", 0.6), ("force:low", 0.15), ("pick", 0.6)], [("s", 0.6), ("forceb", 0.15), ("pick", 0.6)], *GATE_W["force"]),
-    ([("s", 0.6), ("forceb", 0.15), ("sel", 0.6), ("forceb", 0.15), ("s", 0.6)],
-     [("s", 0.6), ("force", 0.15), ("sel", 0.6), ("force", 0.15), ("s", 0.6)], *GATE_W["select"]),
+    nand_cell("force", "pick", "nf1", GATE_W["force"]),
+    nand_cell("sel", "forceb", "ns1", GATE_W["select"], double=True),
+    nand_cell("ns1", "nf1", "s", GATE_W["select"], double=True),
     ([("sb", 0.6), ("s", 0.15), "vss"], [("sb", 0.6), ("s", 0.15), "vdd", ("s", 0.15), ("sb", 0.6)], *GATE_W["steer"]),
     ([("ckb", 0.6), ("ck:high", 0.15), "vss"], [("ckb", 0.6), ("ck:high", 0.15), "vdd", ("ck:high", 0.15), ("ckb", 0.6)],
      *GATE_W["clock"]),
@@ -920,10 +920,8 @@ def row_width(cells):
 
 def control_logic(d, stubs):
     """Select, retiming latch storage and output, clock inverter and dac enable, drawn at y = 0 to be placed upside down."""
-    # each transmission gate takes its nmos gate two rows below its pmos gate, so force has a low piece
-    fixed = {"ck:low": 0, "ckb": 2, "la": 4, "ck:high": 5, "force:low": 0, "forceb": 2, "force": 4}
-    return logic_row(d, 0.0, 0.0, CONTROL_CELLS, CONTROL_ROWS, fixed, stubs, well_tap=False,
-                     jumps=[("force:low", "force", 1.175)])
+    fixed = {"ck:low": 0, "ckb": 2, "la": 4, "ck:high": 5}
+    return logic_row(d, 0.0, 0.0, CONTROL_CELLS, CONTROL_ROWS, fixed, stubs, well_tap=False)
 
 
 def tail_bias(d, cells):
@@ -1072,7 +1070,7 @@ def build(layout):
     shared["ck:low"] = mux["stubs"]["ck"] - mux_width / 2
     shared.update({"ib_dac": 6.85, "dacen": 9.0})
     stubs = {net: round(x - control_x, 3) for net, x in shared.items()}
-    stubs.update({"force": 0.1, "pick": 3.025, "sel": 2.2, "ck:high": 9.3, "d": ("end", -6.0)})
+    stubs.update({"force": 0.1, "pick": 3.025, "sel": 4.335, "ck:high": 13.25, "d": ("end", -6.0)})
     control_cell = Drawing(layout, "control")
     control = control_logic(control_cell, stubs)
     control_cell.merge_implants()
