@@ -801,6 +801,81 @@ control row above the mux. In the decision bench at ss on the extraction, where 
 settled mux output is 536.4 ps at -40 C and 491.2 ps at 105 C, against 437.2 and 476.7 ps with the select
 pinned.
 
+### Select gates over the mux and latch rows
+
+The control row is now drawn 3.3 um right of the block's axis (CONTROL_SHIFT in layout/dfe_phase.py), so that the
+s nand ends at the riser of s into the mux and the sb inverter stands over the mux. la and ck:high take
+fixed rows 4 and 5 of the control row, because a gate head on the row next to the PMOS strip meets the bridged
+gate of the d driver (li.3, m1.2). In each latch rpb and qb traded rows, so rpb no longer runs beside rnb nor
+qb beside ql (in slicer p the rpb-rnb coupling fell from 1.01 to 0.79 fF and ql-qb from 1.22 to 1.05 fF). The
+netlist is the same as in the previous section.
+
+| Figure | Schematic | Extracted, before | Extracted, now |
+|---|---|---|---|
+| phase_delay deck, ss, -40 C / 105 C (ps) | 282.6 / 316.2 | 437.2 / 476.7 | 435.2 / 474.2 |
+| decision bench delay, ss, -40 C / 105 C (ps) | 291.5 / 347.2 | 536.4 / 491.2 | 435.1 / 486.4 |
+| decision bench R1 pattern, ss, decisions lost / latest settling (ps) | | 0 / 487.5 | 0 / 496.5 |
+| sel to s at half supply / 90%, ss, -40 C (ps) | 103.7 / 150.9 | 159.0 / 242.6 | 158.8 / 237.7 |
+| sel to sb at half supply / 10%, ss, -40 C (ps) | 131.5 / 146.9 | 218.3 / 251.2 | 216.7 / 249.2 |
+| sel to s / sb at half supply, ss, 105 C (ps) | | 156.6 / 210.7 | 156.2 / 209.1 |
+| least high level of q while ck is low, ss, -40 C / 105 C (V) | | 1.579 / 1.553 | 1.578 / 1.553 |
+| own clock edge to m first moving after sel, ff, -40 C, h1 code 20 before and 127 now (ps) | | 324 | 326.6 |
+| wiring on s / sb / ns1 (fF) | | 9.4 / 7.1 / 6.6 | 8.83 / 6.72 / 6.58 |
+
+The phase_delay figures come from `signoff run signoff/dfe_phase.toml` (Magic's extraction, capacitance only,
+1,565.5 fF of wiring) and `signoff sim signoff/dfe_phase.toml phase_delay --corner ss --schematic`. The decision
+bench ran as `signoff sim signoff/imaro.toml decision --corner ss` with a copy of that configuration that gives
+dfe_phase its layout key, on the merged extraction; its schematic figures are those of the previous section, as
+the netlist did not change. The select and q figures come from the select deck described in the previous
+section, on the merged extraction and on the schematic, and the ff figure from the same deck with h1 code 127,
+the largest input it applies. The select itself is no faster, so the 101 ps gained at ss, -40 C in the decision
+bench comes from where the select change now falls against the decision of the selected slicer; that was not
+traced further. The extracted decision path is still 1.54 times the schematic at -40 C and 1.50 times at 105 C,
+against the aim of 1.2, and s and sb still follow sel by 159 and 217 ps against the aim of about 100 ps.
+
+Three select circuits were drawn and extracted before the nands were kept:
+
+| Attempt | sel to s / sb at half supply, ss, -40 C (ps) | decision bench delay, ss, -40 C / 105 C (ps) | least high q, ss, 105 C (V) |
+|---|---|---|---|
+| 1: sb from an or-and-invert gate of sel, force and pick, s from the nands | 163.3 / 229.9 | not run | 1.537 |
+| 2: s from sel through a transmission gate of 4 um, sb one inverter from s | 63.0 / 138.3 | 553.9 / 573.1 | 1.571 |
+| 3: a transmission gate to a node beside the sel pin, sb one inverter and s two from it | 218.8 / 153.3 | 441.0 / 548.4 | 1.501 |
+
+All figures of this table are from the extraction (select deck and decision bench as above).
+
+- Attempt 1 raised sb through two PMOS of 2 um in series, slower than the 4 um inverter had, and added four gates
+  to sel. Its first drawing ran the two sb drains and the stack node of one NMOS strip on the same metal 2 line,
+  which LVS found as sb merged with the stack node, so each copy became a cell of its own.
+- Attempt 2 made s fast, but d then charged s, its wiring and the sb inverter through the gate. sel crossed half
+  supply 352 to 364 ps after the clock edge of the phase that reads it, against 306 to 313 ps with the nands
+  (select deck, ss, 105 C), and the mux settled later in the decision bench at both temperatures. Its hold margin
+  at ff, -40 C was 297 ps (h1 code 20) and 299 ps (code 127).
+- Attempt 3 kept the load on d small, but s took two inverters after the transmission gate, and q fell to 1.501 V
+  while ck was low at ss, 105 C, below 1.539 V, 90% of the 1.71 V supply.
+
+The regeneration latch was not redrawn against the buffer row. To see where the rest of the wiring delay sits,
+wiring capacitors were deleted from the merged extraction of attempt 2 (its strongarms and latches are drawn as
+in attempt 2's commit, before the row change) and a copy of the phase_delay deck was run at ss:
+
+| Wiring capacitors deleted | -40 C / 105 C (ps) |
+|---|---|
+| none | 435.6 / 472.6 |
+| rp and rn of both slicers | 369.8 / 405.2 |
+| rpb, rnb, rpc and rnc | 411.8 / 412.7 |
+| ql, qb, qp, qn and m | 404.6 / 438.9 |
+| sp and sn | 421.4 / 460.3 |
+| none, latch rows changed as drawn now | 433.4 / 470.3 |
+
+rp and rn (2.68 and 3.03 fF of wiring, 0.66 fF of it between them) are worth about 66 ps, more than any other
+group. They run on metal 2 from the cross-coupled pair over the other side's strip to buffers 3.6 and 5.3 um out,
+so the next step is a strongarm core with its buffers beside the drains.
+
+The planted bug tests/faults/dfe_offset_bits.patch now swaps bits 6 and 5 of slicer p's offset code in the
+drawing as well, by exchanging the labels of the two code inputs of the offset DAC. On a copy with the patch
+applied, `make layout` ran and `signoff extract signoff/dfe_phase.toml dfe_phase` found the circuits matching
+uniquely, with offp_6 on the gates of bit 5's units. With the netlist half alone, LVS found refpp and refnp
+wired differently.
+
 ## Clocking
 
 ### Decision delay and the SR latch inputs
