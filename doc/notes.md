@@ -825,13 +825,15 @@ netlist is the same as in the previous section.
 The phase_delay figures come from `signoff run signoff/dfe_phase.toml` (Magic's extraction, capacitance only,
 1,565.5 fF of wiring) and `signoff sim signoff/dfe_phase.toml phase_delay --corner ss --schematic`. The decision
 bench ran as `signoff sim signoff/imaro.toml decision --corner ss` with a copy of that configuration that gives
-dfe_phase its layout key, on the merged extraction; its schematic figures are those of the previous section, as
-the netlist did not change. The select and q figures come from the select deck described in the previous
-section, on the merged extraction and on the schematic, and the ff figure from the same deck with h1 code 127,
-the largest input it applies. The select itself is no faster, so the 101 ps gained at ss, -40 C in the decision
-bench comes from where the select change now falls against the decision of the selected slicer; that was not
-traced further. The extracted decision path is still 1.54 times the schematic at -40 C and 1.50 times at 105 C,
-against the aim of 1.2, and s and sb still follow sel by 159 and 217 ps against the aim of about 100 ps.
+dfe_phase its layout key, on the merged extraction; its schematic figures are those of the previous section, as the
+netlist did not change. The select and q figures come from the select deck described in the previous section, on
+the merged extraction and on the schematic, and the ff figure from the same deck with h1 code 127, the largest
+input it applies. At ff the decision bench on the merged extraction lost no decision of the R1 pattern or the hold
+case at -40 C and 105 C, with 256.2 and 278.2 ps of delay. The select itself is no faster, so the 101 ps gained at
+ss, -40 C in the decision bench comes from where the select change now falls against the decision of the selected
+slicer; that was not traced further. The extracted decision path is still 1.54 times the schematic at -40 C and
+1.50 times at 105 C, against the aim of 1.2, and s and sb still follow sel by 159 and 217 ps against the aim of
+about 100 ps.
 
 Three select circuits were drawn and extracted before the nands were kept:
 
