@@ -23,6 +23,12 @@ xrstn rn ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xrstsp sp ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets the integration node fully, 0.25 steps of memory against 0.65 at w = 1
 xrstsn sn ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xrstsp
 xeqs sp ck sn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equalises sp and sn in reset, so no decision leaves a difference behind
+* tails equalised in reset
+* The tails of the two pairs float in reset and kept up to 7 mV of the last decision between them, which the
+* pairs turned into an offset that grew with the code. The switch opens one inverter delay into integration.
+xeqt tail ckb tailr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts tail and tailr while ck is low
+xckp ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ local inverse clock
+xckn ckb ck vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ local inverse clock
 * buffers keep the load on rp and rn the same whatever the latch holds
 * A nand latch on rp and rn loaded them by its state and gave the threshold 15 mV of hysteresis.
 xbpp rpb rp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum, equal load on rp
@@ -214,8 +220,10 @@ xrc6 vdd t vss sky130_fd_pr__res_high_po_0p69 l=3.13 $ common-mode drop, eight u
 xrc7 vdd t vss sky130_fd_pr__res_high_po_0p69 l=3.13 $ common-mode drop, eight units in parallel
 xrp t refp vss sky130_fd_pr__res_high_po_0p69 l=3.13 $ one unit, a step is two unit currents through it
 xrn t refn vss sky130_fd_pr__res_high_po_0p69 l=3.13 $ matches xrp
-xcp refp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pf, holds the line against kickback
-xcn refn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matches xcp
+* The lines carry 0.5 pF against the reference pair's kick, which grows with the code. At 1 pF they did not
+* settle within the four cycles that the lane bench leaves after a 60-code step.
+xcp refp vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pf
+xcn refn vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ matches xcp
 xdlev refn refp dacen dlev_6 dlev_5 dlev_4 dlev_3 dlev_2 dlev_1 dlev_0 ib_dac vdd vss err_dac
 xd7p dlevb_7 dlev_7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ bit inverter
 xd7n dlevb_7 dlev_7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bit inverter

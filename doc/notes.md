@@ -623,6 +623,87 @@ The delay bench runs five search tests and six alternating cycles. It takes 70 t
 against 126 to 148 s, with the same figures (366.0 ps at tt against 366.6 ps, 489.8 ps at ss and 105 C against
 490.6 ps, and 461.7 ps at ss and -40 C against 462.6 ps, signoff sim runs, schematic).
 
+### Tail equaliser and heavier reference lines in err_slicer
+
+The error slicer's StrongARM now joins its two tails in reset, and its reference lines carry 0.5 pF each. Both
+changes come from the attempts in the section above and touch err_slicer only. dfe_phase is unchanged.
+
+| Device | Value | Purpose |
+|---|---|---|
+| xeqt | NMOS, w 1, gate on a local inverse clock (xckp, xckn) | Joins tail and tailr while ck is low, so the floating tails keep no difference from the last decision. It opens one inverter delay into the integration. |
+| xcp, xcn | 0.5 pF (w = l = 16) in place of 0.2 pF | Reduces the reference pair's kick on its own lines |
+
+Attempt 2 (reset devices of sp and sn at w 4, equaliser at w 2) was taken in first and then removed, because it
+moved the error slicer's sampling instant. The instant was measured with the lane bench's clock deck (`clock_supply`
+in benches/lane.py), run outside signoff on the cells that signoff had written, with crossings every 2 ps from 20 to
+80 ps after the buffered edge and a 5 ps time step (schematic). At the 25 ps step of the lane bench the instant of
+the unchanged data slicer moved by 5 ps between two runs, so that step cannot show a change of this size.
+
+| Cells | Data slicer instant, tt (ps) | Error slicer instant, tt (ps) | Data slicer instant, ss, 105 C (ps) | Error slicer instant, ss, 105 C (ps) |
+|---|---|---|---|---|
+| As before | 50.7 | 50.7 | 62.9 | 64.9 |
+| Attempts 1 to 3 | 50.0 | 56.0 | not run | not run |
+| Attempts 1 and 3 (1 pF) | 50.6 | 50.6 | 62.7 | 62.7 |
+| As they now stand (0.5 pF) | 50.6 | 50.6 | 62.7 | 62.7 |
+
+The clock-to-decision time of the error slicers moved the same way (error_decision_delay_ps of `signoff sim
+signoff/imaro.toml delay --corner tt --at temp=27` and `--corner ss --at temp=105`, schematic):
+
+| Cells | tt, 27 C (ps) | ss, 105 C (ps) |
+|---|---|---|
+| As before | 415.5 | 531.2 |
+| Attempts 1 to 3 | 419.8 | 541.5 |
+| Attempts 1 and 3 (1 pF) | 414.3 | 530.5 |
+| As they now stand (0.5 pF) | 414.3 | 530.5 |
+
+Without attempt 2, and with 1 pF lines, the error slicers also did better at ss in the dac bench (linearity 1.22 and
+0.63 steps against 1.36 and 0.77, memory 0.51 and 0.45 steps against 0.63 and 0.56, error slicers A and B). At ff
+they did worse (linearity 2.67 and 1.35 steps against 2.35 and 1.09), and at tt about the same.
+
+With 1 pF lines the lane bench failed at tt (`signoff sim signoff/imaro.toml lane --corner tt`, schematic). Its DAC
+deck moves dlev by 60 codes (140 mV) two cycles before a ramp window and reads from two cycles into it. The lines
+had not settled by then, so error slicer A decided 1 at 117 mV and then 0 up to 137 mV, and the bench stopped with a
+non-monotonic ramp. With 0.5 pF the first decisions are 0 and the threshold lies between 139 and 142 mV, as in the
+next two windows. The settling of the lines after a large code step was not measured on its own.
+
+The dac bench at the three corners on the cells as they now stand (`signoff sim signoff/imaro.toml dac --corner
+CORNER`, schematic):
+
+| Corner | Linearity P, N, A, B (steps) | Memory P, N, A, B (steps) | Fitted step P, N, A, B (mV) | CPU s |
+|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 2.27, 3.03, 1.05, 1.09 | 0.16, 0.16, 0.16, 0.16 | 2.289, 2.281, 2.364, 2.362 | 478 |
+| ss, 1.71 V, 105 C | 1.16, 1.08, 1.27, 0.63 | 0.17, 0.17, 0.51, 0.44 | 2.155, 2.154, 2.256, 2.265 | 494 |
+| ff, 1.89 V, -40 C | 2.71, 3.19, 2.69, 1.35 | 0.16, 0.16, 0.15, 0.15 | 2.403, 2.397, 2.474, 2.454 | 509 |
+
+The row figures are those of the worst slicer: linearity 3.03, 1.27 and 3.19 steps and memory 0.16, 0.51 (0.508) and
+0.16 steps at tt, ss and ff. Linearity is set by the data slicers at tt and ff (N), which keep their compression at
+the ends of their range, and by error slicer A at ss. The error slicers' worst figures moved from 15.1, 13.4 and 40
+or more steps to 1.09, 1.27 and 2.69 steps, the last from error slicer A's search at 445 codes, which read 2.7 steps
+above the line. Every search stayed inside its range. The slicers took 5.21, 4.23 and 6.44 mW.
+
+Memory at ss remains above 0.5 steps on error slicer A. All of it is the history reading: the threshold after 16
+ones is lower than after 16 zeros. A copy of the memory deck of error slicer A at ss was run with attempts 1 to 3 in
+place (single decks outside signoff, schematic). At the clock edge after ones and after zeros the integration nodes,
+the tails and the reference lines agreed to under 1 mV, tb was 4 mV lower after ones, and the SR latch held the last
+decision. Holding tb on 100 pF left the memory at 0.73 steps. Feeding the latch's NOR gates from rpb and rnb through
+ideal voltage-controlled sources brought it from 0.63 to 0.17 steps. The stacked NOR latch loads rpb and rnb by the
+state it holds, and the inverters on rp and rn pass part of that load on during regeneration, which is slow at ss.
+dfe_phase drives its latch through a second inverter stage and has no stacked gates, and its slicers show 0.17 steps
+at ss. The same latch in err_slicer is expected to remove this memory. It lies on the output side of err_slicer and
+is not changed here, and any change of the load on q will move this figure.
+
+The error slicers' remaining deviation is about one step at tt and ss. In single decks of the dac bench at tt, with
+attempts 1 to 3 in place and 1 pF lines, the reference lines themselves compressed (2.306 mV a code at 127 codes,
+2.287 at 255 and 2.243 at 445), and their common mode rose from 1.156 V to 1.176 V. The slicer read above its lines
+by a share that grew with their difference (0.9% at 148 mV, 1.4% at 293 mV, 3.2% at 583 mV and 5.3% at 998 mV). The
+two effects partly cancel. On the cells as they now stand error slicer A reads 0.76 steps low at 127 and 128 codes
+and 1.05 steps high at -64 codes (tt).
+
+The lane bench on the cells as they now stand (`signoff sim signoff/imaro.toml lane --corner tt`, schematic, 637 CPU
+s) compared 254 bits with no error and judged 195 error-slicer decisions with no mismatch. Training ended at h1 = 47
+and dlev = 68, and the data and error slicers sampled at the same instant, 46.1 ps after the buffered edge (5 ps
+resolution). The lane was not run at ss or ff.
+
 ### Drawn dfe_phase misses the decision delay at the slow corner
 
 From the clock edge at the block to the mux output turning to the right decision for a 20 mV input, the extracted
