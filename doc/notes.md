@@ -699,10 +699,19 @@ by a share that grew with their difference (0.9% at 148 mV, 1.4% at 293 mV, 3.2%
 two effects partly cancel. On the cells as they now stand error slicer A reads 0.76 steps low at 127 and 128 codes
 and 1.05 steps high at -64 codes (tt).
 
-The lane bench on the cells as they now stand (`signoff sim signoff/imaro.toml lane --corner tt`, schematic, 637 CPU
-s) compared 254 bits with no error and judged 195 error-slicer decisions with no mismatch. Training ended at h1 = 47
-and dlev = 68, and the data and error slicers sampled at the same instant, 46.1 ps after the buffered edge (5 ps
-resolution). The lane was not run at ss or ff.
+The lane bench on the cells as they now stand (`signoff sim signoff/imaro.toml lane --corner CORNER`, schematic)
+read:
+
+| Corner | Bit errors in 254 | Error-slicer mismatches / judged | h1, dlev codes | Data, error slicer instant (ps) | CPU s |
+|---|---|---|---|---|---|
+| tt | 0 | 0 / 195 | 47, 68 | 46.1, 46.1 | 637 |
+| ss | 0 | 0 / 198 | 58, 84 | 66.2, 66.2 | 562 |
+| ff | 0 | 0 / 196 | 34, 58 | 42.5, 37.5 | 757 |
+
+At ss and ff the bench prints the bit errors as bit_errors_schematic. The instants are resolved to 5 ps at the
+lane's 25 ps time step, so the 5 ps apart at ff is one step of the sweep. The 2 ps clock deck at ff and -40 C put
+the data slicer at 41.9 ps and the error slicer at 39.9 ps on these cells, against 42.1 ps for both on the cells
+before, so at ff the error slicer samples about 2 ps early, which is the step of that sweep.
 
 ### Drawn dfe_phase misses the decision delay at the slow corner
 
