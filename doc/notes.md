@@ -1046,6 +1046,9 @@ at ff (-40 C and 105 C), and 563.4 and 546.7 ps at ss, so the 400 ps design targ
 decision_delay_schematic_ps is missed at tt and ss once the extraction is configured (delay bench runs at tt, ss
 and ff, extracted). No strongarm saw both outputs low in one cycle in these runs.
 
+The row now judges the extraction, which signoff/imaro.toml gives for dfe_phase, and is named
+decision_delay_target_ps after the plan's design target. It stands in signoff/pending.
+
 On the schematic (`signoff sim signoff/imaro.toml decision --corner CORNER --schematic`) the decision bench lost
 no bit at tt and ff, with 814.6 and 800.4 ps of setup and 60.7 and 69.4 ps of hold at tt (-40 C and 105 C), and
 847.1 and 831.5 ps of setup and 48.5 and 55.5 ps of hold at ff. The schematic's retiming latch and d driver
