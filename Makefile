@@ -33,7 +33,7 @@ signoff: layout
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-lane: venv
+lane: venv layout
 	signoff sim signoff/imaro.toml lane --corner tt
 
 channel: venv

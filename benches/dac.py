@@ -23,11 +23,14 @@ CODE_OHMS = 1000
 COMMON_RATIO = 0.64
 DESIGN_STEPS = 768
 INTEGRATOR_FARADS = 1e-12
-UPDATE_START = 0.82e-9
+# the update window follows the extracted q of dfe_phase, which settles up to about 820 ps after the source
+# edge at ss, and ends about 190 ps before the next sampling instant at ff; codes change after it, in the
+# settling cycle
+UPDATE_START = 0.9e-9
 UPDATE_LENGTH = 0.1e-9
 PATTERN_CHANGE = 0.75e-9
 PATTERN_EDGE = 20e-12
-CODE_CHANGE = 0.95e-9
+CODE_CHANGE = 1.04e-9
 SETTLE_CYCLES = 1
 SEARCH_MARGIN = 12e-3
 SEARCH_SHARE = 0.1

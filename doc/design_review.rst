@@ -211,7 +211,7 @@ simulation or a charge count before it was taken. No limit was eased.
      - serious
      - Clock to mux output within 400 ps for 20 mV at ss, both temperature ends, with both latch inputs never
        low together.
-     - dac bench, rows decision_delay_schematic_ps and latch_double_low_cycles; decision bench with both
+     - dac bench, rows decision_delay_target_ps and latch_double_low_cycles; decision bench with both
        phases running, whose row decision_delay comes with the drawn block
      - met on the schematic: no double-low cycle and 334 ps at ss, -40 C and 345 ps at ss, 105 C (delay bench,
        schematic, whole clean-clone run); on the extracted block the decision bench gives 575 ps at ss, -40 C
@@ -306,3 +306,91 @@ and reported seven faults, each with its failing case.
      - Not fixed; energy per bit stays under the specification's 28 pJ.
      - lane bench, row energy_per_bit
      - open
+
+Review of the drawn block and the logic
+---------------------------------------
+
+The drawn dfe_phase and the logic were reviewed like the plan, by reading the netlists, the layout script and the
+RTL, and by runs in copies of the project: the decision and phase_delay benches on the merged extraction with
+groups of wiring capacitors removed, a demux that captures on the falling edge, and the stock OpenROAD flow on
+rx_logic at its slow and fast corners with a 5% derate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - D1
+     - The demux took d on the rising edge that closes dfe_phase's retiming latch. On the extraction at ss d
+       settled up to 1,059 ps after its edge, and the lane at ss lost 13 of 254 bits, 12 of them ones read as
+       zeros.
+     - critical
+     - demux_1to4 captures on the falling edge of its phase clock, half a period after the retiming latch has
+       closed. err_slicer has a retiming latch like dfe_phase's, and clk_div clocks its dividers on the rising
+       edge of ck0, so the ck500 edges fall between the two phases' capture outputs.
+     - decision bench rows capture_errors (every corner), capture_setup (ss, -40 C and 105 C) and capture_hold
+       (ff); clocking_tb rows demux_word_order and the setup and hold of every demux stage; lane bench,
+       prbs_every_corner; fault demux_capture_edge
+     - fixed: CAPTURE_STATUS
+   * - D2
+     - The drawing added about 200 ps at ss to clock to decision, about 150 ps of it on rp, rn and their
+       buffers, 50 ps from 1.04 fF of rp-rn coupling alone.
+     - serious
+     - The rp and rn buffers stand in a row of their own between the cross-coupled pair and the SR latch, rp
+       and rn run to them without a parallel run, and the buffers are skewed for the timed rising edge.
+     - phase_delay row of signoff/dfe_phase.toml, decision_delay and decision_delay_target_ps on the
+       extraction
+     - partly: DELAY_STATUS
+   * - D3
+     - With the select switching, s reached 90% about 370 ps after sel at ss, -40 C, while m sat at 0.84 to
+       0.96 V. The phase_delay row pins the select and cannot see it.
+     - serious
+     - Select NANDs of two 2 um stacks with 4 um pull-ups and a 2 / 4 um sb inverter, drawn over the mux.
+     - decision bench figures d_delay_switching_ps, select_to_s_ps and select_to_sb_ps beside the pinned
+       delay
+     - partly: SELECT_STATUS
+   * - D4
+     - Only the 0.42 um keepers held q while the StrongARM reset, and charging m pulled q from 1.71 to 1.42 V
+       at ss.
+     - moderate
+     - The SR latch nodes are ql and qb, and q, which feeds the mux, is a static inverter from qb.
+     - decision bench figures q_high_min_v and q_low_max_v while the retiming latch is transparent
+     - fixed: Q_STATUS
+   * - D5
+     - The decision bench judged d at instants of its own and printed r1_errors = 0 while the demux captured
+       two 20 mV ones as zeros.
+     - serious
+     - Every bit of every section is judged at the demux's capture output.
+     - decision bench row capture_errors at every corner; r1_pattern_errors and hold_case_errors read there
+     - fixed
+   * - D6
+     - rx_logic misses timing at the slow cell corner of the stock flow (setup slack -11.48 ns, 96 endpoints,
+       most in rx_adapt's 16-step loop of sums and accumulators).
+     - serious
+     - Count the pattern-filtered signs with a tree, register the counts and update the codes a word clock
+       later; the same for the PRBS7 error count.
+     - flow rows at the slow and fast corners; logic bench
+     - open: the flow is not built yet (signoff/pending)
+   * - D7
+     - The lane samples where the eye is smallest among the phases that need the DFE, not at the centre, so the
+       model's best-phase eye and the lane describe different operating points, and the full equalisation
+       boosts the connector's crosstalk.
+     - moderate
+     - Keep the present phase as the DFE stress case. Once the specification stands, let the CTLE
+       under-equalise and sample at the eye centre as a CDR would.
+     - lane bench prints the eye at the sampling phase beside the best one
+     - planned after the specification stands
+   * - D8
+     - A 50 ns idle window taken from an operating point, or right after idle entry, reads 1 to 2 mW because
+       enables start set and the DAC enables fall only about 20 ns after the last slicer clock, and a wake deck
+       with the slicer clocks gated misses the slowest line (tb).
+     - moderate
+     - The idle bench enters idle from a running lane and averages over six word clocks starting at least
+       100 ns after the last slicer clock; the wake deck runs the front end and clocked slicers.
+     - idle bench rows idle_power, wake_settle and wake_within_sequencer_wait
+     - open: the idle bench is not built yet (signoff/pending)

@@ -114,6 +114,32 @@ lane deck took 386.8 CPU seconds at tt (1.21 s a simulated bit), 340.9 s at ss (
 shared the machine with other runs too (load average about 7 to 8 on eight cores), two of them at once. The whole
 lane bench took 762.1 s at tt, 712.3 s at ss and 960.7 s at ff against 1,575 s, 1,450 s and 1,749 s.
 
+### Lane bench on the extracted dfe_phase
+
+The first lane run at ss on the extraction with the falling-edge capture stopped in the clock deck: the rising
+aperture sweep of the data slicer gave two changes. Its first point, 8 ps after the buffered edge, was read as 0.
+dfe_phase's tail bias line tb, which feeds four 16 um tails, rose from 0.19 V at 3 ns to only 0.65 V at 10 ns,
+where the sweep began, and reached 0.93 V at 19 ns, so the first decisions came with weak tails and never resolved
+within the cycle (a copy of the clock deck with inner probes, ss, extracted). err_slicer's line, with two tails,
+was at 0.86 V at 10 ns. The clock deck and the DAC deck now start 24 ns after the clocks, and the lane and DAC
+decks read d and e 1.25 periods after the sampling edge, in the middle of the half period in which the retiming
+latches hold them, in place of 0.9 periods, where d is still transparent. The lane deck itself compares bits only
+from about 25 ns on.
+
+With both changes the lane on the merged extraction made no error in 254 bits at tt, ss and ff (`signoff sim
+signoff/imaro.toml lane --corner CORNER`, extracted dfe_phase, single runs), with no clear error-slicer
+mismatch, and the data slicer now samples about 10 ps after the error slicer at tt and ss (aperture_data_ps and
+aperture_error_ps, 61.0 / 51.1 ps at tt), because the drawn strongarm is slower than err_slicer's schematic one.
+
+### dac bench update window on the extracted dfe_phase
+
+The dac bench at ss on the extraction read 3.5 steps of linearity and 1.27 steps of memory on the data slicers,
+with five memory searches at the edge of their range, against 1.2 and 0.17 steps on the schematic. The bench
+integrates each decision of q into its estimate between 820 and 920 ps after the source clock edge, and the
+extracted q at ss crossed half supply up to 815 ps after it (memory deck of slicer P, ss), so the estimate took
+decisions that had not settled. The update window now runs from 900 to 1000 ps, and the codes change at 1.04 ns,
+after it, in the settling cycle before each search.
+
 ## Model
 
 The model bench (`signoff sim signoff/imaro.toml model --corner CORNER`, which runs benches/lane.py --model) runs four
