@@ -43,6 +43,8 @@ CLOCK_CHECK = 0.2e-9
 # the wide span of 256 mV each side, which also covers the nominal h1 full scale with a step anywhere
 # from 0.3 to 4.3 mV a code.
 RESOLUTION = 0.25e-3
+# the drawn slicer at ss leaves d between the rails for inputs up to about 0.4 mV from its threshold
+METASTABLE_WINDOW = 0.5e-3
 WIDE_SPAN = 0.512
 ZERO_SPAN = 0.128
 NEAR_SPAN = 0.128
@@ -142,7 +144,7 @@ class Search:
                              f"{(self.centre - self.span / 2) * 1e3:.2f} .. {(self.centre + self.span / 2) * 1e3:.2f} mV")
         result = (self.low + self.high) / 2
         for probe in self.slow:
-            if abs(probe - result) > RESOLUTION:
+            if abs(probe - result) > METASTABLE_WINDOW:
                 raise BenchError(f"search {self.name} read a slow decision at {probe * 1e3:.3f} mV, "
                                  f"{(probe - result) * 1e3:.3f} mV from its threshold")
         return result

@@ -336,7 +336,10 @@ rx_logic at its slow and fast corners with a 5% derate.
      - decision bench rows capture_errors (every corner), capture_setup (ss, -40 C and 105 C) and capture_hold
        (ff); clocking_tb rows demux_word_order and the setup and hold of every demux stage; lane bench,
        prbs_every_corner; fault demux_capture_edge
-     - fixed: CAPTURE_STATUS
+     - fixed: no bit lost at the capture at tt, ss and ff on the extraction, capture setup 551.8 ps
+       at ss (105 C) and hold 98.4 ps at ff, -40 C (decision bench); every demux stage keeps 58.9 ps or more and
+       no word bit is out of order at any corner (clocking_tb, schematic); the lane made no error in 254 bits at
+       tt, ss and ff on the extraction (lane bench, single runs)
    * - D2
      - The drawing added about 200 ps at ss to clock to decision, about 150 ps of it on rp, rn and their
        buffers, 50 ps from 1.04 fF of rp-rn coupling alone.
@@ -345,7 +348,10 @@ rx_logic at its slow and fast corners with a 5% derate.
        and rn run to them without a parallel run, and the buffers are skewed for the timed rising edge.
      - phase_delay row of signoff/dfe_phase.toml, decision_delay and decision_delay_target_ps on the
        extraction
-     - partly: DELAY_STATUS
+     - partly: the extracted delay fell from 562.3 / 543.9 to 435.2 / 474.2 ps at ss (-40 C / 105 C,
+       phase_delay), which meets the specification's 700 ps but is still about 1.5 times the schematic's 282.6 /
+       316.2 ps, against the aim of 20%; rp-rn coupling fell from 1.04 to 0.66 fF; decision_delay_target_ps
+       (400 ps) stands in signoff/pending
    * - D3
      - With the select switching, s reached 90% about 370 ps after sel at ss, -40 C, while m sat at 0.84 to
        0.96 V. The phase_delay row pins the select and cannot see it.
@@ -353,14 +359,17 @@ rx_logic at its slow and fast corners with a 5% derate.
      - Select NANDs of two 2 um stacks with 4 um pull-ups and a 2 / 4 um sb inverter, drawn over the mux.
      - decision bench figures d_delay_switching_ps, select_to_s_ps and select_to_sb_ps beside the pinned
        delay
-     - partly: SELECT_STATUS
+     - partly: s crosses half supply 159 ps and sb 217 ps after sel at ss, -40 C on the extraction
+       (against about 350 ps and more before), short of the aim of about 100 ps; with the select moving, clock to
+       mux output is 435.1 / 486.4 ps at ss (decision bench, extracted)
    * - D4
      - Only the 0.42 um keepers held q while the StrongARM reset, and charging m pulled q from 1.71 to 1.42 V
        at ss.
      - moderate
      - The SR latch nodes are ql and qb, and q, which feeds the mux, is a static inverter from qb.
      - decision bench figures q_high_min_v and q_low_max_v while the retiming latch is transparent
-     - fixed: Q_STATUS
+     - fixed: q holds at least 1.553 V high at ss, 105 C and 1.578 V at -40 C while the retiming latch is
+       transparent, inside 10% of the rail with little margin (deck of two cross-coupled phases, extracted)
    * - D5
      - The decision bench judged d at instants of its own and printed r1_errors = 0 while the demux captured
        two 20 mV ones as zeros.

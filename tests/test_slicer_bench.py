@@ -404,6 +404,20 @@ def test_slow_decision_away_from_the_threshold_fails():
         search.threshold()
 
 
+def test_slow_decision_inside_the_metastable_window_is_kept_and_outside_it_fails():
+    threshold = 0.1
+    for offset, kept in ((0.375e-3, True), (-0.375e-3, True), (0.75e-3, False), (-0.75e-3, False)):
+        search = slicer.Search("x", threshold + offset, slicer.WIDE_SPAN)
+        search.record(int(search.probe() > threshold), clear=False)
+        while not search.finished:
+            search.record(int(search.probe() > threshold))
+        if kept:
+            assert search.threshold() == pytest.approx(threshold, abs=slicer.RESOLUTION / 2)
+        else:
+            with pytest.raises(slicer.BenchError):
+                search.threshold()
+
+
 def test_every_decision_between_the_rails_fails_the_run():
     class Middle(FakeSession):
         def measure(self, name, text):

@@ -22,54 +22,52 @@ one-tap loop-unrolled DFE.
 
 ## Results
 
-Figures marked CI come from a whole clean-clone run of the test command (32.4 minutes on eight cores, 186 CPU
-minutes) on the tree before dfe_phase took its output inverters, skewed buffers and wider select gates. The
-benches of the slicers, the DAC and the lane were not run again on the present dfe_phase. The others come from
-single-bench runs (`signoff sim`) of the present cells, as marked. Lane figures
-are from schematic transistors with the channel model, model figures from the model on block simulations of
-schematic transistors. signoff/imaro.toml does not give dfe_phase its layout key yet, so its benches simulate the
-schematic. The extracted figures come from runs with the key and the merged extraction given, and from
-signoff/dfe_phase.toml.
+The figures come from a whole clean-clone run of the test command on this tree (CI, eight cores shared by every
+bench), except where a row names single-bench runs (`signoff sim`). dfe_phase is simulated as its merged extraction
+in every bench that contains it (lane, model, frontend, dac, delay, decision, slicer), and the other blocks as
+schematic transistors, with the channel as its RLGC model. Model figures come from the model on block simulations
+of the same cells at the same corner.
 
 | Row or figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | channel_loss, loss at 1 GHz with pads (dB) | at least 14.0 | 14.27 | 14.27 | 14.27 | channel bench, channel model, CI |
 | channel_fext_near / channel_fext_far at 1 GHz (dB) | at least -36.0 | -35.31 / -35.71 | same | same | channel bench, channel model, CI |
-| prbs_typical, bit errors in 254 bits, both aggressors | 0 | 0 | | | lane bench, schematic, CI |
-| lane bit errors at the other corners (schematic) | | | 0 | 0 | lane bench, schematic, CI |
-| energy_per_bit (pJ) | at most 28 | 11.22 | 9.51 | 13.36 | lane bench, schematic, CI |
-| eye_height (mV) / eye_width (UI) | at least 60 / 0.35 at ss | 199.5 / 0.65 | 279.2 / 0.70 | 117.4 / 0.56 | model bench, model, CI |
-| aggressor_cost (%) | at most 30 at ss | 31.4 | 27.2 | 38.6 | model bench, model, CI |
-| model_agreement (%) | at most 20 | 5.5 | 0.5 | 4.9 | lane bench, model against schematic, CI |
-| error_slicer_polarity, clear mismatches / judged | 0 | 0 / 189 | 0 / 198 | 0 / 196 | lane bench, schematic, CI |
-| trained h1 and dlev codes | | 50, 67 | 62, 84 | 33, 58 | logic on the model, CI |
-| data slicer h1 step near the lane's codes (mV a code) | | 2.34 | 2.17 | 2.50 | lane bench DAC deck, schematic, CI |
-| bus common-mode swing (mV) | | 10.5 | 13.3 | 13.4 | lane bench, schematic, CI |
-| frontend_compression (dB), -40 C / 105 C | at most 1 at ss | | 0.322 / 0.209 | | frontend bench, schematic, CI |
-| frontend_cm_phase_margin, worst of -40, 27 and 105 C (deg) | at least 60 | 80.0 | 85.4 | 77.0 | frontend bench, schematic, CI |
-| frontend_power_down, worst temperature (uA) | at most 150 | 69.7 | 61.0 | 83.1 | frontend bench, schematic, CI |
-| offset_after_trim, worst / sigma of 30 samples (mV) | at most 10 | 4.1 / 1.6 | 4.6 / 1.6 | 3.9 / 1.5 | slicer bench, schematic; tt CI, ss and ff single runs |
-| offset_before_trim, worst / sigma of 30 samples (mV) | reported | 55.4 / 25.9 | 69.9 / 24.3 | 72.9 / 24.9 | slicer bench, schematic; tt CI, ss and ff single runs |
-| trim_range / h1_range (mV) | at least 50 / 100 | 143.7 / 291.7 | 136.7 / 275.5 | 150.9 / 308.7 | slicer bench, schematic, CI |
-| r1_pattern_errors, decisions lost in 18 | 0 | 0 | 0 | 0 (hold case also 0) | decision bench, schematic, CI |
-| decision bench, clock to selected decision for 20 mV (ps), -40 C / 105 C | | | 291.5 / 347.2 | | decision bench, schematic, single run |
-| decision_delay, the same on the extraction (ps), -40 C / 105 C | at most 700 at ss | | 536.4 / 491.2 | | decision bench, extracted dfe_phase, single run |
-| decision_delay_schematic_ps, delay deck (ps), -40 C / 105 C | at most 400 at ss | 240.2 | 283.6 / 319.5 | 186.1 | delay bench, schematic, single runs |
-| latch_double_low_cycles | 0 | 0 | 0 | 0 | delay bench, schematic, single runs |
-| lane bit errors on the extracted dfe_phase | | 0 | 13 | not run | lane bench, extracted dfe_phase before the buffer row, single runs (doc/notes.md) |
-| dac_linearity_steps, worst slicer type | at most 0.5 | 15.1 | 13.4 | 40.0 or more | dac bench, schematic, CI |
-| threshold_memory_steps | at most 0.5 | 0.51 | 0.91 or more | 0.49 | dac bench, schematic, CI |
-| lane deck CPU seconds a simulated bit | | 1.37 | 1.26 | 1.95 | lane bench, CI, eight cores fully loaded |
+| prbs_typical and prbs_every_corner, bit errors in 254 bits, both aggressors | 0 | 0 | 0 | 0 | lane bench, extracted dfe_phase, CI |
+| energy_per_bit (pJ) | at most 28 | 11.68 | 9.92 | 13.86 | lane bench, extracted dfe_phase, CI |
+| eye_height (mV) / eye_width (UI) | at least 60 / 0.35 at ss | 202.4 / 0.67 | 279.9 / 0.71 | 119.2 / 0.58 | model bench, model, CI |
+| aggressor_cost (%) | at most 30 at ss | 30.6 | 26.6 | 37.8 | model bench, model, CI |
+| model_agreement (%) | at most 20 | 2.8 | 1.3 | 5.0 | lane bench, model against the extracted lane, CI |
+| error_slicer_polarity, clear mismatches / judged | 0 | 0 / 193 | 0 / 207 | 0 / 194 | lane bench, extracted dfe_phase, CI |
+| trained h1 and dlev codes | | 46, 68 | 57, 87 | 34, 56 | logic on the model, CI |
+| transistor eye with h1 removed, best phase / sampling phase (mVppd) | | 369.5 / 179.2 | 446.9 / 226.3 | 270.5 / 134.4 | lane bench, extracted dfe_phase, CI |
+| frontend_compression (dB), -40 C / 105 C | at most 1 at ss | | 0.321 / 0.208 | | frontend bench, CI |
+| frontend_cm_phase_margin, worst of -40, 27 and 105 C (deg) | at least 60 | 79.9 | 85.4 | 76.9 | frontend bench, CI |
+| frontend_power_down, worst temperature (uA) | at most 150 | 69.7 | 61.0 | 83.1 | frontend bench, CI |
+| offset_after_trim, worst / sigma of 30 samples (mV) | at most 10 | 5.9 / 1.1 | | | slicer bench, extracted dfe_phase, CI |
+| offset_before_trim, worst / sigma of 30 samples (mV) | reported | 109.4 / 24.0 | | | slicer bench, extracted dfe_phase, CI |
+| trim_range / h1_range (mV) | at least 50 / 100 | 135.4 / 275.5 | 132.9 / 272.0 | 141.5 / 288.7 | slicer bench, extracted dfe_phase, CI |
+| decision_delay, clock to selected decision for 20 mV (ps), -40 C / 105 C | at most 700 at ss | 347.3 | 438.3 / 495.9 | 256.8 | decision bench, extracted dfe_phase, CI |
+| decision_delay_target_ps, select pinned (ps), -40 C / 105 C | at most 400 at ss | 339.9 | 437.7 / 475.6 | 258.5 | delay bench, extracted dfe_phase, CI |
+| r1_pattern_errors and capture_errors, bits lost at the demux capture | 0 | 0 | 0 | 0 (hold case also 0) | decision bench, extracted dfe_phase, CI |
+| capture_setup, -40 C / 105 C, and capture_hold (ps) | at least 200 at ss / 50 at ff | 671.4 / 133.4 | 584.2 / 549.7 setup | 98.4 hold | decision bench, extracted dfe_phase, CI |
+| sel to s / sb at 90% (ps) | | 183.8 / 197.3 | 235.9 / 258.1 (-40 C) | 148.2 / 159.6 | decision bench, extracted dfe_phase, CI |
+| least high / greatest low of the selected q while the retiming latch is transparent (V) | | 1.758 / 0.007 | 1.590 / 0.077 | 1.880 / 0.006 | decision bench, extracted dfe_phase, CI |
+| demux_word_order, bits out of place | 0 | 0 | 0 | 0 | clocking_tb, schematic, CI |
+| least margin of any demux stage, setup / hold (ps) | at least 50 | 122.7 / 92.0 | 154.3 / 91.6 | 97.9 / 58.9 | clocking_tb, schematic, CI |
+| latch_double_low_cycles | 0 | 0 | 0 | 0 | delay bench, extracted dfe_phase, CI |
+| dac_linearity_steps, worst slicer | at most 0.5 | 5.47 | 2.83 | 10.56 | dac bench, data slicers extracted, CI |
+| threshold_memory_steps, worst slicer | at most 0.5 | 0.24 | 1.27 or more | 0.34 | dac bench, data slicers extracted, CI |
+| lane deck CPU seconds a simulated bit | | 1.37 | 1.30 | 1.92 | lane bench, CI |
 
-The logic bench reported no failure, no unknown output and a wake within 164 word clocks (CI), the coldstart wait
-margin was 319,621 ns at tt and the parked-host baseline 0.22% at ss (CI). The four planted faults of signoff/imaro.toml and the layout fault of signoff/dfe_phase.toml were all caught (CI).
-Every row that is not met, and every row, cell and fault of the specification that is not built yet, stands in
-signoff/pending with its reason.
+The logic bench reported no failure, no unknown output and a wake within 164 word clocks, the coldstart wait margin
+was 218,658 ns at ss and the parked-host baseline 0.22% at ss (CI). The five planted faults of signoff/imaro.toml
+and the layout fault of signoff/dfe_phase.toml were caught (CI). Every row that is not met, and every row, cell
+and fault of the specification that is not built yet, stands in signoff/pending with its reason.
 
-The lane rows run the whole transistor lane (every block of the data path as schematic transistors, the channel
-as its RLGC model) in ngspice. A run compares 254 bits after 40 settling bits, which proves no low error rate:
-ngspice's devices are silent in transient, so the run holds no noise. The channel is the project's own model and
-no compliance with a standard is claimed.
+The lane rows run the whole transistor lane (every block of the data path as transistors, dfe_phase as its
+extraction, the channel as its RLGC model) in ngspice. A run compares 254 bits after 40 settling bits, which proves
+no low error rate: ngspice's devices are silent in transient, so the run holds no noise. The channel is the
+project's own model and no compliance with a standard is claimed.
 
 ## Layout
 

@@ -15,27 +15,28 @@ bench or an extracted layout.
 
 ## Lane
 
-The figures below are from a whole clean-clone run of the test command on this tree (lane bench, schematic
-transistors and channel model), with every bench sharing the machine's eight cores.
+The figures below are from a whole clean-clone run of the test command on this tree (lane bench, dfe_phase as its
+merged extraction, the other blocks as schematic transistors, channel model), with every bench sharing the
+machine's eight cores.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | bit errors in 254 compared bits (PRBS7, two PRBS9 aggressors) | 0 | 0 | 0 |
-| latency from sent to received bit (bits) | 26 | 26 | 26 |
-| energy per bit, vdd supply over the compared bits (pJ) | 11.22 | 9.51 | 13.36 |
-| eye at the slicer input with h1 removed, best phase (mVppd) | 371 | 449 | 271 |
-| eye width with h1 removed (UI) | 0.86 | 0.89 | 0.84 |
-| eye with h1 removed at the sampling phase (mVppd) | 168 | 205 | 136 |
-| the model's eye on the same sequences and phase (mVppd), and its error (%) | 177, 5.5 | 204, 0.5 | 143, 4.9 |
-| eye without the DFE at the sampling phase (mVppd) | -45 | -41 | -18 |
-| pulse h0 and h1 at the sampling phase (mV) | 151, 114 | 181, 134 | 137, 83 |
-| clk_buf delay in the lane (ps) | 194 | 244 | 153 |
-| slicer sampling instant after the buffered edge, data / error slicers (ps) | 51.5 / 51.5 | 61.3 / 61.3 | 37.6 / 42.6 |
-| h1 code, dlev code, from the logic's training on the model | 50, 67 | 62, 84 | 33, 58 |
-| error-slicer decisions, clear mismatches / judged | 0 / 189 | 0 / 198 | 0 / 196 |
-| slicer-bus common-mode swing over the compared bits (mV) | 10.5 | 13.3 | 13.4 |
-| mean pad differential over the compared bits (% of swing) | 0.049 | 0.056 | 0.048 |
-| CPU seconds of the model steps, of the lane deck, and of the lane deck a simulated bit | 359, 438, 1.37 | 342, 403, 1.26 | 473, 624, 1.95 |
+| latency from sent to received bit (bits) | 22 | 30 | 30 |
+| energy per bit, vdd supply over the compared bits (pJ) | 11.68 | 9.92 | 13.86 |
+| eye at the slicer input with h1 removed, best phase (mVppd) | 370 | 447 | 271 |
+| eye width with h1 removed (UI) | 0.86 | 0.90 | 0.85 |
+| eye with h1 removed at the sampling phase (mVppd) | 179 | 226 | 134 |
+| the model's eye on the same sequences and phase (mVppd), and its error (%) | 184, 2.8 | 229, 1.3 | 141, 5.0 |
+| eye without the DFE at the sampling phase (mVppd) | -21 | 3 | -24 |
+| pulse h0 and h1 at the sampling phase (mV) | 156, 108 | 190, 126 | 135, 85 |
+| clk_buf delay in the lane (ps) | 197 | 247 | 158 |
+| slicer sampling instant after the buffered edge, data / error slicers (ps) | 61.3 / 51.4 | 76.9 / 61.9 | 46.8 / 41.1 |
+| h1 code, dlev code, from the logic's training on the model | 46, 68 | 57, 87 | 34, 56 |
+| error-slicer decisions, clear mismatches / judged | 0 / 193 | 0 / 207 | 0 / 194 |
+| slicer-bus common-mode swing over the compared bits (mV) | 11.4 | 14.2 | 14.5 |
+| mean pad differential over the compared bits (% of swing) | 0.021 | 0.140 | 0.121 |
+| CPU seconds of the model steps, of the lane deck, and of the lane deck a simulated bit | 384, 437, 1.37 | 359, 416, 1.30 | 463, 614, 1.92 |
 
 The lane bench (benches/lane.py) first runs the model bench's steps at its corner: single-UI pulses of the victim
 and both aggressors through the channel and the lane without its demultiplexers, with the clocks and all six
@@ -51,7 +52,8 @@ on the compared bits with h1 removed by least squares on the known bits.
 The sampling phase is taken ahead of the pulse peak, at the phase where the PRBS7 eye without the DFE is closed and
 the eye with h1 removed is largest (both predicted by superposing the pulse response on the pattern), so that every
 run depends on the loop-unrolled decision and its retiming latch. The front end equalises the channel so fully that
-h1 is near zero at the peak itself.
+h1 is near zero at the peak itself. At ss on the extracted block the transistor eye without the DFE at the chosen
+phase was 3 mV open rather than closed, because the prediction and the transistor lane differ by a few millivolts.
 
 A run compares 254 bits and proves no low error rate. ngspice's devices are silent in transient, so the runs hold no
 noise.
@@ -184,11 +186,14 @@ budget keeps the specification's figure.
 Each slicer is a StrongARM with an NMOS input pair of 2 um and an equal reference pair, each pair on its own
 600 uA current-source tail behind a clock switch. The threshold is the difference of the reference pair's gate
 voltages, the reference lines refp and refn, so it does not depend on the pair's gain or on the common mode of
-either pair. A minimum inverter on each regeneration node keeps the load on rp and rn the same whatever the SR
-latch holds. The latch sets q through one PMOS driven by rp inverted twice and resets it through one NMOS on rn
-inverted once, qb mirrors it, and a weak inverter pair holds the state while the strongarm resets. A pass-gate mux
-steered by sel selects qp or qn, and the retiming latch takes m through a clocked inverter, so the mux drives only
-gates.
+either pair. A skewed inverter on each regeneration node, sized for its timed rising edge, keeps the load on rp and
+rn the same whatever the SR latch holds. In dfe_phase the latch sets its node ql through one PMOS driven by rp
+inverted twice and resets it through NMOS on rn inverted once, qb mirrors it, and a weak inverter pair holds the
+state while the strongarm resets. q is a static inverter from qb, so the mux never loads the latch's own nodes. A
+pass-gate mux steered by sel selects qp or qn, and the retiming latch (transparent while ck is low) takes m through
+a clocked inverter and drives d. err_slicer keeps a NOR SR latch and has a retiming latch of the same kind on its
+output e, so d and e both hold from the rising edge after their sampling edge to the falling edge after that, when
+the demux takes them. Its strongarm also joins the tails of the input and reference pairs while ck is low.
 
 Each reference line hangs from a unit poly resistor (res_high_po_0p69, 3.13 um, about 2 kohm) below a common-mode
 resistor, and binary current-steering DACs move unit currents between the two lines. A unit cell is a unit
@@ -213,11 +218,13 @@ rx_ctle and 100 uA for rx_gain, cut at their drains in power-down.
 
 The dac bench finds each slicer's threshold by successive approximation at each code point, on a slicer instance
 and deck of its own, runs a memory deck at one code (h1 = 40, and dlev = 72 on the error slicers), and the delay
-bench runs the decision delay deck. Over their whole range the data slicers stay within 1.1 to 3.2 steps of a
-line at tt, ss and ff (dac bench, schematic). The error slicers keep part of their last decision at large codes
-and deviate by 4 to 40 steps, and near 260 mV error slicer A alternates over a band of about 1 mV of a slow ramp, which the memory figure
-counts as spread. Both rows stand in signoff/pending (design notes, Slicer thresholds on a settled bench). The
-figures of a whole run are in the README.
+bench runs the decision delay deck. On the schematic the data slicers stay within 1.1 to 3.2 steps of a line over
+their whole range at tt, ss and ff. The error slicers, whose reference lines carry 0.5 pF and whose tails are
+joined in reset, stay within 1.1 to 2.6 steps and keep at most 0.17 steps of memory (dac bench at ss and ff, error
+slicers schematic). On the extracted dfe_phase the data slicers deviate by 2.8 steps at ss and 10.6 at ff, and
+their memory searches at ss end at the edge of their range (1.27 steps or more), so both rows stand in
+signoff/pending (design notes, dac bench update window on the extracted dfe_phase). The figures of a whole run are
+in the README.
 
 ### Layout of dfe_phase
 
