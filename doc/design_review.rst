@@ -336,10 +336,10 @@ rx_logic at its slow and fast corners with a 5% derate.
      - decision bench rows capture_errors (every corner), capture_setup (ss, -40 C and 105 C) and capture_hold
        (ff); clocking_tb rows demux_word_order and the setup and hold of every demux stage; lane bench,
        prbs_every_corner; fault demux_capture_edge
-     - fixed: no bit lost at the capture at tt, ss and ff on the extraction, capture setup 551.8 ps
+     - fixed: no bit lost at the capture at tt, ss and ff on the extraction, capture setup 549.7 ps
        at ss (105 C) and hold 98.4 ps at ff, -40 C (decision bench); every demux stage keeps 58.9 ps or more and
        no word bit is out of order at any corner (clocking_tb, schematic); the lane made no error in 254 bits at
-       tt, ss and ff on the extraction (lane bench, single runs)
+       tt, ss and ff on the extraction (lane bench); all in a whole clean-clone run
    * - D2
      - The drawing added about 200 ps at ss to clock to decision, about 150 ps of it on rp, rn and their
        buffers, 50 ps from 1.04 fF of rp-rn coupling alone.
@@ -360,8 +360,9 @@ rx_logic at its slow and fast corners with a 5% derate.
      - decision bench figures d_delay_switching_ps, select_to_s_ps and select_to_sb_ps beside the pinned
        delay
      - partly: s crosses half supply 159 ps and sb 217 ps after sel at ss, -40 C on the extraction
-       (against about 350 ps and more before), short of the aim of about 100 ps; with the select moving, clock to
-       mux output is 435.1 / 486.4 ps at ss (decision bench, extracted)
+       (against about 350 ps and more before), short of the aim of about 100 ps; s and sb reach 90% 236 and
+       258 ps after sel, and clock to mux output with the select moving is 438.3 / 495.9 ps at ss, -40 C / 105 C
+       (decision bench, extracted, whole run)
    * - D4
      - Only the 0.42 um keepers held q while the StrongARM reset, and charging m pulled q from 1.71 to 1.42 V
        at ss.

@@ -90,7 +90,7 @@ latch and the enable logic upside down above the mux. Clock to selected decision
 | phase_delay deck, schematic (`signoff sim signoff/dfe_phase.toml phase_delay --corner ss --schematic`) | 282.6 | 316.2 |
 | phase_delay deck, extracted (`signoff run signoff/dfe_phase.toml`) | 435.2 | 474.2 |
 | decision bench, schematic (`signoff sim signoff/imaro.toml decision --corner ss --schematic`) | 291.5 | 347.2 |
-| decision bench, extracted (`signoff sim signoff/imaro.toml decision --corner ss`) | 435.1 | 486.4 |
+| decision bench, extracted (`signoff sim signoff/imaro.toml decision --corner ss`) | 438.3 | 495.9 |
 
 ## Sign-off
 
