@@ -210,11 +210,10 @@ The DAC step is then a fixed fraction of vdd at every corner and temperature. Th
 power-down, when the diode branch is cut and ib_dac keeps its charge. rx_bias also mirrors iref into 50 uA for
 rx_ctle and 100 uA for rx_gain, cut at their drains in power-down.
 
-| Figure (schematic) | tt | ss | ff |
+| Figure (lane bench DAC deck, whole run; data slicers extracted, error slicers schematic) | tt | ss | ff |
 |---|---|---|---|
-| data slicer h1 step near the lane's codes, lane bench DAC deck (mV a code) | 2.33 | 2.20 | 2.46 |
-| error slicer h1 and dlev steps, lane bench DAC deck (mV a code) | 2.38, 2.33 | 2.15, 2.20 | 2.37, 2.46 |
-| data slicer threshold at code zero, lane bench DAC deck (mV) | 0.27 | 0.33 | 0.22 |
+| data slicer h1 step near the lane's codes, P / N (mV a code) | 2.25 / 2.28 | 2.13 / 2.15 | 2.34 / 2.40 |
+| error slicer h1 and dlev steps (mV a code) | 2.34, 2.34 | 2.21, 2.21 | 2.46, 2.46 |
 
 The dac bench finds each slicer's threshold by successive approximation at each code point, on a slicer instance
 and deck of its own, runs a memory deck at one code (h1 = 40, and dlev = 72 on the error slicers), and the delay
