@@ -22,8 +22,8 @@ one-tap loop-unrolled DFE.
 
 ## Results
 
-The figures come from a whole clean-clone run of the test command on this tree (CI, eight cores shared by every
-bench), except where a row names single-bench runs (`signoff sim`). dfe_phase is simulated as its merged extraction
+The figures come from a whole clean-clone run of the test command on this tree (CI, 31.7 minutes on eight cores
+shared by every bench, 186 CPU minutes). dfe_phase is simulated as its merged extraction
 in every bench that contains it (lane, model, frontend, dac, delay, decision, slicer), and the other blocks as
 schematic transistors, with the channel as its RLGC model. Model figures come from the model on block simulations
 of the same cells at the same corner.
@@ -57,7 +57,7 @@ of the same cells at the same corner.
 | latch_double_low_cycles | 0 | 0 | 0 | 0 | delay bench, extracted dfe_phase, CI |
 | dac_linearity_steps, worst slicer | at most 0.5 | 5.47 | 2.83 | 10.56 | dac bench, data slicers extracted, CI |
 | threshold_memory_steps, worst slicer | at most 0.5 | 0.24 | 1.27 or more | 0.34 | dac bench, data slicers extracted, CI |
-| lane deck CPU seconds a simulated bit | | 1.37 | 1.30 | 1.92 | lane bench, CI |
+| lane deck CPU seconds a simulated bit | | 1.19 | 1.12 | 1.53 | lane bench, CI |
 
 The logic bench reported no failure, no unknown output and a wake within 164 word clocks, the coldstart wait margin
 was 218,658 ns at ss and the parked-host baseline 0.22% at ss (CI). The five planted faults of signoff/imaro.toml

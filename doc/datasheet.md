@@ -36,7 +36,7 @@ machine's eight cores.
 | error-slicer decisions, clear mismatches / judged | 0 / 193 | 0 / 207 | 0 / 194 |
 | slicer-bus common-mode swing over the compared bits (mV) | 11.4 | 14.2 | 14.5 |
 | mean pad differential over the compared bits (% of swing) | 0.021 | 0.140 | 0.121 |
-| CPU seconds of the model steps, of the lane deck, and of the lane deck a simulated bit | 384, 437, 1.37 | 359, 416, 1.30 | 463, 614, 1.92 |
+| CPU seconds of the model steps, of the lane deck, and of the lane deck a simulated bit | 466, 380, 1.19 | 432, 360, 1.12 | 560, 491, 1.53 |
 
 The lane bench (benches/lane.py) first runs the model bench's steps at its corner: single-UI pulses of the victim
 and both aggressors through the channel and the lane without its demultiplexers, with the clocks and all six

@@ -295,6 +295,13 @@ corner) and the four faults (about 1,900 s, most of it the CTLE fault's three mo
 the same CPU time would take about 95 minutes, inside the 120-minute limit but without much margin; the slicer
 sample (about 20 s planned) and the dac bench (about 300 s planned) are the known excess.
 
+With dfe_phase simulated as its merged extraction, a whole clean-clone run took 31.7 minutes and 186 CPU minutes.
+The benches' own CPU figures, summed over their runs, were: lane 2,702 s (3 runs), slicer 1,882 s (30 samples at tt
+and the three corners), model 1,477 s, dac 1,386 s, frontend 956 s (12 runs), delay 372 s, decision 222 s, park
+143 s and logic 17 s; clocking_tb and the channel deck print no CPU figure, and the five faults took 392 s of wall
+time. The lane deck took 1.19, 1.12 and 1.53 CPU s a simulated bit at tt, ss and ff. A run before the slicer
+bench's metastable window was widened took 37.1 minutes and 209 CPU minutes and failed on that bench at ss.
+
 ## Crossed corners
 
 Besides the three locked corners, every block's shortest bench was run once outside CI at four crossings of
