@@ -1241,6 +1241,17 @@ its metastable window is wider, and d was still between the rails when the bench
 accepted within 0.5 mV of the result (METASTABLE_WINDOW), which stays far below the trim and h1 ranges that these
 searches measure; a slow read farther away still stops the bench.
 
+### Mismatch samples at ss and ff on the extracted dfe_phase
+
+The slicer bench's 30 fixed-seed samples were run at ss and ff on the extraction outside CI (`signoff sim
+signoff/imaro.toml slicer --corner ss` and `--corner ff`). At ff every sample gave its offsets: 6.4 mV worst after
+trim (sigma 1.1) and 112.6 mV before trim (sigma 24.6). At ss 29 samples gave 8.1 mV worst after trim (sigma 2.0)
+and 105.9 mV before trim (sigma 23.4), and sample 24 stopped on a slow decision 1.9 mV from the threshold that its
+trimmed search then found. A threshold that moves with the slicer's last decisions would give such a read, and the
+dac bench finds more than one step of memory on the extracted data slicers at ss, so the sample stands as a miss in
+signoff/pending beside threshold_memory_steps. The whole run takes its samples at tt, where all 30 gave offsets
+(5.9 mV worst after trim, sigma 1.1).
+
 ### Slicer bench CPU
 
 Every decision costs one clock cycle of dfe_phase, clk_buf and rx_bias (about 360 MOSFETs) at the 10 ps step, and
