@@ -8,6 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from model import prbs  # noqa: E402
 from simulation import measure, waveform  # noqa: E402
 
 DEMUXES = ("da", "ea", "db", "eb")
@@ -35,10 +36,8 @@ class BenchError(Exception):
 
 
 def prbs7(count):
-    bits = [1] * 7
-    while len(bits) < count:
-        bits.append(bits[-7] ^ bits[-6])
-    return np.array(bits[:count], dtype=np.uint8)
+    """The deck's pattern: its all-ones seed, then the sequence that follows it."""
+    return np.concatenate([np.ones(7, dtype=np.uint8), prbs.prbs7(count - 7)])
 
 
 def node(demux, name):
@@ -65,7 +64,7 @@ def stage_margins(waves, vdd, demux, inputs, first, last):
     setups, holds = [], []
     for name in inputs:
         trace = waves[node(demux, name)]
-        changes = np.sort(np.concatenate([edges(time, trace, level, "rise"), edges(time, trace, level, "fall")]))
+        changes = measure.all_crossings(time, trace, level)
         for edge in closing:
             later = settled[(settled > edge) & (settled < edge + EDGE_PAIR)]
             if later.size == 0:
@@ -104,7 +103,7 @@ def source_timing(waves, vdd):
     for output, clock, kind in (("e_a", "ck_a", early), ("d_b", "ck_b", early),
                                 ("d_a", "ck_a", late), ("e_b", "ck_b", late)):
         trace = waves[output]
-        changes = np.sort(np.concatenate([edges(time, trace, level, "rise"), edges(time, trace, level, "fall")]))
+        changes = measure.all_crossings(time, trace, level)
         changes = changes[(changes > WINDOW[0]) & (changes < WINDOW[1])]
         falling = edges(time, waves[clock], level, "fall")
         rising = edges(time, waves[clock], level, "rise")

@@ -357,6 +357,11 @@ def settle_times(t, v, level, starts, within):
     return np.array(times)
 
 
+def all_crossings(t, v, level):
+    """Every crossing of `level` by v, rising and falling, in time order."""
+    return np.sort(np.concatenate([crossings(t, v, level, rising=True), crossings(t, v, level, rising=False)]))
+
+
 def first_moves(t, v, level, starts, within, rising=None):
     """Time from each start to the first crossing of `level` by v within `within`; nan where none.
 
@@ -365,11 +370,7 @@ def first_moves(t, v, level, starts, within, rising=None):
     if not within > 0:
         raise MeasureError(f"within must be positive, got {within}")
     t, v = check_trace(t, v)
-    if rising is None:
-        changes = np.concatenate([crossings(t, v, level, rising=True), crossings(t, v, level, rising=False)])
-    else:
-        changes = crossings(t, v, level, rising=rising)
-    changes = np.sort(changes)
+    changes = all_crossings(t, v, level) if rising is None else crossings(t, v, level, rising=rising)
     times = []
     for start in np.atleast_1d(np.asarray(starts, dtype=float)):
         if start < t[0] or start + within > t[-1]:
