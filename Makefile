@@ -3,7 +3,7 @@ VENV := $(CURDIR)/.venv
 export PATH := $(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest gds layout signoff pending lane channel venv clean
+.PHONY: all test pytest gds layout signoff pending lane channel plots venv clean
 
 all: test
 
@@ -38,6 +38,15 @@ lane: venv layout
 
 channel: venv
 	signoff sim signoff/imaro.toml channel --corner tt
+
+# RUN is the spec folder of a signoff run; RETRAIN=1 re-runs the bring-up for a run whose training holds no trace
+plots: venv
+	@test -n "$(RUN)" || { echo "plots: RUN must name the spec folder of a signoff run" >&2; exit 1; }
+	python3 doc/plots.py channel $(RUN)
+	python3 doc/plots.py eye $(RUN) --corner tt
+	python3 doc/plots.py eye $(RUN) --corner ss
+	python3 doc/plots.py bathtub $(RUN) --corner tt
+	python3 doc/plots.py training $(RUN) --corner tt $(if $(RETRAIN),--retrain)
 
 clean:
 	rm -rf build

@@ -19,6 +19,9 @@ LATENCY_WORDS = 2
 POWERUP_LIMIT_WORDS = 140000
 BRINGUP_LIMIT_WORDS = 12000
 MISSION_WORDS = 2000
+TRACE_WORDS = 8
+TRACE_AFTER_READY_WORDS = 64
+TRACE_LIMIT = 1024
 
 CONTROL, STATUS, ERRORS, H1, DLEV = 0, 1, 2, 3, 4
 OFFSET_REGISTERS = {"offp_a": 5, "offn_a": 6, "offp_b": 7, "offn_b": 8, "off_ea": 9, "off_eb": 10}
@@ -148,6 +151,30 @@ class Bench:
             values[name] = signed7(await self.read(address))
         return values
 
+    async def trace_codes(self, record):
+        """Pin codes and controls every TRACE_WORDS word clocks, from the lane's first enable to shortly after ready.
+
+        The trace is kept in the record's figures and written with the record's next save.
+        """
+        clock = self.dut.clk_word
+        names = ["h1", "dlev"] + list(OFFSET_REGISTERS)
+        trace = {"every_words": TRACE_WORDS, "word": [], "cal": [], "pd": [], "ready": [],
+                 **{name: [] for name in names}}
+        record.figures["trace"] = trace
+        ready_words = 0
+        while len(trace["word"]) < TRACE_LIMIT and ready_words <= TRACE_AFTER_READY_WORDS:
+            codes, controls = self.lane_state()
+            ready = int(self.dut.ready.value)
+            trace["word"].append(len(trace["word"]) * TRACE_WORDS)
+            trace["cal"].append(controls.cal)
+            trace["pd"].append(controls.pd)
+            trace["ready"].append(ready)
+            for name in names:
+                trace[name].append(getattr(codes, name))
+            ready_words += TRACE_WORDS if ready else 0
+            for _ in range(TRACE_WORDS):
+                await RisingEdge(clock)
+
     async def words_until(self, signal, limit_words):
         """Waits for signal to rise; returns the word clocks taken, or None past the limit."""
         start = get_sim_time("ns")
@@ -175,6 +202,7 @@ class Bench:
         if lane_up is None:
             return None
         record.figure("powerup_words", lane_up)
+        cocotb.start_soon(self.trace_codes(record))
         await First(RisingEdge(dut.ready), RisingEdge(dut.cal_fail), Timer(BRINGUP_LIMIT_WORDS * WORD_NS, unit="ns"))
         await self.settle(2)
         return await self.status()

@@ -19,7 +19,7 @@ CODE_NAMES = ("h1", "dlev", "offp_a", "offn_a", "offp_b", "offn_b", "off_ea", "o
 
 
 def train(params_path, codes_path, work):
-    params_path, codes_path, work = Path(params_path).resolve(), Path(codes_path).resolve(), Path(work)
+    params_path, codes_path, work = Path(params_path).resolve(), Path(codes_path).resolve(), Path(work).resolve()
     WordLane.from_file(params_path, seed=0)
     codes_path.unlink(missing_ok=True)
     results = work / "results"
