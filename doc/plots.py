@@ -419,7 +419,7 @@ def plot_training(run, corner, output, again=False):
         axes.axvspan(ready[0], words[-1], color="#e6f2e6", zorder=0)
         axes.grid(True, linewidth=0.3)
     label_height = top.get_ylim()[1] * 0.92
-    top.text(10, label_height, "bias wait", fontsize=7)
+    top.text(10, label_height, "bias", fontsize=7)
     top.text(calibrating[0] + 10, label_height, "calibration", fontsize=7)
     top.text(calibrating[-1] + 10, label_height, "adaptation", fontsize=7)
     top.text(ready[0] - 10, label_height, "mission", fontsize=7, ha="right")

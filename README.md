@@ -41,6 +41,7 @@ of the same cells at the same corner.
 | trained h1 and dlev codes | | 46, 68 | 57, 87 | 34, 56 | logic on the model, CI |
 | transistor eye with h1 removed, best phase / sampling phase (mVppd) | | 369.5 / 179.2 | 446.9 / 226.3 | 270.5 / 134.4 | lane bench, extracted dfe_phase, CI |
 | frontend_compression (dB), -40 C / 105 C | at most 1 at ss | | 0.321 / 0.208 | | frontend bench, CI |
+| frontend_saturation_margin, least Vds - Vdsat in rx_gain (mV), -40 C / 105 C | at least 100 at ss | | 127.4 / 142.2 | | frontend bench, CI |
 | frontend_cm_phase_margin, worst of -40, 27 and 105 C (deg) | at least 60 | 79.9 | 85.4 | 76.9 | frontend bench, CI |
 | frontend_power_down, worst temperature (uA) | at most 150 | 69.7 | 61.0 | 83.1 | frontend bench, CI |
 | offset_after_trim, worst / sigma of 30 samples (mV) | at most 10 | 5.9 / 1.1 | | | slicer bench, extracted dfe_phase, CI |
@@ -116,6 +117,13 @@ lane alone at the typical corner runs with:
 make lane
 ```
 
+The plots of the datasheet are drawn from the folders of a finished run, RUN being its spec folder (for example
+build/signoff/imaro/spec):
+
+```
+make plots RUN=<folder>
+```
+
 `make venv` sets up the Python environment (numpy, scipy, matplotlib, scikit-rf, cocotb, pytest) from
 requirements.txt. ngspice 45, Icarus Verilog, Yosys, the sky130A PDK under $PDK_ROOT and `signoff` must be on the
 machine.
@@ -125,7 +133,7 @@ machine.
 | Folder | Contents |
 |---|---|
 | analog/ | one leaf subcircuit a file, and rx_lane.spice, the lane top that the decks include |
-| channel/ | host_lane.spice, the host-lane channel model, and the script that plots it |
+| channel/ | host_lane.spice, the host-lane channel model |
 | benches/ | ngspice decks and the command benches (lane.py with the model bench, frontend.py, dac.py, decision.py, logic.py, coldstart.py, park.py) |
 | model/ | the lane model: PRBS, superposition, peak-distortion analysis, budgets, error-rate estimate, parameter set and the word-level lane |
 | simulation/ | the ngspice runner, stimulus, waveform reading and measurements that the benches share |
@@ -133,5 +141,5 @@ machine.
 | verif/ | the cocotb bench of rx_logic on Icarus around the word-level lane, its typical parameter set and the training entry |
 | layout/ | dfe_phase.py, the drawing of dfe_phase, and merge_parallel.py, which merges parallel devices of its extraction |
 | signoff/ | imaro.toml, the locked imaro.limits.toml, dfe_phase.toml for the drawn block and the pending list |
-| doc/ | datasheet, design review, design notes and plots |
+| doc/ | datasheet, design review, design notes, and plots.py, which draws the plots in doc/img from the folders of a run |
 | tests/ | pytest cases; tests/cases holds inputs that the project writes |

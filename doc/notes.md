@@ -1404,3 +1404,13 @@ A fault that moved both interpolated ends of an eye by one phase step passed the
 
 Adding h1 to the cursor eye of pulse_cursors passed the first tests, because their pulses had h1 = 0. The fix was a pulse with a plateau that only the first post-cursor sees (h1 = 90 mV), which leaves t_centre unchanged.
 
+
+## Datasheet
+
+### Plots
+
+verif/train.py given a relative work folder wrote its results under that folder twice over, because cocotb runs the simulator from the work folder and the results path was passed on as relative. The fix resolves the work folder first. The lane bench always passes an absolute folder, so its runs were not affected.
+
+The first eye plots drew each compared bit as a blended, antialiased trace and came to 190 kB. Plain traces in two light colours keep the band of each symbol readable and bring every plot to under 65 kB.
+
+The whole run of the test command was made before the bring-up cases recorded their code trace, so training_tt.png comes from the train case run again on that run's lane parameter set at tt (`python3 doc/plots.py training RUN --corner tt --retrain`). It ends at the run's own codes, which the script checks.
