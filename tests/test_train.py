@@ -7,11 +7,12 @@ ROOT = Path(__file__).resolve().parents[1]
 TRAIN = ROOT / "verif" / "train.py"
 
 
-def train(tmp_path, params):
+def train(tmp_path, params, work=None):
     params_path = tmp_path / "params.json"
     params_path.write_text(json.dumps(params) if isinstance(params, dict) else params)
     codes_path = tmp_path / "codes.json"
-    result = subprocess.run([sys.executable, str(TRAIN), str(params_path), str(codes_path), str(tmp_path / "work")],
+    work = work or tmp_path / "work"
+    result = subprocess.run([sys.executable, str(TRAIN), str(params_path), str(codes_path), str(work)],
                             capture_output=True, text=True, cwd=tmp_path)
     codes = json.loads(codes_path.read_text()) if codes_path.exists() else None
     return result, codes
@@ -37,6 +38,19 @@ def test_typical_parameter_set_trains(tmp_path):
                                ("offn_b", "nb", "offset"), ("off_ea", "ea", "err_offset"),
                                ("off_eb", "eb", "err_offset")):
         assert abs(codes[name] * steps[step] + offsets[slicer]) <= steps[step] + 3 * params["noise_rms_mv"], name
+
+
+def test_trace_follows_the_bring_up_to_the_trained_codes(tmp_path):
+    result, codes = train(tmp_path, typical(), work="relative")
+    assert result.returncode == 0, result.stderr[-2000:]
+    trace = json.loads((tmp_path / "relative" / "results" / "train.json").read_text())["figures"]["trace"]
+    for name in ("h1", "dlev", "offp_a", "offn_a", "offp_b", "offn_b", "off_ea", "off_eb"):
+        assert trace[name][-1] == codes[name], name
+    assert trace["word"][1] - trace["word"][0] == trace["every_words"] == 8
+    calibration = trace["cal"].index(1)
+    adaptation = next(index for index, value in enumerate(trace["h1"]) if value)
+    assert 0 < calibration < adaptation < trace["ready"].index(1)
+    assert set(trace["h1"][:adaptation]) == {0}
 
 
 def test_offset_out_of_trim_range_fails(tmp_path):
