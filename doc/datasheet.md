@@ -458,8 +458,8 @@ in power-up (state 0).
 
 | Address | Register | Bits | Field | Access | Reset |
 |---|---|---|---|---|---|
-| 0x0 | CONTROL | 0 | idle: 1 enters idle, 0 wakes | read, write | 0 |
-| 0x0 | CONTROL | 1 | restart: 1 restarts the bring-up and clears the failure flags | write, reads 0 | 0 |
+| 0x0 | CONTROL | 0 | idle (1 enters idle, 0 wakes) | read, write | 0 |
+| 0x0 | CONTROL | 1 | restart (1 in mission or fail returns the sequencer to bias and clears every failure flag) | write, reads 0 | 0 |
 | 0x0 | CONTROL | 2 | skip calibration | read, write | 0 |
 | 0x0 | CONTROL | 3 | skip adaptation | read, write | 0 |
 | 0x0 | CONTROL | 4 | clear the error count | write, reads 0 | 0 |
