@@ -25,47 +25,38 @@ module rx_adapt #(
 
     localparam int H1_BITS = 7 + FRACTION;
     localparam int DLEV_BITS = 8 + FRACTION;
+    localparam int COARSE = 1 << FRACTION;
 
     logic [H1_BITS-1:0]   h1_acc;
     logic [DLEV_BITS-1:0] dlev_acc;
     logic                 previous_bit;
+    logic [15:0]          previous_data;
+    logic [7:0]           up_a, down_a, up_b, down_b;
+    logic [1:0][3:0]      count_a, count_b;
+    logic                 count_seen_a, count_seen_b;
+    logic                 counted, closing;
+    logic                 period_open, judging;
+    logic signed [5:0]    base_a, base_b;
     logic signed [5:0]    sum_a, sum_b;
     logic                 seen_a, seen_b;
-    logic signed [4:0]    word_a, word_b;
-    logic                 word_seen_a, word_seen_b;
+    logic signed [1:0]    sign_a, sign_b, step_dlev, step_h1;
+    logic                 stalled;
+    logic                 update, update_stalled, update_coarse;
+    logic signed [1:0]    update_dlev, update_h1;
+    logic                 checking;
     logic [1:0]           period;
     logic [9:0]           updates;
     logic [6:0]           h1_end_count, dlev_end_count;
-    logic signed [1:0]    sign_a, sign_b, step_dlev, step_h1;
-    logic                 stalled;
-    logic                 last;
-    logic signed [5:0]    total_a, total_b;
-    logic [4:0]           step;
     logic                 running;
-    logic [6:0]           h1_next;
-    logic [7:0]           dlev_next;
-    logic [H1_BITS-1:0]   h1_acc_next;
-    logic [DLEV_BITS-1:0] dlev_acc_next;
+    logic                 h1_end, dlev_end;
+    logic [H1_BITS:0]     h1_up, h1_down;
+    logic [DLEV_BITS:0]   dlev_up, dlev_down;
+    logic [H1_BITS-1:0]   h1_raised, h1_lowered, h1_acc_next;
+    logic [DLEV_BITS-1:0] dlev_raised, dlev_lowered, dlev_acc_next;
 
-    // error slicer A counts on (d[k-1], d[k]) = (1, 1) at even k, B on (0, 1) at odd k
-    always_comb begin
-        word_a      = '0;
-        word_b      = '0;
-        word_seen_a = 1'b0;
-        word_seen_b = 1'b0;
-        last        = previous_bit;
-        for (int k = 0; k < 16; k++) begin
-            if (k % 2 == 0 && last && data_word[k]) begin
-                word_a      = err_word[k] ? word_a + 5'sd1 : word_a - 5'sd1;
-                word_seen_a = 1'b1;
-            end
-            if (k % 2 == 1 && !last && data_word[k]) begin
-                word_b      = err_word[k] ? word_b + 5'sd1 : word_b - 5'sd1;
-                word_seen_b = 1'b1;
-            end
-            last = data_word[k];
-        end
-    end
+    function automatic logic [2:0] ones(input logic [3:0] bits);
+        return (3'(bits[0]) + 3'(bits[1])) + (3'(bits[2]) + 3'(bits[3]));
+    endfunction
 
     function automatic logic signed [1:0] sign_of(input logic signed [6:0] value);
         if (value > 0)
@@ -76,49 +67,83 @@ module rx_adapt #(
             return 2'sd0;
     endfunction
 
+    // error slicer A counts on (d[k-1], d[k]) = (1, 1) at even k, B on (0, 1) at odd k
+    assign previous_data = {data_word[14:0], previous_bit};
+
+    always_comb
+        for (int k = 0; k < 8; k++) begin
+            up_a[k]   = previous_data[2 * k] && data_word[2 * k] && err_word[2 * k];
+            down_a[k] = previous_data[2 * k] && data_word[2 * k] && !err_word[2 * k];
+            up_b[k]   = !previous_data[2 * k + 1] && data_word[2 * k + 1] && err_word[2 * k + 1];
+            down_b[k] = !previous_data[2 * k + 1] && data_word[2 * k + 1] && !err_word[2 * k + 1];
+        end
+
+    // period sums
+    assign base_a = period_open ? sum_a : '0;
+    assign base_b = period_open ? sum_b : '0;
+
+    // signs of a finished period
     always_comb begin
-        total_a   = sum_a + 6'(word_a);
-        total_b   = sum_b + 6'(word_b);
-        sign_a    = sign_of(7'(total_a));
-        sign_b    = sign_of(7'(total_b));
+        sign_a    = sign_of(7'(sum_a));
+        sign_b    = sign_of(7'(sum_b));
         step_dlev = sign_of(7'(sign_a) + 7'(sign_b));
         step_h1   = sign_of(7'(sign_a) - 7'(sign_b));
-        stalled   = !(seen_a || word_seen_a || seen_b || word_seen_b);
+        stalled   = !(seen_a || seen_b);
     end
 
-    // a period without any counted pattern means the loop sits in a 1010 cycle, which only an h1
-    // beyond the main cursor allows, so h1 steps down
-    assign step = (updates < 10'(COARSE_UPDATES) || stalled) ? 5'(1 << FRACTION) : 5'd1;
+    // both step sizes are added at once and the registered step picks one
+    // a carry or borrow out of the top bit saturates
+    assign h1_up     = update_coarse ? {1'b0, h1_acc} + (H1_BITS + 1)'(COARSE) : {1'b0, h1_acc} + 1'b1;
+    assign h1_down   = update_coarse ? {1'b0, h1_acc} - (H1_BITS + 1)'(COARSE) : {1'b0, h1_acc} - 1'b1;
+    assign dlev_up   = update_coarse ? {1'b0, dlev_acc} + (DLEV_BITS + 1)'(COARSE) : {1'b0, dlev_acc} + 1'b1;
+    assign dlev_down = update_coarse ? {1'b0, dlev_acc} - (DLEV_BITS + 1)'(COARSE) : {1'b0, dlev_acc} - 1'b1;
+
+    assign h1_raised    = h1_up[H1_BITS] ? '1 : h1_up[H1_BITS-1:0];
+    assign h1_lowered   = h1_down[H1_BITS] ? '0 : h1_down[H1_BITS-1:0];
+    assign dlev_raised  = dlev_up[DLEV_BITS] ? '1 : dlev_up[DLEV_BITS-1:0];
+    assign dlev_lowered = dlev_down[DLEV_BITS] ? '0 : dlev_down[DLEV_BITS-1:0];
 
     always_comb begin
         h1_acc_next   = h1_acc;
         dlev_acc_next = dlev_acc;
-        if (stalled) begin
-            h1_acc_next = (h1_acc < H1_BITS'(step)) ? '0 : h1_acc - H1_BITS'(step);
-        end else begin
-            if (step_h1 > 0)
-                h1_acc_next = (h1_acc > {H1_BITS{1'b1}} - H1_BITS'(step)) ? {H1_BITS{1'b1}} : h1_acc + H1_BITS'(step);
-            else if (step_h1 < 0)
-                h1_acc_next = (h1_acc < H1_BITS'(step)) ? '0 : h1_acc - H1_BITS'(step);
-            if (step_dlev > 0)
-                dlev_acc_next = (dlev_acc > {DLEV_BITS{1'b1}} - DLEV_BITS'(step)) ? {DLEV_BITS{1'b1}} : dlev_acc + DLEV_BITS'(step);
-            else if (step_dlev < 0)
-                dlev_acc_next = (dlev_acc < DLEV_BITS'(step)) ? '0 : dlev_acc - DLEV_BITS'(step);
-        end
+        if (update_stalled || update_h1 < 0)
+            h1_acc_next = h1_lowered;
+        else if (update_h1 > 0)
+            h1_acc_next = h1_raised;
+        if (!update_stalled && update_dlev < 0)
+            dlev_acc_next = dlev_lowered;
+        else if (!update_stalled && update_dlev > 0)
+            dlev_acc_next = dlev_raised;
     end
 
-    assign h1_next   = h1_acc_next[H1_BITS-1:FRACTION];
-    assign dlev_next = dlev_acc_next[DLEV_BITS-1:FRACTION];
+    assign h1_end   = (h1 == 7'h00 || h1 == 7'h7f);
+    assign dlev_end = (dlev == 8'h00 || dlev == 8'hff);
 
+    // The counts, sums, signs, code update and end check of a period follow each other a word clock
+    // apart. PERIOD_WORDS must stay at 2 or more, so that one update is checked before the next.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             h1_acc         <= '0;
             dlev_acc       <= '0;
             previous_bit   <= 1'b0;
+            count_a        <= '0;
+            count_b        <= '0;
+            count_seen_a   <= 1'b0;
+            count_seen_b   <= 1'b0;
+            counted        <= 1'b0;
+            closing        <= 1'b0;
+            period_open    <= 1'b0;
+            judging        <= 1'b0;
             sum_a          <= '0;
             sum_b          <= '0;
             seen_a         <= 1'b0;
             seen_b         <= 1'b0;
+            update         <= 1'b0;
+            update_stalled <= 1'b0;
+            update_coarse  <= 1'b0;
+            update_h1      <= '0;
+            update_dlev    <= '0;
+            checking       <= 1'b0;
             period         <= '0;
             updates        <= '0;
             h1_end_count   <= '0;
@@ -141,52 +166,81 @@ module rx_adapt #(
                 running <= 1'b0;
             end else if (start) begin
                 // start half a code up, so that the first fine steps move the code as readily down as up
-                h1_acc        <= {h1_start, 1'b1, {(FRACTION - 1){1'b0}}};
-                dlev_acc      <= {dlev_start, 1'b1, {(FRACTION - 1){1'b0}}};
-                sum_a         <= '0;
-                sum_b         <= '0;
-                seen_a        <= 1'b0;
-                seen_b        <= 1'b0;
-                period        <= '0;
-                updates       <= '0;
-                h1_end_count  <= '0;
+                h1_acc         <= {h1_start, 1'b1, {(FRACTION - 1){1'b0}}};
+                dlev_acc       <= {dlev_start, 1'b1, {(FRACTION - 1){1'b0}}};
+                counted        <= 1'b0;
+                period_open    <= 1'b0;
+                judging        <= 1'b0;
+                update         <= 1'b0;
+                checking       <= 1'b0;
+                period         <= '0;
+                updates        <= '0;
+                h1_end_count   <= '0;
                 dlev_end_count <= '0;
-                fail_h1       <= 1'b0;
-                fail_dlev     <= 1'b0;
-                running       <= 1'b1;
-            end else if (running && live) begin
-                previous_bit <= data_word[15];
-                if (period != 2'(PERIOD_WORDS - 1)) begin
-                    period <= period + 2'd1;
-                    sum_a  <= sum_a + 6'(word_a);
-                    sum_b  <= sum_b + 6'(word_b);
-                    seen_a <= seen_a || word_seen_a;
-                    seen_b <= seen_b || word_seen_b;
-                end else begin
-                    period   <= '0;
-                    sum_a    <= '0;
-                    sum_b    <= '0;
-                    seen_a   <= 1'b0;
-                    seen_b   <= 1'b0;
-                    h1_acc   <= h1_acc_next;
-                    dlev_acc <= dlev_acc_next;
-                    code_write <= 1'b1;
-                    updates  <= updates + 10'd1;
+                fail_h1        <= 1'b0;
+                fail_dlev      <= 1'b0;
+                running        <= 1'b1;
+            end else if (running) begin
+                // counts of the word
+                counted <= live;
+                closing <= (period == 2'(PERIOD_WORDS - 1));
+                for (int half = 0; half < 2; half++) begin
+                    count_a[half] <= 4'(ones(up_a[4 * half +: 4])) - 4'(ones(down_a[4 * half +: 4]));
+                    count_b[half] <= 4'(ones(up_b[4 * half +: 4])) - 4'(ones(down_b[4 * half +: 4]));
+                end
+                count_seen_a <= (up_a | down_a) != '0;
+                count_seen_b <= (up_b | down_b) != '0;
+                if (live) begin
+                    previous_bit <= data_word[15];
+                    period       <= (period == 2'(PERIOD_WORDS - 1)) ? '0 : period + 2'd1;
+                end
 
-                    // a code pinned at an end of its range for END_UPDATES updates stops the loop
-                    h1_end_count   <= (h1_next == 7'h00 || h1_next == 7'h7f) ? h1_end_count + 7'd1 : '0;
-                    dlev_end_count <= (dlev_next == 8'h00 || dlev_next == 8'hff) ? dlev_end_count + 7'd1 : '0;
-                    if (h1_end_count == 7'(END_UPDATES - 1) && (h1_next == 7'h00 || h1_next == 7'h7f)) begin
+                // sums of the period
+                judging <= counted && closing;
+                if (counted) begin
+                    sum_a       <= base_a + 6'(signed'(count_a[0])) + 6'(signed'(count_a[1]));
+                    sum_b       <= base_b + 6'(signed'(count_b[0])) + 6'(signed'(count_b[1]));
+                    seen_a      <= (period_open && seen_a) || count_seen_a;
+                    seen_b      <= (period_open && seen_b) || count_seen_b;
+                    period_open <= !closing;
+                end
+
+                // signs and step of the period
+                update <= judging;
+                if (judging) begin
+                    update_h1      <= step_h1;
+                    update_dlev    <= step_dlev;
+                    update_stalled <= stalled;
+
+                    // a period without any counted pattern means the loop sits in a 1010 cycle, which
+                    // only an h1 beyond the main cursor allows, so h1 steps down
+                    update_coarse  <= (updates < 10'(COARSE_UPDATES)) || stalled;
+                end
+
+                // code update
+                checking <= update;
+                if (update) begin
+                    h1_acc     <= h1_acc_next;
+                    dlev_acc   <= dlev_acc_next;
+                    code_write <= 1'b1;
+                    updates    <= updates + 10'd1;
+                end
+
+                // a code pinned at an end of its range for END_UPDATES updates stops the loop
+                if (checking) begin
+                    h1_end_count   <= h1_end ? h1_end_count + 7'd1 : '0;
+                    dlev_end_count <= dlev_end ? dlev_end_count + 7'd1 : '0;
+                    if (h1_end_count == 7'(END_UPDATES - 1) && h1_end) begin
                         fail_h1 <= 1'b1;
                         running <= 1'b0;
                         done    <= 1'b1;
                     end
-                    if (dlev_end_count == 7'(END_UPDATES - 1) && (dlev_next == 8'h00 || dlev_next == 8'hff)) begin
+                    if (dlev_end_count == 7'(END_UPDATES - 1) && dlev_end) begin
                         fail_dlev <= 1'b1;
                         running   <= 1'b0;
                         done      <= 1'b1;
                     end
-                    if (updates == 10'(TOTAL_UPDATES - 1)) begin
+                    if (updates == 10'(TOTAL_UPDATES)) begin
                         running <= 1'b0;
                         done    <= 1'b1;
                     end

@@ -27,7 +27,7 @@ module rx_offset_cal #(
 
     // slicer index: 0 pa, 1 na, 2 pb, 3 nb, 4 ea, 5 eb
     // the first pass trims the P data slicers and both error slicers, the second the N data slicers
-    typedef enum logic [1:0] {IDLE, SETTLE, COUNT, CHECK} phase_t;
+    typedef enum logic [2:0] {IDLE, SETTLE, COUNT, DECIDE, CHECK} phase_t;
 
     phase_t      phase;
     logic        second_pass;
@@ -39,6 +39,9 @@ module rx_offset_cal #(
     logic [4:0]  words;
     logic [6:0]  step_words;
     logic [3:0]  count_a, count_b, count_ea, count_eb;
+    logic [3:0]  word_a, word_b, word_ea, word_eb;
+    logic        tally;
+    logic [7:0]  total_a, total_b, total_ea, total_eb;
     logic [7:0]  step_bit;
 
     assign step_bit = 8'(1) << bit_index;
@@ -60,11 +63,11 @@ module rx_offset_cal #(
         end
     end
 
-    // more ones than zeros puts the threshold below zero, so the trial bit stays
-    assign next_a  = (ones_a > 8'd64) ? trial_a : result_a;
-    assign next_b  = (ones_b > 8'd64) ? trial_b : result_b;
-    assign next_ea = (ones_ea > 8'd64) ? trial_ea : result_ea;
-    assign next_eb = (ones_eb > 8'd64) ? trial_eb : result_eb;
+    // the ones of a word are added a word clock after it, the last word's in DECIDE
+    assign total_a  = ones_a + 8'(word_a);
+    assign total_b  = ones_b + 8'(word_b);
+    assign total_ea = ones_ea + 8'(word_ea);
+    assign total_eb = ones_eb + 8'(word_eb);
 
     assign pick = !second_pass;
 
@@ -81,6 +84,15 @@ module rx_offset_cal #(
             ones_b      <= '0;
             ones_ea     <= '0;
             ones_eb     <= '0;
+            word_a      <= '0;
+            word_b      <= '0;
+            word_ea     <= '0;
+            word_eb     <= '0;
+            tally       <= 1'b0;
+            next_a      <= '0;
+            next_b      <= '0;
+            next_ea     <= '0;
+            next_eb     <= '0;
             words       <= '0;
             step_words  <= '0;
             done        <= 1'b0;
@@ -104,10 +116,15 @@ module rx_offset_cal #(
                 fail_index <= '0;
             end
 
-            // the sequencer left calibration, so a step in progress must not write codes any more
-            if (!enable)
-                phase <= IDLE;
-            else case (phase)
+            tally <= 1'b0;
+            if (tally) begin
+                ones_a  <= total_a;
+                ones_b  <= total_b;
+                ones_ea <= total_ea;
+                ones_eb <= total_eb;
+            end
+
+            case (phase)
                 IDLE: begin
                     if (start) begin
                         second_pass <= 1'b0;
@@ -152,16 +169,26 @@ module rx_offset_cal #(
                                 words <= words + 5'd1;
                             end
                         end else begin
-                            ones_a  <= ones_a + 8'(count_a);
-                            ones_b  <= ones_b + 8'(count_b);
-                            ones_ea <= ones_ea + 8'(count_ea);
-                            ones_eb <= ones_eb + 8'(count_eb);
+                            word_a  <= count_a;
+                            word_b  <= count_b;
+                            word_ea <= count_ea;
+                            word_eb <= count_eb;
+                            tally   <= 1'b1;
                             if (words == 5'(COUNT_WORDS - 1))
-                                phase <= CHECK;
+                                phase <= DECIDE;
                             else
                                 words <= words + 5'd1;
                         end
                     end
+                end
+
+                // more ones than zeros puts the threshold below zero, so the trial bit stays
+                DECIDE: begin
+                    next_a  <= (total_a > 8'd64) ? trial_a : result_a;
+                    next_b  <= (total_b > 8'd64) ? trial_b : result_b;
+                    next_ea <= (total_ea > 8'd64) ? trial_ea : result_ea;
+                    next_eb <= (total_eb > 8'd64) ? trial_eb : result_eb;
+                    phase   <= CHECK;
                 end
 
                 CHECK: begin
@@ -173,30 +200,22 @@ module rx_offset_cal #(
                     step_words <= '0;
                     code_write <= 1'b1;
 
+                    // offset binary to two's complement: flip the top bit
+                    // the code carries the next trial bit, which is zero after the last step
+                    if (second_pass) begin
+                        code_na <= (next_a | step_bit[7:1]) ^ 7'h40;
+                        code_nb <= (next_b | step_bit[7:1]) ^ 7'h40;
+                    end else begin
+                        code_pa <= (next_a | step_bit[7:1]) ^ 7'h40;
+                        code_pb <= (next_b | step_bit[7:1]) ^ 7'h40;
+                        code_ea <= (next_ea | step_bit[7:1]) ^ 7'h40;
+                        code_eb <= (next_eb | step_bit[7:1]) ^ 7'h40;
+                    end
+
                     if (bit_index != 3'd0) begin
                         bit_index <= bit_index - 3'd1;
                         phase     <= SETTLE;
-                        // offset binary to two's complement: flip the top bit
-                        if (second_pass) begin
-                            code_na <= (next_a | (step_bit[7:1])) ^ 7'h40;
-                            code_nb <= (next_b | (step_bit[7:1])) ^ 7'h40;
-                        end else begin
-                            code_pa <= (next_a | (step_bit[7:1])) ^ 7'h40;
-                            code_pb <= (next_b | (step_bit[7:1])) ^ 7'h40;
-                            code_ea <= (next_ea | (step_bit[7:1])) ^ 7'h40;
-                            code_eb <= (next_eb | (step_bit[7:1])) ^ 7'h40;
-                        end
                     end else begin
-                        if (second_pass) begin
-                            code_na <= next_a ^ 7'h40;
-                            code_nb <= next_b ^ 7'h40;
-                        end else begin
-                            code_pa <= next_a ^ 7'h40;
-                            code_pb <= next_b ^ 7'h40;
-                            code_ea <= next_ea ^ 7'h40;
-                            code_eb <= next_eb ^ 7'h40;
-                        end
-
                         // a result at either end of the range means the offset is out of reach
                         if (next_a == 7'h00 || next_a == 7'h7f) begin
                             fail       <= 1'b1;
@@ -229,6 +248,18 @@ module rx_offset_cal #(
 
                 default: phase <= IDLE;
             endcase
+
+            // The sequencer left calibration, so a step in progress must not write codes or raise a flag
+            // any more. Only the outputs are held here, to keep the enable out of the datapath.
+            if (!enable) begin
+                phase       <= IDLE;
+                second_pass <= second_pass;
+                code_write  <= 1'b0;
+                done        <= 1'b0;
+                fail        <= fail && !clear;
+                timeout     <= timeout && !clear;
+                fail_index  <= clear ? 3'd0 : fail_index;
+            end
         end
     end
 

@@ -1389,6 +1389,58 @@ The first test of the DFE in tests/test_wordlane.py took h0 = 150 mV and h1 = 90
 that eye is open by 60 mV, so the plain slicer made no error and the test failed. The test now adds an h2 of 50 mV
 (plain eye -10 mV, 50 mV with h1 removed).
 
+### Word-clock timing at the slow corner
+
+A trial of the stock OpenROAD flow on rx_logic as it stood (sky130hd, 8 ns clk_word, 5% derate, ss_100C_1v60 and
+ff_n40C_1v95 Liberty) routed clean with hold slack of +0.10 and +0.12 ns, but setup slack was +1.45 ns at the
+fast corner and -11.48 ns at the slow one. Of the 96 failing endpoints, 49 were in rx_adapt, 27 in the PRBS7
+checker (-6.39 ns) and 20 in offset calibration (-0.72 ns), and rx_adapt failed by 2 ns even at tt.
+
+The cause was logic depth in one word clock. rx_adapt counted the error signs of a word with a loop of 16
+conditional additions and, in the same cycle, formed the period sums, their signs, the step, the saturating
+accumulators and the end counts (20.4 ns of arrival into dlev_end_count). The checker counted the 16 bit errors of a
+word and added them to the 16-bit saturating error count in the cycle that compared the word with its reference.
+Offset calibration compared the ones count, formed the next code, checked it against the ends of the range and
+chose the next phase in one cycle, and the calibration enable fed every register.
+
+The logic is now pipelined, with the following latencies:
+
+| Block | Change | Latency |
+|---|---|---|
+| rx_adapt | qualifying patterns and error signs per bit position, partial counts of each half word registered, then period sums, then signs and step, then the code update, then the end check | a code changes three word clocks later than before, done and adapt_fail four |
+| rx_prbs7 | reference word registered, bit errors of each half word counted and registered, error count and loss of lock judged from them, carry of the low five bits selecting a ready incremented copy of the upper eleven | error count and loss of lock one word clock later |
+| rx_offset_cal | ones of each word registered and added a word clock later, trial decision registered in a new DECIDE phase, enable acting only on the phase, flags, pick and code_write | every step one word clock longer (26 word clocks instead of 25 while live stays high) |
+
+A word that loses the lock is followed by a word checked as in hunting, so lock, relock and the error count keep
+their meaning and each wrong bit is counted once. The adaptation pipeline needs PERIOD_WORDS of 2 or more, so that
+each update is checked before the next one.
+
+Timing was checked before and after with Yosys 0.69 (read_slang, synth -flatten, abc -D 8000 with the flow's
+buf_1 driver and 5 fF load, lpflow and probe cells excluded) and OpenSTA against each Liberty file, with an 8 ns
+clk_word, 5% derate, 1.6 ns input and output delays, an ideal clock and no wires. These figures are pre-layout.
+
+| Corner | Figure | Before | After |
+|---|---|---|---|
+| ss_100C_1v60 | worst setup slack | -7.53 ns (rx_adapt) | +1.55 ns (rx_prbs7 error count) |
+| ss_100C_1v60 | rx_adapt / rx_prbs7 / rx_offset_cal | -7.53 / -3.20 / +0.24 ns | +1.68 / +1.55 / +2.02 ns |
+| tt_025C_1v80 | worst setup slack | -0.63 ns (rx_adapt) | +2.26 ns (rx_word) |
+| ff_n40C_1v95 | worst setup and hold slack | +2.32 and +0.26 ns (rx_word) | +2.32 and +0.26 ns (rx_word) |
+| ss_100C_1v60 | cells and area | 2,507 and 21,904 um2 | 2,716 and 24,829 um2 |
+
+In runs without the driver and load constraint, ABC moved single paths by up to 1.7 ns between two revisions of the
+RTL that differed only in names, and no placement, repair or wiring is applied here, so a margin well below 1 ns in
+this check carries little weight.
+
+Bring-up training (verif/train.py, model, the three parameter sets of the last whole run) gave the same h1 and dlev
+codes before and after (46 and 68 at tt, 57 and 87 at ss, 34 and 56 at ff) with lock and no failed check. At ss
+offn_a moved from 2 to 1 and offp_b from 1 to 0, because the longer calibration step meets the model's noise at
+other words. The logic bench (model, tt) stayed at 0 failures, 0 unknown outputs and 164 wake clocks, with dlev
+in bringup at code 69 instead of 70 and in bringup_offsets at 69 instead of 68. Comparisons of each new
+block with the old one in Icarus (random words, gaps in live, clears, restarts, loss of lock and saturation) gave
+the same codes, flags and error counts with the latencies above. The calibration comparison used a noiseless
+threshold model. rx_adapt keeps the last data bit of the previous run for the first word of the next one, and that
+bit now comes from a word up to four clocks later, so the rx_adapt comparison held live low after done.
+
 ## Measurements
 
 
