@@ -22,6 +22,11 @@ MISSION_WORDS = 2000
 TRACE_WORDS = 8
 TRACE_AFTER_READY_WORDS = 64
 TRACE_LIMIT = 1024
+LOSS_ERRORS = 6
+LOCK_WORDS = 2
+COUNT_LATENCY_CLOCKS = 2
+CLEAN_WORDS = 10000
+SATURATION_WORDS = 13106
 
 CONTROL, STATUS, ERRORS, H1, DLEV = 0, 1, 2, 3, 4
 OFFSET_REGISTERS = {"offp_a": 5, "offn_a": 6, "offp_b": 7, "offn_b": 8, "off_ea": 9, "off_eb": 10}
@@ -81,6 +86,8 @@ class Bench:
         self.queue = deque([0] * LATENCY_WORDS)
         self.words = 0
         self.task = None
+        self.flips = deque()
+        self.injected = []
 
     def lane_state(self):
         value = int(self.dut.lane_state.value)
@@ -108,7 +115,13 @@ class Bench:
             self.position = (self.position + 16) % len(self.pattern)
             data, err = self.lane.word(bits, codes, controls)
             self.queue.append(data | (err << 16))
-            self.dut.model_word.value = self.queue.popleft()
+            word = self.queue.popleft()
+            if self.flips:
+                mask = self.flips.popleft()
+                word ^= mask
+                if mask:
+                    self.injected.append({"time": get_sim_time("ns"), "mask": mask, "data": word & 0xFFFF})
+            self.dut.model_word.value = word
             self.words += 1
 
     async def reset(self):
@@ -206,6 +219,24 @@ class Bench:
         await First(RisingEdge(dut.ready), RisingEdge(dut.cal_fail), Timer(BRINGUP_LIMIT_WORDS * WORD_NS, unit="ns"))
         await self.settle(2)
         return await self.status()
+
+    async def inject(self, masks, after_words=16):
+        """Flips bits of the next words at rx_data and samples every clock until they have passed the checker.
+
+        ERRORS stays addressed meanwhile, so each sample holds the count that a read would give.
+        """
+        dut = self.dut
+        await FallingEdge(dut.clk_word)
+        dut.reg_address.value = ERRORS
+        first = len(self.injected)
+        self.flips.extend(masks)
+        samples = []
+        for _ in range(len(masks) + after_words):
+            await RisingEdge(dut.clk_word)
+            await ReadOnly()
+            samples.append({"time": get_sim_time("ns"), "data": int(dut.data_word.value),
+                            "locked": int(dut.locked.value), "count": int(dut.reg_rdata.value)})
+        return self.injected[first:], samples
 
     def check_offsets(self, record, codes):
         """Each slicer's threshold at its trimmed code, with cal asserted, against zero.
@@ -463,6 +494,216 @@ async def wake(dut):
     record.check("error-free within 256 word clocks of wake", locked and wake_clocks <= 256, wake_clocks)
     after = await bench.codes()
     record.check("every code unchanged after wake", after == before, f"{before} -> {after}")
+    assert record.failures() == 0
+
+
+def ones(value):
+    return bin(value).count("1")
+
+
+def arrivals(record, injections, samples):
+    """Sample index at which each injected word stands at data_word, with its mask."""
+    masks = {}
+    for injection in injections:
+        index = next((k for k, sample in enumerate(samples) if sample["time"] > injection["time"]), None)
+        if index is None or samples[index]["data"] != injection["data"]:
+            record.check("injected word reaches data_word on the next clock", False, injection)
+            continue
+        masks[index] = injection["mask"]
+    return masks
+
+
+def predicted(masks, length, count):
+    """Lock and count in each sample by the checker's rules, for a locked checker and a stream clean but for masks.
+
+    A locked word's errors show in the count two clocks after the word stands at data_word, and LOSS_ERRORS of
+    them drop the lock at that clock. The words that follow are checked as in hunting, where a word is clean
+    when it and the seven bits before it obey the recurrence, and the second clean word in a row relocks on
+    the next clock. Hunting words are not counted.
+    """
+    increments = [0] * (length + 2)
+    events = {}
+    hunting, clean_run = False, 0
+    for k in range(length):
+        mask = masks.get(k, 0)
+        if hunting:
+            clean = mask == 0 and masks.get(k - 1, 0) >> 9 == 0
+            clean_run = clean_run + 1 if clean else 0
+            if clean_run == LOCK_WORDS:
+                hunting = False
+                events[k + 1] = 1
+            continue
+        increments[k + 2] += ones(mask)
+        if ones(mask) >= LOSS_ERRORS:
+            hunting, clean_run = True, 0
+            events[k + 2] = 0
+    locked, counts = [], []
+    state, total = 1, count
+    for k in range(length):
+        state = events.get(k, state)
+        total += increments[k]
+        locked.append(state)
+        counts.append(min(total, 0xFFFF))
+    return locked, counts
+
+
+def check_trace(record, masks, samples, count):
+    locked, counts = predicted(masks, len(samples), count)
+    lock_misses = [k for k, sample in enumerate(samples) if sample["locked"] != locked[k]]
+    count_misses = [k for k, sample in enumerate(samples) if sample["count"] != counts[k]]
+    record.check("locked at every clock as the rules predict", not lock_misses,
+                 f"{len(lock_misses)} clocks differ, first {lock_misses[:1]}")
+    detail = f"{len(count_misses)} clocks differ"
+    if count_misses:
+        first = count_misses[0]
+        detail += f", first at clock {first}: {samples[first]['count']} against {counts[first]}"
+    record.check("ERRORS at every clock as the rules predict", not count_misses, detail)
+    return locked, counts
+
+
+async def locked_mission(dut, case, seed):
+    record = Record(case, dut._log)
+    bench = Bench(dut, load_params(), seed=seed)
+    status = await bench.bring_up(record)
+    if status is None or not record.check("sequencer reaches mission", status["state"] == MISSION, status):
+        return record, None
+    lock = await bench.words_until(dut.locked, 64)
+    if not record.check("PRBS7 checker locks within 64 word clocks of mission", lock is not None, lock):
+        return record, None
+    await bench.write(CONTROL, 1 << 4)
+    errors = await bench.read(ERRORS)
+    record.check("ERRORS cleared before the test", errors == 0, errors)
+    return record, bench
+
+
+def spaced(groups, gap):
+    masks = []
+    for group in groups:
+        masks += list(group) + [0] * gap
+    return masks
+
+
+@cocotb.test()
+async def prbs_clean(dut):
+    """A locked checker on an error-free stream: ERRORS stays at zero and the lock holds at every clock."""
+    record, bench = await locked_mission(dut, "prbs_clean", seed=21)
+    if bench is not None:
+        _, samples = await bench.inject([], after_words=CLEAN_WORDS)
+        record.check(f"ERRORS 0 at every clock of {CLEAN_WORDS} words", all(s["count"] == 0 for s in samples),
+                     max(s["count"] for s in samples))
+        record.check("locked at every clock", all(s["locked"] for s in samples),
+                     sum(not s["locked"] for s in samples))
+        record.figure("words", len(samples))
+    assert record.failures() == 0
+
+
+@cocotb.test()
+async def prbs_bit_errors(dut):
+    """Bit errors below LOSS_ERRORS a word, at known positions: each counted once, two clocks on, lock held."""
+    record, bench = await locked_mission(dut, "prbs_bit_errors", seed=22)
+    if bench is not None:
+        groups = [[0x0001], [0x8000], [0x8001], [0x0180], [0x001F], [0xF800], [0x84A1],
+                  [0x0004, 0x0400, 0x0001, 0x8000], [0x001F, 0xF800, 0x84A1]]
+        injections, samples = await bench.inject(spaced(groups, 12))
+        masks = arrivals(record, injections, samples)
+        total = sum(ones(mask) for group in groups for mask in group)
+        record.check("every injected word reaches data_word", len(masks) == sum(len(g) for g in groups), len(masks))
+        check_trace(record, masks, samples, 0)
+        record.check(f"ERRORS {total} after the errors", samples[-1]["count"] == total, samples[-1]["count"])
+        record.check("locked at every clock", all(s["locked"] for s in samples),
+                     sum(not s["locked"] for s in samples))
+        first = min(masks)
+        latency = next((k - first for k in range(first, len(samples)) if samples[k]["count"]), None)
+        record.figure("count_latency_clocks", latency)
+        record.check(f"a word counted {COUNT_LATENCY_CLOCKS} clocks after it stands at data_word",
+                     latency == COUNT_LATENCY_CLOCKS, latency)
+        record.figure("errors", samples[-1]["count"])
+    assert record.failures() == 0
+
+
+@cocotb.test()
+async def prbs_loss(dut):
+    """Words with LOSS_ERRORS or more errors drop the lock, and the clean stream after them relocks it."""
+    record, bench = await locked_mission(dut, "prbs_loss", seed=23)
+    if bench is not None:
+        groups = [[0x003F], [0xFC00], [0x0707], [0xFFFF], [0x003F, 0x0001], [0x003F, 0x003F], [0x0001]]
+        injections, samples = await bench.inject(spaced(groups, 24))
+        masks = arrivals(record, injections, samples)
+        record.check("every injected word reaches data_word", len(masks) == sum(len(g) for g in groups), len(masks))
+        locked, _ = check_trace(record, masks, samples, 0)
+        # the second of two loss words in a row is a hunting word
+        losses = [k for k, mask in sorted(masks.items())
+                  if ones(mask) >= LOSS_ERRORS and ones(masks.get(k - 1, 0)) < LOSS_ERRORS]
+        drops = [k for k in range(1, len(samples)) if samples[k - 1]["locked"] and not samples[k]["locked"]]
+        rises = [k for k in range(1, len(samples)) if not samples[k - 1]["locked"] and samples[k]["locked"]]
+        record.check(f"lock dropped once for each of the {len(losses)} loss words", len(drops) == len(losses),
+                     f"{len(drops)} drops")
+        record.check(f"lock dropped {COUNT_LATENCY_CLOCKS} clocks after each loss word stands at data_word",
+                     [drop - loss for drop, loss in zip(drops, losses)] == [COUNT_LATENCY_CLOCKS] * len(losses),
+                     [drop - loss for drop, loss in zip(drops, losses)])
+        record.check("relocked after every drop", len(rises) == len(drops) and samples[-1]["locked"] == 1,
+                     f"{len(rises)} relocks")
+        low = [rise - drop for drop, rise in zip(drops, rises)]
+        record.figure("lock_low_clocks", low)
+        record.check(f"relocked within {LOCK_WORDS + 1} clocks of each drop", low and max(low) <= LOCK_WORDS + 1, low)
+        counted = 6 + 6 + 6 + 16 + 6 + 6 + 1
+        record.check(f"ERRORS {counted}: each loss word counted, the hunting words after it not",
+                     samples[-1]["count"] == counted, samples[-1]["count"])
+        record.figure("errors", samples[-1]["count"])
+        record.check("locked at the end", locked[-1] == 1 and samples[-1]["locked"] == 1)
+    assert record.failures() == 0
+
+
+@cocotb.test()
+async def prbs_errors_register(dut):
+    """ERRORS read and cleared through the register block, as a user would, with STATUS showing the lock."""
+    record, bench = await locked_mission(dut, "prbs_errors_register", seed=24)
+    if bench is not None:
+        await bench.inject([0x0101, 0, 0x0800])
+        first = await bench.read(ERRORS)
+        again = await bench.read(ERRORS)
+        record.check("ERRORS reads 3 after three bit errors", first == 3, first)
+        record.check("a read leaves ERRORS unchanged", again == first, again)
+        record.check("STATUS shows the lock", (await bench.status())["locked"] == 1)
+        await bench.write(CONTROL, 1 << 4)
+        control = await bench.read(CONTROL)
+        record.check("clear bit of CONTROL reads 0", control & (1 << 4) == 0, control)
+        cleared = await bench.read(ERRORS)
+        record.check("ERRORS 0 after the clear", cleared == 0, cleared)
+        await bench.settle(100)
+        record.check("ERRORS still 0 100 clocks after the clear", await bench.read(ERRORS) == 0)
+        await bench.inject([0x0003])
+        second = await bench.read(ERRORS)
+        record.check("the count starts afresh after the clear", second == 2, second)
+        record.check("still locked", (await bench.status())["locked"] == 1)
+    assert record.failures() == 0
+
+
+@cocotb.test()
+async def prbs_saturation(dut):
+    """Five errors a word up to and past 65,535: the count stops there, the lock holds, and a clear empties it."""
+    record, bench = await locked_mission(dut, "prbs_saturation", seed=25)
+    if bench is not None:
+        masks = [((0x8431 << (k % 16)) | (0x8431 >> (16 - k % 16))) & 0xFFFF for k in range(SATURATION_WORDS)]
+        injections, samples = await bench.inject(masks)
+        expected = 5 * SATURATION_WORDS
+        record.check("every word holds five errors", all(ones(mask) == 5 for mask in masks))
+        record.check(f"ERRORS {expected} after {SATURATION_WORDS} words", samples[-1]["count"] == expected,
+                     samples[-1]["count"])
+        record.check("locked at every clock", all(s["locked"] for s in samples),
+                     sum(not s["locked"] for s in samples))
+        check_trace(record, arrivals(record, injections, samples), samples, 0)
+        injections, samples = await bench.inject([0x8431, 0x8431] + [0x0001] * 64)
+        masks = arrivals(record, injections, samples)
+        first = min(masks, default=0)
+        record.check("65,535 after five more errors", samples[first + 2]["count"] == 0xFFFF,
+                     samples[first + 2]["count"])
+        record.check("ERRORS holds at 65,535 with more errors", all(s["count"] == 0xFFFF for s in samples[first + 2:]),
+                     min(s["count"] for s in samples[first + 2:]))
+        check_trace(record, masks, samples, expected)
+        await bench.write(CONTROL, 1 << 4)
+        cleared = await bench.read(ERRORS)
+        record.check("a clear empties the saturated count", cleared == 0, cleared)
     assert record.failures() == 0
 
 
