@@ -411,7 +411,9 @@ bit. A step writes the trial code, waits 8 words for the lane to settle and coun
 lies below zero. The trimmed threshold therefore ends up to one step below zero, or a little further where a step's
 threshold lies within the noise of zero. The first pass (pick = 1) trims the P data slicers of both phases and both
 error slicers at once, from the even and odd bits of data and error words. The second pass (pick = 0) trims the N
-data slicers.
+data slicers. The ones of each word are added a word clock after it, and the trial bit is decided in a word clock of
+its own before the code is written. A step therefore takes 26 word clocks while the lane stays live, and the 14
+steps of the two passes take 364 word clocks (2.91 us).
 
 cal_fail is raised when a slicer's result reaches either end of its range (-64 or +63), or when a step does not
 collect its decisions within 64 word clocks. Decisions count only after the lane has run for 4 words with pd low
@@ -436,6 +438,12 @@ by sign(sA - sB), so dlev + h1 settles at the median of h0 + h1 and dlev - h1 at
 384 updates step a whole code, and the last 256 an eighth of a code in an accumulator whose top bits drive the
 pins. Adaptation starts from the codes in the registers.
 
+An update is pipelined over four word clocks. The patterns of a word are counted in the clock after the word is
+formed, and the period sums, the signs and step, and the accumulator update follow a word clock apart. The H1 and
+DLEV registers, and with them the pins, take the new codes one clock later, five word clocks after the last word of
+the period appears on data_word. done and adapt_fail are raised one word clock after the last code write. The end
+check of an update completes before the next update, which is why the update period must be at least two words.
+
 A period without any qualifying pattern steps h1 down by one code. This happens only when h1 exceeds the main
 cursor plus the real h1: both phases then lock into a 1010 pattern that holds no (1, 1) or (0, 1) pair on the bits
 that the error slicers read, and sign-sign LMS alone would never move. adapt_fail is raised when h1 or dlev stays
@@ -446,8 +454,16 @@ at either end of its range for 64 consecutive updates.
 The checker tests each received bit against b[k] = b[k-7] xor b[k-6] of the bits before it. After two consecutive
 words without a failure (the first word after enable only fills the history, and an all-zero stream never counts)
 it locks and runs its own reference generator from the received bits, so that each wrong bit counts once. The
-error count saturates at 65,535 and is cleared by a control bit. Six or more errors in one word drop the lock. The
-checker runs only in mission, so it relocks after every wake.
+bit errors of a word are registered in the clock that checks it and added to the count in the next, so they show in
+ERRORS two word clocks after the word appears on data_word. The error count saturates at 65,535 and is cleared by
+a control bit.
+
+Six or more errors in one word (LOSS_ERRORS) drop the lock at the clock that counts them, and that word's errors
+are counted. The words after it are checked as in hunting and are not counted. A hunting word is clean when its
+bits and the seven bits before it obey the recurrence, and the second clean word in a row relocks the checker on
+the next clock. On a clean stream the lock is therefore low for one word clock after a loss whose errors lie in bits
+0 to 8 of the word, and for two when they reach bits 9 to 15. The checker runs only in mission, so it relocks after
+every wake.
 
 ### Registers
 
@@ -493,14 +509,17 @@ The logic bench (`signoff sim signoff/imaro.toml logic`) runs cocotb on Icarus a
 set that the lane bench's model steps wrote at tt on schematic blocks: h0 156.2 mV and h1 108.5 mV at the sampling
 phase, the h1 step 2.34 mV a code on the data slicers and 2.30 mV on the error slicers, the dlev step 2.30 mV,
 thresholds of +0.29 and -0.27 mV at code zero and 1.68 mV rms of front-end noise. The model delivers each word one
-word after its bits are sent, and the bench adds two words of demultiplexer latency. The results below come from
-that bench in the whole run of the test command (model, Icarus) and from the coldstart bench (schematic rx_term
-with the channel model, every corner).
+word after its bits are sent, and the bench adds two words of demultiplexer latency. The PRBS7 cases inject bit
+errors by flipping bits of the words that the bench hands to the testbench, so the errors reach rx_data and the
+checker sees them on data_word as it sees the lane's own. They sample the locked output and ERRORS (held addressed on
+reg_address) at every word clock and compare both with the checker's rules above. The logic bench results below come
+from `signoff sim signoff/imaro.toml logic` on this tree (model, Icarus), and the coldstart figures from the
+coldstart bench in the whole run of the test command (schematic rx_term with the channel model, every corner).
 
 | Case | What is checked | Result |
 |---|---|---|
-| bringup | reset to mission, every trimmed threshold within one step plus three noise sigmas of zero, h1 within one error-slicer step of 108.5 mV, dlev within two steps of 156.2 mV, 2000 words without error | h1 code 47, dlev code 70, 0 errors |
-| bringup_offsets | the same with slicer offsets from -55 to +40 mV, h-1 of 10 mV, h2 to h4 of 18, -8 and 5 mV, two aggressors and 1.5 mV of noise | h1 code 47, dlev code 68, 0 errors |
+| bringup | reset to mission, every trimmed threshold within one step plus three noise sigmas of zero, h1 within one error-slicer step of 108.5 mV, dlev within two steps of 156.2 mV, 2000 words without error | h1 code 47, dlev code 69, 0 errors |
+| bringup_offsets | the same with slicer offsets from -55 to +40 mV, h-1 of 10 mV, h2 to h4 of 18, -8 and 5 mV, two aggressors and 1.5 mV of noise | h1 code 47, dlev code 69, 0 errors |
 | cal_fail_high | slicer nb offset +250 mV: cal_fail with index 3, fail state, lane off, no adaptation | met |
 | cal_fail_low | error slicer A offset -250 mV: cal_fail with index 4 | met |
 | cal_timeout | en_demux held low by an override: cal_fail by time-out, index 0 | met |
@@ -508,6 +527,11 @@ with the channel model, every corner).
 | adapt_from_top | h1 from 127 and dlev from 255: same limits as bringup | h1 code 47, dlev code 70 |
 | adapt_fail_dlev | h0 at 1.2 times dlev's full scale: adapt_fail of dlev with dlev at 255 | met |
 | wake | idle with the lane off and codes kept at the pins, then wake | error-free 164 word clocks after wake, codes unchanged |
+| prbs_clean | after bring-up and a clear, 10,000 error-free words: ERRORS 0 and the checker locked at every word clock | met |
+| prbs_bit_errors | words with 1 to 5 bit errors (bits 0 and 15, the byte boundary, five in one byte or across both, four single-error words in a row, three five-error words in a row): each word's errors added once, two word clocks after it, lock held | met, 40 errors counted, latency 2 word clocks |
+| prbs_loss | words with 6 errors in the low byte, the high byte and both, 16 errors, a loss word followed by one with an error and two loss words in a row: lock dropped two word clocks after each first loss word, its errors counted, the hunting words not, relock on the second clean word | met, 47 errors counted, lock low for 1, 2, 2, 2, 2 and 2 word clocks |
+| prbs_errors_register | ERRORS read through the register block after three errors, unchanged by a second read, cleared by CONTROL bit 4 (which reads 0), still 0 after 100 word clocks, then counting afresh, with STATUS.locked set | met |
+| prbs_saturation | 13,106 words of five errors give 65,530, the next five errors give 65,535, which holds under 65 more error words, and a clear empties it | met |
 | reset_outputs | rx_logic alone, rx_data unknown during reset: every output known during reset and over 256 clocks after it | 0 unknown outputs |
 
 | Figure | Value | Source |
@@ -515,7 +539,7 @@ with the channel model, every corner).
 | logic.failures (failed checks over all cases) | 0 | logic bench, model |
 | logic.unknown_outputs | 0 | logic bench, Icarus |
 | logic.wake_clocks | 164 (limit 256) | logic bench, model |
-| logic.cpu_s | 17.0 | logic bench |
+| logic.cpu_s | 61.2 | logic bench |
 | time for the pad common mode to come within 5 mV of vcm from discharged coupling capacitors (us), tt / ss / ff | 729 / 830 / 625 | coldstart bench, schematic rx_term and channel model |
 | power-up wait less that time (us), tt / ss / ff | 320 / 219 / 423 | coldstart bench |
 
