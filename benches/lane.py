@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import json
+import math
 import re
 import resource
 import subprocess
@@ -16,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 from model import ber, budget, params, pda, prbs, superpose  # noqa: E402
 from simulation import measure, spice, stimulus, waveform  # noqa: E402
 
+RATE = 2e9
 UI = 500e-12
 CLOCK_PERIOD = 2 * UI
 WORD_PERIOD = 8 * UI
@@ -41,6 +43,10 @@ VICTIM_SEED = 0x5B
 CODE_OHMS = 1000
 # the slicer tails and reference lines start with the clock, and dfe_phase's tail bias line, which feeds
 # four tails, settles in about 20 ns on the extraction at ss
+TAIL_SETTLE = 24e-9
+# codes change mid-gap, at least this long before the first decision that a DAC window reads, because the
+# reference lines settle with a time constant of 0.85 ns at ss
+CODE_SETTLE = 4e-9
 DAC_START = 24 * CLOCK_PERIOD
 DAC_GAP = 4
 NOISE_POINTS = 10
@@ -67,6 +73,29 @@ OFFSET_NAMES = ("offp_a", "offn_a", "offp_b", "offn_b", "off_ea", "off_eb")
 
 class LaneError(RuntimeError):
     pass
+
+
+def rate_times(rate):
+    """Times of the decks that follow the bit rate.
+
+    The DAC deck starts after the tail bias has settled and gives each code change CODE_SETTLE,
+    both in whole clock periods at any rate. The pulse windows must be whole clock periods apart,
+    so that the kickback cancels in the Hadamard sums.
+    """
+    if not rate > 0:
+        raise LaneError(f"bit rate {rate!r} is not positive")
+    ui = 1 / rate
+    period = 2 * ui
+    if not np.isclose(PULSE_GAP / period, round(PULSE_GAP / period), rtol=0, atol=1e-6):
+        raise LaneError(f"pulse windows {PULSE_GAP * 1e9:g} ns apart are not whole clock periods at {rate:g} b/s")
+    dac_start = math.ceil(TAIL_SETTLE / period - 1e-6) * period
+    return {"RATE": rate, "UI": ui, "CLOCK_PERIOD": period, "WORD_PERIOD": 8 * ui,
+            "DAC_START": dac_start, "DAC_GAP": 2 * math.ceil(CODE_SETTLE / period - 2 - 1e-6),
+            "APERTURE_START": dac_start, "DECISION_READ": 1.25 * period}
+
+
+def use_rate(rate):
+    globals().update(rate_times(rate))
 
 
 @dataclass
@@ -823,16 +852,22 @@ def model_agreement(lane_model, launch, compared, t_first, transistor_height):
 def main(argv=None):
     options = argparse.ArgumentParser(description="lane model and transistor lane at one corner")
     options.add_argument("--model", action="store_true", help="stop after the block decks and the model")
+    options.add_argument("--rate", type=float, default=RATE, help="bit rate in b/s (default %(default)g)")
     arguments = options.parse_args(argv)
+    default_rate = arguments.rate == RATE
+    use_rate(arguments.rate)
     corner = spice.Corner.from_environment()
     command = "benches/lane.py --model" if arguments.model else "benches/lane.py"
+    if not default_rate:
+        command += f" --rate {arguments.rate / 1e9:g}e9"
     generator = f"{command} at corner {corner.name}"
 
     lane_model = build_model(corner, generator)
     params.write(corner.folder / "params.json", lane_model.parameters)
     cpu = sum(lane_model.figures[name] for name in ("pulse_cpu_s", "dac_cpu_s", "noise_cpu_s", "clock_cpu_s"))
     if arguments.model:
-        print_figures({**lane_model.figures, "cpu_s": cpu})
+        extra = {} if default_rate else {"bit_rate_gbps": arguments.rate * 1e-9}
+        print_figures({**lane_model.figures, "cpu_s": cpu, **extra})
         return
 
     victim_bits = prbs.prbs7(SENT_BITS, VICTIM_SEED)
@@ -865,6 +900,8 @@ def main(argv=None):
         "lane_cpu_per_bit_s": seconds / (lane_stop() / UI),
         "cpu_s": cpu + training_cpu + seconds,
     })
+    if not default_rate:
+        figures["bit_rate_gbps"] = arguments.rate * 1e-9
     extracted = spice.dfe_phase_extracted(corner.netlist)
     figures["dfe_phase_extracted"] = int(extracted)
     if corner.name != "tt" and not extracted:

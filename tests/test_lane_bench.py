@@ -336,3 +336,57 @@ def test_decision_edges_follow_each_phase_clock():
     assert edges[1] - edges[0] == pytest.approx(lane.UI + 12e-12, abs=1e-12)
     with pytest.raises(lane.LaneError):
         lane.decision_edges(time, waves, 1.8, first + lane.UI / 2, 20)
+
+
+@pytest.fixture
+def rate_restored():
+    yield
+    lane.use_rate(2e9)
+
+
+def test_default_rate_keeps_the_2g_times():
+    times = lane.rate_times(2e9)
+    assert lane.RATE == 2e9
+    for name, value in times.items():
+        assert getattr(lane, name) == value
+    assert (times["UI"], times["CLOCK_PERIOD"], times["WORD_PERIOD"]) == (500e-12, 1000e-12, 4000e-12)
+    assert times["DAC_START"] == times["APERTURE_START"] == 24 * times["CLOCK_PERIOD"]
+    assert times["DAC_GAP"] == 4 and times["DECISION_READ"] == 1.25e-9
+
+
+def test_times_at_2g5():
+    times = lane.rate_times(2.5e9)
+    assert times["UI"] == pytest.approx(400e-12, abs=1e-18)
+    assert times["CLOCK_PERIOD"] == pytest.approx(800e-12, abs=1e-18)
+    assert times["WORD_PERIOD"] == pytest.approx(3200e-12, abs=1e-18)
+    assert times["DAC_START"] == pytest.approx(24e-9, abs=1e-18)
+    assert times["DAC_GAP"] == 6
+    assert times["DECISION_READ"] == pytest.approx(1000e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("rate", [1.5e9, 2e9, 2.2e9, 2.5e9, 3e9])
+def test_settling_times_hold_at_any_rate(rate):
+    times = lane.rate_times(rate)
+    period = times["CLOCK_PERIOD"]
+    assert times["DAC_START"] >= lane.TAIL_SETTLE - 1e-18
+    assert times["DAC_START"] / period == pytest.approx(round(times["DAC_START"] / period))
+    assert times["DAC_GAP"] % 2 == 0
+    assert (times["DAC_GAP"] / 2 + 2) * period >= lane.CODE_SETTLE - 1e-18
+
+
+def test_rate_with_pulse_windows_off_the_clock_fails():
+    with pytest.raises(lane.LaneError):
+        lane.rate_times(2.25e9)
+    with pytest.raises(lane.LaneError):
+        lane.rate_times(0.0)
+
+
+def test_use_rate_moves_the_deck_times(rate_restored):
+    lane.use_rate(2.5e9)
+    assert lane.window_start(0) == pytest.approx(24e-9, abs=1e-18)
+    assert lane.lane_stop() == pytest.approx(40 * 3.2e-9, abs=1e-18)
+    corner = lane.spice.Corner("tt", 1.8, Path("h"), Path("n"), Path("."))
+    source = lane.clock_lines(corner)[0]
+    assert source.split()[-1] == "8e-10)" and source.split()[5] == "4e-10"
+    lane.use_rate(2e9)
+    assert lane.window_start(0) == 24 * 1e-9 and lane.lane_stop() == 40 * 4e-9

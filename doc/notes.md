@@ -149,6 +149,66 @@ sensitive nodes (sp, sn, rp, rn, the tails, the reference lines) and nodes that 
 evaluation are below 3 aF; rn couples 0.14 fF to rpb and 0.12 fF to rnb, which are reset every cycle. The cause
 was not found. The error slicers, schematic, read 1.05 to 2.57 steps and at most 0.17 steps in the same runs.
 
+### Lane at 2.5 Gb/s
+
+The lane bench takes the bit rate as an option (`python3 benches/lane.py --rate 2.5e9`, bench lane_2g5). The unit
+interval, the clock period of ck0 and ck180, the word period of ck250 and every time that is a share of a period
+follow the rate: the clock sources, the data and pulse drivers, the sampling-phase search, the read of d and e
+1.25 periods after the sampling edge, the code windows of the DAC deck and the aperture sweep. Times that are set by
+the blocks or the channel do not: the 24 ns wait for dfe_phase's tail bias line before the DAC and clock decks, the
+pulse windows 20 ns apart and the aggressor lag of 5 ns, the driver and clock edges, the time steps and the noise
+band. The 24 ns wait is kept in whole clock periods (30 at 2.5 Gb/s). The pulse windows must be whole clock periods
+apart for the kickback to cancel in the Hadamard sums (25 at 2.5 Gb/s), and the bench stops at a rate where they
+are not. At 2 Gb/s every block deck and the lane deck are byte for byte those of the bench before the change
+(decks written by both versions with the simulator replaced, compared with cmp).
+
+The DAC deck changes the codes in the middle of the gap between two code windows and reads a window from two
+periods after its start. With a gap of four clock periods, as at 2 Gb/s, a code change of up to 60 codes would have
+had 3.2 ns before that point at 2.5 Gb/s, against 4 ns at 2 Gb/s, while the reference lines settle with a time constant of 0.66 ns at tt and
+0.85 ns at ss. The gap is now the even number of periods that keeps at least 4 ns (six at 2.5 Gb/s, four at
+2 Gb/s).
+
+The logic is trained on the word-level lane built from the pulse responses, DAC steps and noise simulated at
+2.5 Gb/s, with the sampling phase chosen at that rate. The cocotb bench still runs its word clock at 8 ns. The
+word-level lane moves one word a clock and the RTL has no delays, so the period does not enter the codes.
+
+Nothing failed in the first run at 2.5 Gb/s. The parts that could break at 1.25 GHz were checked as follows.
+
+- clk_div ran at 1.25 GHz, with ck250 at 3.2 ns (3,192 to 3,208 ps a period) and rx_data_0 and rx_data_7
+  changing 225 to 233 ps after its rising edge (waveforms of the lane_2g5 run).
+- The demux captures on the falling edge of each phase clock and the 1:2 stages take their bits at ck500 edges
+  placed by the divider's delay after ck0. Setup and hold of each 1:2 stage on ck500 add up to about half a period
+  less the transitions (441 and 449 ps at tt in clocking_tb at 2 Gb/s), so about 100 ps of that goes at
+  1.25 GHz. clocking_tb runs at 2 Gb/s only and was not rerun. At tt the lane's own comparison, at one latency for
+  every word, found every data bit in place, and the error words agreed with the slicer input at every clear
+  decision.
+- The retiming latch closes one period, 800 ps, after its sampling edge. The selected decision settles 347.3 ps
+  after the buffered edge at tt (decision bench, extracted dfe_phase, whole run).
+
+Run `signoff sim signoff/imaro.toml lane_2g5 --corner tt` (dfe_phase extracted, the other blocks schematic, other
+simulations running beside it) against the 2 Gb/s lane bench run the same way before the change:
+
+| Figure at tt | 2 Gb/s (lane) | 2.5 Gb/s (lane_2g5) |
+|---|---|---|
+| bit errors / bits compared | 0 / 254 | 0 / 254 |
+| error-slicer mismatches / judged | 0 / 193 | 0 / 191 |
+| transistor eye with h1 removed, best phase / sampling phase (mVppd) | 369.5 / 179.2 | 302.9 / 173.3 |
+| eye width with h1 removed (UI) | 0.865 | 0.888 |
+| eye without the DFE at the sampling phase (mV) | -21.1 | -27.5 |
+| model eye at the sampling phase (mV), error against the transistors | 184.3, 2.8% | 172.5, 0.5% |
+| h0 / h1 at the sampling phase, pulse deck (mV) | 156.1 / 107.7 | 154.6 / 111.8 |
+| h1 DAC step, slicer P (mV a code) | 2.254 | 2.213 |
+| codes h1 / dlev / offp_a, offn_a, offp_b, offn_b, off_ea, off_eb | 46 / 68 / 2, 1, 2, 1, -1, -1 | 48 / 67 / 1, 1, 0, 1, -1, -1 |
+| energy per bit (pJ) | 11.68 | 9.92 |
+| mean pad differential (% of the swing) | 0.021 | 0.126 |
+| CPU seconds: block decks and model / training / lane deck / total | 287.4 / 3.0 / 395.5 / 685.9 | 367.8 / 3.5 / 361.9 / 733.3 |
+
+The h1 step read 1.8% lower at 2.5 Gb/s. The ramps of the DAC deck climb as many millivolts a clock at both rates,
+so they climb 1.25 times as fast at 2.5 Gb/s, and the step of the steered DAC is known to depend on the ramp's speed
+(DAC step measured on a fast ramp cost the typical corner its margin). Which of the two moved it was not examined.
+The run compares 254 bits and proves no low error rate. Only tt was run, and the ss and ff corners at 2.5 Gb/s are
+not part of any row.
+
 ## Model
 
 The model bench (`signoff sim signoff/imaro.toml model --corner CORNER`, which runs benches/lane.py --model) runs four
