@@ -160,13 +160,15 @@ pulse windows 20 ns apart and the aggressor lag of 5 ns, the driver and clock ed
 band. The 24 ns wait is kept in whole clock periods (30 at 2.5 Gb/s). The pulse windows must be whole clock periods
 apart for the kickback to cancel in the Hadamard sums (25 at 2.5 Gb/s), and the bench stops at a rate where they
 are not. At 2 Gb/s every block deck and the lane deck are byte for byte those of the bench before the change
-(decks written by both versions with the simulator replaced, compared with cmp).
+(decks written by both versions with the simulator replaced, compared with cmp). The lane bench at tt (`signoff sim
+signoff/imaro.toml lane --corner tt`, extracted dfe_phase) printed the same figures before and after the change,
+all but the CPU seconds, and wrote the same decks, parameter set and codes.
 
 The DAC deck changes the codes in the middle of the gap between two code windows and reads a window from two
-periods after its start. With a gap of four clock periods, as at 2 Gb/s, a code change of up to 60 codes would have
-had 3.2 ns before that point at 2.5 Gb/s, against 4 ns at 2 Gb/s, while the reference lines settle with a time constant of 0.66 ns at tt and
-0.85 ns at ss. The gap is now the even number of periods that keeps at least 4 ns (six at 2.5 Gb/s, four at
-2 Gb/s).
+periods after its start. With a gap of four clock periods, as at 2 Gb/s, a code change of up to 60 codes would
+have had 3.2 ns to settle at 2.5 Gb/s, against 4 ns at 2 Gb/s, while the reference lines settle with a time
+constant of 0.66 ns at tt and 0.85 ns at ss. The gap is now the even number of periods that keeps at least 4 ns
+(six at 2.5 Gb/s, four at 2 Gb/s).
 
 The logic is trained on the word-level lane built from the pulse responses, DAC steps and noise simulated at
 2.5 Gb/s, with the sampling phase chosen at that rate. The cocotb bench still runs its word clock at 8 ns. The
@@ -203,9 +205,15 @@ simulations running beside it) against the 2 Gb/s lane bench run the same way be
 | mean pad differential (% of the swing) | 0.021 | 0.126 |
 | CPU seconds: block decks and model / training / lane deck / total | 287.4 / 3.0 / 395.5 / 685.9 | 367.8 / 3.5 / 361.9 / 733.3 |
 
+The model's budgeted figures were not printed by either run. Computed again from each run's block-deck waveforms
+by the bench's own model code, they are an eye height of 202.4 mV and 145.3 mV, an eye width of 0.67 and 0.59 UI
+and an aggressor cost of 30.6% and 36.4% at 2 and 2.5 Gb/s (model, tt). The 2 Gb/s figures equal those of the
+model bench in the whole run.
+
 The h1 step read 1.8% lower at 2.5 Gb/s. The ramps of the DAC deck climb as many millivolts a clock at both rates,
 so they climb 1.25 times as fast at 2.5 Gb/s, and the step of the steered DAC is known to depend on the ramp's speed
-(DAC step measured on a fast ramp cost the typical corner its margin). Which of the two moved it was not examined.
+(DAC step measured on a fast ramp cost the typical corner its margin). Whether the faster ramp or the faster
+clock moved it was not examined.
 The run compares 254 bits and proves no low error rate. Only tt was run, and the ss and ff corners at 2.5 Gb/s are
 not part of any row.
 
