@@ -205,6 +205,9 @@ simulations running beside it) against the 2 Gb/s lane bench run the same way be
 | mean pad differential (% of the swing) | 0.021 | 0.126 |
 | CPU seconds: block decks and model / training / lane deck / total | 287.4 / 3.0 / 395.5 / 685.9 | 367.8 / 3.5 / 361.9 / 733.3 |
 
+A second lane_2g5 run at tt gave the same figures in 789.4 CPU seconds (381.5 in the block decks and the model,
+404.4 in the lane deck).
+
 The model's budgeted figures were not printed by either run. Computed again from each run's block-deck waveforms
 by the bench's own model code, they are an eye height of 202.4 mV and 145.3 mV, an eye width of 0.67 and 0.59 UI
 and an aggressor cost of 30.6% and 36.4% at 2 and 2.5 Gb/s (model, tt). The 2 Gb/s figures equal those of the
