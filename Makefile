@@ -3,7 +3,7 @@ VENV := $(CURDIR)/.venv
 export PATH := $(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest gds layout signoff pending lane channel venv clean
+.PHONY: all test pytest gds layout signoff pending lane channel flow venv clean
 
 all: test
 
@@ -38,6 +38,9 @@ lane: venv layout
 
 channel: venv
 	signoff sim signoff/imaro.toml channel --corner tt
+
+flow: venv
+	signoff sim signoff/imaro.toml flow --corner tt
 
 clean:
 	rm -rf build
