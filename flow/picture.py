@@ -1,3 +1,4 @@
+"""Draws the committed doc/img/rx_logic_routed.png from the routed GDS of a flow run."""
 import sys
 from pathlib import Path
 

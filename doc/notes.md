@@ -1441,6 +1441,62 @@ the same codes, flags and error counts with the latencies above. The calibration
 threshold model. rx_adapt keeps the last data bit of the previous run for the first word of the next one, and that
 bit now comes from a word up to four clocks later, so the rx_adapt comparison held live low after done.
 
+### OpenROAD flow
+
+rx_logic is placed and routed by the stock OpenROAD flow ($FLOW_HOME) on sky130hd. flow/run.py runs it from the
+bench's folder with flow/config.mk, reads the reports and prints the figures of the flow bench. Synthesis reads the
+RTL with slang and gives ABC an 8000 ps target. The flow times two corners, slow (ss_100C_1v60) and fast
+(ff_n40C_1v95), with a hold margin of 50 ps, a core utilisation of 40% and a placement density of 0.60. Timing is
+repaired once the clock tree is built (flow/post_cts.tcl), after the SDC has been read again, so that the port
+delays count from the mean clock arrival at the registers. After the final extraction (OpenRCX),
+flow/corner_slack.tcl writes the worst setup and hold slack of each corner. The cell count leaves out tap and fill
+cells, and the area is that of the counted cells.
+
+The SDC (flow/constraint.sdc) sets an 8 ns clk_word, derates of 0.95 early and 1.05 late, a buf_2 driver on every
+input and 10 fF on every output. Its port delays are:
+
+| Ports | Delay from clk_word | Reason |
+|---|---|---|
+| rx_data, rx_err | 2.0 ns after the rising and after the falling edge | the demux changes them on the rising edge of ck250 |
+| rst_n, reg_write, reg_address, reg_wdata | 0 to 2.4 ns after the rising edge | 30% of the period for the register host |
+| every output | 0 to 2.4 ns before the rising edge | 30% of the period for the blocks that they feed |
+
+Both runs below are `signoff sim signoff/imaro.toml flow --corner tt` with NUM_CORES of 4, on the routed layout
+and the flow's own extraction and timer. The first ran on commit 51a4113 (the RTL before the word-clock pipelining)
+and the second on commit c31922d (with it).
+
+| Figure | RTL before pipelining | Pipelined RTL |
+|---|---|---|
+| route violations | 0 | 0 |
+| setup slack, slow | -10.95 ns | +0.134 ns |
+| hold slack, slow | +0.048 ns | +0.218 ns |
+| setup slack, fast | +1.512 ns | +1.434 ns |
+| hold slack, fast | +0.082 ns | +0.139 ns |
+| cells | 3,137 | 2,834 |
+| cell area | 30,390 um2 | 29,370 um2 |
+| CPU time | 27.8 min | 18.1 min |
+| wall time | 14.1 min | 7.8 min |
+
+On the RTL before pipelining, 102 endpoints failed at the slow corner after routing: 49 in rx_adapt (-10.95 ns,
+err_word into dlev_end_count), 27 in the PRBS7 checker (-6.36 ns), 20 in offset calibration (-0.90 ns) and 5 on
+reg_rdata (-0.19 ns). The repair of those endpoints after the tree and after global routing took 10 CPU minutes,
+so the run missed its 20 minutes. The pipelined RTL (Word-clock timing at the slow corner) meets every flow row.
+
+The register read is combinational from reg_address through the read multiplexer to reg_rdata, so it has only the
+3.2 ns that the two port budgets leave, less the derate. It is the worst path of the pipelined RTL at the slow
+corner (reg_address[2] to reg_rdata[6], +0.134 ns). If the host needs more of the period, reg_rdata must be
+registered.
+
+Two pin-access passes (global and detailed routing) take about 7 CPU minutes of the 18, and detailed routing
+another 6 for four passes from 1,402 violations to none. No padding was given to conb_1. The flow's KLayout deck,
+run once outside the bench with its front-end rules switched on, found no npc.2 spacing error on the layout of the
+RTL before pipelining.
+
+The picture doc/img/rx_logic_routed.png (met1 to met5 and li1) is drawn by flow/picture.py from the GDS of the
+second run.
+
+![rx_logic routed](img/rx_logic_routed.png)
+
 ## Measurements
 
 
