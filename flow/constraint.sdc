@@ -18,8 +18,8 @@ set outside [at_mean_arrival clk_word]
 set_input_delay {*}$outside 2.0 $lane_inputs
 set_input_delay {*}$outside -clock_fall -add_delay 2.0 $lane_inputs
 
-# The register host and the blocks fed by the code and control outputs each get 30% of the period,
-# which leaves the logic 70% for a port path.
+# the register host and the blocks fed by the code and control outputs each get 30% of the period,
+# which leaves the logic 70% of it on a port path and 40% on the combinational read from reg_address to reg_rdata
 set port_share 0.3
 set_input_delay {*}$outside -max [expr {$port_share * $period}] $host_inputs
 set_input_delay {*}$outside -min 0.0 $host_inputs
