@@ -1489,8 +1489,9 @@ registered.
 
 Two pin-access passes (global and detailed routing) take about 7 CPU minutes of the 18, and detailed routing
 another 6 for four passes from 1,402 violations to none. No padding was given to conb_1. The flow's KLayout deck,
-run once outside the bench with its front-end rules switched on, found no npc.2 spacing error on the layout of the
-RTL before pipelining.
+run outside the bench with its front-end rules switched on, found no npc.2 spacing error on the layout of the
+second run or on that of an equal run of the RTL before pipelining. Both checks were stopped after the npc rules,
+so the other front-end rules were not checked.
 
 The picture doc/img/rx_logic_routed.png (met1 to met5 and li1) is drawn by flow/picture.py from the GDS of the
 second run.
