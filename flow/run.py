@@ -29,10 +29,13 @@ def read_text(path):
 
 def route_violations(route_log):
     """Violations after the last iteration of detailed routing."""
-    counts = re.findall(r"Number of violations\s*=\s*(\d+)\s*\.?\s*$", read_text(route_log), re.MULTILINE)
-    if not counts:
+    lines = [line for line in read_text(route_log).splitlines() if "Number of violations" in line]
+    if not lines:
         raise FlowError(f"{route_log}: no 'Number of violations' line")
-    return int(counts[-1])
+    match = re.search(r"Number of violations\s*=\s*(\d+)\.?\s*$", lines[-1])
+    if not match:
+        raise FlowError(f"{route_log}: unreadable line {lines[-1]!r}")
+    return int(match.group(1))
 
 
 def corner_slacks(report):
@@ -49,7 +52,7 @@ def corner_slacks(report):
         except ValueError:
             raise FlowError(f"{report}: {match.group(1)} is not a number ({match.group(2)!r})") from None
         if not math.isfinite(value) or abs(value) > 1e3:
-            raise FlowError(f"{report}: {match.group(1)} = {match.group(2)} times no path")
+            raise FlowError(f"{report}: {match.group(1)} = {match.group(2)}, so no path was timed")
         if match.group(1) in found:
             raise FlowError(f"{report}: {match.group(1)} given twice")
         found[match.group(1)] = value

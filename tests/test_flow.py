@@ -24,6 +24,13 @@ def test_route_log_without_a_count_fails(tmp_path):
         flow.route_violations(tmp_path / "absent.log")
 
 
+def test_garbled_last_route_count_fails(tmp_path):
+    log = tmp_path / "5_2_route.log"
+    log.write_text((CASES / "route.log").read_text().replace("Number of violations = 5.", "Number of violations = -."))
+    with pytest.raises(flow.FlowError):
+        flow.route_violations(log)
+
+
 def test_slacks_keep_their_corner_and_sign():
     assert flow.corner_slacks(CASES / "corner_slack.rpt") == {
         "setup_slack_slow_ns": -11.482,
