@@ -1477,6 +1477,9 @@ and the second on commit c31922d (with it).
 | CPU time | 27.8 min | 18.1 min |
 | wall time | 14.1 min | 7.8 min |
 
+A repeat of the second run on commit 5598d46, on a less loaded machine, gave the same figures in 15.3 CPU minutes
+and 6.3 minutes of wall time.
+
 On the RTL before pipelining, 102 endpoints failed at the slow corner after routing: 49 in rx_adapt (-10.95 ns,
 err_word into dlev_end_count), 27 in the PRBS7 checker (-6.36 ns), 20 in offset calibration (-0.90 ns) and 5 on
 reg_rdata (-0.19 ns). The repair of those endpoints after the tree and after global routing took 10 CPU minutes,
