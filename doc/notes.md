@@ -1482,8 +1482,8 @@ and 6.3 minutes of wall time.
 
 On the RTL before pipelining, 102 endpoints failed at the slow corner after routing: 49 in rx_adapt (-10.95 ns,
 err_word into dlev_end_count), 27 in the PRBS7 checker (-6.36 ns), 20 in offset calibration (-0.90 ns) and 5 on
-reg_rdata (-0.19 ns). The repair of those endpoints after the tree and after global routing took 10 CPU minutes,
-so the run missed its 20 minutes. The pipelined RTL (Word-clock timing at the slow corner) meets every flow row.
+reg_rdata (-0.19 ns). Global routing with the repair of those endpoints took 9.9 CPU minutes, against 4.4 on the
+pipelined RTL, so that run missed its 20 minutes. The pipelined RTL (Word-clock timing at the slow corner) meets every flow row.
 
 The register read is combinational from reg_address through the read multiplexer to reg_rdata, so it has only the
 3.2 ns that the two port budgets leave, less the derate. It is the worst path of the pipelined RTL at the slow
