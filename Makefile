@@ -3,7 +3,7 @@ VENV := $(CURDIR)/.venv
 export PATH := $(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest gds layout signoff pending lane channel plots venv clean
+.PHONY: all test pytest gds layout signoff pending lane channel flow plots venv clean
 
 all: test
 
@@ -47,6 +47,9 @@ plots: venv
 	python3 doc/plots.py eye $(RUN) --corner ss
 	python3 doc/plots.py bathtub $(RUN) --corner tt
 	python3 doc/plots.py training $(RUN) --corner tt $(if $(RETRAIN),--retrain)
+
+flow: venv
+	signoff sim signoff/imaro.toml flow --corner tt
 
 clean:
 	rm -rf build
