@@ -1,0 +1,7 @@
+module rx_sequencer #(
+    parameter int POWERUP_WAIT_CLOCKS = 131072,
+    parameter int PHASE_TIMEOUT_CLOCKS = 8192
+) (
+    input logic clk
+);
+endmodule

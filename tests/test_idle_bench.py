@@ -1,0 +1,160 @@
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+spec = importlib.util.spec_from_file_location("idle", ROOT / "benches" / "idle.py")
+idle = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(idle)
+
+CASES = ROOT / "tests" / "cases"
+
+
+# wake wait from the rtl
+
+def test_wake_wait_of_the_sequencer():
+    assert idle.wake_wait_ns((ROOT / "rtl" / "rx_sequencer.sv").read_text()) == pytest.approx(160 * 8.0)
+
+
+def test_wake_wait_follows_the_parameter():
+    source = "module m #(\n    parameter int POWERUP_WAIT_CLOCKS = 99,\n    parameter int WAKE_WAIT_CLOCKS = 40\n) ();"
+    assert idle.wake_wait_ns(source) == pytest.approx(320.0)
+
+
+@pytest.mark.parametrize("name", ["sequencer_wake_wait_missing.sv", "sequencer_wake_wait_garbled.sv",
+                                  "sequencer_wake_wait_twice.sv"])
+def test_wake_wait_must_be_readable(name):
+    with pytest.raises(idle.IdleError):
+        idle.wake_wait_ns((CASES / name).read_text())
+
+
+# power over a window
+
+def test_average_power_of_a_clocked_current():
+    # 100 uA of bias and 1 mA pulses of 100 ps once a nanosecond: 200 uA on average
+    t = np.arange(0, 60e-9 + 1e-13, 5e-12)
+    current = np.full_like(t, 100e-6)
+    current[(t % 1e-9) < 100e-12] += 1e-3
+    power = idle.average_power(t, current, 1.8, 10e-9, 58e-9)
+    assert power == pytest.approx(1.8 * 200e-6, rel=0.01)
+
+
+def test_average_power_takes_only_its_window():
+    t = np.linspace(0, 100e-9, 10001)
+    current = np.where(t < 50e-9, 2e-3, 100e-6)
+    assert idle.average_power(t, current, 1.8, 52e-9, 100e-9) == pytest.approx(180e-6, rel=1e-6)
+    assert idle.average_power(t, current, 1.8, 26e-9, 74e-9) == pytest.approx(1.8 * 1.05e-3, rel=1e-3)
+
+
+def test_average_power_rejects_a_window_off_the_trace():
+    t = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(idle.IdleError):
+        idle.average_power(t, np.ones_like(t), 1.8, 60e-9, 108e-9)
+    with pytest.raises(ValueError):
+        idle.average_power(t, np.ones_like(t), 1.8, 60e-9, 40e-9)
+    with pytest.raises(idle.IdleError):
+        idle.average_power(t, np.ones_like(t), 0.0, 10e-9, 40e-9)
+
+
+def test_last_clock_edge_takes_either_clock_and_either_edge():
+    t = np.linspace(0, 20e-9, 20001)
+    first = np.where((t % 1e-9 < 0.5e-9) & (t < 10.2e-9), 1.8, 0.0)
+    second = np.where((t % 1e-9 >= 0.5e-9) & (t < 12.7e-9), 1.8, 0.0)
+    # the second clock falls last, at 12.7 ns
+    assert idle.last_clock_edge(t, [first, second], 0.9) == pytest.approx(12.7e-9, abs=2e-12)
+    assert idle.last_clock_edge(t, [second, first], 0.9) == pytest.approx(12.7e-9, abs=2e-12)
+    with pytest.raises(idle.IdleError):
+        idle.last_clock_edge(t, [np.zeros_like(t)], 0.9)
+
+
+# settling
+
+def test_period_means_remove_the_clock_ripple():
+    t = np.linspace(0, 20e-9, 40001)
+    v = 1.0 + 0.2 * np.sin(2 * np.pi * t / 1e-9) + 0.01 * t / 1e-9
+    ends, means = idle.period_means(t, v, 2e-9, 12e-9, 1e-9)
+    assert ends == pytest.approx(2e-9 + 1e-9 * np.arange(1, 11))
+    assert means == pytest.approx(1.0 + 0.01 * (ends / 1e-9 - 0.5), abs=1e-5)
+    with pytest.raises(idle.IdleError):
+        idle.period_means(t, v, 2e-9, 2.5e-9, 1e-9)
+
+
+def exponential(tau, start=50e-9, stop=400e-9, final=10e-6, first=2e-6):
+    ends = np.arange(start + 1e-9, stop + 1e-13, 1e-9)
+    return ends, final + (first - final) * np.exp(-(ends - start) / tau)
+
+
+def test_settle_time_of_an_exponential():
+    ends, values = exponential(20e-9)
+    # within 50 nA of 10 uA after tau ln(8 uA / 50 nA), rounded up to a period end
+    expected = 20e-9 * np.log(8e-6 / 50e-9)
+    settle = idle.settle_time(ends, values, 50e-9, 10e-6, 50e-9)
+    assert expected <= settle < expected + 1e-9
+    doubled = idle.settle_time(*exponential(40e-9), 50e-9, 10e-6, 50e-9)
+    assert 2 * expected <= doubled < 2 * expected + 1e-9
+
+
+def test_settle_time_takes_the_last_excursion_and_its_sign():
+    ends = np.arange(1e-9, 300e-9 + 1e-13, 1e-9)
+    values = np.zeros_like(ends)
+    values[(ends > 20e-9) & (ends < 30e-9)] = 3.0
+    values[(ends > 80e-9) & (ends <= 90e-9)] = -0.6
+    assert idle.settle_time(ends, values, 0.0, 0.0, 0.5) == pytest.approx(91e-9)
+    values[(ends > 80e-9) & (ends <= 90e-9)] = 0.4
+    assert idle.settle_time(ends, values, 0.0, 0.0, 0.5) == pytest.approx(30e-9)
+    assert idle.settle_time(ends, values, 10e-9, 0.0, 0.5) == pytest.approx(20e-9)
+    assert idle.settle_time(ends, np.zeros_like(ends), 0.0, 0.0, 0.5) == 0.0
+
+
+def test_unsettled_line_fails():
+    ends, values = exponential(200e-9)
+    with pytest.raises(idle.IdleError):
+        idle.settle_time(ends, values, 50e-9, values[-1], 50e-9)
+    with pytest.raises(idle.IdleError):
+        idle.settle_time(ends, np.where(ends > 390e-9, np.nan, 1.0), 50e-9, 1.0, 0.1)
+    with pytest.raises(idle.IdleError):
+        idle.settle_time(ends[:1], values[:1], 50e-9, 1.0, 0.1)
+
+
+def test_final_value_is_the_mean_of_the_last_span():
+    ends = np.arange(1e-9, 100e-9 + 1e-13, 1e-9)
+    values = np.where(ends > 80e-9, 2.0 + 0.1 * (-1) ** np.arange(ends.size), 0.0)
+    assert idle.final_value(ends, values) == pytest.approx(2.0, abs=1e-12)
+
+
+def test_overshoot_past_the_final_value():
+    ends = np.arange(1e-9, 200e-9 + 1e-13, 1e-9)
+    rising = np.clip(ends / 20e-9, 0, 1) * 100 + 14 * np.exp(-((ends - 30e-9) / 5e-9) ** 2)
+    assert idle.overshoot(ends, rising, 0.0, 100.0) == pytest.approx(14.0, abs=0.5)
+    # a falling line overshoots downwards
+    assert idle.overshoot(ends, 100 - rising, 0.0, 0.0) == pytest.approx(14.0, abs=0.5)
+    # the start lies below final, so a dip below the start is no overshoot
+    dipping = np.clip(ends / 20e-9, 0, 1) * 100 - 30 * ((ends > 2e-9) & (ends < 5e-9))
+    assert idle.overshoot(ends, dipping, 0.0, 100.0) == 0.0
+    assert idle.overshoot(ends, 50 * np.ones_like(ends), 0.0, 100.0) == 0.0
+    with pytest.raises(idle.IdleError):
+        idle.overshoot(ends, rising, 199.5e-9, 100.0)
+
+
+def test_worst_settling_in_both_orders():
+    assert idle.worst_settling({"ib_dac_long": 40.0, "tail_tb_short": 150.0}) == ("tail_tb_short", 150.0)
+    assert idle.worst_settling({"tail_tb_short": 150.0, "ib_dac_long": 40.0}) == ("tail_tb_short", 150.0)
+    with pytest.raises(ValueError):
+        idle.worst_settling({})
+
+
+# netlist
+
+def test_metered_lane_meters_every_instance():
+    text, meters = idle.metered_lane()
+    lane_text = (ROOT / "analog" / "rx_lane.spice").read_text().replace("\n+", " ")
+    instances = [line.split()[0].lower() for line in lane_text.splitlines() if line.lower().startswith("x")]
+    assert sorted(meters) == sorted(instances)
+    for name in meters:
+        assert f"vsup_{name} vdd vdd_{name} 0" in text
+        (line,) = [line for line in text.splitlines() if line.lower().startswith(name + " ")]
+        assert line.split()[-3:-1] == [f"vdd_{name}", "vss"]
