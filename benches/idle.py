@@ -28,6 +28,7 @@ CODES = lane.Codes(h1=46, dlev=68, offsets=(3, -2, -4, 2, 1, -3))
 DATA_SEED = 0x5B
 DATA_BITS = 127
 LOGIC_EDGE = 100e-12
+CLOCK_TO_OUTPUT = 200e-12
 # clk_word drives the root buffer of the logic's clock tree and its wire, the load that clk_div's
 # output stage is sized for
 CLOCK_WORD_LOAD = 100e-15
@@ -200,13 +201,6 @@ def reset_flops(path, vdd):
     return ".ic " + " ".join(conditions)
 
 
-def control_lines(probes, output, stop, step, reltol=None):
-    options = ".options klu" + (f" reltol={reltol:g}" if reltol else "")
-    return [options, f".save {' '.join(probes)}", ".control", "set wr_singlescale", "set wr_vecnames",
-            "option numdgt=7", f"tran {RESOLUTION} {stop:.6g} 0 {step}", f"linearize {' '.join(probes)}",
-            f"wrdata {output} {' '.join(probes)}", "quit", ".endc", ".end", ""]
-
-
 def device(path, name, parameter="id"):
     return f"@m.{path}.{name}.msky130_fd_pr__nfet_01v8[{parameter}]"
 
@@ -226,21 +220,11 @@ def power_deck(corner, meters):
     lines += data_lines(stop)
     lines += [f"cword clk_word 0 {CLOCK_WORD_LOAD:g}", ""]
 
-    # rx_logic's sequencer flop: pd, en_clk and en_demux move together on a rising edge of clk_word
-    lines += [f"vrequest request 0 pwl(0 0 {IDLE_REQUEST:g} 0 {IDLE_REQUEST + LOGIC_EDGE:g} {corner.vdd})",
-              "atie [tie_low tie_low] [dset dreset] logic_in",
-              "vtie tie_low 0 0",
-              "ain [clk_word request] [dclock drequest] logic_in",
-              "aflop drequest dclock dset dreset didle dawake sequencer_flop",
-              "aout [didle dawake dawake] [idle_out clock_out demux_out] logic_out",
-              f".model logic_in adc_bridge(in_low={corner.vdd / 2:g} in_high={corner.vdd / 2:g} "
-              "rise_delay=1e-12 fall_delay=1e-12)",
-              ".model sequencer_flop d_dff(clk_delay=150p set_delay=150p reset_delay=150p ic=0 "
-              "rise_delay=1e-12 fall_delay=1e-12)",
-              f".model logic_out dac_bridge(out_low=0 out_high={corner.vdd} t_rise={LOGIC_EDGE:g} "
-              f"t_fall={LOGIC_EDGE:g})",
-              f"rpd idle_out pd {lane.CODE_OHMS}", f"ren_clk clock_out en_clk {lane.CODE_OHMS}",
-              f"ren_demux demux_out en_demux {lane.CODE_OHMS}", ""]
+    # rx_logic's outputs, moved by the session on a rising edge of clk_word
+    lines += [stimulus.pwl_source("vpd_logic", "pd_logic", [(0.0, 0.0), (stop, 0.0)]),
+              stimulus.pwl_source("ven_logic", "en_logic", [(0.0, corner.vdd), (stop, corner.vdd)]),
+              f"rpd pd_logic pd {lane.CODE_OHMS}", f"ren_clk en_logic en_clk {lane.CODE_OHMS}",
+              f"ren_demux en_logic en_demux {lane.CODE_OHMS}", ""]
     levels = lane.lane_levels(CODES)
     for node in ("pd", "en_clk", "en_demux"):
         del levels[node]
@@ -250,13 +234,34 @@ def power_deck(corner, meters):
     probes = ["v(ck0)", "v(clk_word)", "v(pd)", "v(en_clk)", "v(xlane.cka)", "v(xlane.ckb)",
               "v(xlane.xdfea.dacen)", "v(xlane.xdfeb.dacen)", "i(vdd)"]
     probes += [f"i(v.xlane.vsup_{name})" for name in meters]
-    return "\n".join(lines + control_lines(probes, "power.txt", stop, POWER_STEP, lane.LANE_RELTOL)), probes, stop
+    lines += [f".options klu reltol={lane.LANE_RELTOL:g}", f".save {' '.join(probes)}", ".end", ""]
+    return "\n".join(lines), probes, stop
+
+
+def idle_entry(last_rise, request):
+    """The first rising edge of clk_word after the idle request, one word period on from last_rise."""
+    entry = last_rise + WORD_PERIOD
+    while entry < request + CLOCK_PERIOD / 10:
+        entry += WORD_PERIOD
+    return entry
 
 
 def idle_power(corner):
     _, meters = metered_lane()
     text, probes, stop = power_deck(corner, meters)
-    cpu = spice.run_ngspice(corner, "power", text)
+    session = spice.Session(corner, "power", text)
+    try:
+        session.command(f"stop when time > {IDLE_REQUEST:.6g}", f"tran {RESOLUTION} {stop:.6g} 0 {POWER_STEP}")
+        last_rise = session.measure("word_rise", f"when v(clk_word)={corner.vdd / 2:.6g} rise=last")
+        entry = idle_entry(last_rise, IDLE_REQUEST) + CLOCK_TO_OUTPUT
+        for source, first, last in (("vpd_logic", 0.0, corner.vdd), ("ven_logic", corner.vdd, 0.0)):
+            session.command(f"alter @{source}[pwl] = [ 0 {first:.6g} {entry:.6g} {first:.6g} "
+                            f"{entry + LOGIC_EDGE:.6g} {last:.6g} {stop:.6g} {last:.6g} ]")
+        session.command("delete all", "resume")
+        session.command("set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+                        f"linearize {' '.join(probes)}", f"wrdata power.txt {' '.join(probes)}")
+    finally:
+        cpu = session.close()
     waves = waveform.read_wrdata(corner.folder / "power.txt", probes, t_end=stop - RESOLUTION)
     time, half = waves["time"], corner.vdd / 2
 
