@@ -67,15 +67,15 @@ covers the case. A case whose part is not built yet is on signoff/pending.
      - serious
      - clk_div has its own ungated ck0 buffer. Both clk_buf are gated at their inputs by a retimed enable.
        ck500 and ck250 stop in idle.
-     - idle bench (row idle_power), not built yet; clocking_tb checks the gating for runt pulses
-     - built; row pending
+     - idle bench (row idle_power); clocking_tb checks the gating for runt pulses
+     - fixed: 0.31, 0.27 and 0.35 mW at tt, ss and ff (idle bench, extracted dfe_phase)
    * - R6
      - The DAC unit gates put about 22 pF on ib_dac. Grounded in idle, the line takes about 1.5 us to settle
        after wake, past the sequencer's wait.
      - serious
      - The ib_dac gates stay charged in idle and the branches are cut at their drains.
-     - idle bench wake deck (rows wake_settle, wake_within_sequencer_wait), not built yet
-     - built in rx_bias; rows pending
+     - idle bench wake deck (rows wake_settle, wake_within_sequencer_wait)
+     - fixed: every line settles within 80 ns at every corner, after a short and a long idle (idle bench)
    * - R7
      - The coupling capacitors take their charge from the drivers' first bit at the operating point, so the
        pads start far from their mean and every lane run fails.
@@ -89,8 +89,8 @@ covers the case. A case whose part is not built yet is on signoff/pending.
      - Measuring wake by running the lane past 2048 ns costs about 77 CPU minutes a corner.
      - moderate
      - Idle power over 50 ns with clocks at the pins, and wake on a deck of rx_bias and its loads.
-     - idle bench, not built yet; the lane bench prints its CPU seconds
-     - open
+     - idle bench; the lane bench prints its CPU seconds
+     - the decks are built as planned; the idle bench takes 730 to 1,660 CPU seconds a corner against the 120 s planned
    * - R9
      - The front-end bench loaded the slicer bus with four slicers where the lane has six.
      - moderate
@@ -403,4 +403,4 @@ rx_logic at its slow and fast corners with a 5% derate.
      - The idle bench enters idle from a running lane and averages over six word clocks starting at least
        100 ns after the last slicer clock; the wake deck runs the front end and clocked slicers.
      - idle bench rows idle_power, wake_settle and wake_within_sequencer_wait
-     - open: the idle bench is not built yet (signoff/pending)
+     - fixed: the rows are met at tt, ss and ff on the extracted dfe_phase (design notes, Idle and wake)

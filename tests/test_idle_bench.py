@@ -60,6 +60,13 @@ def test_average_power_rejects_a_window_off_the_trace():
         idle.average_power(t, np.ones_like(t), 0.0, 10e-9, 40e-9)
 
 
+def test_idle_entry_is_the_next_word_clock_rise():
+    assert idle.idle_entry(12.3e-9, 16e-9) == pytest.approx(20.3e-9)
+    # a rise that falls on the request itself is too late for the flop, so the next one is taken
+    assert idle.idle_entry(8.0e-9, 16e-9) == pytest.approx(24.0e-9)
+    assert idle.idle_entry(0.5e-9, 16e-9) == pytest.approx(16.5e-9)
+
+
 def test_last_clock_edge_takes_either_clock_and_either_edge():
     t = np.linspace(0, 20e-9, 20001)
     first = np.where((t % 1e-9 < 0.5e-9) & (t < 10.2e-9), 1.8, 0.0)

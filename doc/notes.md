@@ -1404,3 +1404,71 @@ A fault that moved both interpolated ends of an eye by one phase step passed the
 
 Adding h1 to the cursor eye of pulse_cursors passed the first tests, because their pulses had h1 = 0. The fix was a pulse with a plateau that only the first post-cursor sees (h1 = 90 mV), which leaves t_centre unchanged.
 
+
+## Idle and wake
+
+The idle bench (benches/idle.py) runs two decks at each corner, with dfe_phase as its merged extraction and every other block as its schematic. The power deck builds the whole lane from rx_lane.spice with each instance's supply drawn through a 0 V source of its own. The lane runs with fixed codes (h1 46, dlev 68, offsets 3, -2, -4, 2, 1 and -3), PRBS7 at 2 Gb/s from the 50 ohm driver through the 3.3 nF coupling capacitors and 200 fF pads (no channel), clocks from 50 ohm sources with 50 ps edges, iref as in the lane bench and 100 fF on clk_word, the load that clk_div's output stage is sized for. Its ngspice session stops at 16 ns, finds the last rise of clk_word and moves pd, en_clk and en_demux together 200 ps after the next one, with 100 ps edges through 1 kohm. The supply power of every block is averaged over six word clocks (48 ns) from 100 ns after the last edge of either slicer clock. The power of the clock and iref sources is not counted.
+
+The wake deck holds rx_bias, rx_term, rx_ctle, rx_gain, both clk_buf, both dfe_phase and both err_slicer as rx_lane connects them (the slicer bus loaded as in the lane, the demultiplexers and the divider left out). It starts from the operating point with pd asserted and both clk_buf enable flops reset, wakes at 10 ns, runs 200 ns, idles 200 ns and wakes again for 200 ns. Each line is judged on the current that it sets in the cells' own devices, or on the threshold that it gives, averaged over four clock periods, and counts as settled at the end of the first average that follows the last one outside its band.
+
+| Line | Read on | Band |
+|---|---|---|
+| ib_dac | the 127 centring units of error slicer A (unit current) | 0.5 / (dlev + h1) of the final current, half a step of that slicer's threshold |
+| slicer tail line tb | the tb diode of error slicer A (one sixteenth of a tail) | 0.5 / (60 mV / step) of the final current, see below |
+| CTLE tails | both tail devices of rx_ctle | 0.5 / dlev of the final current, half a step of the main cursor that dlev tracks, with the gain taken as proportional to the tail current |
+| gain-stage tails | both transadmittance tails of rx_gain | as the CTLE tails |
+| error threshold | refp - refn of error slicer A | half a step (vdd / 1536) |
+| data threshold | refpp - refnp of slicer P in dfe_phase A (extracted) | half a step |
+
+The slicer tails move no threshold, because each reference pair sits on the same tail line as its input pair. A tail current error only scales the part of the trimmed offset that follows the overdrive, and the band takes the whole trim target of 60 mV as that part.
+
+The long idle starts from the operating point, because the held lines drift by leakage of picoamperes against picofarads, far beyond a transient's reach. In that state ib_dac sits at 0.90 V (0.67 V while running) and tb at 0.27 V (about 1.0 V while running) at tt, and at 0.94 V and 0.36 V at ff. At ss (105 C) ib_dac sits at 0.27 V and the DAC enables of every slicer are high, because the leakage of the enable's recharge device holds en at 1.37 V once the bleed device, whose gate is ib_dac, has lost its drive. After the 200 ns idle ib_dac reads 0.53 to 0.59 V and tb 0.53 to 0.60 V, and the DAC enables are low at every corner.
+
+### Idle power and settling
+
+| Figure (run) | tt | ss | ff |
+|---|---|---|---|
+| idle power, mW | 0.308 | 0.267 | 0.354 |
+| rx_term (vcm divider), uW | 35.9 | 28.2 | 46.5 |
+| rx_bias, uW | 89.2 | 75.8 | 106.1 |
+| clk_div, uW | 158.4 | 142.3 | 172.6 |
+| clk_buf A / B, uW | 10.6 / 10.7 | 7.9 / 7.9 | 15.2 / 11.2 |
+| dfe_phase A / B, uW | 1.01 / 0.85 | 1.45 / 1.40 | 0.68 / 0.60 |
+| err_slicer A / B, uW | 0.56 / 0.55 | 0.71 / 0.71 | 0.39 / 0.38 |
+| rx_ctle, rx_gain, four demuxes, uW | 0.09, 0.02, 0.03 at most | 0.16, 0.14, 0.05 each | 0.07, 0.04, 0.01 each |
+| DAC enables low after the last slicer edge, A / B, ns | 54.4 / 52.4 | 62.9 / 61.9 | 46.9 / 40.9 |
+| settle_ns (slowest line) | 60 (error threshold, long idle) | 80 (ib_dac, long idle) | 48 (error threshold, long idle) |
+| wake_margin_ns against 1280 ns | 1220 | 1200 | 1232 |
+| CPU s, power deck / wake deck | 199 / 739 | 154 / 575 | 569 / 1088 |
+
+| Settling after long / short idle, ns | tt | ss | ff |
+|---|---|---|---|
+| ib_dac unit current | 56 / 56 | 80 / 80 | 44 / 44 |
+| tb | 44 / 40 | 56 / 52 | 36 / 32 |
+| CTLE tails | 16 / 16 | 20 / 20 | 16 / 16 |
+| gain-stage tails | 20 / 20 | 20 / 20 | 16 / 16 |
+| error threshold | 60 / 60 | 80 / 80 | 48 / 44 |
+| data threshold | 48 / 48 | 52 / 60 | 40 / 36 |
+| error threshold overshoot, steps | 70.7 / 11.9 | 0.8 / 10.0 | 64.5 / 14.2 |
+
+Every column comes from `signoff sim signoff/imaro.toml idle --corner CORNER` with the session-driven power deck, dfe_phase extracted. The first version of the bench, whose power deck moved pd from an XSPICE flop on clk_word, read 0.301 mW at tt (clk_div 154.9 uW, clk_buf 8.7 and 8.8 uW) and the same settling, since its wake deck was the same. No block draws more in idle than the plan allows it. rx_bias keeps its reference branch, its replica loop and the loop's divider, about 50 uA, and every cut branch reads under 1.1 uW.
+
+After a long idle the DAC unit current first overshoots by 5.4 to 5.8 times its final value at tt and ff, because ib_dac has drifted up to 0.90 to 0.94 V, and the error threshold passes its final value by 65 to 71 steps before it settles within 60 ns. At ss the line starts low and the threshold passes by under one step. After the short idle the error threshold passes by 10 to 14 steps at every corner. The sequencer's 160 word clocks leave at least 1,200 ns of margin at every corner.
+
+The static power of a long idle is not a figure of the bench. An operating point of the metered lane with pd asserted and the clocks stopped is no measure of it, because the slicers' SR latches and retiming latches then sit at their metastable points and their clocked inverters conduct (about 18 uA in error slicer A's retiming latch at tt). The enables found high at ss would let every DAC unit conduct from an ib_dac of 0.27 V.
+
+### Word period of the lane bench
+
+The first version took lane.py's WORD_PERIOD, which is the 4 ns period of ck250, as the word clock. The wake wait then read 640 ns from the RTL's 160 clocks and the power window spanned 24 ns. The test of the wake wait against rtl/rx_sequencer.sv caught it, and the bench now keeps its own 8 ns word clock.
+
+### Tail currents under data
+
+With PRBS7 on the pads the settled tb diode current and the CTLE tail current moved by 2 to 3% from one clock period to the next at tt, through the devices' own drain voltages, so no line with a band below 1% could be judged (wake deck, first version). The wake deck now holds the pads quiet through the 50 ohm driver. The tb current still scattered by about 1% between one-period means (tb by about 2 mV), which follows the time step that catches each tail kick, so settling is now judged on four-period means. The first band for tb, the ib_dac band of 0.44%, lay below that scatter. The tb band now follows from the trimmed offset, as described above.
+
+### XSPICE flop at ss
+
+The first power deck moved pd, en_clk and en_demux from an XSPICE d_dff clocked by clk_word through an adc_bridge. At ss the operating point needed pseudo-transient stepping after gmin and source stepping failed (singular matrix at rx_gain's cm_sense), and the transient then stopped on "convergence problems at node dclock" after 13 CPU minutes. The deck now runs in an ngspice session that stops at the idle request, measures the last rise of clk_word and alters the logic sources' PWL so that the pins move one word period later.
+
+### Run time
+
+A corner costs 730 to 1,660 CPU seconds (tt 939, ss 728, ff 1,657) against the 120 s that the plan gives the bench. The power deck took about 6,500 time steps at about 80 ms each in its first version, for the whole lane with the extracted dfe_phase, and the 148 ns of idle before the end of the window cannot be shortened. A 100 ps largest step in place of 50 ps, with the lane bench's reltol of 0.003, and a 16 ns running start in place of 40 ns cut the power deck from 543 to 411 CPU s and moved the idle power from 0.2989 to 0.3006 mW at tt (the bench's power part run by hand on the header and cells that signoff sim wrote for tt). The wake deck runs 610 ns of the front end and six clocked slicers at the default reltol, because its bands are fractions of a percent.
