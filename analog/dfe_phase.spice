@@ -23,6 +23,10 @@ xrstn rn ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xrstsp sp ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets the integration node fully, 0.25 steps of memory against 0.65 at w = 1
 xrstsn sn ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xrstsp
 xeqs sp ck sn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equalises sp and sn in reset, so no decision leaves a difference behind
+xeqr rp ck rn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equalises rp and rn in reset, see below
+* rpb and rnb fall late in reset through their 0.42 um nmos and pull the output that was low back down through
+* the buffer's gate capacitance and the wiring. On the drawn block at ss that left rp and rn up to 6 mV apart at
+* the next clock edge, by the last decision, and about 1.3 steps of threshold memory. xeqr removes it.
 * buffers keep the load on rp and rn the same whatever the latch holds
 * A nand latch on rp and rn loaded them by its state and gave the threshold 15 mV of hysteresis.
 xbpp rpb rp vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.49 as=0.97 pd=3.94 ps=5.1 $ raises rpb early in the fall of rp, into the run to the latch

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # device sizes of analog/dfe_phase.spice in um; gate lengths not named here are 0.15
 TAIL_SWITCH_W, TAIL_SOURCE_W, TAIL_SOURCE_L = 8.0, 16.0, 0.5  # xswi xswr, xcsi xcsr
-PAIR_W, REGEN_W, LOAD_W = 2.0, 1.0, 1.0  # xinp xinn xrfp xrfn, xregp xregn, xload* xrstp xrstn xeqs
+PAIR_W, REGEN_W, LOAD_W = 2.0, 1.0, 1.0  # xinp xinn xrfp xrfn, xregp xregn, xload* xrstp xrstn xeqs xeqr
 NODE_RESET_W = 2.0  # xrstsp xrstsn, two fingers of LOAD_W
 LATCH_W = {"buffer": (0.42, 1.68),  # xb*n and each of the two fingers of xb*p (nmos, pmos)
            "second": (0.42, 0.84),  # xc*n and xc*p
@@ -288,6 +288,7 @@ LATCH_X = 7.1
 LATCH_ROWS = 7
 BUFFER_X, BUFFER_ROWS = 3.2, 3
 JUMP_X = {"rpb": 6.55, "rnb": 7.0}
+RESET_EQ_X, RESET_EQ_W = 2.2, 1.0  # xeqr
 
 
 def tail_strip(d, y, source, tail, bridge_below):
@@ -385,7 +386,7 @@ def strongarm(d):
     for point in ((0.44, CROSS_Y[0]), (-0.88, CROSS_Y[0]), (-0.44, CROSS_Y[1]), (0.88, CROSS_Y[1]), (0.44, RN_Y)):
         via1(d, *point)
     run(d, "met2", CROSS_Y[0], -0.88, 0.44)
-    d.box("poly", -2.465, load_top + 0.35, load.gates[-1][1], load_top + 0.62)
+    d.box("poly", -2.465, load_top + 0.35, RESET_EQ_X + 0.44, load_top + 0.62)
     for index in (0, 1, 3, 4, 6, 7):
         left, right, _ = load.gates[index]
         d.box("poly", left, load_top + 0.13, right, load_top + 0.35)
@@ -484,6 +485,16 @@ def latch(d, pins):
     d.path("met2", [(-0.44, CROSS_Y[1]), (buffer["pins"]["rp"][0], CROSS_Y[1])], 0.14)
     x = buffer["pins"]["rn"][0]
     d.path("met2", [(0.44, RN_Y), (x, RN_Y), (x, buffer["row_y"]["rn"])], 0.14)
+
+    # rp-rn equaliser right of the loads
+    load_top = LOAD_Y + LOAD_W
+    equaliser = Strip(d, RESET_EQ_X, load_top - RESET_EQ_W, RESET_EQ_W, [("rp", 0.29), ("ck", 0.15), ("rn", 0.29)], "p")
+    left, right, _ = equaliser.gates[0]
+    d.box("poly", left, load_top + 0.13, right, load_top + 0.35)
+    d.box("nwell", RESET_EQ_X - 0.3, equaliser.y0 - 0.25, equaliser.x1 + 0.3, load_top + 0.25)
+    for (x, _), index, y in ((equaliser.sd[0], 0, CROSS_Y[1]), (equaliser.sd[1], 1, RN_Y)):
+        riser(d, "met1", x, y, equaliser.bars[index][0] + 0.1)
+        via1(d, x, y, across=False)
 
     # buffer supplies, vdd from the loads' vdd bar and vss from the latch's rail
     d.box("met1", 1.645, buffer["top"] - 0.5, BUFFER_X, buffer["top"])
