@@ -148,6 +148,8 @@ slicers, so the drawn block itself adds both. The largest couplings in the extra
 sensitive nodes (sp, sn, rp, rn, the tails, the reference lines) and nodes that hold a decision across the next
 evaluation are below 3 aF; rn couples 0.14 fF to rpb and 0.12 fF to rnb, which are reset every cycle. The cause
 was not found. The error slicers, schematic, read 1.05 to 2.57 steps and at most 0.17 steps in the same runs.
+The cause, an incomplete reset of rp and rn, was found later and is described under Threshold memory of the
+drawn data slicers.
 
 ## Model
 
@@ -1009,6 +1011,131 @@ drawing as well, by exchanging the labels of the two code inputs of the offset D
 applied, `make layout` ran and `signoff extract signoff/dfe_phase.toml dfe_phase` found the circuits matching
 uniquely, with offp_6 on the gates of bit 5's units. With the netlist half alone, LVS found refpp and refnp
 wired differently.
+
+### Threshold memory of the drawn data slicers
+
+The data slicers of the drawn dfe_phase kept part of their last decision at ss because rp and rn were not fully
+reset by the next clock edge. After a decision the buffer output on the side that went low (rnb after a 0, rpb
+after a 1) falls only in reset, through its 0.42 um nmos, and on the drawing it carries 3.8 to 4.7 fF of wiring.
+At ss, 105 C rnb was still at 0.66 V 800 ps after the edge that made a 0, against 0.06 V on the schematic. Its
+late fall pulls rn back down through the gate capacitance of the 3.36 um buffer pmos and the wiring (rn also
+couples 0.14 fF to rpb, rp only 0.01 fF to rnb), and the 1 um reset pmos, in triode near vdd, had not restored
+rn by the next edge. rp and rn then started the evaluation 6.14 mV apart after a 0 and 0.82 mV the other way
+after a 1, against 0.13 and 0.06 mV on the schematic. Near its threshold the slicer at ss takes 400 to 500 ps to
+resolve, most of the half period, so that start decides. dfe_phase now has an equaliser between rp and rn in
+reset:
+
+| Device | Value | Purpose |
+|---|---|---|
+| xeqr | pmos, w 1, gate on ck, between rp and rn | Joins rp and rn while ck is low, so neither buffer's fall leaves the last decision on them |
+
+In the drawing it stands right of the load strip (RESET_EQ_X in layout/dfe_phase.py), with its gate on the clock
+bar of the loads and its drains dropped onto the rp and rn lines to the buffers. The block keeps its size.
+
+The cause was found on one data slicer alone: a deck of the dac bench's memory schedule for slicer P (search at
+h1 = 40, slow ramp, fast ramp, 16 ones then a search, 16 zeros then a search), built with the functions of
+benches/dac.py on the cells that `signoff sim signoff/imaro.toml dac --corner ss` wrote (ss, 105 C, 1.71 V, res
+and cap high), with dfe_phase replaced by copies of the merged extraction from which groups of wiring capacitors
+were deleted. The deck and its copies ran outside the project. Its memory is given in steps of 2.155 mV, the
+schematic's fitted step at ss, and resolves 0.17 steps. On the extraction as drawn it read 1.22 steps, with both
+history searches at the edge of their 3 mV range, and on the schematic 0.17 steps, as the dac bench does.
+
+| Wiring capacitors deleted from the merged extraction | Removed (fF) | Memory of slicer P (steps) |
+|---|---|---|
+| none | 0 | 1.22, both history searches at their edge |
+| all | 1,565.5 | 0.17 |
+| every net of the latches and the output side (rp to qb, q, m, select, d, retiming latch) | 96.6 | 0.23 |
+| q, m, select, d and the retiming latch | 56.1 | 1.22, at the edge |
+| rp, rn, rpb, rnb, rpc, rnc, ql and qb | 42.0 | 0.23 |
+| rp and rn | 10.1 | 0.52 |
+| rpb, rnb, rpc, rnc, ql and qb | 32.7 | 0.17 |
+| rpb and rnb | 15.5 | 0.52 |
+| ql and qb | 16.1 | 1.22, at the edge |
+| rpb, rnb, rpc and rnc to ql, qb and q | 4.0 | 1.22, at the edge |
+| rpb and rnb to the supplies and to each other | 9.9 | 0.87 |
+| rp and rn to rpb, rnb, rpc, rnc, ql, qb and q | 0.8 | 1.22, at the edge |
+| rp to qb, to the supplies only | 25.9 | 0.52 |
+
+With every capacitor deleted the extraction read the schematic's figure, so no device of the merged netlist adds
+memory. The memory follows the load on rp, rn, rpb and rnb, not a coupling from a node that holds the decision.
+The tail bias line tb, the reference lines and the input nets were outside the groups that mattered. tb ends 16
+ones 2.7 mV lower than 16 zeros on the extraction and 2.8 mV lower on the schematic, and the difference of the
+reference lines moves by 0.06 mV (0.02 mV on the schematic).
+
+The bench and the merge were checked too. The bench reads slicer P's decision on qp, which on the extraction is
+driven by the same inverter and xqn2 as on the schematic, and the inputs, clocks and codes reach the extracted
+block through the same sources and 50 ohm resistors. layout/merge_parallel.py keeps the total width and the
+junction areas of every group of devices between the same nets (Magic's netlist against the merged one), and
+the strongarm's devices match the schematic one by one. The drawing makes the 2 um pairs, xqp and the buffers of
+fingers (xinp is two devices of 1 um), which SKY130 bins differently from one 2 um device. That moves the offset
+a little and, with every capacitor deleted, adds no memory.
+
+Each change was first tried on a copy of the merged extraction and then drawn (memory deck as above, extracted):
+
+| Attempt | Memory of slicer P (steps) |
+|---|---|
+| xqn2 removed | 1.22, at the edge |
+| buffer nmos of 0.84 um | 1.02 |
+| buffer nmos of 1.26 um | 1.22, at the edge |
+| every pmos of the load strip at 1.5 um (xrstsp and xrstsn at 3 um) | 0.52 |
+| reset pmos of rp and rn at 2 um | 0.29 |
+| rp-rn equaliser of 1 um, added to the netlist without wiring | 0.17 |
+| rp-rn equaliser of 0.42 um, drawn | 0.87 |
+| rp-rn equaliser of 1 um, drawn (kept) | 0.52 |
+| rp-rn equaliser of 1.5 um, drawn | 0.52 |
+
+With xeqr drawn, rp and rn start the evaluation 2.51 mV apart after a 0 and 2.17 mV after a 1, so the last
+decision moves their start by 0.34 mV instead of 6.96 mV. The wider drawn equaliser did not lower the figure. The
+1 um netlist change reached 0.17 steps, and the drawn one adds about 0.4 fF of wiring to rp and to rn, 0.22 fF of
+it between them. The reset pmos of 2 um would need a new load strip and was not drawn.
+
+The dac bench on the merged extraction with xeqr (`signoff sim signoff/imaro.toml dac --corner CORNER`, data
+slicers extracted, error slicers schematic) read:
+
+| Corner | Memory P, N (steps) | Before xeqr | Linearity P, N (steps) | Before xeqr |
+|---|---|---|---|---|
+| ss, 1.71 V, 105 C | 0.54, 0.53 | 1.27, 1.25 (bounds) | 3.00, 1.03 | 2.83, 1.63 |
+| tt, 1.8 V, 27 C | 0.18, 0.17 | 0.24 | 5.00, 4.19 | 5.47, 4.27 |
+| ff, 1.89 V, -40 C | 0.17, 0.17 | 0.17, 0.34 | 10.29, 6.75 | 10.56, 7.55 |
+
+No search ended at the edge of its range. The error slicers read 1.69 and 0.59 steps of linearity and 0.17 steps
+of memory at ss, 1.05, 1.09 and 0.16 at tt, and 2.57, 1.16 and 0.15 at ff. The slicers took 4.59, 5.72 and
+7.10 mW at ss, tt and ff, and a corner took 566 to 609 CPU s. Memory at ss
+stays just above the 0.5 steps of threshold_memory_steps, and linearity is not met at any corner.
+
+The linearity that remains is a compression of the data slicers at both ends of their range (at tt P reads
+389.9 mV at 190 codes, 5.0 steps below its line, and N 4.2 steps above it at -191 codes). It was bisected with
+linearity decks of slicer P at 0, 127 and 190 codes (the dac bench's decks, run alone at ss on copies of the
+merged extraction with xeqr). As drawn P read -3.83, 262.24 and 383.38 mV, and on the schematic 0.05, 276.01 and
+408.41 mV. Deleting the 842 fF of the reference lines and the DAC arrays left 262.48 and 384.82 mV, and deleting
+the 2.7 fF between ck and the four tail nodes of each strongarm gave 271.25 and 405.01 mV, on a straight line.
+tailr takes 0.77 fF from ck and tail 0.30 fF, mostly where the tailr riser at -3.0 um runs beside the clock riser
+at -3.55 um. Moving the clock riser out to -3.85 um cut tailr's share to 0.63 fF and moved the two points only to
+264.46 and 386.77 mV, so it was not kept. The clock's kick on the tails must be made small on both tails, not only
+equal, before the data slicers' DAC is straight on the drawing.
+
+xeqr costs decision delay. Its diffusion and wiring load rp and rn, and the static difference that the clock edge
+leaves on them grew from about -0.8 to 2.2 mV, which moved slicer P's threshold by about -2.4 mV (offset
+untrimmed). Extracted figures at ss:
+
+| Figure | Before xeqr | With xeqr |
+|---|---|---|
+| phase_delay, -40 C / 105 C (ps) | 435.2 / 474.2 | 451.46 / 489.19 |
+| delay bench decision_delay_ps, -40 C / 105 C (ps) | 437.7 / 475.6 | 453.66 / 480.51 |
+| decision bench delay, -40 C / 105 C (ps) | 438.34 / 495.94 | 548.16 / 568.59 |
+| decision bench R1 settling, -40 C / 105 C (ps) | 361.19 / 485.53 | 367.8 / 396.72 |
+
+The phase_delay figures with xeqr come from `signoff run signoff/dfe_phase.toml` (SIGNOFF PASS, DRC clean in both
+decks, LVS matching, the equaliser-gate fault caught, 1,567.3 fF of wiring), with xeqr of 0.42 and 1.5 um they
+were 448.99 / 485.47 and 453.34 / 493.04 ps (`signoff sim signoff/dfe_phase.toml phase_delay --corner ss`). The
+delay and decision figures come from `signoff sim signoff/imaro.toml delay --corner ss` and `decision --corner
+ss`, the decision bench before xeqr from the same command on a checkout of the previous commit. The decision
+bench's jump comes from its bit 7 (phase b, a 1): s moves 468 ps after the edge, while m is between the slicers'
+outputs. Before xeqr m had crossed half supply at 434.5 ps and sagged only to 0.89 V while s moved. With xeqr qp
+rises about 20 ps later, m sags to 0.80 V, just below half supply, and is counted as settled only at 547.4 ps.
+The row decision_delay (700 ps) is met, and decision_delay_target_ps (400 ps) was already missed. The slicer
+bench at tt without mismatch (`signoff sim signoff/imaro.toml slicer --corner tt --samples 0`, extracted) gave a
+trim range of 135.03 mV and an h1 range of 274.73 mV.
 
 ## Clocking
 
