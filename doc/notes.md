@@ -1054,7 +1054,7 @@ history searches at the edge of their 3 mV range, and on the schematic 0.17 step
 | rpb, rnb, rpc and rnc to ql, qb and q | 4.0 | 1.22, at the edge |
 | rpb and rnb to the supplies and to each other | 9.9 | 0.87 |
 | rp and rn to rpb, rnb, rpc, rnc, ql, qb and q | 0.8 | 1.22, at the edge |
-| rp to qb, to the supplies only | 25.9 | 0.52 |
+| rp, rn, rpb, rnb, rpc, rnc, ql and qb to the supplies only | 25.9 | 0.52 |
 
 With every capacitor deleted the extraction read the schematic's figure, so no device of the merged netlist adds
 memory. The memory follows the load on rp, rn, rpb and rnb, not a coupling from a node that holds the decision.
@@ -1087,7 +1087,12 @@ Each change was first tried on a copy of the merged extraction and then drawn (m
 With xeqr drawn, rp and rn start the evaluation 2.51 mV apart after a 0 and 2.17 mV after a 1, so the last
 decision moves their start by 0.34 mV instead of 6.96 mV. The wider drawn equaliser did not lower the figure. The
 1 um netlist change reached 0.17 steps, and the drawn one adds about 0.4 fF of wiring to rp and to rn, 0.22 fF of
-it between them. The reset pmos of 2 um would need a new load strip and was not drawn.
+it between them. On the drawn extraction with xeqr, reset pmos of 2 um added in the netlist left 0.64 steps
+(0.52 between the history searches), and deleting the 0.4 fF between rn and rpb and between rp and rnb left
+0.52 steps, though the threshold moved by 3.3 mV. Deleting the 0.88 fF between rp and rn gave 0.17 steps, so
+the coupling between the two outputs, which xeqr's risers raised from 0.66 fF, is what holds the memory at ss
+above 0.5 steps. A drawing of xeqr whose drains reach rp and rn without running side by side, or a shield
+between the two outputs, is the next step. It would also give back some of the delay below.
 
 The dac bench on the merged extraction with xeqr (`signoff sim signoff/imaro.toml dac --corner CORNER`, data
 slicers extracted, error slicers schematic) read:
@@ -1098,10 +1103,13 @@ slicers extracted, error slicers schematic) read:
 | tt, 1.8 V, 27 C | 0.18, 0.17 | 0.24 | 5.00, 4.19 | 5.47, 4.27 |
 | ff, 1.89 V, -40 C | 0.17, 0.17 | 0.17, 0.34 | 10.29, 6.75 | 10.56, 7.55 |
 
-No search ended at the edge of its range. The error slicers read 1.69 and 0.59 steps of linearity and 0.17 steps
-of memory at ss, 1.05, 1.09 and 0.16 at tt, and 2.57, 1.16 and 0.15 at ff. The slicers took 4.59, 5.72 and
-7.10 mW at ss, tt and ff, and a corner took 566 to 609 CPU s. Memory at ss
-stays just above the 0.5 steps of threshold_memory_steps, and linearity is not met at any corner.
+The figures before xeqr are those of the last whole run and of dac bench update window on the extracted
+dfe_phase. No search ended at the edge of its range. The error slicers read 1.69 and 0.59 steps of linearity and
+0.17 steps of memory at ss, 1.05, 1.09 and 0.16 at tt, and 2.57, 1.16 and 0.15 at ff. The slicers took 4.59,
+5.72 and 7.10 mW at ss, tt and ff, and a corner took 566 to 609 CPU s. Memory at ss stays just above the 0.5
+steps of threshold_memory_steps, and linearity is not met at any corner. On the schematic with xeqr (`signoff sim
+signoff/imaro.toml dac --corner ss --schematic`) the data slicers read 1.03 and 1.06 steps of linearity and 0.17
+and 0.35 steps of memory at ss, against 0.88, 1.00, 0.17 and 0.23 before xeqr.
 
 The linearity that remains is a compression of the data slicers at both ends of their range (at tt P reads
 389.9 mV at 190 codes, 5.0 steps below its line, and N 4.2 steps above it at -191 codes). It was bisected with
@@ -1109,14 +1117,14 @@ linearity decks of slicer P at 0, 127 and 190 codes (the dac bench's decks, run 
 merged extraction with xeqr). As drawn P read -3.83, 262.24 and 383.38 mV, and on the schematic 0.05, 276.01 and
 408.41 mV. Deleting the 842 fF of the reference lines and the DAC arrays left 262.48 and 384.82 mV, and deleting
 the 2.7 fF between ck and the four tail nodes of each strongarm gave 271.25 and 405.01 mV, on a straight line.
-tailr takes 0.77 fF from ck and tail 0.30 fF, mostly where the tailr riser at -3.0 um runs beside the clock riser
+tailr takes 0.77 fF from ck and tail 0.30 fF, partly where the tailr riser at -3.0 um runs beside the clock riser
 at -3.55 um. Moving the clock riser out to -3.85 um cut tailr's share to 0.63 fF and moved the two points only to
 264.46 and 386.77 mV, so it was not kept. The clock's kick on the tails must be made small on both tails, not only
 equal, before the data slicers' DAC is straight on the drawing.
 
-xeqr costs decision delay. Its diffusion and wiring load rp and rn, and the static difference that the clock edge
-leaves on them grew from about -0.8 to 2.2 mV, which moved slicer P's threshold by about -2.4 mV (offset
-untrimmed). Extracted figures at ss:
+xeqr costs decision delay, because its diffusion and wiring load rp and rn. It also leaves rp 2.2 to 2.5 mV above
+rn at the clock edge whatever the last decision, and slicer P's threshold at h1 = 40 in the memory deck moved from
+about 83.9 to 81.1 mV, an offset that the trim takes out. Extracted figures at ss:
 
 | Figure | Before xeqr | With xeqr |
 |---|---|---|
@@ -1129,7 +1137,7 @@ The phase_delay figures with xeqr come from `signoff run signoff/dfe_phase.toml`
 decks, LVS matching, the equaliser-gate fault caught, 1,567.3 fF of wiring), with xeqr of 0.42 and 1.5 um they
 were 448.99 / 485.47 and 453.34 / 493.04 ps (`signoff sim signoff/dfe_phase.toml phase_delay --corner ss`). The
 delay and decision figures come from `signoff sim signoff/imaro.toml delay --corner ss` and `decision --corner
-ss`, the decision bench before xeqr from the same command on a checkout of the previous commit. The decision
+ss`, the decision bench before xeqr from the same command on an export of the previous commit. The decision
 bench's jump comes from its bit 7 (phase b, a 1): s moves 468 ps after the edge, while m is between the slicers'
 outputs. Before xeqr m had crossed half supply at 434.5 ps and sagged only to 0.89 V while s moved. With xeqr qp
 rises about 20 ps later, m sags to 0.80 V, just below half supply, and is counted as settled only at 547.4 ps.
