@@ -22,48 +22,56 @@ one-tap loop-unrolled DFE.
 
 ## Results
 
-The figures come from a whole clean-clone run of the test command on this tree (CI, 31.7 minutes on eight cores
-shared by every bench, 186 CPU minutes). dfe_phase is simulated as its merged extraction
-in every bench that contains it (lane, model, frontend, dac, delay, decision, slicer), and the other blocks as
-schematic transistors, with the channel as its RLGC model. Model figures come from the model on block simulations
-of the same cells at the same corner.
+The figures come from a whole clean-clone run of the test command on this tree (CI, 48.7 minutes on eight cores
+shared by every bench; the benches' own CPU counts add up to 212 CPU minutes). dfe_phase is simulated as its merged
+extraction in every bench that contains it (lane, lane_2g5, model, frontend, idle, dac, delay, decision, slicer),
+and the other blocks as schematic transistors, with the channel as its RLGC model. Model figures come from the model
+on block simulations of the same cells at the same corner.
 
 | Row or figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | channel_loss, loss at 1 GHz with pads (dB) | at least 14.0 | 14.27 | 14.27 | 14.27 | channel bench, channel model, CI |
 | channel_fext_near / channel_fext_far at 1 GHz (dB) | at least -36.0 | -35.31 / -35.71 | same | same | channel bench, channel model, CI |
 | prbs_typical and prbs_every_corner, bit errors in 254 bits, both aggressors | 0 | 0 | 0 | 0 | lane bench, extracted dfe_phase, CI |
-| energy_per_bit (pJ) | at most 28 | 11.68 | 9.92 | 13.86 | lane bench, extracted dfe_phase, CI |
-| eye_height (mV) / eye_width (UI) | at least 60 / 0.35 at ss | 202.4 / 0.67 | 279.9 / 0.71 | 119.2 / 0.58 | model bench, model, CI |
-| aggressor_cost (%) | at most 30 at ss | 30.6 | 26.6 | 37.8 | model bench, model, CI |
-| model_agreement (%) | at most 20 | 2.8 | 1.3 | 5.0 | lane bench, model against the extracted lane, CI |
-| error_slicer_polarity, clear mismatches / judged | 0 | 0 / 193 | 0 / 207 | 0 / 194 | lane bench, extracted dfe_phase, CI |
-| trained h1 and dlev codes | | 46, 68 | 57, 87 | 34, 56 | logic on the model, CI |
-| transistor eye with h1 removed, best phase / sampling phase (mVppd) | | 369.5 / 179.2 | 446.9 / 226.3 | 270.5 / 134.4 | lane bench, extracted dfe_phase, CI |
-| frontend_compression (dB), -40 C / 105 C | at most 1 at ss | | 0.321 / 0.208 | | frontend bench, CI |
-| frontend_saturation_margin, least Vds - Vdsat in rx_gain (mV), -40 C / 105 C | at least 100 at ss | | 127.4 / 142.2 | | frontend bench, CI |
+| prbs_2g5 (stretch), bit errors in 254 bits at 2.5 Gb/s | 0 | 0 | | | lane_2g5 bench, extracted dfe_phase, CI |
+| energy_per_bit (pJ) | at most 28 | 11.70 | 9.94 | 13.89 | lane bench, extracted dfe_phase, CI |
+| eye_height (mV) / eye_width (UI) | at least 60 / 0.35 at ss | 204.3 / 0.67 | 278.3 / 0.70 | 118.5 / 0.58 | model bench, model, CI |
+| aggressor_cost (%) | at most 30 at ss | 30.5 | 26.6 | 38.2 | model bench, model, CI |
+| model_agreement (%) | at most 20 | 3.3 | 3.6 | 3.9 | lane bench, model against the extracted lane, CI |
+| error_slicer_polarity, clear mismatches / judged | 0 | 0 / 196 | 0 / 206 | 0 / 192 | lane bench, extracted dfe_phase, CI |
+| trained h1 and dlev codes | | 46, 68 | 60, 85 | 36, 55 | logic on the model, CI |
+| transistor eye with h1 removed, best phase / sampling phase (mVppd) | | 369.4 / 180.4 | 445.7 / 211.9 | 270.2 / 127.3 | lane bench, extracted dfe_phase, CI |
+| frontend_compression (dB), -40 C / 105 C | at most 1 at ss | | 0.321 / 0.209 | | frontend bench, CI |
+| frontend_saturation_margin, least Vds - Vdsat in rx_gain (mV), -40 C / 105 C | at least 100 at ss | | 127.4 / 142.3 | | frontend bench, CI |
 | frontend_cm_phase_margin, worst of -40, 27 and 105 C (deg) | at least 60 | 79.9 | 85.4 | 76.9 | frontend bench, CI |
-| frontend_power_down, worst temperature (uA) | at most 150 | 69.7 | 61.0 | 83.1 | frontend bench, CI |
-| offset_after_trim, worst / sigma of 30 samples (mV) | at most 10 | 5.9 / 1.1 | | | slicer bench, extracted dfe_phase, CI |
-| offset_before_trim, worst / sigma of 30 samples (mV) | reported | 109.4 / 24.0 | | | slicer bench, extracted dfe_phase, CI |
-| trim_range / h1_range (mV) | at least 50 / 100 | 135.4 / 275.5 | 132.9 / 272.0 | 141.5 / 288.7 | slicer bench, extracted dfe_phase, CI |
-| decision_delay, clock to selected decision for 20 mV (ps), -40 C / 105 C | at most 700 at ss | 347.3 | 438.3 / 495.9 | 256.8 | decision bench, extracted dfe_phase, CI |
-| decision_delay_target_ps, select pinned (ps), -40 C / 105 C | at most 400 at ss | 339.9 | 437.7 / 475.6 | 258.5 | delay bench, extracted dfe_phase, CI |
+| frontend_power_down, worst temperature (uA) | at most 150 | 69.5 | 60.9 | 80.7 | frontend bench, CI |
+| offset_after_trim, worst / sigma of 30 samples (mV) | at most 10 | 5.9 / 1.0 | | | slicer bench, extracted dfe_phase, CI |
+| offset_before_trim, worst / sigma of 30 samples (mV) | reported | 108.4 / 23.4 | | | slicer bench, extracted dfe_phase, CI |
+| trim_range / h1_range (mV) | at least 50 / 100 | 135.0 / 274.7 | 131.7 / 267.0 | 141.7 / 288.7 | slicer bench, extracted dfe_phase, CI |
+| decision_delay, clock to selected decision for 20 mV (ps), -40 C / 105 C | at most 700 at ss | 363.3 | 548.2 / 568.6 | 266.6 | decision bench, extracted dfe_phase, CI |
+| decision_delay_target_ps, select pinned (ps), -40 C / 105 C | at most 400 at ss | 352.3 | 453.7 / 480.5 | 267.2 | delay bench, extracted dfe_phase, CI |
 | r1_pattern_errors and capture_errors, bits lost at the demux capture | 0 | 0 | 0 | 0 (hold case also 0) | decision bench, extracted dfe_phase, CI |
-| capture_setup, -40 C / 105 C, and capture_hold (ps) | at least 200 at ss / 50 at ff | 671.4 / 133.4 | 584.2 / 549.7 setup | 98.4 hold | decision bench, extracted dfe_phase, CI |
-| sel to s / sb at 90% (ps) | | 183.8 / 197.3 | 235.9 / 258.1 (-40 C) | 148.2 / 159.6 | decision bench, extracted dfe_phase, CI |
-| least high / greatest low of the selected q while the retiming latch is transparent (V) | | 1.758 / 0.007 | 1.590 / 0.077 | 1.880 / 0.006 | decision bench, extracted dfe_phase, CI |
+| capture_setup, -40 C / 105 C, and capture_hold (ps) | at least 200 at ss / 50 at ff | 671.4 / 134.5 | 581.6 / 531.8 setup | 98.6 hold | decision bench, extracted dfe_phase, CI |
+| sel to s / sb at 90% (ps) | | 184.3 / 197.9 | 236.7 / 258.5 (-40 C) | 149.0 / 159.5 | decision bench, extracted dfe_phase, CI |
+| least high / greatest low of the selected q while the retiming latch is transparent (V) | | 1.751 / 0.007 | 1.581 / 0.080 | 1.879 / 0.006 | decision bench, extracted dfe_phase, CI |
 | demux_word_order, bits out of place | 0 | 0 | 0 | 0 | clocking_tb, schematic, CI |
 | least margin of any demux stage, setup / hold (ps) | at least 50 | 122.7 / 92.0 | 154.3 / 91.6 | 97.9 / 58.9 | clocking_tb, schematic, CI |
 | latch_double_low_cycles | 0 | 0 | 0 | 0 | delay bench, extracted dfe_phase, CI |
-| dac_linearity_steps, worst slicer | at most 0.5 | 5.47 | 2.83 | 10.56 | dac bench, data slicers extracted, CI |
-| threshold_memory_steps, worst slicer | at most 0.5 | 0.24 | 1.27 or more | 0.34 | dac bench, data slicers extracted, CI |
-| lane deck CPU seconds a simulated bit | | 1.19 | 1.12 | 1.53 | lane bench, CI |
+| dac_linearity_steps, worst slicer | at most 0.5 | 5.00 | 3.00 | 10.29 | dac bench, data slicers extracted, CI |
+| threshold_memory_steps, worst slicer | at most 0.5 | 0.18 | 0.54 | 0.17 | dac bench, data slicers extracted, CI |
+| idle_power, analog lane in idle (mW) | at most 1.0 | 0.308 | 0.268 | 0.352 | idle bench, extracted dfe_phase, CI |
+| wake_settle (ns) / wake_within_sequencer_wait (ns) | at most 2048 / at least 0 | 60 / 1220 | 80 / 1200 | 48 / 1232 | idle bench, extracted dfe_phase, CI |
+| flow_routed, detailed-route violations | 0 | 0 | | | flow bench, OpenROAD on sky130hd, CI |
+| setup / hold slack at the slow cell corner (ns) | at least 0 | +0.134 / +0.218 | | | flow bench, ss_100C_1v60 with 5% derate, CI |
+| setup / hold slack at the fast cell corner (ns) | at least 0 | +1.434 / +0.139 | | | flow bench, ff_n40C_1v95 with 5% derate, CI |
+| lane deck CPU seconds a simulated bit | | 0.97 | 0.98 | 1.48 | lane bench, CI |
 
-The logic bench reported no failure, no unknown output and a wake within 164 word clocks, the coldstart wait margin
-was 218,658 ns at ss and the parked-host baseline 0.22% at ss (CI). The five planted faults of signoff/imaro.toml
-and the layout fault of signoff/dfe_phase.toml were caught (CI). Every row that is not met, and every row, cell
-and fault of the specification that is not built yet, stands in signoff/pending with its reason.
+The logic bench reported no failure in its 15 cases, no unknown output and a wake within 164 word clocks, the
+coldstart wait margin was 218,658 ns at ss and the parked-host baseline 0.22% at ss (CI). rx_logic routed on
+sky130hd with 2,834 cells and 29,370 um2 of cells in 16.3 CPU minutes (flow bench, four cores). The five planted
+faults of signoff/imaro.toml and the layout fault of signoff/dfe_phase.toml were caught (CI). Every row that is not
+met, and every row, cell and fault of the specification that is not built yet, stands in signoff/pending with its
+reason.
 
 The lane rows run the whole transistor lane (every block of the data path as transistors, dfe_phase as its
 extraction, the channel as its RLGC model) in ngspice. A run compares 254 bits after 40 settling bits, which proves
