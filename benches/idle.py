@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import re
+import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -448,6 +449,10 @@ def main(argv=None):
     wait = wake_wait_ns(SEQUENCER.read_text())
 
     print(f"dfe_phase_extracted = {int(spice.dfe_phase_extracted(corner.netlist))}")
+    if arguments.part == "both":
+        run_parts_side_by_side()
+        return
+
     cpu = 0.0
     if arguments.part in ("power", "both"):
         figures = idle_power(corner)
@@ -461,6 +466,36 @@ def main(argv=None):
         slowest = figures.pop("slowest_line")
         print_figures(figures)
         print(f"slowest line: {slowest}")
+    print_figures({"cpu_s": cpu})
+
+
+def run_parts_side_by_side():
+    """Runs the power and wake decks as two processes of this script, each with its own CPU count, and prints
+    their figures in that order with the summed CPU seconds."""
+    script = Path(__file__).resolve()
+    runs = {part: subprocess.Popen([sys.executable, str(script), "--part", part], stdout=subprocess.PIPE,
+                                   stderr=subprocess.PIPE, text=True)
+            for part in ("power", "wake")}
+    outputs = {part: run.communicate() for part, run in runs.items()}
+
+    failed = [f"{part} part: {outputs[part][1].strip()[-300:]}" for part, run in runs.items() if run.returncode]
+    if failed:
+        raise IdleError("; ".join(failed))
+
+    cpu = 0.0
+    for part in ("power", "wake"):
+        stdout, stderr = outputs[part]
+        sys.stderr.write(stderr)
+        counted = False
+        for line in stdout.splitlines():
+            name, _, value = line.partition(" = ")
+            if name == "cpu_s":
+                cpu += float(value)
+                counted = True
+            elif name != "dfe_phase_extracted":
+                print(line, flush=True)
+        if not counted:
+            raise IdleError(f"the {part} part printed no cpu_s")
     print_figures({"cpu_s": cpu})
 
 

@@ -350,8 +350,10 @@ rx_logic at its slow and fast corners with a 5% derate.
        extraction
      - partly: the extracted delay fell from 562.3 / 543.9 to 435.2 / 474.2 ps at ss (-40 C / 105 C,
        phase_delay), which meets the specification's 700 ps but is still about 1.5 times the schematic's 282.6 /
-       316.2 ps, against the aim of 20%; rp-rn coupling fell from 1.04 to 0.66 fF; decision_delay_target_ps
-       (400 ps) stands in signoff/pending
+       316.2 ps, against the aim of 20%; rp-rn coupling fell from 1.04 to 0.66 fF; the rp-rn equaliser added
+       later for the threshold memory brought it to 451.5 / 489.2 ps extracted against 286.0 / 321.3 ps on the
+       schematic (phase_delay, whole run and --schematic); decision_delay_target_ps (400 ps) stands in
+       signoff/pending
    * - D3
      - With the select switching, s reached 90% about 370 ps after sel at ss, -40 C, while m sat at 0.84 to
        0.96 V. The phase_delay row pins the select and cannot see it.
@@ -385,7 +387,10 @@ rx_logic at its slow and fast corners with a 5% derate.
      - Count the pattern-filtered signs with a tree, register the counts and update the codes a word clock
        later; the same for the PRBS7 error count.
      - flow rows at the slow and fast corners; logic bench
-     - open: the flow is not built yet (signoff/pending)
+     - fixed: with the counts registered, the flow bench routes rx_logic with no violation and slack of
+       +0.134 / +0.218 ns (setup / hold) at the slow corner and +1.434 / +0.139 ns at the fast corner, against
+       -10.95 ns slow setup before (whole run; design notes, Word-clock timing at the slow corner, OpenROAD
+       flow)
    * - D7
      - The lane samples where the eye is smallest among the phases that need the DFE, not at the centre, so the
        model's best-phase eye and the lane describe different operating points, and the full equalisation

@@ -375,6 +375,14 @@ and the three corners), model 1,477 s, dac 1,386 s, frontend 956 s (12 runs), de
 time. The lane deck took 1.19, 1.12 and 1.53 CPU s a simulated bit at tt, ss and ff. A run before the slicer
 bench's metastable window was widened took 37.1 minutes and 209 CPU minutes and failed on that bench at ss.
 
+With the idle, flow and lane_2g5 benches added, a whole clean-clone run took 48.7 minutes and passed. The benches'
+own CPU figures, summed over their runs, came to 212 CPU minutes: idle 3,058 s (3 runs), lane 2,116 s, dac 1,574 s,
+slicer 1,391 s, frontend 1,202 s, model 994 s, flow 978 s (four cores, 482 s of wall time), lane_2g5 606 s, delay
+346 s, decision 297 s, park 125 s and logic 55 s; the five faults took 352 s of wall time. The run was longer than
+its CPU share of eight cores because the idle bench ran last: for its final 13 minutes only the ff corner's wake
+deck was running (1,116 CPU s, after 518 s of its power deck). The bench now runs its power and wake decks as two
+processes side by side, each with its own CPU count, so a corner takes as long as its slower deck.
+
 ## Crossed corners
 
 Besides the three locked corners, every block's shortest bench was run once outside CI at four crossings of
@@ -1215,6 +1223,13 @@ rises about 20 ps later, m sags to 0.80 V, just below half supply, and is counte
 The row decision_delay (700 ps) is met, and decision_delay_target_ps (400 ps) was already missed. The slicer
 bench at tt without mismatch (`signoff sim signoff/imaro.toml slicer --corner tt --samples 0`, extracted) gave a
 trim range of 135.03 mV and an h1 range of 274.73 mV.
+
+The 30 mismatch samples at ss were run again with xeqr (`signoff sim signoff/imaro.toml slicer --corner ss`, outside
+the test command, extracted). 27 samples gave offsets, 4.1 mV worst after trim (sigma 1.2) and 106.9 mV worst before
+trim (sigma 23.1), against 8.1 mV after trim before xeqr. Samples 14, 16 and 23 stopped on slow decisions 0.875,
+0.625 and 1.625 mV from the thresholds that their searches found, outside the bench's 0.5 mV metastable window,
+where one sample stopped before xeqr. The equaliser's drain and riser load rp and rn, so the regeneration at ss is
+slower and the window of slow decisions wider. The whole run's lane, decision and capture rows stayed met at ss.
 
 ## Clocking
 
