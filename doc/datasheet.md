@@ -34,28 +34,28 @@ which the cell ran in the whole run of the test command.
 
 ## Lane
 
-The figures below are from a whole clean-clone run of the test command on this tree (lane bench, dfe_phase as its
-merged extraction, the other blocks as schematic transistors, channel model), with every bench sharing the
-machine's eight cores.
+The figures below are from the whole run of the test command on this tree (a clean clone in CI, 48.7 minutes on
+eight cores shared by every bench), from its lane bench with dfe_phase as its merged extraction, the other blocks as
+schematic transistors and the channel model.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | bit errors in 254 compared bits (PRBS7, two PRBS9 aggressors) | 0 | 0 | 0 |
 | latency from sent to received bit (bits) | 22 | 30 | 30 |
-| energy per bit, vdd supply over the compared bits (pJ) | 11.68 | 9.92 | 13.86 |
-| eye at the slicer input with h1 removed, best phase (mVppd) | 370 | 447 | 271 |
-| eye width with h1 removed (UI) | 0.86 | 0.90 | 0.85 |
-| eye with h1 removed at the sampling phase (mVppd) | 179 | 226 | 134 |
-| the model's eye on the same sequences and phase (mVppd), and its error (%) | 184, 2.8 | 229, 1.3 | 141, 5.0 |
-| eye without the DFE at the sampling phase (mVppd) | -21 | 3 | -24 |
-| pulse h0 and h1 at the sampling phase (mV) | 156, 108 | 190, 126 | 135, 85 |
-| clk_buf delay in the lane (ps) | 197 | 247 | 158 |
-| slicer sampling instant after the buffered edge, data / error slicers (ps) | 61.3 / 51.4 | 76.9 / 61.9 | 46.8 / 41.1 |
-| h1 code, dlev code, from the logic's training on the model | 46, 68 | 57, 87 | 34, 56 |
-| error-slicer decisions, clear mismatches / judged | 0 / 193 | 0 / 207 | 0 / 194 |
-| slicer-bus common-mode swing over the compared bits (mV) | 11.4 | 14.2 | 14.5 |
-| mean pad differential over the compared bits (% of swing) | 0.021 | 0.140 | 0.121 |
-| CPU seconds of the model steps, of the lane deck, and of the lane deck a simulated bit | 466, 380, 1.19 | 432, 360, 1.12 | 560, 491, 1.53 |
+| energy per bit, vdd supply over the compared bits (pJ) | 11.70 | 9.94 | 13.89 |
+| eye at the slicer input with h1 removed, best phase (mVppd) | 369 | 446 | 270 |
+| eye width with h1 removed (UI) | 0.86 | 0.89 | 0.84 |
+| eye with h1 removed at the sampling phase (mVppd) | 180 | 212 | 127 |
+| the model's eye on the same sequences and phase (mVppd), and its error (%) | 186, 3.3 | 219, 3.6 | 132, 3.9 |
+| eye without the DFE at the sampling phase (mVppd) | -20 | -26 | -41 |
+| pulse h0 and h1 at the sampling phase (mV) | 156, 108 | 186, 133 | 131, 89 |
+| clk_buf delay in the lane (ps) | 198 | 247 | 159 |
+| slicer sampling instant after the buffered edge, data / error slicers (ps) | 66.0 / 46.2 | 77.2 / 62.2 | 46.9 / 46.9 |
+| h1 code, dlev code, from the logic's training on the model | 46, 68 | 60, 85 | 36, 55 |
+| error-slicer decisions, clear mismatches / judged | 0 / 196 | 0 / 206 | 0 / 192 |
+| slicer-bus common-mode swing over the compared bits (mV) | 10.8 | 13.9 | 13.7 |
+| mean pad differential over the compared bits (% of swing) | 0.018 | 0.141 | 0.118 |
+| CPU seconds of the model steps, of the lane deck, and of the lane deck a simulated bit | 295, 311, 0.97 | 288, 314, 0.98 | 420, 474, 1.48 |
 
 The lane bench (benches/lane.py) first runs the model bench's steps at its corner: single-UI pulses of the victim
 and both aggressors through the channel and the lane without its demultiplexers, with the clocks and all six
@@ -71,8 +71,8 @@ on the compared bits with h1 removed by least squares on the known bits.
 The sampling phase is taken ahead of the pulse peak, at the phase where the PRBS7 eye without the DFE is closed and
 the eye with h1 removed is largest (both predicted by superposing the pulse response on the pattern), so that every
 run depends on the loop-unrolled decision and its retiming latch. The front end equalises the channel so fully that
-h1 is near zero at the peak itself. At ss on the extracted block the transistor eye without the DFE at the chosen
-phase was 3 mV open rather than closed, because the prediction and the transistor lane differ by a few millivolts.
+h1 is near zero at the peak itself. In the whole run the transistor eye without the DFE was closed at the sampling
+phase at every corner.
 
 A run compares 254 bits and proves no low error rate. ngspice's devices are silent in transient, so the runs hold no
 noise.
@@ -83,13 +83,39 @@ Slicer input with h1 removed at tt (lane bench, tt, whole run of the test comman
 extracted, left) and the model's levels for the same bits, aggressor sequences and phases (pulse responses of the
 same run superposed, right). Each trace is one of the compared bits over one UI around the lane's sampling instant,
 with h1 fitted by least squares on the known bits at every phase, as for the model_agreement row. The arrows give
-the eye at the sampling instant (179 and 184 mVppd).
+the eye at the sampling instant (180 and 186 mVppd).
 
 ![eye at the slicer input, ss](img/eye_ss.png)
 
 The same at ss (lane bench, ss, whole run of the test command, transistors with dfe_phase extracted, and the
-model), 226 and 229 mVppd at the sampling instant. Both figures come from `python3 doc/plots.py eye RUN --corner
+model), 212 and 219 mVppd at the sampling instant. Both figures come from `python3 doc/plots.py eye RUN --corner
 CORNER` (`make plots`).
+
+### Lane at 2.5 Gb/s
+
+The lane bench takes the bit rate as an option, and the lane_2g5 bench (`python3 benches/lane.py --rate 2.5e9`) runs
+the same steps at 2.5 Gb/s with ck0 and ck180 at 1.25 GHz, the word clock at 156.25 MHz and every time that is a share
+of a period scaled with it. Times set by the blocks or the channel stay as at 2 Gb/s. Only tt is run at 2.5 Gb/s,
+for the stretch row prbs_2g5. clocking_tb runs only at 2 Gb/s, so the demultiplexer margins at 1.25 GHz are covered
+only by the lane's own comparison of the data and error words.
+
+| Figure (lane_2g5 bench, tt, whole run of the test command, dfe_phase extracted) | 2.5 Gb/s | 2 Gb/s (lane bench) |
+|---|---|---|
+| bit errors / bits compared (PRBS7, two PRBS9 aggressors) | 0 / 254 | 0 / 254 |
+| latency from sent to received bit (bits) | 27 | 22 |
+| h1 code, dlev code | 47, 69 | 46, 68 |
+| offset codes offp_a, offn_a, offp_b, offn_b, off_ea, off_eb | 2, 1, 2, 1, -1, -1 | 2, 1, 2, 1, -1, -1 |
+| eye with h1 removed, best phase / sampling phase (mVppd) | 303 / 180 | 369 / 180 |
+| eye width with h1 removed (UI) | 0.90 | 0.86 |
+| eye without the DFE at the sampling phase (mVppd) | -14 | -20 |
+| the model's eye at the sampling phase (mVppd), and its error (%) | 182, 0.9 | 186, 3.3 |
+| pulse h0 and h1 at the sampling phase (mV) | 158, 108 | 156, 108 |
+| error-slicer decisions, clear mismatches / judged | 0 / 196 | 0 / 196 |
+| energy per bit (pJ) | 9.93 | 11.70 |
+| CPU seconds of the model steps, of the lane deck, and in all | 312, 289, 606 | 295, 311, 611 |
+
+The lane_2g5 bench prints no budgeted model eye, so the model's eye height and width at 2.5 Gb/s are not figures of
+the run. A run compares 254 bits and proves no low error rate, as at 2 Gb/s.
 
 ## Ports of rx_lane
 
@@ -181,7 +207,7 @@ supply current of rx_term, rx_ctle, rx_gain and rx_bias with pd asserted and the
 
 | Figure (frontend bench, whole run of the test command) | tt, 27 C | ss, -40 C | ss, 105 C | ff, -40 C | ff, 105 C |
 |---|---|---|---|---|---|
-| compression, 500 mVppd at 250 MHz (dB) | 0.164 | 0.321 | 0.208 | 0.156 | 0.144 |
+| compression, 500 mVppd at 250 MHz (dB) | 0.164 | 0.321 | 0.209 | 0.156 | 0.144 |
 | least Vds - Vdsat in rx_gain (mV) | 214 | 127 | 142 | 209 | 153 |
 | common-mode loop phase margin (degrees) | 82.6 | 85.4 | 87.1 | 76.9 | 84.6 |
 | common-mode loop crossover (MHz) | 56 | 38 | 31 | 94 | 49 |
@@ -191,11 +217,11 @@ supply current of rx_term, rx_ctle, rx_gain and rx_bias with pd asserted and the
 The front-end cells are schematic transistors and the two dfe_phase on the bus are the extraction. At tt the
 phase margin is least at -40 C (79.9 degrees) and the power-down current largest at -40 C (69.7 uA).
 
-rx_gain draws 5.30 mA (9.5 mW) and rx_ctle 2.19 mA (3.9 mW) at tt (operating point, schematic), against 9.0 and
-4.5 mW in the plan's budget.
+rx_gain draws 5.30 mA (9.5 mW) and rx_ctle 2.19 mA (3.9 mW) at tt (operating point of the schematic, outside the
+whole run), against 9.0 and 4.5 mW in the plan's budget.
 
-The termination measures 50.5 ohm a side at tt, 58.2 ohm at ss, 105 C and 43.3 ohm at ff, -40 C, outside the plan's
-+-10% at both extremes.
+The termination measures 50.5 ohm a side at tt, 58.2 ohm at ss, 105 C and 43.3 ohm at ff, -40 C (schematic, outside
+the whole run), outside the plan's +-10% at both extremes.
 
 ## Model
 
@@ -210,13 +236,13 @@ transistor runs prove no low error rate.
 
 | Figure (model bench, whole run of the test command) | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| eye_height (mV) | 202.4 | 279.9 | 119.2 | at least 60 at ss |
-| eye_width (UI) | 0.67 | 0.71 | 0.58 | at least 0.35 at ss |
-| aggressor_cost (%) | 30.6 | 26.6 | 37.8 | at most 30 at ss |
-| peak-distortion inner eye with both aggressors (mV) | 247.2 | 326.8 | 161.6 | |
+| eye_height (mV) | 204.3 | 278.3 | 118.5 | at least 60 at ss |
+| eye_width (UI) | 0.67 | 0.70 | 0.58 | at least 0.35 at ss |
+| aggressor_cost (%) | 30.5 | 26.6 | 38.2 | at most 30 at ss |
+| peak-distortion inner eye with both aggressors (mV) | 249.1 | 325.3 | 161.0 | |
 | front-end noise at the slicer bus (mV rms) | 1.61 | 1.77 | 1.43 | |
-| clk_buf delay change for 50 mV of supply (ps) | 7.1 | 11.0 | 5.0 | |
-| error-rate estimate at the eye centre (log10) | -1059 | -1596 | -513 | |
+| clk_buf delay change for 50 mV of supply (ps) | 7.0 | 11.0 | 3.9 | |
+| error-rate estimate at the eye centre (log10) | -1079 | -1576 | -508 | |
 
 The model takes its block decks at each corner with dfe_phase as its extraction and the other blocks as schematic
 transistors. The aggressor cost misses 30% at tt and ff, where the specification sets no limit. The slicer bench
@@ -230,7 +256,7 @@ Model estimate against sampling phase at tt (model bench, tt, whole run of the t
 decks). The upper plot gives the peak-distortion inner eye with h1 removed and both aggressors at their worst phase,
 and the eye after the voltage budget. The lower plot gives the Gaussian error-rate estimate of the budget at each
 phase, which assumes 1.61 mV rms of front-end noise, 1.5 ps rms of clock jitter, 10 mV of residual offset and a
-2.26 mV DAC step, and holds no other noise. Estimates below 1e-40 are drawn at 1e-40. The dashed line is the
+2.24 mV DAC step, and holds no other noise. Estimates below 1e-40 are drawn at 1e-40. The dashed line is the
 lane's sampling phase, 237.5 ps ahead of the pulse peak, where the eye without the DFE is closed. Generated by
 `python3 doc/plots.py bathtub RUN --corner tt`.
 
@@ -240,7 +266,9 @@ Each slicer is a StrongARM with an NMOS input pair of 2 um and an equal referenc
 600 uA current-source tail behind a clock switch. The threshold is the difference of the reference pair's gate
 voltages, the reference lines refp and refn, so it does not depend on the pair's gain or on the common mode of
 either pair. A skewed inverter on each regeneration node, sized for its timed rising edge, keeps the load on rp and
-rn the same whatever the SR latch holds. In dfe_phase the latch sets its node ql through one PMOS driven by rp
+rn the same whatever the SR latch holds. In dfe_phase an equaliser (xeqr, a 1 um pmos with its gate on ck) joins rp
+and rn while ck is low, because on the drawing the late fall of a buffer output otherwise left the last decision on
+them at ss. In dfe_phase the latch sets its node ql through one PMOS driven by rp
 inverted twice and resets it through NMOS on rn inverted once, qb mirrors it, and a weak inverter pair holds the
 state while the strongarm resets. q is a static inverter from qb, so the mux never loads the latch's own nodes. A
 pass-gate mux steered by sel selects qp or qn, and the retiming latch (transparent while ck is low) takes m through
@@ -265,27 +293,39 @@ rx_ctle and 100 uA for rx_gain, cut at their drains in power-down.
 
 | Figure (lane bench DAC deck, whole run; data slicers extracted, error slicers schematic) | tt | ss | ff |
 |---|---|---|---|
-| data slicer h1 step near the lane's codes, P / N (mV a code) | 2.25 / 2.28 | 2.13 / 2.15 | 2.34 / 2.40 |
-| error slicer h1 and dlev steps (mV a code) | 2.34, 2.34 | 2.21, 2.21 | 2.46, 2.46 |
+| data slicer h1 step near the lane's codes, P / N (mV a code) | 2.21 / 2.28 | 2.11 / 2.15 | 2.38 / 2.38 |
+| error slicer h1 and dlev steps (mV a code) | 2.34, 2.34 | 2.21, 2.21 | 2.46, 2.42 |
 
 The dac bench finds each slicer's threshold by successive approximation at each code point, on a slicer instance
 and deck of its own, runs a memory deck at one code (h1 = 40, and dlev = 72 on the error slicers), and the delay
-bench runs the decision delay deck. On the schematic the data slicers stay within 1.1 to 3.2 steps of a line over
-their whole range at tt, ss and ff. The error slicers, whose reference lines carry 0.5 pF and whose tails are
-joined in reset, stay within 1.1 to 2.6 steps and keep at most 0.17 steps of memory (dac bench at ss and ff, error
-slicers schematic). On the extracted dfe_phase the data slicers deviate by 2.8 steps at ss and 10.6 at ff, and
-their memory searches at ss end at the edge of their range (1.27 steps or more), so both rows stand in
-signoff/pending (design notes, dac bench update window on the extracted dfe_phase). The figures of a whole run are
-in the README.
+bench runs the decision delay deck.
+
+| Figure (dac bench, whole run; data slicers extracted, error slicers schematic) | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| linearity, data slicers P / N (steps from a line) | 5.00 / 4.19 | 3.00 / 1.03 | 10.29 / 6.75 | at most 0.5 |
+| linearity, error slicers A / B (steps) | 1.05 / 1.09 | 1.69 / 0.59 | 2.57 / 1.16 | at most 0.5 |
+| threshold memory, data slicers P / N (steps) | 0.18 / 0.17 | 0.54 / 0.53 | 0.17 / 0.17 | at most 0.5 |
+| threshold memory, error slicers A / B (steps) | 0.16 / 0.16 | 0.17 / 0.17 | 0.15 / 0.15 | at most 0.5 |
+| power of the six slicers (mW) | 5.72 | 4.59 | 7.10 | |
+
+No search ended at the edge of its range. The equaliser between rp and rn (Layout of dfe_phase) brought the data
+slicers' memory at ss from 1.27 steps in the previous whole run, where both history searches ended at their range,
+to 0.54, just above the row's 0.5 steps. The error slicers, whose reference lines carry 0.5 pF and whose tails are
+joined in reset, keep at most 0.17 steps of memory. The data slicers' remaining deviation from a line is a
+compression at both ends of their range on the drawing, which the design notes trace to the clock's coupling into
+the strongarm tails (Threshold memory of the drawn data slicers). dac_linearity_steps and threshold_memory_steps are
+missed and stand in signoff/pending.
 
 ### Layout of dfe_phase
 
-layout/dfe_phase.py draws dfe_phase, 158.00 x 87.75 um (13,864.5 um2), with 1,565.5 fF of wiring capacitance in
-Magic's extraction. The DAC unit arrays carry dummies at their edges and the reference capacitors stand over the h1
+layout/dfe_phase.py draws dfe_phase, 158.00 x 87.75 um (13,864.5 um2), and its merged extraction carries 1,567.3 fF
+of capacitors. The DAC unit arrays carry dummies at their edges and the reference capacitors stand over the h1
 arrays. The two strongarms are mirror images, each with its input and reference pairs interleaved. The buffers of
 rp and rn stand in a row of their own between the cross-coupled pair and the SR latch, so rp and rn run straight to
-them without a parallel run, and the select gates stand over the mux in the middle. `signoff run
-signoff/dfe_phase.toml` finds no DRC violation (the kit's KLayout deck and Magic's full rules) and an LVS match.
+them without a parallel run, and the select gates stand over the mux in the middle. The equaliser xeqr of each
+strongarm stands right of its load strip, with its drains dropped onto the rp and rn lines to the buffers. `signoff
+run signoff/dfe_phase.toml` in the whole run of the test command found no DRC violation (the kit's KLayout deck and
+Magic's full rules), an LVS match and its layout fault caught, and ended SIGNOFF PASS.
 signoff/imaro.toml simulates dfe_phase as its merged extraction (`make layout`: Magic's netlist with equal parallel
 devices merged into multiplied ones and every capacitor kept), so every bench that lists dfe_phase runs the drawn
 block.
@@ -296,21 +336,29 @@ The picture is generated by layout/dfe_phase.py.
 
 | Clock to selected decision, 20 mV, ss | Schematic, -40 C / 105 C (ps) | Extracted, -40 C / 105 C (ps) |
 |---|---|---|
-| phase_delay deck, select pinned, d loaded by 20 fF | 282.6 / 316.2 | 435.2 / 474.2 |
-| delay bench, select pinned, d loaded by the other phase and a demux | 283.6 / 319.5 | 437.7 / 475.6 |
-| decision bench, both phases with their demuxes, select moving | 291.5 / 347.2 | 438.3 / 495.9 |
+| phase_delay deck, select pinned, d loaded by 20 fF | 286.0 / 321.3 | 451.5 / 489.2 |
+| delay bench, select pinned, d loaded by the other phase and a demux | 291.2 / 328.4 | 453.7 / 480.5 |
+| decision bench, both phases with their demuxes, select moving | 293.6 / 351.8 | 548.2 / 568.6 |
 
-The schematic figures come from `signoff sim signoff/dfe_phase.toml phase_delay --corner ss --schematic` and from
-the delay and decision benches of signoff/imaro.toml with --schematic, the extracted ones from `signoff run
-signoff/dfe_phase.toml` and the same benches on the extraction. The specification's 700 ps holds with margin, but
-the plan's 400 ps design target (row decision_delay_target_ps) is missed by 38 to 76 ps on the extraction, and the
-drawing adds about 50% to the schematic's delay. The wiring of rp and rn is worth about 66 ps at ss, the outputs of
-their buffers 24 to 60 ps and the q nodes about 31 ps (phase_delay copies with those capacitors removed).
+Both columns are of the block with the equaliser. The extracted figures come from the whole run of the test
+command (`signoff run signoff/dfe_phase.toml` for phase_delay, the delay and decision benches of signoff/imaro.toml
+on the extraction). The schematic figures come from `signoff sim signoff/dfe_phase.toml phase_delay --corner ss
+--schematic`, `signoff sim signoff/imaro.toml delay --corner ss --schematic` and `signoff sim signoff/imaro.toml
+decision --corner ss --schematic` on the same tree. The specification's 700 ps holds with margin, but the plan's
+400 ps design target (row decision_delay_target_ps, delay bench) is missed by 54 to 81 ps on the extraction, and
+the drawing adds about 50% to the schematic's delay on the delay bench. The equaliser's diffusion and wiring load
+rp and rn and cost 15 to 16 ps on the phase_delay deck and 5 to 16 ps on the delay bench (against 435.2 / 474.2 and
+437.7 / 475.6 ps before it, previous whole run).
 
-On the extraction at ss, -40 C, s crosses half supply 159 ps and sb 217 ps after sel (90% and 10% at 238 and
-249 ps), against 104 and 132 ps on the schematic, and q holds at least 1.553 V high while the retiming latch is
-transparent (least at 105 C, 1.539 V being 10% of the rail), from a deck of two cross-coupled phases on the merged
-extraction (design notes, Select gates over the mux and latch rows).
+The decision bench rose more, from 438.3 / 495.9 ps before the equaliser (previous whole run). Its slowest bit is
+one where m lies between the two slicers' outputs while s moves. With the equaliser qp rises about 20 ps later, m
+sags just below half supply and counts as settled only when the mux has turned (design notes, Threshold memory of
+the drawn data slicers). In the whole run at ss the selected q held at least 1.588 V high at -40 C and 1.581 V at
+105 C while the retiming latch was transparent (1.539 V being 10% of the rail), and s and sb reached 90% of their
+swing 236.7 and 258.5 ps after sel at -40 C (233.4 and 254.2 ps at 105 C), against 151.2 and 157.1 ps on the
+schematic. Before the equaliser, the wiring of rp and rn was worth about 66 ps at ss, the outputs of their buffers
+24 to 60 ps and the q nodes about 31 ps (phase_delay copies of the extraction with those capacitors removed, design
+notes).
 
 ## Clocking
 
@@ -322,9 +370,10 @@ dfe_phase or err_slicer has closed, and retimes four bits to the rising edge of 
 by the ck0 rising edge R, phase A's q_i holds the bit sampled at the ck0 edge R - 6 ns + i ns and phase B's q_i
 the bit sampled at the ck180 edge R - 5.5 ns + i ns, so rx_data_0 to rx_data_7 are consecutive bits.
 
-The figures come from clocking_tb (`signoff sim signoff/imaro.toml clocking_tb --corner CORNER`, schematic) with
-about 200 fF of estimated slicer clock load on each clk_buf. Its d and e come from ideal latches on the buffered
-phase clocks, settling 1,060 ps after the sampling edge or moving 120 ps after the falling edge.
+The figures come from clocking_tb (`signoff sim signoff/imaro.toml clocking_tb --corner CORNER`, schematic) in the
+whole run of the test command, with about 200 fF of estimated slicer clock load on each clk_buf. Its d and e come
+from ideal latches on the buffered phase clocks, settling 1,060 ps after the sampling edge or moving 120 ps after
+the falling edge.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -513,8 +562,8 @@ word after its bits are sent, and the bench adds two words of demultiplexer late
 errors by flipping bits of the words that the bench hands to the testbench, so the errors reach rx_data and the
 checker sees them on data_word as it sees the lane's own. They sample the locked output and ERRORS (held addressed on
 reg_address) at every word clock and compare both with the checker's rules above. The logic bench results below come
-from `signoff sim signoff/imaro.toml logic` on this tree (model, Icarus), and the coldstart figures from the
-coldstart bench in the whole run of the test command (schematic rx_term with the channel model, every corner).
+from its 15 cases in the whole run of the test command (model, Icarus), and the coldstart figures from the
+coldstart bench in the same run (schematic rx_term with the channel model, every corner).
 
 | Case | What is checked | Result |
 |---|---|---|
@@ -539,15 +588,14 @@ coldstart bench in the whole run of the test command (schematic rx_term with the
 | logic.failures (failed checks over all cases) | 0 | logic bench, model |
 | logic.unknown_outputs | 0 | logic bench, Icarus |
 | logic.wake_clocks | 164 (limit 256) | logic bench, model |
-| logic.cpu_s | 61.2 | logic bench |
+| logic.cpu_s | 55.3 | logic bench |
 | time for the pad common mode to come within 5 mV of vcm from discharged coupling capacitors (us), tt / ss / ff | 729 / 830 / 625 | coldstart bench, schematic rx_term and channel model |
 | power-up wait less that time (us), tt / ss / ff | 320 / 219 / 423 | coldstart bench |
 
 The coldstart bench ramps vdd in 1 us with every driver at its pattern mean and every capacitor discharged. The
 channel's lossless lines are replaced by their capacitance, half at each end, because their delay would hold
 ngspice's step below 0.1 ns over the 2.5 ms run. The charging time constant is about 130 us, against which the lines
-are short wires. A Yosys synthesis of rx_logic (tests/test_rtl.py) maps it to about 370 flip-flops and 2,200 gates
-of Yosys's internal library. The OpenROAD flow has not been run.
+are short wires.
 
 Every bring-up case records the codes at the lane pins every 8 word clocks from the lane's first enable until 64
 word clocks after ready, in its results file (trace). The lane bench's training (verif/train.py, the train case)
@@ -556,22 +604,128 @@ keeps the same trace in its run folder under training/results.
 ![bring-up trace, tt](img/training_tt.png)
 
 Bring-up of the logic on the model with the lane bench's parameter set at tt (train case, lane bench, tt, whole run
-of the test command, model). The whole run was made before the trace was recorded, so the bring-up was run again
-on that run's params.json (`python3 doc/plots.py training RUN --corner tt --retrain`) and ends at the run's own
-codes (h1 46, dlev 68). After the 160 word clocks of the bias wait, the first calibration pass trims slicers P and
-both error slicers, the second the N slicers. Adaptation then steps whole codes for 384 updates and eighths of a code
-for 256. Phase B's traces lie on phase A's, because the model takes phase B's thresholds from phase A's.
+of the test command, model), drawn from the trace that the run recorded (`python3 doc/plots.py training RUN --corner
+tt`). It ends at the run's own codes (h1 46, dlev 68). After the 160 word clocks of the bias wait, the first
+calibration pass trims slicers P and both error slicers, the second the N slicers. Adaptation then steps whole codes
+for 384 updates and eighths of a code for 256. Phase B's traces lie on phase A's, because the model takes phase B's
+thresholds from phase A's.
+
+### Implementation
+
+rx_logic is placed and routed by the stock OpenROAD flow on sky130hd (flow/config.mk, bench flow, `make flow`).
+Synthesis reads the RTL with slang and gives ABC an 8000 ps target. The flow times a slow corner (ss_100C_1v60) and
+a fast corner (ff_n40C_1v95) with a hold margin of 50 ps, a core utilisation of 40% and a placement density of 0.60.
+Timing is repaired once the clock tree is built, after the SDC has been read again, so that the port delays count
+from the mean clock arrival at the registers. The slacks are those of the flow's own timer on its final extraction
+(OpenRCX). The cell count leaves out tap and fill cells, and the area is that of the counted cells.
+
+flow/constraint.sdc sets clk_word at 8 ns, derates of 0.95 early and 1.05 late, a buf_2 driver on every input and
+10 fF on every output, with these port delays:
+
+| Ports | Delay from clk_word | Reason |
+|---|---|---|
+| rx_data, rx_err | 2.0 ns after the rising and after the falling edge | the demultiplexers change them on the rising edge of ck250 |
+| rst_n, reg_write, reg_address, reg_wdata | 0 to 2.4 ns after the rising edge | 30% of the period for the register host |
+| every output | 0 to 2.4 ns before the rising edge | 30% of the period for the blocks that they feed |
+
+| Figure (flow bench, whole run of the test command) | Value | Row, limit |
+|---|---|---|
+| detailed-route violations | 0 | flow_routed, at most 0 |
+| setup / hold slack, slow corner, 5% derate (ns) | +0.134 / +0.218 | setup_slack_slow, hold_slack_slow, at least 0 |
+| setup / hold slack, fast corner, 5% derate (ns) | +1.434 / +0.139 | setup_slack_fast, hold_slack_fast, at least 0 |
+| cells, without tap and fill cells | 2,834 | |
+| cell area (um2) | 29,370 | |
+| die (um) | 256.94 x 256.94 (66,018 um2) | |
+| CPU seconds / wall seconds on 4 cores | 977.9 / 482 | |
+
+The worst path at the slow corner is the combinational register read from reg_address through the read
+multiplexer to reg_rdata (reg_address[2] to reg_rdata[6], +0.134 ns, in the run's finish report). It has only the
+3.2 ns that the two 30% port budgets leave, less the derate. A host that needs more of the period must have
+reg_rdata registered. Before the adaptation, the PRBS7 checker and the offset calibration were pipelined, the same
+flow gave -10.95 ns of setup slack at the slow corner with 102 failing endpoints (design notes, OpenROAD flow).
+
+![rx_logic routed](img/rx_logic_routed.png)
+
+The routed rx_logic (li1 and met1 to met5), drawn by flow/picture.py from the flow's own GDS. The picture comes from
+the flow bench run on the pipelined RTL that the design notes record (`signoff sim signoff/imaro.toml flow --corner
+tt`), which gave the same cell count, area and slacks as the whole run. It was not drawn again from the whole run.
+
+## Idle and wake
+
+In idle the sequencer asserts pd and takes en_clk and en_demux low. rx_ctle, rx_gain, the slicer tails and every
+DAC are then off, both clk_buf are gated with the slicer clocks parked low, and ck500 and ck250 stop. Only the
+master bias in rx_bias (its reference branch, replica loop and the loop's divider, about 50 uA), the vcm divider of
+rx_term and clk_div with its own ck0 buffer keep running, so the logic keeps its word clock. The codes stay in the
+logic's registers and do not change at the lane pins. The DAC enables of the slicers fall 43 to 64 ns after the
+last slicer clock edge. On wake the sequencer releases pd, enables both clocks and
+waits 160 word clocks (1280 ns) in its wake state for the bias before it returns to mission, where the PRBS7
+checker relocks. The bias must settle within those 1280 ns, inside the specification's 2048 ns.
+
+The idle bench (`signoff sim signoff/imaro.toml idle --corner CORNER`, benches/idle.py) runs two decks with dfe_phase
+as its merged extraction and every other block as its schematic. The power deck runs the whole lane from
+rx_lane.spice, each instance on a 0 V supply source of its own, with fixed codes, PRBS7 at 2 Gb/s through the
+coupling capacitors and the pads (no channel) and 100 fF on clk_word. Its ngspice session stops at 16 ns, finds
+the last rise of clk_word and moves pd, en_clk and en_demux together 200 ps after the next one. The supply power of
+each block is averaged over six word clocks (48 ns) from 100 ns after the last edge of either slicer clock, and the
+power of the clock and iref sources is not counted.
+
+| Idle power (idle bench, whole run of the test command, uW) | tt | ss | ff |
+|---|---|---|---|
+| rx_term (vcm divider) | 35.9 | 28.2 | 46.5 |
+| rx_bias | 89.2 | 75.8 | 106.1 |
+| clk_div | 157.8 | 143.3 | 171.6 |
+| clk_buf A / B | 11.2 / 10.2 | 8.1 / 8.2 | 14.0 / 11.4 |
+| dfe_phase A / B | 0.65 / 1.26 | 1.48 / 1.22 | 0.65 / 0.62 |
+| err_slicer A / B | 0.52 / 0.65 | 0.62 / 0.71 | 0.39 / 0.39 |
+| rx_ctle / rx_gain | -0.05 / 0.13 | -0.03 / 0.14 | 0.17 / 0.05 |
+| each of the four demux_1to4 | 0.06 to 0.09 | 0.05 | 0.01 |
+| analog lane in all (mW), row idle_power, at most 1 mW | 0.308 | 0.268 | 0.352 |
+| DAC enables of dfe_phase A / B low after the last slicer edge (ns) | 50.0 / 46.8 | 64.3 / 56.3 | 44.8 / 43.3 |
+
+rx_ctle and rx_gain are cut at their drains and read below 0.2 uW either way.
+
+The wake deck holds rx_bias, rx_term, rx_ctle, rx_gain, both clk_buf, both dfe_phase and both err_slicer as rx_lane
+connects them, with the pads held quiet through the 50 ohm driver. It wakes once from the operating point with pd
+asserted (long idle) and once more after 200 ns of idle (short idle). Each line is judged on the current that it
+sets in the cells' own devices, or on the threshold that it gives, averaged over four clock periods, and counts as
+settled at the end of the first average after the last one outside its band. The error and data thresholds must
+come within half a step, and the bands of the currents are derived from the same half step (design notes, Idle and
+wake).
+
+| Settling after long / short idle (idle bench, whole run, ns) | tt | ss | ff |
+|---|---|---|---|
+| ib_dac unit current | 56 / 56 | 80 / 80 | 44 / 44 |
+| slicer tail line tb | 44 / 44 | 56 / 52 | 36 / 32 |
+| CTLE tails | 16 / 16 | 20 / 20 | 16 / 16 |
+| gain-stage tails | 20 / 20 | 20 / 20 | 16 / 16 |
+| error threshold (error slicer A) | 60 / 60 | 80 / 80 | 48 / 44 |
+| data threshold (slicer P of dfe_phase A, extracted) | 48 / 48 | 52 / 60 | 40 / 36 |
+| error threshold overshoot (steps) | 70.7 / 11.9 | 0.8 / 10.0 | 64.5 / 14.2 |
+| settle_ns, slowest line (row wake_settle, at most 2048 ns) | 60 | 80 | 48 |
+| wake_margin_ns, 1280 ns less settle_ns (row wake_within_sequencer_wait, at least 0) | 1220 | 1200 | 1232 |
+| CPU seconds, power deck / wake deck | 189 / 624 | 139 / 472 | 518 / 1116 |
+
+The slowest line is the error threshold after the long idle at tt and ff and the ib_dac unit current after the long
+idle at ss. The long idle starts from the operating point, because the held lines drift by leakage far beyond a
+transient's reach. At tt and ff ib_dac has then drifted up to about 0.9 V, so the DAC unit current first overshoots
+by more than five times its final value and the error threshold passes its final value by 65 to 71 steps before it
+settles. At ss, 105 C, ib_dac sits at 0.27 V and the DAC enables stay high through the long idle, because leakage
+holds them up once the bleed device has lost its drive, and the threshold passes its final value by less than a
+step. The static power of a long idle is not a figure of the bench (design notes, Idle and wake). The logic
+bench's wake case gives the time from idle exit to error-free data on the model (164 word clocks, Verification).
 
 ## Specification rows
 
 The table holds every row of signoff/imaro.limits.toml, the specification's limits, and every row that
 signoff/imaro.toml adds for the plan's design targets and the checks of its own benches. The figures come from the
-whole run of the test command on this tree (CI, every bench at tt, ss and ff). The From column names what the bench
+whole run of the test command on this tree (CI, every bench at tt, ss and ff, 48.7 minutes on eight cores, 212
+CPU minutes by the benches' own counts). The From column names what the bench
 simulated, as its cells.spice in that run shows: dfe_phase is its merged extraction wherever a bench contains it,
 and the other cells are schematic transistors. A blank cell is a corner that the row does not take. A row run at
-several temperatures gives each, and the slicer rows give the worst of their mismatch samples at tt. Every row
-that is missed or not yet run stands in signoff/pending with its reason, and the stretch row prbs_2g5 stands there
-as the lane-2g5 bench, which is not built yet.
+several temperatures gives each, and the slicer rows give the worst of their mismatch samples at tt. In that run
+`signoff run signoff/imaro.toml` ended SIGNOFF OPEN with 53 of its 56 rows met and all five planted faults caught,
+and `signoff run signoff/dfe_phase.toml` ended SIGNOFF PASS. The three missed rows (dac_linearity_steps,
+threshold_memory_steps and decision_delay_target_ps) stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss | ff | From | Run |
 |---|---|---|---|---|---|---|
@@ -582,33 +736,33 @@ as the lane-2g5 bench, which is not built yet.
 | prbs_typical | at most 0 bits at tt | 0 |  |  | transistors, dfe_phase extracted | whole run, met |
 | prbs_every_corner | at most 0 bits | 0 | 0 | 0 | transistors, dfe_phase extracted | whole run, met |
 | prbs_bits_compared | at least 254 bits | 254 | 254 | 254 | transistors, dfe_phase extracted | whole run, met |
-| energy_per_bit | at most 28 pJ at tt | 11.68 |  |  | transistors, dfe_phase extracted | whole run, met |
-| model_agreement | at most 20% at tt | 2.81 |  |  | model against transistors, dfe_phase extracted | whole run, met |
-| prbs_2g5 | at most 0 bits at tt, stretch | not yet run |  |  | transistors | not yet run |
-| eye_height | at least 60 mV at ss |  | 279.9 |  | model | whole run, met |
-| eye_width | at least 0.35 UI at ss |  | 0.708 |  | model | whole run, met |
-| aggressor_cost | at most 30% at ss |  | 26.57 |  | model | whole run, met |
-| eye_height_every_corner | at least 60 mV, stretch | 202.4 | 279.9 | 119.2 | model | whole run, met |
-| frontend_compression | at most 1 dB at ss |  | 0.321 / 0.208 at -40 / 105 C |  | schematic, dfe_phase extracted on the bus | whole run, met |
+| energy_per_bit | at most 28 pJ at tt | 11.70 |  |  | transistors, dfe_phase extracted | whole run, met |
+| model_agreement | at most 20% at tt | 3.32 |  |  | model against transistors, dfe_phase extracted | whole run, met |
+| prbs_2g5 | at most 0 bits at tt, stretch | 0 |  |  | transistors at 2.5 Gb/s, dfe_phase extracted | whole run, met |
+| eye_height | at least 60 mV at ss |  | 278.3 |  | model | whole run, met |
+| eye_width | at least 0.35 UI at ss |  | 0.698 |  | model | whole run, met |
+| aggressor_cost | at most 30% at ss |  | 26.56 |  | model | whole run, met |
+| eye_height_every_corner | at least 60 mV, stretch | 204.3 | 278.3 | 118.5 | model | whole run, met |
+| frontend_compression | at most 1 dB at ss |  | 0.321 / 0.209 at -40 / 105 C |  | schematic, dfe_phase extracted on the bus | whole run, met |
 | offset_after_trim | at most 10 mV | 5.88, worst of 30 samples |  |  | dfe_phase extracted | whole run, met |
-| offset_before_trim | reported (mV), stretch | 109.4, worst of 30 samples |  |  | dfe_phase extracted | whole run, reported |
-| trim_range | at least 50 mV | 135.4 | 132.9 | 141.5 | dfe_phase extracted | whole run, met |
-| h1_range | at least 100 mV | 275.5 | 272.0 | 288.7 | dfe_phase extracted | whole run, met |
-| decision_delay | at most 700 ps at ss |  | 438.3 / 495.9 at -40 / 105 C |  | dfe_phase extracted | whole run, met |
-| idle_power | at most 1 mW | not yet run | not yet run | not yet run | transistors | not yet run |
-| wake_settle | at most 2048 ns | not yet run | not yet run | not yet run | transistors | not yet run |
-| wake_within_sequencer_wait | at least 0 ns | not yet run | not yet run | not yet run | transistors | not yet run |
+| offset_before_trim | reported (mV), stretch | 108.4, greatest of 30 samples |  |  | dfe_phase extracted | whole run, reported |
+| trim_range | at least 50 mV | 135.0 | 131.7 | 141.7 | dfe_phase extracted | whole run, met |
+| h1_range | at least 100 mV | 274.7 | 267.0 | 288.7 | dfe_phase extracted | whole run, met |
+| decision_delay | at most 700 ps at ss |  | 548.2 / 568.6 at -40 / 105 C |  | dfe_phase extracted | whole run, met |
+| idle_power | at most 1 mW | 0.308 | 0.268 | 0.352 | transistors, dfe_phase extracted | whole run, met |
+| wake_settle | at most 2048 ns | 60 | 80 | 48 | transistors, dfe_phase extracted | whole run, met |
+| wake_within_sequencer_wait | at least 0 ns | 1220 | 1200 | 1232 | transistors, dfe_phase extracted | whole run, met |
 | logic_bench | at most 0 checks at tt | 0 |  |  | logic bench on the model | whole run, met |
 | logic_reset | at most 0 outputs at tt | 0 |  |  | rx_logic alone on Icarus | whole run, met |
 | wake_error_free | at most 256 clocks at tt | 164 |  |  | logic bench on the model | whole run, met |
-| flow_routed | at most 0 violations at tt | not yet run |  |  | OpenROAD flow | not yet run |
-| setup_slack_slow | at least 0 ns at tt | not yet run |  |  | OpenROAD flow | not yet run |
-| hold_slack_slow | at least 0 ns at tt | not yet run |  |  | OpenROAD flow | not yet run |
-| setup_slack_fast | at least 0 ns at tt | not yet run |  |  | OpenROAD flow | not yet run |
-| hold_slack_fast | at least 0 ns at tt | not yet run |  |  | OpenROAD flow | not yet run |
-| dac_linearity_steps | at most 0.5 steps | 5.47 | 2.83 | 10.56 | dfe_phase extracted, err_slicer schematic | whole run, missed |
-| threshold_memory_steps | at most 0.5 steps | 0.235 | 1.27 | 0.337 | dfe_phase extracted, err_slicer schematic | whole run, missed |
-| decision_delay_target_ps | at most 400 ps at ss |  | 437.7 / 475.6 at -40 / 105 C |  | dfe_phase extracted, err_slicer schematic | whole run, missed |
+| flow_routed | at most 0 violations at tt | 0 |  |  | OpenROAD flow | whole run, met |
+| setup_slack_slow | at least 0 ns at tt | 0.134 |  |  | OpenROAD flow, ss_100C_1v60 | whole run, met |
+| hold_slack_slow | at least 0 ns at tt | 0.218 |  |  | OpenROAD flow, ss_100C_1v60 | whole run, met |
+| setup_slack_fast | at least 0 ns at tt | 1.434 |  |  | OpenROAD flow, ff_n40C_1v95 | whole run, met |
+| hold_slack_fast | at least 0 ns at tt | 0.139 |  |  | OpenROAD flow, ff_n40C_1v95 | whole run, met |
+| dac_linearity_steps | at most 0.5 steps | 5.00 | 3.00 | 10.29 | dfe_phase extracted, err_slicer schematic | whole run, missed |
+| threshold_memory_steps | at most 0.5 steps | 0.176 | 0.543 | 0.173 | dfe_phase extracted, err_slicer schematic | whole run, missed |
+| decision_delay_target_ps | at most 400 ps at ss |  | 453.7 / 480.5 at -40 / 105 C |  | dfe_phase extracted, err_slicer schematic | whole run, missed |
 | latch_double_low_cycles | at most 0 cycles | 0 | 0 | 0 | dfe_phase extracted, err_slicer schematic | whole run, met |
 | parked_host_baseline | at most 1% | 0.137 | 0.219 | 0.081 | schematic rx_term, channel model | whole run, met |
 | error_slicer_polarity | at most 0 bits | 0 | 0 | 0 | transistors, dfe_phase extracted | whole run, met |
@@ -632,5 +786,5 @@ as the lane-2g5 bench, which is not built yet.
 | r1_pattern_errors | at most 0 bits | 0 | 0 | 0 | dfe_phase extracted | whole run, met |
 | hold_case_errors | at most 0 bits at ff |  |  | 0 | dfe_phase extracted | whole run, met |
 | capture_errors | at most 0 bits | 0 | 0 | 0 | dfe_phase extracted | whole run, met |
-| capture_setup | at least 200 ps at ss |  | 584.2 / 549.7 at -40 / 105 C |  | dfe_phase extracted | whole run, met |
-| capture_hold | at least 50 ps at ff |  |  | 98.39 | dfe_phase extracted | whole run, met |
+| capture_setup | at least 200 ps at ss |  | 581.6 / 531.8 at -40 / 105 C |  | dfe_phase extracted | whole run, met |
+| capture_hold | at least 50 ps at ff |  |  | 98.65 | dfe_phase extracted | whole run, met |
