@@ -247,7 +247,7 @@ transistor runs prove no low error rate.
 The model takes its block decks at each corner with dfe_phase as its extraction and the other blocks as schematic
 transistors. The aggressor cost misses 30% at tt and ff, where the specification sets no limit. The slicer bench
 measures at most 5.9 mV after trim over 30 mismatch samples at tt in the whole run (8.1 mV at ss and 6.4 mV at ff in
-runs of their own, listed in signoff/pending), below the 10 mV that the budget takes, and the benches share no
+runs of their own on the extraction before the equaliser, listed in signoff/pending), below the 10 mV that the budget takes, and the benches share no
 results, so the budget keeps the specification's figure.
 
 ![error-rate estimate against sampling phase, tt](img/bathtub_tt.png)
@@ -641,8 +641,9 @@ flow/constraint.sdc sets clk_word at 8 ns, derates of 0.95 early and 1.05 late, 
 The worst path at the slow corner is the combinational register read from reg_address through the read
 multiplexer to reg_rdata (reg_address[2] to reg_rdata[6], +0.134 ns, in the run's finish report). It has only the
 3.2 ns that the two 30% port budgets leave, less the derate. A host that needs more of the period must have
-reg_rdata registered. Before the adaptation, the PRBS7 checker and the offset calibration were pipelined, the same
-flow gave -10.95 ns of setup slack at the slow corner with 102 failing endpoints (design notes, OpenROAD flow).
+reg_rdata registered. On the RTL before the adaptation, the PRBS7 checker and the offset calibration were
+pipelined, a flow bench run gave -10.95 ns of setup slack at the slow corner with 102 failing endpoints (design
+notes, OpenROAD flow).
 
 ![rx_logic routed](img/rx_logic_routed.png)
 
@@ -652,14 +653,14 @@ tt`), which gave the same cell count, area and slacks as the whole run. It was n
 
 ## Idle and wake
 
-In idle the sequencer asserts pd and takes en_clk and en_demux low. rx_ctle, rx_gain, the slicer tails and every
-DAC are then off, both clk_buf are gated with the slicer clocks parked low, and ck500 and ck250 stop. Only the
-master bias in rx_bias (its reference branch, replica loop and the loop's divider, about 50 uA), the vcm divider of
-rx_term and clk_div with its own ck0 buffer keep running, so the logic keeps its word clock. The codes stay in the
-logic's registers and do not change at the lane pins. The DAC enables of the slicers fall 43 to 64 ns after the
-last slicer clock edge. On wake the sequencer releases pd, enables both clocks and
-waits 160 word clocks (1280 ns) in its wake state for the bias before it returns to mission, where the PRBS7
-checker relocks. The bias must settle within those 1280 ns, inside the specification's 2048 ns.
+In idle the sequencer asserts pd and takes en_clk and en_demux low. rx_ctle, rx_gain, the slicer tails and every DAC
+are then off, both clk_buf are gated with the slicer clocks parked low, and ck500 and ck250 stop. Only the master
+bias in rx_bias (its reference branch, replica loop and the loop's divider, about 50 uA), the vcm divider of rx_term
+and clk_div with its own ck0 buffer keep running, so the logic keeps its word clock. The codes stay in the logic's
+registers and do not change at the lane pins. The DAC enables of the slicers fall 43 to 64 ns after the last slicer
+clock edge. On wake the sequencer releases pd, enables both clocks and waits 160 word clocks (1280 ns) in its wake
+state for the bias before it returns to mission, where the PRBS7 checker relocks. The bias must settle within those
+1280 ns, inside the specification's 2048 ns.
 
 The idle bench (`signoff sim signoff/imaro.toml idle --corner CORNER`, benches/idle.py) runs two decks with dfe_phase
 as its merged extraction and every other block as its schematic. The power deck runs the whole lane from
