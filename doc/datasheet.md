@@ -657,7 +657,7 @@ In idle the sequencer asserts pd and takes en_clk and en_demux low. rx_ctle, rx_
 are then off, both clk_buf are gated with the slicer clocks parked low, and ck500 and ck250 stop. Only the master
 bias in rx_bias (its reference branch, replica loop and the loop's divider, about 50 uA), the vcm divider of rx_term
 and clk_div with its own ck0 buffer keep running, so the logic keeps its word clock. The codes stay in the logic's
-registers and do not change at the lane pins. The DAC enables of the slicers fall 43 to 64 ns after the last slicer
+registers and do not change at the lane pins. The DAC enables of dfe_phase fall 43 to 64 ns after the last slicer
 clock edge. On wake the sequencer releases pd, enables both clocks and waits 160 word clocks (1280 ns) in its wake
 state for the bias before it returns to mission, where the PRBS7 checker relocks. The bias must settle within those
 1280 ns, inside the specification's 2048 ns.
