@@ -647,9 +647,8 @@ notes, OpenROAD flow).
 
 ![rx_logic routed](img/rx_logic_routed.png)
 
-The routed rx_logic (li1 and met1 to met5), drawn by flow/picture.py from the flow's own GDS. The picture comes from
-the flow bench run on the pipelined RTL that the design notes record (`signoff sim signoff/imaro.toml flow --corner
-tt`), which gave the same cell count, area and slacks as the whole run. It was not drawn again from the whole run.
+The routed rx_logic (li1 and met1 to met5), drawn by flow/picture.py from the flow's own GDS of the whole run
+(`python3 flow/picture.py RUN/flow/tt/results/sky130hd/rx_logic/base/6_final.gds`, with $PYTHON_EXE).
 
 ## Idle and wake
 
