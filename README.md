@@ -23,7 +23,9 @@ one-tap loop-unrolled DFE.
 ## Results
 
 The figures come from a whole clean-clone run of the test command on this tree (CI, 48.7 minutes on eight cores
-shared by every bench; the benches' own CPU counts add up to 212 CPU minutes). dfe_phase is simulated as its merged
+shared by every bench; the benches' own CPU counts add up to 212 CPU minutes). A second whole run, after the idle
+bench was set to run its two decks side by side, gave the same value for every row in 43.7 minutes and 257 CPU
+minutes (`time .ci/run`). dfe_phase is simulated as its merged
 extraction in every bench that contains it (lane, lane_2g5, model, frontend, idle, dac, delay, decision, slicer),
 and the other blocks as schematic transistors, with the channel as its RLGC model. Model figures come from the model
 on block simulations of the same cells at the same corner.

@@ -719,7 +719,8 @@ bench's wake case gives the time from idle exit to error-free data on the model 
 The table holds every row of signoff/imaro.limits.toml, the specification's limits, and every row that
 signoff/imaro.toml adds for the plan's design targets and the checks of its own benches. The figures come from the
 whole run of the test command on this tree (CI, every bench at tt, ss and ff, 48.7 minutes on eight cores, 212
-CPU minutes by the benches' own counts). The From column names what the bench
+CPU minutes by the benches' own counts). A second whole run on the final tree gave the same value for every row in
+43.7 minutes. The From column names what the bench
 simulated, as its cells.spice in that run shows: dfe_phase is its merged extraction wherever a bench contains it,
 and the other cells are schematic transistors. A blank cell is a corner that the row does not take. A row run at
 several temperatures gives each, and the slicer rows give the worst of their mismatch samples at tt. In that run

@@ -381,7 +381,10 @@ slicer 1,391 s, frontend 1,202 s, model 994 s, flow 978 s (four cores, 482 s of 
 346 s, decision 297 s, park 125 s and logic 55 s; the five faults took 352 s of wall time. The run was longer than
 its CPU share of eight cores because the idle bench ran last: for its final 13 minutes only the ff corner's wake
 deck was running (1,116 CPU s, after 518 s of its power deck). The bench now runs its power and wake decks as two
-processes side by side, each with its own CPU count, so a corner takes as long as its slower deck.
+processes side by side, each with its own CPU count, so a corner takes as long as its slower deck. At ff alone that
+took 16.1 minutes against about 27 before, with the same figures. The next whole clean-clone run gave the same value
+for every row in 43.7 minutes and 257 CPU minutes (`time .ci/run`, which counts the flow's threads and the pytest
+suite as well as the benches).
 
 ## Crossed corners
 
