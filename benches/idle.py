@@ -202,6 +202,14 @@ def reset_flops(path, vdd):
     return ".ic " + " ".join(conditions)
 
 
+def held_code_lines(corner):
+    """The code buses at CODES, with pd, en_clk and en_demux left to the deck's own logic sources."""
+    levels = lane.lane_levels(CODES)
+    for node in ("pd", "en_clk", "en_demux"):
+        del levels[node]
+    return lane.code_sources(corner, levels)
+
+
 def device(path, name, parameter="id"):
     return f"@m.{path}.{name}.msky130_fd_pr__nfet_01v8[{parameter}]"
 
@@ -212,9 +220,9 @@ def power_stop():
     return IDLE_REQUEST + WORD_PERIOD + 2 * CLOCK_PERIOD + QUIET + AVERAGE_WORDS * WORD_PERIOD + POWER_MARGIN
 
 
-def power_deck(corner, meters):
+def power_deck(corner):
     stop = power_stop()
-    subckt, _ = metered_lane()
+    subckt, meters = metered_lane()
     lines = ["idle power of the analog lane", f".include {corner.header}", f".include {corner.netlist}", "",
              subckt, "", f"vdd vdd 0 {corner.vdd}", "vss vss 0 0", "iref 0 iref 20u", "riref iref 0 1meg", ""]
     lines += lane.clock_lines(corner, behavioural_until=stop)
@@ -226,17 +234,14 @@ def power_deck(corner, meters):
               stimulus.pwl_source("ven_logic", "en_logic", [(0.0, corner.vdd), (stop, corner.vdd)]),
               f"rpd pd_logic pd {lane.CODE_OHMS}", f"ren_clk en_logic en_clk {lane.CODE_OHMS}",
               f"ren_demux en_logic en_demux {lane.CODE_OHMS}", ""]
-    levels = lane.lane_levels(CODES)
-    for node in ("pd", "en_clk", "en_demux"):
-        del levels[node]
-    lines += lane.code_sources(corner, levels)
+    lines += held_code_lines(corner)
     lines += ["", f"xlane {lane.lane_ports()} rx_lane_metered", reset_flops("xlane", corner.vdd), ""]
 
     probes = ["v(ck0)", "v(clk_word)", "v(pd)", "v(en_clk)", "v(xlane.cka)", "v(xlane.ckb)",
               "v(xlane.xdfea.dacen)", "v(xlane.xdfeb.dacen)", "i(vdd)"]
     probes += [f"i(v.xlane.vsup_{name})" for name in meters]
     lines += [f".options klu reltol={lane.LANE_RELTOL:g}", f".save {' '.join(probes)}", ".end", ""]
-    return "\n".join(lines), probes, stop
+    return "\n".join(lines), probes, stop, meters
 
 
 def idle_entry(last_rise, request):
@@ -248,8 +253,7 @@ def idle_entry(last_rise, request):
 
 
 def idle_power(corner):
-    _, meters = metered_lane()
-    text, probes, stop = power_deck(corner, meters)
+    text, probes, stop, meters = power_deck(corner)
     session = spice.Session(corner, "power", text)
     try:
         session.command(f"stop when time > {IDLE_REQUEST:.6g}", f"tran {RESOLUTION} {stop:.6g} 0 {POWER_STEP}")
@@ -358,18 +362,14 @@ def wake_deck(corner, lines):
     text += [stimulus.pwl_source("vpd_logic", "pd_logic", pd), f"rpd pd_logic pd {lane.CODE_OHMS}",
              stimulus.pwl_source("ven_logic", "en_logic", [(time, corner.vdd - level) for time, level in pd]),
              f"ren en_logic en_clk {lane.CODE_OHMS}", ""]
-    levels = lane.lane_levels(CODES)
-    for node in ("pd", "en_clk", "en_demux"):
-        del levels[node]
-    text += lane.code_sources(corner, levels)
+    text += held_code_lines(corner)
     text += ["", f"xwake {ports} rx_slicers", reset_flops("xwake", corner.vdd), ""]
 
-    probes, saved = [], set()
+    watched = ["v(pd)", "v(xwake.cka)", "v(xwake.ib_dac)", "v(xwake.xerra.tb)", "v(xwake.xdfea.tb)",
+               "v(xwake.xerra.dacen)", "v(xwake.xdfea.dacen)"]
+    saved = set(watched)
     for line in lines:
-        for part in re.findall(r"@m\.[^\[]+\[id\]|v\([^)]+\)", line.probe):
-            saved.add(part)
-    saved |= {"v(pd)", "v(xwake.cka)", "v(xwake.ib_dac)", "v(xwake.xerra.tb)", "v(xwake.xdfea.tb)",
-              "v(xwake.xerra.dacen)", "v(xwake.xdfea.dacen)"}
+        saved.update(re.findall(r"@m\.[^\[]+\[id\]|v\([^)]+\)", line.probe))
     probes = sorted(saved)
     text += [".options klu", f".save {' '.join(probes)}", ".control", "set wr_singlescale", "set wr_vecnames",
              "option numdgt=7", f"tran {RESOLUTION} {stop:.6g} 0 {STEP}"]
@@ -377,8 +377,6 @@ def wake_deck(corner, lines):
     for index, line in enumerate(lines):
         text.append(f"let line{index} = {line.probe}")
         names.append(f"line{index}")
-    watched = ["v(pd)", "v(xwake.cka)", "v(xwake.ib_dac)", "v(xwake.xerra.tb)", "v(xwake.xdfea.tb)",
-               "v(xwake.xerra.dacen)", "v(xwake.xdfea.dacen)"]
     text += [f"linearize {' '.join(names + watched)}", f"wrdata wake.txt {' '.join(names + watched)}",
              "quit", ".endc", ".end", ""]
     return "\n".join(text), names + watched, stop
@@ -454,11 +452,11 @@ def main(argv=None):
         return
 
     cpu = 0.0
-    if arguments.part in ("power", "both"):
+    if arguments.part == "power":
         figures = idle_power(corner)
         cpu += figures["power_cpu_s"]
         print_figures(figures)
-    if arguments.part in ("wake", "both"):
+    if arguments.part == "wake":
         figures = wake(corner)
         cpu += figures["wake_cpu_s"]
         figures["wake_wait_ns"] = wait
