@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import ber, budget, params, pda, prbs, superpose  # noqa: E402
+from model import ber, budget, cdr, params, pda, prbs, superpose  # noqa: E402
 from simulation import measure, spice, stimulus, waveform  # noqa: E402
 
 RATE = 2e9
@@ -66,6 +66,9 @@ ERROR_MARGIN = 50e-3
 # after that, so a decision is read midway between them
 DECISION_READ = 1.25 * CLOCK_PERIOD
 PHASES = 41
+LOCK_STEP = 1e-12
+LOCK_FIGURES = ("lock_from_peak_ps", "lock_from_centre_ps", "lock_early_votes", "lock_late_votes",
+                "lock_vote_balance", "eye_height_at_lock_mv")
 NEGLIGIBLE = 0.10
 MEAN_LIMIT = 1.0
 OFFSET_NAMES = ("offp_a", "offn_a", "offp_b", "offn_b", "off_ea", "off_eb")
@@ -189,6 +192,11 @@ def first_clock_edge():
     return UI + CLOCK_EDGE / 0.8 / 2
 
 
+def sampling_edge(clock):
+    """Instant at which the data slicer of phase A samples after its first clock edge."""
+    return first_clock_edge() + clock.delay + clock.aperture_data
+
+
 def supply_lines(corner):
     return [f".include {corner.header}", f".include {corner.netlist}", "",
             f"vdd vdd 0 {corner.vdd}", "vss vss 0 0", "iref 0 iref 20u", "riref iref 0 1meg", ""]
@@ -279,24 +287,58 @@ def pulse_responses(corner, codes):
     return Pulses(elapsed, responses[0], tuple(responses[1:]), delay, cpu)
 
 
-def sampling_offset(elapsed, response, pattern):
-    """Sampling time after launch, from the pulse response and the victim pattern.
+def lane_launch(sampling_edge, offset):
+    """Victim launch that puts the slicer's sampling instant offset after it, within one UI of DATA_START."""
+    return DATA_START + (sampling_edge - offset - DATA_START) % UI
 
-    Among the phases within half a UI before the peak at which the pattern's eye is closed
-    without the DFE, the one with the largest eye with h1 removed is taken, so every run
-    needs the loop-unrolled decision. Without such a phase the best eye with h1 removed is
-    taken and the fact is reported.
+
+def superposed_lane(pulses, launch, instants):
+    """Slicer-bus levels of the lane run at instants: the victim PRBS7 and both PRBS9 aggressors from their pulses."""
+    victim_bits = prbs.prbs7(SENT_BITS, VICTIM_SEED)
+    levels = superpose.sequence_levels(pulses.elapsed, pulses.victim, 2.0 * victim_bits - 1.0, launch, instants,
+                                       UI, before=stimulus.pattern_mean(victim_bits, 1.0))
+    for response, phase, seed in zip(pulses.aggressors, AGGRESSOR_PHASES, AGGRESSOR_SEEDS):
+        bits = prbs.prbs9(SENT_BITS + 4, seed)
+        levels += superpose.sequence_levels(pulses.elapsed, response, 2.0 * bits - 1.0, DATA_START + phase * UI,
+                                            instants, UI, before=stimulus.pattern_mean(bits, 1.0))
+    return levels
+
+
+@dataclass
+class Lock:
+    offset: float
+    early: int
+    late: int
+    points: int
+
+
+def lock_offset(pulses, sampling_edge, peak):
+    """Sampling time after the victim's launch at which an Alexander detector's votes balance.
+
+    Each candidate phase launches the victim as the lane run would, so the aggressors keep
+    their place against the clocks, and the edge is sampled half a UI after the data, over
+    the bits that the lane compares.
     """
-    cursors = measure.pulse_cursors(elapsed, response, 0.0, UI)
-    candidates = cursors.t_peak + np.linspace(-UI / 2, UI / 2, 41)
-    rows = []
-    for instant in candidates:
-        train = superpose.cursor_train(elapsed, response, instant, UI, pre=1, post=24)
-        plain, cancelled = superpose.eye_heights(train, pattern, pre=1)
-        rows.append((instant, plain, cancelled, train[1], train[2]))
-    closed = [row for row in rows if row[1] < 0 and row[0] <= cursors.t_peak]
-    chosen = max(closed or rows, key=lambda row: row[2])
-    return chosen[0], chosen, bool(closed), cursors.t_peak
+    bits = prbs.prbs7(SENT_BITS, VICTIM_SEED)[SETTLE_BITS:SETTLE_BITS + COMPARED_BITS + 1]
+    positions = SETTLE_BITS + np.arange(len(bits) - 1)
+    offsets = peak + np.arange(-UI / 2, UI / 2 + LOCK_STEP / 2, LOCK_STEP)
+    votes = []
+    for offset in offsets:
+        launch = lane_launch(sampling_edge, offset)
+        edges = superposed_lane(pulses, launch, launch + offset + (positions + 0.5) * UI)
+        votes.append(cdr.alexander_votes(bits, edges))
+    early, late = np.array(votes).T
+    found, points = cdr.lock_phase(offsets, early, late)
+    launch = lane_launch(sampling_edge, found)
+    votes = cdr.alexander_votes(bits, superposed_lane(pulses, launch, launch + found + (positions + 0.5) * UI))
+    return Lock(found, votes[0], votes[1], points)
+
+
+def cursors_at(elapsed, response, instant, pattern):
+    """h0 to h3 at instant, and the pattern's eye there without and with h1 removed."""
+    train = superpose.cursor_train(elapsed, response, instant, UI, pre=1, post=24)
+    plain, cancelled = superpose.eye_heights(train, pattern, pre=1)
+    return {"h0": train[1], "h1": train[2], "h2": train[3], "h3": train[4], "plain": plain, "cancelled": cancelled}
 
 
 @dataclass
@@ -675,8 +717,8 @@ class LaneModel:
     clock: ClockSupply
     sampling: float
     peak: float
-    chosen: tuple
-    closed: bool
+    lock: Lock
+    at_lock: dict
     parameters: dict
     figures: dict
 
@@ -692,7 +734,10 @@ def build_model(corner, generator):
     pulses = pulse_responses(corner, Codes())
     frontend = frontend_noise(corner, Codes())
     clock = clock_supply(corner, pulses.buffer_delay)
-    sampling, chosen, closed, peak = sampling_offset(pulses.elapsed, pulses.victim, prbs.prbs7(127, VICTIM_SEED))
+    peak = measure.pulse_cursors(pulses.elapsed, pulses.victim, 0.0, UI).t_peak
+    lock = lock_offset(pulses, sampling_edge(clock), peak)
+    sampling = lock.offset
+    at_lock = cursors_at(pulses.elapsed, pulses.victim, sampling, prbs.prbs7(127, VICTIM_SEED))
 
     # peak-distortion eye against phase
     elapsed = pulses.elapsed
@@ -718,6 +763,8 @@ def build_model(corner, generator):
     slope = float(max(slopes[max(best - 1, 0)], slopes[min(best, len(slopes) - 1)]))
     margin = half[best] - voltage.residual_offset_mv - voltage.dac_step_mv / 2
     rate = ber.gaussian_tail(margin, voltage.noise_rms_mv, timing.jitter_rms_ps, slope)
+    at_lock_budgeted = float(np.interp(sampling, phases, budgeted))
+    at_lock_eye = float(np.interp(sampling, phases, eye.heights))
 
     parameters = lane_parameters(corner, generator, pulses, dac, frontend, sampling, post)
     figures = {
@@ -754,6 +801,18 @@ def build_model(corner, generator):
         "h1_mv": parameters["cursors_mv"][2],
         "sampling_offset_ps": sampling * 1e12,
         "peak_offset_ps": peak * 1e12,
+        "lock_from_peak_ps": (sampling - peak) * 1e12,
+        "lock_from_centre_ps": (sampling - phases[best]) * 1e12,
+        "lock_early_votes": lock.early,
+        "lock_late_votes": lock.late,
+        "lock_vote_balance": (lock.early - lock.late) / max(lock.early + lock.late, 1),
+        "lock_points": lock.points,
+        "eye_height_at_lock_mv": at_lock_budgeted,
+        "pda_inner_eye_at_lock_mv": at_lock_eye * 1e3,
+        "h2_mv": at_lock["h2"] * 1e3,
+        "h3_mv": at_lock["h3"] * 1e3,
+        "pattern_eye_plain_at_lock_mv": at_lock["plain"] * 1e3,
+        "pattern_eye_dfe_at_lock_mv": at_lock["cancelled"] * 1e3,
         "dac_h1_mv": dac.h1 * 1e3,
         "dac_h1_n_mv": dac.h1_n * 1e3,
         "dac_dlev_mv": dac.dlev * 1e3,
@@ -773,7 +832,7 @@ def build_model(corner, generator):
     if cost is None:
         del figures["aggressor_cost_pct"]
         print("aggressor cost is not defined: the budgeted eye without aggressors is closed", file=sys.stderr)
-    return LaneModel(pulses, dac, frontend, clock, sampling, peak, chosen, closed, parameters, figures)
+    return LaneModel(pulses, dac, frontend, clock, sampling, peak, lock, at_lock, parameters, figures)
 
 
 def residue(elapsed, response):
@@ -832,17 +891,7 @@ def decide_codes(corner):
 
 def model_agreement(lane_model, launch, compared, t_first, transistor_height):
     """Model eye on the run's own sequences and phases against the transistor eye, both with h1 fitted out."""
-    pulses = lane_model.pulses
-    instants = t_first + np.arange(len(compared)) * UI
-    victim_bits = prbs.prbs7(SENT_BITS, VICTIM_SEED)
-    levels = superpose.sequence_levels(pulses.elapsed, pulses.victim, 2.0 * victim_bits - 1.0,
-                                       launch, instants, UI,
-                                       before=stimulus.pattern_mean(victim_bits, 1.0))
-    for response, phase, seed in zip(pulses.aggressors, AGGRESSOR_PHASES, AGGRESSOR_SEEDS):
-        bits = prbs.prbs9(SENT_BITS + 4, seed)
-        levels += superpose.sequence_levels(pulses.elapsed, response, 2.0 * bits - 1.0,
-                                            DATA_START + phase * UI, instants, UI,
-                                            before=stimulus.pattern_mean(bits, 1.0))
+    levels = superposed_lane(lane_model.pulses, launch, t_first + np.arange(len(compared)) * UI)
     signs = 2.0 * np.asarray(compared, dtype=float) - 1.0
     height = measure.h1_removed_height(levels, signs)[0]
     error = 100.0 * abs(height - transistor_height) / transistor_height
@@ -872,18 +921,19 @@ def main(argv=None):
 
     victim_bits = prbs.prbs7(SENT_BITS, VICTIM_SEED)
     codes, training_cpu = decide_codes(corner)
-    sampling_edge = first_clock_edge() + lane_model.clock.delay + lane_model.clock.aperture_data
-    launch = DATA_START + (sampling_edge - lane_model.sampling - DATA_START) % UI
+    launch = lane_launch(sampling_edge(lane_model.clock), lane_model.sampling)
     timing = Timing(lane_model.sampling, lane_model.peak, launch)
     waves, seconds = lane_run(corner, codes, timing, victim_bits)
     figures = lane_figures(corner, waves, codes, timing, victim_bits, lane_model)
     figures.update({
-        "h0_mv": lane_model.chosen[3] * 1e3,
-        "h1_mv": lane_model.chosen[4] * 1e3,
-        "predicted_plain_mv": lane_model.chosen[1] * 1e3,
-        "predicted_dfe_mv": lane_model.chosen[2] * 1e3,
-        "closed_without_dfe": int(lane_model.closed),
+        "h0_mv": lane_model.at_lock["h0"] * 1e3,
+        "h1_mv": lane_model.at_lock["h1"] * 1e3,
+        "h2_mv": lane_model.at_lock["h2"] * 1e3,
+        "h3_mv": lane_model.at_lock["h3"] * 1e3,
+        "predicted_plain_mv": lane_model.at_lock["plain"] * 1e3,
+        "predicted_dfe_mv": lane_model.at_lock["cancelled"] * 1e3,
         "sampling_offset_ps": lane_model.sampling * 1e12,
+        **{name: lane_model.figures[name] for name in LOCK_FIGURES},
         "clock_buffer_ps": lane_model.clock.delay * 1e12,
         "aperture_data_ps": lane_model.clock.aperture_data * 1e12,
         "aperture_error_ps": lane_model.clock.aperture_error * 1e12,
@@ -947,6 +997,8 @@ def lane_figures(corner, waves, codes, timing, victim_bits, lane_model):
     at_sampling = measure.eye_h1_removed(time, slicer_bus, compared, t_first, UI, [-RESOLUTION, 0, RESOLUTION])
     levels = waveform.sample(time, slicer_bus, t_first + np.arange(len(compared)) * UI)
     plain = measure.plain_height(levels, compared)
+    edge_levels = waveform.sample(time, slicer_bus, t_first + (np.arange(len(compared) - 1) + 0.5) * UI)
+    early, late = cdr.alexander_votes(compared, edge_levels)
 
     errors = received_stream(waves, "rx_err", corner.vdd)[SETTLE_BITS:SETTLE_BITS + comparison.bits_compared]
     clock = lane_model.clock
@@ -968,6 +1020,9 @@ def lane_figures(corner, waves, codes, timing, victim_bits, lane_model):
         "eye_width_ui": eye.width,
         "eye_phase_ps": (eye.phase + offset - timing.peak_offset) * 1e12,
         "eye_plain_mv": plain * 1e3,
+        "bus_early_votes": early,
+        "bus_late_votes": late,
+        "bus_vote_balance": (early - late) / max(early + late, 1),
         "eye_at_sampling_mv": at_sampling.heights[1] * 1e3,
         "fit_h1_at_sampling_mv": at_sampling.c1 * 1e3,
         "fit_h0_mv": eye.c0 * 1e3,

@@ -105,16 +105,48 @@ def test_error_slicer_check_sees_a_swapped_hsign():
     assert lane.error_slicer_check(levels, intended, True, h1, dlev) == (0, judged)
 
 
-def test_sampling_offset_picks_a_phase_that_needs_the_dfe():
+def synthetic_pulses(response, elapsed):
+    quiet = np.zeros_like(elapsed)
+    return lane.Pulses(elapsed, response, (quiet, quiet), 0.0, 0.0)
+
+
+def test_lock_of_a_symmetric_pulse_is_its_peak():
     elapsed = np.arange(-2e-9, 18e-9, 5e-12)
     peak = 4.5e-9
     response = 0.25 * np.exp(-((elapsed - peak) / 300e-12) ** 2)
-    offset, chosen, closed, peak_offset = lane.sampling_offset(elapsed, response, prbs.prbs7(127))
-    assert closed
-    assert chosen[1] < 0 < chosen[2]
-    assert chosen[0] <= peak
-    assert offset == pytest.approx(chosen[0])
-    assert peak_offset == pytest.approx(peak, abs=5e-12)
+    lock = lane.lock_offset(synthetic_pulses(response, elapsed), 7.3e-9, peak)
+    assert lock.offset == pytest.approx(peak, abs=2e-12)
+    assert lock.points == 1
+    assert lock.early + lock.late > 100
+
+
+def test_a_tail_moves_the_lock_the_way_the_mirrored_tail_moves_it_back():
+    # a tail after the peak slows every transition, so the balance falls after the peak, and the same
+    # tail mirrored ahead of the peak moves it as far the other way
+    elapsed = np.arange(-2e-9, 18e-9, 5e-12)
+    peak = 6e-9
+    tail = 0.06 * np.exp(-np.abs(elapsed - peak) / 800e-12) * (1 - np.exp(-np.abs(elapsed - peak) / 100e-12))
+    main = 0.25 * np.exp(-((elapsed - peak) / 300e-12) ** 2)
+    late = lane.lock_offset(synthetic_pulses(main + np.where(elapsed > peak, tail, 0.0), elapsed), 7.3e-9, peak)
+    early = lane.lock_offset(synthetic_pulses(main + np.where(elapsed < peak, tail, 0.0), elapsed), 7.3e-9, peak)
+    assert 5e-12 < late.offset - peak < 100e-12
+    assert early.offset - peak == pytest.approx(peak - late.offset, abs=4e-12)
+
+
+def test_lane_launch_keeps_the_victim_within_a_ui_of_the_data_start():
+    for offset in (4.2e-9, 4.45e-9, 4.71e-9):
+        launch = lane.lane_launch(7.3e-9, offset)
+        assert lane.DATA_START <= launch < lane.DATA_START + lane.UI
+        assert (7.3e-9 - launch - offset) / lane.UI == pytest.approx(round((7.3e-9 - launch - offset) / lane.UI))
+
+
+def test_cursors_at_a_phase_read_h0_to_h3_and_the_pattern_eyes():
+    elapsed = np.arange(-2e-9, 18e-9, 5e-12)
+    response = np.interp(elapsed, [0.5e-9, 1e-9, 1.5e-9, 2e-9, 2.5e-9, 3e-9], [0.0, 0.2, 0.05, 0.02, 0.01, 0.0])
+    found = lane.cursors_at(elapsed, response, 1e-9, prbs.prbs7(127))
+    assert [found[name] for name in ("h0", "h1", "h2", "h3")] == pytest.approx([0.2, 0.05, 0.02, 0.01])
+    assert found["cancelled"] == pytest.approx(2 * (0.2 - 0.03))
+    assert found["plain"] == pytest.approx(2 * (0.2 - 0.08))
 
 
 def test_printed_reads_one_ngspice_print_line():
