@@ -24,7 +24,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import channel_post  # noqa: E402
 import lane  # noqa: E402
-from model import ber, budget, pda, prbs, superpose  # noqa: E402
+from model import ber, budget, pda, prbs  # noqa: E402
 from simulation import measure, stimulus, waveform  # noqa: E402
 
 IMAGES = ROOT / "doc" / "img"
@@ -183,7 +183,7 @@ def lane_run(folder, vdd):
     waves = waveform.read_wrdata(folder / "lane.txt", LANE_PROBES, t_end=lane.lane_stop() - lane.RESOLUTION)
     victim_bits = prbs.prbs7(lane.SENT_BITS, lane.VICTIM_SEED)
     edge = lane.first_clock_edge() + (buffer + aperture) * 1e-12
-    launch = lane.DATA_START + (edge - sampling * 1e-12 - lane.DATA_START) % lane.UI
+    launch = lane.lane_launch(edge, sampling * 1e-12)
     received = lane.received_stream(waves, "rx_data", vdd)[:lane.SETTLE_BITS + lane.COMPARED_BITS]
     comparison = measure.align_and_compare(victim_bits, received, settle_bits=lane.SETTLE_BITS,
                                            min_compared=lane.COMPARED_BITS, max_latency=126)
@@ -201,13 +201,7 @@ def model_levels(run, pulses, phases):
     """Slicer-bus levels superposed from the pulse responses on the run's own sequences, one row a phase."""
     elapsed, victim, aggressors = pulses
     instants = run.t_first + np.asarray(phases)[:, None] + np.arange(len(run.compared))[None, :] * lane.UI
-    levels = superpose.sequence_levels(elapsed, victim, 2.0 * run.victim_bits - 1.0, run.launch, instants, lane.UI,
-                                       before=stimulus.pattern_mean(run.victim_bits, 1.0))
-    for response, phase, seed in zip(aggressors, lane.AGGRESSOR_PHASES, lane.AGGRESSOR_SEEDS):
-        bits = prbs.prbs9(lane.SENT_BITS + 4, seed)
-        levels += superpose.sequence_levels(elapsed, response, 2.0 * bits - 1.0, lane.DATA_START + phase * lane.UI,
-                                            instants, lane.UI, before=stimulus.pattern_mean(bits, 1.0))
-    return levels
+    return lane.superposed_lane(lane.Pulses(elapsed, victim, tuple(aggressors), 0.0, 0.0), run.launch, instants)
 
 
 def lane_view(figures):
@@ -258,7 +252,7 @@ def plot_channel(run, corner, output):
     save(figure, output)
 
 
-def eye_panel(axes, phases_ps, residual, compared, height_mv, title):
+def eye_panel(axes, phases_ps, residual, compared, height_mv, title, centre_ps):
     ones = compared[1:] > 0
     for chosen, colour in ((ones, "#8fb8de"), (~ones, "#eda39a")):
         axes.plot(phases_ps, residual[:, chosen] * 1e3, color=colour, linewidth=0.6, antialiased=False)
@@ -268,8 +262,12 @@ def eye_panel(axes, phases_ps, residual, compared, height_mv, title):
     axes.annotate("", xy=(0, top), xytext=(0, bottom), arrowprops={"arrowstyle": "<->", "color": "k"})
     axes.text(8, (top + bottom) / 2, f"{height_mv:.0f} mV", fontsize=8, va="center")
     axes.axvline(0, color="k", linewidth=0.5, linestyle=":")
+    axes.axvline(centre_ps, color="tab:green", linewidth=0.6, linestyle="--")
+    low = axes.get_ylim()[0]
+    axes.text(2, low, "CDR lock point", fontsize=7, va="bottom")
+    axes.text(centre_ps - 2, low, "model eye centre", fontsize=7, va="bottom", ha="right", color="tab:green")
     axes.set_title(title, fontsize=9)
-    axes.set_xlabel("phase from the lane's sampling instant (ps)")
+    axes.set_xlabel("phase from the CDR lock point, where the lane samples (ps)")
     axes.set_xlim(phases_ps[0], phases_ps[-1])
     axes.grid(True, linewidth=0.3)
 
@@ -277,7 +275,8 @@ def eye_panel(axes, phases_ps, residual, compared, height_mv, title):
 def plot_eye(run, corner, output):
     folder = bench_folder(run, "lane", corner)
     run_data = lane_run(folder, corner_vdd(corner))
-    printed_transistor, printed_model = needed(run_data.figures, "eye_at_sampling_mv", "model_eye_at_sampling_mv")
+    printed_transistor, printed_model, lock_from_centre = needed(
+        run_data.figures, "eye_at_sampling_mv", "model_eye_at_sampling_mv", "lock_from_centre_ps")
     phases = np.linspace(-lane.UI / 2, lane.UI / 2, PLOT_PHASES)
     instants = run_data.t_first + phases[:, None] + np.arange(len(run_data.compared))[None, :] * lane.UI
     transistor = waveform.sample(run_data.time, run_data.slicer_bus, instants)
@@ -292,9 +291,10 @@ def plot_eye(run, corner, output):
 
     figure, axes = plt.subplots(1, 2, figsize=(8.4, 3.8), sharey=True)
     compared = 2.0 * run_data.compared - 1.0
-    eye_panel(axes[0], phases * 1e12, panels[0][0], compared, panels[0][1], lane_view(run_data.figures))
+    eye_panel(axes[0], phases * 1e12, panels[0][0], compared, panels[0][1], lane_view(run_data.figures),
+              -lock_from_centre)
     eye_panel(axes[1], phases * 1e12, panels[1][0], compared, panels[1][1],
-              "model, pulse responses superposed")
+              "model, pulse responses superposed", -lock_from_centre)
     axes[0].set_ylabel("slicer input, h1 removed (mV)")
     count = len(run_data.compared)
     figure.suptitle(f"lane bench, {corner}, {RUN_NAME}: {count} compared bits, both aggressors, "
@@ -306,9 +306,9 @@ def plot_eye(run, corner, output):
 def plot_bathtub(run, corner, output):
     folder = bench_folder(run, "model", corner)
     figures = read_figures(folder / "command.log")
-    peak, noise, offset, step, jitter, height, width, supply = needed(
+    peak, noise, offset, step, jitter, height, width, supply, lock_ps, centre_ps = needed(
         figures, "peak_offset_ps", "noise_rms_mv", "residual_offset_mv", "dac_step_deduction_mv", "jitter_rms_ps",
-        "eye_height_mv", "eye_width_ui", "clock_supply_deduction_ps")
+        "eye_height_mv", "eye_width_ui", "clock_supply_deduction_ps", "lock_from_peak_ps", "eye_phase_ps")
     elapsed, victim, aggressors = pulse_responses(folder)
     voltage = budget.VoltageBudget(noise, offset, step)
     timing = budget.TimingBudget(supply, jitter_rms_ps=jitter)
@@ -328,10 +328,6 @@ def plot_bathtub(run, corner, output):
     offsets_ps = (phases - peak * 1e-12) * 1e12
     budgeted = voltage.height(heights)
     rates = bathtub(offsets_ps, heights, voltage, jitter)
-    lane_figures = bench_folder(run, "lane", corner) / "command.log"
-    sampling_ps = None
-    if lane_figures.exists():
-        sampling_ps = needed(read_figures(lane_figures), "sampling_offset_ps")[0] - peak
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
     top.plot(offsets_ps, heights, label="peak-distortion inner eye, h1 removed, both aggressors")
@@ -348,10 +344,10 @@ def plot_bathtub(run, corner, output):
     bottom.set_xlabel("sampling phase from the pulse peak (ps)")
     for axes in (top, bottom):
         axes.grid(True, linewidth=0.3)
-        if sampling_ps is not None:
-            axes.axvline(sampling_ps, color="k", linewidth=0.6, linestyle="--")
-    if sampling_ps is not None:
-        bottom.text(sampling_ps + 4, -3, "lane sampling phase", fontsize=7)
+        axes.axvline(lock_ps, color="k", linewidth=0.6, linestyle="--")
+        axes.axvline(centre_ps, color="tab:green", linewidth=0.6, linestyle="--")
+    bottom.text(lock_ps + 3, -3, "CDR lock point", fontsize=7)
+    bottom.text(centre_ps - 3, -6, "eye centre", fontsize=7, ha="right", color="tab:green")
     bottom.text(0.22, 0.55, f"assumed: noise {noise:.2f} mV rms (front-end .noise), clock jitter {jitter:.1f} ps rms,\n"
                 f"residual offset {offset:.0f} mV, DAC step {step:.2f} mV; floor at 1e{BATHTUB_FLOOR:.0f}",
                 transform=bottom.transAxes, fontsize=7, va="center",

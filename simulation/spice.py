@@ -1,6 +1,7 @@
 import os
 import resource
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -78,6 +79,8 @@ def run_ngspice(corner, name, text):
               or "timestep too small" in line.lower()]
     if result.returncode != 0 or failed:
         raise SpiceError(f"ngspice failed in {name}: {failed[:3] or result.returncode}")
+    # a line a finished deck, so that a long bench can be followed in its command log
+    print(f"deck {name} at {corner.name} finished in {cpu:.1f} CPU s", file=sys.stderr, flush=True)
     return cpu
 
 

@@ -76,6 +76,38 @@ def load_params(**changes):
     return params
 
 
+BALANCE_WORDS = 2048
+BALANCE_SHARES = (0.45, 0.55)
+
+
+def balanced_h1(params, pattern, seed=5):
+    """Span of h1 (mV) over which the pattern-filtered error signs of both error slicers balance.
+
+    Error slicer A settles at the median of the slicer input on (1, 1) patterns at even bits and B at
+    the median on (0, 1) patterns at odd bits, and h1 is half their difference. Near the pulse peak the
+    cursors beyond h1 are as large as h1 and split each pattern's inputs into clusters, so the share
+    above a threshold moves little across the gap at the median and the code dithers over it. The span
+    runs between the 45% and 55% points of both slicers' inputs on the word-level lane with its noise
+    and aggressors; where h1 is large it closes on h1 itself.
+    """
+    lane = WordLane(params, seed)
+    random = np.random.default_rng(seed)
+    levels, bits = [], []
+    for word in range(BALANCE_WORDS):
+        chunk = np.take(pattern, np.arange(word * 16, word * 16 + 16), mode="wrap")
+        levels.append(lane.slicer_input(2.0 * chunk - 1.0) + random.normal(0.0, lane.noise, 16))
+        bits.append(chunk)
+    # the lane answers a word with the levels of the word before it
+    levels, bits = np.concatenate(levels)[16:], np.concatenate(bits)[:-16]
+    previous = np.roll(bits, 1)
+    even = (np.arange(bits.size) % 2) == 0
+    upper = levels[1:][(previous == 1)[1:] & (bits == 1)[1:] & even[1:]]
+    lower = levels[1:][(previous == 0)[1:] & (bits == 1)[1:] & ~even[1:]]
+    a_low, a_high = np.quantile(upper, BALANCE_SHARES)
+    b_low, b_high = np.quantile(lower, BALANCE_SHARES)
+    return float((a_low - b_high) / 2), float((a_high - b_low) / 2)
+
+
 class Bench:
     def __init__(self, dut, params, seed):
         self.dut = dut
@@ -270,12 +302,17 @@ class Bench:
         pre = params["pre_cursors"]
         h0, h1 = params["cursors_mv"][pre], params["cursors_mv"][pre + 1]
         dac = params["dac_mv_per_code"]
-        h1_error = codes["h1"] * dac["err_h1"] - h1
         dlev_error = codes["dlev"] * dac["dlev"] - h0
+        low, high = balanced_h1(params, self.pattern)
+        adapted = codes["h1"] * dac["err_h1"]
+        h1_error = min(max(adapted, low), high) - adapted
         record.figure("h1_code", codes["h1"])
         record.figure("dlev_code", codes["dlev"])
-        record.check("h1 within one step of the lane's h1", abs(h1_error) <= dac["err_h1"],
-                     f"code {codes['h1']}, {h1_error:+.2f} mV from {h1} mV")
+        record.figure("h1_balanced_mv", [low, high])
+        record.figure("h1_from_lane_h1_mv", adapted - h1)
+        record.check("h1 within one step of where the error signs balance", abs(h1_error) <= dac["err_h1"],
+                     f"code {codes['h1']} ({adapted:.2f} mV), balance from {low:.2f} to {high:.2f} mV, "
+                     f"lane's h1 {h1:.2f} mV")
         record.check("dlev within two steps of h0", abs(dlev_error) <= 2 * dac["dlev"],
                      f"code {codes['dlev']}, {dlev_error:+.2f} mV from {h0} mV")
 
