@@ -14,7 +14,8 @@ import runner  # noqa: E402
 
 CASES = {
     runner.BENCH_TOP: ["bringup", "bringup_offsets", "cal_fail_high", "cal_fail_low", "cal_timeout",
-                       "restart_after_timeout", "adapt_from_top", "adapt_fail_dlev", "wake", "prbs_clean",
+                       "restart_after_timeout", "adapt_from_top", "adapt_h1_zero",
+                       "adapt_h1_negative", "adapt_stalled_h1_zero", "adapt_fail_dlev", "wake", "prbs_clean",
                        "prbs_bit_errors", "prbs_loss", "prbs_errors_register", "prbs_saturation"],
     runner.LOGIC_TOP: ["reset_outputs"],
 }

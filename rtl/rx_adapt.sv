@@ -46,9 +46,9 @@ module rx_adapt #(
     logic                 checking;
     logic [1:0]           period;
     logic [9:0]           updates;
-    logic [6:0]           h1_end_count, dlev_end_count;
+    logic [6:0]           h1_pushes, dlev_pushes;
     logic                 running;
-    logic                 h1_end, dlev_end;
+    logic                 h1_outward, dlev_outward;
     logic [H1_BITS:0]     h1_up, h1_down;
     logic [DLEV_BITS:0]   dlev_up, dlev_down;
     logic [H1_BITS-1:0]   h1_raised, h1_lowered, h1_acc_next;
@@ -116,8 +116,12 @@ module rx_adapt #(
             dlev_acc_next = dlev_raised;
     end
 
-    assign h1_end   = (h1 == 7'h00 || h1 == 7'h7f);
-    assign dlev_end = (dlev == 8'h00 || dlev == 8'hff);
+    // An update pushes a code outward when it leaves the code at an end of its range with its step pointing
+    // past that end. h1 pushed down at zero is not counted, because the unsigned code cancels no negative h1, so
+    // zero is then the best code and dlev must go on adapting. A stalled period at h1 = 0 is counted: the DFE
+    // cannot hold a 1010 cycle with h1 at zero, so the lane itself delivers no qualifying pattern.
+    assign h1_outward   = (h1 == 7'h7f && update_h1 > 0) || (h1 == 7'h00 && update_stalled);
+    assign dlev_outward = (dlev == 8'hff && update_dlev > 0) || (dlev == 8'h00 && update_dlev < 0);
 
     // The counts, sums, signs, code update and end check of a period follow each other a word clock
     // apart. PERIOD_WORDS must stay at 2 or more, so that one update is checked before the next.
@@ -146,8 +150,8 @@ module rx_adapt #(
             checking       <= 1'b0;
             period         <= '0;
             updates        <= '0;
-            h1_end_count   <= '0;
-            dlev_end_count <= '0;
+            h1_pushes      <= '0;
+            dlev_pushes    <= '0;
             fail_h1        <= 1'b0;
             fail_dlev      <= 1'b0;
             done           <= 1'b0;
@@ -175,8 +179,8 @@ module rx_adapt #(
                 checking       <= 1'b0;
                 period         <= '0;
                 updates        <= '0;
-                h1_end_count   <= '0;
-                dlev_end_count <= '0;
+                h1_pushes      <= '0;
+                dlev_pushes    <= '0;
                 fail_h1        <= 1'b0;
                 fail_dlev      <= 1'b0;
                 running        <= 1'b1;
@@ -226,16 +230,17 @@ module rx_adapt #(
                     updates    <= updates + 10'd1;
                 end
 
-                // a code pinned at an end of its range for END_UPDATES updates stops the loop
+                // END_UPDATES consecutive updates pushing a code outward stop the loop, any other update
+                // clears the count
                 if (checking) begin
-                    h1_end_count   <= h1_end ? h1_end_count + 7'd1 : '0;
-                    dlev_end_count <= dlev_end ? dlev_end_count + 7'd1 : '0;
-                    if (h1_end_count == 7'(END_UPDATES - 1) && h1_end) begin
+                    h1_pushes   <= h1_outward ? h1_pushes + 7'd1 : '0;
+                    dlev_pushes <= dlev_outward ? dlev_pushes + 7'd1 : '0;
+                    if (h1_pushes == 7'(END_UPDATES - 1) && h1_outward) begin
                         fail_h1 <= 1'b1;
                         running <= 1'b0;
                         done    <= 1'b1;
                     end
-                    if (dlev_end_count == 7'(END_UPDATES - 1) && dlev_end) begin
+                    if (dlev_pushes == 7'(END_UPDATES - 1) && dlev_outward) begin
                         fail_dlev <= 1'b1;
                         running   <= 1'b0;
                         done      <= 1'b1;

@@ -65,3 +65,37 @@ def test_every_case_of_the_cocotb_module_is_run():
     # train is the entry of verif/train.py, a bring-up on another parameter set
     assert tests - {"train"} == run
     assert "train" in tests
+
+
+def cases_module():
+    import sys
+
+    sys.path.insert(0, str(ROOT))
+    spec = importlib.util.spec_from_file_location("logic_cases", ROOT / "verif" / "cases.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def trace(h1, cal, ready, every_words=8):
+    return {"every_words": every_words, "h1": h1, "cal": cal, "ready": ready}
+
+
+def test_zero_run_counts_only_between_calibration_and_ready():
+    cases = cases_module()
+    # zeros during calibration and after ready lie outside the adaptation
+    h1 = [0, 0, 0, 0, 3, 0, 0, 0, 2, 0, 0, 0, 0, 0]
+    cal = [1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0]
+    ready = [0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 1, 1, 1, 1]
+    assert cases.longest_zero_run_words(trace(h1, cal, ready)) == 16
+    assert cases.longest_zero_run_words(trace(h1, cal, ready, every_words=16)) == 32
+    assert cases.longest_zero_run_words(trace([0, 4, 0, 0, 0, 0, 7, 0], [1, 0, 0, 0, 0, 0, 0, 0],
+                                              [0, 0, 0, 0, 0, 0, 0, 1])) == 24
+
+
+def test_zero_run_without_calibration_or_ready_is_none():
+    cases = cases_module()
+    assert cases.longest_zero_run_words(trace([0, 0, 0], [0, 0, 0], [0, 0, 1])) is None
+    assert cases.longest_zero_run_words(trace([0, 0, 0], [1, 0, 0], [0, 0, 0])) is None
+    with pytest.raises(KeyError):
+        cases.longest_zero_run_words({"h1": [0], "cal": [1]})

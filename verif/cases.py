@@ -27,6 +27,7 @@ LOCK_WORDS = 2
 COUNT_LATENCY_CLOCKS = 2
 CLEAN_WORDS = 10000
 SATURATION_WORDS = 13106
+BIAS_WORDS = 160
 
 CONTROL, STATUS, ERRORS, H1, DLEV = 0, 1, 2, 3, 4
 OFFSET_REGISTERS = {"offp_a": 5, "offn_a": 6, "offp_b": 7, "offn_b": 8, "off_ea": 9, "off_eb": 10}
@@ -270,12 +271,15 @@ class Bench:
         pre = params["pre_cursors"]
         h0, h1 = params["cursors_mv"][pre], params["cursors_mv"][pre + 1]
         dac = params["dac_mv_per_code"]
-        h1_error = codes["h1"] * dac["err_h1"] - h1
+        # the unsigned code reaches no negative h1, so zero is its nearest code
+        reachable = max(h1, 0.0)
+        h1_error = codes["h1"] * dac["err_h1"] - reachable
         dlev_error = codes["dlev"] * dac["dlev"] - h0
         record.figure("h1_code", codes["h1"])
         record.figure("dlev_code", codes["dlev"])
-        record.check("h1 within one step of the lane's h1", abs(h1_error) <= dac["err_h1"],
-                     f"code {codes['h1']}, {h1_error:+.2f} mV from {h1} mV")
+        target = "the lane's h1" if h1 >= 0 else "zero, the code nearest the lane's h1"
+        record.check(f"h1 within one step of {target}", abs(h1_error) <= dac["err_h1"],
+                     f"code {codes['h1']}, {h1_error:+.2f} mV from {reachable} mV (lane h1 {h1} mV)")
         record.check("dlev within two steps of h0", abs(dlev_error) <= 2 * dac["dlev"],
                      f"code {codes['dlev']}, {dlev_error:+.2f} mV from {h0} mV")
 
@@ -430,6 +434,80 @@ async def adapt_from_top(dut):
         record.check("no adapt_fail", status["adapt_fail_h1"] == 0 and status["adapt_fail_dlev"] == 0, status)
         bench.check_adapted(record, await bench.codes())
         await bench.check_mission(record, words=500)
+    assert record.failures() == 0
+
+
+def longest_zero_run_words(trace):
+    """Longest stretch of the traced h1 code at zero between the end of calibration and ready, in word clocks.
+
+    The trace samples every TRACE_WORDS words, so a run of n samples spans at least n - 1 intervals.
+    """
+    calibrating = [k for k, cal in enumerate(trace["cal"]) if cal]
+    if not calibrating or 1 not in trace["ready"]:
+        return None
+    longest = run = 0
+    for code in trace["h1"][calibrating[-1] + 1:trace["ready"].index(1)]:
+        run = run + 1 if code == 0 else 0
+        longest = max(longest, run)
+    return max(longest - 1, 0) * trace["every_words"]
+
+
+async def lane_h1_case(dut, case, h1_mv):
+    params = load_params()
+    params["cursors_mv"][params["pre_cursors"] + 1] = h1_mv
+    record = await bringup_case(dut, case, params=params)
+    record.figure("lane_h1_mv", h1_mv)
+    zero_words = longest_zero_run_words(record.figures.get("trace", {"cal": [], "ready": []}))
+    record.figure("h1_zero_run_words", zero_words)
+    # the case must hold the code at zero for longer than the end rule's count
+    record.check("h1 code at zero for more than 64 updates in a row", zero_words is not None
+                 and zero_words > 2 * 64, f"{zero_words} word clocks")
+    return record
+
+
+@cocotb.test()
+async def adapt_h1_zero(dut):
+    """h1 of 0 mV at the sampling phase: the h1 code rests at zero with balanced error signs, no adapt_fail."""
+    record = await lane_h1_case(dut, "adapt_h1_zero", 0.0)
+    assert record.failures() == 0
+
+
+@cocotb.test()
+async def adapt_h1_negative(dut):
+    """h1 of -3 mV: the signs push the h1 code down at zero part of the time, no adapt_fail."""
+    record = await lane_h1_case(dut, "adapt_h1_negative", -3.0)
+    assert record.failures() == 0
+
+
+@cocotb.test()
+async def adapt_stalled_h1_zero(dut):
+    """No qualifying pattern with h1 at zero (a silent victim under untrimmed data slicers): adapt_fail of h1."""
+    record = Record("adapt_stalled_h1_zero", dut._log)
+    params = load_params()
+    params["cursors_mv"] = [0.0] * len(params["cursors_mv"])
+    bench = Bench(dut, params, seed=18)
+    await bench.reset()
+    await bench.write(CONTROL, 1 << 2)
+    # every data slicer 63 codes above the crosstalk that reaches it, so every decision is zero
+    for name in ("offp_a", "offn_a", "offp_b", "offn_b"):
+        await bench.write(OFFSET_REGISTERS[name], 63)
+    lane_up = await bench.words_until(dut.en_demux, POWERUP_LIMIT_WORDS)
+    if not record.check("lane enabled after the power-up wait", lane_up is not None, f"{lane_up} word clocks"):
+        assert False
+    ready = await bench.words_until(dut.ready, BRINGUP_LIMIT_WORDS)
+    await bench.settle(2)
+    status = await bench.status()
+    codes = await bench.codes()
+    record.figure("codes", codes)
+    record.figure("enable_to_ready_words", ready)
+    record.check("sequencer reaches mission", status["state"] == MISSION, status)
+    record.check("adapt_fail raised for h1, not for dlev", status["adapt_fail_h1"] == 1
+                 and status["adapt_fail_dlev"] == 0, status)
+    record.check("h1 held at zero", codes["h1"] == 0, codes)
+    record.check("dlev left at its start code", codes["dlev"] == 0, codes)
+    # 64 update periods of 2 words after the bias wait, and a few words of pipeline
+    record.check("adaptation ended by its 64th update", ready is not None
+                 and BIAS_WORDS + 2 * 64 <= ready <= BIAS_WORDS + 2 * (64 + 4), f"{ready} word clocks")
     assert record.failures() == 0
 
 
