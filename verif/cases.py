@@ -277,9 +277,11 @@ class Bench:
         dlev_error = codes["dlev"] * dac["dlev"] - h0
         record.figure("h1_code", codes["h1"])
         record.figure("dlev_code", codes["dlev"])
-        target = "the lane's h1" if h1 >= 0 else "zero, the code nearest the lane's h1"
-        record.check(f"h1 within one step of {target}", abs(h1_error) <= dac["err_h1"],
-                     f"code {codes['h1']}, {h1_error:+.2f} mV from {reachable} mV (lane h1 {h1} mV)")
+        target, detail = "the lane's h1", f"code {codes['h1']}, {h1_error:+.2f} mV from {h1} mV"
+        if h1 < 0:
+            target = "zero, the code nearest the lane's h1"
+            detail = f"code {codes['h1']}, {h1_error:+.2f} mV from 0 mV (lane h1 {h1} mV)"
+        record.check(f"h1 within one step of {target}", abs(h1_error) <= dac["err_h1"], detail)
         record.check("dlev within two steps of h0", abs(dlev_error) <= 2 * dac["dlev"],
                      f"code {codes['dlev']}, {dlev_error:+.2f} mV from {h0} mV")
 
