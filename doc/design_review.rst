@@ -110,8 +110,10 @@ covers the case. A case whose part is not built yet is on signoff/pending.
    * - R11
      - A dlev or h1 code pinned at the end of its range stops adaptation without a flag.
      - moderate
-     - A code held at either end of its range for 64 updates raises adapt_fail.
-     - logic bench, case adapt_fail_dlev (h0 beyond dlev's range)
+     - 64 consecutive updates that push a code past an end of its range raise adapt_fail. h1 resting at
+       zero is a legal result, because the unsigned code cancels no negative h1.
+     - logic bench, cases adapt_fail_dlev (h0 beyond dlev's range), adapt_h1_zero, adapt_h1_negative and
+       adapt_stalled_h1_zero
      - fixed
    * - C1
      - At power-up vcm charges both coupling capacitors through the divider, about a millisecond with 100 nF,

@@ -424,7 +424,7 @@ registers through idle. The lane's force pin is named force_pick in the RTL, bec
 | ready | out | sequencer in mission |
 | locked | out | PRBS7 checker locked |
 | cal_fail | out | offset calibration failed (STATUS gives the slicer) |
-| adapt_fail | out | h1 or dlev held at a range end (STATUS gives which) |
+| adapt_fail | out | h1 or dlev pushed past an end of its range (STATUS gives which) |
 
 ### Word stage
 
@@ -493,10 +493,24 @@ DLEV registers, and with them the pins, take the new codes one clock later, five
 the period appears on data_word. done and adapt_fail are raised one word clock after the last code write. The end
 check of an update completes before the next update, which is why the update period must be at least two words.
 
-A period without any qualifying pattern steps h1 down by one code. This happens only when h1 exceeds the main
-cursor plus the real h1: both phases then lock into a 1010 pattern that holds no (1, 1) or (0, 1) pair on the bits
-that the error slicers read, and sign-sign LMS alone would never move. adapt_fail is raised when h1 or dlev stays
-at either end of its range for 64 consecutive updates.
+A period without any qualifying pattern steps h1 down by one code. With h1 above zero this happens only when h1
+exceeds the main cursor plus the real h1: both phases then lock into a 1010 pattern that holds no (1, 1) or (0, 1)
+pair on the bits that the error slicers read, and sign-sign LMS alone would never move. With h1 at zero the DFE
+cannot hold that cycle, so such a period means that the lane delivers no qualifying pattern at all (a silent or
+stuck input).
+
+adapt_fail is raised, and adaptation stops, after 64 consecutive updates that each leave a code at an end of its
+range and push it past that end. These updates are:
+
+- h1 at 127 stepped up,
+- dlev at 255 stepped up, or dlev at 0 stepped down,
+- h1 at 0 in a period without any qualifying pattern.
+
+Any other update clears the count. h1 at zero stepped down is not counted, because the unsigned h1 code cannot
+cancel a negative h1. Zero is then the best code, and dlev goes on adapting. An h1 code resting at zero is therefore
+a normal result on a lane whose h1 at the sampling phase lies near or below zero. A main cursor only a few percent
+beyond dlev's range can leave dlev at 255 without the flag, because the error signs then push it outward in most
+updates but not in 64 in a row (Design notes, End-of-range rule at h1 = 0).
 
 ### PRBS7 checker
 
@@ -563,7 +577,10 @@ errors by flipping bits of the words that the bench hands to the testbench, so t
 checker sees them on data_word as it sees the lane's own. They sample the locked output and ERRORS (held addressed on
 reg_address) at every word clock and compare both with the checker's rules above. The logic bench results below come
 from its 15 cases in the whole run of the test command (model, Icarus), and the coldstart figures from the
-coldstart bench in the same run (schematic rx_term with the channel model, every corner).
+coldstart bench in the same run (schematic rx_term with the channel model, every corner). The cases adapt_h1_zero,
+adapt_h1_negative and adapt_stalled_h1_zero came with the present end rule of adaptation, and their results come
+from a run of the logic bench alone (`signoff sim signoff/imaro.toml logic`, model, Icarus), in which the other
+cases gave the figures of the table again.
 
 | Case | What is checked | Result |
 |---|---|---|
@@ -574,6 +591,9 @@ coldstart bench in the same run (schematic rx_term with the channel model, every
 | cal_timeout | en_demux held low by an override: cal_fail by time-out, index 0 | met |
 | restart_after_timeout | adaptation with en_demux held low by an override ends in the fail state by phase time-out, then a restart without the override trains the lane as in bringup | met, h1 code 47, dlev code 69 |
 | adapt_from_top | h1 from 127 and dlev from 255: same limits as bringup | h1 code 47, dlev code 70 |
+| adapt_h1_zero | h1 of 0 mV at the sampling phase: the checks of bringup with the h1 code held at zero, and the code at zero for more than 64 updates in a row without adapt_fail | h1 code 0, dlev code 70, 192 word clocks at zero in a row, 0 errors |
+| adapt_h1_negative | h1 of -3 mV: the same, with h1 within one step of zero | h1 code 0, dlev code 70, 504 word clocks at zero in a row, 0 errors |
+| adapt_stalled_h1_zero | victim cursors at zero, calibration skipped and the data-slicer offset codes at 63, so no qualifying pattern reaches the error slicers at h1 = 0: adapt_fail of h1 alone after 64 updates, h1 and dlev at 0 | met, ready 294 word clocks after the lane enable |
 | adapt_fail_dlev | h0 at 1.2 times dlev's full scale: adapt_fail of dlev with dlev at 255 | met |
 | wake | idle with the lane off and codes kept at the pins, then wake | error-free 164 word clocks after wake, codes unchanged |
 | prbs_clean | after bring-up and a clear, 10,000 error-free words: ERRORS 0 and the checker locked at every word clock | met |

@@ -1725,6 +1725,57 @@ second run.
 
 ![rx_logic routed](img/rx_logic_routed.png)
 
+### End-of-range rule at h1 = 0
+
+At the phase where a bang-bang CDR locks, h1 lies near or below zero, and the h1 code of the sign-sign LMS can rest
+at zero with balanced error signs. The end rule as it stood raised adapt_fail for any code that sat at an end of
+its range for 64 updates, whichever way the signs pointed. Two logic bench cases (model, the typical set with h1
+replaced by 0 mV and by -3 mV) ended with adapt_fail of h1 on a copy of the RTL with that rule, and with no
+failed check on the RTL with the rule below.
+
+The rule now counts, per code, consecutive updates that leave the code at an end of its range with a step pointing
+past that end (h1 at 127 stepped up, dlev at 255 stepped up, dlev at 0 stepped down), and any other update clears
+the count. The 64th such update raises adapt_fail and stops adaptation as before. h1 at zero stepped down is not
+counted. The unsigned h1 code cancels no negative h1, so zero is then the best code, and a flag would stop dlev
+where it stands. A period without any qualifying pattern at h1 = 0 is counted as a push past the bottom. The DFE
+cannot hold a 1010 cycle with h1 at zero, so such a period means a silent or stuck input, from which neither code
+learns anything, and the user is told by the flag. The check stays in the registered end-check stage and reads
+only registered signals, the step of the update that it checks among them.
+
+The new case adapt_stalled_h1_zero (victim cursors at zero, calibration skipped and the four data-slicer offset
+codes at 63, so every decision is zero) raises adapt_fail of h1 with h1 and dlev at 0, and the sequencer is ready
+294 word clocks after the lane enable (160 of bias wait, 64 periods of two words and the pipeline).
+
+Requiring consecutive outward updates makes the rule less sensitive than the old one to a main cursor just beyond
+dlev's range. Three extra cases run once on the logic bench's testbench (model, typical set, seed 15, not part of
+the bench) put h0 at 1.02, 1.05 and 1.10 times dlev's full scale. At 1.02 and 1.05 dlev ended at 255 without the
+flag and h1 at codes 47 and 48 against 47 in bringup. At 1.10 adapt_fail of dlev was raised. The error signs at a
+cursor a few percent beyond the range push dlev outward in most updates but not in 64 in a row. h1 is still found
+there, because both error slicers keep reading their patterns.
+
+With the planted fault of the h1 sign (tests/faults/logic_lms_h1_sign.patch) the h1 code is driven down to zero in
+bringup and rests there without the flag. The logic bench still catches the fault
+through the h1 and dlev checks and the bit errors of mission (45 failed checks, `signoff sim signoff/imaro.toml
+logic --corner tt` on a patched copy).
+
+The flow bench on the RTL with this rule (`signoff sim signoff/imaro.toml flow --corner tt`, NUM_CORES of 4, routed
+layout with the flow's own extraction) met every flow row:
+
+| Figure | Value |
+|---|---|
+| route violations | 0 |
+| setup slack, slow | +0.154 ns |
+| hold slack, slow | +0.261 ns |
+| setup slack, fast | +1.404 ns |
+| hold slack, fast | +0.151 ns |
+| cells | 2,886 |
+| cell area | 29,130 um2 |
+| CPU time | 35.5 min |
+| wall time | 23.3 min |
+
+The run shared the machine with other jobs (load average near 11 on eight cores), which explains most of its CPU
+time against the 15.3 to 18.1 minutes of the runs above.
+
 ## Measurements
 
 
