@@ -1773,8 +1773,8 @@ layout with the flow's own extraction) met every flow row:
 | CPU time | 35.5 min |
 | wall time | 23.3 min |
 
-The run shared the machine with other jobs (load average near 11 on eight cores), which explains most of its CPU
-time against the 15.3 to 18.1 minutes of the runs above.
+The run shared the machine with other jobs (load average near 11 on eight cores), so its CPU time does not compare
+with the 15.3 to 18.1 minutes of the runs above.
 
 ## Measurements
 
