@@ -81,15 +81,15 @@ BALANCE_WORDS = 2048
 BALANCE_SHARES = (0.45, 0.55)
 
 
-def balanced_h1(params, pattern, seed=5):
-    """Span of h1 (mV) over which the pattern-filtered error signs of both error slicers balance.
+def balanced_levels(params, pattern, seed=5):
+    """Spans of h1 and of dlev (mV) over which the pattern-filtered error signs of both error slicers balance.
 
     Error slicer A settles at the median of the slicer input on (1, 1) patterns at even bits and B at
-    the median on (0, 1) patterns at odd bits, and h1 is half their difference. Near the pulse peak the
-    cursors beyond h1 are as large as h1 and split each pattern's inputs into clusters, so the share
-    above a threshold moves little across the gap at the median and the code dithers over it. The span
-    runs between the 45% and 55% points of both slicers' inputs on the word-level lane with its noise
-    and aggressors; where h1 is large it closes on h1 itself.
+    the median on (0, 1) patterns at odd bits, so h1 is half their difference and dlev their mean. Near
+    the pulse peak the cursors beyond h1 are as large as h1 and split each pattern's inputs into
+    clusters, so the share above a threshold moves little across the gap at the median and the codes
+    dither over it. The spans run between the 45% and 55% points of both slicers' inputs on the
+    word-level lane with its noise and aggressors; where h1 is large they close on h1 and h0.
     """
     lane = WordLane(params, seed)
     random = np.random.default_rng(seed)
@@ -106,8 +106,8 @@ def balanced_h1(params, pattern, seed=5):
     lower = levels[1:][(previous == 0)[1:] & (bits == 1)[1:] & ~even[1:]]
     a_low, a_high = np.quantile(upper, BALANCE_SHARES)
     b_low, b_high = np.quantile(lower, BALANCE_SHARES)
-    return float((a_low - b_high) / 2), float((a_high - b_low) / 2)
-
+    return {"h1": (float((a_low - b_high) / 2), float((a_high - b_low) / 2)),
+            "dlev": (float((a_low + b_low) / 2), float((a_high + b_high) / 2))}
 
 class Bench:
     def __init__(self, dut, params, seed):
@@ -303,11 +303,14 @@ class Bench:
         pre = params["pre_cursors"]
         h0, h1 = params["cursors_mv"][pre], params["cursors_mv"][pre + 1]
         dac = params["dac_mv_per_code"]
-        dlev_error = codes["dlev"] * dac["dlev"] - h0
+        spans = balanced_levels(params, self.pattern)
         # the unsigned code reaches no negative h1, so a span below zero is met at zero
-        low, high = (max(value, 0.0) for value in balanced_h1(params, self.pattern))
+        low, high = (max(value, 0.0) for value in spans["h1"])
         adapted = codes["h1"] * dac["err_h1"]
         h1_error = min(max(adapted, low), high) - adapted
+        dlev_low, dlev_high = spans["dlev"]
+        level = codes["dlev"] * dac["dlev"]
+        dlev_error = min(max(level, dlev_low), dlev_high) - level
         record.figure("h1_code", codes["h1"])
         record.figure("dlev_code", codes["dlev"])
         record.figure("h1_balanced_mv", [low, high])
@@ -315,8 +318,11 @@ class Bench:
         record.check("h1 within one step of where the error signs balance", abs(h1_error) <= dac["err_h1"],
                      f"code {codes['h1']} ({adapted:.2f} mV), balance from {low:.2f} to {high:.2f} mV, "
                      f"lane's h1 {h1:.2f} mV")
-        record.check("dlev within two steps of h0", abs(dlev_error) <= 2 * dac["dlev"],
-                     f"code {codes['dlev']}, {dlev_error:+.2f} mV from {h0} mV")
+        record.figure("dlev_balanced_mv", [dlev_low, dlev_high])
+        record.figure("dlev_from_h0_mv", level - h0)
+        record.check("dlev within two steps of where the error signs balance", abs(dlev_error) <= 2 * dac["dlev"],
+                     f"code {codes['dlev']} ({level:.2f} mV), balance from {dlev_low:.2f} to {dlev_high:.2f} mV, "
+                     f"h0 {h0:.2f} mV")
 
 
 async def bringup_case(dut, case, codes_path=None, params=None):

@@ -19,19 +19,22 @@ def params(cursors, noise=0.0, aggressors=((0.0,), (0.0,))):
 
 
 @pytest.mark.parametrize("h1", [30.0, -4.0, 0.0])
-def test_span_closes_on_h1_without_further_cursors(h1):
-    low, high = cases.balanced_h1(params([0.0, 200.0, h1]), prbs.prbs7(127 * 16))
-    assert low == pytest.approx(h1, abs=1e-9) and high == pytest.approx(h1, abs=1e-9)
+def test_spans_close_on_h1_and_h0_without_further_cursors(h1):
+    spans = cases.balanced_levels(params([0.0, 200.0, h1]), prbs.prbs7(127 * 16))
+    assert spans["h1"] == pytest.approx((h1, h1), abs=1e-9)
+    assert spans["dlev"] == pytest.approx((200.0, 200.0), abs=1e-9)
 
 
-def test_later_cursors_widen_the_span_around_h1():
-    low, high = cases.balanced_h1(params([0.0, 200.0, 20.0, 0.0, 12.0], noise=1.0), prbs.prbs7(127 * 16))
+def test_later_cursors_widen_the_spans_around_h1_and_h0():
+    spans = cases.balanced_levels(params([0.0, 200.0, 20.0, 0.0, 12.0], noise=1.0), prbs.prbs7(127 * 16))
+    low, high = spans["h1"]
     assert low < 20.0 < high
     assert 5.0 < high - low < 30.0
+    assert spans["dlev"][0] < 200.0 < spans["dlev"][1]
 
 
 def test_a_garbled_parameter_set_fails():
     broken = params([0.0, 200.0, 20.0])
     del broken["noise_rms_mv"]
     with pytest.raises(ValueError):
-        cases.balanced_h1(broken, prbs.prbs7(127 * 16))
+        cases.balanced_levels(broken, prbs.prbs7(127 * 16))
