@@ -95,15 +95,19 @@ class Tracker:
         # the sr latch output, ahead of the retiming latch that holds d and e until the falling edge
         return f"{self.instance}.q{self.kind}" if self.cell == "dfe_phase" else f"{self.instance}.q"
 
-    def latch_outputs(self, flat=False):
-        """Probes of each StrongARM's outputs, rp with rn.
+    def latch_outputs(self, flat=False, nets=("rp", "rn")):
+        """Probes of each StrongARM's outputs, rp with rn, or of another pair of its nets (rpb with rnb).
 
         The flat extraction of dfe_phase names a strongarm's nets xsap_rp where the schematic has xsap.rp.
         """
         if self.cell != "dfe_phase":
-            return [(f"v({self.instance}.xsa.rp)", f"v({self.instance}.xsa.rn)")]
+            return [tuple(f"v({self.instance}.xsa.{net})" for net in nets)]
         join = "_" if flat else "."
-        return [tuple(f"v({self.instance}.{latch}{join}{net})" for net in ("rp", "rn")) for latch in ("xsap", "xsan")]
+        return [tuple(f"v({self.instance}.{latch}{join}{net})" for net in nets) for latch in ("xsap", "xsan")]
+
+    def buffer_outputs(self, flat=False):
+        """Probes of each StrongARM's output buffers, rpb with rnb, which drive the SR latch."""
+        return self.latch_outputs(flat, ("rpb", "rnb"))
 
     @property
     def offset(self):
@@ -457,7 +461,7 @@ def probe_names(schedules, delays, flat=False):
             probes += [f"v(ck{tracker.phase}{tracker.group})", f"v({tracker.output})"]
             if tracker.cell == "dfe_phase":
                 probes.append(f"v({tracker.instance}.m)")
-            for outputs in tracker.latch_outputs(flat):
+            for outputs in tracker.latch_outputs(flat) + tracker.buffer_outputs(flat):
                 probes += list(outputs)
     return list(dict.fromkeys(probes))
 
@@ -563,12 +567,33 @@ def decision_delays(time, clock, output, first_edges, vdd):
     return delays
 
 
-def double_lows(time, left, right, start, stop, vdd):
-    """Count of clock cycles in which both latch inputs are below half supply at once, and the least higher input."""
+def pair_window(time, left, right, start, stop):
+    time, left, right = (np.asarray(values, dtype=float) for values in (time, left, right))
+    if not len(time) == len(left) == len(right):
+        raise BenchError("a pair of traces and its time differ in length")
     inside = (time >= start) & (time <= stop)
-    both = (left[inside] < vdd / 2) & (right[inside] < vdd / 2)
-    cycles = np.unique(np.floor((time[inside][both] - start) / PERIOD))
-    return len(cycles), float(np.min(np.maximum(left[inside], right[inside])))
+    if inside.sum() < 2:
+        raise BenchError(f"no samples between {start:.4g} s and {stop:.4g} s")
+    values = np.concatenate([left[inside], right[inside]])
+    if not np.all(np.isfinite(values)):
+        raise BenchError("a pair of traces is not finite")
+    return time[inside], left[inside], right[inside]
+
+
+def double_highs(time, left, right, start, stop, vdd):
+    """Count of clock cycles in which both buffer outputs of a StrongARM are above half supply at once.
+
+    Both high sets both inputs of the SR latch together, and the latch then takes whichever buffer recovers first.
+    """
+    time, left, right = pair_window(time, left, right, start, stop)
+    both = (left > vdd / 2) & (right > vdd / 2)
+    return len(np.unique(np.floor((time[both] - start) / PERIOD)))
+
+
+def least_high(time, left, right, start, stop):
+    """Least level of the higher of rp and rn, the dip of the side that wins the decision and must stay high."""
+    _, left, right = pair_window(time, left, right, start, stop)
+    return float(np.min(np.maximum(left, right)))
 
 
 def linearity_figures(waves, schedules):
@@ -638,15 +663,15 @@ def delay_figures(waves, schedules, vdd, flat=False):
             latch_delays += found[1]
         else:
             error_delays += found[0]
+        for left, right in tracker.buffer_outputs(flat):
+            double += double_highs(time, waves[left], waves[right], plan.at(first), plan.at(last), vdd)
         for left, right in tracker.latch_outputs(flat):
-            count, level = double_lows(time, waves[left], waves[right], plan.at(first), plan.at(last), vdd)
-            double += count
-            least = min(least, level)
+            least = min(least, least_high(time, waves[left], waves[right], plan.at(first), plan.at(last)))
     figures["decision_delay_ps"] = max(delays) * 1e12
     figures["latched_decision_delay_ps"] = max(latch_delays) * 1e12
     figures["error_decision_delay_ps"] = max(error_delays) * 1e12
-    figures["double_low_cycles"] = double
-    figures["latch_input_least_high_v"] = least
+    figures["buffer_double_high_cycles"] = double
+    figures["winning_side_least_v"] = least
     return figures
 
 

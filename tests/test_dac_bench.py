@@ -133,17 +133,51 @@ def test_decision_delay_needs_the_clock_edge():
         dac.decision_delays(time, np.zeros_like(time), np.zeros_like(time), [1e-9], 1.8)
 
 
-def test_double_lows_counted_once_a_cycle_and_in_either_order():
-    time = np.arange(0, 3e-9, 1e-12)
-    left = np.full_like(time, 1.8)
-    right = np.full_like(time, 1.8)
-    left[(time > 0.2e-9) & (time < 0.4e-9)] = 0.3
-    right[(time > 0.3e-9) & (time < 0.5e-9)] = 0.5
-    right[(time > 1.2e-9) & (time < 1.4e-9)] = 0.2
+def test_double_highs_counted_once_a_cycle_and_in_either_order():
+    time = np.arange(0, 4e-9, 1e-12)
+    left = np.zeros_like(time)
+    right = np.zeros_like(time)
+    left[(time > 0.2e-9) & (time < 0.4e-9)] = 1.5
+    right[(time > 0.3e-9) & (time < 0.5e-9)] = 1.0
+    left[(time > 0.35e-9) & (time < 0.38e-9)] = 1.6
+    right[(time > 1.2e-9) & (time < 1.4e-9)] = 1.6
+    # two overlaps in the third cycle count once, a level just under half supply not at all
+    left[(time > 2.2e-9) & (time < 2.6e-9)] = 1.8
+    right[(time > 2.25e-9) & (time < 2.3e-9)] = 1.8
+    right[(time > 2.4e-9) & (time < 2.5e-9)] = 1.8
+    left[(time > 3.2e-9) & (time < 3.4e-9)] = 1.8
+    right[(time > 3.2e-9) & (time < 3.4e-9)] = 0.89
     for first, second in ((left, right), (right, left)):
-        count, least = dac.double_lows(time, first, second, 0.0, 3e-9, 1.8)
-        assert count == 1
-        assert least == pytest.approx(0.5)
+        assert dac.double_highs(time, first, second, 0.0, 4e-9, 1.8) == 2
+        assert dac.double_highs(time, first, second, 1e-9, 4e-9, 1.8) == 1
+
+
+def test_least_high_is_the_dip_of_the_side_that_stays_high():
+    time = np.arange(0, 3e-9, 1e-12)
+    low = np.where((time % 1e-9) > 0.3e-9, 0.0, 1.8)
+    dip = np.full_like(time, 1.8)
+    dip[(time > 0.3e-9) & (time < 0.35e-9)] = 1.2
+    dip[(time > 1.3e-9) & (time < 1.35e-9)] = 1.05
+    for first, second in ((low, dip), (dip, low)):
+        assert dac.least_high(time, first, second, 0.0, 3e-9) == pytest.approx(1.05)
+        assert dac.least_high(time, first, second, 0.0, 1e-9) == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("garble", ["short", "empty", "nan"])
+def test_pair_measures_of_a_garbled_trace_fail(garble):
+    time = np.arange(0, 2e-9, 1e-12)
+    left, right = np.zeros_like(time), np.full_like(time, 1.8)
+    start, stop = 0.0, 2e-9
+    if garble == "short":
+        right = right[:-5]
+    elif garble == "empty":
+        start, stop = 3e-9, 4e-9
+    else:
+        left[100] = np.nan
+    with pytest.raises(dac.BenchError):
+        dac.double_highs(time, left, right, start, stop, 1.8)
+    with pytest.raises(dac.BenchError):
+        dac.least_high(time, left, right, start, stop)
 
 
 def test_schedule_updates_follow_each_test_and_codes_change_between_searches():
@@ -277,6 +311,10 @@ def test_latch_probes_follow_the_flat_extraction_of_dfe_phase():
     assert slicer.latch_outputs() == [("v(xp.xsap.rp)", "v(xp.xsap.rn)"), ("v(xp.xsan.rp)", "v(xp.xsan.rn)")]
     assert slicer.latch_outputs(flat=True) == [("v(xp.xsap_rp)", "v(xp.xsap_rn)"), ("v(xp.xsan_rp)", "v(xp.xsan_rn)")]
     assert error.latch_outputs(flat=True) == [("v(xea.xsa.rp)", "v(xea.xsa.rn)")]
+    assert slicer.buffer_outputs(flat=True) == [("v(xp.xsap_rpb)", "v(xp.xsap_rnb)"),
+                                                ("v(xp.xsan_rpb)", "v(xp.xsan_rnb)")]
+    assert slicer.buffer_outputs() == [("v(xp.xsap.rpb)", "v(xp.xsap.rnb)"), ("v(xp.xsan.rpb)", "v(xp.xsan.rnb)")]
+    assert error.buffer_outputs() == [("v(xea.xsa.rpb)", "v(xea.xsa.rnb)")]
 
 
 @pytest.mark.parametrize("flat", [True, False])
@@ -291,6 +329,8 @@ def test_delay_deck_probes_the_cells_it_is_given(tmp_path, flat):
     assert ("v(xp.xsap_rp)" in probes) == flat
     assert ("v(xp.xsap.rp)" in probes) == (not flat)
     assert "v(xea.xsa.rn)" in probes
+    assert ("v(xn.xsan_rnb)" in probes) == flat
+    assert "v(xeb.xsa.rpb)" in probes
 
 
 def test_delay_deck_without_dfe_phase_fails(tmp_path):
