@@ -25,6 +25,11 @@ COMMON_RATIO = 0.64
 # twelve units with 32 unit currents, so an h1 code is vdd / 768 at the slicer input
 CODE_SHARE = 1 / 768
 H1_WIDTH = 7
+DLEV_WIDTH = 8
+# the error slicers sit at dlev + h1 (phase A, hsign high) and dlev - h1 (phase B), with dlev near a trained
+# lane's main cursor; e is judged only where the input lies at least ERROR_MARGIN from that threshold
+DLEV = 0.15
+ERROR_MARGIN = 50e-3
 CLOCK_BITS = 6
 DELAY_INPUT = 20e-3
 WARMUP_PAIRS = 3
@@ -42,15 +47,16 @@ R1_CURSORS = (0.14, 0.08)
 HOLD_CURSORS = (0.26, 0.14)
 HOLD_PROCESS = "ff"
 LANE = ROOT / "analog" / "rx_lane.spice"
-LANE_PARTS = ("xbufa", "xbufb", "xdfea", "xdfeb", "xdmda", "xdmdb",
-              "cw_vsp", "cw_vsn", "cw_cka", "cw_ckb", "cw_da", "cw_db", "cw_ib_dac")
+LANE_PARTS = ("xbufa", "xbufb", "xdfea", "xdfeb", "xerra", "xerrb", "xdmda", "xdmdb", "xdmea", "xdmeb",
+              "cw_vsp", "cw_vsn", "cw_cka", "cw_ckb", "cw_da", "cw_db", "cw_ea", "cw_eb", "cw_ib_dac")
 PHASES = ("a", "b")
 CAPTURE_AFTER = 1.5 * PERIOD
 SERIAL_LEAD = 100e-12
 PROBES = ["v(cka)", "v(ckb)", "v(xdfea.m)", "v(xdfeb.m)", "v(da)", "v(db)",
           "v(xdmda.ck_bar)", "v(xdmdb.ck_bar)", "v(xdmda.serial)", "v(xdmdb.serial)",
           "v(xdfea.qp)", "v(xdfea.qn)", "v(xdfeb.qp)", "v(xdfeb.qn)",
-          "v(xdfea.s)", "v(xdfea.sb)", "v(xdfeb.s)", "v(xdfeb.sb)"]
+          "v(xdfea.s)", "v(xdfea.sb)", "v(xdfeb.s)", "v(xdfeb.sb)", "v(xdfea.la)", "v(xdfeb.la)",
+          "v(ea)", "v(eb)", "v(xdmea.ck_bar)", "v(xdmeb.ck_bar)", "v(xdmea.serial)", "v(xdmeb.serial)"]
 
 
 class BenchError(RuntimeError):
@@ -79,11 +85,23 @@ class Stream:
         raise BenchError(f"no section {name}")
 
 
-def h1_code(h1, vdd):
+def h1_code(h1, vdd, width=H1_WIDTH):
     code = int(round(h1 / (vdd * CODE_SHARE)))
-    if not 0 <= code < 1 << H1_WIDTH:
-        raise BenchError(f"h1 of {h1 * 1e3:.0f} mV needs code {code}, outside the {H1_WIDTH}-bit range")
+    if not 0 <= code < 1 << width:
+        raise BenchError(f"{h1 * 1e3:.0f} mV needs code {code}, outside the {width}-bit range")
     return code
+
+
+def error_thresholds(stream, vdd):
+    """Threshold of each bit's error slicer from the codes: dlev + h1 on phase A and dlev - h1 on phase B."""
+    signs = np.where(np.arange(len(stream.bits)) % 2 == 0, 1, -1)
+    return (h1_code(DLEV, vdd, DLEV_WIDTH) + signs * stream.codes) * vdd * CODE_SHARE
+
+
+def expected_errors(stream, vdd, indices):
+    """Known e of each bit and whether the bit lies far enough from its error threshold to be judged."""
+    offsets = stream.inputs[indices] - error_thresholds(stream, vdd)[indices]
+    return (offsets > 0).astype(np.uint8), np.abs(offsets) >= ERROR_MARGIN
 
 
 def delay_bits():
@@ -193,9 +211,12 @@ def deck(corner, title, stream, samples, stop, probes):
     lines += static_lines("pd", 0) + static_lines("en_clk", vdd) + static_lines("force", 0)
     lines += static_lines("pick", 0) + static_lines("en_demux", 0)
     lines += static_lines("ck500", 0) + static_lines("ck250", 0)
-    for name in ("offp_a", "offn_a", "offp_b", "offn_b"):
+    for name in ("offp_a", "offn_a", "offp_b", "offn_b", "off_ea", "off_eb"):
         for bit in range(H1_WIDTH):
             lines += static_lines(f"{name}_{bit}", 0)
+    dlev = h1_code(DLEV, vdd, DLEV_WIDTH)
+    for bit in range(DLEV_WIDTH):
+        lines += static_lines(f"dlev_{bit}", ((dlev >> bit) & 1) * vdd)
     for bit in range(H1_WIDTH):
         lines.append(stimulus.pwl_source(f"vh1_{bit}", f"h1_{bit}_src", code_points(stream.codes, samples, bit, vdd)))
         lines.append(f"rh1_{bit} h1_{bit}_src h1_{bit} {CODE_OHMS}")
@@ -293,23 +314,24 @@ def clock_falls(waves, phase, nominal, vdd):
     return measure.edges_near(waves["time"], waves[f"v(ck{phase})"], vdd / 2, nominal, 0.2e-9, 0.2e-9, rising=False)
 
 
-def capture_instants(waves, stream, edges, indices, vdd):
+def capture_instants(waves, stream, edges, indices, vdd, kind="d"):
     """The demux takes a bit sampled at edge t on the falling edge of its own clock near t + 1.5 periods.
 
-    The retiming latch holds d only from its closing rising edge to the next falling edge.
+    The retiming latch holds d (or e) only from its closing rising edge to the next falling edge.
     """
     falls, closes = np.empty(len(indices)), np.empty(len(indices))
     for offset, phase in enumerate(PHASES):
         chosen = indices % 2 == offset
         falls[chosen] = clock_falls(waves, phase, edges[indices[chosen]] + CAPTURE_AFTER, vdd)
-        rises = measure.edges_near(waves["time"], waves[f"v(xdmd{phase}.ck_bar)"], vdd / 2, falls[chosen],
+        rises = measure.edges_near(waves["time"], waves[f"v(xdm{kind}{phase}.ck_bar)"], vdd / 2, falls[chosen],
                                    0.1e-9, 0.2e-9)
         closes[chosen] = np.maximum(falls[chosen], rises)
     return Capture(indices, falls, closes)
 
 
-def capture_errors(waves, stream, capture, vdd):
-    """Bits that the capture stage's output gives otherwise or leaves undecided.
+def capture_errors(waves, stream, capture, vdd, kind="d", expected=None):
+    """Bits that the capture stage's output gives otherwise than expected (the sent bits unless given) or
+    leaves undecided.
 
     serial is read as the slave closes on the rising edge, and again just before the next capture.
     """
@@ -318,12 +340,14 @@ def capture_errors(waves, stream, capture, vdd):
     for offset, phase in enumerate(PHASES):
         chosen = capture.indices % 2 == offset
         for reading, times in zip(readings, instants):
-            reading[chosen] = measure.logic_levels(waves["time"], waves[f"v(xdmd{phase}.serial)"], times[chosen], vdd)
-    return measure.lost_decisions(stream.bits[capture.indices], *readings)
+            reading[chosen] = measure.logic_levels(waves["time"], waves[f"v(xdm{kind}{phase}.serial)"], times[chosen],
+                                                   vdd)
+    expected = stream.bits[capture.indices] if expected is None else expected
+    return measure.lost_decisions(expected, *readings)
 
 
-def capture_margins(waves, capture, vdd):
-    """When d last came within 10% of vdd of the rail that it holds at each capture, its setup to ck falling,
+def capture_margins(waves, capture, vdd, kind="d"):
+    """When d (or e) last came within 10% of vdd of the rail that it holds at each capture, its setup to ck falling,
     and its hold from the shut master to d's first move out of that band; nan where d does not cross it.
 
     Setup is taken to the start of the master's closing and hold from its end, so both are the lesser reading.
@@ -332,7 +356,7 @@ def capture_margins(waves, capture, vdd):
     """
     settled, moved = np.empty(len(capture.indices)), np.empty(len(capture.indices))
     for offset, phase in enumerate(PHASES):
-        output = waves[f"v(d{phase})"]
+        output = waves[f"v({kind}{phase})"]
         held = waveform.sample(waves["time"], output, capture.falls)
         for level, side in ((0.9 * vdd, held > vdd / 2), (0.1 * vdd, held <= vdd / 2)):
             chosen = (capture.indices % 2 == offset) & side
@@ -343,6 +367,36 @@ def capture_margins(waves, capture, vdd):
             unsettled = chosen & ((held < level) if level > vdd / 2 else (held > level))
             settled[unsettled] = capture.falls[unsettled]
     return settled, capture.falls - settled, moved - capture.closes
+
+
+def retiming_setups(waves, stream, edges, indices, node, inverted, after, vdd):
+    """Time from a node of each phase's retiming latch coming within 10% of vdd of the rail that it holds for
+    each bit to the rising clock edge (half supply) that closes the latch a period after the bit's own edge.
+
+    The node holds the bit, or its inverse where inverted (la holds not m). Its last crossing of the band from
+    the bit's edge to `after` past the close counts, so a node that settles after the close gives a negative
+    setup, and one still outside its band at the end of that window counts as settling there. nan where the
+    node does not cross the band, because it already held the rail.
+    """
+    closes, setups = np.empty(len(indices)), np.full(len(indices), np.nan)
+    for offset, phase in enumerate(PHASES):
+        chosen = indices % 2 == offset
+        closes[chosen] = measure.edges_near(waves["time"], waves[f"v(ck{phase})"], vdd / 2,
+                                            edges[indices[chosen]] + PERIOD, 0.2e-9, 0.2e-9)
+        output = waves[f"v(xdfe{phase}.{node})"]
+        for rail in (0, 1):
+            held = chosen & ((stream.bits[indices] ^ int(inverted)) == rail)
+            if not held.any():
+                continue
+            level = (0.9 if rail else 0.1) * vdd
+            for position in np.flatnonzero(held):
+                start, stop = edges[indices[position]], closes[position] + after
+                settled = start + measure.settle_times(waves["time"], output, level, [start], stop - start)[0]
+                final = waveform.sample(waves["time"], output, [stop])[0]
+                if (final < level) if rail else (final > level):
+                    settled = stop
+                setups[position] = closes[position] - settled
+    return setups
 
 
 def d_delays(stream, edges, indices, settled):
@@ -448,6 +502,8 @@ def main():
 
     # every bit judged where its demux captures it
     errors, setups, holds, highs, lows = 0, [], [], [], []
+    latch_setups, input_setups = [], []
+    error_lost, error_bits, error_setups, error_holds = 0, 0, [], []
     for section in stream.sections:
         indices = section_indices(stream, section.name)
         capture = capture_instants(waves, stream, edges, indices, corner.vdd)
@@ -463,6 +519,20 @@ def main():
         figures[f"{section.name}_q_low_max_v"] = low
         highs.append(high)
         lows.append(low)
+
+        # e of the bits clear of the error threshold, at the error demux's capture stage
+        expected, judged = expected_errors(stream, corner.vdd, indices)
+        if judged.any():
+            capture = capture_instants(waves, stream, edges, indices[judged], corner.vdd, "e")
+            error_lost += capture_errors(waves, stream, capture, corner.vdd, "e", expected[judged])
+            error_bits += int(judged.sum())
+            _, setup, hold = capture_margins(waves, capture, corner.vdd, "e")
+            error_setups += list(setup)
+            error_holds += list(hold)
+
+        # la is held until the latch reopens half a period after the close; m follows the next bit's select
+        latch_setups += list(retiming_setups(waves, stream, edges, indices, "la", True, PERIOD / 2, corner.vdd))
+        input_setups += list(retiming_setups(waves, stream, edges, indices, "m", False, 0.0, corner.vdd))
         if section.name == "delay":
             switching, held = d_delays(stream, edges, indices, settled)
             figures["d_delay_switching_ps"] = switching * 1e12
@@ -470,6 +540,13 @@ def main():
     figures["capture_errors"] = errors
     figures["capture_setup_ps"] = worst_finite(np.array(setups) * 1e12, "low", "a setup time")
     figures["capture_hold_ps"] = worst_finite(np.array(holds) * 1e12, "low", "a hold time")
+    figures["error_capture_errors"] = error_lost
+    figures["error_capture_bits"] = error_bits
+    figures["error_capture_setup_ps"] = worst_finite(np.array(error_setups) * 1e12, "low", "an error setup time")
+    figures["error_capture_hold_ps"] = worst_finite(np.array(error_holds) * 1e12, "low", "an error hold time")
+    figures["retiming_setup_ps"] = worst_finite(np.array(latch_setups) * 1e12, "low", "a retiming latch setup")
+    figures["retiming_input_setup_ps"] = worst_finite(np.array(input_setups) * 1e12, "low",
+                                                      "a retiming latch input setup")
     figures["q_high_min_v"] = min(highs)
     figures["q_low_max_v"] = max(lows)
 

@@ -109,20 +109,26 @@ def ramps(time, changes, first, width):
     return np.interp(time, *zip(*points))
 
 
-def waves_for(stream, delays, settle, readings=None, d_after=None, serial=None):
+def waves_for(stream, delays, settle, readings=None, d_after=None, serial=None, la_after=None, e_after=None,
+              error_serial=None):
     """Ideal waves of both phases.
 
-    Each mux output settles `settle` after its edge, d starts a 100 ps ramp `d_after` after it (0.7 ns unless
-    given), both slicers
-    resolve 0.3 ns after the edge, and the demux's serial takes `serial` (the readings unless given) 0.1 ns
-    after the falling edge a period and a half after the bit's edge. ck_bar lags ck by 30 ps, s follows sel
-    after 50 ps on a 100 ps ramp, and sb starts 120 ps after sel.
+    Each mux output settles `settle` after its edge, the retiming latch node la starts a 100 ps ramp to the
+    inverse of the bit `la_after` after it (0.6 ns unless given), d starts a 100 ps ramp `d_after` after it
+    (0.7 ns unless given), both slicers resolve 0.3 ns after the edge, and the demux's serial takes `serial`
+    (the readings unless given) 0.1 ns after the falling edge a period and a half after the bit's edge. e and
+    the error demux's serial do the same with the known e of each bit (`e_after`, `error_serial`). ck_bar lags
+    ck by 30 ps, s follows sel after 50 ps on a 100 ps ramp, and sb starts 120 ps after sel.
     """
     time = np.arange(0, decision.source_edge(len(stream.bits)) + 0.5e-9, 1e-12)
     edges = decision.sampling_times(len(stream.bits), delays)
     bits = stream.bits if readings is None else readings
     d_after = np.full(len(bits), 0.7e-9) if d_after is None else d_after
     serial = bits if serial is None else serial
+    la_after = np.full(len(bits), 0.6e-9) if la_after is None else la_after
+    errors, _ = decision.expected_errors(stream, VDD, np.arange(len(bits)))
+    e_after = np.full(len(bits), 0.7e-9) if e_after is None else e_after
+    error_serial = errors if error_serial is None else error_serial
     waves = {"time": time}
     for offset, phase in enumerate(decision.PHASES):
         chosen = np.arange(offset, len(stream.bits), 2)
@@ -131,6 +137,13 @@ def waves_for(stream, delays, settle, readings=None, d_after=None, serial=None):
             clock[(time >= edge - 10e-12) & (time < edge + 0.49e-9)] = VDD
         waves[f"v(ck{phase})"] = clock
         waves[f"v(xdmd{phase}.ck_bar)"] = VDD - np.interp(time - 30e-12, time, clock)
+        waves[f"v(xdme{phase}.ck_bar)"] = waves[f"v(xdmd{phase}.ck_bar)"].copy()
+        waves[f"v(xdfe{phase}.la)"] = ramps(time, [(edges[index] + la_after[index], (1 - bits[index]) * VDD)
+                                                   for index in chosen], VDD, 100e-12)
+        waves[f"v(e{phase})"] = ramps(time, [(edges[index] + e_after[index], errors[index] * VDD) for index in chosen],
+                                      0.0, 100e-12)
+        waves[f"v(xdme{phase}.serial)"] = steps(time, [(edges[index] + 1.59e-9, error_serial[index] * VDD)
+                                                       for index in chosen])
         waves[f"v(xdfe{phase}.m)"] = steps(time, [(edges[index] + settle[index], bits[index] * VDD) for index in chosen])
         waves[f"v(d{phase})"] = ramps(time, [(edges[index] + d_after[index], bits[index] * VDD) for index in chosen],
                                       0.0, 100e-12)
@@ -425,3 +438,141 @@ def test_a_d_still_moving_at_its_capture_has_no_setup():
     _, setup, _ = decision.capture_margins(waves, capture, VDD)
     assert setup[list(indices).index(index)] == 0.0
     assert decision.worst_finite(setup, "low", "setup") == 0.0
+
+
+def retiming_setups(waves, stream, edges, name, node="la"):
+    indices = decision.section_indices(stream, name)
+    if node == "la":
+        return indices, decision.retiming_setups(waves, stream, edges, indices, "la", True, decision.PERIOD / 2, VDD)
+    return indices, decision.retiming_setups(waves, stream, edges, indices, "m", False, 0.0, VDD)
+
+
+@pytest.mark.parametrize("late_first", [True, False])
+def test_retiming_latch_setup_of_known_moves(late_first):
+    stream = decision.build_stream(VDD, hold=True)
+    early, late = moving_bits(stream, "r1", 2)
+    slow = early[0] if late_first else late[-1]
+    la_after = np.full(len(stream.bits), 0.6e-9)
+    la_after[slow] = 0.85e-9
+    _, waves, edges = ideal(la_after=la_after)
+    indices, setups = retiming_setups(waves, stream, edges, "r1")
+
+    # the closing edge crosses half supply 10.5 ps ahead of the nominal edge, and la's ramp reaches its band
+    # after 90 ps
+    moved = stream.bits[indices] != stream.bits[indices - 2]
+    assert np.isnan(setups[~moved]).all()
+    assert decision.worst_finite(setups * 1e12, "low", "setup") == pytest.approx(49.5, abs=1.5)
+    assert setups[list(indices).index(slow)] * 1e12 == pytest.approx(49.5, abs=1.5)
+    others = moved & (indices != slow)
+    assert setups[others] * 1e12 == pytest.approx(np.full(others.sum(), 299.5), abs=1.5)
+
+    # m steps 300 ps after its edge and is followed only to the close
+    _, inputs = retiming_setups(waves, stream, edges, "r1", "m")
+    assert decision.worst_finite(inputs * 1e12, "low", "setup") == pytest.approx(689.5, abs=1.5)
+
+
+def test_retiming_latch_node_settling_after_the_close_or_never():
+    stream = decision.build_stream(VDD, hold=True)
+    (late, never), _ = moving_bits(stream, "r1", 2)
+    la_after = np.full(len(stream.bits), 0.6e-9)
+    la_after[late] = 0.95e-9
+    _, waves, edges = ideal(la_after=la_after)
+    indices, setups = retiming_setups(waves, stream, edges, "r1")
+    assert setups[list(indices).index(late)] * 1e12 == pytest.approx(-50.5, abs=1.5)
+
+    # a node left at half supply counts as settling when the latch reopens
+    time = waves["time"]
+    node = waves[f"v(xdfe{decision.PHASES[never % 2]}.la)"]
+    node[(time > edges[never] + 0.5e-9) & (time < edges[never] + 2.2e-9)] = VDD / 2
+    indices, setups = retiming_setups(waves, stream, edges, "r1")
+    assert setups[list(indices).index(never)] * 1e12 == pytest.approx(-500.0, abs=1.5)
+    assert decision.worst_finite(setups * 1e12, "low", "setup") == pytest.approx(-500.0, abs=1.5)
+
+
+def test_retiming_latch_setup_without_its_node_or_its_closing_edge_fails():
+    stream, waves, edges = ideal()
+    del waves["v(xdfeb.la)"]
+    with pytest.raises(KeyError):
+        retiming_setups(waves, stream, edges, "r1")
+    stream, waves, edges = ideal()
+    waves["v(cka)"] = np.zeros_like(waves["time"])
+    with pytest.raises(measure.MeasureError):
+        retiming_setups(waves, stream, edges, "r1")
+
+
+def test_error_thresholds_follow_dlev_and_the_sign_of_h1():
+    stream = decision.build_stream(VDD, hold=True)
+    thresholds = decision.error_thresholds(stream, VDD)
+    r1 = stream.section("r1")
+    step = VDD / 768
+    assert decision.h1_code(decision.DLEV, VDD, decision.DLEV_WIDTH) == 64
+    assert thresholds[r1.first + (r1.first % 2)] == pytest.approx((64 + 34) * step)
+    assert thresholds[r1.first + 1 - (r1.first % 2)] == pytest.approx((64 - 34) * step)
+
+    # phase A at dlev + h1 near 230 mV leaves out its 220 mV bits, phase B near 70 mV its 60 mV bits
+    indices = decision.section_indices(stream, "r1")
+    expected, judged = decision.expected_errors(stream, VDD, indices)
+    inputs = np.round(stream.inputs[indices] * 1e3)
+    even = indices % 2 == 0
+    assert set(inputs[even & ~judged]) == {220.0}
+    assert set(inputs[~even & ~judged]) == {60.0}
+    assert (expected[~even & judged] == (inputs[~even & judged] > 0)).all()
+    assert not expected[even & judged].any()
+
+    # the hold case moves e on both phases
+    indices = decision.section_indices(stream, "hold")
+    expected, judged = decision.expected_errors(stream, VDD, indices)
+    assert judged.all()
+    assert set(expected[indices % 2 == 0]) == {0, 1} and set(expected[indices % 2 == 1]) == {0, 1}
+    with pytest.raises(decision.BenchError, match="8-bit"):
+        decision.h1_code(0.7, 1.71, decision.DLEV_WIDTH)
+
+
+def error_capture(waves, stream, edges, name):
+    indices = decision.section_indices(stream, name)
+    expected, judged = decision.expected_errors(stream, VDD, indices)
+    capture = decision.capture_instants(waves, stream, edges, indices[judged], VDD, "e")
+    return capture, expected[judged]
+
+
+def test_error_bits_are_judged_at_the_error_demux():
+    stream, waves, edges = ideal()
+    for name in ("r1", "hold"):
+        capture, expected = error_capture(waves, stream, edges, name)
+        assert decision.capture_errors(waves, stream, capture, VDD, "e", expected) == 0
+
+    # a wrong e at a judged bit is lost, one at a bit left out is not counted, and the data demux is apart
+    indices = decision.section_indices(stream, "r1")
+    expected, judged = decision.expected_errors(stream, VDD, indices)
+    error_serial = decision.expected_errors(stream, VDD, np.arange(len(stream.bits)))[0]
+    error_serial[indices[judged][[0, -1]]] ^= 1
+    error_serial[indices[~judged][0]] ^= 1
+    _, waves, edges = ideal(error_serial=error_serial)
+    capture, expected = error_capture(waves, stream, edges, "r1")
+    assert decision.capture_errors(waves, stream, capture, VDD, "e", expected) == 2
+    assert section_errors(waves, stream, edges, "r1")[0] == 0
+
+
+@pytest.mark.parametrize("late_first", [True, False])
+def test_error_setup_and_hold_of_known_moves(late_first):
+    stream = decision.build_stream(VDD, hold=True)
+    indices = decision.section_indices(stream, "hold")
+    expected, _ = decision.expected_errors(stream, VDD, np.arange(len(stream.bits)))
+    moving = [index for index in indices if expected[index] != expected[index - 2] and index - 2 >= indices[0]]
+    slow, fast = (moving[0], moving[-1]) if late_first else (moving[-1], moving[0])
+    e_after = np.full(len(stream.bits), 0.7e-9)
+    e_after[slow] = 0.9e-9
+    e_after[fast] = 0.55e-9
+    _, waves, edges = ideal(e_after=e_after)
+    capture, _ = error_capture(waves, stream, edges, "hold")
+    _, setup, hold = decision.capture_margins(waves, capture, VDD, "e")
+    assert decision.worst_finite(setup * 1e12, "low", "setup") == pytest.approx(499.5, abs=1.5)
+    assert decision.worst_finite(hold * 1e12, "low", "hold") == pytest.approx(40.5, abs=1.5)
+
+
+def test_error_margins_without_e_fail():
+    stream, waves, edges = ideal()
+    capture, _ = error_capture(waves, stream, edges, "hold")
+    del waves["v(ea)"]
+    with pytest.raises(KeyError):
+        decision.capture_margins(waves, capture, VDD, "e")
