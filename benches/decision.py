@@ -85,17 +85,17 @@ class Stream:
         raise BenchError(f"no section {name}")
 
 
-def h1_code(h1, vdd, width=H1_WIDTH):
-    code = int(round(h1 / (vdd * CODE_SHARE)))
+def dac_code(level, vdd, width=H1_WIDTH):
+    code = int(round(level / (vdd * CODE_SHARE)))
     if not 0 <= code < 1 << width:
-        raise BenchError(f"{h1 * 1e3:.0f} mV needs code {code}, outside the {width}-bit range")
+        raise BenchError(f"{level * 1e3:.0f} mV needs code {code}, outside the {width}-bit range")
     return code
 
 
 def error_thresholds(stream, vdd):
     """Threshold of each bit's error slicer from the codes: dlev + h1 on phase A and dlev - h1 on phase B."""
     signs = np.where(np.arange(len(stream.bits)) % 2 == 0, 1, -1)
-    return (h1_code(DLEV, vdd, DLEV_WIDTH) + signs * stream.codes) * vdd * CODE_SHARE
+    return (dac_code(DLEV, vdd, DLEV_WIDTH) + signs * stream.codes) * vdd * CODE_SHARE
 
 
 def expected_errors(stream, vdd, indices):
@@ -125,9 +125,9 @@ def pattern_bits():
 def build_stream(vdd, hold):
     compared = PATTERN_REPEATS * len(PATTERN)
     parts = [("delay", delay_bits(), (DELAY_INPUT, 0.0), 0, 2 * WARMUP_PAIRS, 2 * (HELD_PAIRS + FLIPPED_PAIRS)),
-             ("r1", pattern_bits(), R1_CURSORS, h1_code(R1_CURSORS[1], vdd), SETTLE_BITS, compared)]
+             ("r1", pattern_bits(), R1_CURSORS, dac_code(R1_CURSORS[1], vdd), SETTLE_BITS, compared)]
     if hold:
-        parts.append(("hold", pattern_bits(), HOLD_CURSORS, h1_code(HOLD_CURSORS[1], vdd), SETTLE_BITS, compared))
+        parts.append(("hold", pattern_bits(), HOLD_CURSORS, dac_code(HOLD_CURSORS[1], vdd), SETTLE_BITS, compared))
     bits, inputs, codes, sections = [], [], [], []
     for name, section_bits, (h0, h1), code, first, count in parts:
         sections.append(Section(name, len(bits) + first, len(bits) + first + count))
@@ -214,7 +214,7 @@ def deck(corner, title, stream, samples, stop, probes):
     for name in ("offp_a", "offn_a", "offp_b", "offn_b", "off_ea", "off_eb"):
         for bit in range(H1_WIDTH):
             lines += static_lines(f"{name}_{bit}", 0)
-    dlev = h1_code(DLEV, vdd, DLEV_WIDTH)
+    dlev = dac_code(DLEV, vdd, DLEV_WIDTH)
     for bit in range(DLEV_WIDTH):
         lines += static_lines(f"dlev_{bit}", ((dlev >> bit) & 1) * vdd)
     for bit in range(H1_WIDTH):

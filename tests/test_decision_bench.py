@@ -48,11 +48,11 @@ def test_stream_inputs_carry_h0_and_h1_of_each_section():
     assert [section.name for section in decision.build_stream(VDD, hold=False).sections] == ["delay", "r1"]
 
 
-def test_h1_code_from_the_step_and_its_range():
-    assert decision.h1_code(0.08, 1.8) == 34
-    assert decision.h1_code(0.08, 1.71) == 36
+def test_dac_code_from_the_step_and_its_range():
+    assert decision.dac_code(0.08, 1.8) == 34
+    assert decision.dac_code(0.08, 1.71) == 36
     with pytest.raises(decision.BenchError):
-        decision.h1_code(0.4, 1.71)
+        decision.dac_code(0.4, 1.71)
 
 
 def test_input_changes_midway_between_sampling_instants():
@@ -505,7 +505,7 @@ def test_error_thresholds_follow_dlev_and_the_sign_of_h1():
     thresholds = decision.error_thresholds(stream, VDD)
     r1 = stream.section("r1")
     step = VDD / 768
-    assert decision.h1_code(decision.DLEV, VDD, decision.DLEV_WIDTH) == 64
+    assert decision.dac_code(decision.DLEV, VDD, decision.DLEV_WIDTH) == 64
     assert thresholds[r1.first + (r1.first % 2)] == pytest.approx((64 + 34) * step)
     assert thresholds[r1.first + 1 - (r1.first % 2)] == pytest.approx((64 - 34) * step)
 
@@ -525,7 +525,7 @@ def test_error_thresholds_follow_dlev_and_the_sign_of_h1():
     assert judged.all()
     assert set(expected[indices % 2 == 0]) == {0, 1} and set(expected[indices % 2 == 1]) == {0, 1}
     with pytest.raises(decision.BenchError, match="8-bit"):
-        decision.h1_code(0.7, 1.71, decision.DLEV_WIDTH)
+        decision.dac_code(0.7, 1.71, decision.DLEV_WIDTH)
 
 
 def error_capture(waves, stream, edges, name):
