@@ -1818,3 +1818,76 @@ The first power deck moved pd, en_clk and en_demux from an XSPICE d_dff clocked 
 ### Run time
 
 A corner costs 730 to 1,660 CPU seconds (tt 939, ss 728, ff 1,657) against the 120 s that the plan gives the bench. The power deck took about 6,500 time steps at about 80 ms each in its first version, for the whole lane with the extracted dfe_phase, and the 148 ns of idle before the end of the window cannot be shortened. A 100 ps largest step in place of 50 ps, with the lane bench's reltol of 0.003, and a 16 ns running start in place of 40 ns cut the power deck from 543 to 411 CPU s and moved the idle power from 0.2989 to 0.3006 mW at tt (the bench's power part run by hand on the header and cells that signoff sim wrote for tt). The wake deck runs 610 ns of the front end and six clocked slicers at the default reltol, because its bands are fractions of a percent.
+
+## Decision path
+
+### Retiming latch setup at the slow corner
+
+dfe_phase's retiming latch closes a period after the sampling edge, and at ss d reached its band only 32 to 82 ps
+before that close. The decision bench therefore prints the latch's own setup (retiming_setup_ps), the least time
+from its storage node la coming within 10% of vdd of the rail that it holds for the bit to the rising clock edge
+(half supply) that closes the latch, over every bit of the bench on both phases. la is read rather than the mux
+output m, because the latch keeps what la holds at the close, and la lags m by the clocked input inverter. A la
+that settles after the close gives a negative setup, and one still outside its band when the latch reopens
+counts as settling there. The same figure on m (retiming_input_setup_ps) is printed beside it.
+
+`signoff sim signoff/imaro.toml decision --corner ss --at temp=-40,105` on the merged extraction, with the error
+slicers on the bus, gave 52.2 ps at -40 C and 44.7 ps at 105 C against the 100 ps of the row
+retiming_latch_setup, while m settled 350.6 and 348.4 ps before the close. Bit by bit at 105 C, la reaches its
+band 315 to 367 ps after m for a zero, when la rises through the stacked 2 um pmos of the clocked inverter, and
+175 to 255 ps after m for a one. la carries the storage inverter, the feedback gate and the gates of the 4 / 2 um
+d driver. At ff, -40 C the setup is 227.8 ps (m 617.5 ps). The row stands in signoff/pending until the q to m to
+latch path of dfe_phase is rebuilt.
+
+### Error slicers in the decision bench
+
+The decision bench carries both err_slicer and their error demuxes as rx_lane wires them, hsign high on phase A
+and low on phase B, with dlev at 150 mV (code 64 at tt, 67 at ss and 61 at ff, where a trained tt lane held 68)
+and the h1 code of each section. The known e of a bit is its input against dlev + h1 on phase A and dlev - h1 on
+phase B. Only bits at least 50 mV from that threshold are judged, as in the lane's error-slicer check. This
+leaves out the R1 bits of 220 mV on phase A and 60 mV on phase B, which lie 10 mV from their thresholds, and
+judges 26 bits at tt and ss and 44 at ff, where the hold case moves e on both phases. e is judged at its demux's
+capture stage with the same readings, setup and hold as d.
+
+In the first run at ff, -40 C e left its band 47.1 ps after the error demux's master had shut, against the 50 ps
+that every demux latch must keep, while d kept 98.7 ps in the same run. e drives no select gates, so it leaves
+the latch sooner than d. Two minimum inverters now drive err_slicer's e driver from la, as the demux align
+latch's input got, and the error capture hold is 99.4 ps at ff, -40 C (setup 799.2 ps there, 851.2 ps before).
+At ss the error capture setup is 667.1 ps at -40 C and 652.5 ps at 105 C, against 765.1 and 754.7 ps before the
+inverters, and the hold 179.9 and 187.9 ps. No judged error bit was lost at any corner.
+
+The decision bench on the merged extraction of dfe_phase gives (`signoff sim signoff/imaro.toml decision --corner
+CORNER --at temp=T`, err_slicer and the rest schematic, with the two inverters in err_slicer):
+
+| Corner | Retiming latch setup, la / m (ps) | Error capture setup / hold (ps) | Judged e bits | d capture setup / hold (ps) | CPU before / after (s) |
+|---|---|---|---|---|---|
+| tt, 27 C | 178.5 / 507.9 | 741.7 / 136.8 | 26 | 668.8 / 133.9 | 77.1 / 161.8 |
+| ss, -40 C | 52.2 / 350.6 | 667.1 / 179.9 | 26 | 579.3 / 175.5 | 87.5 / 151.8 |
+| ss, 105 C | 44.7 / 348.4 | 652.5 / 187.9 | 26 | 529.8 / 174.5 | 79.9 / 151.3 |
+| ff, -40 C (hold case) | 227.8 / 617.5 | 799.2 / 99.4 | 44 | 736.7 / 99.8 | 128.8 / 263.1 |
+
+The CPU time before is that of the bench without the error slicers, run the same way. The two error slicers and
+their demuxes nearly double the transistors of the deck, and the CPU time follows. The error slicers also load
+the slicer bus and the clock buffers as in the lane, which moved clock to m at ss from 548.2 and 568.6 ps to
+552.0 and 564.0 ps (-40 C and 105 C).
+
+### StrongARM buffer outputs both high
+
+The SR latch of each StrongARM is set and reset from the buffers of rp and rn, which switch at 0.96 V at tt, 0.98 V
+at ss, 105 C and 1.10 V at ff, 105 C (DC sweep of the design review). A cycle in which the side that must stay
+high dips into that band turns both buffers on, and the latch then takes whichever buffer recovers first. The
+row latch_double_low_cycles counted cycles with rp and rn both below half supply and could not see this. It now
+counts cycles in which the buffer outputs rpb and rnb are both above half supply, in all six slicers of the delay
+bench, which also prints the least level of the higher of rp and rn (winning_side_least_v).
+
+| Corner | Cycles with rpb and rnb high | Least level of the winning side (V) | Error decision delay (ps) | CPU (s) |
+|---|---|---|---|---|
+| tt, 27 C | 0 | 1.1145 | 726.2 | 109.5 |
+| ss, -40 C | 0 | 1.1115 | 805.8 | 125.6 |
+| ss, 105 C | 0 | 1.0844 | 799.5 | 105.4 |
+| ff, -40 C | 0 | 1.1118 | 682.6 | 138.1 |
+| ff, 105 C | 0 | 1.1564 | 683.3 | 109.1 |
+
+Each row is `signoff sim signoff/imaro.toml delay --corner CORNER --at temp=T` on the merged extraction, with the
+two inverters in err_slicer. The winning side keeps about 100 mV above its buffer's switching point at ss, 105 C
+and about 56 mV at ff, 105 C. The inverters lengthened the error slicer's clock to e at tt from 660.7 to 726.2 ps.
