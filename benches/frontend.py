@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import os
 import sys
 from pathlib import Path
 
@@ -26,6 +27,13 @@ LOOP_SWEEP = "dec 20 1e4 1e10"
 GAIN_PATH = "xfront.xgain"
 AMPLIFIER_HEADER = "xmoh"
 POWER_DOWN_GATES = ("pd", "pd_n")
+
+# compression_db and sat_margin_mv are rows only at ss, -40 and 105 C, so the two transients, which take
+# most of a run's CPU time, run only there unless FRONTEND_DECKS=all asks for them (the crossed corners)
+TRANSIENT_PROCESS = "ss"
+TRANSIENT_TEMPERATURES = (-40.0, 105.0)
+TRANSIENT_FIGURES = ("compression_db", "input_vppd", "output_vppd", "gain_250mhz_db", "sat_margin_mv",
+                     "bus_cm_v", "bus_cm_wander_mv")
 
 
 class FrontendError(RuntimeError):
@@ -135,6 +143,25 @@ def read_table(path, names, scale):
         raise FrontendError(f"{path}: vectors {missing} not in header")
     table = waveform.parse_rows(path, lines[1:], len(header))
     return {scale: table[:, 0], **{name: table[:, header.index(name.lower())] for name in names}}
+
+
+def transients_wanted(environment):
+    """Whether the reference and large transients run, from signoff's process and temperature."""
+    decks = environment.get("FRONTEND_DECKS", "rows")
+    if decks not in ("rows", "all"):
+        raise FrontendError(f"FRONTEND_DECKS is {decks!r}, not rows or all")
+    try:
+        process = environment["SIGNOFF_PROCESS"]
+        temperature = float(environment["SIGNOFF_TEMP"])
+    except KeyError as missing:
+        raise FrontendError(f"environment variable {missing} is not set") from None
+    except ValueError:
+        raise FrontendError(f"SIGNOFF_TEMP is {environment['SIGNOFF_TEMP']!r}, not a temperature") from None
+    if process not in ("tt", "ss", "ff", "sf", "fs"):
+        raise FrontendError(f"SIGNOFF_PROCESS is {process!r}, not a process corner")
+    if decks == "all":
+        return True
+    return process == TRANSIENT_PROCESS and any(abs(temperature - t) < 0.5 for t in TRANSIENT_TEMPERATURES)
 
 
 # netlists
@@ -265,8 +292,41 @@ def run_transient(corner, name, netlist, source_vppd, devices, periods):
     return waves, pads, bus, cpu
 
 
+def large_signal(corner, devices):
+    """Compression, saturation margin and bus common mode from the reference and large transients."""
+    # the reference sets the drive so that the pads see exactly INPUT_VPPD in the large run
+    _, pads, bus, cpu = run_transient(corner, "reference", corner.netlist, 2 * REFERENCE_VPPD, devices,
+                                      REFERENCE_PERIODS)
+    reference_gain = bus / pads
+    drive = 2 * REFERENCE_VPPD * INPUT_VPPD / (2 * pads)
+    waves, pads_large, bus_large, seconds = run_transient(corner, "large", corner.netlist, drive, devices, PERIODS)
+    cpu += seconds
+
+    time = waves["time"]
+    window = (time >= SETTLE) & (time <= SETTLE + PERIODS / FREQUENCY)
+    margins = {}
+    for name, model in devices:
+        vds = waves[device_vector(GAIN_PATH, name, model, "vds").lower()]
+        vdsat = waves[device_vector(GAIN_PATH, name, model, "vdsat").lower()]
+        margins[name] = (np.abs(vds) - np.abs(vdsat))[window]
+    device, least = least_saturation_margin(margins)
+    common, wander = bus_common_mode(time, waves["v(xfront.vsp)"], waves["v(xfront.vsn)"], SETTLE,
+                                     SETTLE + PERIODS / FREQUENCY, lane.CLOCK_PERIOD)
+    figures = {
+        "compression_db": compression_db(reference_gain, bus_large / pads_large),
+        "input_vppd": 2 * pads_large,
+        "output_vppd": 2 * bus_large,
+        "gain_250mhz_db": 20 * np.log10(reference_gain),
+        "sat_margin_mv": least * 1e3,
+        "bus_cm_v": common,
+        "bus_cm_wander_mv": wander * 1e3,
+    }
+    return figures, device, cpu
+
+
 def main():
     corner = spice.Corner.from_environment()
+    transients = transients_wanted(os.environ)
     netlist_text = corner.netlist.read_text()
     devices = gain_devices(netlist_text)
     cpu = 0.0
@@ -288,44 +348,27 @@ def main():
     pd_current = printed(log, "front_ua")
     amplifier_current = printed(log, "amplifier_na")
 
-    # the reference sets the drive so that the pads see exactly INPUT_VPPD in the large run
-    _, pads, bus, seconds = run_transient(corner, "reference", corner.netlist, 2 * REFERENCE_VPPD, devices,
-                                          REFERENCE_PERIODS)
-    cpu += seconds
-    reference_gain = bus / pads
-    drive = 2 * REFERENCE_VPPD * INPUT_VPPD / (2 * pads)
-    waves, pads_large, bus_large, seconds = run_transient(corner, "large", corner.netlist, drive, devices, PERIODS)
-    cpu += seconds
-
-    time = waves["time"]
-    window = (time >= SETTLE) & (time <= SETTLE + PERIODS / FREQUENCY)
-    margins = {}
-    for name, model in devices:
-        vds = waves[device_vector(GAIN_PATH, name, model, "vds").lower()]
-        vdsat = waves[device_vector(GAIN_PATH, name, model, "vdsat").lower()]
-        margins[name] = (np.abs(vds) - np.abs(vdsat))[window]
-    device, least = least_saturation_margin(margins)
-    common, wander = bus_common_mode(time, waves["v(xfront.vsp)"], waves["v(xfront.vsn)"], SETTLE,
-                                     SETTLE + PERIODS / FREQUENCY, lane.CLOCK_PERIOD)
-
     figures = {
-        "compression_db": compression_db(reference_gain, bus_large / pads_large),
-        "input_vppd": 2 * pads_large,
-        "output_vppd": 2 * bus_large,
-        "gain_250mhz_db": 20 * np.log10(reference_gain),
-        "sat_margin_mv": least * 1e3,
         "cm_phase_margin_deg": margin,
         "cm_crossover_mhz": crossover / 1e6,
         "cm_loop_dc_db": 20 * np.log10(abs(gain[0])),
         "pd_current_ua": pd_current,
         "pd_amplifier_na": amplifier_current,
-        "bus_cm_v": common,
-        "bus_cm_wander_mv": wander * 1e3,
-        "cpu_s": cpu,
     }
+    if transients:
+        large, device, seconds = large_signal(corner, devices)
+        figures.update(large)
+        cpu += seconds
+    figures["cpu_s"] = cpu
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"least saturation margin: {device}")
+    if transients:
+        print(f"least saturation margin: {device}")
+    else:
+        temperatures = " and ".join(f"{t:g}" for t in TRANSIENT_TEMPERATURES)
+        print(f"reference and large transients not run, so {', '.join(TRANSIENT_FIGURES)} are not printed: "
+              f"compression_db and sat_margin_mv are rows only at {TRANSIENT_PROCESS}, {temperatures} C, "
+              f"and this run is {os.environ['SIGNOFF_PROCESS']} at {os.environ['SIGNOFF_TEMP']} C")
 
 
 if __name__ == "__main__":

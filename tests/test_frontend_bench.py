@@ -206,3 +206,28 @@ def test_printed_reads_one_figure():
     assert frontend.printed(log, "front_ua") == 55.0
     with pytest.raises(frontend.FrontendError):
         frontend.printed("front_ua = \n", "front_ua")
+
+
+def corner_environment(process, temperature, **more):
+    return {"SIGNOFF_PROCESS": process, "SIGNOFF_TEMP": temperature, **more}
+
+
+@pytest.mark.parametrize("process, temperature, wanted", [
+    ("ss", "-40", True), ("ss", "105", True), ("ss", "105.0", True), ("ss", "27", False),
+    ("tt", "-40", False), ("tt", "27", False), ("ff", "105", False), ("ff", "-40", False)])
+def test_transients_run_only_where_a_row_reads_them(process, temperature, wanted):
+    assert frontend.transients_wanted(corner_environment(process, temperature)) is wanted
+
+
+def test_all_decks_run_on_request():
+    assert frontend.transients_wanted(corner_environment("ff", "27", FRONTEND_DECKS="all")) is True
+    assert frontend.transients_wanted(corner_environment("ff", "27", FRONTEND_DECKS="rows")) is False
+
+
+@pytest.mark.parametrize("environment", [
+    {"SIGNOFF_TEMP": "105"}, {"SIGNOFF_PROCESS": "ss"}, corner_environment("ss", "hot"),
+    corner_environment("ss", ""), corner_environment("slow", "105"), corner_environment("", "105"),
+    corner_environment("ss", "105", FRONTEND_DECKS="some"), corner_environment("ss", "105", FRONTEND_DECKS="")])
+def test_missing_or_garbled_corner_environment_fails(environment):
+    with pytest.raises(frontend.FrontendError):
+        frontend.transients_wanted(environment)
