@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -17,6 +18,7 @@ WORD_PERIOD = 4e-9
 EDGE_PAIR = 0.3e-9
 LOOK = 4e-9
 PRBS_BITS = 140
+CPU_LINE = re.compile(r"ngspice cpu seconds: ([0-9]+(?:\.[0-9]+)?)")
 
 # stage: inputs, (node closing first, its direction), (node closing last, its direction)
 # Setup is taken to the first of the two complementary gates to turn off and hold to the last, so
@@ -145,6 +147,14 @@ def word_order(waves, vdd):
             "order_latency_bits": comparison.latency}
 
 
+def deck_cpu_seconds(log):
+    """The CPU seconds that the deck's ngspice printed of itself before it ended."""
+    found = CPU_LINE.findall(log)
+    if len(found) != 1:
+        raise BenchError(f"expected one ngspice cpu line in run.log, found {len(found)}")
+    return float(found[0])
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -165,7 +175,8 @@ def main():
         figures = source_timing(waves, vdd)
         figures.update(margins(waves, vdd))
         figures.update(word_order(waves, vdd))
-    except (BenchError, measure.MeasureError, waveform.WaveformError) as error:
+        figures["cpu_s"] = deck_cpu_seconds((Path(folder) / "run.log").read_text())
+    except (BenchError, measure.MeasureError, waveform.WaveformError, OSError) as error:
         print(f"clocking_post: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

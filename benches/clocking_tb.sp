@@ -272,6 +272,10 @@ echo ck_a_parked_mv = $&ck_a_parked_mv
 echo ck_a_min_high_ps = $&ck_a_min_high_ps
 echo ck500_min_high_ps = $&ck500_min_high_ps
 echo ck250_min_high_ps = $&ck250_min_high_ps
+
+* cpu seconds of this ngspice process, for clocking_post.py to print as cpu_s. ngspice reports only wall
+* time, and a dollar sign is a variable to it, so python reads /proc of the shell's parent.
+shell python3 -c "import os; comm = lambda pid: open('/proc/%d/comm' % pid).read().strip(); stat = lambda pid: open('/proc/%d/stat' % pid).read().rsplit(')', 1)[1].split(); pid = os.getppid(); pid = pid if comm(pid) == 'ngspice' else int(stat(pid)[1]); assert comm(pid) == 'ngspice'; fields = stat(pid); print('ngspice cpu seconds: %.2f' % ((int(fields[11]) + int(fields[12])) / os.sysconf('SC_CLK_TCK')))"
 .endc
 
 .end

@@ -1,3 +1,7 @@
+import resource
+import subprocess
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -54,3 +58,34 @@ def test_prbs7_repeats_after_127_bits():
     assert bits[:7].tolist() == [1] * 7
     assert np.array_equal(bits[:127], bits[127:254])
     assert bits[:127].sum() == 64
+
+
+def test_deck_cpu_seconds_reads_the_one_line():
+    log = "No. of Data Rows : 6608\nbuf_delay_ps = 200.03\n Reference value :  6.5e-08ngspice cpu seconds: 91.37\n"
+    assert clocking_post.deck_cpu_seconds(log) == pytest.approx(91.37)
+
+
+@pytest.mark.parametrize("log", ["buf_delay_ps = 200.03\n", "ngspice cpu seconds: \n", "ngspice cpu seconds: n/a\n",
+                                 "ngspice cpu seconds: 1.5\nngspice cpu seconds: 2.5\n"])
+def test_deck_cpu_seconds_missing_garbled_or_twice_fails(log):
+    with pytest.raises(clocking_post.BenchError):
+        clocking_post.deck_cpu_seconds(log)
+
+
+def test_deck_cpu_line_reports_the_ngspice_process(tmp_path):
+    deck = (Path(clocking_post.__file__).parent / "clocking_tb.sp").read_text()
+    lines = [line for line in deck.splitlines() if line.startswith("shell python3")]
+    assert len(lines) == 1
+    # over a second of ngspice work; the rest of the children's time is the python that reads /proc
+    ladder = [f"r{k} n{k} n{k + 1} 100\nc{k} n{k + 1} 0 10f\nd{k} n{k + 1} 0 diode" for k in range(40)]
+    (tmp_path / "cpu.sp").write_text("\n".join([
+        "cpu line", "v1 n0 0 sin(0 1 1g)", *ladder, ".model diode d", ".tran 0.5p 20n", ".control", "save n40",
+        "run", lines[0], ".endc", ".end", ""]))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", "cpu.sp"], cwd=tmp_path, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    assert result.returncode == 0
+    used = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    printed = clocking_post.deck_cpu_seconds(result.stdout + result.stderr)
+    assert used > 1.0
+    assert used - 0.4 < printed <= used + 0.02
