@@ -386,6 +386,57 @@ took 16.1 minutes against about 27 before, with the same figures. The next whole
 for every row in 43.7 minutes and 257 CPU minutes (`time .ci/run`, which counts the flow's threads and the pytest
 suite as well as the benches).
 
+### Decks cut to the figures that rows read
+
+The frontend bench ran four decks in each of its twelve runs (the three corners, each at -40, 27 and 105 C and at
+its own temperature): the common-mode loop ac, the power-down operating point, and the reference and large
+transients. The two transients took 100 to 125 of the 118 to 142 CPU seconds of a run at ss, but compression and
+saturation margin are rows only at ss, -40 and 105 C. The bench now reads SIGNOFF_PROCESS and SIGNOFF_TEMP and runs
+the transients only there. Elsewhere it prints a line that names the decks not run, the figures left out and the
+reason, and it stops on a missing or garbled process or temperature. FRONTEND_DECKS=all in the environment runs
+the transients at every corner, which the crossed corners need for their compression and saturation figures. The
+nominal ss run, at 105 C, had repeated both transients of the 105 C run, so frontend_power_down is now judged at
+-40, 27 and 105 C like the loop row, and the bench has no nominal runs left.
+
+With both changes `signoff sim signoff/imaro.toml frontend` made nine runs in 385 CPU s, against 1,085 s for the
+twelve runs of the last whole run. The loop, power-down and transient decks are the same text as before, and the
+figures at ss are equal to the last printed digit (schematic, on a machine loaded by other runs):
+
+| Run | CPU before (s) | CPU after (s) | Compression (dB) | Saturation margin (mV) | Loop phase margin (deg) | Power-down current (uA) |
+|---|---|---|---|---|---|---|
+| ss, -40 C | 141.8 | 145.0 | 0.321039 | 127.36 | 85.3624 | 61.0287 |
+| ss, 105 C | 118.3 | 108.1 | 0.208856 | 142.264 | 87.073 | 60.8667 |
+| ss, 27 C | not measured | 15.2 | not run | not run | 85.9751 | 61.0127 |
+| ss, nominal (105 C) | 129.0 | no run | 0.208856 | 142.264 | 87.073 | 60.8667 |
+| tt, -40 / 27 / 105 C | not measured | 23.9 / 16.5 / 16.8 | not run | not run | 79.94 / 82.64 / 85.04 | 69.68 / 69.48 / 69.46 |
+| ff, -40 / 27 / 105 C | not measured | 24.9 / 18.2 / 16.1 | not run | not run | 76.90 / 80.87 / 84.63 | 80.74 / 80.53 / 83.09 |
+
+The before column is `signoff sim signoff/imaro.toml frontend --corner ss`, whose 27 C run already had the new
+bench. The power-down row now reads nine values, the largest 83.09 uA at ff, 105 C (of the three it read before,
+the largest was 80.74 uA at ff, -40 C). Under `--corner tt` or `--corner ff` the compression and saturation rows
+are forced onto that corner and show as not measured, since no row sets them there.
+
+The clocking deck now prints its CPU seconds, 153.6 s at tt (`signoff sim signoff/imaro.toml clocking_tb --corner
+tt`, every row figure as before). ngspice reports only wall time and reads a dollar sign as one of its own
+variables, so a python line at the end of the deck reads the ngspice process's user and system time from /proc,
+and clocking_post.py prints it as cpu_s. The rows read clocking_post.py's window of 12 to 44 ns, while the deck runs
+to 66 ns for its printed gating checks (en_demux low from 41.3 to 56.3 ns, clk_buf A's enable low from 42.5 to 50 ns,
+and the narrowest clock pulses up to 64 ns), which no row reads. They are the only check that the gated clocks make
+no runt, so the span was kept. Copies of the tt deck at a 15 ps and a 20 ps step, which is also the largest time
+step, moved the demux margins by up to 3.3 ps (capture setup) and 4.6 ps (capture hold) against the 1 ps held here,
+so the step stays at 10 ps. The copies took 153 and 191 CPU s against 233 s at 10 ps, run side by side on the
+loaded machine.
+
+The slicer bench's nominal runs measure the trim and h1 ranges, and they also ran the trim and the trimmed offset
+search, which only the mismatch samples' rows read (`signoff sim signoff/imaro.toml slicer --samples 2` judged the
+offset rows on the two samples alone). Going from the untrimmed offset straight to the range searches cut a nominal
+run from 218 to 189 clock edges at tt (180 to 159 CPU s) and from 222 to 189 at ff (210 to 139 CPU s). The ranges
+moved by at most one search bracket: trim range 135.031 to 134.905 mV at tt and 141.726 to 141.476 mV at ff, h1
+range 274.725 to 274.975 mV at tt and 288.725 mV at ff in both. At ss the changed history left a decision of slicer
+N's offset_high search slow at 0.625 mV from its threshold, outside the bench's 0.5 mV metastable window, and the
+run stopped. The change was withdrawn, because the slow decisions of the drawn slicer at ss already lie at the edge
+of that window (signoff/pending, slicer-mismatch-ss). The samples' searches were not changed.
+
 ## Crossed corners
 
 Besides the three locked corners, every block's shortest bench was run once outside CI at four crossings of
@@ -393,7 +444,8 @@ the specification's ranges, defined in benches/crossed_corners.toml: ss at 1.71 
 passives (slow and cold), ff at 1.71 V and 105 C with low-corner passives (fast and hot at low supply), ss at
 1.71 V and 105 C with low-corner passives, and ff at 1.89 V and -40 C with high-corner passives. The runs were
 `signoff sim benches/crossed_corners.toml BENCH --corner CROSSING`, schematic. The frontend bench sweeps its own
-temperatures (-40, 27 and 105 C) at each crossing.
+temperatures (-40, 27 and 105 C) at each crossing. It runs its two transients only at ss, -40 and 105 C
+unless FRONTEND_DECKS=all is set, so the crossings need that setting for their compression and saturation figures.
 
 | Bench | ss cold | ff hot, 1.71 V | ss, low passives | ff, high passives |
 |---|---|---|---|---|
