@@ -13,7 +13,7 @@ import lane  # noqa: E402
 from simulation import spice, waveform  # noqa: E402
 
 FREQUENCY = 250e6
-PERIODS = 4
+PERIODS = 2
 REFERENCE_PERIODS = 2
 SETTLE = 6e-9
 INPUT_VPPD = 0.5

@@ -416,6 +416,13 @@ bench. The power-down row now reads nine values, the largest 83.09 uA at ff, 105
 the largest was 80.74 uA at ff, -40 C). Under `--corner tt` or `--corner ff` the compression and saturation rows
 are forced onto that corner and show as not measured, since no row sets them there.
 
+The large transient then ran four periods of 250 MHz after its 6 ns settle, and the reference two. Two periods in
+the large run as well gave the same saturation margins to the printed digit (127.36 and 142.264 mV at -40 and 105 C)
+and compression of 0.321244 and 0.208041 dB against 0.321039 and 0.208856 dB, within the 0.001 dB held here. The
+two ss runs took 100.1 and 82.7 CPU s against 145.0 and 108.1 s (`signoff sim signoff/imaro.toml frontend --corner
+ss`), so the nine runs come to about 305 CPU s. A 4 ns settle as well moved the saturation margins by 0.39 and
+0.33 mV and compression by up to 0.004 dB, so the settle stays at 6 ns.
+
 The clocking deck now prints its CPU seconds, 153.6 s at tt (`signoff sim signoff/imaro.toml clocking_tb --corner
 tt`, every row figure as before). ngspice reports only wall time and reads a dollar sign as one of its own
 variables, so a python line at the end of the deck reads the ngspice process's user and system time from /proc,
