@@ -429,10 +429,11 @@ variables, so a python line at the end of the deck reads the ngspice process's u
 and clocking_post.py prints it as cpu_s. The rows read clocking_post.py's window of 12 to 44 ns, while the deck runs
 to 66 ns for its printed gating checks (en_demux low from 41.3 to 56.3 ns, clk_buf A's enable low from 42.5 to 50 ns,
 and the narrowest clock pulses up to 64 ns), which no row reads. They are the only check that the gated clocks make
-no runt, so the span was kept. Copies of the tt deck at a 15 ps and a 20 ps step, which is also the largest time
-step, moved the demux margins by up to 3.3 ps (capture setup) and 4.6 ps (capture hold) against the 1 ps held here,
-so the step stays at 10 ps. The copies took 153 and 191 CPU s against 233 s at 10 ps, run side by side on the
-loaded machine.
+no runt, so the span was kept. A copy of the tt deck cut to 44 ns took 172 CPU s against 215 s for the whole deck
+run beside it. Copies of the tt deck at a 15 ps and a 20 ps step, which is also the largest time step, moved the
+demux margins by up to 3.3 ps (capture setup) and 4.6 ps (capture hold) against the 1 ps held here, so the step
+stays at 10 ps. The 20 ps copy took 191 CPU s against 233 s for the 10 ps deck run beside it, and the 15 ps copy
+153 s in a later run on a less loaded machine.
 
 The slicer bench's nominal runs measure the trim and h1 ranges, and they also ran the trim and the trimmed offset
 search, which only the mismatch samples' rows read (`signoff sim signoff/imaro.toml slicer --samples 2` judged the
