@@ -934,6 +934,7 @@ def main(argv=None):
         "predicted_dfe_mv": lane_model.at_lock["cancelled"] * 1e3,
         "sampling_offset_ps": lane_model.sampling * 1e12,
         **{name: lane_model.figures[name] for name in LOCK_FIGURES},
+        "model_eye_height_mv": lane_model.figures["eye_height_mv"],
         "clock_buffer_ps": lane_model.clock.delay * 1e12,
         "aperture_data_ps": lane_model.clock.aperture_data * 1e12,
         "aperture_error_ps": lane_model.clock.aperture_error * 1e12,

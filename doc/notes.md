@@ -222,6 +222,49 @@ clock moved it was not examined.
 The run compares 254 bits and proves no low error rate. Only tt was run, and the ss and ff corners at 2.5 Gb/s are
 not part of any row.
 
+### Sampling phase where a bang-bang CDR locks
+
+The lane sampled 237.5 ps ahead of the pulse peak, at the phase where the PRBS7 eye without the DFE is closed,
+because the front end leaves almost no h1 at the peak (No h1 left at the pulse peak). There the budgeted model eye
+was about 24 mV at tt against 204 mV at its best phase, and no clock recovery would sample there. The lane and model
+benches now take the phase where an Alexander detector's early and late votes balance. The victim PRBS7 and both
+PRBS9 aggressors are superposed from the pulse responses over the compared bits, launched as the lane run launches
+them for each candidate phase, and the edge is sampled half a UI after the data. Candidates run 1 ps apart over a
+UI around the peak, and the balance is interpolated between the last early and the first late phase.
+
+| Figure (`signoff sim signoff/imaro.toml lane --corner CORNER`, dfe_phase extracted, other blocks schematic) | tt | ss | ff |
+|---|---|---|---|
+| lock point against the pulse peak / the model's eye centre (ps) | -23.5 / +14.0 | -16.0 / -3.5 | -21.0 / -8.5 |
+| early / late votes at the lock point, model / transistor slicer bus | 64 / 64, 64 / 64 | 64 / 64, 62 / 65 | 64 / 64, 58 / 69 |
+| h0 / h1 / h2 / h3 at the lock point, pulse deck (mV) | 241.5 / 4.0 / 6.6 / 14.7 | 282.9 / -1.9 / -3.5 / 13.3 | 198.8 / 14.4 / 13.5 / 15.2 |
+| budgeted model eye at the lock point / at the eye centre (mV) | 203.2 / 204.3 | 278.3 / 278.3 | 118.1 / 118.5 |
+| PRBS7 eye without / with h1 removed at the lock point, model on the pattern (mV) | 380.1 / 376.4 | 470.7 / 470.7 | 258.0 / 272.5 |
+| transistor eye without / with h1 removed at the lock point (mVppd) | 359.5 / 363.9 | 443.0 / 443.0 | 242.8 / 262.7 |
+| model eye on the run's own sequences, error against the transistors | 365.0 mV, 0.29% | 442.1 mV, 0.20% | 263.0 mV, 0.14% |
+| trained h1 / dlev codes | 0 / 105 | 0 / 130 | 4 / 84 |
+| bit errors / bits compared | 0 / 254 | 0 / 254 | 0 / 254 |
+| energy per bit (pJ) | 11.70 | 9.95 | 13.90 |
+
+The budgeted eye at the centre at tt comes from the model bench run of the same tree, and at ff from the last whole
+run before the change. At the lock point the front end has taken nearly all of the ISI at tt and ss, so the h1 code
+rests at zero and both slicers of a phase decide alike in those lane runs. At ff h1 is 14.4 mV and the code 4. The loop-unrolled path and its retiming latch are exercised by the decision
+bench, whose R1 pattern and hold case set h1 to 80 and 140 mV. The transistor bus, sampled half a UI after every
+compared decision, gives the same balance of votes as the model.
+
+### Adaptation checks at the lock point
+
+The first lane run at the lock point (tt) stopped in its training. The h1 code settled at 0 while the lane's h1 was
+3.98 mV, 1.7 DAC steps away, and the bring-up case required h1 within one step of the lane's h1. At ss dlev settled
+4.84 mV above h0 against two steps (4.4 mV). Sign-sign LMS with pattern filtering settles at the medians of the
+slicer input on the (1, 1) and (0, 1) patterns, and h1 is half their difference. Far from the peak, where h1 was
+108 mV, the medians gave h1 and h0 within a fraction of a millivolt. At the lock point h2 to h6 are 6 to 15 mV at tt,
+as large as h1, and split each pattern's inputs into clusters with a gap at the median, across which the share of
+error signs changes little, so the codes dither over the gap. The bring-up case now judges h1 and dlev against the
+spans where both error slicers' inputs lie between their 45% and 55% points on the word-level lane, with its noise
+and aggressors, one DAC step and two steps either side as before. At tt the h1 span is 0 to 6.6 mV and the dlev
+span 238.7 to 245.4 mV. On the parameter set of the earlier sampling phase (verif/params_tt.json) the h1 span is
+105.2 to 111.8 mV around the lane's 108.5 mV. The balanced spans are printed with the codes.
+
 ## Model
 
 The model bench (`signoff sim signoff/imaro.toml model --corner CORNER`, which runs benches/lane.py --model) runs four
