@@ -25,7 +25,7 @@ covers the case. A case whose part is not built yet is on signoff/pending.
      - A latch after each mux, transparent while its own clock is low, holds d. The d of one phase steers the
        other phase's mux and feeds the demux. The mux output settles within 850 ps of its clock edge.
      - decision bench, rows r1_pattern_errors at every corner and hold_case_errors at ff, -40 C (inputs up
-       to 400 mV); lane bench at every corner, sampling where the eye is closed without the DFE
+       to 400 mV); lane bench at every corner, sampling at the CDR lock point
      - met on the schematic: no decision lost in 18 at tt, ss (-40 C and 105 C) and ff, none in 18 in the
        hold case, and the mux output settled within 610 ps (decision bench runs)
    * - R2
@@ -401,7 +401,8 @@ rx_logic at its slow and fast corners with a 5% derate.
      - Keep the present phase as the DFE stress case. Once the specification stands, let the CTLE
        under-equalise and sample at the eye centre as a CDR would.
      - lane bench prints the eye at the sampling phase beside the best one
-     - planned after the specification stands
+     - fixed with K2: the lane samples where a bang-bang CDR's votes balance, 16 to 23.5 ps ahead of the pulse
+       peak, and the front end keeps its peaking (lane bench runs at tt, ss and ff)
    * - D8
      - A 50 ns idle window taken from an operating point, or right after idle entry, reads 1 to 2 mW because
        enables start set and the DAC enables fall only about 20 ns after the last slicer clock, and a wake deck
@@ -411,3 +412,112 @@ rx_logic at its slow and fast corners with a 5% derate.
        100 ns after the last slicer clock; the wake deck runs the front end and clocked slicers.
      - idle bench rows idle_power, wake_settle and wake_within_sequencer_wait
      - fixed: the rows are met at tt, ss and ff on the extracted dfe_phase (design notes, Idle and wake)
+
+Review of the built specification and of clock recovery
+-------------------------------------------------------
+
+The lane as built was reviewed by reading the netlists changed since the last review, the idle bench and the
+benches' own figures, with a DC sweep of the rp and rn buffers at five corners and lane runs in copies of the
+project with the sampling phase moved to the eye centre and 75 ps either side. The clock-recovery section of the
+plan was then reviewed by reading and hand calculation. K1 and K3 to K5 concern blocks of clock recovery that are
+not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - E1
+     - The retiming latch in dfe_phase closes almost on its own data at ss. d reaches its 10% band 968 and 918 ps
+       after the sampling edge at 105 C and -40 C, 32 and 82 ps before the latch closes, and the latch node
+       settles later than d. No row read this margin.
+     - serious
+     - Win back time on the q to m to latch path, and hold the latch's own setup (its storage node settled
+       before the closing edge) to at least 100 ps at ss at both temperature ends.
+     - decision bench row retiming_latch_setup (ss, -40 C and 105 C, extracted), figure
+       retiming_input_setup_ps on m beside it
+     - E1_STATUS
+   * - E2
+     - The error path's capture hold was not measured. err_slicer's retiming latch and driver copy the schematic
+       dfe_phase, which gave 48.5 ps of hold at ff, -40 C, and e drives no select gates, so it moves sooner than
+       d.
+     - serious
+     - Both err_slicer instances and their demuxes in the decision bench, e judged at its capture against
+       dlev + h1 and dlev - h1. e is driven through two minimum inverters, as the demux align latch's input.
+     - decision bench rows error_capture_errors (every corner), error_capture_setup (ss, both temperature
+       ends) and error_capture_hold (ff, -40 C)
+     - E2_STATUS
+   * - E3
+     - latch_double_low_cycles counted rp and rn against half supply, but the rp and rn buffers switch at 0.96
+       to 1.10 V, so a winning side that dips into that band turns both buffers on unseen.
+     - moderate
+     - Count the cycles in which rpb and rnb are both above half supply, and print the least level of the
+       winning side.
+     - delay bench row latch_double_low_cycles and figure winning_side_least_v, every corner
+     - E3_STATUS
+   * - E4
+     - In idle the DAC enables were held by leakage. en was recharged only while ck was high and bled by a
+       device whose gate is ib_dac, which floats in power-down, and at ss, 105 C every enable sat high. The
+       power window ended 148 ns after the last slicer edge, and ff ran only at -40 C.
+     - moderate
+     - Every DAC enable is pulled low by a device that pd drives. idle_power is read in the settled idle, and
+       a row of the project's own reads it at ff, 105 C against the same 1.0 mW.
+     - idle bench rows idle_power (every corner) and idle_power_hot (ff, 105 C)
+     - E4_STATUS
+   * - K1
+     - Edge samples captured at their own clock's falling edge change 250 ps after the data of their phase, so
+       no ck500 position serves the four streams with 50 ps of setup and hold, and at ss the edge word is out
+       of order.
+     - serious
+     - Capture edge A on the falling edge of ckd and edge B on that of ckdb, the data clocks of their phases.
+     - clocking bench with the edge demuxes, every corner
+     - planned with the edge demuxes
+   * - K2
+     - A bang-bang CDR locks where early and late votes balance, about 25 ps ahead of the pulse peak, where h1
+       is near zero. The h1 code then rests at 0 and the end-of-range rule raised adapt_fail, so bring-up would
+       stop at every corner.
+     - critical
+     - The lane and model benches sample at the vote balance on the superposed lane. An h1 code resting at
+       zero is legal, and adapt_fail keeps to codes that the error signs push past an end. The bring-up case
+       judges h1 and dlev against the spans where the error signs balance. A front end that leaves more of h1
+       to the DFE is a study with recorded attempts.
+     - lane and model benches print the lock point against the peak and the eye centre, the votes there on
+       the model and on the transistor bus, and h0 to h3; logic bench cases adapt_h1_zero and
+       adapt_h1_negative; design notes, Front end and DFE at the lock point
+     - K2_STATUS
+   * - K3
+     - A code change of many codes in one word clock shortens one recovered clock period by 7.8 ps a code, and
+       a jump at a random instant can leave a runt on ckd.
+     - serious
+     - Every pi_code change moves at most one code a word clock, the interpolator makes no pulse under 450 ps,
+       and the SDC carries one step as clock uncertainty.
+     - pi bench, logic bench case of a manual code write, flow slack rows
+     - planned with the interpolators and rx_cdr
+   * - K4
+     - From votes to a new code takes 3 word clocks at best, so a bang-bang loop dithers over 7 codes at kp = 1,
+       and after a long idle the phase can be 32 codes off.
+     - moderate
+     - A phase accumulator with fractional kp (1/2), and the CDR running from the moment the slicers are
+       clocked on wake.
+     - logic bench cases of dither at lock and of wake with the host moved by half a UI
+     - planned with rx_cdr
+   * - K5
+     - In idle the data interpolator runs at full rate, so with 1.0 mW allowed it alone would take idle to
+       1.31 mW at tt.
+     - moderate
+     - The data interpolator under 0.4 mW typical and 0.55 mW at any corner, counted in the idle budget.
+     - idle_power at every corner with the interpolator, pi bench power
+     - planned with the interpolators
+   * - K6
+     - The whole run took 257 CPU minutes and 43.7 minutes on eight cores, over the 30-minute aim and over what
+       a two-core machine's 120-minute limit holds.
+     - serious
+     - The idle bench back under 300 CPU seconds a corner, benches that simulated more than their rows need
+       cut, and each bench's CPU printed.
+     - CPU seconds of every bench in the whole run
+     - K6_STATUS
