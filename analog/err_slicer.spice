@@ -1,5 +1,5 @@
 .subckt err_slicer inp inn ck h1_6 h1_5 h1_4 h1_3 h1_2 h1_1 h1_0 hsign dlev_7 dlev_6 dlev_5 dlev_4
-+ dlev_3 dlev_2 dlev_1 dlev_0 off_6 off_5 off_4 off_3 off_2 off_1 off_0 e ib_dac vdd vss
++ dlev_3 dlev_2 dlev_1 dlev_0 off_6 off_5 off_4 off_3 off_2 off_1 off_0 e pd ib_dac vdd vss
 
 * strongarm with sr latch, q = 1 when inp - inn exceeds refp - refn
 * The reference pair equals the input pair and has an equal current-source tail, so the threshold is
@@ -142,11 +142,14 @@ xb6 up bb6 u6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 mult=64 ad=0.1218 a
 .ends
 
 
-* dac enable, held high while ck toggles
+* dac enable, held high while ck toggles and low in power down
 * en is recharged on every high phase of ck and bled by a long device, so the dac currents stop about
-* 100 ns after ck stops low.
-xenp en ckb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharges en in one cycle
+* 100 ns after ck stops low. In power down ib_dac floats and the bleed is off, so pd cuts the recharge and
+* holds en low itself.
+xens en pd ken vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.58 $ cuts the recharge in power down, as wide as xenp
+xenp ken ckb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.58 ps=4.58 $ recharges en in one cycle
 xenl en ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bleeds under 1 ua
+xenz en pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds en low in power down
 xen1p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ buffer, fanout four
 xen1n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ buffer, fanout four
 xen2p dacen enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=6.32 $ 80 ff of enable gates in 100 ps

@@ -21,15 +21,15 @@ xdiv ck0 ck500 ck250 clk_word en_demux vdd vss clk_div
 * slicers on the bus
 xdfea vsp vsn cka h1_6 h1_5 h1_4 h1_3 h1_2 h1_1 h1_0 offp_a_6 offp_a_5 offp_a_4 offp_a_3 offp_a_2
 + offp_a_1 offp_a_0 offn_a_6 offn_a_5 offn_a_4 offn_a_3 offn_a_2 offn_a_1 offn_a_0 db force pick da
-+ ib_dac vdd vss dfe_phase
++ pd ib_dac vdd vss dfe_phase
 xdfeb vsp vsn ckb h1_6 h1_5 h1_4 h1_3 h1_2 h1_1 h1_0 offp_b_6 offp_b_5 offp_b_4 offp_b_3 offp_b_2
 + offp_b_1 offp_b_0 offn_b_6 offn_b_5 offn_b_4 offn_b_3 offn_b_2 offn_b_1 offn_b_0 da force pick db
-+ ib_dac vdd vss dfe_phase
++ pd ib_dac vdd vss dfe_phase
 xerra vsp vsn cka h1_6 h1_5 h1_4 h1_3 h1_2 h1_1 h1_0 vdd dlev_7 dlev_6 dlev_5 dlev_4 dlev_3 dlev_2
-+ dlev_1 dlev_0 off_ea_6 off_ea_5 off_ea_4 off_ea_3 off_ea_2 off_ea_1 off_ea_0 ea ib_dac vdd vss
++ dlev_1 dlev_0 off_ea_6 off_ea_5 off_ea_4 off_ea_3 off_ea_2 off_ea_1 off_ea_0 ea pd ib_dac vdd vss
 + err_slicer
 xerrb vsp vsn ckb h1_6 h1_5 h1_4 h1_3 h1_2 h1_1 h1_0 vss dlev_7 dlev_6 dlev_5 dlev_4 dlev_3 dlev_2
-+ dlev_1 dlev_0 off_eb_6 off_eb_5 off_eb_4 off_eb_3 off_eb_2 off_eb_1 off_eb_0 eb ib_dac vdd vss
++ dlev_1 dlev_0 off_eb_6 off_eb_5 off_eb_4 off_eb_3 off_eb_2 off_eb_1 off_eb_0 eb pd ib_dac vdd vss
 + err_slicer
 
 * demultiplexers

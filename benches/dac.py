@@ -367,9 +367,9 @@ def cell_ports(tracker, partner):
     if tracker.cell == "dfe_phase":
         return (f"{tracker.instance} inp_{p} inn_{p} ck{tracker.phase}{tracker.group} {bus(p + '_h1', 7)} "
                 f"{bus(p + '_offp', 7)} {bus(p + '_offn', 7)} {partner} {p}_force {p}_pick {tracker.output} "
-                "ib_dac vdds vss dfe_phase")
+                "pd ib_dac vdds vss dfe_phase")
     return (f"{tracker.instance} inp_{p} inn_{p} ck{tracker.phase}{tracker.group} {bus(p + '_h1', 7)} {p}_hsign "
-            f"{bus(p + '_dlev', 8)} {bus(p + '_off', 7)} {tracker.output} ib_dac vdds vss err_slicer")
+            f"{bus(p + '_dlev', 8)} {bus(p + '_off', 7)} {tracker.output} pd ib_dac vdds vss err_slicer")
 
 
 def tracker_lines(corner, plan, partner):

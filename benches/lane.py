@@ -397,10 +397,10 @@ def dac_curves(corner):
                   f"rctle_{slicer} ib_ctle_{slicer} vss 10k", f"rgain_{slicer} ib_gain_{slicer} vss 10k"]
     lines += ["xbufa ck0 cka en_clk vdd vss clk_buf", "xbufn ck0 ckn en_clk vdd vss clk_buf",
               f"xp p_inp p_inn cka {bus('p_h1', 7)} {bus('p_offp', 7)} {bus('p_offn', 7)} vss force pick_p dp "
-              "ib_dac_p vdd vss dfe_phase",
+              "pd ib_dac_p vdd vss dfe_phase",
               f"xn n_inp n_inn ckn {bus('n_h1', 7)} {bus('n_offp', 7)} {bus('n_offn', 7)} vss force pick_n dn "
-              "ib_dac_n vdd vss dfe_phase",
-              f"xe e_inp e_inn cka {bus('e_h1', 7)} vdd {bus('e_dlev', 8)} {bus('e_off', 7)} de ib_dac_e vdd vss "
+              "pd ib_dac_n vdd vss dfe_phase",
+              f"xe e_inp e_inn cka {bus('e_h1', 7)} vdd {bus('e_dlev', 8)} {bus('e_off', 7)} de pd ib_dac_e vdd vss "
               "err_slicer", ""]
     probes = ["v(p_inp)", "v(p_inn)", "v(n_inp)", "v(n_inn)", "v(e_inp)", "v(e_inn)",
               "v(cka)", "v(ckn)", "v(dp)", "v(dn)", "v(de)"]
@@ -573,8 +573,8 @@ def clock_supply(corner, buffer_estimate):
     lines += ["xbias iref pd ib_ctle ib_gain ib_dac ib_tail vdd vss rx_bias",
               "rctle_load ib_ctle vss 10k", "rgain_load ib_gain vss 10k",
               "xbuf ck0 cka en_clk vddck vss clk_buf",
-              f"xphase d_inp d_inn cka {' '.join(['vss'] * 21)} vss force pick d ib_dac vdd vss dfe_phase",
-              f"xerr e_inp e_inn cka {' '.join(['vss'] * 7)} vdd {' '.join(['vss'] * 15)} e ib_dac vdd vss "
+              f"xphase d_inp d_inn cka {' '.join(['vss'] * 21)} vss force pick d pd ib_dac vdd vss dfe_phase",
+              f"xerr e_inp e_inn cka {' '.join(['vss'] * 7)} vdd {' '.join(['vss'] * 15)} e pd ib_dac vdd vss "
               "err_slicer",
               "xdmd d cka slow slow qd3 qd2 qd1 qd0 en_demux vdd vss demux_1to4",
               "xdme e cka slow slow qe3 qe2 qe1 qe0 en_demux vdd vss demux_1to4",

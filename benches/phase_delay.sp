@@ -47,7 +47,7 @@ rsel code sel 1k
 
 * d drives the other phase's select and a demux
 xdut inp inn ck code code code code code code code code code code code code code code code code code code
-+ code code code sel force pick d ib_dac vdd vss dfe_phase
++ code code code sel force pick d pd ib_dac vdd vss dfe_phase
 cd d vss 20f
 
 .options klu

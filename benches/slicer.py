@@ -433,7 +433,7 @@ def deck(corner):
               f"rc_pick cs_pick pick {CODE_OHMS}", ""]
 
     ports = " ".join(f"{name}_{bit}" for name, (width, _) in BUSES.items() for bit in range(width - 1, -1, -1))
-    lines += ["* slicer pair under test", f"xdut inp inn ck {ports} sel force pick d ib_dac vdd vss dfe_phase",
+    lines += ["* slicer pair under test", f"xdut inp inn ck {ports} sel force pick d pd ib_dac vdd vss dfe_phase",
               f"cw_d d vss {OUTPUT_LOAD:.6g}", ""]
 
     # clk_buf's enable flop holds either state at the operating point, and in 7 of 30 tt samples it came up

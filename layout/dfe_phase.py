@@ -32,7 +32,7 @@ GATE_W = {"force": (0.84, 0.84),  # xf1* xf2*
           "feedback": (0.42, 0.42),  # xtfn xtfp
           "buffer": (0.5, 1.0),  # xen1*
           "driver": (2.0, 2.0)}  # xen2n, and each of the two fingers of xen2p
-RECHARGE_W, BLEED_W, BLEED_L = 2.0, 0.42, 4.0  # xenp, xenl
+RECHARGE_W, BLEED_W, BLEED_L = 2.0, 0.42, 4.0  # xenp xens, xenl xenz
 UNIT_W, UNIT_L, SWITCH_L = 0.42, 1.0, 0.15  # dac units, their enable and steering switches
 DAC_BITS, ROW_UNITS = 7, 16
 FIXED_UNITS = {"p": 126, "n": 128}  # xmup xmep xmsp, xmun xmen xmsn
@@ -900,7 +900,7 @@ def mux_logic(d, y_n):
 
 MUX_ROWS = LATCH_ROWS
 # the control row stands right of the centre, so that the select gates sit over the mux
-CONTROL_SHIFT = 3.3
+CONTROL_SHIFT = 3.675
 # heads take rows 0 to 6 only, so the eighth row is left free of them
 CONTROL_ROWS = 7
 CONTROL_CELLS = [
@@ -915,7 +915,8 @@ CONTROL_CELLS = [
     inverter_cell("lb", "lf", *GATE_W["keeper"]),
     ([("la", 0.6), ("ck:low", 0.15), ("lf", 0.6)], [("la", 0.6), ("ckb", 0.15), ("lf", 0.6)], *GATE_W["feedback"]),
     ([("d", 0.6), ("la", 0.15), "vss"], [("d", 0.6), ("la", 0.15), "vdd", ("la", 0.15), ("d", 0.6)], *GATE_W["output"]),
-    ([("en", 0.6), ("ib_dac", BLEED_L), "vss"], [("en", 0.6), ("ckb", 0.15), "vdd"], BLEED_W, RECHARGE_W),
+    ([("en", 0.6), ("pd", 0.15), "vss", ("ib_dac", BLEED_L), ("en", 0.6)],
+     [("en", 0.6), ("pd", 0.15), None, ("ckb", 0.15), "vdd"], BLEED_W, RECHARGE_W),
     inverter_cell("en", "enb", *GATE_W["buffer"]),
     ([("dacen", 0.6), ("enb", 0.15), "vss"], [("dacen", 0.6), ("enb", 0.15), "vdd", ("enb", 0.15), ("dacen", 0.6)],
      *GATE_W["driver"]),
@@ -1081,7 +1082,7 @@ def build(layout):
     shared["ck:low"] = mux["stubs"]["ck"] - mux_width / 2
     shared.update({"ib_dac": 6.85, "dacen": 9.0})
     stubs = {net: round(x - control_x, 3) for net, x in shared.items()}
-    stubs.update({"force": 0.1, "pick": 3.025, "sel": 4.335, "ck:high": 13.25, "d": ("end", -6.0)})
+    stubs.update({"force": 0.1, "pick": 3.025, "sel": 4.335, "ck:high": 13.25, "d": ("end", -6.0), "pd": ("end", -7.39)})
     control_cell = Drawing(layout, "control")
     control = control_logic(control_cell, stubs)
     control_cell.merge_implants()
@@ -1246,7 +1247,7 @@ def build(layout):
     def at_mux(net):
         return round(mux["stubs"][net] - mux_width / 2, 3), mux["row_y"][net]
 
-    for net in ("force", "pick", "sel", "d"):
+    for net in ("force", "pick", "sel", "d", "pd"):
         x, y = at_control(net)
         via2(top, x, y)
         top.path("met3", [(x, y), (x, control_y + 2.2)], 0.3)

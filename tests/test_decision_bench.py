@@ -74,8 +74,8 @@ def test_code_bits_change_half_a_ui_before_their_first_bit():
 
 def test_lane_lines_take_both_phases_as_the_lane_wires_them():
     lines = {line.split()[0]: line.split() for line in decision.lane_lines()}
-    assert lines["xdfea"][-8:-4] == ["db", "force", "pick", "da"]
-    assert lines["xdfeb"][-8:-4] == ["da", "force", "pick", "db"]
+    assert lines["xdfea"][-9:-4] == ["db", "force", "pick", "da", "pd"]
+    assert lines["xdfeb"][-9:-4] == ["da", "force", "pick", "db", "pd"]
     assert lines["xdmda"][1:3] == ["da", "cka"]
 
 

@@ -26,8 +26,8 @@ which the cell ran in the whole run of the test command.
 | rx_gain | inp inn outp outn ib_gain pd vdd vss | Cherry-Hooper gain stage with its common-mode loop, drives the slicer bus (Front end) | schematic |
 | rx_bias | iref pd ib_ctle ib_gain ib_dac ib_tail vdd vss | reference mirrors and the DAC unit current (Slicers and bias) | schematic |
 | clk_buf | ckin ckout en vdd vss | gated clock buffer of one phase (Clocking) | schematic |
-| dfe_phase | inp inn ck h1[6:0] offp[6:0] offn[6:0] sel force pick d ib_dac vdd vss | slicers at +h1 and -h1 with their DACs, SR latches, select mux and retiming latch of one phase (Slicers and bias) | extracted layout |
-| err_slicer | inp inn ck h1[6:0] hsign dlev[7:0] off[6:0] e ib_dac vdd vss | error slicer of one phase with its dlev, h1 and offset DACs (Slicers and bias) | schematic |
+| dfe_phase | inp inn ck h1[6:0] offp[6:0] offn[6:0] sel force pick d pd ib_dac vdd vss | slicers at +h1 and -h1 with their DACs, SR latches, select mux and retiming latch of one phase (Slicers and bias) | extracted layout |
+| err_slicer | inp inn ck h1[6:0] hsign dlev[7:0] off[6:0] e pd ib_dac vdd vss | error slicer of one phase with its dlev, h1 and offset DACs (Slicers and bias) | schematic |
 | demux_1to4 | d ck ck500 ck250 q[3:0] en vdd vss | 1:4 demultiplexer of one decision stream (Clocking) | schematic |
 | clk_div | ck0 ck500 ck250 clk_word en_demux vdd vss | dividers by 2, 4 and 8 with their own ck0 buffer (Clocking) | schematic |
 | rx_lane | listed under Ports of rx_lane | the lane top: two clk_buf, clk_div, the front end, two dfe_phase, two err_slicer and four demux_1to4 | as its cells |
@@ -283,7 +283,8 @@ the currents on the two lines never changes, so their common mode stays near 0.6
 slicer bus. A bank of fixed units centres code zero. A step is two unit currents through one resistor. dfe_phase
 has an h1 DAC and an offset DAC a slicer (offp and offn in two's complement, bit 6 steered the other way).
 err_slicer sums an 8-bit dlev DAC, an h1 DAC whose bits hsign inverts through pass-gate muxes, and its offset
-DAC. The DACs and the tail bias stop about 100 ns after the clock stops.
+DAC. The DACs and the tail bias stop about 100 ns after the clock stops, and within a nanosecond of pd rising,
+which holds their enables low through an idle of any length.
 
 rx_bias holds a quarter of vdd across twelve units of the slicers' resistor with a small loop (PMOS input pair,
 1 pF), and copies that current eight times into the ib_dac diode of 256 unit cells, about 0.57 uA a unit at tt.

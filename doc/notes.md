@@ -1234,6 +1234,28 @@ trim (sigma 23.1), against 8.1 mV after trim before xeqr. Samples 14, 16 and 23 
 where one sample stopped before xeqr. The equaliser's drain and riser load rp and rn, so the regeneration at ss is
 slower and the window of slow decisions wider. The whole run's lane, decision and capture rows stayed met at ss.
 
+### DAC enables held by leakage in idle
+
+The DAC enable of dfe_phase and of err_slicer is a dynamic node, recharged while ck is high and bled by a long
+NMOS whose gate is ib_dac. In power down rx_bias opens the ib_dac diode, so ib_dac floats, and at ss, 105 C the
+bleed lost its drive while the recharge PMOS leaked en back up. In the settled idle (an operating point of rx_bias,
+clk_buf, the merged extraction of dfe_phase and the err_slicer schematic, pd high, en_clk and ck0 low, a deck
+outside the project) ib_dac sat at 0.16 V and both enables at 1.700 V, every DAC unit and the slicer tail bias
+enabled. Both cells now take pd:
+
+| Device | Value | Purpose |
+|---|---|---|
+| xens | pmos, w 2, gate on pd, between en and the recharge PMOS | Cuts the recharge in power down, so a clock still running there cannot lift en |
+| xenz | nmos, w 0.42, gate on pd, en to vss | Holds en low in power down |
+
+pd is a new port of dfe_phase and err_slicer, ahead of ib_dac, and rx_lane and the bench decks that place the
+cells directly pass it on. In the drawing the two devices share one poly across the enable cell of the control
+row, which grew by 0.75 um to the right (CONTROL_SHIFT is 3.675 so that the rest of the row keeps its place), and
+pd leaves the row on metal 3 beside d. In the same deck en now reads 0.7 uV in the settled idle, and in a
+transient (the clock running until pd and en_clk move together at 20.3 ns) en falls below 10% of vdd 0.20 ns
+after the pd source moves on the extraction and 0.12 ns on the err_slicer schematic. The dac enables therefore no longer wait for
+the clock to stop, so the DAC currents stop before the last slicer edge.
+
 ## Clocking
 
 ### Decision delay and the SR latch inputs
