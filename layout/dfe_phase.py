@@ -28,7 +28,7 @@ GATE_W = {"force": (0.84, 0.84),  # xf1* xf2*
           "clock": (2.0, 2.0),  # xckn, and each of the two fingers of xckp
           "output": (2.0, 2.0),  # xdn, and each of the two fingers of xdp
           "keeper": (0.42, 0.42),  # xl2*
-          "clocked": (1.0, 2.0),  # xtin xtdn, xtip xtdp
+          "clocked": (1.0, 2.0),  # xtin xtdn xtin2 xtdn2, xtip xtdp xtip2 xtdp2
           "feedback": (0.42, 0.42),  # xtfn xtfp
           "buffer": (0.5, 1.0),  # xen1*
           "driver": (2.0, 2.0)}  # xen2n, and each of the two fingers of xen2p
@@ -888,8 +888,8 @@ def mux_logic(d, y_n):
     """
     n, p = GATE_W["clocked"]
     cells = [([("qp", 0.6), ("s:low", 0.15), ("m", 0.6)], [("qp", 0.6), ("sb", 0.15), ("m", 0.6)], *GATE_W["mux"]),
-             ([("la", 0.6), ("ckb", 0.15), None, ("m", 0.15), "vss"], [("la", 0.6), ("ck", 0.15), None, ("m", 0.15), "vdd"],
-              n, p),
+             ([("la", 0.6), ("ckb", 0.15), None, ("m", 0.15), ("vss", 0.45), ("m", 0.15), None, ("ckb", 0.15), ("la", 0.6)],
+              [("la", 0.6), ("ck", 0.15), None, ("m", 0.15), ("vdd", 0.45), ("m", 0.15), None, ("ck", 0.15), ("la", 0.6)], n, p),
              ([("m", 0.6), ("sb:low", 0.15), ("qn", 0.6)], [("m", 0.6), ("s", 0.15), ("qn", 0.6)], *GATE_W["mux"])]
     stubs = {"qp": -0.9, "qn": ("end", 0.9), "s": 0.3, "ckb": 1.7, "ck": 2.6, "la": 3.5, "sb": 4.3}
     fixed = {"sb:low": 0, "ckb": 0, "s:low": 1, "ck": 2, "s": 3, "sb": 4, "m": 5}

@@ -1256,6 +1256,40 @@ transient (the clock running until pd and en_clk move together at 20.3 ns) en fa
 after the pd source moves on the extraction and 0.12 ns on the err_slicer schematic. The dac enables therefore no longer wait for
 the clock to stop, so the DAC currents stop before the last slicer edge.
 
+### Retiming latch closing on its own data at ss
+
+At ss the retiming latch's output settled only just before the latch closed on the next rising edge of its clock,
+1,000 ps after the sampling edge. The time is not lost ahead of m. m came within 10% of vdd of its rail 645 and
+648 ps after the sampling edge at -40 C and 105 C, 353 ps before the latch closes, but ck falls 514 ps after the
+edge, ckb rises 50 ps later, and la then took 100 to 190 ps to cross half supply and up to 200 ps more to come
+within its band, so that d did so 935 and 983 ps after the edge. la carries 7.6 fF of wiring, from the clocked
+input inverter in the mux row to the storage, feedback and d driver gates in the control row, and the d driver's
+6 um of gate, against a stack of two 1 um NMOS and two 2 um PMOS.
+
+The figures are read from the decision bench's waveforms (`signoff sim signoff/imaro.toml decision --corner ss`,
+merged extraction), over every rising edge of both phase clocks after the first 5 ns (39 closings a phase): for m
+and d, the time from the sampling edge to the last entry into the band within 10% of vdd of the rail held at the
+closing edge, and the setup left before that edge. la was read from a copy of the bench's deck that also saves it.
+
+| Attempt | m settled / setup, -40 C | m settled / setup, 105 C | d settled / setup, -40 C | d settled / setup, 105 C | phase_delay, -40 C / 105 C |
+|---|---|---|---|---|---|
+| before | 645.0 / 354.5 | 647.5 / 352.6 | 935.0 / 64.5 | 982.5 / 18.0 | 451.59 / 489.25 |
+| 1: second stack in the clocked input inverter, drawn | 669.5 / 330.1 | 667.0 / 332.7 | 899.5 / 100.1 | 902.0 / 97.7 | 462.34 / 499.87 |
+
+All figures are in ps, from the merged extraction at ss. phase_delay comes from `signoff run
+signoff/dfe_phase.toml` (SIGNOFF PASS for each row of the table).
+
+Attempt 1 doubles the clocked input inverter as a second stack (xtin2, xtdn2, xtip2, xtdp2) mirrored about a
+shared supply contact in the mux row. The stack's middle contact is 0.45 um, because the heads of the two m gates
+0.44 um apart broke poly.2. The mux row grew by 1.19 um, the strongarms and arrays moved out with it and the block
+is 159.19 x 87.75 um. On the merged extraction with the widths doubled in the netlist alone, d settled 879.8 and
+867.0 ps after the edge (setup 119.9 and 132.7 ps) and la 774.9 and 782.3 ps. As drawn, the second stack's
+diffusion and wiring on la and m gave back about 30 ps of that. m carries twice the gate, so clock to m rose by
+11 ps in phase_delay and m settles about 20 ps later, while the decision bench's delay fell from 549.4 and 567.1
+to 535.9 and 547.4 ps because d, and with it the other phase's select, now moves earlier. At ff the decision bench
+lost no bit in the R1 pattern or the hold case, with a capture hold of 69.9 ps (-40 C) and 70.0 ps (105 C),
+against the row's 50 ps (`signoff sim signoff/imaro.toml decision --corner ff`).
+
 ## Clocking
 
 ### Decision delay and the SR latch inputs
