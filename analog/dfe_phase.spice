@@ -255,6 +255,6 @@ xl2p lf lb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 xl2n lf lb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
 xtfn la ck lf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ feedback gate, minimum
 xtfp la ckb lf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ feedback gate, minimum
-xdp d la vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=6.32 $ drives sel of the other phase and the demux in time for its setup
-xdn d la vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives sel of the other phase and the demux in time for its setup
+xdp d la vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=3 ad=1.16 as=0.87 pd=6.32 ps=5.74 $ about 40 fF of sel, demux and wiring, within its band 100 ps before the latch closes at ss
+xdn d la vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=5.16 $ about 40 fF of sel, demux and wiring, within its band 100 ps before the latch closes at ss
 .ends

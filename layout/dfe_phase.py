@@ -26,7 +26,7 @@ GATE_W = {"force": (0.84, 0.84),  # xf1* xf2*
           "mux": (1.0, 2.0),  # xm*
           "inverter": (0.42, 0.84),  # xfi* xl1*
           "clock": (2.0, 2.0),  # xckn, and each of the two fingers of xckp
-          "output": (2.0, 2.0),  # xdn, and each of the two fingers of xdp
+          "output": (1.5, 2.0),  # each of the two fingers of xdn, each of the three fingers of xdp
           "keeper": (0.42, 0.42),  # xl2*
           "clocked": (1.0, 2.0),  # xtin xtdn xtin2 xtdn2, xtip xtdp xtip2 xtdp2
           "feedback": (0.42, 0.42),  # xtfn xtfp
@@ -900,7 +900,7 @@ def mux_logic(d, y_n):
 
 MUX_ROWS = LATCH_ROWS
 # the control row stands right of the centre, so that the select gates sit over the mux
-CONTROL_SHIFT = 3.675
+CONTROL_SHIFT = 3.975
 # heads take rows 0 to 6 only, so the eighth row is left free of them
 CONTROL_ROWS = 7
 CONTROL_CELLS = [
@@ -914,7 +914,8 @@ CONTROL_CELLS = [
     inverter_cell("la", "lb", *GATE_W["inverter"]),
     inverter_cell("lb", "lf", *GATE_W["keeper"]),
     ([("la", 0.6), ("ck:low", 0.15), ("lf", 0.6)], [("la", 0.6), ("ckb", 0.15), ("lf", 0.6)], *GATE_W["feedback"]),
-    ([("d", 0.6), ("la", 0.15), "vss"], [("d", 0.6), ("la", 0.15), "vdd", ("la", 0.15), ("d", 0.6)], *GATE_W["output"]),
+    ([("d", 0.6), ("la", 0.15), ("vss", 0.45), ("la", 0.15), ("d", 0.6)],
+     [("d", 0.6), ("la", 0.15), ("vdd", 0.45), ("la", 0.15), ("d", 0.6), ("la", 0.15), "vdd"], *GATE_W["output"]),
     ([("en", 0.6), ("pd", 0.15), "vss", ("ib_dac", BLEED_L), ("en", 0.6)],
      [("en", 0.6), ("pd", 0.15), None, ("ckb", 0.15), "vdd"], BLEED_W, RECHARGE_W),
     inverter_cell("en", "enb", *GATE_W["buffer"]),

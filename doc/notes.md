@@ -1275,6 +1275,7 @@ closing edge, and the setup left before that edge. la was read from a copy of th
 |---|---|---|---|---|---|
 | before | 645.0 / 354.5 | 647.5 / 352.6 | 935.0 / 64.5 | 982.5 / 18.0 | 451.59 / 489.25 |
 | 1: second stack in the clocked input inverter, drawn | 669.5 / 330.1 | 667.0 / 332.7 | 899.5 / 100.1 | 902.0 / 97.7 | 462.34 / 499.87 |
+| 2: d driver of 3 / 6 um, drawn | 644.5 / 355.1 | 652.0 / 347.7 | 859.8 / 140.5 | 867.2 / 133.0 | 462.48 / 500.00 |
 
 All figures are in ps, from the merged extraction at ss. phase_delay comes from `signoff run
 signoff/dfe_phase.toml` (SIGNOFF PASS for each row of the table).
@@ -1289,6 +1290,22 @@ diffusion and wiring on la and m gave back about 30 ps of that. m carries twice 
 to 535.9 and 547.4 ps because d, and with it the other phase's select, now moves earlier. At ff the decision bench
 lost no bit in the R1 pattern or the hold case, with a capture hold of 69.9 ps (-40 C) and 70.0 ps (105 C),
 against the row's 50 ps (`signoff sim signoff/imaro.toml decision --corner ff`).
+
+After attempt 1 the latest entry of la into its band was 822 ps after the edge at 105 C (the deck copy) and
+that of d 902 ps, because d's driver of 2 / 4 um carries the other phase's select gates, the demux input, the 20 fF wire
+load of rx_lane and 4 fF of its own wiring. Attempt 2 makes xdn two fingers of 1.5 um and xdp three fingers of
+2 um. The middle contact of the cell is 0.45 um for the same poly.2 reason, and CONTROL_SHIFT follows the row's
+growth so that the select gates keep their places over the mux. In the netlist alone (A1's extraction with the
+driver widened) d settled 857.0 ps after the edge at 105 C. As drawn the decision bench's delay is 526.9 and
+542.8 ps, its clock to d 861.1 and 870.0 ps with the select moving, and at ff the bench lost no bit, with a
+capture hold of 74.8 ps (-40 C) and 73.7 ps (105 C). m now settles as early as before attempt 1, because the
+select that the other phase's d steers moves earlier. The least high q at ss, 105 C fell from 1.582 V before
+attempt 1 to 1.543 and then 1.538 V, just below 90% of vdd (1.539 V), because the wider clocked inverter adds
+gate to m, which the pass gates charge from q when the select moves. No row reads that level.
+
+The dac bench on attempt 1's merged extraction (`signoff sim signoff/imaro.toml dac --corner ss`, 787.5 CPU s) read
+0.54 and 0.53 steps of threshold memory for slicers P and N and 3.02 and 1.08 steps of linearity, as before the
+latch changes, so the wider latch adds no memory. Attempt 2 changed only the d driver in the control row.
 
 ## Clocking
 
