@@ -1248,13 +1248,13 @@ enabled. Both cells now take pd:
 | xens | pmos, w 2, gate on pd, between en and the recharge PMOS | Cuts the recharge in power down, so a clock still running there cannot lift en |
 | xenz | nmos, w 0.42, gate on pd, en to vss | Holds en low in power down |
 
-pd is a new port of dfe_phase and err_slicer, ahead of ib_dac, and rx_lane and the bench decks that place the
-cells directly pass it on. In the drawing the two devices share one poly across the enable cell of the control
-row, which grew by 0.75 um to the right (CONTROL_SHIFT is 3.675 so that the rest of the row keeps its place), and
-pd leaves the row on metal 3 beside d. In the same deck en now reads 0.7 uV in the settled idle, and in a
-transient (the clock running until pd and en_clk move together at 20.3 ns) en falls below 10% of vdd 0.20 ns
-after the pd source moves on the extraction and 0.12 ns on the err_slicer schematic. The dac enables therefore no longer wait for
-the clock to stop, so the DAC currents stop before the last slicer edge.
+pd is a new port of dfe_phase and err_slicer, ahead of ib_dac, and rx_lane and the bench decks that place the cells
+directly pass it on. In the drawing the two devices share one poly across the enable cell of the control row, which
+grew by 0.75 um to the right (CONTROL_SHIFT grows by half that, so the rest of the row keeps its place), and pd
+leaves the row on metal 3 beside d. In the same deck en now reads 0.7 uV in the settled idle, and in a transient
+(the clock running until pd and en_clk move together at 20.3 ns) en falls below 10% of vdd 0.20 ns after the pd
+source moves on the extraction and 0.12 ns on the err_slicer schematic. The DAC enables therefore no longer wait
+for the clock to stop, so the DAC currents stop before the last slicer edge.
 
 ### Retiming latch closing on its own data at ss
 
@@ -1276,6 +1276,7 @@ closing edge, and the setup left before that edge. la was read from a copy of th
 | before | 645.0 / 354.5 | 647.5 / 352.6 | 935.0 / 64.5 | 982.5 / 18.0 | 451.59 / 489.25 |
 | 1: second stack in the clocked input inverter, drawn | 669.5 / 330.1 | 667.0 / 332.7 | 899.5 / 100.1 | 902.0 / 97.7 | 462.34 / 499.87 |
 | 2: d driver of 3 / 6 um, drawn | 644.5 / 355.1 | 652.0 / 347.7 | 859.8 / 140.5 | 867.2 / 133.0 | 462.48 / 500.00 |
+| 3: third finger of xqn2, drawn, not kept | 644.5 / 355.2 | 656.9 / 342.7 | 854.5 / 145.2 | 861.9 / 137.7 | 466.97 / 480.32 |
 
 All figures are in ps, from the merged extraction at ss. phase_delay comes from `signoff run
 signoff/dfe_phase.toml` (SIGNOFF PASS for each row of the table).
@@ -1291,21 +1292,37 @@ to 535.9 and 547.4 ps because d, and with it the other phase's select, now moves
 lost no bit in the R1 pattern or the hold case, with a capture hold of 69.9 ps (-40 C) and 70.0 ps (105 C),
 against the row's 50 ps (`signoff sim signoff/imaro.toml decision --corner ff`).
 
-After attempt 1 the latest entry of la into its band was 822 ps after the edge at 105 C (the deck copy) and
-that of d 902 ps, because d's driver of 2 / 4 um carries the other phase's select gates, the demux input, the 20 fF wire
-load of rx_lane and 4 fF of its own wiring. Attempt 2 makes xdn two fingers of 1.5 um and xdp three fingers of
-2 um. The middle contact of the cell is 0.45 um for the same poly.2 reason, and CONTROL_SHIFT follows the row's
-growth so that the select gates keep their places over the mux. In the netlist alone (A1's extraction with the
-driver widened) d settled 857.0 ps after the edge at 105 C. As drawn the decision bench's delay is 526.9 and
-542.8 ps, its clock to d 861.1 and 870.0 ps with the select moving, and at ff the bench lost no bit, with a
-capture hold of 74.8 ps (-40 C) and 73.7 ps (105 C). m now settles as early as before attempt 1, because the
-select that the other phase's d steers moves earlier. The least high q at ss, 105 C fell from 1.582 V before
-attempt 1 to 1.543 and then 1.538 V, just below 90% of vdd (1.539 V), because the wider clocked inverter adds
-gate to m, which the pass gates charge from q when the select moves. No row reads that level.
+After attempt 1 the latest entry of la into its band was 822 ps after the edge at 105 C (the deck copy) and that of
+d 902 ps, because d's driver of 2 / 4 um carries the other phase's select gates, the demux input, the 20 fF wire
+load of rx_lane and 4 fF of its own wiring. Attempt 2 makes xdn two fingers of 1.5 um and xdp three fingers of 2
+um. The middle contact of the cell is 0.45 um for the same poly.2 reason, and CONTROL_SHIFT follows the row's
+growth so that the select gates keep their places over the mux. In the netlist alone (attempt 1's extraction with
+the driver widened) d settled 857.0 ps after the edge at 105 C. As drawn the decision bench's delay is 526.9 and
+542.8 ps, its clock to d 861.1 and 870.0 ps with the select moving, and at ff the bench lost no bit, with a capture
+hold of 74.8 ps (-40 C) and 73.7 ps (105 C). m now settles as early as before attempt 1, because the select that
+the other phase's d steers moves earlier. The least high q at ss, 105 C fell from 1.582 V before attempt 1 to 1.543
+and then 1.538 V, just below 90% of vdd (1.539 V), because the wider clocked inverter adds gate to m, which the
+pass gates charge from q when the select moves. No row reads that level.
 
 The dac bench on attempt 1's merged extraction (`signoff sim signoff/imaro.toml dac --corner ss`, 787.5 CPU s) read
 0.54 and 0.53 steps of threshold memory for slicers P and N and 3.02 and 1.08 steps of linearity, as before the
 latch changes, so the wider latch adds no memory. Attempt 2 changed only the d driver in the control row.
+
+Attempts 1 and 2 left clock to m 11 ps longer than before in phase_delay. Its worst case is a falling m at 105 C
+(500.0 ps, against 462.5 ps at -40 C), where q falls through xqn2 on rnb against xqp until qb rises. Two changes
+were tried on copies of phase_delay's extracted netlist of attempt 2 (`signoff run signoff/dfe_phase.toml`, its
+deck run outside the project at ss): pass gates of twice the width gave 468.69 and 501.67 ps at -40 C and 105 C,
+more diffusion on m for no gain, and xqn2 at 3 um gave 463.19 and 471.21 ps. Attempt 3 draws xqn2 as three
+fingers of 1 um, with a 0.45 um source between the second and third for poly.2. The latch row grew by 0.65 um and
+the block is 161.17 x 87.75 um. The added gate loads rnb, whose late fall in reset is what held the threshold
+memory, so the dac bench was run on the drawing. In the decision bench the delay was 520.0 and 532.9 ps at ss and
+306.2 and 323.7 ps at ff, with no bit lost and a capture hold of 74.8 ps (-40 C) and 73.8 ps (105 C) at ff, but
+the dac bench (`signoff sim signoff/imaro.toml dac --corner ss`, 780.3 CPU s) read 0.90 steps of threshold memory
+for slicer P, against 0.54 with two fingers, and 0.53 for slicer N. Attempt 3 was therefore not kept, and the
+block stands as drawn in attempt 2 (159.35 x 87.75 um). The latch's setup at ss is met with about 35 ps to spare,
+but clock to m in phase_delay stays 11 ps longer than before the latch changes. A faster falling q that leaves
+rnb's load alone (a pull-down driven from a node that settles before reset, or the strongarm drawn with its
+buffers beside its drains) is the next step.
 
 ## Clocking
 
