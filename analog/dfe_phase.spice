@@ -1,5 +1,5 @@
 .subckt dfe_phase inp inn ck h1_6 h1_5 h1_4 h1_3 h1_2 h1_1 h1_0 offp_6 offp_5 offp_4 offp_3 offp_2
-+ offp_1 offp_0 offn_6 offn_5 offn_4 offn_3 offn_2 offn_1 offn_0 sel force pick d ib_dac vdd vss
++ offp_1 offp_0 offn_6 offn_5 offn_4 offn_3 offn_2 offn_1 offn_0 sel force pick d pd ib_dac vdd vss
 
 * strongarm with sr latch, q = 1 when inp - inn exceeds refp - refn
 * The reference pair equals the input pair and has an equal current-source tail, so the threshold is
@@ -154,11 +154,14 @@ xb6 up bb6 u6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 mult=64 ad=0.1218 a
 .ends
 
 
-* dac enable, held high while ck toggles
+* dac enable, held high while ck toggles and low in power down
 * en is recharged on every high phase of ck and bled by a long device, so the dac currents stop about
-* 100 ns after ck stops low.
-xenp en ckb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharges en in one cycle
+* 100 ns after ck stops low. In power down ib_dac floats and the bleed is off, so pd cuts the recharge and
+* holds en low itself.
+xens en pd ken vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.58 $ cuts the recharge in power down, as wide as xenp
+xenp ken ckb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.58 ps=4.58 $ recharges en in one cycle
 xenl en ib_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bleeds under 1 ua
+xenz en pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds en low in power down
 xen1p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ buffer, fanout four
 xen1n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ buffer, fanout four
 xen2p dacen enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=6.32 $ 80 ff of enable gates in 100 ps
@@ -236,16 +239,22 @@ xm2p m s qn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.
 * retiming latch, transparent while ck is low, la = not m
 xckp ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=6.32 $ inverse clock, sets when la can fall
 xckn ckb ck vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverse clock, sets when la can fall
-xtin la ckb ktn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clocked input inverter, stacked
-xtdn ktn m vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clocked input inverter, stacked
-xtip la ck ktp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clocked input inverter, stacked
-xtdp ktp m vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clocked input inverter, stacked
+* The clocked input inverter is two stacks. With one, la carried 7.6 fF of wiring and the d driver's gates
+* and reached its 10% band 960 ps after the sampling edge at ss, 105 C, 40 ps before the latch closed.
+xtin la ckb ktn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clocked input inverter, first stack
+xtdn ktn m vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clocked input inverter, first stack
+xtip la ck ktp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clocked input inverter, first stack
+xtdp ktp m vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clocked input inverter, first stack
+xtin2 la ckb ktn2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second stack, la within its band in time
+xtdn2 ktn2 m vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second stack, la within its band in time
+xtip2 la ck ktp2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second stack, la within its band in time
+xtdp2 ktp2 m vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second stack, la within its band in time
 xl1p lb la vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ storage inverter
 xl1n lb la vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ storage inverter
 xl2p lf lb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
 xl2n lf lb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
 xtfn la ck lf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ feedback gate, minimum
 xtfp la ckb lf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ feedback gate, minimum
-xdp d la vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=6.32 $ drives sel of the other phase and the demux in time for its setup
-xdn d la vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives sel of the other phase and the demux in time for its setup
+xdp d la vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=3 ad=1.16 as=0.87 pd=6.32 ps=5.74 $ about 40 fF of sel, demux and wiring, within its band 100 ps before the latch closes at ss
+xdn d la vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=5.16 $ about 40 fF of sel, demux and wiring, within its band 100 ps before the latch closes at ss
 .ends
