@@ -24,7 +24,6 @@ CLOCK_PERIOD = lane.CLOCK_PERIOD
 WORD_PERIOD = 8e-9
 RESOLUTION = 5e-12
 STEP = 50e-12
-POWER_STEP = 100e-12
 CODES = lane.Codes(h1=46, dlev=68, offsets=(3, -2, -4, 2, 1, -3))
 DATA_SEED = 0x5B
 DATA_BITS = 127
@@ -37,10 +36,16 @@ COUPLING = 3.3e-9
 PAD = 200e-15
 
 # idle power
-IDLE_REQUEST = 16e-9
-QUIET = 100e-9
-AVERAGE_WORDS = 6
+# clk_buf and clk_div run on the clocks at the lane's pins in idle, and every other block is static once
+# the slicer clocks and the demultiplexer clocks stop
+CLOCKED = ("xbufa", "xbufb", "xdiv")
+STOPPED_CLOCKS = ("cka", "ckb", "ck500", "ck250")
+SETTLE_WORDS = 2
+AVERAGE_WORDS = 4
 POWER_MARGIN = 4e-9
+SETTLED_POWER_SHARE = 0.005
+STOPPED_SHARE = 0.05
+LATCH_SPLIT_SHARE = 0.8
 
 # wake
 # a dac step is two unit currents through one unit resistor, vdd / 768 at the slicer input
@@ -83,12 +88,38 @@ def average_power(t, current, vdd, t0, t1):
     return vdd * measure.window_mean(t, current, t0, t1)
 
 
-def last_clock_edge(t, clocks, level):
-    """Time of the last crossing of `level`, either way, by any of the clocks."""
-    edges = np.concatenate([measure.all_crossings(t, clock, level) for clock in clocks])
-    if edges.size == 0:
-        raise IdleError("no slicer clock edge in the run")
-    return float(edges.max())
+def settled_power(t, current, vdd, start, span, share):
+    """Mean power over [start + span, start + 2 span], which must lie within share of the mean over
+    [start, start + span]."""
+    earlier = average_power(t, current, vdd, start, start + span)
+    later = average_power(t, current, vdd, start + span, start + 2 * span)
+    if not abs(later - earlier) <= share * abs(later):
+        raise IdleError(f"idle power not settled: {earlier * 1e6:.4g} uW then {later * 1e6:.4g} uW over "
+                        f"{span * 1e9:.0f} ns windows")
+    return later
+
+
+def stopped_level(t, v, start, vdd):
+    """The rail that v rests on after start; it must stay within STOPPED_SHARE of vdd of that rail."""
+    if not vdd > 0:
+        raise IdleError(f"supply must be positive, got {vdd}")
+    after = np.asarray(v, dtype=float)[np.asarray(t) > start]
+    if after.size < 2 or not np.all(np.isfinite(after)):
+        raise IdleError("a stopped clock needs two or more finite samples")
+    for rail in (0.0, vdd):
+        if np.max(np.abs(after - rail)) <= STOPPED_SHARE * vdd:
+            return rail
+    raise IdleError(f"a clock that idle stops moves from {after.min():.3f} to {after.max():.3f} V")
+
+
+def latch_split(splits, vdd):
+    """(latch, volts) of the least split of {latch: v(set) - v(reset)}; every latch must sit near a rail."""
+    if not vdd > 0:
+        raise IdleError(f"supply must be positive, got {vdd}")
+    least, split = measure.worst({latch: abs(value) for latch, value in splits.items()}, "low")
+    if split < LATCH_SPLIT_SHARE * vdd:
+        raise IdleError(f"latch {least} is split by only {split:.3f} V, near its metastable point")
+    return least, split
 
 
 def period_means(t, v, start, stop, period):
@@ -158,26 +189,53 @@ def worst_settling(settling):
 
 # netlists
 
-def metered_lane():
-    """rx_lane with each instance's supply pin drawn through a 0 V source of its own (vsup_<instance>)."""
-    text = LANE.read_text().replace("\n+", " ")
-    lines, meters = [], []
-    for line in text.splitlines():
+def metered_lane(kept=None, name="rx_lane_metered"):
+    """rx_lane, or only its instances named in kept, with each instance's supply pin drawn through a 0 V source
+    of its own (vsup_<instance>); returns the subcircuit, its meters and its ports.
+
+    A part keeps the wire loads on its own nets and takes the nets that it shares with the dropped instances
+    as further ports.
+    """
+    lines = LANE.read_text().replace("\n+", " ").splitlines()
+    headers = [line.split() for line in lines if line.split()[:2] == [".subckt", "rx_lane"]]
+    if len(headers) != 1:
+        raise IdleError(f"{LANE} holds {len(headers)} rx_lane subcircuits")
+    ports = headers[0][2:]
+    instances = {}
+    for line in lines:
         words = line.split()
-        if words[:2] == [".subckt", "rx_lane"]:
-            line = line.replace(".subckt rx_lane ", ".subckt rx_lane_metered ", 1)
-        elif words and words[0].lower().startswith("x"):
+        if words and words[0].lower().startswith("x"):
             if len(words) < 4 or words[-3] != "vdd" or words[-2] != "vss":
                 raise IdleError(f"instance {words[0]} does not end on vdd vss and a cell name")
-            name = words[0].lower()
-            words[-3] = f"vdd_{name}"
-            line = " ".join(words)
-            lines.append(f"vsup_{name} vdd vdd_{name} 0")
-            meters.append(name)
-        lines.append(line)
-    if not meters:
+            instances[words[0].lower()] = set(words[1:-1])
+    if not instances:
         raise IdleError(f"{LANE} holds no instances")
-    return "\n".join(lines), meters
+    kept = list(instances) if kept is None else list(kept)
+    unknown = [instance for instance in kept if instance not in instances]
+    if unknown:
+        raise IdleError(f"rx_lane has no instance {', '.join(unknown)}")
+    inside = set().union(*(instances[instance] for instance in kept))
+    outside = set().union(set(), *(nets for instance, nets in instances.items() if instance not in kept))
+    boundary = sorted((inside & outside) - set(ports))
+    ports = [port for port in ports if port in inside] + boundary
+
+    body, meters = [], []
+    for line in lines:
+        words = line.split()
+        if words[:2] == [".subckt", "rx_lane"]:
+            line = " ".join([".subckt", name] + ports)
+        elif words and words[0].lower().startswith("x"):
+            instance = words[0].lower()
+            if instance not in kept:
+                continue
+            words[-3] = f"vdd_{instance}"
+            line = " ".join(words)
+            body.append(f"vsup_{instance} vdd vdd_{instance} 0")
+            meters.append(instance)
+        elif words and words[0].lower().startswith("c") and words[1] not in inside:
+            continue
+        body.append(line)
+    return "\n".join(body), meters, ports
 
 
 def data_lines(stop, quiet=False):
@@ -193,13 +251,25 @@ def data_lines(stop, quiet=False):
         f"cpadp padp 0 {PAD:g}", f"cpadn padn 0 {PAD:g}"]
 
 
-def reset_flops(path, vdd):
-    """Initial conditions that start both clk_buf enable flops reset, as they stand after any idle."""
+def reset_flops(path, vdd, card=".ic"):
+    """Initial conditions (or nodesets) that start both clk_buf enable flops reset, as they stand after any
+    idle."""
     conditions = []
     for buffer in ("xbufa", "xbufb"):
         conditions += [f"v({path}.{buffer}.master)=0", f"v({path}.{buffer}.master_bar)={vdd}",
                        f"v({path}.{buffer}.slave)={vdd}", f"v({path}.{buffer}.enable)=0"]
-    return ".ic " + " ".join(conditions)
+    return f"{card} " + " ".join(conditions)
+
+
+def latch_pairs(path, extracted):
+    """The two nodes of every slicer's SR latch, (set, reset), as the netlist names them."""
+    pairs = []
+    for phase in ("a", "b"):
+        for side in ("p", "n"):
+            joint = "_" if extracted else "."
+            pairs.append((f"{path}.xdfe{phase}.xsa{side}{joint}ql", f"{path}.xdfe{phase}.xsa{side}{joint}qb"))
+        pairs.append((f"{path}.xerr{phase}.q", f"{path}.xerr{phase}.xsa.qb"))
+    return pairs
 
 
 def held_code_lines(corner):
@@ -214,92 +284,123 @@ def device(path, name, parameter="id"):
     return f"@m.{path}.{name}.msky130_fd_pr__nfet_01v8[{parameter}]"
 
 
-# idle power deck
+# idle power decks
 
-def power_stop():
-    return IDLE_REQUEST + WORD_PERIOD + 2 * CLOCK_PERIOD + QUIET + AVERAGE_WORDS * WORD_PERIOD + POWER_MARGIN
+def lane_part(kept, name):
+    """metered_lane of the named instances, which must meet the rest of the lane on the stopped clocks
+    only."""
+    subckt, meters, ports = metered_lane(kept, name)
+    boundary = set(ports) - set(lane.lane_ports().split())
+    if boundary != set(STOPPED_CLOCKS):
+        raise IdleError(f"the clocked blocks meet the rest of the lane on {', '.join(sorted(boundary))}, not on "
+                        f"{', '.join(STOPPED_CLOCKS)}")
+    return subckt, meters, ports
 
 
-def power_deck(corner):
-    stop = power_stop()
-    subckt, meters = metered_lane()
-    lines = ["idle power of the analog lane", f".include {corner.header}", f".include {corner.netlist}", "",
-             subckt, "", f"vdd vdd 0 {corner.vdd}", "vss vss 0 0", "iref 0 iref 20u", "riref iref 0 1meg", ""]
-    lines += lane.clock_lines(corner, behavioural_until=stop)
-    lines += data_lines(stop)
-    lines += [f"cword clk_word 0 {CLOCK_WORD_LOAD:g}", ""]
+def static_instances():
+    _, meters, _ = metered_lane()
+    return [name for name in meters if name not in CLOCKED]
 
-    # rx_logic's outputs, moved by the session on a rising edge of clk_word
-    lines += [stimulus.pwl_source("vpd_logic", "pd_logic", [(0.0, 0.0), (stop, 0.0)]),
-              stimulus.pwl_source("ven_logic", "en_logic", [(0.0, corner.vdd), (stop, corner.vdd)]),
-              f"rpd pd_logic pd {lane.CODE_OHMS}", f"ren_clk en_logic en_clk {lane.CODE_OHMS}",
-              f"ren_demux en_logic en_demux {lane.CODE_OHMS}", ""]
-    lines += held_code_lines(corner)
-    lines += ["", f"xlane {lane.lane_ports()} rx_lane_metered", reset_flops("xlane", corner.vdd), ""]
 
-    probes = ["v(ck0)", "v(clk_word)", "v(pd)", "v(en_clk)", "v(xlane.cka)", "v(xlane.ckb)",
-              "v(xlane.xdfea.dacen)", "v(xlane.xdfeb.dacen)", "i(vdd)"]
+def static_deck(corner, pairs, stopped):
+    """Every block but the clocked ones at its operating point in idle, the stopped clocks held at their
+    levels in stopped, every SR latch set."""
+    subckt, meters, ports = lane_part(static_instances(), "rx_lane_static")
+    lines = ["settled idle of the static blocks", f".include {corner.header}", f".include {corner.netlist}", "",
+             subckt, "", f"vdd vdd 0 {corner.vdd}", "vss vss 0 0", "iref 0 iref 20u", "riref iref 0 1meg",
+             *(f"vstop_{node} {node} 0 {stopped[node]:.6g}" for node in STOPPED_CLOCKS)]
+    lines += data_lines(WORD_PERIOD, quiet=True)
+    levels = lane.lane_levels(CODES, pd=1, en_demux=0)
+    del levels["en_clk"]
+    lines += lane.code_sources(corner, levels)
+    # Nodesets put every SR latch on a rail, because the operating point otherwise finds the metastable
+    # point, where the retiming latch's clocked inverter conducts.
+    nodesets = [f"v({node})={level}" for pair in pairs for node, level in zip(pair, (corner.vdd, 0))]
+    lines += ["", f"xlane {' '.join(ports)} rx_lane_static", ".nodeset " + " ".join(nodesets), ""]
+
+    printed = {}
+    for name in meters:
+        printed[f"supply_{name}"] = f"i(v.xlane.vsup_{name})"
+    printed["supply_total"] = "-i(vdd)"
+    printed["level_ib_dac"] = "v(xlane.ib_dac)"
+    for phase in ("a", "b"):
+        for slicer in ("dfe", "err"):
+            printed[f"level_dacen_{slicer}{phase}"] = f"v(xlane.x{slicer}{phase}.dacen)"
+    for index, pair in enumerate(pairs):
+        printed[f"latch_{index}"] = f"v({pair[0]})-v({pair[1]})"
+    lines += [".options klu", ".control", "op"]
+    for name, expression in printed.items():
+        lines += [f"let {name} = {expression}", f"print {name}"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines), meters, list(printed)
+
+
+def clocked_stop():
+    return (SETTLE_WORDS + 2 * AVERAGE_WORDS) * WORD_PERIOD + POWER_MARGIN
+
+
+def clocked_deck(corner):
+    """clk_buf and clk_div in idle, the clocks at their inputs running."""
+    stop = clocked_stop()
+    subckt, meters, ports = lane_part(CLOCKED, "rx_lane_clocked")
+    lines = ["idle power of the clocked blocks", f".include {corner.header}", f".include {corner.netlist}", "",
+             subckt, "", f"vdd vdd 0 {corner.vdd}", "vss vss 0 0"]
+    # Pulse sources, because the breakpoints that they set at every edge hold each word's supply charge to
+    # 0.02%, where the behavioural sources of the lane bench scattered clk_buf's by 20% from word to word.
+    lines += lane.clock_lines(corner)
+    lines += [f"cword clk_word 0 {CLOCK_WORD_LOAD:g}"]
+    lines += lane.code_sources(corner, {"en_clk": 0, "en_demux": 0})
+    lines += ["", f"xlane {' '.join(ports)} rx_lane_clocked", reset_flops("xlane", corner.vdd), ""]
+
+    probes = ["v(clk_word)", *(f"v({node})" for node in STOPPED_CLOCKS), "i(vdd)"]
     probes += [f"i(v.xlane.vsup_{name})" for name in meters]
-    lines += [f".options klu reltol={lane.LANE_RELTOL:g}", f".save {' '.join(probes)}", ".end", ""]
+    lines += [".options klu", f".save {' '.join(probes)}", ".control", "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=7", f"tran {RESOLUTION} {stop:.6g} 0 {STEP}", f"linearize {' '.join(probes)}",
+              f"wrdata clocked.txt {' '.join(probes)}", "quit", ".endc", ".end", ""]
     return "\n".join(lines), probes, stop, meters
 
 
-def idle_entry(last_rise, request):
-    """The first rising edge of clk_word after the idle request, one word period on from last_rise."""
-    entry = last_rise + WORD_PERIOD
-    while entry < request + CLOCK_PERIOD / 10:
-        entry += WORD_PERIOD
-    return entry
-
-
 def idle_power(corner):
-    text, probes, stop, meters = power_deck(corner)
-    session = spice.Session(corner, "power", text)
-    try:
-        session.command(f"stop when time > {IDLE_REQUEST:.6g}", f"tran {RESOLUTION} {stop:.6g} 0 {POWER_STEP}")
-        last_rise = session.measure("word_rise", f"when v(clk_word)={corner.vdd / 2:.6g} rise=last")
-        entry = idle_entry(last_rise, IDLE_REQUEST) + CLOCK_TO_OUTPUT
-        for source, first, last in (("vpd_logic", 0.0, corner.vdd), ("ven_logic", corner.vdd, 0.0)):
-            session.command(f"alter @{source}[pwl] = [ 0 {first:.6g} {entry:.6g} {first:.6g} "
-                            f"{entry + LOGIC_EDGE:.6g} {last:.6g} {stop:.6g} {last:.6g} ]")
-        session.command("delete all", "resume")
-        session.command("set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-                        f"linearize {' '.join(probes)}", f"wrdata power.txt {' '.join(probes)}")
-    finally:
-        cpu = session.close()
-    waves = waveform.read_wrdata(corner.folder / "power.txt", probes, t_end=stop - RESOLUTION)
+    text, probes, stop, clocked = clocked_deck(corner)
+    cpu = spice.run_ngspice(corner, "clocked", text)
+    waves = waveform.read_wrdata(corner.folder / "clocked.txt", probes, t_end=stop - RESOLUTION)
     time, half = waves["time"], corner.vdd / 2
-
-    entries = measure.crossings(time, waves["v(pd)"], half, rising=True)
+    start, span = SETTLE_WORDS * WORD_PERIOD, AVERAGE_WORDS * WORD_PERIOD
     words = measure.crossings(time, waves["v(clk_word)"], half, rising=True)
-    if entries.size != 1:
-        raise IdleError(f"pd rose {entries.size} times, expected once")
-    before = words[words < entries[0]]
-    if before.size == 0 or entries[0] - before[-1] > 1e-9:
-        raise IdleError(f"pd rose at {entries[0] * 1e9:.3f} ns, not within 1 ns of a rising clk_word edge")
-    last = last_clock_edge(time, [waves["v(xlane.cka)"], waves["v(xlane.ckb)"]], half)
-    if last < entries[0]:
-        raise IdleError("the slicer clocks stopped before pd rose")
-    start = last + QUIET
-    end = start + AVERAGE_WORDS * WORD_PERIOD
+    if np.count_nonzero((words > start) & (words < start + 2 * span)) < 2 * AVERAGE_WORDS - 1:
+        raise IdleError(f"clk_word rose {words.size} times in {stop * 1e9:.0f} ns, not once a word period")
+    stopped = {node: stopped_level(time, waves[f"v({node})"], start, corner.vdd) for node in STOPPED_CLOCKS}
+    clocked_power = settled_power(time, -waves["i(vdd)"], corner.vdd, start, span, SETTLED_POWER_SHARE)
 
-    figures = {"idle_entry_ns": entries[0] * 1e9, "last_slicer_edge_ns": last * 1e9,
-               "window_start_ns": start * 1e9, "window_stop_ns": end * 1e9}
-    for phase in ("a", "b"):
-        falls = measure.crossings(time, waves[f"v(xlane.xdfe{phase}.dacen)"], half, rising=False)
-        falls = falls[falls > last]
-        if falls.size:
-            figures[f"dacen_{phase}_fall_ns"] = (falls[0] - last) * 1e9
-    total = 0.0
-    for name in meters:
-        power = average_power(time, waves[f"i(v.xlane.vsup_{name})"], corner.vdd, start, end)
-        figures[f"power_uw_{name[1:]}"] = power * 1e6
-        total += power
-    supply = average_power(time, -waves["i(vdd)"], corner.vdd, start, end)
-    if abs(supply - total) > 1e-6 + 0.01 * abs(supply):
-        raise IdleError(f"blocks sum to {total * 1e6:.2f} uW but the supply delivers {supply * 1e6:.2f} uW")
+    pairs = latch_pairs("xlane", spice.dfe_phase_extracted(corner.netlist))
+    text, meters, names = static_deck(corner, pairs, stopped)
+    cpu += spice.run_ngspice(corner, "static", text)
+    log = (corner.folder / "static.log").read_text()
+    if "non-existent node" in log:
+        raise IdleError("a nodeset of the static deck names a node that the netlist lacks")
+    printed = {name: lane.printed(log, name) for name in names}
+    _, split = latch_split({pair: printed[f"latch_{index}"] for index, pair in enumerate(pairs)}, corner.vdd)
+    total = sum(printed[f"supply_{name}"] for name in meters)
+    if abs(total - printed["supply_total"]) > 1e-9 + 1e-3 * abs(total):
+        raise IdleError(f"blocks draw {total * 1e6:.3f} uA in idle but the supply delivers "
+                        f"{printed['supply_total'] * 1e6:.3f} uA")
+
+    power = {name: corner.vdd * printed[f"supply_{name}"] for name in meters}
+    for name in clocked:
+        power[name] = average_power(time, waves[f"i(v.xlane.vsup_{name})"], corner.vdd, start + span,
+                                    start + 2 * span)
+    if abs(sum(power[name] for name in clocked) - clocked_power) > 1e-7 + 0.01 * clocked_power:
+        raise IdleError("the clocked blocks do not sum to their supply")
+    _, order, _ = metered_lane()
+    figures = {f"power_uw_{name[1:]}": power[name] * 1e6 for name in order}
+    total = sum(power.values())
     if not total > 0:
         raise IdleError(f"the lane drew {total * 1e6:.3g} uW in idle")
+    figures["idle_v_ib_dac"] = printed["level_ib_dac"]
+    for phase in ("a", "b"):
+        for slicer in ("dfe", "err"):
+            figures[f"idle_v_dacen_{slicer}{phase}"] = printed[f"level_dacen_{slicer}{phase}"]
+    figures["idle_latch_split_v"] = split
     figures["power_mw"] = total * 1e3
     figures["power_cpu_s"] = cpu
     return figures

@@ -60,22 +60,83 @@ def test_average_power_rejects_a_window_off_the_trace():
         idle.average_power(t, np.ones_like(t), 0.0, 10e-9, 40e-9)
 
 
-def test_idle_entry_is_the_next_word_clock_rise():
-    assert idle.idle_entry(12.3e-9, 16e-9) == pytest.approx(20.3e-9)
-    # a rise that falls on the request itself is too late for the flop, so the next one is taken
-    assert idle.idle_entry(8.0e-9, 16e-9) == pytest.approx(24.0e-9)
-    assert idle.idle_entry(0.5e-9, 16e-9) == pytest.approx(16.5e-9)
+def clocked_current(t, start=0.0, bias=100e-6, pulse=1e-3, decay=None):
+    """100 uA of bias and 1 mA pulses of 100 ps once a nanosecond, 200 uA on average, plus a decaying part."""
+    current = np.full_like(t, bias)
+    current[(t % 1e-9) < 100e-12] += pulse
+    if decay is not None:
+        current += 50e-6 * np.exp(-(t - start) / decay)
+    return current
 
 
-def test_last_clock_edge_takes_either_clock_and_either_edge():
-    t = np.linspace(0, 20e-9, 20001)
-    first = np.where((t % 1e-9 < 0.5e-9) & (t < 10.2e-9), 1.8, 0.0)
-    second = np.where((t % 1e-9 >= 0.5e-9) & (t < 12.7e-9), 1.8, 0.0)
-    # the second clock falls last, at 12.7 ns
-    assert idle.last_clock_edge(t, [first, second], 0.9) == pytest.approx(12.7e-9, abs=2e-12)
-    assert idle.last_clock_edge(t, [second, first], 0.9) == pytest.approx(12.7e-9, abs=2e-12)
+def test_settled_power_is_the_later_window():
+    t = np.arange(0, 80e-9 + 1e-13, 5e-12)
+    current = np.where(t < 48e-9, 1.0, 1.004) * clocked_current(t)
+    power = idle.settled_power(t, current, 1.8, 16e-9, 32e-9, 0.005)
+    assert power == pytest.approx(1.8 * 200e-6 * 1.004, rel=1e-3)
+
+
+def test_settled_power_rejects_a_drifting_current():
+    t = np.arange(0, 80e-9 + 1e-13, 5e-12)
+    for step in (1.007, 1 / 1.007):
+        with pytest.raises(idle.IdleError):
+            idle.settled_power(t, np.where(t < 48e-9, 1.0, step) * clocked_current(t), 1.8, 16e-9, 32e-9, 0.005)
     with pytest.raises(idle.IdleError):
-        idle.last_clock_edge(t, [np.zeros_like(t)], 0.9)
+        idle.settled_power(t, clocked_current(t, decay=20e-9), 1.8, 16e-9, 32e-9, 0.005)
+
+
+def test_settled_power_needs_both_windows():
+    t = np.arange(0, 80e-9 + 1e-13, 5e-12)
+    with pytest.raises(idle.IdleError):
+        idle.settled_power(t, clocked_current(t), 1.8, 16e-9, 40e-9, 0.005)
+    with pytest.raises(idle.waveform.WaveformError):
+        idle.settled_power(t, np.where(t > 60e-9, np.nan, clocked_current(t)), 1.8, 16e-9, 32e-9, 0.005)
+
+
+def test_stopped_level_finds_either_rail():
+    t = np.linspace(0, 80e-9, 8001)
+    low = np.where(t < 5e-9, 1.8 * (t % 1e-9 < 0.5e-9), 0.02)
+    assert idle.stopped_level(t, low, 8e-9, 1.8) == 0.0
+    assert idle.stopped_level(t, 1.8 - low, 8e-9, 1.8) == 1.8
+
+
+def test_stopped_level_rejects_a_running_clock():
+    t = np.linspace(0, 80e-9, 8001)
+    running = np.where(t % 1e-9 < 0.5e-9, 1.8, 0.0)
+    with pytest.raises(idle.IdleError):
+        idle.stopped_level(t, running, 8e-9, 1.8)
+    with pytest.raises(idle.IdleError):
+        idle.stopped_level(t, np.full_like(t, 0.9), 8e-9, 1.8)
+    with pytest.raises(idle.IdleError):
+        idle.stopped_level(t, np.where(t > 50e-9, np.nan, 0.0), 8e-9, 1.8)
+    with pytest.raises(idle.IdleError):
+        idle.stopped_level(t, np.zeros_like(t), 80e-9, 1.8)
+
+
+def test_latch_split_takes_the_least_in_both_orders():
+    splits = {"xdfea.p": 1.79, "xerra": -1.62}
+    assert idle.latch_split(splits, 1.8) == ("xerra", pytest.approx(1.62))
+    assert idle.latch_split(dict(reversed(list(splits.items()))), 1.8) == ("xerra", pytest.approx(1.62))
+
+
+def test_latch_near_its_metastable_point_fails():
+    with pytest.raises(idle.IdleError):
+        idle.latch_split({"xdfea.p": 1.79, "xerrb": 0.3}, 1.8)
+    with pytest.raises(idle.IdleError):
+        idle.latch_split({"xdfea.p": -0.01, "xerrb": 1.8}, 1.8)
+    with pytest.raises(ValueError):
+        idle.latch_split({"xdfea.p": float("nan")}, 1.8)
+    with pytest.raises(ValueError):
+        idle.latch_split({}, 1.8)
+
+
+def test_latch_pairs_follow_the_netlist():
+    extracted = idle.latch_pairs("xlane", True)
+    schematic = idle.latch_pairs("xlane", False)
+    assert len(extracted) == len(schematic) == 6
+    assert ("xlane.xdfeb.xsan_ql", "xlane.xdfeb.xsan_qb") in extracted
+    assert ("xlane.xdfeb.xsan.ql", "xlane.xdfeb.xsan.qb") in schematic
+    assert ("xlane.xerra.q", "xlane.xerra.xsa.qb") in extracted
 
 
 # settling
@@ -156,12 +217,39 @@ def test_worst_settling_in_both_orders():
 
 # netlist
 
-def test_metered_lane_meters_every_instance():
-    text, meters = idle.metered_lane()
+def lane_instances():
     lane_text = (ROOT / "analog" / "rx_lane.spice").read_text().replace("\n+", " ")
-    instances = [line.split()[0].lower() for line in lane_text.splitlines() if line.lower().startswith("x")]
+    return {line.split()[0].lower(): line.split() for line in lane_text.splitlines()
+            if line.lower().startswith("x")}
+
+
+def test_metered_lane_meters_every_instance():
+    text, meters, ports = idle.metered_lane()
+    instances = lane_instances()
     assert sorted(meters) == sorted(instances)
+    assert " ".join(ports) == idle.lane.lane_ports()
     for name in meters:
         assert f"vsup_{name} vdd vdd_{name} 0" in text
         (line,) = [line for line in text.splitlines() if line.lower().startswith(name + " ")]
         assert line.split()[-3:-1] == [f"vdd_{name}", "vss"]
+
+
+def test_lane_parts_split_the_lane_on_the_stopped_clocks():
+    clocked, clocked_meters, clocked_ports = idle.lane_part(idle.CLOCKED, "rx_lane_clocked")
+    static, static_meters, static_ports = idle.lane_part(idle.static_instances(), "rx_lane_static")
+    assert sorted(clocked_meters + static_meters) == sorted(lane_instances())
+    assert not set(clocked_meters) & set(static_meters)
+    for ports in (clocked_ports, static_ports):
+        assert set(idle.STOPPED_CLOCKS) <= set(ports)
+    # wire loads stay with the part whose nets they load
+    assert "cw_ib_dac ib_dac vss 50f" in static and "cw_ib_dac" not in clocked
+    assert "cw_ctlep ctlep vss 20f" in static and "cw_ctlep" not in clocked
+    for load in ("cw_cka cka vss 50f", "cw_ck500 ck500 vss 50f"):
+        assert load in clocked and load in static
+
+
+def test_a_part_that_cuts_other_nets_fails():
+    with pytest.raises(idle.IdleError):
+        idle.lane_part(("xbufa", "xbufb"), "rx_lane_buffers")
+    with pytest.raises(idle.IdleError):
+        idle.metered_lane(("xbufa", "xnone"), "rx_lane_none")
