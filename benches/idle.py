@@ -51,13 +51,15 @@ LATCH_SPLIT_SHARE = 0.8
 # a dac step is two unit currents through one unit resistor, vdd / 768 at the slicer input
 STEP_SHARE = 1 / 768
 LONG_IDLE = 10e-9
-RUN = 200e-9
+RUN = 128e-9
 SHORT_IDLE = 200e-9
 FINAL_SPAN = 20e-9
 SETTLED_SHARE = 0.5
 # settling is judged on means over four clock periods, because the tail line's one-period means scatter by
 # about 1% with the step size that catches each tail kick; overshoot is read on one-period means
 SETTLE_AVERAGE = 4 * CLOCK_PERIOD
+# clocks held through the short idle from this long after pd rises to this long before the wake
+CLOCK_HOLD_MARGIN = 8 * CLOCK_PERIOD
 # the design target of the offset trim
 TRIM_TARGET = 60e-3
 
@@ -408,6 +410,22 @@ def idle_power(corner):
 
 # wake deck
 
+def held_clock_lines(corner, stop, holds):
+    """The lane bench's behavioural clock phases up to stop, with no cycle starting inside a (start, end) span
+    of holds, where ck0 rests low and ck180 high."""
+    ramp = lane.CLOCK_EDGE / 0.8
+    high = CLOCK_PERIOD / 2 - ramp
+    points = [(0.0, 0.0)]
+    for edge in UI + CLOCK_PERIOD * np.arange(int(stop // CLOCK_PERIOD) + 1):
+        if any(start <= edge < end for start, end in holds):
+            continue
+        points += [(edge, 0.0), (edge + ramp, corner.vdd), (edge + ramp + high, corner.vdd),
+                   (edge + 2 * ramp + high, 0.0)]
+    return [stimulus.pwl_function_source("bck0", "ck0_src", points), f"rck0 ck0_src ck0 {spice.SOURCE_OHMS}",
+            stimulus.pwl_function_source("bck180", "ck180_src", [(time, corner.vdd - level) for time, level in points]),
+            f"rck180 ck180_src ck180 {spice.SOURCE_OHMS}"]
+
+
 @dataclass
 class Line:
     name: str
@@ -453,7 +471,9 @@ def wake_deck(corner, lines):
     text = ["wake of the bias, front end and slicers", f".include {corner.header}",
             f".include {corner.netlist}", "", subckt, "", f"vdd vdd 0 {corner.vdd}", "vss vss 0 0",
             "iref 0 iref 20u", "riref iref 0 1meg", ""]
-    text += lane.clock_lines(corner, behavioural_until=stop)
+    # ck0 and ck180 reach only clk_buf in this deck, and its enable flops hold cka and ckb low through the
+    # idle, so the clock pins are held there too, which halves the Newton iterations of an idle time step.
+    text += held_clock_lines(corner, stop, [(idle + CLOCK_HOLD_MARGIN, second_wake - CLOCK_HOLD_MARGIN)])
     # A quiet line, because PRBS7 on the pads moved the settled tail currents by 2 to 3% from one clock
     # period to the next through the devices' own drain voltages, several times the settling band.
     text += data_lines(stop, quiet=True)

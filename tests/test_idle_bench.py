@@ -253,3 +253,31 @@ def test_a_part_that_cuts_other_nets_fails():
         idle.lane_part(("xbufa", "xbufb"), "rx_lane_buffers")
     with pytest.raises(idle.IdleError):
         idle.metered_lane(("xbufa", "xnone"), "rx_lane_none")
+
+
+# wake deck clocks
+
+class Corner:
+    vdd = 1.8
+
+
+def clock_points(line):
+    numbers = [float(value) for value in line.split("pwl(time,", 1)[1].rstrip(")").replace("\n+", " ").split(",")]
+    return np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
+def test_held_clocks_without_a_hold_are_the_lane_clocks():
+    assert idle.held_clock_lines(Corner, 40e-9, []) == idle.lane.clock_lines(Corner, behavioural_until=40e-9)
+
+
+def test_held_clocks_stop_inside_the_hold_only():
+    lines = idle.held_clock_lines(Corner, 60e-9, [(20e-9, 40e-9)])
+    times, ck0 = clock_points(lines[0])
+    _, ck180 = clock_points(lines[2])
+    rises = idle.measure.crossings(times, ck0, 0.9, rising=True)
+    assert not np.any((rises > 20e-9) & (rises < 40e-9))
+    assert np.count_nonzero(rises < 20e-9) == 20 and np.count_nonzero(rises > 40e-9) == 20
+    # ck0 rests low and ck180 high through the hold
+    inside = (times > 20e-9) & (times < 40e-9)
+    assert np.all(ck0[inside] == 0.0) and np.all(ck180[inside] == 1.8)
+    assert ck0 + ck180 == pytest.approx(np.full_like(ck0, 1.8))
