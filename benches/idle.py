@@ -45,7 +45,9 @@ AVERAGE_WORDS = 4
 POWER_MARGIN = 4e-9
 SETTLED_POWER_SHARE = 0.005
 STOPPED_SHARE = 0.05
-LATCH_SPLIT_SHARE = 0.8
+# a twentieth of what the latches' 0.42 um keepers drive near a rail, so a held node that the latch would not
+# keep by itself fails
+HOLDING_LIMIT = 1e-6
 
 # wake
 # a dac step is two unit currents through one unit resistor, vdd / 768 at the slicer input
@@ -114,14 +116,13 @@ def stopped_level(t, v, start, vdd):
     raise IdleError(f"a clock that idle stops moves from {after.min():.3f} to {after.max():.3f} V")
 
 
-def latch_split(splits, vdd):
-    """(latch, volts) of the least split of {latch: v(set) - v(reset)}; every latch must sit near a rail."""
-    if not vdd > 0:
-        raise IdleError(f"supply must be positive, got {vdd}")
-    least, split = measure.worst({latch: abs(value) for latch, value in splits.items()}, "low")
-    if split < LATCH_SPLIT_SHARE * vdd:
-        raise IdleError(f"latch {least} is split by only {split:.3f} V, near its metastable point")
-    return least, split
+def holding_current(currents, limit):
+    """(node, amperes) of the largest of {node: current that holds it on its rail}, which must stay within
+    limit, so that the held state is one that the latch keeps by itself."""
+    node, current = measure.worst({node: abs(value) for node, value in currents.items()}, "high")
+    if not current <= limit:
+        raise IdleError(f"{node} needs {current * 1e9:.3g} nA to stay on its rail, more than {limit * 1e9:.3g} nA")
+    return node, current
 
 
 def period_means(t, v, start, stop, period):
@@ -253,14 +254,13 @@ def data_lines(stop, quiet=False):
         f"cpadp padp 0 {PAD:g}", f"cpadn padn 0 {PAD:g}"]
 
 
-def reset_flops(path, vdd, card=".ic"):
-    """Initial conditions (or nodesets) that start both clk_buf enable flops reset, as they stand after any
-    idle."""
+def reset_flops(path, vdd):
+    """Initial conditions that start both clk_buf enable flops reset, as they stand after any idle."""
     conditions = []
     for buffer in ("xbufa", "xbufb"):
         conditions += [f"v({path}.{buffer}.master)=0", f"v({path}.{buffer}.master_bar)={vdd}",
                        f"v({path}.{buffer}.slave)={vdd}", f"v({path}.{buffer}.enable)=0"]
-    return f"{card} " + " ".join(conditions)
+    return ".ic " + " ".join(conditions)
 
 
 def latch_pairs(path, extracted):
@@ -306,7 +306,7 @@ def static_instances():
 
 def static_deck(corner, pairs, stopped):
     """Every block but the clocked ones at its operating point in idle, the stopped clocks held at their
-    levels in stopped, every SR latch set."""
+    levels in stopped, every SR latch held set."""
     subckt, meters, ports = lane_part(static_instances(), "rx_lane_static")
     lines = ["settled idle of the static blocks", f".include {corner.header}", f".include {corner.netlist}", "",
              subckt, "", f"vdd vdd 0 {corner.vdd}", "vss vss 0 0", "iref 0 iref 20u", "riref iref 0 1meg",
@@ -315,10 +315,14 @@ def static_deck(corner, pairs, stopped):
     levels = lane.lane_levels(CODES, pd=1, en_demux=0)
     del levels["en_clk"]
     lines += lane.code_sources(corner, levels)
-    # Nodesets put every SR latch on a rail, because the operating point otherwise finds the metastable
-    # point, where the retiming latch's clocked inverter conducts.
-    nodesets = [f"v({node})={level}" for pair in pairs for node, level in zip(pair, (corner.vdd, 0))]
-    lines += ["", f"xlane {' '.join(ports)} rx_lane_static", ".nodeset " + " ".join(nodesets), ""]
+    # Sources hold every SR latch on a rail, because the operating point otherwise finds the metastable
+    # point, where the retiming latch's clocked inverter conducts, and at ff, 105 C gmin stepping dropped
+    # nodesets. A holding current far below the keepers' drive shows the held state to be one that the latch
+    # keeps by itself.
+    lines += ["", f"xlane {' '.join(ports)} rx_lane_static"]
+    for index, pair in enumerate(pairs):
+        lines += [f"vhold{index}s {pair[0]} 0 {corner.vdd}", f"vhold{index}r {pair[1]} 0 0"]
+    lines.append("")
 
     printed = {}
     for name in meters:
@@ -328,8 +332,9 @@ def static_deck(corner, pairs, stopped):
     for phase in ("a", "b"):
         for slicer in ("dfe", "err"):
             printed[f"level_dacen_{slicer}{phase}"] = f"v(xlane.x{slicer}{phase}.dacen)"
-    for index, pair in enumerate(pairs):
-        printed[f"latch_{index}"] = f"v({pair[0]})-v({pair[1]})"
+    for index in range(len(pairs)):
+        for side in ("s", "r"):
+            printed[f"holding_{index}{side}"] = f"i(vhold{index}{side})"
     lines += [".options klu", ".control", "op"]
     for name, expression in printed.items():
         lines += [f"let {name} = {expression}", f"print {name}"]
@@ -378,10 +383,9 @@ def idle_power(corner):
     text, meters, names = static_deck(corner, pairs, stopped)
     cpu += spice.run_ngspice(corner, "static", text)
     log = (corner.folder / "static.log").read_text()
-    if "non-existent node" in log:
-        raise IdleError("a nodeset of the static deck names a node that the netlist lacks")
     printed = {name: lane.printed(log, name) for name in names}
-    _, split = latch_split({pair: printed[f"latch_{index}"] for index, pair in enumerate(pairs)}, corner.vdd)
+    _, holding = holding_current({node: printed[f"holding_{index}{side}"] for index, pair in enumerate(pairs)
+                                  for side, node in zip("sr", pair)}, HOLDING_LIMIT)
     total = sum(printed[f"supply_{name}"] for name in meters)
     if abs(total - printed["supply_total"]) > 1e-9 + 1e-3 * abs(total):
         raise IdleError(f"blocks draw {total * 1e6:.3f} uA in idle but the supply delivers "
@@ -402,7 +406,7 @@ def idle_power(corner):
     for phase in ("a", "b"):
         for slicer in ("dfe", "err"):
             figures[f"idle_v_dacen_{slicer}{phase}"] = printed[f"level_dacen_{slicer}{phase}"]
-    figures["idle_latch_split_v"] = split
+    figures["idle_latch_holding_na"] = holding * 1e9
     figures["power_mw"] = total * 1e3
     figures["power_cpu_s"] = cpu
     return figures

@@ -113,21 +113,25 @@ def test_stopped_level_rejects_a_running_clock():
         idle.stopped_level(t, np.zeros_like(t), 80e-9, 1.8)
 
 
-def test_latch_split_takes_the_least_in_both_orders():
-    splits = {"xdfea.p": 1.79, "xerra": -1.62}
-    assert idle.latch_split(splits, 1.8) == ("xerra", pytest.approx(1.62))
-    assert idle.latch_split(dict(reversed(list(splits.items()))), 1.8) == ("xerra", pytest.approx(1.62))
+def test_holding_current_takes_the_largest_in_both_orders():
+    currents = {"xdfea.xsap_qb": 170e-9, "xerra.q": -0.3e-9}
+    assert idle.holding_current(currents, 1e-6) == ("xdfea.xsap_qb", pytest.approx(170e-9))
+    assert idle.holding_current(dict(reversed(list(currents.items()))), 1e-6) == ("xdfea.xsap_qb",
+                                                                                  pytest.approx(170e-9))
+    # a negative current counts by its size
+    assert idle.holding_current({"a": 1e-9, "b": -2e-9}, 1e-6) == ("b", pytest.approx(2e-9))
 
 
-def test_latch_near_its_metastable_point_fails():
+def test_a_latch_that_the_source_holds_against_itself_fails():
+    # 2 uA is what a keeper drives back against a node held on the wrong rail
     with pytest.raises(idle.IdleError):
-        idle.latch_split({"xdfea.p": 1.79, "xerrb": 0.3}, 1.8)
+        idle.holding_current({"xdfea.xsap_qb": 170e-9, "xerrb.q": 2e-6}, 1e-6)
     with pytest.raises(idle.IdleError):
-        idle.latch_split({"xdfea.p": -0.01, "xerrb": 1.8}, 1.8)
+        idle.holding_current({"xerrb.q": -2e-6}, 1e-6)
     with pytest.raises(ValueError):
-        idle.latch_split({"xdfea.p": float("nan")}, 1.8)
+        idle.holding_current({"xerrb.q": float("nan")}, 1e-6)
     with pytest.raises(ValueError):
-        idle.latch_split({}, 1.8)
+        idle.holding_current({}, 1e-6)
 
 
 def test_latch_pairs_follow_the_netlist():
