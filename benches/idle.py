@@ -353,7 +353,8 @@ def clocked_deck(corner):
     lines = ["idle power of the clocked blocks", f".include {corner.header}", f".include {corner.netlist}", "",
              subckt, "", f"vdd vdd 0 {corner.vdd}", "vss vss 0 0"]
     # Pulse sources, because the breakpoints that they set at every edge hold each word's supply charge to
-    # 0.02%, where the behavioural sources of the lane bench scattered clk_buf's by 20% from word to word.
+    # 0.02%, where the lane bench's behavioural sources scattered clk_buf's power from 8.5 to 11.5 uW between
+    # 32 ns windows.
     lines += lane.clock_lines(corner)
     lines += [f"cword clk_word 0 {CLOCK_WORD_LOAD:g}"]
     lines += lane.code_sources(corner, {"en_clk": 0, "en_demux": 0})
