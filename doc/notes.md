@@ -1753,9 +1753,11 @@ The whole run of the test command was made before the bring-up cases recorded th
 
 ## Idle and wake
 
-The idle bench (benches/idle.py) runs two decks at each corner, with dfe_phase as its merged extraction and every other block as its schematic. The power deck builds the whole lane from rx_lane.spice with each instance's supply drawn through a 0 V source of its own. The lane runs with fixed codes (h1 46, dlev 68, offsets 3, -2, -4, 2, 1 and -3), PRBS7 at 2 Gb/s from the 50 ohm driver through the 3.3 nF coupling capacitors and 200 fF pads (no channel), clocks from 50 ohm sources with 50 ps edges, iref as in the lane bench and 100 fF on clk_word, the load that clk_div's output stage is sized for. Its ngspice session stops at 16 ns, finds the last rise of clk_word and moves pd, en_clk and en_demux together 200 ps after the next one, with 100 ps edges through 1 kohm. The supply power of every block is averaged over six word clocks (48 ns) from 100 ns after the last edge of either slicer clock. The power of the clock and iref sources is not counted.
+The idle bench (benches/idle.py) runs three decks at each corner, with dfe_phase as its merged extraction and every other block as its schematic. Two of them read the power of the settled idle from rx_lane.spice, cut into two parts with each instance's supply drawn through a 0 V source of its own. clk_buf A and B and clk_div run on the clocks at the lane's pins in idle and form the clocked part. Every other block is static once the slicer clocks and the demultiplexer clocks stop, and forms the static part. The two parts meet only on cka, ckb, ck500 and ck250, and the bench fails if a change to rx_lane.spice makes them meet on any other net.
 
-The wake deck holds rx_bias, rx_term, rx_ctle, rx_gain, both clk_buf, both dfe_phase and both err_slicer as rx_lane connects them (the slicer bus loaded as in the lane, the demultiplexers and the divider left out). It starts from the operating point with pd asserted and both clk_buf enable flops reset, wakes at 10 ns, runs 200 ns, idles 200 ns and wakes again for 200 ns. Each line is judged on the current that it sets in the cells' own devices, or on the threshold that it gives, averaged over four clock periods, and counts as settled at the end of the first average that follows the last one outside its band.
+The clocked deck runs 80 ns (ten word clocks) from its operating point with en_clk and en_demux low and both clk_buf enable flops reset, on pulse clocks from 50 ohm sources with 50 ps edges and with 100 fF on clk_word, the load that clk_div's output stage is sized for. Its power is the mean over the last four word clocks, which must lie within 0.5% of the mean over the four before them, and each of cka, ckb, ck500 and ck250 must rest within 5% of vdd of a rail after the first two. The static deck is the operating point of the other blocks with pd asserted, those four clocks held on their rails, fixed codes (h1 46, dlev 68, offsets 3, -2, -4, 2, 1 and -3), the pads quiet through the 50 ohm driver, the 3.3 nF coupling capacitors and 200 fF pads, and iref as in the lane bench. In idle these blocks hold no node that a clock refreshes, so their operating point is the state that a long idle leaks to. Two voltage sources hold the SR latch of each of the six slicers on its rails, and the bench fails if either draws more than 1 uA, a twentieth of what the latches' 0.42 um keepers drive near a rail, so the held state is one that each latch keeps by itself. The power of the clock, iref and holding sources is not counted.
+
+The wake deck holds rx_bias, rx_term, rx_ctle, rx_gain, both clk_buf, both dfe_phase and both err_slicer as rx_lane connects them (the slicer bus loaded as in the lane, the demultiplexers and the divider left out). It starts from the operating point with pd asserted and both clk_buf enable flops reset, wakes at 10 ns, runs 128 ns, idles 200 ns and wakes again for 128 ns. The clock pins stop from 8 ns after pd rises to 8 ns before the second wake, because in this deck they reach only clk_buf, whose enable flops hold cka and ckb low through the idle. Each line is judged on the current that it sets in the cells' own devices, or on the threshold that it gives, averaged over four clock periods, and counts as settled at the end of the first average that follows the last one outside its band.
 
 | Line | Read on | Band |
 |---|---|---|
@@ -1772,36 +1774,42 @@ The long idle starts from the operating point, because the held lines drift by l
 
 ### Idle power and settling
 
-| Figure (run) | tt | ss | ff |
-|---|---|---|---|
-| idle power, mW | 0.308 | 0.267 | 0.354 |
-| rx_term (vcm divider), uW | 35.9 | 28.2 | 46.5 |
-| rx_bias, uW | 89.2 | 75.8 | 106.1 |
-| clk_div, uW | 158.4 | 142.3 | 172.6 |
-| clk_buf A / B, uW | 10.6 / 10.7 | 7.9 / 7.9 | 15.2 / 11.2 |
-| dfe_phase A / B, uW | 1.01 / 0.85 | 1.45 / 1.40 | 0.68 / 0.60 |
-| err_slicer A / B, uW | 0.56 / 0.55 | 0.71 / 0.71 | 0.39 / 0.38 |
-| rx_ctle, rx_gain, four demuxes, uW | 0.09, 0.02, 0.03 at most | 0.16, 0.14, 0.05 each | 0.07, 0.04, 0.01 each |
-| DAC enables low after the last slicer edge, A / B, ns | 54.4 / 52.4 | 62.9 / 61.9 | 46.9 / 40.9 |
-| settle_ns (slowest line) | 60 (error threshold, long idle) | 80 (ib_dac, long idle) | 48 (error threshold, long idle) |
-| wake_margin_ns against 1280 ns | 1220 | 1200 | 1232 |
-| CPU s, power deck / wake deck | 199 / 739 | 154 / 575 | 569 / 1088 |
+| Figure (run) | tt | ss | ff | ff, 105 C |
+|---|---|---|---|---|
+| idle power, mW | 0.298 | 0.267 | 0.338 | 0.404 |
+| rx_term (vcm divider), uW | 35.9 | 28.2 | 46.5 | 46.5 |
+| rx_bias, uW | 89.2 | 75.9 | 106.1 | 105.9 |
+| clk_div, uW | 154.8 | 140.1 | 165.8 | 180.3 |
+| clk_buf A / B, uW | 8.75 / 8.76 | 8.06 / 8.06 | 9.65 / 9.66 | 19.0 / 19.0 |
+| dfe_phase A / B, uW | 0.031 / 0.030 | 1.56 / 1.55 | 0.014 / 0.014 | 7.69 / 7.45 |
+| err_slicer A / B, uW | 0.021 / 0.022 | 1.64 / 1.66 | 0.014 / 0.014 | 3.15 / 3.51 |
+| rx_ctle, rx_gain, each demux, uW | under 0.01 | 0.002, 0.064, 0.044 | under 0.002 | 0.004, 4.56, 1.71 |
+| ib_dac in the settled idle, V | 0.90 | 0.27 | 0.94 | 1.60 |
+| DAC enables in the settled idle (all four slicers), V | under 1e-6 | 1.71 (high) | under 1e-6 | under 0.2e-3 |
+| largest latch holding current, nA | 0.44 | 3.1 | 0.09 | 170 |
+| settle_ns (slowest line) | 60 (error threshold, long idle) | 76 (ib_dac, long idle) | 48 (error threshold, long idle) | not run |
+| wake_margin_ns against 1280 ns | 1220 | 1204 | 1232 | not run |
+| CPU s, power decks / wake deck | 15 / 586 | 17 / 533 | 18 / 970 | 16 / not run |
 
 | Settling after long / short idle, ns | tt | ss | ff |
 |---|---|---|---|
-| ib_dac unit current | 56 / 56 | 80 / 80 | 44 / 44 |
-| tb | 44 / 40 | 56 / 52 | 36 / 32 |
+| ib_dac unit current | 56 / 56 | 76 / 76 | 44 / 44 |
+| tb | 44 / 40 | 56 / 48 | 36 / 28 |
 | CTLE tails | 16 / 16 | 20 / 20 | 16 / 16 |
 | gain-stage tails | 20 / 20 | 20 / 20 | 16 / 16 |
-| error threshold | 60 / 60 | 80 / 80 | 48 / 44 |
+| error threshold | 60 / 60 | 76 / 76 | 48 / 44 |
 | data threshold | 48 / 48 | 52 / 60 | 40 / 36 |
-| error threshold overshoot, steps | 70.7 / 11.9 | 0.8 / 10.0 | 64.5 / 14.2 |
+| error threshold overshoot, steps | 70.7 / 11.8 | 0.7 / 9.9 | 64.5 / 14.2 |
 
-Every column comes from `signoff sim signoff/imaro.toml idle --corner CORNER` with the session-driven power deck, dfe_phase extracted. The first version of the bench, whose power deck moved pd from an XSPICE flop on clk_word, read 0.301 mW at tt (clk_div 154.9 uW, clk_buf 8.7 and 8.8 uW) and the same settling, since its wake deck was the same. No block draws more in idle than the plan allows it. rx_bias keeps its reference branch, its replica loop and the loop's divider, about 50 uA, and every cut branch reads under 1.1 uW.
+The tt, ss and ff columns come from `signoff sim signoff/imaro.toml idle --corner CORNER`, and the ff, 105 C column from `signoff sim signoff/imaro.toml idle_power --corner ff --at temp=105` (row idle_power_hot, the power decks alone), all with dfe_phase extracted. No block draws more in idle than the plan allows it. rx_bias keeps its reference branch, its replica loop and the loop's divider, about 50 uA, and every cut branch reads under 1.1 uW at the three corners.
+
+At ff, 105 C the slicers, rx_gain and the demultiplexers leak 33 uW in all, and clk_buf and clk_div draw 218 uW against 185 uW at -40 C. ib_dac leaks up to 1.60 V there, yet every DAC enable stays low, because the enable's bleed device then has full drive. At ss, 105 C ib_dac leaks down to 0.27 V instead, the leakage of each enable's recharge device holds en high, and all four DAC enables sit at 1.71 V, so every DAC unit conducts from that ib_dac and the four slicers draw 6.4 uW, where at tt and ff they draw under 0.13 uW together. The settled idle thus does not yet show the DAC enables pulled low by a device that pd drives, since analog/dfe_phase.spice and analog/err_slicer.spice still bleed en through a device whose gate is ib_dac.
 
 After a long idle the DAC unit current first overshoots by 5.4 to 5.8 times its final value at tt and ff, because ib_dac has drifted up to 0.90 to 0.94 V, and the error threshold passes its final value by 65 to 71 steps before it settles within 60 ns. At ss the line starts low and the threshold passes by under one step. After the short idle the error threshold passes by 10 to 14 steps at every corner. The sequencer's 160 word clocks leave at least 1,200 ns of margin at every corner.
 
-The static power of a long idle is not a figure of the bench. An operating point of the metered lane with pd asserted and the clocks stopped is no measure of it, because the slicers' SR latches and retiming latches then sit at their metastable points and their clocked inverters conduct (about 18 uA in error slicer A's retiming latch at tt). The enables found high at ss would let every DAC unit conduct from an ib_dac of 0.27 V.
+### Settled idle against the old power window
+
+The former power deck ran the whole lane into idle and averaged 48 ns from 100 ns after the last slicer edge, while the held lines were still leaking down. At tt in this session's run it read 0.3076 mW with clk_buf at 11.15 and 10.19 uW, clk_div at 157.8 uW, the two dfe_phase at 0.65 and 1.26 uW and the two err_slicer at 0.52 and 0.65 uW, and it took 258 CPU s. The settled idle reads 0.2975 mW at tt. The slicers fall to 0.02 to 0.03 uW each, because their tails and DAC units have leaked off. clk_buf falls to 8.75 uW and clk_div to 154.8 uW, which is the clock-source effect described below, and which matches the 8.7, 8.8 and 154.9 uW of the bench's first, XSPICE version. The recorded figures of the former deck at ss and ff (0.267 and 0.354 mW) come from the table of an earlier run, whose clk_buf values at ff (15.2 and 11.2 uW) show the same scatter.
 
 ### Word period of the lane bench
 
@@ -1818,3 +1826,28 @@ The first power deck moved pd, en_clk and en_demux from an XSPICE d_dff clocked 
 ### Run time
 
 A corner costs 730 to 1,660 CPU seconds (tt 939, ss 728, ff 1,657) against the 120 s that the plan gives the bench. The power deck took about 6,500 time steps at about 80 ms each in its first version, for the whole lane with the extracted dfe_phase, and the 148 ns of idle before the end of the window cannot be shortened. A 100 ps largest step in place of 50 ps, with the lane bench's reltol of 0.003, and a 16 ns running start in place of 40 ns cut the power deck from 543 to 411 CPU s and moved the idle power from 0.2989 to 0.3006 mW at tt (the bench's power part run by hand on the header and cells that signoff sim wrote for tt). The wake deck runs 610 ns of the front end and six clocked slicers at the default reltol, because its bands are fractions of a percent.
+
+### Operating point of the whole lane in idle
+
+The first settled-idle deck took the operating point of the whole metered lane with ck0 held low and ck180 high and read only the static blocks from it. At tt ngspice fell back to dynamic gmin stepping and lost the nodesets, so four of the six SR latches ended at their metastable points and the other two 0.44 V apart, and clk_buf B, whose enable flop kept the state that gmin stepping left it in, passed its held-high input to ckb, which left phase B's slicers clocked with their DAC enables high. The lane is now cut into the clocked and the static part, and the static part takes the four stopped clocks at the rails that the clocked deck finds. Nodesets then held at tt, but at ff, at -40 C and at 105 C, gmin stepping dropped them again and both err_slicer latches ended metastable, drawing 145 uA each at 105 C. Voltage sources now hold the latches, and their current (at most 170 nA, at ff, 105 C) shows each held state to be one that the latch keeps.
+
+### Clock sources of the power deck
+
+With the lane bench's behavioural clock sources and a 100 ps largest step, clk_buf's power in the clocked deck scattered from 8.5 to 11.5 uW between 32 ns windows at tt, and clk_div's by 2%, because the time steps fall at a different place on each clock edge. Pulse sources set a breakpoint at every edge, and with a 50 ps largest step and the default reltol each word clock's supply charge repeats within 0.02%. The clocked deck therefore uses pulse sources. The wake deck keeps the behavioural sources, because pulse sources made it slower (below).
+
+### Run time of the cut decks
+
+The power decks take 13 to 21 CPU s a corner (the static operating point about 5 s, the 80 ns clocked transient the rest) against 239 to 258 s for the former power deck at tt in this session. The wake deck's cost lies in its time steps. In the running lane each time step takes about six Newton iterations of 14 ms, almost all of it device evaluation, and in idle with the clock pins running about four, against two with them held. Attempts on the first 150 ns of the wake deck at tt (the long-idle wake and 140 ns of running, judged like the long idle) follow. The former deck's first 150 ns settle as its whole run does, with tb's final four-period means spread over 0.60 of its band. Other lines settle as before in every attempt, and every other final value agrees within 0.02%.
+
+| Change | Time points | Newton iterations | CPU s | Finals and settling |
+|---|---|---|---|---|
+| abstol 1e-10, vntol 10 uV | 4,040 | 25,976 | 349 | tb settles in 40 ns against 44, its final four-period means spread over 0.73 of its band against 0.60 |
+| abstol 1e-9, vntol 10 uV | 4,081 | 26,296 | 357 | settling as before, tb spread 0.66 of its band |
+| largest step 100 ps | 3,441 | 25,630 | 376 | settling as before, tb spread 0.84 of its band |
+| largest step 200 ps | 3,500 | 26,360 | 389 | tb settles in 40 ns against 44, spread 1.09 of its band |
+| pulse clocks, largest step 50 or 100 ps | | | stopped after 260 s each | slower than the former deck |
+| reltol 3e-3 | 3,060 | 18,584 | 259 | settling as before, finals within 0.02% of the former deck's, tb spread 0.95 of its band |
+
+The CPU seconds were measured with a load of about 14 on the eight cores, and the former deck took 983 s for its whole 610 ns in the same session (813 s for the whole bench in the recorded run). Device bypass (`.options bypass=1`) cut the whole cut wake deck at tt from 586 to 473 CPU s, but moved the error threshold's long-idle final value from 113.19 to 113.64 steps, nine tenths of its half-step band, and spread ib_dac's final means over 0.61 of its band, so it was not kept. Bypass with reltol 3e-3 failed the settling check (the error threshold still 1.09 mV off its final value over the last 20 ns). The wake deck keeps reltol 1e-3 and a 50 ps largest step, runs 128 ns after each wake in place of 200 ns (the slowest line settles within 80 ns at every corner and the last 20 ns must lie within half its band) and holds the clock pins through the short idle. At tt that moved no settling time but tb's after the short idle (44 to 40 ns), and every final value by under a tenth of its band (tb by 0.17%, the thresholds by up to 0.02 steps). The bench now takes 602, 550 and 988 CPU s at tt, ss and ff, against 1,241 s for the former bench at tt in this session, and still more than 300 s a corner (pending row idle-bench-cpu).
+
+Against the former deck's recorded run, ss now reads 76 ns in place of 80 for ib_dac and the error threshold after both idles, and tb's settling after the short idle reads 48 ns in place of 52 at ss and 28 in place of 32 at ff. The stimulus is unchanged up to 138 ns, so the long-idle figures moved only through the final value, now the mean from 108 to 128 ns after the wake in place of 180 to 200 ns. The lines still creep there by less than half their band, which is enough to move the last four-period mean outside the band by one place. tb after the short idle read 44 ns at tt in this session's run of the former deck against the recorded 40, so one place is also the scatter of that line.
