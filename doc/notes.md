@@ -1801,9 +1801,9 @@ The long idle starts from the operating point, because the held lines drift by l
 | data threshold | 48 / 48 | 52 / 60 | 40 / 36 |
 | error threshold overshoot, steps | 70.7 / 11.8 | 0.7 / 9.9 | 64.5 / 14.2 |
 
-The tt, ss and ff columns come from `signoff sim signoff/imaro.toml idle --corner CORNER`, and the ff, 105 C column from `signoff sim signoff/imaro.toml idle_power --corner ff --at temp=105` (row idle_power_hot, the power decks alone), all with dfe_phase extracted. No block draws more in idle than the plan allows it. rx_bias keeps its reference branch, its replica loop and the loop's divider, about 50 uA, and every cut branch reads under 1.1 uW at the three corners.
+The tt, ss and ff columns come from `signoff sim signoff/imaro.toml idle --corner CORNER`, and the ff, 105 C column from `signoff sim signoff/imaro.toml idle_power --corner ff --at temp=105` (row idle_power_hot, the power decks alone), all with dfe_phase extracted. The tt power figures and holding current come from `signoff sim signoff/imaro.toml idle_power --corner tt --at temp=27`, because the tt run of the whole bench held the latches with nodesets (Operating point of the whole lane in idle, below), and it read the same 0.2975 mW. No block draws more in idle than the plan allows it. rx_bias keeps its reference branch, its replica loop and the loop's divider, about 50 uA, and every cut branch reads under 1.1 uW at the three corners.
 
-At ff, 105 C the slicers, rx_gain and the demultiplexers leak 33 uW in all, and clk_buf and clk_div draw 218 uW against 185 uW at -40 C. ib_dac leaks up to 1.60 V there, yet every DAC enable stays low, because the enable's bleed device then has full drive. At ss, 105 C ib_dac leaks down to 0.27 V instead, the leakage of each enable's recharge device holds en high, and all four DAC enables sit at 1.71 V, so every DAC unit conducts from that ib_dac and the four slicers draw 6.4 uW, where at tt and ff they draw under 0.13 uW together. The settled idle thus does not yet show the DAC enables pulled low by a device that pd drives, since analog/dfe_phase.spice and analog/err_slicer.spice still bleed en through a device whose gate is ib_dac.
+At ff, 105 C the slicers, rx_gain and the demultiplexers leak 33 uW in all, and clk_buf and clk_div draw 218 uW against 185 uW at -40 C. ib_dac leaks up to 1.60 V there, yet every DAC enable stays low, because the enable's bleed device then has full drive. At ss, 105 C ib_dac leaks down to 0.27 V instead, the leakage of each enable's recharge device holds en high, and all four DAC enables sit at 1.71 V, so every DAC unit conducts from that ib_dac and the four slicers draw 6.4 uW, where at tt and ff they draw under 0.13 uW together. tt at 105 C, which no row runs, behaves like ss (`signoff sim signoff/imaro.toml idle_power --corner tt --at temp=105`): ib_dac at 0.34 V, every DAC enable at 1.8 V, the four slicers at 39.9 uW and the lane at 0.345 mW. The settled idle thus does not yet show the DAC enables pulled low by a device that pd drives, since analog/dfe_phase.spice and analog/err_slicer.spice still bleed en through a device whose gate is ib_dac.
 
 After a long idle the DAC unit current first overshoots by 5.4 to 5.8 times its final value at tt and ff, because ib_dac has drifted up to 0.90 to 0.94 V, and the error threshold passes its final value by 65 to 71 steps before it settles within 60 ns. At ss the line starts low and the threshold passes by under one step. After the short idle the error threshold passes by 10 to 14 steps at every corner. The sequencer's 160 word clocks leave at least 1,200 ns of margin at every corner.
 
