@@ -1818,3 +1818,62 @@ The first power deck moved pd, en_clk and en_demux from an XSPICE d_dff clocked 
 ### Run time
 
 A corner costs 730 to 1,660 CPU seconds (tt 939, ss 728, ff 1,657) against the 120 s that the plan gives the bench. The power deck took about 6,500 time steps at about 80 ms each in its first version, for the whole lane with the extracted dfe_phase, and the 148 ns of idle before the end of the window cannot be shortened. A 100 ps largest step in place of 50 ps, with the lane bench's reltol of 0.003, and a 16 ns running start in place of 40 ns cut the power deck from 543 to 411 CPU s and moved the idle power from 0.2989 to 0.3006 mW at tt (the bench's power part run by hand on the header and cells that signoff sim wrote for tt). The wake deck runs 610 ns of the front end and six clocked slicers at the default reltol, because its bands are fractions of a percent.
+
+## Front end and DFE at the lock point
+
+The host lane leaves a slow skin-effect tail at the slicer bus that falls by about 0.75 a UI (h4 to h8 of 11.6, 8.7, 6.5, 4.8 and 3.6 mV at tt on the single-zero CTLE), a pole near 90 MHz. The single-zero CTLE (xrs 550 ohm, xcs 1.06 pF, zero near 270 MHz) reached that tail only by peaking hard, which left h1 between -2 and 15 mV at the lock point while h3 stayed at 13 to 15 mV at every corner. The CTLE now carries a shelf in its degeneration. xr2 (450 ohm) in series with xc2 (2.0 pF) across xrs lowers the degeneration from 550 to 250 ohm between about 80 and 180 MHz, so the shelf takes the tail, the zero of xcs moves up to about 600 MHz, and h1 is left to the DFE. xrs still sets the degeneration at dc. The shelf left gain to spare, so the CTLE tails were cut from 25 to 20 units and the loads raised from 265 to 331 ohm, which keeps the same drop and the outputs' common mode.
+
+### Designs tried
+
+| Design | rx_ctle | rx_gain | rx_ctle + rx_gain at tt (mW) | Energy at tt (pJ/bit, estimate) |
+|---|---|---|---|---|
+| present | xrs 550 ohm, xcs 1.06 pF, loads 265 ohm, tails 25 units | as drawn | 13.21 | 11.70 |
+| 1, CTLE shelf | present, with xr2 450 ohm (res_high_po_1p41, l = 0.75) in series with xc2 2.0 pF (cap_mim_m3_1, 31.6 by 31.6 um) across xrs | as drawn | 13.21 | 11.70 |
+| 2, shelf in rx_gain | xcs 0.70 pF (18.7 by 18.7 um), zero near 410 MHz | xrsh 600 ohm (res_high_po_1p41, l = 1.4) in series with xcsh 2.0 pF across xrdeg, which lowers the series feedback from 450 to 260 ohm above about 75 MHz | 13.21 | 11.70 |
+| 3, CTLE shelf at lower current (kept) | design 1, with tails of 20 units (80/0.5) and loads of 331 ohm (res_high_po_5p73, l = 4.56) | as drawn | 12.46 | 11.32 |
+
+The energy per bit is an estimate. It is the last whole run's 11.70 pJ/bit at tt plus the change in rx_ctle and rx_gain supply power over 2 Gb/s, with the power from a DC operating point at tt of the slicer lane that the pulse deck builds (rx_lane without demultiplexers and divider, the bias from rx_bias, pads quiet, clocks low), each cell on a supply line of its own. There the present front end draws 2.10 mA in rx_ctle and 5.24 mA in rx_gain, and design 3 draws 1.68 mA in rx_ctle. The shelf branches carry no DC current, so designs 1 and 2 leave the power as it was. The other corners' energy was not estimated.
+
+### Results at the lock point
+
+Every row comes from `signoff sim signoff/imaro.toml model --corner CORNER` (schematic front end, dfe_phase extracted), run on the cells of each design. The present design's tt row is the model bench's run at tt before the study. Its eye at lock and width come from a scratch run of the bench's own model code on the same cells, which reproduced that run's lock, cursors and eye to 0.1 mV. Cursors are at the lock point, and the two eyes are the budgeted peak-distortion eye at its best phase (eye_height_mv) and at the lock point (eye_height_at_lock_mv).
+
+| Design | Corner | Lock from peak (ps) | Lock from eye centre (ps) | h0 (mV) | h1 (mV) | h2 (mV) | h3 (mV) | Eye (mV) | Eye at lock (mV) | Aggressor cost (%) | Eye width (UI) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| present | tt | -23.5 | 14.0 | 241.5 | 4.0 | 6.6 | 14.7 | 204.3 | 203.2 | 30.5 | 0.67 |  |
+| present | ss | -21.0 | 4.0 | 283.0 | -1.9 | -3.5 | 13.3 | 278.3 | 278.3 | 26.6 | 0.70 | 542 |
+| present | ff | -26.5 | -1.5 | 198.8 | 14.5 | 13.5 | 15.2 | 118.5 | 118.3 | 38.2 | 0.58 | 661 |
+| 1 | tt | -11.0 | 26.5 | 280.8 | 42.8 | 2.6 | 0.4 | 354.4 | 348.5 | 19.7 | 0.77 | 547 |
+| 1 | ss | -2.7 | 34.8 | 316.5 | 46.2 | 3.4 | 2.3 | 347.5 | 337.6 | 21.7 | 0.74 | 451 |
+| 1 | ff | -7.1 | 17.9 | 240.8 | 39.1 | 1.3 | 0.0 | 337.2 | 332.4 | 18.1 | 0.80 | 593 |
+| 2 | tt | -22.0 | 3.0 | 268.4 | 13.2 | 8.2 | 10.2 | 307.6 | 307.2 | 24.6 | 0.74 | 450 |
+| 2 | ss | -24.3 | 13.2 | 315.6 | 3.6 | 2.2 | 11.0 | 381.9 | 380.4 | 23.1 | 0.73 | 458 |
+| 2 | ff | -27.0 | -2.0 | 223.7 | 23.0 | 10.2 | 9.4 | 223.8 | 223.6 | 26.8 | 0.71 | 631 |
+| 3 | tt | -0.7 | 36.8 | 317.4 | 54.7 | 5.6 | 1.6 | 397.9 | 385.1 | 19.6 | 0.78 | 494 |
+| 3 | ss | 1.8 | 39.2 | 354.6 | 61.7 | 6.9 | 4.0 | 382.4 | 369.7 | 21.8 | 0.74 | 435 |
+| 3 | ff | 8.7 | 33.7 | 272.6 | 49.4 | 3.8 | 1.3 | 379.1 | 368.5 | 17.9 | 0.83 | 588 |
+
+Design 3 has the largest eye at ff, 379.1 mV against 118.5 mV on the present front end, with an aggressor cost of 17.9% at ff against 38.2%. At ss it keeps the locked rows with a 382.4 mV eye, 0.74 UI and 21.8%. h1 at the lock point is now 49 to 62 mV, 17 to 18% of h0, while h2 and h3 stay under 7 mV at every corner. The lock moved from 21 to 27 ps ahead of the pulse peak to within 9 ps of it, and now lies 34 to 39 ps after the eye centre, where the eye is 10 to 13 mV lower than at its best phase.
+
+Design 1 has the same shape at less gain (h0 241 mV at ff against 273 mV) and lost to design 3 by 42 mV at ff. Design 2 lost by 155 mV at ff. Its shelf sits behind the CTLE, and the smaller xcs that raised h1 left h2 and h3 at 10 and 9 mV at ff, while at ss it raised h1 only to 3.6 mV and left h3 at 11 mV.
+
+### Front end of design 3
+
+| Figure, ss | -40 C | 27 C | 105 C | Present, -40 / 105 C |
+|---|---|---|---|---|
+| compression, 500 mVppd at 250 MHz (dB) | 0.868 | 0.692 | 0.651 | 0.321 / 0.209 |
+| least Vds - Vdsat in rx_gain (mV) | 124.6 | 152.5 | 141.2 | 127 / 142 |
+| common-mode loop phase margin (degrees) | 85.4 | 86.0 | 87.1 | 85.4 / 87.1 |
+| power-down current (uA) | 61.0 | 61.0 | 60.9 | 61.0 / 60.9 |
+| gain at 250 MHz, pads to bus (dB) | 7.79 | 6.87 | 5.87 | |
+| CPU (s) | 134 | 128 | 113 | |
+
+The figures come from `signoff sim signoff/imaro.toml frontend --corner ss` (schematic, slicers on the bus), and the present ones from the datasheet's whole run. Every frontend row holds at ss, but compression at ss, -40 C rose from 0.32 to 0.87 dB of the 1 dB row, because the shelf and the higher loads raise the gain at 250 MHz (by 4.5 dB from the pads' drive to the bus at tt on the scratch small-signal deck below). The frontend bench was not run at tt or ff for design 3. The shelf also raises the dc gain of design 3 by about 20% through the higher loads (0.50 against 0.42 from the pads' open-circuit drive to the bus at 10 MHz, scratch small-signal deck below), so long runs reach about 400 mVppd on the bus at tt.
+
+### Screening deck
+
+The designs were chosen with a scratch small-signal deck, which is not part of the project: an AC sweep of rx_term, rx_ctle and rx_gain behind the host lane, with the mirror gates held at the lane's operating point and 90 fF a side for the slicers (fitted to an AC run of the slicer lane, with which it then agreed within 0.1 degree to 5 GHz), turned into pulse responses and passed through the model's own lock and eye code. It read the present eye 18 mV high at tt and 13 mV high at ff against the bench, so it served only to rank designs. A shelf in series with the degeneration (a section of 400 ohm and 8 pF below xrs, which lowers the dc gain instead) raised the ff eye on that deck to 215 mV but left h1 near zero and h0 at 181 mV, so it was not run on the bench. Of the shelves of design 1 tried on that deck (xr2 from 350 ohm to 4 kohm, xc2 from 0.5 to 4 pF), 450 ohm with 2.0 pF read the largest ff eye, 357 mV, and 350 ohm with 2.4 pF came within 4 mV of it. Design 3 with 18 tail units and 368 ohm loads read 25 mV more at ff than with 20 units, but was left out because it raises the gain at 250 MHz further and compression was already at 0.87 dB.
+
+### Planted fault of the degeneration capacitor
+
+The planted fault tests/faults/ctle_degeneration_cap.patch set xcs to a tenth. On design 3 that change alone no longer reaches the eye_height row, because the shelf now takes the tail. The model eye at ss stayed at 234.9 mV (h1 89.7 mV of h0 265.2 mV, h2 25.6 mV, aggressor cost 22.7%, `signoff sim signoff/imaro.toml model --corner ss` on a scratch copy with xcs at 7.3 by 7.3 um, 427 CPU s). The patch was regenerated on the new cell and sets both degeneration capacitors to a tenth (xcs 0.11 pF, xc2 0.20 pF). The model eye at ss then falls to 44.3 mV, with h1 to h3 of 56.8, 29.5 and 24.6 mV at the lock point, an eye width of 0.26 UI and an aggressor cost of 56.2% (the same command on a scratch copy with the patch applied, 429 CPU s).
