@@ -1868,7 +1868,7 @@ Design 1 has the same shape at less gain (h0 241 mV at ff against 273 mV) and lo
 | gain at 250 MHz, pads to bus (dB) | 7.79 | 6.87 | 5.87 | |
 | CPU (s) | 134 | 128 | 113 | |
 
-The figures come from `signoff sim signoff/imaro.toml frontend --corner ss` (schematic, slicers on the bus), and the present ones from the datasheet's whole run. Every frontend row holds at ss, but compression at ss, -40 C rose from 0.32 to 0.87 dB of the 1 dB row, because the shelf and the higher loads raise the gain at 250 MHz (by 4.5 dB from the pads' drive to the bus at tt on the scratch small-signal deck below). The frontend bench was not run at tt or ff for design 3. The shelf also raises the dc gain of design 3 by about 20% through the higher loads (0.50 against 0.42 from the pads' open-circuit drive to the bus at 10 MHz, scratch small-signal deck below), so long runs reach about 400 mVppd on the bus at tt.
+The figures come from `signoff sim signoff/imaro.toml frontend --corner ss` (schematic, slicers on the bus), and the present ones from the datasheet's whole run. Every frontend row holds at ss, but compression at ss, -40 C rose from 0.32 to 0.87 dB of the 1 dB row, because the shelf and the higher loads raise the gain at 250 MHz (by 4.5 dB from the pads' drive to the bus at tt on the scratch small-signal deck below). At tt and ff every frontend row holds as well (the same command at those corners). Compression reads 0.61 dB at tt, 27 C and 0.64 dB at ff, -40 C, against 0.16 dB at both before, and the least phase margin of the common-mode loop is 76.9 degrees at ff, -40 C, as before. The shelf also raises the dc gain of design 3 by about 20% through the higher loads (0.50 against 0.42 from the pads' open-circuit drive to the bus at 10 MHz, scratch small-signal deck below), so long runs reach about 400 mVppd on the bus at tt.
 
 ### Screening deck
 
