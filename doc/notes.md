@@ -512,7 +512,8 @@ unless FRONTEND_DECKS=all is set, so the crossings need that setting for their c
 | decision bench, R1 pattern and hold case, decisions lost | 0 in 18, hold not run | 0 and 0 in 18 with a 9 ns warm-up | 0 in 18, hold not run | 0 and 0 in 18 |
 | double-low latch cycles | 0 | 0 | 0 | 0 |
 | slicer trim range / h1 range (mV) | 132.2 / 270.2 | 132.4 / 271.5 | 134.8 / 272.2 | 153.3 / 310.5 |
-| model eye height (mV) / width (UI) / aggressor cost (%) | not run | 79.0 / 0.54 / 39.9 | 77.1 / 0.48 / 40.8 | not run |
+| model eye height (mV) / width (UI) / aggressor cost (%), CTLE without its shelf | not run | 79.0 / 0.54 / 39.9 | 77.1 / 0.48 / 40.8 | not run |
+| the same with the CTLE shelf (design 3 of Front end and DFE at the lock point) | not run | 248.3 / 0.80 / 19.0 | 254.1 / 0.79 / 19.0 | not run |
 
 The gain figure is the frontend_tb deck's; at the locked corners it reads 8.0 dB (tt), 8.9 dB (ss) and 6.7 dB
 (ff). The slicer rows ran on dfe_phase with its set-reset latch driven both ways and its pass-gate mux, before
@@ -536,8 +537,11 @@ sequencer is far longer, so the block is left as it is.
 With low-corner resistors and 105 C the front end loses about 6 dB of gain at 1 GHz, because the gain stage
 is loaded by resistors while its transconductance falls with temperature. The model eye stays above the
 specification's 60 mV (79.0 and 77.1 mV), but the aggressor cost reaches 39.9% and 40.8% against the 30% that the
-specification sets at the slow corner. The cure is a bias that holds gm times R of the gain stage constant; it
-is not built, and the case stands in signoff/pending as crossed-aggressor-cost.
+specification sets at the slow corner. With the CTLE shelf, which leaves h1 to the DFE and peaks less of the
+connector's crosstalk, the same two crossings give 248.3 and 254.1 mV and an aggressor cost of 19.0% (model bench
+at ff_hot_low and ss_passive_low, `signoff sim benches/crossed_corners.toml model --corner CROSSING`, schematic
+front end), so the case no longer stands in signoff/pending. The gain stage still loses its gain there, and a
+bias that holds its gm times R constant is not built.
 
 ## Channel
 
