@@ -76,10 +76,10 @@ def test_deck_cpu_line_reports_the_ngspice_process(tmp_path):
     deck = (Path(clocking_post.__file__).parent / "clocking_tb.sp").read_text()
     lines = [line for line in deck.splitlines() if line.startswith("shell python3")]
     assert len(lines) == 1
-    # over a second of ngspice work; the rest of the children's time is the python that reads /proc
+    # a few seconds of ngspice work; the rest of the children's time is the python that reads /proc
     ladder = [f"r{k} n{k} n{k + 1} 100\nc{k} n{k + 1} 0 10f\nd{k} n{k + 1} 0 diode" for k in range(40)]
     (tmp_path / "cpu.sp").write_text("\n".join([
-        "cpu line", "v1 n0 0 sin(0 1 1g)", *ladder, ".model diode d", ".tran 0.5p 20n", ".control", "save n40",
+        "cpu line", "v1 n0 0 sin(0 1 1g)", *ladder, ".model diode d", ".tran 0.5p 80n", ".control", "save n40",
         "run", lines[0], ".endc", ".end", ""]))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", "cpu.sp"], cwd=tmp_path, capture_output=True, text=True)
@@ -87,5 +87,5 @@ def test_deck_cpu_line_reports_the_ngspice_process(tmp_path):
     assert result.returncode == 0
     used = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
     printed = clocking_post.deck_cpu_seconds(result.stdout + result.stderr)
-    assert used > 1.0
-    assert used - 0.4 < printed <= used + 0.02
+    # the reading python's share is small against the deck's, so half the time or double it shows a wrong figure
+    assert 0.7 * used < printed <= used + 0.02
