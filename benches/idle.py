@@ -53,7 +53,7 @@ HOLDING_LIMIT = 1e-6
 # a dac step is two unit currents through one unit resistor, vdd / 768 at the slicer input
 STEP_SHARE = 1 / 768
 LONG_IDLE = 10e-9
-RUN = 128e-9
+RUN = 200e-9
 SHORT_IDLE = 200e-9
 FINAL_SPAN = 20e-9
 SETTLED_SHARE = 0.5
