@@ -25,7 +25,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 import channel_post  # noqa: E402
 import lane  # noqa: E402
 from model import ber, budget, pda, prbs  # noqa: E402
-from simulation import measure, stimulus, waveform  # noqa: E402
+from simulation import measure, spice, stimulus, waveform  # noqa: E402
 
 IMAGES = ROOT / "doc" / "img"
 RUN_NAME = "whole run of the test command"
@@ -55,7 +55,7 @@ def read_figures(path):
         raise PlotError(f"{path}: cannot read ({problem})") from None
     figures = {}
     for number, line in enumerate(text.splitlines(), start=1):
-        if not line.strip():
+        if not line.strip() or spice.DECK_DONE_LINE.fullmatch(line.strip()):
             continue
         name, separator, value = line.partition(" = ")
         try:
@@ -267,7 +267,7 @@ def eye_panel(axes, phases_ps, residual, compared, height_mv, title, centre_ps):
     axes.text(2, low, "CDR lock point", fontsize=7, va="bottom")
     axes.text(centre_ps - 2, low, "model eye centre", fontsize=7, va="bottom", ha="right", color="tab:green")
     axes.set_title(title, fontsize=9)
-    axes.set_xlabel("phase from the CDR lock point, where the lane samples (ps)")
+    axes.set_xlabel("phase from the CDR lock point (ps)")
     axes.set_xlim(phases_ps[0], phases_ps[-1])
     axes.grid(True, linewidth=0.3)
 

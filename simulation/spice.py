@@ -1,4 +1,5 @@
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -8,6 +9,8 @@ from pathlib import Path
 from simulation import stimulus
 
 SOURCE_OHMS = 50
+DECK_DONE = "deck {name} at {corner} finished in {cpu:.1f} CPU s"
+DECK_DONE_LINE = re.compile(r"deck \S+ at \S+ finished in [0-9.]+ CPU s")
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -80,7 +83,7 @@ def run_ngspice(corner, name, text):
     if result.returncode != 0 or failed:
         raise SpiceError(f"ngspice failed in {name}: {failed[:3] or result.returncode}")
     # a line a finished deck, so that a long bench can be followed in its command log
-    print(f"deck {name} at {corner.name} finished in {cpu:.1f} CPU s", file=sys.stderr, flush=True)
+    print(DECK_DONE.format(name=name, corner=corner.name, cpu=cpu), file=sys.stderr, flush=True)
     return cpu
 
 

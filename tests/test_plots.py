@@ -22,7 +22,16 @@ def test_read_figures_known_lines(tmp_path):
                                         "latency_bits": 22.0}
 
 
-@pytest.mark.parametrize("text", ["eye_height_mv 202.351\n", "eye_height_mv = lots\n", " = 3\n", "\n"])
+def test_read_figures_passes_over_the_decks_progress_lines(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text("deck dac at tt finished in 193.0 CPU s\neye_height_mv = 202.351\n"
+                    "deck lane at tt finished in 457.3 CPU s\n")
+    assert plots.read_figures(path) == {"eye_height_mv": 202.351}
+
+
+@pytest.mark.parametrize("text", ["eye_height_mv 202.351\n", "eye_height_mv = lots\n", " = 3\n", "\n",
+                                  "deck dac at tt finished in many CPU s\neye_height_mv = 202.351\n",
+                                  "deck dac at tt finished in 193.0 CPU s\n"])
 def test_read_figures_garbled_fails(tmp_path, text):
     path = tmp_path / "command.log"
     path.write_text(text)
