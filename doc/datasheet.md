@@ -34,62 +34,74 @@ which the cell ran in the whole run of the test command.
 
 ## Lane
 
-The figures below are from the whole run of the test command on this tree (a clean clone in CI, 48.7 minutes on
-eight cores shared by every bench), from its lane bench with dfe_phase as its merged extraction, the other blocks as
-schematic transistors and the channel model.
+The figures below come from the whole run of the test command of 2026-12-21 (a clean clone in CI, {{RUN_MINUTES}}
+minutes on eight cores shared by every bench), from its lane bench with dfe_phase as its merged extraction, the other
+blocks as schematic transistors and the channel model. Rows marked model come from the model steps of the same bench
+run, on the pulse responses that it simulated.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| bit errors in 254 compared bits (PRBS7, two PRBS9 aggressors) | 0 | 0 | 0 |
-| latency from sent to received bit (bits) | 22 | 30 | 30 |
-| energy per bit, vdd supply over the compared bits (pJ) | 11.70 | 9.94 | 13.89 |
-| eye at the slicer input with h1 removed, best phase (mVppd) | 369 | 446 | 270 |
-| eye width with h1 removed (UI) | 0.86 | 0.89 | 0.84 |
-| eye with h1 removed at the sampling phase (mVppd) | 180 | 212 | 127 |
-| the model's eye on the same sequences and phase (mVppd), and its error (%) | 186, 3.3 | 219, 3.6 | 132, 3.9 |
-| eye without the DFE at the sampling phase (mVppd) | -20 | -26 | -41 |
-| pulse h0 and h1 at the sampling phase (mV) | 156, 108 | 186, 133 | 131, 89 |
-| clk_buf delay in the lane (ps) | 198 | 247 | 159 |
-| slicer sampling instant after the buffered edge, data / error slicers (ps) | 66.0 / 46.2 | 77.2 / 62.2 | 46.9 / 46.9 |
-| h1 code, dlev code, from the logic's training on the model | 46, 68 | 60, 85 | 36, 55 |
-| error-slicer decisions, clear mismatches / judged | 0 / 196 | 0 / 206 | 0 / 192 |
-| slicer-bus common-mode swing over the compared bits (mV) | 10.8 | 13.9 | 13.7 |
-| mean pad differential over the compared bits (% of swing) | 0.018 | 0.141 | 0.118 |
-| CPU seconds of the model steps, of the lane deck, and of the lane deck a simulated bit | 295, 311, 0.97 | 288, 314, 0.98 | 420, 474, 1.48 |
+| bit errors in 254 compared bits (PRBS7, two PRBS9 aggressors) | {{lane/tt/bit_errors|d}} | {{lane/ss/bit_errors|d}} | {{lane/ff/bit_errors|d}} |
+| latency from sent to received bit (bits) | {{lane/tt/latency_bits|d}} | {{lane/ss/latency_bits|d}} | {{lane/ff/latency_bits|d}} |
+| energy per bit, vdd supply over the compared bits (pJ) | {{lane/tt/energy_pj|.2f}} | {{lane/ss/energy_pj|.2f}} | {{lane/ff/energy_pj|.2f}} |
+| lock point against the pulse peak / the model's eye centre (ps) | {{lane/tt/lock_from_peak_ps|+.1f}} / {{lane/tt/lock_from_centre_ps|+.1f}} | {{lane/ss/lock_from_peak_ps|+.1f}} / {{lane/ss/lock_from_centre_ps|+.1f}} | {{lane/ff/lock_from_peak_ps|+.1f}} / {{lane/ff/lock_from_centre_ps|+.1f}} |
+| early / late votes at the lock point, model | {{lane/tt/lock_early_votes|d}} / {{lane/tt/lock_late_votes|d}} | {{lane/ss/lock_early_votes|d}} / {{lane/ss/lock_late_votes|d}} | {{lane/ff/lock_early_votes|d}} / {{lane/ff/lock_late_votes|d}} |
+| early / late votes on the transistor slicer bus | {{lane/tt/bus_early_votes|d}} / {{lane/tt/bus_late_votes|d}} | {{lane/ss/bus_early_votes|d}} / {{lane/ss/bus_late_votes|d}} | {{lane/ff/bus_early_votes|d}} / {{lane/ff/bus_late_votes|d}} |
+| h0 / h1 / h2 / h3 at the lock point, model (mV) | {{lane/tt/h0_mv|.1f}} / {{lane/tt/h1_mv|.1f}} / {{lane/tt/h2_mv|.1f}} / {{lane/tt/h3_mv|.1f}} | {{lane/ss/h0_mv|.1f}} / {{lane/ss/h1_mv|.1f}} / {{lane/ss/h2_mv|.1f}} / {{lane/ss/h3_mv|.1f}} | {{lane/ff/h0_mv|.1f}} / {{lane/ff/h1_mv|.1f}} / {{lane/ff/h2_mv|.1f}} / {{lane/ff/h3_mv|.1f}} |
+| eye without the DFE at the lock point, model on the PRBS7 pattern / transistors (mVppd) | {{lane/tt/predicted_plain_mv|.0f}} / {{lane/tt/eye_plain_mv|.0f}} | {{lane/ss/predicted_plain_mv|.0f}} / {{lane/ss/eye_plain_mv|.0f}} | {{lane/ff/predicted_plain_mv|.0f}} / {{lane/ff/eye_plain_mv|.0f}} |
+| eye with h1 removed at the lock point, model on the PRBS7 pattern / transistors (mVppd) | {{lane/tt/predicted_dfe_mv|.0f}} / {{lane/tt/eye_at_sampling_mv|.0f}} | {{lane/ss/predicted_dfe_mv|.0f}} / {{lane/ss/eye_at_sampling_mv|.0f}} | {{lane/ff/predicted_dfe_mv|.0f}} / {{lane/ff/eye_at_sampling_mv|.0f}} |
+| the model's eye on the run's own sequences at the lock point (mVppd), and its error (%) | {{lane/tt/model_eye_at_sampling_mv|.0f}}, {{lane/tt/model_error_pct|.1f}} | {{lane/ss/model_eye_at_sampling_mv|.0f}}, {{lane/ss/model_error_pct|.1f}} | {{lane/ff/model_eye_at_sampling_mv|.0f}}, {{lane/ff/model_error_pct|.1f}} |
+| transistor eye with h1 removed at its best phase (mVppd), and that phase against the peak (ps) | {{lane/tt/eye_height_mv|.0f}}, {{lane/tt/eye_phase_ps|+.0f}} | {{lane/ss/eye_height_mv|.0f}}, {{lane/ss/eye_phase_ps|+.0f}} | {{lane/ff/eye_height_mv|.0f}}, {{lane/ff/eye_phase_ps|+.0f}} |
+| transistor eye width with h1 removed (UI) | {{lane/tt/eye_width_ui|.2f}} | {{lane/ss/eye_width_ui|.2f}} | {{lane/ff/eye_width_ui|.2f}} |
+| budgeted model eye at the lock point / at the eye centre (mV) | {{lane/tt/eye_height_at_lock_mv|.1f}} / {{lane/tt/model_eye_height_mv|.1f}} | {{lane/ss/eye_height_at_lock_mv|.1f}} / {{lane/ss/model_eye_height_mv|.1f}} | {{lane/ff/eye_height_at_lock_mv|.1f}} / {{lane/ff/model_eye_height_mv|.1f}} |
+| h1 code, dlev code, from the logic's training on the model | {{lane/tt/h1_code|d}}, {{lane/tt/dlev_code|d}} | {{lane/ss/h1_code|d}}, {{lane/ss/dlev_code|d}} | {{lane/ff/h1_code|d}}, {{lane/ff/dlev_code|d}} |
+| error-slicer decisions, clear mismatches / judged | {{lane/tt/error_slicer_mismatches|d}} / {{lane/tt/error_slicer_judged|d}} | {{lane/ss/error_slicer_mismatches|d}} / {{lane/ss/error_slicer_judged|d}} | {{lane/ff/error_slicer_mismatches|d}} / {{lane/ff/error_slicer_judged|d}} |
+| clk_buf delay in the lane (ps) | {{lane/tt/clock_buffer_ps|.0f}} | {{lane/ss/clock_buffer_ps|.0f}} | {{lane/ff/clock_buffer_ps|.0f}} |
+| slicer sampling instant after the buffered edge, data / error slicers (ps) | {{lane/tt/aperture_data_ps|.1f}} / {{lane/tt/aperture_error_ps|.1f}} | {{lane/ss/aperture_data_ps|.1f}} / {{lane/ss/aperture_error_ps|.1f}} | {{lane/ff/aperture_data_ps|.1f}} / {{lane/ff/aperture_error_ps|.1f}} |
+| slicer-bus common-mode swing over the compared bits (mV) | {{lane/tt/cm_swing_mv|.1f}} | {{lane/ss/cm_swing_mv|.1f}} | {{lane/ff/cm_swing_mv|.1f}} |
+| mean pad differential over the compared bits (% of swing) | {{lane/tt/pad_mean_pct|.3f}} | {{lane/ss/pad_mean_pct|.3f}} | {{lane/ff/pad_mean_pct|.3f}} |
+| CPU seconds of the model steps, of the lane deck, and of the lane deck a simulated bit | {{lane/tt/model_cpu_s|.0f}}, {{lane/tt/lane_cpu_s|.0f}}, {{lane/tt/lane_cpu_per_bit_s|.2f}} | {{lane/ss/model_cpu_s|.0f}}, {{lane/ss/lane_cpu_s|.0f}}, {{lane/ss/lane_cpu_per_bit_s|.2f}} | {{lane/ff/model_cpu_s|.0f}}, {{lane/ff/lane_cpu_s|.0f}}, {{lane/ff/lane_cpu_per_bit_s|.2f}} |
 
 The lane bench (benches/lane.py) first runs the model bench's steps at its corner: single-UI pulses of the victim
 and both aggressors through the channel and the lane without its demultiplexers, with the clocks and all six
-slicers running, the DAC deck, a .noise run of the front end and a supply step of clk_buf. From the pulse response it
-chooses the sampling phase and writes the word-level lane's parameter set, on which the logic's bring-up
-(verif/train.py on Icarus) trims the six offset codes and adapts h1 and dlev. The whole lane then carries 381 bits
-of PRBS7 with those codes and two independent PRBS9 aggressors at 0.3 and 0.7 UI, every driver starting at its
-pattern mean. The demultiplexer outputs are sampled at the middle of each 250 MHz period, serialised with rx_data_0
-first, aligned with the sent bits and compared over 254 bits after 40 settling bits. The energy is the vdd supply
-energy over the compared bits divided by their number, clock buffers included. The eye at the slicer input is taken
-on the compared bits with h1 removed by least squares on the known bits.
+slicers running, the DAC deck, a .noise run of the front end and a supply step of clk_buf. From the pulse responses it
+finds the lock point and writes the word-level lane's parameter set, on which the logic's bring-up (verif/train.py
+on Icarus) trims the six offset codes and adapts h1 and dlev. The whole lane then carries 381 bits of PRBS7 with
+those codes and two independent PRBS9 aggressors at 0.3 and 0.7 UI, every driver starting at its pattern mean. The
+demultiplexer outputs are sampled at the middle of each 250 MHz period, serialised with rx_data_0 first, aligned with
+the sent bits and compared over 254 bits after 40 settling bits. The energy is the vdd supply energy over the
+compared bits divided by their number, clock buffers included. The transistor eyes are taken on the compared bits at
+the slicer bus, with h1 removed by least squares on the known bits where the table says so.
 
-The sampling phase is taken ahead of the pulse peak, at the phase where the PRBS7 eye without the DFE is closed and
-the eye with h1 removed is largest (both predicted by superposing the pulse response on the pattern), so that every
-run depends on the loop-unrolled decision and its retiming latch. The front end equalises the channel so fully that
-h1 is near zero at the peak itself. In the whole run the transistor eye without the DFE was closed at the sampling
-phase at every corner.
+The lane samples where a bang-bang CDR with an Alexander phase detector would lock, since the clocks at ck0 and
+ck180 come from outside the slice. Candidate phases run 1 ps apart over one UI around the pulse peak. At each, the
+victim's PRBS7 and both PRBS9 aggressors are superposed from their pulse responses over the compared bits, launched
+as the lane run launches them, and the edge is sampled half a UI after each data sample. A transition whose edge
+sample agrees with the bit before it votes early, and one whose edge sample agrees with the bit after it votes late.
+The lock point is the phase where the votes balance, interpolated between the last phase with more early votes and
+the first with more late ones. The lane run launches the victim so that phase A's data slicers sample there, and
+the same votes are counted on the transistor slicer bus half a UI after every compared decision. The eye centre is
+the phase of the model's largest budgeted eye (Model).
+
+{{LANE_LOCK_PARAGRAPH}}
 
 A run compares 254 bits and proves no low error rate. ngspice's devices are silent in transient, so the runs hold no
 noise.
 
 ![eye at the slicer input, tt](img/eye_tt.png)
 
-Slicer input with h1 removed at tt (lane bench, tt, whole run of the test command, transistors with dfe_phase
-extracted, left) and the model's levels for the same bits, aggressor sequences and phases (pulse responses of the
-same run superposed, right). Each trace is one of the compared bits over one UI around the lane's sampling instant,
-with h1 fitted by least squares on the known bits at every phase, as for the model_agreement row. The arrows give
-the eye at the sampling instant (180 and 186 mVppd).
+Slicer input with h1 removed at tt (lane bench, tt, whole run of the test command of 2026-12-21, transistors with
+dfe_phase extracted, left) and the model's levels for the same bits, aggressor sequences and phases (pulse responses
+of the same run superposed, right). Each trace is one of the compared bits over one UI around the lock point, where
+the lane samples, with h1 fitted by least squares on the known bits at every phase, as for the model_agreement row.
+The dotted line is the lock point and the dashed line the model's eye centre. The arrows give the eye at the lock
+point ({{lane/tt/eye_at_sampling_mv|.0f}} and {{lane/tt/model_eye_at_sampling_mv|.0f}} mVppd).
 
 ![eye at the slicer input, ss](img/eye_ss.png)
 
-The same at ss (lane bench, ss, whole run of the test command, transistors with dfe_phase extracted, and the
-model), 212 and 219 mVppd at the sampling instant. Both figures come from `python3 doc/plots.py eye RUN --corner
-CORNER` (`make plots`).
+The same at ss (lane bench, ss, whole run of the test command of 2026-12-21, transistors with dfe_phase extracted,
+and the model), {{lane/ss/eye_at_sampling_mv|.0f}} and {{lane/ss/model_eye_at_sampling_mv|.0f}} mVppd at the lock
+point. Both figures come from `python3 doc/plots.py eye RUN --corner CORNER` (`make plots`).
 
 ### Lane at 2.5 Gb/s
 
@@ -99,23 +111,26 @@ of a period scaled with it. Times set by the blocks or the channel stay as at 2 
 for the stretch row prbs_2g5. clocking_tb runs only at 2 Gb/s, so the demultiplexer margins at 1.25 GHz are covered
 only by the lane's own comparison of the data and error words.
 
-| Figure (lane_2g5 bench, tt, whole run of the test command, dfe_phase extracted) | 2.5 Gb/s | 2 Gb/s (lane bench) |
+| Figure (lane_2g5 and lane benches, tt, whole run of the test command of 2026-12-21, dfe_phase extracted) | 2.5 Gb/s | 2 Gb/s |
 |---|---|---|
-| bit errors / bits compared (PRBS7, two PRBS9 aggressors) | 0 / 254 | 0 / 254 |
-| latency from sent to received bit (bits) | 27 | 22 |
-| h1 code, dlev code | 47, 69 | 46, 68 |
-| offset codes offp_a, offn_a, offp_b, offn_b, off_ea, off_eb | 2, 1, 2, 1, -1, -1 | 2, 1, 2, 1, -1, -1 |
-| eye with h1 removed, best phase / sampling phase (mVppd) | 303 / 180 | 369 / 180 |
-| eye width with h1 removed (UI) | 0.90 | 0.86 |
-| eye without the DFE at the sampling phase (mVppd) | -14 | -20 |
-| the model's eye at the sampling phase (mVppd), and its error (%) | 182, 0.9 | 186, 3.3 |
-| pulse h0 and h1 at the sampling phase (mV) | 158, 108 | 156, 108 |
-| error-slicer decisions, clear mismatches / judged | 0 / 196 | 0 / 196 |
-| energy per bit (pJ) | 9.93 | 11.70 |
-| CPU seconds of the model steps, of the lane deck, and in all | 312, 289, 606 | 295, 311, 611 |
+| bit errors / bits compared (PRBS7, two PRBS9 aggressors) | {{lane_2g5/tt/bit_errors|d}} / {{lane_2g5/tt/bits_compared|d}} | {{lane/tt/bit_errors|d}} / {{lane/tt/bits_compared|d}} |
+| latency from sent to received bit (bits) | {{lane_2g5/tt/latency_bits|d}} | {{lane/tt/latency_bits|d}} |
+| lock point against the pulse peak / the model's eye centre (ps) | {{lane_2g5/tt/lock_from_peak_ps|+.1f}} / {{lane_2g5/tt/lock_from_centre_ps|+.1f}} | {{lane/tt/lock_from_peak_ps|+.1f}} / {{lane/tt/lock_from_centre_ps|+.1f}} |
+| early / late votes at the lock point, model / transistor slicer bus | {{lane_2g5/tt/lock_early_votes|d}} / {{lane_2g5/tt/lock_late_votes|d}}, {{lane_2g5/tt/bus_early_votes|d}} / {{lane_2g5/tt/bus_late_votes|d}} | {{lane/tt/lock_early_votes|d}} / {{lane/tt/lock_late_votes|d}}, {{lane/tt/bus_early_votes|d}} / {{lane/tt/bus_late_votes|d}} |
+| h0 / h1 / h2 / h3 at the lock point, model (mV) | {{lane_2g5/tt/h0_mv|.1f}} / {{lane_2g5/tt/h1_mv|.1f}} / {{lane_2g5/tt/h2_mv|.1f}} / {{lane_2g5/tt/h3_mv|.1f}} | {{lane/tt/h0_mv|.1f}} / {{lane/tt/h1_mv|.1f}} / {{lane/tt/h2_mv|.1f}} / {{lane/tt/h3_mv|.1f}} |
+| h1 code, dlev code | {{lane_2g5/tt/h1_code|d}}, {{lane_2g5/tt/dlev_code|d}} | {{lane/tt/h1_code|d}}, {{lane/tt/dlev_code|d}} |
+| offset codes offp_a, offn_a, offp_b, offn_b, off_ea, off_eb | {{lane_2g5/tt/offp_a_code|d}}, {{lane_2g5/tt/offn_a_code|d}}, {{lane_2g5/tt/offp_b_code|d}}, {{lane_2g5/tt/offn_b_code|d}}, {{lane_2g5/tt/off_ea_code|d}}, {{lane_2g5/tt/off_eb_code|d}} | {{lane/tt/offp_a_code|d}}, {{lane/tt/offn_a_code|d}}, {{lane/tt/offp_b_code|d}}, {{lane/tt/offn_b_code|d}}, {{lane/tt/off_ea_code|d}}, {{lane/tt/off_eb_code|d}} |
+| eye without the DFE at the lock point, transistors (mVppd) | {{lane_2g5/tt/eye_plain_mv|.0f}} | {{lane/tt/eye_plain_mv|.0f}} |
+| eye with h1 removed, at the lock point / best phase, transistors (mVppd) | {{lane_2g5/tt/eye_at_sampling_mv|.0f}} / {{lane_2g5/tt/eye_height_mv|.0f}} | {{lane/tt/eye_at_sampling_mv|.0f}} / {{lane/tt/eye_height_mv|.0f}} |
+| eye width with h1 removed, transistors (UI) | {{lane_2g5/tt/eye_width_ui|.2f}} | {{lane/tt/eye_width_ui|.2f}} |
+| the model's eye on the run's own sequences at the lock point (mVppd), and its error (%) | {{lane_2g5/tt/model_eye_at_sampling_mv|.0f}}, {{lane_2g5/tt/model_error_pct|.1f}} | {{lane/tt/model_eye_at_sampling_mv|.0f}}, {{lane/tt/model_error_pct|.1f}} |
+| budgeted model eye at the lock point / at the eye centre (mV) | {{lane_2g5/tt/eye_height_at_lock_mv|.1f}} / {{lane_2g5/tt/model_eye_height_mv|.1f}} | {{lane/tt/eye_height_at_lock_mv|.1f}} / {{lane/tt/model_eye_height_mv|.1f}} |
+| error-slicer decisions, clear mismatches / judged | {{lane_2g5/tt/error_slicer_mismatches|d}} / {{lane_2g5/tt/error_slicer_judged|d}} | {{lane/tt/error_slicer_mismatches|d}} / {{lane/tt/error_slicer_judged|d}} |
+| energy per bit (pJ) | {{lane_2g5/tt/energy_pj|.2f}} | {{lane/tt/energy_pj|.2f}} |
+| CPU seconds of the model steps, of the lane deck, and in all | {{lane_2g5/tt/model_cpu_s|.0f}}, {{lane_2g5/tt/lane_cpu_s|.0f}}, {{lane_2g5/tt/cpu_s|.0f}} | {{lane/tt/model_cpu_s|.0f}}, {{lane/tt/lane_cpu_s|.0f}}, {{lane/tt/cpu_s|.0f}} |
 
-The lane_2g5 bench prints no budgeted model eye, so the model's eye height and width at 2.5 Gb/s are not figures of
-the run. A run compares 254 bits and proves no low error rate, as at 2 Gb/s.
+The budgeted model eye at 2.5 Gb/s takes the same deductions as at 2 Gb/s (Model), in a UI of 400 ps, and no row
+reads it. A run compares 254 bits and proves no low error rate, as at 2 Gb/s.
 
 ## Ports of rx_lane
 
@@ -126,7 +141,7 @@ the run. A run compares 254 bits and proves no low error rate, as at 2 Gb/s.
 | iref | in | 20 uA into the pin |
 | cal | in | 1 opens the pad switches of rx_ctle and ties its gates to vcm |
 | force, pick | in | force = 1 routes slicer P (pick = 1) or N (pick = 0) of both phases to d |
-| pd | in | 1 powers down rx_ctle, rx_gain and the front-end bias currents |
+| pd | in | 1 powers down rx_ctle, rx_gain and the front-end bias currents, and holds the DAC enables of all six slicers low |
 | en_clk | in | 1 runs both clk_buf, 0 parks the slicer clocks low |
 | en_demux | in | 1 runs ck500, ck250 and the demultiplexers, 0 parks them |
 | h1[6:0] | in | unsigned h1 code, shared by all six slicers |
@@ -180,16 +195,49 @@ differential over the PRBS7 period that ends 2048 ns after wake with a run that 
 ## Front end
 
 rx_term terminates each pad with 50 ohm of kit poly to vcm, which a 30 k and 60 k poly divider sets at two thirds of
-vdd. rx_ctle is one source-degenerated lvt NMOS pair (1.25 mA a side) with poly loads, 550 ohm and 1.06 pF of
-degeneration, and series transmission gates that cal opens. rx_gain is a Cherry-Hooper stage: a degenerated
-transadmittance pair drives a tailless transimpedance pair through lvt source followers with their bodies tied to
-their sources, and a common-mode loop holds the slicer bus at 0.64 vdd. The followers need an isolated p-well.
+vdd. rx_ctle is one source-degenerated lvt NMOS pair (1.0 mA a side, 20 tail units of the 50 uA mirror) with 331 ohm
+poly loads and series transmission gates that cal opens. Its degeneration is xrs (550 ohm) with xcs (1.06 pF) across
+it, and a shelf of xr2 (450 ohm) in series with xc2 (2.0 pF) also across xrs. The shelf lowers the degeneration from
+550 to 250 ohm between about 80 and 180 MHz, where it takes the host lane's slow skin-effect tail, and moves the zero
+of xcs up to about 600 MHz, so the CTLE leaves h1 to the DFE instead of cancelling it. xrs alone sets the dc gain.
+rx_gain is a Cherry-Hooper stage: a degenerated transadmittance pair drives a tailless transimpedance pair through
+lvt source followers with their bodies tied to their sources, and a common-mode loop holds the slicer bus at
+0.64 vdd. The followers need an isolated p-well.
 
-The figures below come from frontend_tb (`signoff sim signoff/imaro.toml frontend_tb`, schematic) with the slicer bus
-loaded by an estimate of six slicers (150 fF) and 50 fF of wire a side. Gains run from the pads to the slicer bus,
-and DC gain is read at 1 MHz. The deck holds no row, so the whole run of the test command does not run it.
+The frontend bench (`signoff sim signoff/imaro.toml frontend`, schematic) drives rx_term, rx_ctle, rx_gain and
+rx_bias from the pads through 50 ohm a side, with both dfe_phase (extracted) and both err_slicer on the bus, clocked
+through clk_buf. It runs at -40, 27 and 105 C at each corner. Compression is the loss of the 250 MHz fundamental at
+the slicer bus for 500 mVppd against a small-signal reference, and the gain at 250 MHz is that reference's from the
+pads to the bus. These two transients run only at ss, -40 and 105 C, where compression and the saturation margin are
+rows, so the cells of the other runs are blank. The common-mode loop is broken at the amplifier output by double
+injection. The power-down current is the supply current of rx_term, rx_ctle, rx_gain and rx_bias with pd asserted
+and the pads open.
 
-| Figure | tt, 27 C | ss, 1.71 V, -40 C | ss, 1.71 V, 105 C | ff, 1.89 V, -40 C |
+| Frontend bench, whole run of the test command of 2026-12-21 | Phase margin (degrees) | Crossover (MHz) | Power-down current (uA) | Compression (dB) | Least Vds - Vdsat in rx_gain (mV) | Gain at 250 MHz (dB) | Slicer-bus common mode (V) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt, -40 C | {{frontend/tt@-40/cm_phase_margin_deg|.1f}} | {{frontend/tt@-40/cm_crossover_mhz|.0f}} | {{frontend/tt@-40/pd_current_ua|.1f}} |  |  |  |  | {{frontend/tt@-40/cpu_s|.0f}} |
+| tt, 27 C | {{frontend/tt@27/cm_phase_margin_deg|.1f}} | {{frontend/tt@27/cm_crossover_mhz|.0f}} | {{frontend/tt@27/pd_current_ua|.1f}} |  |  |  |  | {{frontend/tt@27/cpu_s|.0f}} |
+| tt, 105 C | {{frontend/tt@105/cm_phase_margin_deg|.1f}} | {{frontend/tt@105/cm_crossover_mhz|.0f}} | {{frontend/tt@105/pd_current_ua|.1f}} |  |  |  |  | {{frontend/tt@105/cpu_s|.0f}} |
+| ss, -40 C | {{frontend/ss@-40/cm_phase_margin_deg|.1f}} | {{frontend/ss@-40/cm_crossover_mhz|.0f}} | {{frontend/ss@-40/pd_current_ua|.1f}} | {{frontend/ss@-40/compression_db|.3f}} | {{frontend/ss@-40/sat_margin_mv|.0f}} | {{frontend/ss@-40/gain_250mhz_db|.2f}} | {{frontend/ss@-40/bus_cm_v|.3f}} | {{frontend/ss@-40/cpu_s|.0f}} |
+| ss, 27 C | {{frontend/ss@27/cm_phase_margin_deg|.1f}} | {{frontend/ss@27/cm_crossover_mhz|.0f}} | {{frontend/ss@27/pd_current_ua|.1f}} |  |  |  |  | {{frontend/ss@27/cpu_s|.0f}} |
+| ss, 105 C | {{frontend/ss@105/cm_phase_margin_deg|.1f}} | {{frontend/ss@105/cm_crossover_mhz|.0f}} | {{frontend/ss@105/pd_current_ua|.1f}} | {{frontend/ss@105/compression_db|.3f}} | {{frontend/ss@105/sat_margin_mv|.0f}} | {{frontend/ss@105/gain_250mhz_db|.2f}} | {{frontend/ss@105/bus_cm_v|.3f}} | {{frontend/ss@105/cpu_s|.0f}} |
+| ff, -40 C | {{frontend/ff@-40/cm_phase_margin_deg|.1f}} | {{frontend/ff@-40/cm_crossover_mhz|.0f}} | {{frontend/ff@-40/pd_current_ua|.1f}} |  |  |  |  | {{frontend/ff@-40/cpu_s|.0f}} |
+| ff, 27 C | {{frontend/ff@27/cm_phase_margin_deg|.1f}} | {{frontend/ff@27/cm_crossover_mhz|.0f}} | {{frontend/ff@27/pd_current_ua|.1f}} |  |  |  |  | {{frontend/ff@27/cpu_s|.0f}} |
+| ff, 105 C | {{frontend/ff@105/cm_phase_margin_deg|.1f}} | {{frontend/ff@105/cm_crossover_mhz|.0f}} | {{frontend/ff@105/pd_current_ua|.1f}} |  |  |  |  | {{frontend/ff@105/cpu_s|.0f}} |
+
+The front-end cells are schematic transistors and the two dfe_phase on the bus are the extraction. The shelf and the
+higher loads raise the gain at 250 MHz, so compression at ss, -40 C is {{frontend/ss@-40/compression_db|.2f}} dB
+against 0.32 dB on the single-zero CTLE (last whole run before the shelf), inside the 1 dB row.
+
+frontend_tb (`signoff sim signoff/imaro.toml frontend_tb`, schematic) loads the slicer bus with an estimate of six
+slicers (150 fF) and 50 fF of wire a side, and reads gains from the pads to the slicer bus, DC gain at 1 MHz. The deck
+holds no row, and neither the whole run nor any run since the shelf has run it. Its figures below were measured on
+the single-zero CTLE that the shelf replaced (xrs and xcs alone, 25 tail units, 265 ohm loads) and do not describe the
+present cell. On the scratch small-signal deck of the design notes the shelf raised the dc gain by about 20% (0.50
+against 0.42 from the pads' open-circuit drive to the bus at 10 MHz) and the gain at 250 MHz by 4.5 dB at tt (design
+notes, Front end and DFE at the lock point).
+
+| Figure (frontend_tb, before the CTLE shelf) | tt, 27 C | ss, 1.71 V, -40 C | ss, 1.71 V, 105 C | ff, 1.89 V, -40 C |
 |---|---|---|---|---|
 | DC gain (dB) | -0.98 | 0.96 | -0.70 | -1.11 |
 | gain at 1 GHz over DC (dB) | 9.01 | 9.37 | 9.61 | 7.75 |
@@ -199,26 +247,10 @@ and DC gain is read at 1 MHz. The deck holds no row, so the whole run of the tes
 | slicer bus common mode (V) | 1.151 | 1.091 | 1.095 | 1.207 |
 | supply current (mA) | 8.06 | 7.34 | 7.25 | 9.08 |
 
-The frontend bench (`signoff sim signoff/imaro.toml frontend`, schematic) drives rx_term, rx_ctle, rx_gain and
-rx_bias from the pads through 50 ohm a side, with both dfe_phase and both err_slicer on the bus, clocked through
-clk_buf. Compression is the loss of the 250 MHz fundamental at the slicer bus for 500 mVppd against a small-signal
-reference. The common-mode loop is broken at the amplifier output by double injection. The power-down current is the
-supply current of rx_term, rx_ctle, rx_gain and rx_bias with pd asserted and the pads open.
-
-| Figure (frontend bench, whole run of the test command) | tt, 27 C | ss, -40 C | ss, 105 C | ff, -40 C | ff, 105 C |
-|---|---|---|---|---|---|
-| compression, 500 mVppd at 250 MHz (dB) | 0.164 | 0.321 | 0.209 | 0.156 | 0.144 |
-| least Vds - Vdsat in rx_gain (mV) | 214 | 127 | 142 | 209 | 153 |
-| common-mode loop phase margin (degrees) | 82.6 | 85.4 | 87.1 | 76.9 | 84.6 |
-| common-mode loop crossover (MHz) | 56 | 38 | 31 | 94 | 49 |
-| power-down current (uA) | 69.5 | 61.0 | 60.9 | 80.7 | 83.1 |
-| slicer-bus common mode (V) | 1.150 | 1.091 | 1.095 | 1.207 | 1.210 |
-
-The front-end cells are schematic transistors and the two dfe_phase on the bus are the extraction. At tt the
-phase margin is least at -40 C (79.9 degrees) and the power-down current largest at -40 C (69.7 uA).
-
-rx_gain draws 5.30 mA (9.5 mW) and rx_ctle 2.19 mA (3.9 mW) at tt (operating point of the schematic, outside the
-whole run), against 9.0 and 4.5 mW in the plan's budget.
+At tt rx_ctle draws 1.68 mA (3.0 mW) and rx_gain 5.24 mA (9.4 mW), against 4.5 and 9.0 mW in the plan's budget. Both
+come from a DC operating point of the slicer lane that the pulse deck builds (rx_lane without demultiplexers and
+divider, pads quiet, clocks low), the rx_gain figure on the front end before the shelf, which left rx_gain as it was
+(design notes, Front end and DFE at the lock point).
 
 The termination measures 50.5 ohm a side at tt, 58.2 ohm at ss, 105 C and 43.3 ohm at ff, -40 C (schematic, outside
 the whole run), outside the plan's +-10% at both extremes.
@@ -231,34 +263,40 @@ peak-distortion inner eye with h1 removed and both aggressors at their worst pha
 front-end noise, less twice the residual offset after trim and less one DAC step. The residual offset is the
 specification's 10 mV. The eye width takes from the peak-distortion width
 2 x 7.0 x 1.5 ps of clock jitter, 10 ps of duty-cycle error and the clk_buf delay change for an assumed 50 mV supply
-step. The error rate is a Gaussian estimate at the eye centre from the front-end noise and the clock jitter, and the
-transistor runs prove no low error rate.
+step. The eye height, width and aggressor cost are read at the eye centre, the phase of the largest budgeted eye,
+and the model bench also prints the budgeted eye at the lock point, where the lane samples (Lane). The error rate is
+a Gaussian estimate at the eye centre from the front-end noise and the clock jitter, and the transistor runs prove no
+low error rate.
 
-| Figure (model bench, whole run of the test command) | tt | ss | ff | Limit |
+| Figure (model bench, whole run of the test command of 2026-12-21, model) | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| eye_height (mV) | 204.3 | 278.3 | 118.5 | at least 60 at ss |
-| eye_width (UI) | 0.67 | 0.70 | 0.58 | at least 0.35 at ss |
-| aggressor_cost (%) | 30.5 | 26.6 | 38.2 | at most 30 at ss |
-| peak-distortion inner eye with both aggressors (mV) | 249.1 | 325.3 | 161.0 | |
-| front-end noise at the slicer bus (mV rms) | 1.61 | 1.77 | 1.43 | |
-| clk_buf delay change for 50 mV of supply (ps) | 7.0 | 11.0 | 3.9 | |
-| error-rate estimate at the eye centre (log10) | -1079 | -1576 | -508 | |
+| eye_height, at the eye centre (mV) | {{model/tt/eye_height_mv|.1f}} | {{model/ss/eye_height_mv|.1f}} | {{model/ff/eye_height_mv|.1f}} | at least 60 at ss |
+| eye_width (UI) | {{model/tt/eye_width_ui|.2f}} | {{model/ss/eye_width_ui|.2f}} | {{model/ff/eye_width_ui|.2f}} | at least 0.35 at ss |
+| aggressor_cost (%) | {{model/tt/aggressor_cost_pct|.1f}} | {{model/ss/aggressor_cost_pct|.1f}} | {{model/ff/aggressor_cost_pct|.1f}} | at most 30 at ss |
+| budgeted eye at the lock point (mV) | {{model/tt/eye_height_at_lock_mv|.1f}} | {{model/ss/eye_height_at_lock_mv|.1f}} | {{model/ff/eye_height_at_lock_mv|.1f}} | |
+| lock point against the pulse peak / the eye centre (ps) | {{model/tt/lock_from_peak_ps|+.1f}} / {{model/tt/lock_from_centre_ps|+.1f}} | {{model/ss/lock_from_peak_ps|+.1f}} / {{model/ss/lock_from_centre_ps|+.1f}} | {{model/ff/lock_from_peak_ps|+.1f}} / {{model/ff/lock_from_centre_ps|+.1f}} | |
+| h0 / h1 / h2 / h3 at the lock point (mV) | {{model/tt/h0_mv|.1f}} / {{model/tt/h1_mv|.1f}} / {{model/tt/h2_mv|.1f}} / {{model/tt/h3_mv|.1f}} | {{model/ss/h0_mv|.1f}} / {{model/ss/h1_mv|.1f}} / {{model/ss/h2_mv|.1f}} / {{model/ss/h3_mv|.1f}} | {{model/ff/h0_mv|.1f}} / {{model/ff/h1_mv|.1f}} / {{model/ff/h2_mv|.1f}} / {{model/ff/h3_mv|.1f}} | |
+| peak-distortion inner eye with both aggressors, at the eye centre (mV) | {{model/tt/pda_inner_eye_mv|.1f}} | {{model/ss/pda_inner_eye_mv|.1f}} | {{model/ff/pda_inner_eye_mv|.1f}} | |
+| front-end noise at the slicer bus (mV rms) | {{model/tt/noise_rms_mv|.2f}} | {{model/ss/noise_rms_mv|.2f}} | {{model/ff/noise_rms_mv|.2f}} | |
+| clk_buf delay change for 50 mV of supply (ps) | {{model/tt/clock_supply_deduction_ps|.1f}} | {{model/ss/clock_supply_deduction_ps|.1f}} | {{model/ff/clock_supply_deduction_ps|.1f}} | |
+| error-rate estimate at the eye centre (log10) | {{model/tt/ber_log10_estimate|.0f}} | {{model/ss/ber_log10_estimate|.0f}} | {{model/ff/ber_log10_estimate|.0f}} | |
 
 The model takes its block decks at each corner with dfe_phase as its extraction and the other blocks as schematic
-transistors. The aggressor cost misses 30% at tt and ff, where the specification sets no limit. The slicer bench
-measures at most 5.9 mV after trim over 30 mismatch samples at tt in the whole run (8.1 mV at ss and 6.4 mV at ff in
-runs of their own on the extraction before the equaliser, listed in signoff/pending), below the 10 mV that the budget takes, and the benches share no
-results, so the budget keeps the specification's figure.
+transistors. {{MODEL_COST_SENTENCE}} The slicer bench measures at most {{slicer/tt/offset_trimmed_mv|.1f}} mV after trim
+over 30 mismatch samples at tt in the whole run. At ss its 30 samples on the extraction with the rp-rn equaliser gave
+4.1 mV worst after trim over the 27 that gave offsets, and at ff 6.4 mV on the extraction before the equaliser (runs
+of their own outside CI, listed in signoff/pending). These lie below the 10 mV that the budget takes, and the
+benches share no results, so the budget keeps the specification's figure.
 
 ![error-rate estimate against sampling phase, tt](img/bathtub_tt.png)
 
-Model estimate against sampling phase at tt (model bench, tt, whole run of the test command, model on the block
-decks). The upper plot gives the peak-distortion inner eye with h1 removed and both aggressors at their worst phase,
-and the eye after the voltage budget. The lower plot gives the Gaussian error-rate estimate of the budget at each
-phase, which assumes 1.61 mV rms of front-end noise, 1.5 ps rms of clock jitter, 10 mV of residual offset and a
-2.24 mV DAC step, and holds no other noise. Estimates below 1e-40 are drawn at 1e-40. The dashed line is the
-lane's sampling phase, 237.5 ps ahead of the pulse peak, where the eye without the DFE is closed. Generated by
-`python3 doc/plots.py bathtub RUN --corner tt`.
+Model estimate against sampling phase at tt (model bench, tt, whole run of the test command of 2026-12-21, model on
+the block decks). The upper plot gives the peak-distortion inner eye with h1 removed and both aggressors at their
+worst phase, and the eye after the voltage budget. The lower plot gives the Gaussian error-rate estimate of the
+budget at each phase, which assumes {{model/tt/noise_rms_mv|.2f}} mV rms of front-end noise, 1.5 ps rms of clock
+jitter, 10 mV of residual offset and a {{model/tt/dac_step_deduction_mv|.2f}} mV DAC step, and holds no other noise.
+Estimates below 1e-40 are drawn at 1e-40. The black dashed line is the CDR lock point, where the lane samples,
+{{LOCK_TT_WORDS}}, and the green one the eye centre. Generated by `python3 doc/plots.py bathtub RUN --corner tt`.
 
 ## Slicers and bias
 
@@ -268,13 +306,16 @@ voltages, the reference lines refp and refn, so it does not depend on the pair's
 either pair. A skewed inverter on each regeneration node, sized for its timed rising edge, keeps the load on rp and
 rn the same whatever the SR latch holds. In dfe_phase an equaliser (xeqr, a 1 um pmos with its gate on ck) joins rp
 and rn while ck is low, because on the drawing the late fall of a buffer output otherwise left the last decision on
-them at ss. In dfe_phase the latch sets its node ql through one PMOS driven by rp
-inverted twice and resets it through NMOS on rn inverted once, qb mirrors it, and a weak inverter pair holds the
-state while the strongarm resets. q is a static inverter from qb, so the mux never loads the latch's own nodes. A
-pass-gate mux steered by sel selects qp or qn, and the retiming latch (transparent while ck is low) takes m through
-a clocked inverter and drives d. err_slicer keeps a NOR SR latch and has a retiming latch of the same kind on its
-output e, so d and e both hold from the rising edge after their sampling edge to the falling edge after that, when
-the demux takes them. Its strongarm also joins the tails of the input and reference pairs while ck is low.
+them at ss. In dfe_phase the latch sets its node ql through one PMOS driven by rp inverted twice and resets it
+through NMOS on rn inverted once, qb mirrors it, and a weak inverter pair holds the state while the strongarm
+resets. q is a static inverter from qb, so the mux never loads the latch's own nodes. A pass-gate mux steered by sel
+selects qp or qn. The retiming latch (transparent while ck is low) takes m through a clocked inverter of two
+parallel stacks into its storage node la, and drives d through a 6 / 3 um inverter, so that la and d settle well
+before the latch closes at ss (row retiming_latch_setup). err_slicer keeps a NOR SR latch and has a retiming latch of
+the same kind, whose la drives e through two minimum inverters and a 4 / 2 um driver. The two inverters delay e for
+the hold of the error demux, because e drives no select gates and would otherwise move sooner than d. d and e both
+hold from the rising edge after their sampling edge to the falling edge after that, when the demux takes them. The
+strongarm of err_slicer also joins the tails of the input and reference pairs while ck is low.
 
 Each reference line hangs from a unit poly resistor (res_high_po_0p69, 3.13 um, about 2 kohm) below a common-mode
 resistor, and binary current-steering DACs move unit currents between the two lines. A unit cell is a unit
@@ -283,8 +324,27 @@ the currents on the two lines never changes, so their common mode stays near 0.6
 slicer bus. A bank of fixed units centres code zero. A step is two unit currents through one resistor. dfe_phase
 has an h1 DAC and an offset DAC a slicer (offp and offn in two's complement, bit 6 steered the other way).
 err_slicer sums an 8-bit dlev DAC, an h1 DAC whose bits hsign inverts through pass-gate muxes, and its offset
-DAC. The DACs and the tail bias stop about 100 ns after the clock stops, and within a nanosecond of pd rising,
-which holds their enables low through an idle of any length.
+DAC. The DAC enable of each cell is recharged on every high phase of ck through a PMOS in series with one that pd
+cuts, and bled by a long device whose gate is ib_dac, so the DACs and the tail bias stop about 100 ns after the
+clock stops. A minimum NMOS on pd pulls the enable low within a nanosecond of pd rising and holds it there through
+an idle of any length, since ib_dac floats in power-down and the bleed device then no longer conducts.
+
+| Port | dfe_phase | err_slicer | Description |
+|---|---|---|---|
+| inp, inn | in | in | slicer bus |
+| ck | in | in | buffered phase clock; the slicers sample on its rising edge |
+| h1[6:0] | in | in | unsigned h1 code |
+| offp[6:0], offn[6:0] | in | | two's complement offset codes of slicers P and N |
+| sel | in | | previous decision, from the other phase's d; 1 selects slicer P at +h1 |
+| force, pick | in | | force = 1 routes slicer P (pick = 1) or N (pick = 0) to d |
+| hsign | | in | 1 adds h1 to dlev, 0 subtracts it |
+| dlev[7:0] | | in | unsigned error-slicer level |
+| off[6:0] | | in | two's complement offset code |
+| d | out | | retimed decision |
+| e | | out | retimed error decision |
+| pd | in | in | 1 holds the DAC enables low |
+| ib_dac | in | in | DAC unit bias from rx_bias |
+| vdd, vss | supply | supply | 1.8 V |
 
 rx_bias holds a quarter of vdd across twelve units of the slicers' resistor with a small loop (PMOS input pair,
 1 pF), and copies that current eight times into the ib_dac diode of 256 unit cells, about 0.57 uA a unit at tt.
@@ -292,72 +352,75 @@ The DAC step is then a fixed fraction of vdd at every corner and temperature. Th
 power-down, when the diode branch is cut and ib_dac keeps its charge. rx_bias also mirrors iref into 50 uA for
 rx_ctle and 100 uA for rx_gain, cut at their drains in power-down.
 
-| Figure (lane bench DAC deck, whole run; data slicers extracted, error slicers schematic) | tt | ss | ff |
+| Figure (model bench DAC deck, whole run of the test command of 2026-12-21; data slicers extracted, error slicers schematic) | tt | ss | ff |
 |---|---|---|---|
-| data slicer h1 step near the lane's codes, P / N (mV a code) | 2.21 / 2.28 | 2.11 / 2.15 | 2.38 / 2.38 |
-| error slicer h1 and dlev steps (mV a code) | 2.34, 2.34 | 2.21, 2.21 | 2.46, 2.42 |
+| data slicer h1 step near the lane's codes, P / N (mV a code) | {{model/tt/dac_h1_mv|.2f}} / {{model/tt/dac_h1_n_mv|.2f}} | {{model/ss/dac_h1_mv|.2f}} / {{model/ss/dac_h1_n_mv|.2f}} | {{model/ff/dac_h1_mv|.2f}} / {{model/ff/dac_h1_n_mv|.2f}} |
+| error slicer h1 and dlev steps (mV a code) | {{model/tt/dac_err_h1_mv|.2f}}, {{model/tt/dac_dlev_mv|.2f}} | {{model/ss/dac_err_h1_mv|.2f}}, {{model/ss/dac_dlev_mv|.2f}} | {{model/ff/dac_err_h1_mv|.2f}}, {{model/ff/dac_dlev_mv|.2f}} |
 
 The dac bench finds each slicer's threshold by successive approximation at each code point, on a slicer instance
 and deck of its own, runs a memory deck at one code (h1 = 40, and dlev = 72 on the error slicers), and the delay
 bench runs the decision delay deck.
 
-| Figure (dac bench, whole run; data slicers extracted, error slicers schematic) | tt | ss | ff | Limit |
+| Figure (dac and delay benches, whole run of the test command of 2026-12-21; data slicers extracted, error slicers schematic) | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| linearity, data slicers P / N (steps from a line) | 5.00 / 4.19 | 3.00 / 1.03 | 10.29 / 6.75 | at most 0.5 |
-| linearity, error slicers A / B (steps) | 1.05 / 1.09 | 1.69 / 0.59 | 2.57 / 1.16 | at most 0.5 |
-| threshold memory, data slicers P / N (steps) | 0.18 / 0.17 | 0.54 / 0.53 | 0.17 / 0.17 | at most 0.5 |
-| threshold memory, error slicers A / B (steps) | 0.16 / 0.16 | 0.17 / 0.17 | 0.15 / 0.15 | at most 0.5 |
-| power of the six slicers (mW) | 5.72 | 4.59 | 7.10 | |
+| linearity, data slicers P / N (steps from a line) | {{dac/tt/linearity_steps_p|.2f}} / {{dac/tt/linearity_steps_n|.2f}} | {{dac/ss/linearity_steps_p|.2f}} / {{dac/ss/linearity_steps_n|.2f}} | {{dac/ff/linearity_steps_p|.2f}} / {{dac/ff/linearity_steps_n|.2f}} | at most 0.5 |
+| linearity, error slicers A / B (steps) | {{dac/tt/linearity_steps_ea|.2f}} / {{dac/tt/linearity_steps_eb|.2f}} | {{dac/ss/linearity_steps_ea|.2f}} / {{dac/ss/linearity_steps_eb|.2f}} | {{dac/ff/linearity_steps_ea|.2f}} / {{dac/ff/linearity_steps_eb|.2f}} | at most 0.5 |
+| threshold memory, data slicers P / N (steps) | {{dac/tt/threshold_memory_steps_p|.2f}} / {{dac/tt/threshold_memory_steps_n|.2f}} | {{dac/ss/threshold_memory_steps_p|.2f}} / {{dac/ss/threshold_memory_steps_n|.2f}} | {{dac/ff/threshold_memory_steps_p|.2f}} / {{dac/ff/threshold_memory_steps_n|.2f}} | at most 0.5 |
+| threshold memory, error slicers A / B (steps) | {{dac/tt/threshold_memory_steps_ea|.2f}} / {{dac/tt/threshold_memory_steps_eb|.2f}} | {{dac/ss/threshold_memory_steps_ea|.2f}} / {{dac/ss/threshold_memory_steps_eb|.2f}} | {{dac/ff/threshold_memory_steps_ea|.2f}} / {{dac/ff/threshold_memory_steps_eb|.2f}} | at most 0.5 |
+| searches ended at the edge of their range | {{dac/tt/saturated_searches|d}} | {{dac/ss/saturated_searches|d}} | {{dac/ff/saturated_searches|d}} | |
+| power of the six slicers (mW) | {{dac/tt/slicer_power_mw|.2f}} | {{dac/ss/slicer_power_mw|.2f}} | {{dac/ff/slicer_power_mw|.2f}} | |
+| cycles with both StrongARM buffer outputs (rpb, rnb) above half supply, delay bench | {{delay/tt/buffer_double_high_cycles|d}} | {{DELAY_SS_DOUBLE}} | {{delay/ff/buffer_double_high_cycles|d}} | at most 0 |
+| least level of the winning side of rp and rn, delay bench (V) | {{delay/tt/winning_side_least_v|.3f}} | {{DELAY_SS_LEAST}} | {{delay/ff/winning_side_least_v|.3f}} | |
 
-No search ended at the edge of its range. The equaliser between rp and rn (Layout of dfe_phase) brought the data
-slicers' memory at ss from 1.27 steps in the previous whole run, where both history searches ended at their range,
-to 0.54, just above the row's 0.5 steps. The error slicers, whose reference lines carry 0.5 pF and whose tails are
-joined in reset, keep at most 0.17 steps of memory. The data slicers' remaining deviation from a line is a
-compression at both ends of their range on the drawing, which the design notes trace to the clock's coupling into
-the strongarm tails (Threshold memory of the drawn data slicers). dac_linearity_steps and threshold_memory_steps are
-missed and stand in signoff/pending.
+{{DAC_PARAGRAPH}}
+
+The delay bench counts, in all six slicers at 20 mV of input, the clock cycles in which the buffer outputs rpb and
+rnb of a StrongARM are both above half supply. Both high set and reset the SR latch together, and the latch then
+takes whichever buffer recovers first. The buffers switch at 0.96 V at tt, 0.98 V at ss, 105 C and 1.10 V at ff,
+105 C (DC sweep of the design review), and the least level of the side that wins the decision stays above them.
 
 ### Layout of dfe_phase
 
-layout/dfe_phase.py draws dfe_phase, 158.00 x 87.75 um (13,864.5 um2), and its merged extraction carries 1,567.3 fF
-of capacitors. The DAC unit arrays carry dummies at their edges and the reference capacitors stand over the h1
-arrays. The two strongarms are mirror images, each with its input and reference pairs interleaved. The buffers of
-rp and rn stand in a row of their own between the cross-coupled pair and the SR latch, so rp and rn run straight to
-them without a parallel run, and the select gates stand over the mux in the middle. The equaliser xeqr of each
-strongarm stands right of its load strip, with its drains dropped onto the rp and rn lines to the buffers. `signoff
-run signoff/dfe_phase.toml` in the whole run of the test command found no DRC violation (the kit's KLayout deck and
-Magic's full rules), an LVS match and its layout fault caught, and ended SIGNOFF PASS.
-signoff/imaro.toml simulates dfe_phase as its merged extraction (`make layout`: Magic's netlist with equal parallel
-devices merged into multiplied ones and every capacitor kept), so every bench that lists dfe_phase runs the drawn
-block.
+layout/dfe_phase.py draws dfe_phase, 159.35 x 87.75 um (13,983.0 um2), and its merged extraction carries
+{{DFE_CAP_FF}} fF of capacitors. The DAC unit arrays carry dummies at their edges and the reference capacitors stand
+over the h1 arrays. The two strongarms are mirror images, each with its input and reference pairs interleaved. The
+buffers of rp and rn stand in a row of their own between the cross-coupled pair and the SR latch, so rp and rn run
+straight to them without a parallel run, and the select gates stand over the mux in the middle. The equaliser xeqr
+of each strongarm stands right of its load strip, with its drains dropped onto the rp and rn lines to the buffers.
+The second stack of the retiming latch's clocked inverter is drawn in the mux row, and the pd devices of the DAC
+enable in the enable cell of the control row. {{DFE_SIGNOFF_SENTENCE}} signoff/imaro.toml simulates dfe_phase as its
+merged extraction (`make layout`: Magic's netlist with equal parallel devices merged into multiplied ones and every
+capacitor kept), so every bench that lists dfe_phase runs the drawn block.
 
 ![dfe_phase](img/dfe_phase_layout.png)
 
 The picture is generated by layout/dfe_phase.py.
 
-| Clock to selected decision, 20 mV, ss | Schematic, -40 C / 105 C (ps) | Extracted, -40 C / 105 C (ps) |
+| Clock to selected decision, 20 mV, ss, extracted (ps) | -40 C | 105 C |
 |---|---|---|
-| phase_delay deck, select pinned, d loaded by 20 fF | 286.0 / 321.3 | 451.5 / 489.2 |
-| delay bench, select pinned, d loaded by the other phase and a demux | 291.2 / 328.4 | 453.7 / 480.5 |
-| decision bench, both phases with their demuxes, select moving | 293.6 / 351.8 | 548.2 / 568.6 |
+| phase_delay deck, select pinned, d loaded by 20 fF | {{PHASE_DELAY_M40}} | {{PHASE_DELAY_105}} |
+| delay bench, select pinned, d loaded by the other phase and a demux | {{delay/ss@-40/decision_delay_ps|.1f}} | {{delay/ss@105/decision_delay_ps|.1f}} |
+| decision bench, both phases with their demuxes and error slicers, select moving | {{decision/ss@-40/delay_ps|.1f}} | {{decision/ss@105/delay_ps|.1f}} |
 
-Both columns are of the block with the equaliser. The extracted figures come from the whole run of the test
-command (`signoff run signoff/dfe_phase.toml` for phase_delay, the delay and decision benches of signoff/imaro.toml
-on the extraction). The schematic figures come from `signoff sim signoff/dfe_phase.toml phase_delay --corner ss
---schematic`, `signoff sim signoff/imaro.toml delay --corner ss --schematic` and `signoff sim signoff/imaro.toml
-decision --corner ss --schematic` on the same tree. The specification's 700 ps holds with margin, but the plan's
-400 ps design target (row decision_delay_target_ps, delay bench) is missed by 54 to 81 ps on the extraction, and
-the drawing adds about 50% to the schematic's delay on the delay bench. The equaliser's diffusion and wiring load
-rp and rn and cost 15 to 16 ps on the phase_delay deck and 5 to 16 ps on the delay bench (against 435.2 / 474.2 and
-437.7 / 475.6 ps before it, previous whole run).
+The figures come from the whole run of the test command of 2026-12-21 (`signoff run signoff/dfe_phase.toml` for
+phase_delay, the delay and decision benches of signoff/imaro.toml), all on the extraction. The specification's 700 ps
+holds with margin, but the plan's 400 ps design target (row decision_delay_target_ps, delay bench) is missed on the
+extraction. On the schematic of the block with the equaliser, before the second stack of the retiming latch and the
+pd devices, the same three measurements gave 286.0 / 321.3, 291.2 / 328.4 and 293.6 / 351.8 ps at -40 / 105 C
+(`signoff sim signoff/dfe_phase.toml phase_delay --corner ss --schematic` and the delay and decision benches with
+--schematic), so the drawing adds about half to the schematic's delay. The schematic has not been measured since.
 
-The decision bench rose more, from 438.3 / 495.9 ps before the equaliser (previous whole run). Its slowest bit is
-one where m lies between the two slicers' outputs while s moves. With the equaliser qp rises about 20 ps later, m
-sags just below half supply and counts as settled only when the mux has turned (design notes, Threshold memory of
-the drawn data slicers). In the whole run at ss the selected q held at least 1.588 V high at -40 C and 1.581 V at
-105 C while the retiming latch was transparent (1.539 V being 10% of the rail), and s and sb reached 90% of their
-swing 236.7 and 258.5 ps after sel at -40 C (233.4 and 254.2 ps at 105 C), against 151.2 and 157.1 ps on the
-schematic. Before the equaliser, the wiring of rp and rn was worth about 66 ps at ss, the outputs of their buffers
+The decision bench's slowest bit is one where m lies between the two slicers' outputs while s moves, so m sags just
+below half supply and counts as settled only when the mux has turned (design notes, Threshold memory of the drawn
+data slicers). In the whole run at ss the selected q held at least {{decision/ss@-40/q_high_min_v|.3f}} V high at
+-40 C and {{decision/ss@105/q_high_min_v|.3f}} V at 105 C while the retiming latch was transparent (1.539 V being
+10% of the rail), and s and sb reached 90% of their swing {{decision/ss@-40/select_to_s_ps|.1f}} and
+{{decision/ss@-40/select_to_sb_ps|.1f}} ps after sel at -40 C ({{decision/ss@105/select_to_s_ps|.1f}} and
+{{decision/ss@105/select_to_sb_ps|.1f}} ps at 105 C). The retiming latch's own setup, from la within 10% of its rail
+to the closing clock edge, was {{decision/ss@-40/retiming_setup_ps|.1f}} ps at -40 C and
+{{decision/ss@105/retiming_setup_ps|.1f}} ps at 105 C, against the 100 ps of the row retiming_latch_setup. With a
+single stack and a 4 / 2 um d driver it had been 52.2 and 44.7 ps (design notes, Retiming latch setup at the slow
+corner). Before the equaliser, the wiring of rp and rn was worth about 66 ps at ss, the outputs of their buffers
 24 to 60 ps and the q nodes about 31 ps (phase_delay copies of the extraction with those capacitors removed, design
 notes).
 
@@ -372,22 +435,27 @@ by the ck0 rising edge R, phase A's q_i holds the bit sampled at the ck0 edge R 
 the bit sampled at the ck180 edge R - 5.5 ns + i ns, so rx_data_0 to rx_data_7 are consecutive bits.
 
 The figures come from clocking_tb (`signoff sim signoff/imaro.toml clocking_tb --corner CORNER`, schematic) in the
-whole run of the test command, with about 200 fF of estimated slicer clock load on each clk_buf. Its d and e come
-from ideal latches on the buffered phase clocks, settling 1,060 ps after the sampling edge or moving 120 ps after
-the falling edge.
+whole run of the test command of 2026-12-21, with about 200 fF of estimated slicer clock load on each clk_buf. Its d
+and e come from ideal latches on the buffered phase clocks, settling 1,060 ps after the sampling edge or moving 120 ps
+after the falling edge.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| clk_buf delay (ps) | 200 | 253 | 159 |
-| clk_buf output rise, 20 to 80% (ps) | 47 | 56 | 38 |
-| one clk_buf with its load (mW) | 1.67 | 1.53 | 1.83 |
-| clk_div, running / en_demux = 0 (mW) | 0.31 / 0.13 | 0.29 / 0.12 | 0.34 / 0.14 |
-| ck0 rising edge to ck500 (ps) | 429 | 564 | 343 |
-| one demux_1to4 (mW) | 0.11 | 0.10 | 0.12 |
-| least capture setup / hold (ps) | 456.6 / 92.0 | 453.8 / 91.6 | 461.1 / 90.7 |
-| least setup / hold at the ck500 edges (ps) | 122.7 / 126.7 | 154.3 / 179.6 | 97.9 / 92.6 |
-| least setup / hold at the ck250 edges (ps) | 1014.7 / 94.2 | 1017.2 / 148.3 | 1017.3 / 58.9 |
-| bits out of order in the words | 0 of 96 | 0 of 96 | 0 of 96 |
+| clk_buf delay (ps) | {{clocking_tb/tt/buf_delay_ps|.0f}} | {{clocking_tb/ss/buf_delay_ps|.0f}} | {{clocking_tb/ff/buf_delay_ps|.0f}} |
+| clk_buf output rise, 20 to 80% (ps) | {{clocking_tb/tt/buf_rise_ps|.0f}} | {{clocking_tb/ss/buf_rise_ps|.0f}} | {{clocking_tb/ff/buf_rise_ps|.0f}} |
+| one clk_buf with its load (mW) | {{clocking_tb/tt/buf_power_mw|.2f}} | {{clocking_tb/ss/buf_power_mw|.2f}} | {{clocking_tb/ff/buf_power_mw|.2f}} |
+| clk_div, running / en_demux = 0 (mW) | {{clocking_tb/tt/div_power_mw|.2f}} / {{clocking_tb/tt/div_idle_power_mw|.2f}} | {{clocking_tb/ss/div_power_mw|.2f}} / {{clocking_tb/ss/div_idle_power_mw|.2f}} | {{clocking_tb/ff/div_power_mw|.2f}} / {{clocking_tb/ff/div_idle_power_mw|.2f}} |
+| ck0 rising edge to ck500 (ps) | {{clocking_tb/tt/div_ck500_delay_ps|.0f}} | {{clocking_tb/ss/div_ck500_delay_ps|.0f}} | {{clocking_tb/ff/div_ck500_delay_ps|.0f}} |
+| one demux_1to4 (mW) | {{clocking_tb/tt/demux_power_mw|.2f}} | {{clocking_tb/ss/demux_power_mw|.2f}} | {{clocking_tb/ff/demux_power_mw|.2f}} |
+| least capture setup / hold (ps) | {{clocking_tb/tt/capture_setup_ps|.1f}} / {{clocking_tb/tt/capture_hold_ps|.1f}} | {{clocking_tb/ss/capture_setup_ps|.1f}} / {{clocking_tb/ss/capture_hold_ps|.1f}} | {{clocking_tb/ff/capture_setup_ps|.1f}} / {{clocking_tb/ff/capture_hold_ps|.1f}} |
+| least setup / hold at the ck500 edges (ps) | {{clocking_tb/tt/min(first_setup_ps,second_setup_ps,align_setup_ps)|.1f}} / {{clocking_tb/tt/min(first_hold_ps,second_hold_ps,align_hold_ps)|.1f}} | {{clocking_tb/ss/min(first_setup_ps,second_setup_ps,align_setup_ps)|.1f}} / {{clocking_tb/ss/min(first_hold_ps,second_hold_ps,align_hold_ps)|.1f}} | {{clocking_tb/ff/min(first_setup_ps,second_setup_ps,align_setup_ps)|.1f}} / {{clocking_tb/ff/min(first_hold_ps,second_hold_ps,align_hold_ps)|.1f}} |
+| least setup / hold at the ck250 edges (ps) | {{clocking_tb/tt/min(older_setup_ps,output_setup_ps)|.1f}} / {{clocking_tb/tt/min(older_hold_ps,output_hold_ps)|.1f}} | {{clocking_tb/ss/min(older_setup_ps,output_setup_ps)|.1f}} / {{clocking_tb/ss/min(older_hold_ps,output_hold_ps)|.1f}} | {{clocking_tb/ff/min(older_setup_ps,output_setup_ps)|.1f}} / {{clocking_tb/ff/min(older_hold_ps,output_hold_ps)|.1f}} |
+| bits out of order in the words | {{clocking_tb/tt/order_errors|d}} of {{clocking_tb/tt/order_bits|d}} | {{clocking_tb/ss/order_errors|d}} of {{clocking_tb/ss/order_bits|d}} | {{clocking_tb/ff/order_errors|d}} of {{clocking_tb/ff/order_bits|d}} |
+| CPU seconds of the deck | {{clocking_tb/tt/cpu_s|.0f}} | {{clocking_tb/ss/cpu_s|.0f}} | {{clocking_tb/ff/cpu_s|.0f}} |
+
+The CPU seconds are those of the deck's own ngspice process, which the deck reads from /proc as it ends, since
+ngspice reports only wall time. The demultiplexers that take e behind the present err_slicer, with its two delaying
+inverters, are judged in the decision bench (rows error_capture_setup and error_capture_hold, Specification rows).
 
 The dividers have no reset. Started from arbitrary states (with the earlier three-inverter buffer), they divided
 correctly from the first clock edge on, but one shortened pulse can appear before it, so the logic must stay in
