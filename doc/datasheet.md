@@ -637,23 +637,26 @@ a calibration under an override that holds en_demux low ends in cal_fail by time
 ### Verification
 
 The logic bench (`signoff sim signoff/imaro.toml logic`) runs cocotb on Icarus around the word-level lane model
-(model/wordlane.py). Its parameter set, verif/params_tt.json, is copied by verif/make_params.py from the parameter
-set that the lane bench's model steps wrote at tt on schematic blocks: h0 156.2 mV and h1 108.5 mV at the sampling
-phase, the h1 step 2.34 mV a code on the data slicers and 2.30 mV on the error slicers, the dlev step 2.30 mV,
-thresholds of +0.29 and -0.27 mV at code zero and 1.68 mV rms of front-end noise. The model delivers each word one
-word after its bits are sent, and the bench adds two words of demultiplexer latency. The PRBS7 cases inject bit
-errors by flipping bits of the words that the bench hands to the testbench, so the errors reach rx_data and the
-checker sees them on data_word as it sees the lane's own. They sample the locked output and ERRORS (held addressed on
-reg_address) at every word clock and compare both with the checker's rules above. The logic bench results below come
-from its 15 cases in the whole run of the test command (model, Icarus), and the coldstart figures from the
-coldstart bench in the same run (schematic rx_term with the channel model, every corner). The cases adapt_h1_zero,
-adapt_h1_negative and adapt_stalled_h1_zero came with the present end rule of adaptation, and their results come
-from a run of the logic bench alone (`signoff sim signoff/imaro.toml logic`, model, Icarus), in which the other
-cases gave the figures of the table again.
+(model/wordlane.py). Its parameter set, verif/params_tt.json, was copied by verif/make_params.py from the parameter
+set that the lane bench's model steps wrote at tt on schematic blocks, before the CTLE shelf and at the earlier
+sampling phase, 237.5 ps ahead of the pulse peak: h0 156.2 mV and h1 108.5 mV, the h1 step 2.34 mV a code on the
+data slicers and 2.30 mV on the error slicers, the dlev step 2.30 mV, thresholds of +0.29 and -0.27 mV at code zero
+and 1.68 mV rms of front-end noise. It has not been written again at the lock point, where the lane bench's own
+training (below) runs on the parameter set of its run. The model delivers each word one word after its bits are
+sent, and the bench adds two words of demultiplexer latency. The bring-up cases judge h1 and dlev against the spans
+over which the pattern-filtered error signs of both error slicers balance, between the 45% and 55% points of each
+error slicer's input on the word-level lane with its noise and aggressors, with one error-slicer step of h1 and two
+dlev steps either side. Where h1 is large these spans close on h1 and h0, and near the pulse peak, where h2 to h6 are
+as large as h1, they widen over the gap at each pattern's median across which the codes dither. The PRBS7 cases
+inject bit errors by flipping bits of the words that the bench hands to the testbench, so the errors reach rx_data
+and the checker sees them on data_word as it sees the lane's own. They sample the locked output and ERRORS (held
+addressed on reg_address) at every word clock and compare both with the checker's rules above. The results below
+come from the logic bench's 18 cases in the whole run of the test command of 2026-12-21 (model, Icarus), and the
+coldstart figures from the coldstart bench in the same run (schematic rx_term with the channel model, every corner).
 
 | Case | What is checked | Result |
 |---|---|---|
-| bringup | reset to mission, every trimmed threshold within one step plus three noise sigmas of zero, h1 within one error-slicer step of 108.5 mV, dlev within two steps of 156.2 mV, 2000 words without error | h1 code 47, dlev code 69, 0 errors |
+| bringup | reset to mission, every trimmed threshold within one step plus three noise sigmas of zero, h1 and dlev within their balanced spans, 2000 words without error | h1 code 47, dlev code 69, 0 errors |
 | bringup_offsets | the same with slicer offsets from -55 to +40 mV, h-1 of 10 mV, h2 to h4 of 18, -8 and 5 mV, two aggressors and 1.5 mV of noise | h1 code 47, dlev code 69, 0 errors |
 | cal_fail_high | slicer nb offset +250 mV: cal_fail with index 3, fail state, lane off, no adaptation | met |
 | cal_fail_low | error slicer A offset -250 mV: cal_fail with index 4 | met |
@@ -692,9 +695,10 @@ keeps the same trace in its run folder under training/results.
 
 ![bring-up trace, tt](img/training_tt.png)
 
-Bring-up of the logic on the model with the lane bench's parameter set at tt (train case, lane bench, tt, whole run
-of the test command, model), drawn from the trace that the run recorded (`python3 doc/plots.py training RUN --corner
-tt`). It ends at the run's own codes (h1 46, dlev 68). After the 160 word clocks of the bias wait, the first
+Bring-up of the logic on the model with the lane bench's parameter set at tt, at the lock point (train case, lane
+bench, tt, whole run of the test command of 2026-12-21, model), drawn from the trace that the run recorded (`python3
+doc/plots.py training RUN --corner tt`). It ends at the run's own codes (h1 {{lane/tt/h1_code|d}}, dlev
+{{lane/tt/dlev_code|d}}). After the 160 word clocks of the bias wait, the first
 calibration pass trims slicers P and both error slicers, the second the N slicers. Adaptation then steps whole codes
 for 384 updates and eighths of a code for 256. Phase B's traces lie on phase A's, because the model takes phase B's
 thresholds from phase A's.
@@ -717,15 +721,15 @@ flow/constraint.sdc sets clk_word at 8 ns, derates of 0.95 early and 1.05 late, 
 | rst_n, reg_write, reg_address, reg_wdata | 0 to 2.4 ns after the rising edge | 30% of the period for the register host |
 | every output | 0 to 2.4 ns before the rising edge | 30% of the period for the blocks that they feed |
 
-| Figure (flow bench, whole run of the test command) | Value | Row, limit |
+| Figure (flow bench, whole run of the test command of 2026-12-21) | Value | Row, limit |
 |---|---|---|
-| detailed-route violations | 0 | flow_routed, at most 0 |
-| setup / hold slack, slow corner, 5% derate (ns) | +0.134 / +0.218 | setup_slack_slow, hold_slack_slow, at least 0 |
-| setup / hold slack, fast corner, 5% derate (ns) | +1.434 / +0.139 | setup_slack_fast, hold_slack_fast, at least 0 |
-| cells, without tap and fill cells | 2,834 | |
-| cell area (um2) | 29,370 | |
-| die (um) | 256.94 x 256.94 (66,018 um2) | |
-| CPU seconds / wall seconds on 4 cores | 977.9 / 482 | |
+| detailed-route violations | {{flow/tt/route_violations|d}} | flow_routed, at most 0 |
+| setup / hold slack, slow corner, 5% derate (ns) | {{flow/tt/setup_slack_slow_ns|+.3f}} / {{flow/tt/hold_slack_slow_ns|+.3f}} | setup_slack_slow, hold_slack_slow, at least 0 |
+| setup / hold slack, fast corner, 5% derate (ns) | {{flow/tt/setup_slack_fast_ns|+.3f}} / {{flow/tt/hold_slack_fast_ns|+.3f}} | setup_slack_fast, hold_slack_fast, at least 0 |
+| cells, without tap and fill cells | {{flow/tt/cells|,d}} | |
+| cell area (um2) | {{flow/tt/area_um2|,.0f}} | |
+| die (um) | {{FLOW_DIE}} | |
+| CPU seconds / wall seconds on {{flow/tt/num_cores|d}} cores | {{flow/tt/cpu_s|.1f}} / {{flow/tt/wall_s|.0f}} | |
 
 The worst path at the slow corner is the combinational register read from reg_address through the read
 multiplexer to reg_rdata (reg_address[2] to reg_rdata[6], +0.134 ns, in the run's finish report). It has only the
@@ -742,139 +746,79 @@ The routed rx_logic (li1 and met1 to met5), drawn by flow/picture.py from the fl
 ## Idle and wake
 
 In idle the sequencer asserts pd and takes en_clk and en_demux low. rx_ctle, rx_gain, the slicer tails and every DAC
-are then off, both clk_buf are gated with the slicer clocks parked low, and ck500 and ck250 stop. Only the master
-bias in rx_bias (its reference branch, replica loop and the loop's divider, about 50 uA), the vcm divider of rx_term
-and clk_div with its own ck0 buffer keep running, so the logic keeps its word clock. The codes stay in the logic's
-registers and do not change at the lane pins. The DAC enables of dfe_phase fall 43 to 64 ns after the last slicer
-clock edge. On wake the sequencer releases pd, enables both clocks and waits 160 word clocks (1280 ns) in its wake
-state for the bias before it returns to mission, where the PRBS7 checker relocks. The bias must settle within those
-1280 ns, inside the specification's 2048 ns.
+are then off, both clk_buf are gated with the slicer clocks parked low, and ck500 and ck250 stop. pd holds the DAC
+enables of all six slicers low through devices of their own, so no enable depends on leakage. Only the master bias
+in rx_bias (its reference branch, replica loop and the loop's divider, about 50 uA), the vcm divider of rx_term and
+clk_div with its own ck0 buffer keep running, so the logic keeps its word clock. The codes stay in the logic's
+registers and do not change at the lane pins. On wake the sequencer releases pd, enables both clocks and waits 160
+word clocks (1280 ns) in its wake state for the bias before it returns to mission, where the PRBS7 checker relocks.
+The bias must settle within those 1280 ns, inside the specification's 2048 ns.
 
-The idle bench (`signoff sim signoff/imaro.toml idle --corner CORNER`, benches/idle.py) runs two decks with dfe_phase
-as its merged extraction and every other block as its schematic. The power deck runs the whole lane from
-rx_lane.spice, each instance on a 0 V supply source of its own, with fixed codes, PRBS7 at 2 Gb/s through the
-coupling capacitors and the pads (no channel) and 100 fF on clk_word. Its ngspice session stops at 16 ns, finds
-the last rise of clk_word and moves pd, en_clk and en_demux together 200 ps after the next one. The supply power of
-each block is averaged over six word clocks (48 ns) from 100 ns after the last edge of either slicer clock, and the
-power of the clock and iref sources is not counted.
+The idle bench (`signoff sim signoff/imaro.toml idle --corner CORNER`, benches/idle.py) runs three decks with
+dfe_phase as its merged extraction and every other block as its schematic. The power of the settled idle is read from
+rx_lane.spice cut into two parts, each instance on a 0 V supply source of its own. The clocked part (both clk_buf and
+clk_div) runs 80 ns on pulse clocks at the lane's pins with en_clk and en_demux low and 100 fF on clk_word, and its
+power is the mean over the last four word clocks, which must lie within 0.5% of the mean over the four before them.
+The static part holds every other block, which is static once the slicer and demultiplexer clocks stop. Its power is
+its operating point with pd asserted, the four stopped clocks held at the rails that the clocked deck finds, fixed
+codes and the pads quiet behind the coupling capacitors. In idle these blocks hold no node that a clock refreshes, so
+their operating point is the state that a long idle leaks to. A voltage source holds the SR latch of each of the six
+slicers on its rails, and the bench fails if one draws more than 1 uA, a twentieth of the latches' keeper drive, so
+each held state is one that its latch keeps by itself. The power of the clock, iref and holding sources is not
+counted. The idle_power bench runs the two power decks alone (`python3 benches/idle.py --part power`) for the row
+idle_power_hot at ff, 105 C, the leakiest corner, which the three corners leave out.
 
-| Idle power (idle bench, whole run of the test command, uW) | tt | ss | ff |
-|---|---|---|---|
-| rx_term (vcm divider) | 35.9 | 28.2 | 46.5 |
-| rx_bias | 89.2 | 75.8 | 106.1 |
-| clk_div | 157.8 | 143.3 | 171.6 |
-| clk_buf A / B | 11.2 / 10.2 | 8.1 / 8.2 | 14.0 / 11.4 |
-| dfe_phase A / B | 0.65 / 1.26 | 1.48 / 1.22 | 0.65 / 0.62 |
-| err_slicer A / B | 0.52 / 0.65 | 0.62 / 0.71 | 0.39 / 0.39 |
-| rx_ctle / rx_gain | -0.05 / 0.13 | -0.03 / 0.14 | 0.17 / 0.05 |
-| each of the four demux_1to4 | 0.06 to 0.09 | 0.05 | 0.01 |
-| analog lane in all (mW), row idle_power, at most 1 mW | 0.308 | 0.268 | 0.352 |
-| DAC enables of dfe_phase A / B low after the last slicer edge (ns) | 50.0 / 46.8 | 64.3 / 56.3 | 44.8 / 43.3 |
+| Idle power (idle and idle_power benches, whole run of the test command of 2026-12-21, uW) | tt | ss | ff | ff, 105 C |
+|---|---|---|---|---|
+| rx_term (vcm divider) | {{idle/tt/power_uw_term|.1f}} | {{idle/ss/power_uw_term|.1f}} | {{idle/ff/power_uw_term|.1f}} | {{idle_power/ff@105/power_uw_term|.1f}} |
+| rx_bias | {{idle/tt/power_uw_bias|.1f}} | {{idle/ss/power_uw_bias|.1f}} | {{idle/ff/power_uw_bias|.1f}} | {{idle_power/ff@105/power_uw_bias|.1f}} |
+| clk_div | {{idle/tt/power_uw_div|.1f}} | {{idle/ss/power_uw_div|.1f}} | {{idle/ff/power_uw_div|.1f}} | {{idle_power/ff@105/power_uw_div|.1f}} |
+| clk_buf A / B | {{idle/tt/power_uw_bufa|.2f}} / {{idle/tt/power_uw_bufb|.2f}} | {{idle/ss/power_uw_bufa|.2f}} / {{idle/ss/power_uw_bufb|.2f}} | {{idle/ff/power_uw_bufa|.2f}} / {{idle/ff/power_uw_bufb|.2f}} | {{idle_power/ff@105/power_uw_bufa|.2f}} / {{idle_power/ff@105/power_uw_bufb|.2f}} |
+| dfe_phase A / B | {{idle/tt/power_uw_dfea|.3f}} / {{idle/tt/power_uw_dfeb|.3f}} | {{idle/ss/power_uw_dfea|.3f}} / {{idle/ss/power_uw_dfeb|.3f}} | {{idle/ff/power_uw_dfea|.3f}} / {{idle/ff/power_uw_dfeb|.3f}} | {{idle_power/ff@105/power_uw_dfea|.3f}} / {{idle_power/ff@105/power_uw_dfeb|.3f}} |
+| err_slicer A / B | {{idle/tt/power_uw_erra|.3f}} / {{idle/tt/power_uw_errb|.3f}} | {{idle/ss/power_uw_erra|.3f}} / {{idle/ss/power_uw_errb|.3f}} | {{idle/ff/power_uw_erra|.3f}} / {{idle/ff/power_uw_errb|.3f}} | {{idle_power/ff@105/power_uw_erra|.3f}} / {{idle_power/ff@105/power_uw_errb|.3f}} |
+| rx_ctle / rx_gain | {{idle/tt/power_uw_ctle|.3f}} / {{idle/tt/power_uw_gain|.3f}} | {{idle/ss/power_uw_ctle|.3f}} / {{idle/ss/power_uw_gain|.3f}} | {{idle/ff/power_uw_ctle|.3f}} / {{idle/ff/power_uw_gain|.3f}} | {{idle_power/ff@105/power_uw_ctle|.3f}} / {{idle_power/ff@105/power_uw_gain|.3f}} |
+| the four demux_1to4, greatest | {{idle/tt/max(power_uw_dmda,power_uw_dmdb,power_uw_dmea,power_uw_dmeb)|.3f}} | {{idle/ss/max(power_uw_dmda,power_uw_dmdb,power_uw_dmea,power_uw_dmeb)|.3f}} | {{idle/ff/max(power_uw_dmda,power_uw_dmdb,power_uw_dmea,power_uw_dmeb)|.3f}} | {{idle_power/ff@105/max(power_uw_dmda,power_uw_dmdb,power_uw_dmea,power_uw_dmeb)|.3f}} |
+| analog lane in all (mW), rows idle_power and idle_power_hot, at most 1 mW | {{idle/tt/power_mw|.3f}} | {{idle/ss/power_mw|.3f}} | {{idle/ff/power_mw|.3f}} | {{idle_power/ff@105/power_mw|.3f}} |
+| ib_dac in the settled idle (V) | {{idle/tt/idle_v_ib_dac|.2f}} | {{idle/ss/idle_v_ib_dac|.2f}} | {{idle/ff/idle_v_ib_dac|.2f}} | {{idle_power/ff@105/idle_v_ib_dac|.2f}} |
+| highest DAC enable of the four slicer cells in the settled idle (mV) | {{idle/tt/max(idle_v_dacen_dfea,idle_v_dacen_dfeb,idle_v_dacen_erra,idle_v_dacen_errb)|mV}} | {{idle/ss/max(idle_v_dacen_dfea,idle_v_dacen_dfeb,idle_v_dacen_erra,idle_v_dacen_errb)|mV}} | {{idle/ff/max(idle_v_dacen_dfea,idle_v_dacen_dfeb,idle_v_dacen_erra,idle_v_dacen_errb)|mV}} | {{idle_power/ff@105/max(idle_v_dacen_dfea,idle_v_dacen_dfeb,idle_v_dacen_erra,idle_v_dacen_errb)|mV}} |
+| largest latch holding current (nA) | {{idle/tt/idle_latch_holding_na|.2f}} | {{idle/ss/idle_latch_holding_na|.2f}} | {{idle/ff/idle_latch_holding_na|.2f}} | {{idle_power/ff@105/idle_latch_holding_na|.2f}} |
 
-rx_ctle and rx_gain are cut at their drains and read below 0.2 uW either way.
+{{IDLE_POWER_PARAGRAPH}}
 
 The wake deck holds rx_bias, rx_term, rx_ctle, rx_gain, both clk_buf, both dfe_phase and both err_slicer as rx_lane
-connects them, with the pads held quiet through the 50 ohm driver. It wakes once from the operating point with pd
-asserted (long idle) and once more after 200 ns of idle (short idle). Each line is judged on the current that it
-sets in the cells' own devices, or on the threshold that it gives, averaged over four clock periods, and counts as
-settled at the end of the first average after the last one outside its band. The error and data thresholds must
-come within half a step, and the bands of the currents are derived from the same half step (design notes, Idle and
-wake).
+connects them, with the pads held quiet through the 50 ohm driver. It starts from the operating point with pd
+asserted (long idle), wakes at 10 ns, runs 128 ns, idles 200 ns (short idle) and wakes again for 128 ns. The clock
+pins stop through the short idle, because in this deck they reach only clk_buf, whose enable flops hold the slicer
+clocks low. Each line is judged on the current that it sets in the cells' own devices, or on the threshold that it
+gives, averaged over four clock periods, and counts as settled at the end of the first average after the last one
+outside its band. The error and data thresholds must come within half a step, and the bands of the currents are
+derived from the same half step (design notes, Idle and wake).
 
-| Settling after long / short idle (idle bench, whole run, ns) | tt | ss | ff |
+| Settling after long / short idle (idle bench, whole run of the test command of 2026-12-21, ns) | tt | ss | ff |
 |---|---|---|---|
-| ib_dac unit current | 56 / 56 | 80 / 80 | 44 / 44 |
-| slicer tail line tb | 44 / 44 | 56 / 52 | 36 / 32 |
-| CTLE tails | 16 / 16 | 20 / 20 | 16 / 16 |
-| gain-stage tails | 20 / 20 | 20 / 20 | 16 / 16 |
-| error threshold (error slicer A) | 60 / 60 | 80 / 80 | 48 / 44 |
-| data threshold (slicer P of dfe_phase A, extracted) | 48 / 48 | 52 / 60 | 40 / 36 |
-| error threshold overshoot (steps) | 70.7 / 11.9 | 0.8 / 10.0 | 64.5 / 14.2 |
-| settle_ns, slowest line (row wake_settle, at most 2048 ns) | 60 | 80 | 48 |
-| wake_margin_ns, 1280 ns less settle_ns (row wake_within_sequencer_wait, at least 0) | 1220 | 1200 | 1232 |
-| CPU seconds, power deck / wake deck | 189 / 624 | 139 / 472 | 518 / 1116 |
+| ib_dac unit current | {{idle/tt/settle_ns_ib_dac_unit_long|.0f}} / {{idle/tt/settle_ns_ib_dac_unit_short|.0f}} | {{idle/ss/settle_ns_ib_dac_unit_long|.0f}} / {{idle/ss/settle_ns_ib_dac_unit_short|.0f}} | {{idle/ff/settle_ns_ib_dac_unit_long|.0f}} / {{idle/ff/settle_ns_ib_dac_unit_short|.0f}} |
+| slicer tail line tb | {{idle/tt/settle_ns_tail_tb_long|.0f}} / {{idle/tt/settle_ns_tail_tb_short|.0f}} | {{idle/ss/settle_ns_tail_tb_long|.0f}} / {{idle/ss/settle_ns_tail_tb_short|.0f}} | {{idle/ff/settle_ns_tail_tb_long|.0f}} / {{idle/ff/settle_ns_tail_tb_short|.0f}} |
+| CTLE tails | {{idle/tt/settle_ns_ctle_tail_long|.0f}} / {{idle/tt/settle_ns_ctle_tail_short|.0f}} | {{idle/ss/settle_ns_ctle_tail_long|.0f}} / {{idle/ss/settle_ns_ctle_tail_short|.0f}} | {{idle/ff/settle_ns_ctle_tail_long|.0f}} / {{idle/ff/settle_ns_ctle_tail_short|.0f}} |
+| gain-stage tails | {{idle/tt/settle_ns_gain_tail_long|.0f}} / {{idle/tt/settle_ns_gain_tail_short|.0f}} | {{idle/ss/settle_ns_gain_tail_long|.0f}} / {{idle/ss/settle_ns_gain_tail_short|.0f}} | {{idle/ff/settle_ns_gain_tail_long|.0f}} / {{idle/ff/settle_ns_gain_tail_short|.0f}} |
+| error threshold (error slicer A) | {{idle/tt/settle_ns_err_threshold_long|.0f}} / {{idle/tt/settle_ns_err_threshold_short|.0f}} | {{idle/ss/settle_ns_err_threshold_long|.0f}} / {{idle/ss/settle_ns_err_threshold_short|.0f}} | {{idle/ff/settle_ns_err_threshold_long|.0f}} / {{idle/ff/settle_ns_err_threshold_short|.0f}} |
+| data threshold (slicer P of dfe_phase A, extracted) | {{idle/tt/settle_ns_dfe_threshold_long|.0f}} / {{idle/tt/settle_ns_dfe_threshold_short|.0f}} | {{idle/ss/settle_ns_dfe_threshold_long|.0f}} / {{idle/ss/settle_ns_dfe_threshold_short|.0f}} | {{idle/ff/settle_ns_dfe_threshold_long|.0f}} / {{idle/ff/settle_ns_dfe_threshold_short|.0f}} |
+| error threshold overshoot (steps) | {{idle/tt/overshoot_steps_err_threshold_long|.1f}} / {{idle/tt/overshoot_steps_err_threshold_short|.1f}} | {{idle/ss/overshoot_steps_err_threshold_long|.1f}} / {{idle/ss/overshoot_steps_err_threshold_short|.1f}} | {{idle/ff/overshoot_steps_err_threshold_long|.1f}} / {{idle/ff/overshoot_steps_err_threshold_short|.1f}} |
+| settle_ns, slowest line (row wake_settle, at most 2048 ns) | {{idle/tt/settle_ns|.0f}} | {{idle/ss/settle_ns|.0f}} | {{idle/ff/settle_ns|.0f}} |
+| wake_margin_ns, 1280 ns less settle_ns (row wake_within_sequencer_wait, at least 0) | {{idle/tt/wake_margin_ns|.0f}} | {{idle/ss/wake_margin_ns|.0f}} | {{idle/ff/wake_margin_ns|.0f}} |
+| CPU seconds, power decks / wake deck | {{idle/tt/power_cpu_s|.0f}} / {{idle/tt/wake_cpu_s|.0f}} | {{idle/ss/power_cpu_s|.0f}} / {{idle/ss/wake_cpu_s|.0f}} | {{idle/ff/power_cpu_s|.0f}} / {{idle/ff/wake_cpu_s|.0f}} |
 
-The slowest line is the error threshold after the long idle at tt and ff and the ib_dac unit current after the long
-idle at ss. The long idle starts from the operating point, because the held lines drift by leakage far beyond a
-transient's reach. At tt and ff ib_dac has then drifted up to about 0.9 V, so the DAC unit current first overshoots
-by more than five times its final value and the error threshold passes its final value by 65 to 71 steps before it
-settles. At ss, 105 C, ib_dac sits at 0.27 V and the DAC enables stay high through the long idle, because leakage
-holds them up once the bleed device has lost its drive, and the threshold passes its final value by less than a
-step. The static power of a long idle is not a figure of the bench (design notes, Idle and wake). The logic
-bench's wake case gives the time from idle exit to error-free data on the model (164 word clocks, Verification).
+{{IDLE_WAKE_PARAGRAPH}} The logic bench's wake case gives the time from idle exit to error-free data on the model
+({{logic/tt/wake_clocks|d}} word clocks, Verification).
 
 ## Specification rows
 
 The table holds every row of signoff/imaro.limits.toml, the specification's limits, and every row that
 signoff/imaro.toml adds for the plan's design targets and the checks of its own benches. The figures come from the
-whole run of the test command on this tree (CI, every bench at tt, ss and ff, 48.7 minutes on eight cores, 212
-CPU minutes by the benches' own counts). A second whole run on the final tree gave the same value for every row in
-43.7 minutes. The From column names what the bench
-simulated, as its cells.spice in that run shows: dfe_phase is its merged extraction wherever a bench contains it,
-and the other cells are schematic transistors. A blank cell is a corner that the row does not take. A row run at
-several temperatures gives each, and the slicer rows give the worst of their mismatch samples at tt. In that run
-`signoff run signoff/imaro.toml` ended SIGNOFF OPEN with 53 of its 56 rows met and all five planted faults caught,
-and `signoff run signoff/dfe_phase.toml` ended SIGNOFF PASS. The three missed rows (dac_linearity_steps,
-threshold_memory_steps and decision_delay_target_ps) stand in signoff/pending with their reasons.
+whole run of the test command of 2026-12-21 on this tree (a clean clone, every bench at tt, ss and ff,
+{{RUN_MINUTES}} minutes on eight cores). The From column names what the bench simulated, as its cells.spice in that
+run shows: dfe_phase is its merged extraction wherever a bench contains it, and the other cells are schematic
+transistors. A blank cell is a corner that the row does not take. A row run at several temperatures gives each, and
+the slicer rows give the worst of their 30 mismatch samples at tt. The Status column is signoff's own verdict in
+that run. {{SPEC_OUTCOME}}
 
-| Row | Limit | tt | ss | ff | From | Run |
-|---|---|---|---|---|---|---|
-| channel_loss | at least 14 dB | 14.27 | 14.27 | 14.27 | channel model | whole run, met |
-| channel_fext_near | at least -36 dB | -35.31 | -35.31 | -35.31 | channel model | whole run, met |
-| channel_fext_far | at least -36 dB | -35.71 | -35.71 | -35.71 | channel model | whole run, met |
-| channel_pulse_vs_s21 | at most 5% | 0.411 | 0.411 | 0.411 | channel model | whole run, met |
-| prbs_typical | at most 0 bits at tt | 0 |  |  | transistors, dfe_phase extracted | whole run, met |
-| prbs_every_corner | at most 0 bits | 0 | 0 | 0 | transistors, dfe_phase extracted | whole run, met |
-| prbs_bits_compared | at least 254 bits | 254 | 254 | 254 | transistors, dfe_phase extracted | whole run, met |
-| energy_per_bit | at most 28 pJ at tt | 11.70 |  |  | transistors, dfe_phase extracted | whole run, met |
-| model_agreement | at most 20% at tt | 3.32 |  |  | model against transistors, dfe_phase extracted | whole run, met |
-| prbs_2g5 | at most 0 bits at tt, stretch | 0 |  |  | transistors at 2.5 Gb/s, dfe_phase extracted | whole run, met |
-| eye_height | at least 60 mV at ss |  | 278.3 |  | model | whole run, met |
-| eye_width | at least 0.35 UI at ss |  | 0.698 |  | model | whole run, met |
-| aggressor_cost | at most 30% at ss |  | 26.56 |  | model | whole run, met |
-| eye_height_every_corner | at least 60 mV, stretch | 204.3 | 278.3 | 118.5 | model | whole run, met |
-| frontend_compression | at most 1 dB at ss |  | 0.321 / 0.209 at -40 / 105 C |  | schematic, dfe_phase extracted on the bus | whole run, met |
-| offset_after_trim | at most 10 mV | 5.88, worst of 30 samples |  |  | dfe_phase extracted | whole run, met |
-| offset_before_trim | reported (mV), stretch | 108.4, greatest of 30 samples |  |  | dfe_phase extracted | whole run, reported |
-| trim_range | at least 50 mV | 135.0 | 131.7 | 141.7 | dfe_phase extracted | whole run, met |
-| h1_range | at least 100 mV | 274.7 | 267.0 | 288.7 | dfe_phase extracted | whole run, met |
-| decision_delay | at most 700 ps at ss |  | 548.2 / 568.6 at -40 / 105 C |  | dfe_phase extracted | whole run, met |
-| idle_power | at most 1 mW | 0.308 | 0.268 | 0.352 | transistors, dfe_phase extracted | whole run, met |
-| wake_settle | at most 2048 ns | 60 | 80 | 48 | transistors, dfe_phase extracted | whole run, met |
-| wake_within_sequencer_wait | at least 0 ns | 1220 | 1200 | 1232 | transistors, dfe_phase extracted | whole run, met |
-| logic_bench | at most 0 checks at tt | 0 |  |  | logic bench on the model | whole run, met |
-| logic_reset | at most 0 outputs at tt | 0 |  |  | rx_logic alone on Icarus | whole run, met |
-| wake_error_free | at most 256 clocks at tt | 164 |  |  | logic bench on the model | whole run, met |
-| flow_routed | at most 0 violations at tt | 0 |  |  | OpenROAD flow | whole run, met |
-| setup_slack_slow | at least 0 ns at tt | 0.134 |  |  | OpenROAD flow, ss_100C_1v60 | whole run, met |
-| hold_slack_slow | at least 0 ns at tt | 0.218 |  |  | OpenROAD flow, ss_100C_1v60 | whole run, met |
-| setup_slack_fast | at least 0 ns at tt | 1.434 |  |  | OpenROAD flow, ff_n40C_1v95 | whole run, met |
-| hold_slack_fast | at least 0 ns at tt | 0.139 |  |  | OpenROAD flow, ff_n40C_1v95 | whole run, met |
-| dac_linearity_steps | at most 0.5 steps | 5.00 | 3.00 | 10.29 | dfe_phase extracted, err_slicer schematic | whole run, missed |
-| threshold_memory_steps | at most 0.5 steps | 0.176 | 0.543 | 0.173 | dfe_phase extracted, err_slicer schematic | whole run, missed |
-| decision_delay_target_ps | at most 400 ps at ss |  | 453.7 / 480.5 at -40 / 105 C |  | dfe_phase extracted, err_slicer schematic | whole run, missed |
-| latch_double_low_cycles | at most 0 cycles | 0 | 0 | 0 | dfe_phase extracted, err_slicer schematic | whole run, met |
-| parked_host_baseline | at most 1% | 0.137 | 0.219 | 0.081 | schematic rx_term, channel model | whole run, met |
-| error_slicer_polarity | at most 0 bits | 0 | 0 | 0 | transistors, dfe_phase extracted | whole run, met |
-| coldstart_wait_margin | at least 0 ns | 319,621 | 218,658 | 423,295 | schematic rx_term, channel model | whole run, met |
-| demux_word_order | at most 0 bits | 0 | 0 | 0 | schematic, ideal decision latches | whole run, met |
-| demux_capture_setup | at least 200 ps | 456.6 | 453.8 | 461.1 | schematic, ideal decision latches | whole run, met |
-| demux_capture_hold | at least 50 ps | 92.04 | 91.57 | 90.67 | schematic, ideal decision latches | whole run, met |
-| demux_first_setup | at least 50 ps | 166.7 | 220.4 | 130.1 | schematic, ideal decision latches | whole run, met |
-| demux_first_hold | at least 50 ps | 274.4 | 184.9 | 322.1 | schematic, ideal decision latches | whole run, met |
-| demux_second_setup | at least 50 ps | 122.7 | 154.3 | 97.90 | schematic, ideal decision latches | whole run, met |
-| demux_second_hold | at least 50 ps | 325.9 | 262.5 | 364.2 | schematic, ideal decision latches | whole run, met |
-| demux_align_setup | at least 50 ps | 1811 | 1738 | 1861 | schematic, ideal decision latches | whole run, met |
-| demux_align_hold | at least 50 ps | 126.7 | 179.6 | 92.56 | schematic, ideal decision latches | whole run, met |
-| demux_older_setup | at least 50 ps | 1058 | 1056 | 1060 | schematic, ideal decision latches | whole run, met |
-| demux_older_hold | at least 50 ps | 825.4 | 777.1 | 859.4 | schematic, ideal decision latches | whole run, met |
-| demux_output_setup | at least 50 ps | 1015 | 1017 | 1017 | schematic, ideal decision latches | whole run, met |
-| demux_output_hold | at least 50 ps | 94.20 | 148.3 | 58.93 | schematic, ideal decision latches | whole run, met |
-| frontend_cm_phase_margin | at least 60 deg | 79.94 / 82.64 / 85.04 at -40 / 27 / 105 C | 85.36 / 85.98 / 87.07 at -40 / 27 / 105 C | 76.90 / 80.87 / 84.63 at -40 / 27 / 105 C | schematic, dfe_phase extracted on the bus | whole run, met |
-| frontend_saturation_margin | at least 100 mV at ss |  | 127.4 / 142.2 at -40 / 105 C |  | schematic, dfe_phase extracted on the bus | whole run, met |
-| frontend_power_down | at most 150 uA | 69.48 | 60.87 | 80.74 | schematic, dfe_phase extracted on the bus | whole run, met |
-| r1_pattern_errors | at most 0 bits | 0 | 0 | 0 | dfe_phase extracted | whole run, met |
-| hold_case_errors | at most 0 bits at ff |  |  | 0 | dfe_phase extracted | whole run, met |
-| capture_errors | at most 0 bits | 0 | 0 | 0 | dfe_phase extracted | whole run, met |
-| capture_setup | at least 200 ps at ss |  | 581.6 / 531.8 at -40 / 105 C |  | dfe_phase extracted | whole run, met |
-| capture_hold | at least 50 ps at ff |  |  | 98.65 | dfe_phase extracted | whole run, met |
+{{SPEC_TABLE}}
