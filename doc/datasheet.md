@@ -2,12 +2,13 @@
 
 Imaro receives one 2 Gb/s NRZ lane from the host board and delivers 16-bit words at 125 MHz in SKY130 at 1.8 V
 +-5%, -40 C to 105 C. The analog lane samples at half rate on two complementary 1 GHz clocks (ck0, ck180) and takes
-a 20 uA reference current. Termination, a source-degenerated CTLE and a Cherry-Hooper gain stage drive a slicer bus
-shared by six StrongARM slicers. Each phase has a one-tap loop-unrolled DFE (slicers at +h1 and -h1, SR latches,
+a 20 uA reference current. Termination, a source-degenerated CTLE with a shelf in its degeneration and a Cherry-Hooper
+gain stage drive a slicer bus shared by six StrongARM slicers. Each phase has a one-tap loop-unrolled DFE (slicers at +h1 and -h1, SR latches,
 a mux steered by the other phase's decision and a retiming latch) and an error slicer, and four CMOS 1:4
 demultiplexers deliver rx_data[7:0] and rx_err[7:0] at 250 MHz. The SystemVerilog controller rx_logic calibrates
 the slicer offsets, adapts h1 and dlev and checks PRBS7 on the word clock, and a Python model turns pulse responses
-simulated at each corner into eye figures and the parameters on which the logic trains. dfe_phase is drawn, signed off
+simulated at each corner into eye figures and the parameters on which the logic trains. The benches sample the
+lane where a bang-bang clock recovery with an Alexander phase detector would lock (Lane). dfe_phase is drawn, signed off
 as layout on its own, and simulated as its extraction in every bench that contains it (Layout of dfe_phase).
 
 Each table names the bench that made its figures and whether they come from the schematic, the model, the logic
@@ -48,8 +49,8 @@ run, on the pulse responses that it simulated.
 | early / late votes at the lock point, model | {{lane/tt/lock_early_votes|d}} / {{lane/tt/lock_late_votes|d}} | {{lane/ss/lock_early_votes|d}} / {{lane/ss/lock_late_votes|d}} | {{lane/ff/lock_early_votes|d}} / {{lane/ff/lock_late_votes|d}} |
 | early / late votes on the transistor slicer bus | {{lane/tt/bus_early_votes|d}} / {{lane/tt/bus_late_votes|d}} | {{lane/ss/bus_early_votes|d}} / {{lane/ss/bus_late_votes|d}} | {{lane/ff/bus_early_votes|d}} / {{lane/ff/bus_late_votes|d}} |
 | h0 / h1 / h2 / h3 at the lock point, model (mV) | {{lane/tt/h0_mv|.1f}} / {{lane/tt/h1_mv|.1f}} / {{lane/tt/h2_mv|.1f}} / {{lane/tt/h3_mv|.1f}} | {{lane/ss/h0_mv|.1f}} / {{lane/ss/h1_mv|.1f}} / {{lane/ss/h2_mv|.1f}} / {{lane/ss/h3_mv|.1f}} | {{lane/ff/h0_mv|.1f}} / {{lane/ff/h1_mv|.1f}} / {{lane/ff/h2_mv|.1f}} / {{lane/ff/h3_mv|.1f}} |
-| eye without the DFE at the lock point, model on the PRBS7 pattern / transistors (mVppd) | {{lane/tt/predicted_plain_mv|.0f}} / {{lane/tt/eye_plain_mv|.0f}} | {{lane/ss/predicted_plain_mv|.0f}} / {{lane/ss/eye_plain_mv|.0f}} | {{lane/ff/predicted_plain_mv|.0f}} / {{lane/ff/eye_plain_mv|.0f}} |
-| eye with h1 removed at the lock point, model on the PRBS7 pattern / transistors (mVppd) | {{lane/tt/predicted_dfe_mv|.0f}} / {{lane/tt/eye_at_sampling_mv|.0f}} | {{lane/ss/predicted_dfe_mv|.0f}} / {{lane/ss/eye_at_sampling_mv|.0f}} | {{lane/ff/predicted_dfe_mv|.0f}} / {{lane/ff/eye_at_sampling_mv|.0f}} |
+| eye without the DFE at the lock point, model on the victim's PRBS7 alone / transistors with both aggressors (mVppd) | {{lane/tt/predicted_plain_mv|.0f}} / {{lane/tt/eye_plain_mv|.0f}} | {{lane/ss/predicted_plain_mv|.0f}} / {{lane/ss/eye_plain_mv|.0f}} | {{lane/ff/predicted_plain_mv|.0f}} / {{lane/ff/eye_plain_mv|.0f}} |
+| eye with h1 removed at the lock point, model on the victim's PRBS7 alone / transistors with both aggressors (mVppd) | {{lane/tt/predicted_dfe_mv|.0f}} / {{lane/tt/eye_at_sampling_mv|.0f}} | {{lane/ss/predicted_dfe_mv|.0f}} / {{lane/ss/eye_at_sampling_mv|.0f}} | {{lane/ff/predicted_dfe_mv|.0f}} / {{lane/ff/eye_at_sampling_mv|.0f}} |
 | the model's eye on the run's own sequences at the lock point (mVppd), and its error (%) | {{lane/tt/model_eye_at_sampling_mv|.0f}}, {{lane/tt/model_error_pct|.1f}} | {{lane/ss/model_eye_at_sampling_mv|.0f}}, {{lane/ss/model_error_pct|.1f}} | {{lane/ff/model_eye_at_sampling_mv|.0f}}, {{lane/ff/model_error_pct|.1f}} |
 | transistor eye with h1 removed at its best phase (mVppd), and that phase against the peak (ps) | {{lane/tt/eye_height_mv|.0f}}, {{lane/tt/eye_phase_ps|+.0f}} | {{lane/ss/eye_height_mv|.0f}}, {{lane/ss/eye_phase_ps|+.0f}} | {{lane/ff/eye_height_mv|.0f}}, {{lane/ff/eye_phase_ps|+.0f}} |
 | transistor eye width with h1 removed (UI) | {{lane/tt/eye_width_ui|.2f}} | {{lane/ss/eye_width_ui|.2f}} | {{lane/ff/eye_width_ui|.2f}} |
@@ -657,8 +658,8 @@ coldstart figures from the coldstart bench in the same run (schematic rx_term wi
 
 | Case | What is checked | Result |
 |---|---|---|
-| bringup | reset to mission, every trimmed threshold within one step plus three noise sigmas of zero, h1 and dlev within their balanced spans, 2000 words without error | h1 code 47, dlev code 69, 0 errors |
-| bringup_offsets | the same with slicer offsets from -55 to +40 mV, h-1 of 10 mV, h2 to h4 of 18, -8 and 5 mV, two aggressors and 1.5 mV of noise | h1 code 47, dlev code 69, 0 errors |
+| bringup | reset to mission, every trimmed threshold within one step plus three noise sigmas of zero, h1 and dlev within their balanced spans, 2000 words without error | h1 code 47 (span 105.2 to 111.8 mV), dlev code 69 (span 152.9 to 159.5 mV), 0 errors |
+| bringup_offsets | the same with slicer offsets from -55 to +40 mV, h-1 of 10 mV, h2 to h4 of 18, -8 and 5 mV, two aggressors and 1.5 mV of noise | h1 code 47 (span 107.0 to 115.8 mV), dlev code 69 (span 151.7 to 160.5 mV), 0 errors |
 | cal_fail_high | slicer nb offset +250 mV: cal_fail with index 3, fail state, lane off, no adaptation | met |
 | cal_fail_low | error slicer A offset -250 mV: cal_fail with index 4 | met |
 | cal_timeout | en_demux held low by an override: cal_fail by time-out, index 0 | met |
