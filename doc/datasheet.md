@@ -42,26 +42,26 @@ run, on the pulse responses that it simulated.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| bit errors in 254 compared bits (PRBS7, two PRBS9 aggressors) | {{lane/tt/bit_errors|d}} | {{lane/ss/bit_errors|d}} | {{lane/ff/bit_errors|d}} |
-| latency from sent to received bit (bits) | {{lane/tt/latency_bits|d}} | {{lane/ss/latency_bits|d}} | {{lane/ff/latency_bits|d}} |
-| energy per bit, vdd supply over the compared bits (pJ) | {{lane/tt/energy_pj|.2f}} | {{lane/ss/energy_pj|.2f}} | {{lane/ff/energy_pj|.2f}} |
-| lock point against the pulse peak / the model's eye centre (ps) | {{lane/tt/lock_from_peak_ps|+.1f}} / {{lane/tt/lock_from_centre_ps|+.1f}} | {{lane/ss/lock_from_peak_ps|+.1f}} / {{lane/ss/lock_from_centre_ps|+.1f}} | {{lane/ff/lock_from_peak_ps|+.1f}} / {{lane/ff/lock_from_centre_ps|+.1f}} |
-| early / late votes at the lock point, model | {{lane/tt/lock_early_votes|d}} / {{lane/tt/lock_late_votes|d}} | {{lane/ss/lock_early_votes|d}} / {{lane/ss/lock_late_votes|d}} | {{lane/ff/lock_early_votes|d}} / {{lane/ff/lock_late_votes|d}} |
-| early / late votes on the transistor slicer bus | {{lane/tt/bus_early_votes|d}} / {{lane/tt/bus_late_votes|d}} | {{lane/ss/bus_early_votes|d}} / {{lane/ss/bus_late_votes|d}} | {{lane/ff/bus_early_votes|d}} / {{lane/ff/bus_late_votes|d}} |
-| h0 / h1 / h2 / h3 at the lock point, model (mV) | {{lane/tt/h0_mv|.1f}} / {{lane/tt/h1_mv|.1f}} / {{lane/tt/h2_mv|.1f}} / {{lane/tt/h3_mv|.1f}} | {{lane/ss/h0_mv|.1f}} / {{lane/ss/h1_mv|.1f}} / {{lane/ss/h2_mv|.1f}} / {{lane/ss/h3_mv|.1f}} | {{lane/ff/h0_mv|.1f}} / {{lane/ff/h1_mv|.1f}} / {{lane/ff/h2_mv|.1f}} / {{lane/ff/h3_mv|.1f}} |
-| eye without the DFE at the lock point, model on the victim's PRBS7 alone / transistors with both aggressors (mVppd) | {{lane/tt/predicted_plain_mv|.0f}} / {{lane/tt/eye_plain_mv|.0f}} | {{lane/ss/predicted_plain_mv|.0f}} / {{lane/ss/eye_plain_mv|.0f}} | {{lane/ff/predicted_plain_mv|.0f}} / {{lane/ff/eye_plain_mv|.0f}} |
-| eye with h1 removed at the lock point, model on the victim's PRBS7 alone / transistors with both aggressors (mVppd) | {{lane/tt/predicted_dfe_mv|.0f}} / {{lane/tt/eye_at_sampling_mv|.0f}} | {{lane/ss/predicted_dfe_mv|.0f}} / {{lane/ss/eye_at_sampling_mv|.0f}} | {{lane/ff/predicted_dfe_mv|.0f}} / {{lane/ff/eye_at_sampling_mv|.0f}} |
-| the model's eye on the run's own sequences at the lock point (mVppd), and its error (%) | {{lane/tt/model_eye_at_sampling_mv|.0f}}, {{lane/tt/model_error_pct|.1f}} | {{lane/ss/model_eye_at_sampling_mv|.0f}}, {{lane/ss/model_error_pct|.1f}} | {{lane/ff/model_eye_at_sampling_mv|.0f}}, {{lane/ff/model_error_pct|.1f}} |
-| transistor eye with h1 removed at its best phase (mVppd), and that phase against the peak (ps) | {{lane/tt/eye_height_mv|.0f}}, {{lane/tt/eye_phase_ps|+.0f}} | {{lane/ss/eye_height_mv|.0f}}, {{lane/ss/eye_phase_ps|+.0f}} | {{lane/ff/eye_height_mv|.0f}}, {{lane/ff/eye_phase_ps|+.0f}} |
-| transistor eye width with h1 removed (UI) | {{lane/tt/eye_width_ui|.2f}} | {{lane/ss/eye_width_ui|.2f}} | {{lane/ff/eye_width_ui|.2f}} |
-| budgeted model eye at the lock point / at the eye centre (mV) | {{lane/tt/eye_height_at_lock_mv|.1f}} / {{lane/tt/model_eye_height_mv|.1f}} | {{lane/ss/eye_height_at_lock_mv|.1f}} / {{lane/ss/model_eye_height_mv|.1f}} | {{lane/ff/eye_height_at_lock_mv|.1f}} / {{lane/ff/model_eye_height_mv|.1f}} |
-| h1 code, dlev code, from the logic's training on the model | {{lane/tt/h1_code|d}}, {{lane/tt/dlev_code|d}} | {{lane/ss/h1_code|d}}, {{lane/ss/dlev_code|d}} | {{lane/ff/h1_code|d}}, {{lane/ff/dlev_code|d}} |
-| error-slicer decisions, clear mismatches / judged | {{lane/tt/error_slicer_mismatches|d}} / {{lane/tt/error_slicer_judged|d}} | {{lane/ss/error_slicer_mismatches|d}} / {{lane/ss/error_slicer_judged|d}} | {{lane/ff/error_slicer_mismatches|d}} / {{lane/ff/error_slicer_judged|d}} |
-| clk_buf delay in the lane (ps) | {{lane/tt/clock_buffer_ps|.0f}} | {{lane/ss/clock_buffer_ps|.0f}} | {{lane/ff/clock_buffer_ps|.0f}} |
-| slicer sampling instant after the buffered edge, data / error slicers (ps) | {{lane/tt/aperture_data_ps|.1f}} / {{lane/tt/aperture_error_ps|.1f}} | {{lane/ss/aperture_data_ps|.1f}} / {{lane/ss/aperture_error_ps|.1f}} | {{lane/ff/aperture_data_ps|.1f}} / {{lane/ff/aperture_error_ps|.1f}} |
-| slicer-bus common-mode swing over the compared bits (mV) | {{lane/tt/cm_swing_mv|.1f}} | {{lane/ss/cm_swing_mv|.1f}} | {{lane/ff/cm_swing_mv|.1f}} |
-| mean pad differential over the compared bits (% of swing) | {{lane/tt/pad_mean_pct|.3f}} | {{lane/ss/pad_mean_pct|.3f}} | {{lane/ff/pad_mean_pct|.3f}} |
-| CPU seconds of the model steps, of the lane deck, and of the lane deck a simulated bit | {{lane/tt/model_cpu_s|.0f}}, {{lane/tt/lane_cpu_s|.0f}}, {{lane/tt/lane_cpu_per_bit_s|.2f}} | {{lane/ss/model_cpu_s|.0f}}, {{lane/ss/lane_cpu_s|.0f}}, {{lane/ss/lane_cpu_per_bit_s|.2f}} | {{lane/ff/model_cpu_s|.0f}}, {{lane/ff/lane_cpu_s|.0f}}, {{lane/ff/lane_cpu_per_bit_s|.2f}} |
+| bit errors in 254 compared bits (PRBS7, two PRBS9 aggressors) | 0 | 0 | 0 |
+| latency from sent to received bit (bits) | 22 | 30 | 30 |
+| energy per bit, vdd supply over the compared bits (pJ) | 11.37 | 9.64 | 13.56 |
+| lock point against the pulse peak / the model's eye centre (ps) | -0.5 / +37.0 | -2.8 / +47.2 | +9.0 / +34.0 |
+| early / late votes at the lock point, model | 65 / 63 | 64 / 64 | 64 / 64 |
+| early / late votes on the transistor slicer bus | 55 / 73 | 58 / 69 | 57 / 70 |
+| h0 / h1 / h2 / h3 at the lock point, model (mV) | 317.4 / 54.7 / 5.6 / 1.7 | 354.5 / 61.7 / 7.0 / 4.0 | 273.0 / 49.5 / 3.7 / 1.1 |
+| eye without the DFE at the lock point, model on the victim's PRBS7 alone / transistors with both aggressors (mVppd) | 467 / 419 | 490 / 460 | 405 / 355 |
+| eye with h1 removed at the lock point, model on the victim's PRBS7 alone / transistors with both aggressors (mVppd) | 566 / 516 | 595 / 566 | 503 / 445 |
+| the model's eye on the run's own sequences at the lock point (mVppd), and its error (%) | 510, 1.2 | 557, 1.4 | 444, 0.2 |
+| transistor eye with h1 removed at its best phase (mVppd), and that phase against the peak (ps) | 526, -38 | 578, -38 | 452, -25 |
+| transistor eye width with h1 removed (UI) | 0.94 | 0.92 | 0.97 |
+| budgeted model eye at the lock point / at the eye centre (mV) | 385.1 / 398.2 | 369.1 / 382.6 | 370.8 / 378.7 |
+| h1 code, dlev code, from the logic's training on the model | 25, 137 | 30, 161 | 21, 112 |
+| error-slicer decisions, clear mismatches / judged | 0 / 193 | 0 / 196 | 0 / 191 |
+| clk_buf delay in the lane (ps) | 198 | 248 | 158 |
+| slicer sampling instant after the buffered edge, data / error slicers (ps) | 56.7 / 51.5 | 78.0 / 62.9 | 46.9 / 42.3 |
+| slicer-bus common-mode swing over the compared bits (mV) | 15.8 | 20.4 | 15.8 |
+| mean pad differential over the compared bits (% of swing) | 0.022 | 0.135 | 0.118 |
+| CPU seconds of the model steps, of the lane deck, and of the lane deck a simulated bit | 510, 457, 1.43 | 456, 419, 1.31 | 586, 651, 2.03 |
 
 The lane bench (benches/lane.py) first runs the model bench's steps at its corner: single-UI pulses of the victim
 and both aggressors through the channel and the lane without its demultiplexers, with the clocks and all six
@@ -103,12 +103,12 @@ dfe_phase extracted, left) and the model's levels for the same bits, aggressor s
 of the same run superposed, right). Each trace is one of the compared bits over one UI around the lock point, where
 the lane samples, with h1 fitted by least squares on the known bits at every phase, as for the model_agreement row.
 The dotted line is the lock point and the dashed line the model's eye centre. The arrows give the eye at the lock
-point ({{lane/tt/eye_at_sampling_mv|.0f}} and {{lane/tt/model_eye_at_sampling_mv|.0f}} mVppd).
+point (516 and 510 mVppd).
 
 ![eye at the slicer input, ss](img/eye_ss.png)
 
 The same at ss (lane bench, ss, whole run of the test command of 2026-12-21, transistors with dfe_phase extracted,
-and the model), {{lane/ss/eye_at_sampling_mv|.0f}} and {{lane/ss/model_eye_at_sampling_mv|.0f}} mVppd at the lock
+and the model), 566 and 557 mVppd at the lock
 point. Both figures come from `python3 doc/plots.py eye RUN --corner CORNER` (`make plots`).
 
 ### Lane at 2.5 Gb/s
@@ -121,21 +121,21 @@ only by the lane's own comparison of the data and error words.
 
 | Figure (lane_2g5 and lane benches, tt, whole run of the test command of 2026-12-21, dfe_phase extracted) | 2.5 Gb/s | 2 Gb/s |
 |---|---|---|
-| bit errors / bits compared (PRBS7, two PRBS9 aggressors) | {{lane_2g5/tt/bit_errors|d}} / {{lane_2g5/tt/bits_compared|d}} | {{lane/tt/bit_errors|d}} / {{lane/tt/bits_compared|d}} |
-| latency from sent to received bit (bits) | {{lane_2g5/tt/latency_bits|d}} | {{lane/tt/latency_bits|d}} |
-| lock point against the pulse peak / the model's eye centre (ps) | {{lane_2g5/tt/lock_from_peak_ps|+.1f}} / {{lane_2g5/tt/lock_from_centre_ps|+.1f}} | {{lane/tt/lock_from_peak_ps|+.1f}} / {{lane/tt/lock_from_centre_ps|+.1f}} |
-| early / late votes at the lock point, model / transistor slicer bus | {{lane_2g5/tt/lock_early_votes|d}} / {{lane_2g5/tt/lock_late_votes|d}}, {{lane_2g5/tt/bus_early_votes|d}} / {{lane_2g5/tt/bus_late_votes|d}} | {{lane/tt/lock_early_votes|d}} / {{lane/tt/lock_late_votes|d}}, {{lane/tt/bus_early_votes|d}} / {{lane/tt/bus_late_votes|d}} |
-| h0 / h1 / h2 / h3 at the lock point, model (mV) | {{lane_2g5/tt/h0_mv|.1f}} / {{lane_2g5/tt/h1_mv|.1f}} / {{lane_2g5/tt/h2_mv|.1f}} / {{lane_2g5/tt/h3_mv|.1f}} | {{lane/tt/h0_mv|.1f}} / {{lane/tt/h1_mv|.1f}} / {{lane/tt/h2_mv|.1f}} / {{lane/tt/h3_mv|.1f}} |
-| h1 code, dlev code | {{lane_2g5/tt/h1_code|d}}, {{lane_2g5/tt/dlev_code|d}} | {{lane/tt/h1_code|d}}, {{lane/tt/dlev_code|d}} |
-| offset codes offp_a, offn_a, offp_b, offn_b, off_ea, off_eb | {{lane_2g5/tt/offp_a_code|d}}, {{lane_2g5/tt/offn_a_code|d}}, {{lane_2g5/tt/offp_b_code|d}}, {{lane_2g5/tt/offn_b_code|d}}, {{lane_2g5/tt/off_ea_code|d}}, {{lane_2g5/tt/off_eb_code|d}} | {{lane/tt/offp_a_code|d}}, {{lane/tt/offn_a_code|d}}, {{lane/tt/offp_b_code|d}}, {{lane/tt/offn_b_code|d}}, {{lane/tt/off_ea_code|d}}, {{lane/tt/off_eb_code|d}} |
-| eye without the DFE at the lock point, transistors (mVppd) | {{lane_2g5/tt/eye_plain_mv|.0f}} | {{lane/tt/eye_plain_mv|.0f}} |
-| eye with h1 removed, at the lock point / best phase, transistors (mVppd) | {{lane_2g5/tt/eye_at_sampling_mv|.0f}} / {{lane_2g5/tt/eye_height_mv|.0f}} | {{lane/tt/eye_at_sampling_mv|.0f}} / {{lane/tt/eye_height_mv|.0f}} |
-| eye width with h1 removed, transistors (UI) | {{lane_2g5/tt/eye_width_ui|.2f}} | {{lane/tt/eye_width_ui|.2f}} |
-| the model's eye on the run's own sequences at the lock point (mVppd), and its error (%) | {{lane_2g5/tt/model_eye_at_sampling_mv|.0f}}, {{lane_2g5/tt/model_error_pct|.1f}} | {{lane/tt/model_eye_at_sampling_mv|.0f}}, {{lane/tt/model_error_pct|.1f}} |
-| budgeted model eye at the lock point / at the eye centre (mV) | {{lane_2g5/tt/eye_height_at_lock_mv|.1f}} / {{lane_2g5/tt/model_eye_height_mv|.1f}} | {{lane/tt/eye_height_at_lock_mv|.1f}} / {{lane/tt/model_eye_height_mv|.1f}} |
-| error-slicer decisions, clear mismatches / judged | {{lane_2g5/tt/error_slicer_mismatches|d}} / {{lane_2g5/tt/error_slicer_judged|d}} | {{lane/tt/error_slicer_mismatches|d}} / {{lane/tt/error_slicer_judged|d}} |
-| energy per bit (pJ) | {{lane_2g5/tt/energy_pj|.2f}} | {{lane/tt/energy_pj|.2f}} |
-| CPU seconds of the model steps, of the lane deck, and in all | {{lane_2g5/tt/model_cpu_s|.0f}}, {{lane_2g5/tt/lane_cpu_s|.0f}}, {{lane_2g5/tt/cpu_s|.0f}} | {{lane/tt/model_cpu_s|.0f}}, {{lane/tt/lane_cpu_s|.0f}}, {{lane/tt/cpu_s|.0f}} |
+| bit errors / bits compared (PRBS7, two PRBS9 aggressors) | 0 / 254 | 0 / 254 |
+| latency from sent to received bit (bits) | 27 | 22 |
+| lock point against the pulse peak / the model's eye centre (ps) | +18.5 / +48.5 | -0.5 / +37.0 |
+| early / late votes at the lock point, model / transistor slicer bus | 64 / 64, 66 / 62 | 65 / 63, 55 / 73 |
+| h0 / h1 / h2 / h3 at the lock point, model (mV) | 277.4 / 75.0 / 7.0 / 3.3 | 317.4 / 54.7 / 5.6 / 1.7 |
+| h1 code, dlev code | 38, 120 | 25, 137 |
+| offset codes offp_a, offn_a, offp_b, offn_b, off_ea, off_eb | 2, 1, 2, 1, -1, -1 | 2, 1, 2, 1, -1, -1 |
+| eye without the DFE at the lock point, transistors (mVppd) | 266 | 419 |
+| eye with h1 removed, at the lock point / best phase, transistors (mVppd) | 404 / 431 | 516 / 526 |
+| eye width with h1 removed, transistors (UI) | 0.97 | 0.94 |
+| the model's eye on the run's own sequences at the lock point (mVppd), and its error (%) | 387, 4.1 | 510, 1.2 |
+| budgeted model eye at the lock point / at the eye centre (mV) | 262.4 / 308.7 | 385.1 / 398.2 |
+| error-slicer decisions, clear mismatches / judged | 0 / 198 | 0 / 193 |
+| energy per bit (pJ) | 9.69 | 11.37 |
+| CPU seconds of the model steps, of the lane deck, and in all | 498, 402, 907 | 510, 457, 975 |
 
 The budgeted model eye at 2.5 Gb/s takes the same deductions as at 2 Gb/s (Model), in a UI of 400 ps, and no row
 reads it. A run compares 254 bits and proves no low error rate, as at 2 Gb/s.
@@ -180,12 +180,12 @@ values.
 
 | Figure | Value | Limit |
 |---|---|---|
-| differential loss at 1 GHz, pads included (dB) | {{channel/tt/loss_db|.2f}} | at least 14.0 |
-| far-end crosstalk from aggressor 1 at 1 GHz (dB) | {{channel/tt/fext_near_db|.2f}} | at least -36.0 |
-| far-end crosstalk from aggressor 2 at 1 GHz (dB) | {{channel/tt/fext_far_db|.2f}} | at least -36.0 |
-| transient pulse against the inverse FFT of S21, worst sample (% of peak) | {{channel/tt/pulse_error_pct|.2f}} | at most 5 |
-| passband transfer at 4 MHz (dB) | {{channel/tt/dc_gain_db|.2f}} | |
-| peak of a 500 ps pulse of 0.8 V open-circuit differential (mV) | {{channel/tt/pulse_peak_mv|.1f}} | |
+| differential loss at 1 GHz, pads included (dB) | 14.27 | at least 14.0 |
+| far-end crosstalk from aggressor 1 at 1 GHz (dB) | -35.31 | at least -36.0 |
+| far-end crosstalk from aggressor 2 at 1 GHz (dB) | -35.71 | at least -36.0 |
+| transient pulse against the inverse FFT of S21, worst sample (% of peak) | 0.41 | at most 5 |
+| passband transfer at 4 MHz (dB) | -0.32 | |
+| peak of a 500 ps pulse of 0.8 V open-circuit differential (mV) | 165.6 | |
 
 ![host_lane loss and crosstalk](img/channel_loss.png)
 
@@ -199,7 +199,7 @@ differential over the PRBS7 period that ends 2048 ns after wake with a run that 
 
 | Figure (park bench, whole run of the test command of 2026-12-21, schematic rx_term and channel model) | tt | ss | ff |
 |---|---|---|---|
-| baseline 2048 ns after wake, worse parked level (% of the 800 mVppd swing) | {{park/tt/baseline_pct|.2f}} | {{park/ss/baseline_pct|.2f}} | {{park/ff/baseline_pct|.2f}} |
+| baseline 2048 ns after wake, worse parked level (% of the 800 mVppd swing) | 0.14 | 0.22 | 0.08 |
 
 ## Front end
 
@@ -224,18 +224,18 @@ and the pads open.
 
 | Frontend bench, whole run of the test command of 2026-12-21 | Phase margin (degrees) | Crossover (MHz) | Power-down current (uA) | Compression (dB) | Least Vds - Vdsat in rx_gain (mV) | Gain at 250 MHz (dB) | Slicer-bus common mode (V) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt, -40 C | {{frontend/tt@-40/cm_phase_margin_deg|.1f}} | {{frontend/tt@-40/cm_crossover_mhz|.0f}} | {{frontend/tt@-40/pd_current_ua|.1f}} |  |  |  |  | {{frontend/tt@-40/cpu_s|.0f}} |
-| tt, 27 C | {{frontend/tt@27/cm_phase_margin_deg|.1f}} | {{frontend/tt@27/cm_crossover_mhz|.0f}} | {{frontend/tt@27/pd_current_ua|.1f}} |  |  |  |  | {{frontend/tt@27/cpu_s|.0f}} |
-| tt, 105 C | {{frontend/tt@105/cm_phase_margin_deg|.1f}} | {{frontend/tt@105/cm_crossover_mhz|.0f}} | {{frontend/tt@105/pd_current_ua|.1f}} |  |  |  |  | {{frontend/tt@105/cpu_s|.0f}} |
-| ss, -40 C | {{frontend/ss@-40/cm_phase_margin_deg|.1f}} | {{frontend/ss@-40/cm_crossover_mhz|.0f}} | {{frontend/ss@-40/pd_current_ua|.1f}} | {{frontend/ss@-40/compression_db|.3f}} | {{frontend/ss@-40/sat_margin_mv|.0f}} | {{frontend/ss@-40/gain_250mhz_db|.2f}} | {{frontend/ss@-40/bus_cm_v|.3f}} | {{frontend/ss@-40/cpu_s|.0f}} |
-| ss, 27 C | {{frontend/ss@27/cm_phase_margin_deg|.1f}} | {{frontend/ss@27/cm_crossover_mhz|.0f}} | {{frontend/ss@27/pd_current_ua|.1f}} |  |  |  |  | {{frontend/ss@27/cpu_s|.0f}} |
-| ss, 105 C | {{frontend/ss@105/cm_phase_margin_deg|.1f}} | {{frontend/ss@105/cm_crossover_mhz|.0f}} | {{frontend/ss@105/pd_current_ua|.1f}} | {{frontend/ss@105/compression_db|.3f}} | {{frontend/ss@105/sat_margin_mv|.0f}} | {{frontend/ss@105/gain_250mhz_db|.2f}} | {{frontend/ss@105/bus_cm_v|.3f}} | {{frontend/ss@105/cpu_s|.0f}} |
-| ff, -40 C | {{frontend/ff@-40/cm_phase_margin_deg|.1f}} | {{frontend/ff@-40/cm_crossover_mhz|.0f}} | {{frontend/ff@-40/pd_current_ua|.1f}} |  |  |  |  | {{frontend/ff@-40/cpu_s|.0f}} |
-| ff, 27 C | {{frontend/ff@27/cm_phase_margin_deg|.1f}} | {{frontend/ff@27/cm_crossover_mhz|.0f}} | {{frontend/ff@27/pd_current_ua|.1f}} |  |  |  |  | {{frontend/ff@27/cpu_s|.0f}} |
-| ff, 105 C | {{frontend/ff@105/cm_phase_margin_deg|.1f}} | {{frontend/ff@105/cm_crossover_mhz|.0f}} | {{frontend/ff@105/pd_current_ua|.1f}} |  |  |  |  | {{frontend/ff@105/cpu_s|.0f}} |
+| tt, -40 C | 79.9 | 72 | 69.7 |  |  |  |  | 17 |
+| tt, 27 C | 82.6 | 56 | 69.5 |  |  |  |  | 14 |
+| tt, 105 C | 85.0 | 43 | 69.5 |  |  |  |  | 15 |
+| ss, -40 C | 85.4 | 38 | 61.0 | 0.866 | 125 | 7.79 | 1.090 | 104 |
+| ss, 27 C | 86.0 | 36 | 61.0 |  |  |  |  | 14 |
+| ss, 105 C | 87.1 | 31 | 60.9 | 0.647 | 141 | 5.87 | 1.094 | 88 |
+| ff, -40 C | 76.9 | 94 | 80.7 |  |  |  |  | 24 |
+| ff, 27 C | 80.9 | 69 | 80.5 |  |  |  |  | 17 |
+| ff, 105 C | 84.6 | 49 | 83.1 |  |  |  |  | 16 |
 
 The front-end cells are schematic transistors and the two dfe_phase on the bus are the extraction. The shelf and the
-higher loads raise the gain at 250 MHz, so compression at ss, -40 C is {{frontend/ss@-40/compression_db|.2f}} dB
+higher loads raise the gain at 250 MHz, so compression at ss, -40 C is 0.87 dB
 against 0.32 dB on the single-zero CTLE (last whole run before the shelf), inside the 1 dB row.
 
 frontend_tb (`signoff sim signoff/imaro.toml frontend_tb`, schematic) loads the slicer bus with an estimate of six
@@ -279,19 +279,19 @@ low error rate.
 
 | Figure (model bench, whole run of the test command of 2026-12-21, model) | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| eye_height, at the eye centre (mV) | {{model/tt/eye_height_mv|.1f}} | {{model/ss/eye_height_mv|.1f}} | {{model/ff/eye_height_mv|.1f}} | at least 60 at ss |
-| eye_width (UI) | {{model/tt/eye_width_ui|.2f}} | {{model/ss/eye_width_ui|.2f}} | {{model/ff/eye_width_ui|.2f}} | at least 0.35 at ss |
-| aggressor_cost (%) | {{model/tt/aggressor_cost_pct|.1f}} | {{model/ss/aggressor_cost_pct|.1f}} | {{model/ff/aggressor_cost_pct|.1f}} | at most 30 at ss |
-| budgeted eye at the lock point (mV) | {{model/tt/eye_height_at_lock_mv|.1f}} | {{model/ss/eye_height_at_lock_mv|.1f}} | {{model/ff/eye_height_at_lock_mv|.1f}} | |
-| lock point against the pulse peak / the eye centre (ps) | {{model/tt/lock_from_peak_ps|+.1f}} / {{model/tt/lock_from_centre_ps|+.1f}} | {{model/ss/lock_from_peak_ps|+.1f}} / {{model/ss/lock_from_centre_ps|+.1f}} | {{model/ff/lock_from_peak_ps|+.1f}} / {{model/ff/lock_from_centre_ps|+.1f}} | |
-| h0 / h1 / h2 / h3 at the lock point (mV) | {{model/tt/h0_mv|.1f}} / {{model/tt/h1_mv|.1f}} / {{model/tt/h2_mv|.1f}} / {{model/tt/h3_mv|.1f}} | {{model/ss/h0_mv|.1f}} / {{model/ss/h1_mv|.1f}} / {{model/ss/h2_mv|.1f}} / {{model/ss/h3_mv|.1f}} | {{model/ff/h0_mv|.1f}} / {{model/ff/h1_mv|.1f}} / {{model/ff/h2_mv|.1f}} / {{model/ff/h3_mv|.1f}} | |
-| peak-distortion inner eye with both aggressors, at the eye centre (mV) | {{model/tt/pda_inner_eye_mv|.1f}} | {{model/ss/pda_inner_eye_mv|.1f}} | {{model/ff/pda_inner_eye_mv|.1f}} | |
-| front-end noise at the slicer bus (mV rms) | {{model/tt/noise_rms_mv|.2f}} | {{model/ss/noise_rms_mv|.2f}} | {{model/ff/noise_rms_mv|.2f}} | |
-| clk_buf delay change for 50 mV of supply (ps) | {{model/tt/clock_supply_deduction_ps|.1f}} | {{model/ss/clock_supply_deduction_ps|.1f}} | {{model/ff/clock_supply_deduction_ps|.1f}} | |
-| error-rate estimate at the eye centre (log10) | {{model/tt/ber_log10_estimate|.0f}} | {{model/ss/ber_log10_estimate|.0f}} | {{model/ff/ber_log10_estimate|.0f}} | |
+| eye_height, at the eye centre (mV) | 398.2 | 382.6 | 378.7 | at least 60 at ss |
+| eye_width (UI) | 0.78 | 0.73 | 0.83 | at least 0.35 at ss |
+| aggressor_cost (%) | 19.5 | 21.8 | 18.0 | at most 30 at ss |
+| budgeted eye at the lock point (mV) | 385.1 | 369.1 | 370.8 | |
+| lock point against the pulse peak / the eye centre (ps) | -0.5 / +37.0 | -2.8 / +47.2 | +9.0 / +34.0 | |
+| h0 / h1 / h2 / h3 at the lock point (mV) | 317.4 / 54.7 / 5.6 / 1.7 | 354.5 / 61.7 / 7.0 / 4.0 | 273.0 / 49.5 / 3.7 / 1.1 | |
+| peak-distortion inner eye with both aggressors, at the eye centre (mV) | 443.2 | 429.7 | 421.2 | |
+| front-end noise at the slicer bus (mV rms) | 1.62 | 1.79 | 1.44 | |
+| clk_buf delay change for 50 mV of supply (ps) | 7.2 | 11.0 | 4.5 | |
+| error-rate estimate at the eye centre (log10) | -3656 | -2815 | -4137 | |
 
 The model takes its block decks at each corner with dfe_phase as its extraction and the other blocks as schematic
-transistors. The aggressor cost stays under 30% at tt and ff as well, where the specification sets no limit. The slicer bench measures at most {{slicer/tt/offset_trimmed_mv|.1f}} mV after trim
+transistors. The aggressor cost stays under 30% at tt and ff as well, where the specification sets no limit. The slicer bench measures at most 2.1 mV after trim
 over 30 mismatch samples at tt in the whole run. At ss its 30 samples on the extraction with the rp-rn equaliser gave
 4.1 mV worst after trim over the 27 that gave offsets, and at ff 6.4 mV on the extraction before the equaliser (runs
 of their own outside CI, listed in signoff/pending). These lie below the 10 mV that the budget takes, and the
@@ -302,8 +302,8 @@ benches share no results, so the budget keeps the specification's figure.
 Model estimate against sampling phase at tt (model bench, tt, whole run of the test command of 2026-12-21, model on
 the block decks). The upper plot gives the peak-distortion inner eye with h1 removed and both aggressors at their
 worst phase, and the eye after the voltage budget. The lower plot gives the Gaussian error-rate estimate of the
-budget at each phase, which assumes {{model/tt/noise_rms_mv|.2f}} mV rms of front-end noise, 1.5 ps rms of clock
-jitter, 10 mV of residual offset and a {{model/tt/dac_step_deduction_mv|.2f}} mV DAC step, and holds no other noise.
+budget at each phase, which assumes 1.62 mV rms of front-end noise, 1.5 ps rms of clock
+jitter, 10 mV of residual offset and a 2.24 mV DAC step, and holds no other noise.
 Estimates below 1e-40 are drawn at 1e-40. The black dashed line is the CDR lock point, where the lane samples,
 0.5 ps ahead of the pulse peak and 37 ps after the eye centre, and the green one the eye centre. Generated by `python3 doc/plots.py bathtub RUN --corner tt`.
 
@@ -363,8 +363,8 @@ rx_ctle and 100 uA for rx_gain, cut at their drains in power-down.
 
 | Figure (model bench DAC deck, whole run of the test command of 2026-12-21; data slicers extracted, error slicers schematic) | tt | ss | ff |
 |---|---|---|---|
-| data slicer h1 step near the lane's codes, P / N (mV a code) | {{model/tt/dac_h1_mv|.2f}} / {{model/tt/dac_h1_n_mv|.2f}} | {{model/ss/dac_h1_mv|.2f}} / {{model/ss/dac_h1_n_mv|.2f}} | {{model/ff/dac_h1_mv|.2f}} / {{model/ff/dac_h1_n_mv|.2f}} |
-| error slicer h1 and dlev steps (mV a code) | {{model/tt/dac_err_h1_mv|.2f}}, {{model/tt/dac_dlev_mv|.2f}} | {{model/ss/dac_err_h1_mv|.2f}}, {{model/ss/dac_dlev_mv|.2f}} | {{model/ff/dac_err_h1_mv|.2f}}, {{model/ff/dac_dlev_mv|.2f}} |
+| data slicer h1 step near the lane's codes, P / N (mV a code) | 2.21 / 2.28 | 2.11 / 2.15 | 2.38 / 2.38 |
+| error slicer h1 and dlev steps (mV a code) | 2.34, 2.34 | 2.21, 2.21 | 2.46, 2.46 |
 
 The dac bench finds each slicer's threshold by successive approximation at each code point, on a slicer instance
 and deck of its own, runs a memory deck at one code (h1 = 40, and dlev = 72 on the error slicers), and the delay
@@ -372,14 +372,14 @@ bench runs the decision delay deck.
 
 | Figure (dac and delay benches, whole run of the test command of 2026-12-21; data slicers extracted, error slicers schematic) | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| linearity, data slicers P / N (steps from a line) | {{dac/tt/linearity_steps_p|.2f}} / {{dac/tt/linearity_steps_n|.2f}} | {{dac/ss/linearity_steps_p|.2f}} / {{dac/ss/linearity_steps_n|.2f}} | {{dac/ff/linearity_steps_p|.2f}} / {{dac/ff/linearity_steps_n|.2f}} | at most 0.5 |
-| linearity, error slicers A / B (steps) | {{dac/tt/linearity_steps_ea|.2f}} / {{dac/tt/linearity_steps_eb|.2f}} | {{dac/ss/linearity_steps_ea|.2f}} / {{dac/ss/linearity_steps_eb|.2f}} | {{dac/ff/linearity_steps_ea|.2f}} / {{dac/ff/linearity_steps_eb|.2f}} | at most 0.5 |
-| threshold memory, data slicers P / N (steps) | {{dac/tt/threshold_memory_steps_p|.2f}} / {{dac/tt/threshold_memory_steps_n|.2f}} | {{dac/ss/threshold_memory_steps_p|.2f}} / {{dac/ss/threshold_memory_steps_n|.2f}} | {{dac/ff/threshold_memory_steps_p|.2f}} / {{dac/ff/threshold_memory_steps_n|.2f}} | at most 0.5 |
-| threshold memory, error slicers A / B (steps) | {{dac/tt/threshold_memory_steps_ea|.2f}} / {{dac/tt/threshold_memory_steps_eb|.2f}} | {{dac/ss/threshold_memory_steps_ea|.2f}} / {{dac/ss/threshold_memory_steps_eb|.2f}} | {{dac/ff/threshold_memory_steps_ea|.2f}} / {{dac/ff/threshold_memory_steps_eb|.2f}} | at most 0.5 |
-| searches ended at the edge of their range | {{dac/tt/saturated_searches|d}} | {{dac/ss/saturated_searches|d}} | {{dac/ff/saturated_searches|d}} | |
-| power of the six slicers (mW) | {{dac/tt/slicer_power_mw|.2f}} | {{dac/ss/slicer_power_mw|.2f}} | {{dac/ff/slicer_power_mw|.2f}} | |
-| cycles with both StrongARM buffer outputs (rpb, rnb) above half supply, delay bench | {{delay/tt/buffer_double_high_cycles|d}} | {{DELAY_SS_DOUBLE}} | {{delay/ff/buffer_double_high_cycles|d}} | at most 0 |
-| least level of the winning side of rp and rn, delay bench (V) | {{delay/tt/winning_side_least_v|.3f}} | {{DELAY_SS_LEAST}} | {{delay/ff/winning_side_least_v|.3f}} | |
+| linearity, data slicers P / N (steps from a line) | 5.00 / 4.55 | 2.99 / 1.09 | 10.29 / 6.80 | at most 0.5 |
+| linearity, error slicers A / B (steps) | 1.05 / 1.09 | 1.69 / 0.59 | 2.57 / 1.16 | at most 0.5 |
+| threshold memory, data slicers P / N (steps) | 0.18 / 0.17 | 0.54 / 0.53 | 0.17 / 0.22 | at most 0.5 |
+| threshold memory, error slicers A / B (steps) | 0.16 / 0.16 | 0.17 / 0.17 | 0.15 / 0.15 | at most 0.5 |
+| searches ended at the edge of their range | 0 | 0 | 0 | |
+| power of the six slicers (mW) | 5.73 | 4.61 | 7.17 | |
+| cycles with both StrongARM buffer outputs (rpb, rnb) above half supply, delay bench | 0 | 0 | 0 | at most 0 |
+| least level of the winning side of rp and rn, delay bench (V) | 1.114 | 1.085 | 1.112 | |
 
 {{DAC_PARAGRAPH}}
 
@@ -408,8 +408,8 @@ The picture is generated by layout/dfe_phase.py.
 | Clock to selected decision, 20 mV, ss, extracted (ps) | -40 C | 105 C |
 |---|---|---|
 | phase_delay deck, select pinned, d loaded by 20 fF | 462.5 | 500.0 |
-| delay bench, select pinned, d loaded by the other phase and a demux | {{delay/ss@-40/decision_delay_ps|.1f}} | {{delay/ss@105/decision_delay_ps|.1f}} |
-| decision bench, both phases with their demuxes and error slicers, select moving | {{decision/ss@-40/delay_ps|.1f}} | {{decision/ss@105/delay_ps|.1f}} |
+| delay bench, select pinned, d loaded by the other phase and a demux | 467.7 | 490.8 |
+| decision bench, both phases with their demuxes and error slicers, select moving | 531.5 | 544.1 |
 
 The figures come from the whole run of the test command of 2026-12-21 (`signoff run signoff/dfe_phase.toml` for
 phase_delay, the delay and decision benches of signoff/imaro.toml), all on the extraction. The specification's 700 ps
@@ -421,13 +421,13 @@ pd devices, the same three measurements gave 286.0 / 321.3, 291.2 / 328.4 and 29
 
 The decision bench's slowest bit is one where m lies between the two slicers' outputs while s moves, so m sags just
 below half supply and counts as settled only when the mux has turned (design notes, Threshold memory of the drawn
-data slicers). In the whole run at ss the selected q held at least {{decision/ss@-40/q_high_min_v|.3f}} V high at
--40 C and {{decision/ss@105/q_high_min_v|.3f}} V at 105 C while the retiming latch was transparent (1.539 V being
-10% of the rail), and s and sb reached 90% of their swing {{decision/ss@-40/select_to_s_ps|.1f}} and
-{{decision/ss@-40/select_to_sb_ps|.1f}} ps after sel at -40 C ({{decision/ss@105/select_to_s_ps|.1f}} and
-{{decision/ss@105/select_to_sb_ps|.1f}} ps at 105 C). The retiming latch's own setup, from la within 10% of its rail
-to the closing clock edge, was {{decision/ss@-40/retiming_setup_ps|.1f}} ps at -40 C and
-{{decision/ss@105/retiming_setup_ps|.1f}} ps at 105 C, against the 100 ps of the row retiming_latch_setup. With a
+data slicers). In the whole run at ss the selected q held at least 1.5690 V high at
+-40 C and 1.5389 V at 105 C while the retiming latch was transparent, against 1.539 V at
+10% of the rail below vdd, so at 105 C it dipped to the edge of that band. s and sb reached 90% of their swing 234.6 and
+250.2 ps after sel at -40 C (231.4 and
+245.9 ps at 105 C). The retiming latch's own setup, from la within 10% of its rail
+to the closing clock edge, was 119.6 ps at -40 C and
+138.6 ps at 105 C, against the 100 ps of the row retiming_latch_setup. With a
 single stack and a 4 / 2 um d driver it had been 52.2 and 44.7 ps (design notes, Retiming latch setup at the slow
 corner). Before the equaliser, the wiring of rp and rn was worth about 66 ps at ss, the outputs of their buffers
 24 to 60 ps and the q nodes about 31 ps (phase_delay copies of the extraction with those capacitors removed, design
@@ -450,17 +450,17 @@ after the falling edge.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| clk_buf delay (ps) | {{clocking_tb/tt/buf_delay_ps|.0f}} | {{clocking_tb/ss/buf_delay_ps|.0f}} | {{clocking_tb/ff/buf_delay_ps|.0f}} |
-| clk_buf output rise, 20 to 80% (ps) | {{clocking_tb/tt/buf_rise_ps|.0f}} | {{clocking_tb/ss/buf_rise_ps|.0f}} | {{clocking_tb/ff/buf_rise_ps|.0f}} |
-| one clk_buf with its load (mW) | {{clocking_tb/tt/buf_power_mw|.2f}} | {{clocking_tb/ss/buf_power_mw|.2f}} | {{clocking_tb/ff/buf_power_mw|.2f}} |
-| clk_div, running / en_demux = 0 (mW) | {{clocking_tb/tt/div_power_mw|.2f}} / {{clocking_tb/tt/div_idle_power_mw|.2f}} | {{clocking_tb/ss/div_power_mw|.2f}} / {{clocking_tb/ss/div_idle_power_mw|.2f}} | {{clocking_tb/ff/div_power_mw|.2f}} / {{clocking_tb/ff/div_idle_power_mw|.2f}} |
-| ck0 rising edge to ck500 (ps) | {{clocking_tb/tt/div_ck500_delay_ps|.0f}} | {{clocking_tb/ss/div_ck500_delay_ps|.0f}} | {{clocking_tb/ff/div_ck500_delay_ps|.0f}} |
-| one demux_1to4 (mW) | {{clocking_tb/tt/demux_power_mw|.2f}} | {{clocking_tb/ss/demux_power_mw|.2f}} | {{clocking_tb/ff/demux_power_mw|.2f}} |
-| least capture setup / hold (ps) | {{clocking_tb/tt/capture_setup_ps|.1f}} / {{clocking_tb/tt/capture_hold_ps|.1f}} | {{clocking_tb/ss/capture_setup_ps|.1f}} / {{clocking_tb/ss/capture_hold_ps|.1f}} | {{clocking_tb/ff/capture_setup_ps|.1f}} / {{clocking_tb/ff/capture_hold_ps|.1f}} |
-| least setup / hold at the ck500 edges (ps) | {{clocking_tb/tt/min(first_setup_ps,second_setup_ps,align_setup_ps)|.1f}} / {{clocking_tb/tt/min(first_hold_ps,second_hold_ps,align_hold_ps)|.1f}} | {{clocking_tb/ss/min(first_setup_ps,second_setup_ps,align_setup_ps)|.1f}} / {{clocking_tb/ss/min(first_hold_ps,second_hold_ps,align_hold_ps)|.1f}} | {{clocking_tb/ff/min(first_setup_ps,second_setup_ps,align_setup_ps)|.1f}} / {{clocking_tb/ff/min(first_hold_ps,second_hold_ps,align_hold_ps)|.1f}} |
-| least setup / hold at the ck250 edges (ps) | {{clocking_tb/tt/min(older_setup_ps,output_setup_ps)|.1f}} / {{clocking_tb/tt/min(older_hold_ps,output_hold_ps)|.1f}} | {{clocking_tb/ss/min(older_setup_ps,output_setup_ps)|.1f}} / {{clocking_tb/ss/min(older_hold_ps,output_hold_ps)|.1f}} | {{clocking_tb/ff/min(older_setup_ps,output_setup_ps)|.1f}} / {{clocking_tb/ff/min(older_hold_ps,output_hold_ps)|.1f}} |
-| bits out of order in the words | {{clocking_tb/tt/order_errors|d}} of {{clocking_tb/tt/order_bits|d}} | {{clocking_tb/ss/order_errors|d}} of {{clocking_tb/ss/order_bits|d}} | {{clocking_tb/ff/order_errors|d}} of {{clocking_tb/ff/order_bits|d}} |
-| CPU seconds of the deck | {{clocking_tb/tt/cpu_s|.0f}} | {{clocking_tb/ss/cpu_s|.0f}} | {{clocking_tb/ff/cpu_s|.0f}} |
+| clk_buf delay (ps) | 200 | 252 | 159 |
+| clk_buf output rise, 20 to 80% (ps) | 47 | 56 | 38 |
+| one clk_buf with its load (mW) | 1.67 | 1.53 | 1.83 |
+| clk_div, running / en_demux = 0 (mW) | 0.31 / 0.13 | 0.29 / 0.12 | 0.34 / 0.14 |
+| ck0 rising edge to ck500 (ps) | 429 | 564 | 343 |
+| one demux_1to4 (mW) | 0.11 | 0.10 | 0.12 |
+| least capture setup / hold (ps) | 456.6 / 92.0 | 453.8 / 91.6 | 461.1 / 90.7 |
+| least setup / hold at the ck500 edges (ps) | 122.7 / 126.7 | 154.3 / 179.6 | 97.9 / 92.6 |
+| least setup / hold at the ck250 edges (ps) | 1014.7 / 94.2 | 1017.2 / 148.3 | 1017.3 / 58.9 |
+| bits out of order in the words | 0 of 96 | 0 of 96 | 0 of 96 |
+| CPU seconds of the deck | 149 | 142 | 171 |
 
 The CPU seconds are those of the deck's own ngspice process, which the deck reads from /proc as it ends, since
 ngspice reports only wall time. The demultiplexers that take e behind the present err_slicer, with its two delaying
@@ -686,12 +686,12 @@ coldstart figures from the coldstart bench in the same run (schematic rx_term wi
 
 | Figure | Value | Source |
 |---|---|---|
-| logic.failures (failed checks over all cases) | {{logic/tt/failures|d}} | logic bench, model |
-| logic.unknown_outputs | {{logic/tt/unknown_outputs|d}} | logic bench, Icarus |
-| logic.wake_clocks | {{logic/tt/wake_clocks|d}} (limit 256) | logic bench, model |
-| logic.cpu_s | {{logic/tt/cpu_s|.1f}} | logic bench |
-| time for the pad common mode to come within 5 mV of vcm from discharged coupling capacitors (us), tt / ss / ff | {{coldstart/tt/settle_ns_us|.0f}} / {{coldstart/ss/settle_ns_us|.0f}} / {{coldstart/ff/settle_ns_us|.0f}} | coldstart bench, schematic rx_term and channel model |
-| power-up wait less that time (us), tt / ss / ff | {{coldstart/tt/wait_margin_ns_us|.0f}} / {{coldstart/ss/wait_margin_ns_us|.0f}} / {{coldstart/ff/wait_margin_ns_us|.0f}} | coldstart bench |
+| logic.failures (failed checks over all cases) | 0 | logic bench, model |
+| logic.unknown_outputs | 0 | logic bench, Icarus |
+| logic.wake_clocks | 164 (limit 256) | logic bench, model |
+| logic.cpu_s | 107.3 | logic bench |
+| time for the pad common mode to come within 5 mV of vcm from discharged coupling capacitors (us), tt / ss / ff | 729 / 830 / 625 | coldstart bench, schematic rx_term and channel model |
+| power-up wait less that time (us), tt / ss / ff | 320 / 219 / 423 | coldstart bench |
 
 The coldstart bench ramps vdd in 1 us with every driver at its pattern mean and every capacitor discharged. The
 channel's lossless lines are replaced by their capacitance, half at each end, because their delay would hold
@@ -706,8 +706,8 @@ keeps the same trace in its run folder under training/results.
 
 Bring-up of the logic on the model with the lane bench's parameter set at tt, at the lock point (train case, lane
 bench, tt, whole run of the test command of 2026-12-21, model), drawn from the trace that the run recorded (`python3
-doc/plots.py training RUN --corner tt`). It ends at the run's own codes (h1 {{lane/tt/h1_code|d}}, dlev
-{{lane/tt/dlev_code|d}}). After the 160 word clocks of the bias wait, the first
+doc/plots.py training RUN --corner tt`). It ends at the run's own codes (h1 25, dlev
+137). After the 160 word clocks of the bias wait, the first
 calibration pass trims slicers P and both error slicers, the second the N slicers. Adaptation then steps whole codes
 for 384 updates and eighths of a code for 256. Phase B's traces lie on phase A's, because the model takes phase B's
 thresholds from phase A's.
@@ -732,16 +732,16 @@ flow/constraint.sdc sets clk_word at 8 ns, derates of 0.95 early and 1.05 late, 
 
 | Figure (flow bench, whole run of the test command of 2026-12-21) | Value | Row, limit |
 |---|---|---|
-| detailed-route violations | {{flow/tt/route_violations|d}} | flow_routed, at most 0 |
-| setup / hold slack, slow corner, 5% derate (ns) | {{flow/tt/setup_slack_slow_ns|+.3f}} / {{flow/tt/hold_slack_slow_ns|+.3f}} | setup_slack_slow, hold_slack_slow, at least 0 |
-| setup / hold slack, fast corner, 5% derate (ns) | {{flow/tt/setup_slack_fast_ns|+.3f}} / {{flow/tt/hold_slack_fast_ns|+.3f}} | setup_slack_fast, hold_slack_fast, at least 0 |
-| cells, without tap and fill cells | {{flow/tt/cells|,d}} | |
-| cell area (um2) | {{flow/tt/area_um2|,.0f}} | |
-| die (um) | {{FLOW_DIE}} | |
-| CPU seconds / wall seconds on {{flow/tt/num_cores|d}} cores | {{flow/tt/cpu_s|.1f}} / {{flow/tt/wall_s|.0f}} | |
+| detailed-route violations | 0 | flow_routed, at most 0 |
+| setup / hold slack, slow corner, 5% derate (ns) | +0.154 / +0.261 | setup_slack_slow, hold_slack_slow, at least 0 |
+| setup / hold slack, fast corner, 5% derate (ns) | +1.404 / +0.151 | setup_slack_fast, hold_slack_fast, at least 0 |
+| cells, without tap and fill cells | 2,886 | |
+| cell area (um2) | 29,130 | |
+| die (um) | 255.61 x 255.61 (65,336 um2), from the run's final DEF | |
+| CPU seconds / wall seconds on 4 cores | 1706.0 / 844 | |
 
 The worst path at the slow corner is the combinational register read from reg_address through the read
-multiplexer to reg_rdata (reg_address[2] to reg_rdata[6], +0.134 ns, in the run's finish report). It has only the
+multiplexer to reg_rdata (reg_address[1] to reg_rdata[3], +0.154 ns, in the run's finish report). It has only the
 3.2 ns that the two 30% port budgets leave, less the derate. A host that needs more of the period must have
 reg_rdata registered. On the RTL before the adaptation, the PRBS7 checker and the offset calibration were
 pipelined, a flow bench run gave -10.95 ns of setup slack at the slow corner with 102 failing endpoints (design
@@ -749,8 +749,10 @@ notes, OpenROAD flow).
 
 ![rx_logic routed](img/rx_logic_routed.png)
 
-The routed rx_logic (li1 and met1 to met5), drawn by flow/picture.py from the flow's own GDS of the whole run
-(`python3 flow/picture.py RUN/flow/tt/results/sky130hd/rx_logic/base/6_final.gds`, with $PYTHON_EXE).
+The routed rx_logic (li1 and met1 to met5), drawn by flow/picture.py from the flow's own GDS of an earlier whole run
+of the test command, on the RTL before the present end rule of adaptation (`python3 flow/picture.py
+RUN/flow/tt/results/sky130hd/rx_logic/base/6_final.gds`, with $PYTHON_EXE). It has not been drawn again from the run
+of 2026-12-21, whose flow placed 2,886 cells against 2,834 then.
 
 ## Idle and wake
 
@@ -777,20 +779,20 @@ each held state is one that its latch keeps by itself. The power of the clock, i
 counted. The idle_power bench runs the two power decks alone (`python3 benches/idle.py --part power`) for the row
 idle_power_hot at ff, 105 C, the leakiest corner, which the three corners leave out.
 
-| Idle power (idle and idle_power benches, whole run of the test command of 2026-12-21, uW) | tt | ss | ff | ff, 105 C |
-|---|---|---|---|---|
-| rx_term (vcm divider) | {{idle/tt/power_uw_term|.1f}} | {{idle/ss/power_uw_term|.1f}} | {{idle/ff/power_uw_term|.1f}} | {{idle_power/ff@105/power_uw_term|.1f}} |
-| rx_bias | {{idle/tt/power_uw_bias|.1f}} | {{idle/ss/power_uw_bias|.1f}} | {{idle/ff/power_uw_bias|.1f}} | {{idle_power/ff@105/power_uw_bias|.1f}} |
-| clk_div | {{idle/tt/power_uw_div|.1f}} | {{idle/ss/power_uw_div|.1f}} | {{idle/ff/power_uw_div|.1f}} | {{idle_power/ff@105/power_uw_div|.1f}} |
-| clk_buf A / B | {{idle/tt/power_uw_bufa|.2f}} / {{idle/tt/power_uw_bufb|.2f}} | {{idle/ss/power_uw_bufa|.2f}} / {{idle/ss/power_uw_bufb|.2f}} | {{idle/ff/power_uw_bufa|.2f}} / {{idle/ff/power_uw_bufb|.2f}} | {{idle_power/ff@105/power_uw_bufa|.2f}} / {{idle_power/ff@105/power_uw_bufb|.2f}} |
-| dfe_phase A / B | {{idle/tt/power_uw_dfea|.3f}} / {{idle/tt/power_uw_dfeb|.3f}} | {{idle/ss/power_uw_dfea|.3f}} / {{idle/ss/power_uw_dfeb|.3f}} | {{idle/ff/power_uw_dfea|.3f}} / {{idle/ff/power_uw_dfeb|.3f}} | {{idle_power/ff@105/power_uw_dfea|.3f}} / {{idle_power/ff@105/power_uw_dfeb|.3f}} |
-| err_slicer A / B | {{idle/tt/power_uw_erra|.3f}} / {{idle/tt/power_uw_errb|.3f}} | {{idle/ss/power_uw_erra|.3f}} / {{idle/ss/power_uw_errb|.3f}} | {{idle/ff/power_uw_erra|.3f}} / {{idle/ff/power_uw_errb|.3f}} | {{idle_power/ff@105/power_uw_erra|.3f}} / {{idle_power/ff@105/power_uw_errb|.3f}} |
-| rx_ctle / rx_gain | {{idle/tt/power_uw_ctle|.3f}} / {{idle/tt/power_uw_gain|.3f}} | {{idle/ss/power_uw_ctle|.3f}} / {{idle/ss/power_uw_gain|.3f}} | {{idle/ff/power_uw_ctle|.3f}} / {{idle/ff/power_uw_gain|.3f}} | {{idle_power/ff@105/power_uw_ctle|.3f}} / {{idle_power/ff@105/power_uw_gain|.3f}} |
-| the four demux_1to4, greatest | {{idle/tt/max(power_uw_dmda,power_uw_dmdb,power_uw_dmea,power_uw_dmeb)|.3f}} | {{idle/ss/max(power_uw_dmda,power_uw_dmdb,power_uw_dmea,power_uw_dmeb)|.3f}} | {{idle/ff/max(power_uw_dmda,power_uw_dmdb,power_uw_dmea,power_uw_dmeb)|.3f}} | {{idle_power/ff@105/max(power_uw_dmda,power_uw_dmdb,power_uw_dmea,power_uw_dmeb)|.3f}} |
-| analog lane in all (mW), rows idle_power and idle_power_hot, at most 1 mW | {{idle/tt/power_mw|.3f}} | {{idle/ss/power_mw|.3f}} | {{idle/ff/power_mw|.3f}} | {{idle_power/ff@105/power_mw|.3f}} |
-| ib_dac in the settled idle (V) | {{idle/tt/idle_v_ib_dac|.2f}} | {{idle/ss/idle_v_ib_dac|.2f}} | {{idle/ff/idle_v_ib_dac|.2f}} | {{idle_power/ff@105/idle_v_ib_dac|.2f}} |
-| highest DAC enable of the four slicer cells in the settled idle (mV) | {{idle/tt/max(idle_v_dacen_dfea,idle_v_dacen_dfeb,idle_v_dacen_erra,idle_v_dacen_errb)|mV}} | {{idle/ss/max(idle_v_dacen_dfea,idle_v_dacen_dfeb,idle_v_dacen_erra,idle_v_dacen_errb)|mV}} | {{idle/ff/max(idle_v_dacen_dfea,idle_v_dacen_dfeb,idle_v_dacen_erra,idle_v_dacen_errb)|mV}} | {{idle_power/ff@105/max(idle_v_dacen_dfea,idle_v_dacen_dfeb,idle_v_dacen_erra,idle_v_dacen_errb)|mV}} |
-| largest latch holding current (nA) | {{idle/tt/idle_latch_holding_na|.2f}} | {{idle/ss/idle_latch_holding_na|.2f}} | {{idle/ff/idle_latch_holding_na|.2f}} | {{idle_power/ff@105/idle_latch_holding_na|.2f}} |
+| Idle power (idle and idle_power benches, whole run of the test command of 2026-12-21, uW) | ss | ff | ff, 105 C |
+|---|---|---|---|
+| rx_term (vcm divider) | 28.2 | 46.5 | 46.5 |
+| rx_bias | 75.9 | 106.1 | 105.9 |
+| clk_div | 140.1 | 165.8 | 180.3 |
+| clk_buf A / B  | 8.06 / 8.06 | 9.65 / 9.66 | 19.02 / 18.99 |
+| dfe_phase A / B  | 0.169 / 0.162 | 0.014 / 0.014 | 7.537 / 7.294 |
+| err_slicer A / B  | 0.093 / 0.104 | 0.014 / 0.014 | 2.975 / 3.340 |
+| rx_ctle / rx_gain | 0.002 / 0.064 | 0.000 / 0.002 | 0.004 / 4.564 |
+| the four demux_1to4, greatest | 0.044 | 0.001 | 1.706 |
+| analog lane in all (mW), rows idle_power and idle_power_hot, at most 1 mW  | 0.261 | 0.338 | 0.403 |
+| ib_dac in the settled idle (V) | 0.27 | 0.94 | 1.60 |
+| highest DAC enable of the four slicer cells in the settled idle (mV) | 0.00351 | 4.5e-05 | 0.135 |
+| largest latch holding current (nA) | 3.15 | 0.09 | 170.20 |
 
 {{IDLE_POWER_PARAGRAPH}}
 
@@ -803,21 +805,21 @@ gives, averaged over four clock periods, and counts as settled at the end of the
 outside its band. The error and data thresholds must come within half a step, and the bands of the currents are
 derived from the same half step (design notes, Idle and wake).
 
-| Settling after long / short idle (idle bench, whole run of the test command of 2026-12-21, ns) | tt | ss | ff |
-|---|---|---|---|
-| ib_dac unit current | {{idle/tt/settle_ns_ib_dac_unit_long|.0f}} / {{idle/tt/settle_ns_ib_dac_unit_short|.0f}} | {{idle/ss/settle_ns_ib_dac_unit_long|.0f}} / {{idle/ss/settle_ns_ib_dac_unit_short|.0f}} | {{idle/ff/settle_ns_ib_dac_unit_long|.0f}} / {{idle/ff/settle_ns_ib_dac_unit_short|.0f}} |
-| slicer tail line tb | {{idle/tt/settle_ns_tail_tb_long|.0f}} / {{idle/tt/settle_ns_tail_tb_short|.0f}} | {{idle/ss/settle_ns_tail_tb_long|.0f}} / {{idle/ss/settle_ns_tail_tb_short|.0f}} | {{idle/ff/settle_ns_tail_tb_long|.0f}} / {{idle/ff/settle_ns_tail_tb_short|.0f}} |
-| CTLE tails | {{idle/tt/settle_ns_ctle_tail_long|.0f}} / {{idle/tt/settle_ns_ctle_tail_short|.0f}} | {{idle/ss/settle_ns_ctle_tail_long|.0f}} / {{idle/ss/settle_ns_ctle_tail_short|.0f}} | {{idle/ff/settle_ns_ctle_tail_long|.0f}} / {{idle/ff/settle_ns_ctle_tail_short|.0f}} |
-| gain-stage tails | {{idle/tt/settle_ns_gain_tail_long|.0f}} / {{idle/tt/settle_ns_gain_tail_short|.0f}} | {{idle/ss/settle_ns_gain_tail_long|.0f}} / {{idle/ss/settle_ns_gain_tail_short|.0f}} | {{idle/ff/settle_ns_gain_tail_long|.0f}} / {{idle/ff/settle_ns_gain_tail_short|.0f}} |
-| error threshold (error slicer A) | {{idle/tt/settle_ns_err_threshold_long|.0f}} / {{idle/tt/settle_ns_err_threshold_short|.0f}} | {{idle/ss/settle_ns_err_threshold_long|.0f}} / {{idle/ss/settle_ns_err_threshold_short|.0f}} | {{idle/ff/settle_ns_err_threshold_long|.0f}} / {{idle/ff/settle_ns_err_threshold_short|.0f}} |
-| data threshold (slicer P of dfe_phase A, extracted) | {{idle/tt/settle_ns_dfe_threshold_long|.0f}} / {{idle/tt/settle_ns_dfe_threshold_short|.0f}} | {{idle/ss/settle_ns_dfe_threshold_long|.0f}} / {{idle/ss/settle_ns_dfe_threshold_short|.0f}} | {{idle/ff/settle_ns_dfe_threshold_long|.0f}} / {{idle/ff/settle_ns_dfe_threshold_short|.0f}} |
-| error threshold overshoot (steps) | {{idle/tt/overshoot_steps_err_threshold_long|.1f}} / {{idle/tt/overshoot_steps_err_threshold_short|.1f}} | {{idle/ss/overshoot_steps_err_threshold_long|.1f}} / {{idle/ss/overshoot_steps_err_threshold_short|.1f}} | {{idle/ff/overshoot_steps_err_threshold_long|.1f}} / {{idle/ff/overshoot_steps_err_threshold_short|.1f}} |
-| settle_ns, slowest line (row wake_settle, at most 2048 ns) | {{idle/tt/settle_ns|.0f}} | {{idle/ss/settle_ns|.0f}} | {{idle/ff/settle_ns|.0f}} |
-| wake_margin_ns, 1280 ns less settle_ns (row wake_within_sequencer_wait, at least 0) | {{idle/tt/wake_margin_ns|.0f}} | {{idle/ss/wake_margin_ns|.0f}} | {{idle/ff/wake_margin_ns|.0f}} |
-| CPU seconds, power decks / wake deck | {{idle/tt/power_cpu_s|.0f}} / {{idle/tt/wake_cpu_s|.0f}} | {{idle/ss/power_cpu_s|.0f}} / {{idle/ss/wake_cpu_s|.0f}} | {{idle/ff/power_cpu_s|.0f}} / {{idle/ff/wake_cpu_s|.0f}} |
+| Settling after long / short idle (idle bench, whole run of the test command of 2026-12-21, ns) | ss | ff |
+|---|---|---|
+| ib_dac unit current | 76 / 76 | 44 / 44 |
+| slicer tail line tb | 48 / 48 | 36 / 32 |
+| CTLE tails | 24 / 24 | 12 / 12 |
+| gain-stage tails | 20 / 20 | 16 / 16 |
+| error threshold (error slicer A) | 76 / 76 | 48 / 44 |
+| data threshold (slicer P of dfe_phase A, extracted) | 44 / 60 | 40 / 36 |
+| error threshold overshoot (steps) | 1.1 / 10.1 | 64.5 / 14.3 |
+| settle_ns, slowest line (row wake_settle, at most 2048 ns) | 76 | 48 |
+| wake_margin_ns, 1280 ns less settle_ns (row wake_within_sequencer_wait, at least 0) | 1204 | 1232 |
+| CPU seconds, power decks / wake deck | 16 / 499 | 19 / 987 |
 
 {{IDLE_WAKE_PARAGRAPH}} The logic bench's wake case gives the time from idle exit to error-free data on the model
-({{logic/tt/wake_clocks|d}} word clocks, Verification).
+(164 word clocks, Verification).
 
 ## Specification rows
 
