@@ -784,17 +784,28 @@ idle_power_hot at ff, 105 C, the leakiest corner, which the three corners leave 
 | rx_term (vcm divider) | 28.2 | 46.5 | 46.5 |
 | rx_bias | 75.9 | 106.1 | 105.9 |
 | clk_div | 140.1 | 165.8 | 180.3 |
-| clk_buf A / B  | 8.06 / 8.06 | 9.65 / 9.66 | 19.02 / 18.99 |
-| dfe_phase A / B  | 0.169 / 0.162 | 0.014 / 0.014 | 7.537 / 7.294 |
-| err_slicer A / B  | 0.093 / 0.104 | 0.014 / 0.014 | 2.975 / 3.340 |
+| clk_buf A / B | 8.06 / 8.06 | 9.65 / 9.66 | 19.02 / 18.99 |
+| dfe_phase A / B | 0.169 / 0.162 | 0.014 / 0.014 | 7.537 / 7.294 |
+| err_slicer A / B | 0.093 / 0.104 | 0.014 / 0.014 | 2.975 / 3.340 |
 | rx_ctle / rx_gain | 0.002 / 0.064 | 0.000 / 0.002 | 0.004 / 4.564 |
 | the four demux_1to4, greatest | 0.044 | 0.001 | 1.706 |
-| analog lane in all (mW), rows idle_power and idle_power_hot, at most 1 mW  | 0.261 | 0.338 | 0.403 |
+| analog lane in all (mW), rows idle_power and idle_power_hot, at most 1 mW | 0.261 | 0.338 | 0.403 |
 | ib_dac in the settled idle (V) | 0.27 | 0.94 | 1.60 |
 | highest DAC enable of the four slicer cells in the settled idle (mV) | 0.00351 | 4.5e-05 | 0.135 |
 | largest latch holding current (nA) | 3.15 | 0.09 | 170.20 |
 
-{{IDLE_POWER_PARAGRAPH}}
+The idle bench failed at tt in this run and printed no figure there. Its wake deck ended with a line still moving
+by 3.37e-7 over the last 20 ns of the 128 ns run, against the bench's limit of 3.29e-7 (half of the line's band),
+so the rows idle_power, wake_settle and wake_within_sequencer_wait have no value at tt (signoff: not measured). The
+power decks at tt, run on their own before the pd devices of the DAC enables, read 0.2975 mW (design notes, Idle and
+wake), and at tt those enables were already low. The ss and ff columns above are the bench's printed figures from
+the same run.
+
+pd now holds every DAC enable low in the settled idle, also at ss, 105 C, where leakage held all four at 1.71 V before
+the pd devices with ib_dac at 0.27 V. The four slicer cells there draw 0.53 uW in all, against 6.4 uW with the
+enables high. At ff, 105 C the slicers, rx_gain and the demultiplexers leak 32.5 uW in all, and clk_buf and clk_div
+draw 218 uW. rx_bias keeps its reference branch, its replica loop and the loop's divider, and every cut branch reads
+under 0.2 uW at ss and at ff, -40 C.
 
 The wake deck holds rx_bias, rx_term, rx_ctle, rx_gain, both clk_buf, both dfe_phase and both err_slicer as rx_lane
 connects them, with the pads held quiet through the 50 ohm driver. It starts from the operating point with pd
@@ -818,7 +829,12 @@ derived from the same half step (design notes, Idle and wake).
 | wake_margin_ns, 1280 ns less settle_ns (row wake_within_sequencer_wait, at least 0) | 1204 | 1232 |
 | CPU seconds, power decks / wake deck | 16 / 499 | 19 / 987 |
 
-{{IDLE_WAKE_PARAGRAPH}} The logic bench's wake case gives the time from idle exit to error-free data on the model
+The slowest line is the ib_dac unit current and the error threshold after the long idle at ss (76 ns), and the
+error threshold after the long idle at ff (48 ns). The long idle starts from the operating point, because the held
+lines drift by leakage far beyond a transient's reach. At ff ib_dac has then drifted up to 0.94 V, so the DAC unit
+current first overshoots to 5.7 times its final value and the error threshold passes its final value by 64.5 steps
+before it settles. At ss, 105 C ib_dac sits at 0.27 V and the threshold passes its final value by about one step.
+After the short idle it passes by 10 to 14 steps. The static power of a long idle is the settled idle above. The logic bench's wake case gives the time from idle exit to error-free data on the model
 (164 word clocks, Verification).
 
 ## Specification rows
