@@ -1,15 +1,16 @@
 # Imaro receiver slice datasheet
 
-Imaro receives one 2 Gb/s NRZ lane from the host board and delivers 16-bit words at 125 MHz in SKY130 at 1.8 V
-+-5%, -40 C to 105 C. The analog lane samples at half rate on two complementary 1 GHz clocks (ck0, ck180) and takes
-a 20 uA reference current. Termination, a source-degenerated CTLE with a shelf in its degeneration and a Cherry-Hooper
-gain stage drive a slicer bus shared by six StrongARM slicers. Each phase has a one-tap loop-unrolled DFE (slicers at +h1 and -h1, SR latches,
-a mux steered by the other phase's decision and a retiming latch) and an error slicer, and four CMOS 1:4
-demultiplexers deliver rx_data[7:0] and rx_err[7:0] at 250 MHz. The SystemVerilog controller rx_logic calibrates
-the slicer offsets, adapts h1 and dlev and checks PRBS7 on the word clock, and a Python model turns pulse responses
-simulated at each corner into eye figures and the parameters on which the logic trains. The benches sample the
-lane where a bang-bang clock recovery with an Alexander phase detector would lock (Lane). dfe_phase is drawn, signed off
-as layout on its own, and simulated as its extraction in every bench that contains it (Layout of dfe_phase).
+Imaro receives one 2 Gb/s NRZ lane from the host board and delivers 16-bit words at 125 MHz in SKY130 at 1.8 V +-5%,
+-40 C to 105 C. The analog lane samples at half rate on two complementary 1 GHz clocks (ck0, ck180) and takes a 20
+uA reference current. Termination, a source-degenerated CTLE with a shelf in its degeneration and a Cherry-Hooper
+gain stage drive a slicer bus shared by six StrongARM slicers. Each phase has a one-tap loop-unrolled DFE (slicers
+at +h1 and -h1, SR latches, a mux steered by the other phase's decision and a retiming latch) and an error slicer,
+and four CMOS 1:4 demultiplexers deliver rx_data[7:0] and rx_err[7:0] at 250 MHz. The SystemVerilog controller
+rx_logic calibrates the slicer offsets, adapts h1 and dlev and checks PRBS7 on the word clock, and a Python model
+turns pulse responses simulated at each corner into eye figures and the parameters on which the logic trains. The
+benches sample the lane where a bang-bang clock recovery with an Alexander phase detector would lock (Lane).
+dfe_phase is drawn, signed off as layout on its own, and simulated as its extraction in every bench that contains it
+(Layout of dfe_phase).
 
 Each table names the bench that made its figures and whether they come from the schematic, the model, the logic
 bench or an extracted layout.
@@ -98,23 +99,21 @@ noise.
 
 ![eye at the slicer input, tt](img/eye_tt.png)
 
-Slicer input with h1 removed at tt, from the lane bench of the whole run of the test command before the CTLE shelf and
-the lock point (transistors with dfe_phase extracted, left, and the model's levels for the same bits, aggressor
+Slicer input with h1 removed at tt, from the lane bench of the whole run of the test command before the CTLE shelf
+and the lock point (transistors with dfe_phase extracted, left, and the model's levels for the same bits, aggressor
 sequences and phases, right). The lane then sampled 237.5 ps ahead of the pulse peak, where the eye without the DFE
 was closed, and the arrows give the eye at that instant (180 and 186 mVppd). Each trace is one of the compared bits
 over one UI around that instant, with h1 fitted by least squares on the known bits at every phase. The plot does not
-show the present design, whose eye at the lock point is 516 mVppd on the transistors
-and 510 mVppd on the model. It was not drawn again from the run of 2026-12-21,
-because `python3 doc/plots.py eye RUN --corner tt` stopped on that run's command log with `plots:
-RUN/lane/tt/command.log:1: not a figure line: 'deck dac at tt finished in 193.0 CPU s'`, a line that the benches
-now print as each deck finishes.
+show the present design, whose eye at the lock point is 516 mVppd on the transistors and 510 mVppd on the model. It
+was not drawn again from the run of 2026-12-21, because `python3 doc/plots.py eye RUN --corner tt` stopped on that
+run's command log with `plots: RUN/lane/tt/command.log:1: not a figure line: 'deck dac at tt finished in 193.0 CPU
+s'`, a line that the benches now print as each deck finishes.
 
 ![eye at the slicer input, ss](img/eye_ss.png)
 
-The same at ss from the same earlier run, 212 and 219 mVppd at the earlier sampling instant, against
-566 and 557 mVppd at the lock point in the run of
-2026-12-21. `python3 doc/plots.py eye RUN --corner ss` stopped on the same kind of line (`deck dac at ss finished in
-174.4 CPU s`).
+The same at ss from the same earlier run, 212 and 219 mVppd at the earlier sampling instant, against 566 and 557
+mVppd at the lock point in the run of 2026-12-21. `python3 doc/plots.py eye RUN --corner ss` stopped on the same
+kind of line (`deck dac at ss finished in 174.4 CPU s`).
 
 ### Lane at 2.5 Gb/s
 
@@ -195,8 +194,8 @@ values.
 ![host_lane loss and crosstalk](img/channel_loss.png)
 
 Differential transfer of the victim and far-end crosstalk from each aggressor, from the .ac run of the channel bench
-(channel bench, tt, whole run of the test command of 2026-12-21, channel model), generated by `python3 doc/plots.py channel RUN`.
-Above 5 GHz the model is not valid.
+(channel bench, tt, whole run of the test command of 2026-12-21, channel model), generated by `python3 doc/plots.py
+channel RUN`. Above 5 GHz the model is not valid.
 
 The coupling capacitors were chosen so that a host that parks its output during idle leaves little baseline at wake.
 The park bench starts from either parked level, sends PRBS7 from the wake instant and compares the mean pad
@@ -240,8 +239,8 @@ and the pads open.
 | ff, 105 C | 84.6 | 49 | 83.1 |  |  |  |  | 16 |
 
 The front-end cells are schematic transistors and the two dfe_phase on the bus are the extraction. The shelf and the
-higher loads raise the gain at 250 MHz, so compression at ss, -40 C is 0.87 dB
-against 0.32 dB on the single-zero CTLE (last whole run before the shelf), inside the 1 dB row.
+higher loads raise the gain at 250 MHz, so compression at ss, -40 C is 0.87 dB against 0.32 dB on the single-zero
+CTLE (last whole run before the shelf), inside the 1 dB row.
 
 frontend_tb (`signoff sim signoff/imaro.toml frontend_tb`, schematic) loads the slicer bus with an estimate of six
 slicers (150 fF) and 50 fF of wire a side, and reads gains from the pads to the slicer bus, DC gain at 1 MHz. The deck
@@ -271,16 +270,15 @@ the whole run), outside the plan's +-10% at both extremes.
 
 ## Model
 
-The model (model/) takes the pulse responses, DAC steps, front-end noise and clk_buf supply sensitivity that the model
-bench simulates at the same corner (`signoff sim signoff/imaro.toml model`). Its eye height is the
+The model (model/) takes the pulse responses, DAC steps, front-end noise and clk_buf supply sensitivity that the
+model bench simulates at the same corner (`signoff sim signoff/imaro.toml model`). Its eye height is the
 peak-distortion inner eye with h1 removed and both aggressors at their worst phase, less 2 x 7.0 sigma of the
 front-end noise, less twice the residual offset after trim and less one DAC step. The residual offset is the
-specification's 10 mV. The eye width takes from the peak-distortion width
-2 x 7.0 x 1.5 ps of clock jitter, 10 ps of duty-cycle error and the clk_buf delay change for an assumed 50 mV supply
-step. The eye height, width and aggressor cost are read at the eye centre, the phase of the largest budgeted eye,
-and the model bench also prints the budgeted eye at the lock point, where the lane samples (Lane). The error rate is
-a Gaussian estimate at the eye centre from the front-end noise and the clock jitter, and the transistor runs prove no
-low error rate.
+specification's 10 mV. The eye width takes from the peak-distortion width 2 x 7.0 x 1.5 ps of clock jitter, 10 ps of
+duty-cycle error and the clk_buf delay change for an assumed 50 mV supply step. The eye height, width and aggressor
+cost are read at the eye centre, the phase of the largest budgeted eye, and the model bench also prints the budgeted
+eye at the lock point, where the lane samples (Lane). The error rate is a Gaussian estimate at the eye centre from
+the front-end noise and the clock jitter, and the transistor runs prove no low error rate.
 
 | Figure (model bench, whole run of the test command of 2026-12-21, model) | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -405,16 +403,18 @@ takes whichever buffer recovers first. The buffers switch at 0.96 V at tt, 0.98 
 
 ### Layout of dfe_phase
 
-layout/dfe_phase.py draws dfe_phase, 159.35 x 87.75 um (13,983.0 um2), and its merged extraction carries
-1,577.1 fF of capacitors. The DAC unit arrays carry dummies at their edges and the reference capacitors stand
-over the h1 arrays. The two strongarms are mirror images, each with its input and reference pairs interleaved. The
-buffers of rp and rn stand in a row of their own between the cross-coupled pair and the SR latch, so rp and rn run
-straight to them without a parallel run, and the select gates stand over the mux in the middle. The equaliser xeqr
-of each strongarm stands right of its load strip, with its drains dropped onto the rp and rn lines to the buffers.
-The second stack of the retiming latch's clocked inverter is drawn in the mux row, and the pd devices of the DAC
-enable in the enable cell of the control row. `signoff run signoff/dfe_phase.toml` in the whole run of the test command of 2026-12-21 found no DRC violation (the kit's KLayout deck and Magic's full rules), matched 314 devices and 32 ports in LVS, caught its layout fault (dfe_phase_equaliser_gate) and ended SIGNOFF PASS. signoff/imaro.toml simulates dfe_phase as its
-merged extraction (`make layout`: Magic's netlist with equal parallel devices merged into multiplied ones and every
-capacitor kept), so every bench that lists dfe_phase runs the drawn block.
+layout/dfe_phase.py draws dfe_phase, 159.35 x 87.75 um (13,983.0 um2), and its merged extraction carries 1,577.1 fF
+of capacitors. The DAC unit arrays carry dummies at their edges and the reference capacitors stand over the h1
+arrays. The two strongarms are mirror images, each with its input and reference pairs interleaved. The buffers of rp
+and rn stand in a row of their own between the cross-coupled pair and the SR latch, so rp and rn run straight to
+them without a parallel run, and the select gates stand over the mux in the middle. The equaliser xeqr of each
+strongarm stands right of its load strip, with its drains dropped onto the rp and rn lines to the buffers. The
+second stack of the retiming latch's clocked inverter is drawn in the mux row, and the pd devices of the DAC enable
+in the enable cell of the control row. `signoff run signoff/dfe_phase.toml` in the whole run of the test command of
+2026-12-21 found no DRC violation (the kit's KLayout deck and Magic's full rules), matched 314 devices and 32 ports
+in LVS, caught its layout fault (dfe_phase_equaliser_gate) and ended SIGNOFF PASS. signoff/imaro.toml simulates
+dfe_phase as its merged extraction (`make layout`: Magic's netlist with equal parallel devices merged into
+multiplied ones and every capacitor kept), so every bench that lists dfe_phase runs the drawn block.
 
 ![dfe_phase](img/dfe_phase_layout.png)
 
@@ -432,21 +432,19 @@ holds with margin, but the plan's 400 ps design target (row decision_delay_targe
 extraction. On the schematic of the block with the equaliser, before the second stack of the retiming latch and the
 pd devices, the same three measurements gave 286.0 / 321.3, 291.2 / 328.4 and 293.6 / 351.8 ps at -40 / 105 C
 (`signoff sim signoff/dfe_phase.toml phase_delay --corner ss --schematic` and the delay and decision benches with
---schematic), so the drawing adds about half to the schematic's delay. The schematic has not been measured since.
+--schematic). The schematic has not been measured since those changes.
 
 The decision bench's slowest bit is one where m lies between the two slicers' outputs while s moves, so m sags just
 below half supply and counts as settled only when the mux has turned (design notes, Threshold memory of the drawn
 data slicers). In the whole run at ss the selected q held at least 1.5690 V high at
 -40 C and 1.5389 V at 105 C while the retiming latch was transparent, against 1.539 V at
-10% of the rail below vdd, so at 105 C it dipped to the edge of that band. s and sb reached 90% of their swing 234.6 and
-250.2 ps after sel at -40 C (231.4 and
-245.9 ps at 105 C). The retiming latch's own setup, from la within 10% of its rail
-to the closing clock edge, was 119.6 ps at -40 C and
-138.6 ps at 105 C, against the 100 ps of the row retiming_latch_setup. With a
-single stack and a 4 / 2 um d driver it had been 52.2 and 44.7 ps (design notes, Retiming latch setup at the slow
-corner). Before the equaliser, the wiring of rp and rn was worth about 66 ps at ss, the outputs of their buffers
-24 to 60 ps and the q nodes about 31 ps (phase_delay copies of the extraction with those capacitors removed, design
-notes).
+10% of the rail below vdd, so at 105 C it dipped to the edge of that band. s and sb reached 90% of their swing 234.6
+and 250.2 ps after sel at -40 C (231.4 and 245.9 ps at 105 C). The retiming latch's own setup, from la within 10% of
+its rail to the closing clock edge, was 119.6 ps at -40 C and 138.6 ps at 105 C, against the 100 ps of the row
+retiming_latch_setup. With a single stack and a 4 / 2 um d driver it had been 52.2 and 44.7 ps (design notes,
+Retiming latch setup at the slow corner). Before the equaliser, the wiring of rp and rn was worth about 66 ps at ss,
+the outputs of their buffers 24 to 60 ps and the q nodes about 31 ps (phase_delay copies of the extraction with
+those capacitors removed, design notes).
 
 ## Clocking
 
@@ -601,7 +599,7 @@ range and push it past that end. These updates are:
 
 Any other update clears the count. h1 at zero stepped down is not counted, because the unsigned h1 code cannot
 cancel a negative h1. Zero is then the best code, and dlev goes on adapting. An h1 code resting at zero is therefore
-a normal result on a lane whose h1 at the sampling phase lies near or below zero. A main cursor only a few percent
+a normal result on a lane whose h1 at the sampling instant lies near or below zero. A main cursor only a few percent
 beyond dlev's range can leave dlev at 255 without the flag, because the error signs then push it outward in most
 updates but not in 64 in a row (Design notes, End-of-range rule at h1 = 0).
 
@@ -721,11 +719,10 @@ keeps the same trace in its run folder under training/results.
 
 Bring-up of the logic on the model with the lane bench's parameter set at tt, at the lock point (train case, lane
 bench, tt, whole run of the test command of 2026-12-21, model), drawn from the trace that the run recorded (`python3
-doc/plots.py training RUN --corner tt`). It ends at the run's own codes (h1 25, dlev
-137). After the 160 word clocks of the bias wait, the first
-calibration pass trims slicers P and both error slicers, the second the N slicers. Adaptation then steps whole codes
-for 384 updates and eighths of a code for 256. Phase B's traces lie on phase A's, because the model takes phase B's
-thresholds from phase A's.
+doc/plots.py training RUN --corner tt`). It ends at the run's own codes (h1 25, dlev 137). After the 160 word clocks
+of the bias wait, the first calibration pass trims slicers P and both error slicers, the second the N slicers.
+Adaptation then steps whole codes for 384 updates and eighths of a code for 256. Phase B's traces lie on phase A's,
+because the model takes phase B's thresholds from phase A's.
 
 ### Implementation
 
@@ -844,13 +841,13 @@ derived from the same half step (design notes, Idle and wake).
 | wake_margin_ns, 1280 ns less settle_ns (row wake_within_sequencer_wait, at least 0) | 1204 | 1232 |
 | CPU seconds, power decks / wake deck | 16 / 499 | 19 / 987 |
 
-The slowest line is the ib_dac unit current and the error threshold after the long idle at ss (76 ns), and the
-error threshold after the long idle at ff (48 ns). The long idle starts from the operating point, because the held
-lines drift by leakage far beyond a transient's reach. At ff ib_dac has then drifted up to 0.94 V, so the DAC unit
-current first overshoots to 5.7 times its final value and the error threshold passes its final value by 64.5 steps
-before it settles. At ss, 105 C ib_dac sits at 0.27 V and the threshold passes its final value by about one step.
-After the short idle it passes by 10 to 14 steps. The static power of a long idle is the settled idle above. The logic bench's wake case gives the time from idle exit to error-free data on the model
-(164 word clocks, Verification).
+The slowest line is the ib_dac unit current and the error threshold after the long idle at ss (76 ns), and the error
+threshold after the long idle at ff (48 ns). The long idle starts from the operating point, because the held lines
+drift by leakage far beyond a transient's reach. At ff ib_dac has then drifted up to 0.94 V, so the DAC unit current
+first overshoots to 5.7 times its final value and the error threshold passes its final value by 64.5 steps before it
+settles. At ss, 105 C ib_dac sits at 0.27 V and the threshold passes its final value by about one step. After the
+short idle it passes by 10 to 14 steps. The static power of a long idle is the settled idle above. The logic bench's
+wake case gives the time from idle exit to error-free data on the model (164 word clocks, Verification).
 
 ## Specification rows
 
