@@ -36,10 +36,10 @@ which the cell ran in the whole run of the test command.
 
 ## Lane
 
-The figures below come from the whole run of the test command of 2026-12-21 (a clean clone in CI, {{RUN_MINUTES}}
-minutes on eight cores shared by every bench), from its lane bench with dfe_phase as its merged extraction, the other
-blocks as schematic transistors and the channel model. Rows marked model come from the model steps of the same bench
-run, on the pulse responses that it simulated.
+The figures below come from the whole run of the test command of 2026-12-21 (a clean clone in CI, 50.9 minutes on
+eight cores shared by every bench, 323.5 CPU minutes), from its lane bench with dfe_phase as its merged extraction,
+the other blocks as schematic transistors and the channel model. Rows marked model come from the model steps of the
+same bench run, on the pulse responses that it simulated.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -803,7 +803,7 @@ idle_power_hot at ff, 105 C, the leakiest corner, which the three corners leave 
 | the four demux_1to4, greatest | 0.044 | 0.001 | 1.706 |
 | analog lane in all (mW), rows idle_power and idle_power_hot, at most 1 mW | 0.261 | 0.338 | 0.403 |
 | ib_dac in the settled idle (V) | 0.27 | 0.94 | 1.60 |
-| highest DAC enable of the four slicer cells in the settled idle (mV) | 0.00351 | 4.5e-05 | 0.135 |
+| highest DAC enable of the four slicer cells in the settled idle (uV) | 3.5 | 0.05 | 135 |
 | largest latch holding current (nA) | 3.15 | 0.09 | 170.20 |
 
 The idle bench failed at tt in this run and printed no figure there. Its wake deck ended with a line still moving
@@ -853,11 +853,84 @@ wake case gives the time from idle exit to error-free data on the model (164 wor
 
 The table holds every row of signoff/imaro.limits.toml, the specification's limits, and every row that
 signoff/imaro.toml adds for the plan's design targets and the checks of its own benches. The figures come from the
-whole run of the test command of 2026-12-21 on this tree (a clean clone, every bench at tt, ss and ff,
-{{RUN_MINUTES}} minutes on eight cores). The From column names what the bench simulated, as its cells.spice in that
-run shows: dfe_phase is its merged extraction wherever a bench contains it, and the other cells are schematic
+whole run of the test command of 2026-12-21 on this tree (a clean clone, every bench at tt, ss and ff, 50.9 minutes
+on eight cores, 323.5 CPU minutes). The From column names what the bench simulated, as its cells.spice in that run
+shows: dfe_phase is its merged extraction wherever a bench contains it, and the other cells are schematic
 transistors. A blank cell is a corner that the row does not take. A row run at several temperatures gives each, and
-the slicer rows give the worst of their 30 mismatch samples at tt. The Status column is signoff's own verdict in
-that run. {{SPEC_OUTCOME}}
+the two offset rows give the worst of their 30 mismatch samples at tt. The Status column is signoff's own verdict.
+In that run `signoff run signoff/imaro.toml` ended SIGNOFF FAIL, with 55 of the 61 items of its spec check
+passed and all five planted faults caught, and `signoff run signoff/dfe_phase.toml` ended SIGNOFF PASS. Three rows
+are missed and stand in signoff/pending with their reasons (dac_linearity_steps, threshold_memory_steps and
+decision_delay_target_ps). Three rows have no value at tt, because the idle bench failed there (idle_power,
+wake_settle and wake_within_sequencer_wait, Idle and wake), and no pending entry covers them. For those three rows
+the ss and ff cells give the figures that the idle bench printed at those corners in the same run, marked printed,
+since signoff recorded no value for a row with a corner missing. signoff adds "on the schematic" to the status of
+every row whose bench simulates the cell netlists that signoff/imaro.toml configures. dfe_phase among them is its
+merged extraction, as the From column says.
 
-{{SPEC_TABLE}}
+| Row | Limit | tt | ss | ff | From | Status |
+|---|---|---|---|---|---|---|
+| channel_loss | at least 14 dB | 14.27 | 14.27 | 14.27 | channel model | met |
+| channel_fext_near | at least -36 dB | -35.31 | -35.31 | -35.31 | channel model | met |
+| channel_fext_far | at least -36 dB | -35.71 | -35.71 | -35.71 | channel model | met |
+| channel_pulse_vs_s21 | at most 5% | 0.4113 | 0.4113 | 0.4113 | channel model | met |
+| prbs_typical | at most 0 bits at tt | 0 |  |  | transistors, dfe_phase extracted | met on the schematic |
+| prbs_every_corner | at most 0 bits | 0 | 0 | 0 | transistors, dfe_phase extracted | met on the schematic |
+| prbs_bits_compared | at least 254 bits | 254 | 254 | 254 | transistors, dfe_phase extracted | met on the schematic |
+| energy_per_bit | at most 28 pJ at tt | 11.37 |  |  | transistors, dfe_phase extracted | met on the schematic |
+| model_agreement | at most 20% at tt | 1.187 |  |  | model against transistors, dfe_phase extracted | met on the schematic |
+| prbs_2g5 | at most 0 bits at tt, stretch | 0 |  |  | transistors at 2.5 Gb/s, dfe_phase extracted | met on the schematic (stretch) |
+| eye_height | at least 60 mV at ss |  | 382.6 |  | model | met on the schematic |
+| eye_width | at least 0.35 UI at ss |  | 0.7344 |  | model | met on the schematic |
+| aggressor_cost | at most 30% at ss |  | 21.84 |  | model | met on the schematic |
+| eye_height_every_corner | at least 60 mV, stretch | 398.2 | 382.6 | 378.7 | model | met on the schematic (stretch) |
+| frontend_compression | at most 1 dB at ss |  | 0.8664 / 0.6473 at -40 / 105 C |  | schematic, dfe_phase extracted on the bus | met on the schematic |
+| offset_after_trim | at most 10 mV | 9.625, worst of 30 samples |  |  | dfe_phase extracted | met on the schematic |
+| offset_before_trim | reported (mV), stretch | 71.62, worst of 30 samples |  |  | dfe_phase extracted | measured on the schematic (stretch) |
+| trim_range | at least 50 mV | 135 | 131.4 | 142 | dfe_phase extracted | met on the schematic |
+| h1_range | at least 100 mV | 274.7 | 267 | 288.7 | dfe_phase extracted | met on the schematic |
+| decision_delay | at most 700 ps at ss |  | 531.5 / 544.1 at -40 / 105 C |  | dfe_phase extracted, err_slicer schematic | met on the schematic |
+| idle_power | at most 1 mW | no value | 0.261 (printed) | 0.3378 (printed) | transistors, dfe_phase extracted | not measured |
+| wake_settle | at most 2,048 ns | no value | 76 (printed) | 48 (printed) | transistors, dfe_phase extracted | not measured |
+| wake_within_sequencer_wait | at least 0 ns | no value | 1,204 (printed) | 1,232 (printed) | transistors, dfe_phase extracted | not measured |
+| logic_bench | at most 0 checks at tt | 0 |  |  | logic bench on the model | met |
+| logic_reset | at most 0 outputs at tt | 0 |  |  | rx_logic alone on Icarus | met |
+| wake_error_free | at most 256 clocks at tt | 164 |  |  | logic bench on the model | met |
+| flow_routed | at most 0 violations at tt | 0 |  |  | OpenROAD flow | met |
+| setup_slack_slow | at least 0 ns at tt | 0.1544 |  |  | OpenROAD flow, ss_100C_1v60 | met |
+| hold_slack_slow | at least 0 ns at tt | 0.2607 |  |  | OpenROAD flow, ss_100C_1v60 | met |
+| setup_slack_fast | at least 0 ns at tt | 1.404 |  |  | OpenROAD flow, ff_n40C_1v95 | met |
+| hold_slack_fast | at least 0 ns at tt | 0.1507 |  |  | OpenROAD flow, ff_n40C_1v95 | met |
+| dac_linearity_steps | at most 0.5 steps | 4.998 | 2.986 | 10.29 | dfe_phase extracted, err_slicer schematic | missed on the schematic |
+| threshold_memory_steps | at most 0.5 steps | 0.176 | 0.543 | 0.2231 | dfe_phase extracted, err_slicer schematic | missed on the schematic |
+| decision_delay_target_ps | at most 400 ps at ss |  | 467.7 / 490.8 at -40 / 105 C |  | dfe_phase extracted, err_slicer schematic | missed on the schematic |
+| latch_double_low_cycles | at most 0 cycles | 0 | 0 | 0 | dfe_phase extracted, err_slicer schematic | met on the schematic |
+| parked_host_baseline | at most 1% | 0.1368 | 0.2191 | 0.0809 | schematic rx_term, channel model | met on the schematic |
+| error_slicer_polarity | at most 0 bits | 0 | 0 | 0 | transistors, dfe_phase extracted | met on the schematic |
+| coldstart_wait_margin | at least 0 ns | 319,621 | 218,658 | 423,295 | schematic rx_term, channel model | met on the schematic |
+| demux_word_order | at most 0 bits | 0 | 0 | 0 | schematic, ideal decision latches | met on the schematic |
+| demux_capture_setup | at least 200 ps | 456.6 | 453.8 | 461.1 | schematic, ideal decision latches | met on the schematic |
+| demux_capture_hold | at least 50 ps | 92.04 | 91.57 | 90.67 | schematic, ideal decision latches | met on the schematic |
+| demux_first_setup | at least 50 ps | 166.7 | 220.4 | 130.1 | schematic, ideal decision latches | met on the schematic |
+| demux_first_hold | at least 50 ps | 274.4 | 184.9 | 322.1 | schematic, ideal decision latches | met on the schematic |
+| demux_second_setup | at least 50 ps | 122.7 | 154.3 | 97.9 | schematic, ideal decision latches | met on the schematic |
+| demux_second_hold | at least 50 ps | 325.9 | 262.5 | 364.2 | schematic, ideal decision latches | met on the schematic |
+| demux_align_setup | at least 50 ps | 1,811 | 1,738 | 1,861 | schematic, ideal decision latches | met on the schematic |
+| demux_align_hold | at least 50 ps | 126.7 | 179.6 | 92.56 | schematic, ideal decision latches | met on the schematic |
+| demux_older_setup | at least 50 ps | 1,058 | 1,056 | 1,060 | schematic, ideal decision latches | met on the schematic |
+| demux_older_hold | at least 50 ps | 825.4 | 777.1 | 859.4 | schematic, ideal decision latches | met on the schematic |
+| demux_output_setup | at least 50 ps | 1,015 | 1,017 | 1,017 | schematic, ideal decision latches | met on the schematic |
+| demux_output_hold | at least 50 ps | 94.2 | 148.3 | 58.93 | schematic, ideal decision latches | met on the schematic |
+| frontend_cm_phase_margin | at least 60 deg | 79.94 / 82.64 / 85.04 at -40 / 27 / 105 C | 85.36 / 85.97 / 87.07 at -40 / 27 / 105 C | 76.9 / 80.87 / 84.63 at -40 / 27 / 105 C | schematic, dfe_phase extracted on the bus | met on the schematic |
+| frontend_saturation_margin | at least 100 mV at ss |  | 124.7 / 141.2 at -40 / 105 C |  | schematic, dfe_phase extracted on the bus | met on the schematic |
+| idle_power_hot | at most 1 mW at ff |  |  | 0.4033 at 105 C | transistors, dfe_phase extracted | met on the schematic |
+| frontend_power_down | at most 150 uA | 69.68 / 69.48 / 69.46 at -40 / 27 / 105 C | 61.03 / 61.01 / 60.87 at -40 / 27 / 105 C | 80.74 / 80.53 / 83.09 at -40 / 27 / 105 C | schematic, dfe_phase extracted on the bus | met on the schematic |
+| r1_pattern_errors | at most 0 bits | 0 | 0 | 0 | dfe_phase extracted, err_slicer schematic | met on the schematic |
+| hold_case_errors | at most 0 bits at ff |  |  | 0 | dfe_phase extracted, err_slicer schematic | met on the schematic |
+| capture_errors | at most 0 bits | 0 | 0 | 0 | dfe_phase extracted, err_slicer schematic | met on the schematic |
+| capture_setup | at least 200 ps at ss |  | 652.9 / 643.2 at -40 / 105 C |  | dfe_phase extracted, err_slicer schematic | met on the schematic |
+| capture_hold | at least 50 ps at ff |  |  | 74.13 | dfe_phase extracted, err_slicer schematic | met on the schematic |
+| retiming_latch_setup | at least 100 ps at ss |  | 119.6 / 138.6 at -40 / 105 C |  | dfe_phase extracted, err_slicer schematic | met on the schematic |
+| error_capture_errors | at most 0 bits | 0 | 0 | 0 | dfe_phase extracted, err_slicer schematic | met on the schematic |
+| error_capture_setup | at least 200 ps at ss |  | 668.3 / 653.2 at -40 / 105 C |  | dfe_phase extracted, err_slicer schematic | met on the schematic |
+| error_capture_hold | at least 50 ps at ff |  |  | 99.38 | dfe_phase extracted, err_slicer schematic | met on the schematic |
