@@ -243,12 +243,12 @@ higher loads raise the gain at 250 MHz, so compression at ss, -40 C is 0.87 dB a
 CTLE (last whole run before the shelf), inside the 1 dB row.
 
 frontend_tb (`signoff sim signoff/imaro.toml frontend_tb`, schematic) loads the slicer bus with an estimate of six
-slicers (150 fF) and 50 fF of wire a side, and reads gains from the pads to the slicer bus, DC gain at 1 MHz. The deck
-holds no row, and neither the whole run nor any run since the shelf has run it. Its figures below were measured on
-the single-zero CTLE that the shelf replaced (xrs and xcs alone, 25 tail units, 265 ohm loads) and do not describe the
-present cell. On the scratch small-signal deck of the design notes the shelf raised the dc gain by about 20% (0.50
-against 0.42 from the pads' open-circuit drive to the bus at 10 MHz) and the gain at 250 MHz by 4.5 dB at tt (design
-notes, Front end and DFE at the lock point).
+slicers (150 fF) and 50 fF of wire a side, and reads gains from the pads to the slicer bus, DC gain at 1 MHz. The
+deck holds no row, the whole run did not run it, and the design notes record no run of it since the shelf. Its
+figures below were measured on the single-zero CTLE that the shelf replaced (xrs and xcs alone, 25 tail units, 265
+ohm loads) and do not describe the present cell. On the scratch small-signal deck of the design notes the shelf
+raised the dc gain by about 20% (0.50 against 0.42 from the pads' open-circuit drive to the bus at 10 MHz) and the
+gain at 250 MHz by 4.5 dB at tt (design notes, Front end and DFE at the lock point).
 
 | Figure (frontend_tb, before the CTLE shelf) | tt, 27 C | ss, 1.71 V, -40 C | ss, 1.71 V, 105 C | ff, 1.89 V, -40 C |
 |---|---|---|---|---|
