@@ -1,14 +1,16 @@
 # Imaro receiver slice datasheet
 
-Imaro receives one 2 Gb/s NRZ lane from the host board and delivers 16-bit words at 125 MHz in SKY130 at 1.8 V
-+-5%, -40 C to 105 C. The analog lane samples at half rate on two complementary 1 GHz clocks (ck0, ck180) and takes
-a 20 uA reference current. Termination, a source-degenerated CTLE and a Cherry-Hooper gain stage drive a slicer bus
-shared by six StrongARM slicers. Each phase has a one-tap loop-unrolled DFE (slicers at +h1 and -h1, SR latches,
-a mux steered by the other phase's decision and a retiming latch) and an error slicer, and four CMOS 1:4
-demultiplexers deliver rx_data[7:0] and rx_err[7:0] at 250 MHz. The SystemVerilog controller rx_logic calibrates
-the slicer offsets, adapts h1 and dlev and checks PRBS7 on the word clock, and a Python model turns pulse responses
-simulated at each corner into eye figures and the parameters on which the logic trains. dfe_phase is drawn, signed off
-as layout on its own, and simulated as its extraction in every bench that contains it (Layout of dfe_phase).
+Imaro receives one 2 Gb/s NRZ lane from the host board and delivers 16-bit words at 125 MHz in SKY130 at 1.8 V +-5%,
+-40 C to 105 C. The analog lane samples at half rate on two complementary 1 GHz clocks (ck0, ck180) and takes a 20
+uA reference current. Termination, a source-degenerated CTLE with a shelf in its degeneration and a Cherry-Hooper
+gain stage drive a slicer bus shared by six StrongARM slicers. Each phase has a one-tap loop-unrolled DFE (slicers
+at +h1 and -h1, SR latches, a mux steered by the other phase's decision and a retiming latch) and an error slicer,
+and four CMOS 1:4 demultiplexers deliver rx_data[7:0] and rx_err[7:0] at 250 MHz. The SystemVerilog controller
+rx_logic calibrates the slicer offsets, adapts h1 and dlev and checks PRBS7 on the word clock, and a Python model
+turns pulse responses simulated at each corner into eye figures and the parameters on which the logic trains. The
+benches sample the lane where a bang-bang clock recovery with an Alexander phase detector would lock (Lane).
+dfe_phase is drawn, signed off as layout on its own, and simulated as its extraction in every bench that contains it
+(Layout of dfe_phase).
 
 Each table names the bench that made its figures and whether they come from the schematic, the model, the logic
 bench or an extracted layout.
@@ -34,62 +36,84 @@ which the cell ran in the whole run of the test command.
 
 ## Lane
 
-The figures below are from the whole run of the test command on this tree (a clean clone in CI, 48.7 minutes on
-eight cores shared by every bench), from its lane bench with dfe_phase as its merged extraction, the other blocks as
-schematic transistors and the channel model.
+The figures below come from the whole run of the test command of 2026-12-21 (a clean clone in CI, 50.9 minutes on
+eight cores shared by every bench, 323.5 CPU minutes), from its lane bench with dfe_phase as its merged extraction,
+the other blocks as schematic transistors and the channel model. Rows marked model come from the model steps of the
+same bench run, on the pulse responses that it simulated.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | bit errors in 254 compared bits (PRBS7, two PRBS9 aggressors) | 0 | 0 | 0 |
 | latency from sent to received bit (bits) | 22 | 30 | 30 |
-| energy per bit, vdd supply over the compared bits (pJ) | 11.70 | 9.94 | 13.89 |
-| eye at the slicer input with h1 removed, best phase (mVppd) | 369 | 446 | 270 |
-| eye width with h1 removed (UI) | 0.86 | 0.89 | 0.84 |
-| eye with h1 removed at the sampling phase (mVppd) | 180 | 212 | 127 |
-| the model's eye on the same sequences and phase (mVppd), and its error (%) | 186, 3.3 | 219, 3.6 | 132, 3.9 |
-| eye without the DFE at the sampling phase (mVppd) | -20 | -26 | -41 |
-| pulse h0 and h1 at the sampling phase (mV) | 156, 108 | 186, 133 | 131, 89 |
-| clk_buf delay in the lane (ps) | 198 | 247 | 159 |
-| slicer sampling instant after the buffered edge, data / error slicers (ps) | 66.0 / 46.2 | 77.2 / 62.2 | 46.9 / 46.9 |
-| h1 code, dlev code, from the logic's training on the model | 46, 68 | 60, 85 | 36, 55 |
-| error-slicer decisions, clear mismatches / judged | 0 / 196 | 0 / 206 | 0 / 192 |
-| slicer-bus common-mode swing over the compared bits (mV) | 10.8 | 13.9 | 13.7 |
-| mean pad differential over the compared bits (% of swing) | 0.018 | 0.141 | 0.118 |
-| CPU seconds of the model steps, of the lane deck, and of the lane deck a simulated bit | 295, 311, 0.97 | 288, 314, 0.98 | 420, 474, 1.48 |
+| energy per bit, vdd supply over the compared bits (pJ) | 11.37 | 9.64 | 13.56 |
+| lock point against the pulse peak / the model's eye centre (ps) | -0.5 / +37.0 | -2.8 / +47.2 | +9.0 / +34.0 |
+| early / late votes at the lock point, model | 65 / 63 | 64 / 64 | 64 / 64 |
+| early / late votes on the transistor slicer bus | 55 / 73 | 58 / 69 | 57 / 70 |
+| h0 / h1 / h2 / h3 at the lock point, model (mV) | 317.4 / 54.7 / 5.6 / 1.7 | 354.5 / 61.7 / 7.0 / 4.0 | 273.0 / 49.5 / 3.7 / 1.1 |
+| eye without the DFE at the lock point, model on the victim's PRBS7 alone / transistors with both aggressors (mVppd) | 467 / 419 | 490 / 460 | 405 / 355 |
+| eye with h1 removed at the lock point, model on the victim's PRBS7 alone / transistors with both aggressors (mVppd) | 566 / 516 | 595 / 566 | 503 / 445 |
+| the model's eye on the run's own sequences at the lock point (mVppd), and its error (%) | 510, 1.2 | 557, 1.4 | 444, 0.2 |
+| transistor eye with h1 removed at its best phase (mVppd), and that phase against the peak (ps) | 526, -38 | 578, -38 | 452, -25 |
+| transistor eye width with h1 removed (UI) | 0.94 | 0.92 | 0.97 |
+| budgeted model eye at the lock point / at the eye centre (mV) | 385.1 / 398.2 | 369.1 / 382.6 | 370.8 / 378.7 |
+| h1 code, dlev code, from the logic's training on the model | 25, 137 | 30, 161 | 21, 112 |
+| error-slicer decisions, clear mismatches / judged | 0 / 193 | 0 / 196 | 0 / 191 |
+| clk_buf delay in the lane (ps) | 198 | 248 | 158 |
+| slicer sampling instant after the buffered edge, data / error slicers (ps) | 56.7 / 51.5 | 78.0 / 62.9 | 46.9 / 42.3 |
+| slicer-bus common-mode swing over the compared bits (mV) | 15.8 | 20.4 | 15.8 |
+| mean pad differential over the compared bits (% of swing) | 0.022 | 0.135 | 0.118 |
+| CPU seconds of the model steps, of the lane deck, and of the lane deck a simulated bit | 510, 457, 1.43 | 456, 419, 1.31 | 586, 651, 2.03 |
 
 The lane bench (benches/lane.py) first runs the model bench's steps at its corner: single-UI pulses of the victim
 and both aggressors through the channel and the lane without its demultiplexers, with the clocks and all six
-slicers running, the DAC deck, a .noise run of the front end and a supply step of clk_buf. From the pulse response it
-chooses the sampling phase and writes the word-level lane's parameter set, on which the logic's bring-up
-(verif/train.py on Icarus) trims the six offset codes and adapts h1 and dlev. The whole lane then carries 381 bits
-of PRBS7 with those codes and two independent PRBS9 aggressors at 0.3 and 0.7 UI, every driver starting at its
-pattern mean. The demultiplexer outputs are sampled at the middle of each 250 MHz period, serialised with rx_data_0
-first, aligned with the sent bits and compared over 254 bits after 40 settling bits. The energy is the vdd supply
-energy over the compared bits divided by their number, clock buffers included. The eye at the slicer input is taken
-on the compared bits with h1 removed by least squares on the known bits.
+slicers running, the DAC deck, a .noise run of the front end and a supply step of clk_buf. From the pulse responses it
+finds the lock point and writes the word-level lane's parameter set, on which the logic's bring-up (verif/train.py
+on Icarus) trims the six offset codes and adapts h1 and dlev. The whole lane then carries 381 bits of PRBS7 with
+those codes and two independent PRBS9 aggressors at 0.3 and 0.7 UI, every driver starting at its pattern mean. The
+demultiplexer outputs are sampled at the middle of each 250 MHz period, serialised with rx_data_0 first, aligned with
+the sent bits and compared over 254 bits after 40 settling bits. The energy is the vdd supply energy over the
+compared bits divided by their number, clock buffers included. The transistor eyes are taken on the compared bits at
+the slicer bus, with h1 removed by least squares on the known bits where the table says so.
 
-The sampling phase is taken ahead of the pulse peak, at the phase where the PRBS7 eye without the DFE is closed and
-the eye with h1 removed is largest (both predicted by superposing the pulse response on the pattern), so that every
-run depends on the loop-unrolled decision and its retiming latch. The front end equalises the channel so fully that
-h1 is near zero at the peak itself. In the whole run the transistor eye without the DFE was closed at the sampling
-phase at every corner.
+The lane samples where a bang-bang CDR with an Alexander phase detector would lock, since the clocks at ck0 and
+ck180 come from outside the slice. Candidate phases run 1 ps apart over one UI around the pulse peak. At each, the
+victim's PRBS7 and both PRBS9 aggressors are superposed from their pulse responses over the compared bits, launched
+as the lane run launches them, and the edge is sampled half a UI after each data sample. A transition whose edge
+sample agrees with the bit before it votes early, and one whose edge sample agrees with the bit after it votes late.
+The lock point is the phase where the votes balance, interpolated between the last phase with more early votes and
+the first with more late ones. The lane run launches the victim so that phase A's data slicers sample there, and
+the same votes are counted on the transistor slicer bus half a UI after every compared decision. The eye centre is
+the phase of the model's largest budgeted eye (Model).
+
+With the CTLE shelf the lock point lies within 9 ps of the pulse peak at every corner (-0.5, -2.8 and +9.0 ps at
+tt, ss and ff) and 34 to 47 ps after the model's eye centre, where the budgeted eye is 8 to 14 mV below its best. h1
+there is 49 to 62 mV, 17 to 18% of h0, while h2 and h3 stay under 8 mV, so the h1 code trains to 21 to 30 and the DFE
+carries h1. The eye without the DFE is open at the lock point as well (355 to 460 mVppd on the transistors), so a
+lane run alone would not show a broken select path. The decision bench exercises that path with h1 of 80 and 140 mV
+(rows r1_pattern_errors and hold_case_errors). On the transistor slicer bus the votes at the lock point lean late
+(55 to 58 early against 69 to 73 late), so a detector on the transistor bus would settle a little earlier, toward the
+eye centre.
 
 A run compares 254 bits and proves no low error rate. ngspice's devices are silent in transient, so the runs hold no
 noise.
 
 ![eye at the slicer input, tt](img/eye_tt.png)
 
-Slicer input with h1 removed at tt (lane bench, tt, whole run of the test command, transistors with dfe_phase
-extracted, left) and the model's levels for the same bits, aggressor sequences and phases (pulse responses of the
-same run superposed, right). Each trace is one of the compared bits over one UI around the lane's sampling instant,
-with h1 fitted by least squares on the known bits at every phase, as for the model_agreement row. The arrows give
-the eye at the sampling instant (180 and 186 mVppd).
+Slicer input with h1 removed at tt, from the lane bench of the whole run of the test command before the CTLE shelf
+and the lock point (transistors with dfe_phase extracted, left, and the model's levels for the same bits, aggressor
+sequences and phases, right). The lane then sampled 237.5 ps ahead of the pulse peak, where the eye without the DFE
+was closed, and the arrows give the eye at that instant (180 and 186 mVppd). Each trace is one of the compared bits
+over one UI around that instant, with h1 fitted by least squares on the known bits at every phase. The plot does not
+show the present design, whose eye at the lock point is 516 mVppd on the transistors and 510 mVppd on the model. It
+was not drawn again from the run of 2026-12-21, because `python3 doc/plots.py eye RUN --corner tt` stopped on that
+run's command log with `plots: RUN/lane/tt/command.log:1: not a figure line: 'deck dac at tt finished in 193.0 CPU
+s'`, a line that the benches now print as each deck finishes.
 
 ![eye at the slicer input, ss](img/eye_ss.png)
 
-The same at ss (lane bench, ss, whole run of the test command, transistors with dfe_phase extracted, and the
-model), 212 and 219 mVppd at the sampling instant. Both figures come from `python3 doc/plots.py eye RUN --corner
-CORNER` (`make plots`).
+The same at ss from the same earlier run, 212 and 219 mVppd at the earlier sampling instant, against 566 and 557
+mVppd at the lock point in the run of 2026-12-21. `python3 doc/plots.py eye RUN --corner ss` stopped on the same
+kind of line (`deck dac at ss finished in 174.4 CPU s`).
 
 ### Lane at 2.5 Gb/s
 
@@ -99,23 +123,26 @@ of a period scaled with it. Times set by the blocks or the channel stay as at 2 
 for the stretch row prbs_2g5. clocking_tb runs only at 2 Gb/s, so the demultiplexer margins at 1.25 GHz are covered
 only by the lane's own comparison of the data and error words.
 
-| Figure (lane_2g5 bench, tt, whole run of the test command, dfe_phase extracted) | 2.5 Gb/s | 2 Gb/s (lane bench) |
+| Figure (lane_2g5 and lane benches, tt, whole run of the test command of 2026-12-21, dfe_phase extracted) | 2.5 Gb/s | 2 Gb/s |
 |---|---|---|
 | bit errors / bits compared (PRBS7, two PRBS9 aggressors) | 0 / 254 | 0 / 254 |
 | latency from sent to received bit (bits) | 27 | 22 |
-| h1 code, dlev code | 47, 69 | 46, 68 |
+| lock point against the pulse peak / the model's eye centre (ps) | +18.5 / +48.5 | -0.5 / +37.0 |
+| early / late votes at the lock point, model / transistor slicer bus | 64 / 64, 66 / 62 | 65 / 63, 55 / 73 |
+| h0 / h1 / h2 / h3 at the lock point, model (mV) | 277.4 / 75.0 / 7.0 / 3.3 | 317.4 / 54.7 / 5.6 / 1.7 |
+| h1 code, dlev code | 38, 120 | 25, 137 |
 | offset codes offp_a, offn_a, offp_b, offn_b, off_ea, off_eb | 2, 1, 2, 1, -1, -1 | 2, 1, 2, 1, -1, -1 |
-| eye with h1 removed, best phase / sampling phase (mVppd) | 303 / 180 | 369 / 180 |
-| eye width with h1 removed (UI) | 0.90 | 0.86 |
-| eye without the DFE at the sampling phase (mVppd) | -14 | -20 |
-| the model's eye at the sampling phase (mVppd), and its error (%) | 182, 0.9 | 186, 3.3 |
-| pulse h0 and h1 at the sampling phase (mV) | 158, 108 | 156, 108 |
-| error-slicer decisions, clear mismatches / judged | 0 / 196 | 0 / 196 |
-| energy per bit (pJ) | 9.93 | 11.70 |
-| CPU seconds of the model steps, of the lane deck, and in all | 312, 289, 606 | 295, 311, 611 |
+| eye without the DFE at the lock point, transistors (mVppd) | 266 | 419 |
+| eye with h1 removed, at the lock point / best phase, transistors (mVppd) | 404 / 431 | 516 / 526 |
+| eye width with h1 removed, transistors (UI) | 0.97 | 0.94 |
+| the model's eye on the run's own sequences at the lock point (mVppd), and its error (%) | 387, 4.1 | 510, 1.2 |
+| budgeted model eye at the lock point / at the eye centre (mV) | 262.4 / 308.7 | 385.1 / 398.2 |
+| error-slicer decisions, clear mismatches / judged | 0 / 198 | 0 / 193 |
+| energy per bit (pJ) | 9.69 | 11.37 |
+| CPU seconds of the model steps, of the lane deck, and in all | 498, 402, 907 | 510, 457, 975 |
 
-The lane_2g5 bench prints no budgeted model eye, so the model's eye height and width at 2.5 Gb/s are not figures of
-the run. A run compares 254 bits and proves no low error rate, as at 2 Gb/s.
+The budgeted model eye at 2.5 Gb/s takes the same deductions as at 2 Gb/s (Model), in a UI of 400 ps, and no row
+reads it. A run compares 254 bits and proves no low error rate, as at 2 Gb/s.
 
 ## Ports of rx_lane
 
@@ -126,7 +153,7 @@ the run. A run compares 254 bits and proves no low error rate, as at 2 Gb/s.
 | iref | in | 20 uA into the pin |
 | cal | in | 1 opens the pad switches of rx_ctle and ties its gates to vcm |
 | force, pick | in | force = 1 routes slicer P (pick = 1) or N (pick = 0) of both phases to d |
-| pd | in | 1 powers down rx_ctle, rx_gain and the front-end bias currents |
+| pd | in | 1 powers down rx_ctle, rx_gain and the front-end bias currents, and holds the DAC enables of all six slicers low |
 | en_clk | in | 1 runs both clk_buf, 0 parks the slicer clocks low |
 | en_demux | in | 1 runs ck500, ck250 and the demultiplexers, 0 parks them |
 | h1[6:0] | in | unsigned h1 code, shared by all six slicers |
@@ -151,8 +178,9 @@ effect and series R-C rungs for the dielectric loss. A 90 ps connector of three 
 1 (nearer) and aggressor 2 (farther) into the victim by mutual inductance. Every pad at both ends carries 200 fF,
 and the victim is AC-coupled by 3.3 nF a side ahead of the receiver pads. The model is valid to about 5 GHz.
 
-The figures come from the channel bench (`signoff sim signoff/imaro.toml channel`, channel model). The channel has no
-corner dependence, and tt, ss and ff give the same values.
+The figures come from the channel bench (`signoff sim signoff/imaro.toml channel`, channel model) at tt in the whole
+run of the test command of 2026-12-21. The channel has no corner dependence, and the run's ss and ff gave the same
+values.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -166,30 +194,63 @@ corner dependence, and tt, ss and ff give the same values.
 ![host_lane loss and crosstalk](img/channel_loss.png)
 
 Differential transfer of the victim and far-end crosstalk from each aggressor, from the .ac run of the channel bench
-(channel bench, tt, whole run of the test command, channel model), generated by `python3 doc/plots.py channel RUN`.
-Above 5 GHz the model is not valid.
+(channel bench, tt, whole run of the test command of 2026-12-21, channel model), generated by `python3 doc/plots.py
+channel RUN`. Above 5 GHz the model is not valid.
 
 The coupling capacitors were chosen so that a host that parks its output during idle leaves little baseline at wake.
 The park bench starts from either parked level, sends PRBS7 from the wake instant and compares the mean pad
 differential over the PRBS7 period that ends 2048 ns after wake with a run that never parked.
 
-| Figure (park bench, schematic rx_term and channel model) | tt | ss | ff |
+| Figure (park bench, whole run of the test command of 2026-12-21, schematic rx_term and channel model) | tt | ss | ff |
 |---|---|---|---|
 | baseline 2048 ns after wake, worse parked level (% of the 800 mVppd swing) | 0.14 | 0.22 | 0.08 |
 
 ## Front end
 
 rx_term terminates each pad with 50 ohm of kit poly to vcm, which a 30 k and 60 k poly divider sets at two thirds of
-vdd. rx_ctle is one source-degenerated lvt NMOS pair (1.25 mA a side) with poly loads, 550 ohm and 1.06 pF of
-degeneration, and series transmission gates that cal opens. rx_gain is a Cherry-Hooper stage: a degenerated
-transadmittance pair drives a tailless transimpedance pair through lvt source followers with their bodies tied to
-their sources, and a common-mode loop holds the slicer bus at 0.64 vdd. The followers need an isolated p-well.
+vdd. rx_ctle is one source-degenerated lvt NMOS pair (1.0 mA a side, 20 tail units of the 50 uA mirror) with 331 ohm
+poly loads and series transmission gates that cal opens. Its degeneration is xrs (550 ohm) with xcs (1.06 pF) across
+it, and a shelf of xr2 (450 ohm) in series with xc2 (2.0 pF) also across xrs. The shelf lowers the degeneration from
+550 to 250 ohm between about 80 and 180 MHz, where it takes the host lane's slow skin-effect tail, and moves the zero
+of xcs up to about 600 MHz, so the CTLE leaves h1 to the DFE instead of cancelling it. xrs alone sets the dc gain.
+rx_gain is a Cherry-Hooper stage: a degenerated transadmittance pair drives a tailless transimpedance pair through
+lvt source followers with their bodies tied to their sources, and a common-mode loop holds the slicer bus at
+0.64 vdd. The followers need an isolated p-well.
 
-The figures below come from frontend_tb (`signoff sim signoff/imaro.toml frontend_tb`, schematic) with the slicer bus
-loaded by an estimate of six slicers (150 fF) and 50 fF of wire a side. Gains run from the pads to the slicer bus,
-and DC gain is read at 1 MHz. The deck holds no row, so the whole run of the test command does not run it.
+The frontend bench (`signoff sim signoff/imaro.toml frontend`, schematic) drives rx_term, rx_ctle, rx_gain and
+rx_bias from the pads through 50 ohm a side, with both dfe_phase (extracted) and both err_slicer on the bus, clocked
+through clk_buf. It runs at -40, 27 and 105 C at each corner. Compression is the loss of the 250 MHz fundamental at
+the slicer bus for 500 mVppd against a small-signal reference, and the gain at 250 MHz is that reference's from the
+pads to the bus. These two transients run only at ss, -40 and 105 C, where compression and the saturation margin are
+rows, so the cells of the other runs are blank. The common-mode loop is broken at the amplifier output by double
+injection. The power-down current is the supply current of rx_term, rx_ctle, rx_gain and rx_bias with pd asserted
+and the pads open.
 
-| Figure | tt, 27 C | ss, 1.71 V, -40 C | ss, 1.71 V, 105 C | ff, 1.89 V, -40 C |
+| Frontend bench, whole run of the test command of 2026-12-21 | Phase margin (degrees) | Crossover (MHz) | Power-down current (uA) | Compression (dB) | Least Vds - Vdsat in rx_gain (mV) | Gain at 250 MHz (dB) | Slicer-bus common mode (V) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt, -40 C | 79.9 | 72 | 69.7 |  |  |  |  | 17 |
+| tt, 27 C | 82.6 | 56 | 69.5 |  |  |  |  | 14 |
+| tt, 105 C | 85.0 | 43 | 69.5 |  |  |  |  | 15 |
+| ss, -40 C | 85.4 | 38 | 61.0 | 0.866 | 125 | 7.79 | 1.090 | 104 |
+| ss, 27 C | 86.0 | 36 | 61.0 |  |  |  |  | 14 |
+| ss, 105 C | 87.1 | 31 | 60.9 | 0.647 | 141 | 5.87 | 1.094 | 88 |
+| ff, -40 C | 76.9 | 94 | 80.7 |  |  |  |  | 24 |
+| ff, 27 C | 80.9 | 69 | 80.5 |  |  |  |  | 17 |
+| ff, 105 C | 84.6 | 49 | 83.1 |  |  |  |  | 16 |
+
+The front-end cells are schematic transistors and the two dfe_phase on the bus are the extraction. The shelf and the
+higher loads raise the gain at 250 MHz, so compression at ss, -40 C is 0.87 dB against 0.32 dB on the single-zero
+CTLE (last whole run before the shelf), inside the 1 dB row.
+
+frontend_tb (`signoff sim signoff/imaro.toml frontend_tb`, schematic) loads the slicer bus with an estimate of six
+slicers (150 fF) and 50 fF of wire a side, and reads gains from the pads to the slicer bus, DC gain at 1 MHz. The
+deck holds no row, the whole run did not run it, and the design notes record no run of it since the shelf. Its
+figures below were measured on the single-zero CTLE that the shelf replaced (xrs and xcs alone, 25 tail units, 265
+ohm loads) and do not describe the present cell. On the scratch small-signal deck of the design notes the shelf
+raised the dc gain by about 20% (0.50 against 0.42 from the pads' open-circuit drive to the bus at 10 MHz) and the
+gain at 250 MHz by 4.5 dB at tt (design notes, Front end and DFE at the lock point).
+
+| Figure (frontend_tb, before the CTLE shelf) | tt, 27 C | ss, 1.71 V, -40 C | ss, 1.71 V, 105 C | ff, 1.89 V, -40 C |
 |---|---|---|---|---|
 | DC gain (dB) | -0.98 | 0.96 | -0.70 | -1.11 |
 | gain at 1 GHz over DC (dB) | 9.01 | 9.37 | 9.61 | 7.75 |
@@ -199,66 +260,60 @@ and DC gain is read at 1 MHz. The deck holds no row, so the whole run of the tes
 | slicer bus common mode (V) | 1.151 | 1.091 | 1.095 | 1.207 |
 | supply current (mA) | 8.06 | 7.34 | 7.25 | 9.08 |
 
-The frontend bench (`signoff sim signoff/imaro.toml frontend`, schematic) drives rx_term, rx_ctle, rx_gain and
-rx_bias from the pads through 50 ohm a side, with both dfe_phase and both err_slicer on the bus, clocked through
-clk_buf. Compression is the loss of the 250 MHz fundamental at the slicer bus for 500 mVppd against a small-signal
-reference. The common-mode loop is broken at the amplifier output by double injection. The power-down current is the
-supply current of rx_term, rx_ctle, rx_gain and rx_bias with pd asserted and the pads open.
-
-| Figure (frontend bench, whole run of the test command) | tt, 27 C | ss, -40 C | ss, 105 C | ff, -40 C | ff, 105 C |
-|---|---|---|---|---|---|
-| compression, 500 mVppd at 250 MHz (dB) | 0.164 | 0.321 | 0.209 | 0.156 | 0.144 |
-| least Vds - Vdsat in rx_gain (mV) | 214 | 127 | 142 | 209 | 153 |
-| common-mode loop phase margin (degrees) | 82.6 | 85.4 | 87.1 | 76.9 | 84.6 |
-| common-mode loop crossover (MHz) | 56 | 38 | 31 | 94 | 49 |
-| power-down current (uA) | 69.5 | 61.0 | 60.9 | 80.7 | 83.1 |
-| slicer-bus common mode (V) | 1.150 | 1.091 | 1.095 | 1.207 | 1.210 |
-
-The front-end cells are schematic transistors and the two dfe_phase on the bus are the extraction. At tt the
-phase margin is least at -40 C (79.9 degrees) and the power-down current largest at -40 C (69.7 uA).
-
-rx_gain draws 5.30 mA (9.5 mW) and rx_ctle 2.19 mA (3.9 mW) at tt (operating point of the schematic, outside the
-whole run), against 9.0 and 4.5 mW in the plan's budget.
+At tt rx_ctle draws 1.68 mA (3.0 mW) and rx_gain 5.24 mA (9.4 mW), against 4.5 and 9.0 mW in the plan's budget. Both
+come from a DC operating point of the slicer lane that the pulse deck builds (rx_lane without demultiplexers and
+divider, pads quiet, clocks low), the rx_gain figure on the front end before the shelf, which left rx_gain as it was
+(design notes, Front end and DFE at the lock point).
 
 The termination measures 50.5 ohm a side at tt, 58.2 ohm at ss, 105 C and 43.3 ohm at ff, -40 C (schematic, outside
 the whole run), outside the plan's +-10% at both extremes.
 
 ## Model
 
-The model (model/) takes the pulse responses, DAC steps, front-end noise and clk_buf supply sensitivity that the model
-bench simulates at the same corner (`signoff sim signoff/imaro.toml model`). Its eye height is the
+The model (model/) takes the pulse responses, DAC steps, front-end noise and clk_buf supply sensitivity that the
+model bench simulates at the same corner (`signoff sim signoff/imaro.toml model`). Its eye height is the
 peak-distortion inner eye with h1 removed and both aggressors at their worst phase, less 2 x 7.0 sigma of the
 front-end noise, less twice the residual offset after trim and less one DAC step. The residual offset is the
-specification's 10 mV. The eye width takes from the peak-distortion width
-2 x 7.0 x 1.5 ps of clock jitter, 10 ps of duty-cycle error and the clk_buf delay change for an assumed 50 mV supply
-step. The error rate is a Gaussian estimate at the eye centre from the front-end noise and the clock jitter, and the
-transistor runs prove no low error rate.
+specification's 10 mV. The eye width takes from the peak-distortion width 2 x 7.0 x 1.5 ps of clock jitter, 10 ps of
+duty-cycle error and the clk_buf delay change for an assumed 50 mV supply step. The eye height, width and aggressor
+cost are read at the eye centre, the phase of the largest budgeted eye, and the model bench also prints the budgeted
+eye at the lock point, where the lane samples (Lane). The error rate is a Gaussian estimate at the eye centre from
+the front-end noise and the clock jitter, and the transistor runs prove no low error rate.
 
-| Figure (model bench, whole run of the test command) | tt | ss | ff | Limit |
+| Figure (model bench, whole run of the test command of 2026-12-21, model) | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| eye_height (mV) | 204.3 | 278.3 | 118.5 | at least 60 at ss |
-| eye_width (UI) | 0.67 | 0.70 | 0.58 | at least 0.35 at ss |
-| aggressor_cost (%) | 30.5 | 26.6 | 38.2 | at most 30 at ss |
-| peak-distortion inner eye with both aggressors (mV) | 249.1 | 325.3 | 161.0 | |
-| front-end noise at the slicer bus (mV rms) | 1.61 | 1.77 | 1.43 | |
-| clk_buf delay change for 50 mV of supply (ps) | 7.0 | 11.0 | 3.9 | |
-| error-rate estimate at the eye centre (log10) | -1079 | -1576 | -508 | |
+| eye_height, at the eye centre (mV) | 398.2 | 382.6 | 378.7 | at least 60 at ss |
+| eye_width (UI) | 0.78 | 0.73 | 0.83 | at least 0.35 at ss |
+| aggressor_cost (%) | 19.5 | 21.8 | 18.0 | at most 30 at ss |
+| budgeted eye at the lock point (mV) | 385.1 | 369.1 | 370.8 | |
+| lock point against the pulse peak / the eye centre (ps) | -0.5 / +37.0 | -2.8 / +47.2 | +9.0 / +34.0 | |
+| h0 / h1 / h2 / h3 at the lock point (mV) | 317.4 / 54.7 / 5.6 / 1.7 | 354.5 / 61.7 / 7.0 / 4.0 | 273.0 / 49.5 / 3.7 / 1.1 | |
+| peak-distortion inner eye with both aggressors, at the eye centre (mV) | 443.2 | 429.7 | 421.2 | |
+| front-end noise at the slicer bus (mV rms) | 1.62 | 1.79 | 1.44 | |
+| clk_buf delay change for 50 mV of supply (ps) | 7.2 | 11.0 | 4.5 | |
+| error-rate estimate at the eye centre (log10) | -3656 | -2815 | -4137 | |
 
 The model takes its block decks at each corner with dfe_phase as its extraction and the other blocks as schematic
-transistors. The aggressor cost misses 30% at tt and ff, where the specification sets no limit. The slicer bench
-measures at most 5.9 mV after trim over 30 mismatch samples at tt in the whole run (8.1 mV at ss and 6.4 mV at ff in
-runs of their own on the extraction before the equaliser, listed in signoff/pending), below the 10 mV that the budget takes, and the benches share no
-results, so the budget keeps the specification's figure.
+transistors. The aggressor cost stays under 30% at tt and ff as well, where the specification sets no
+limit. The slicer bench measured at most 9.6 mV after trim over its 30 mismatch samples at tt in the whole run
+(sample 11, the next worst 4.4 mV). At ss its 30 samples on the extraction with the rp-rn equaliser gave 4.1 mV worst
+after trim over the 27 that gave offsets, and at ff 6.4 mV on the extraction before the equaliser, in runs of their
+own outside CI before the stacked retiming latch and the pd devices (listed in signoff/pending). These lie below the
+10 mV that the budget takes, the tt sample only just, and the benches share no results, so the budget keeps the
+specification's figure.
 
 ![error-rate estimate against sampling phase, tt](img/bathtub_tt.png)
 
-Model estimate against sampling phase at tt (model bench, tt, whole run of the test command, model on the block
-decks). The upper plot gives the peak-distortion inner eye with h1 removed and both aggressors at their worst phase,
-and the eye after the voltage budget. The lower plot gives the Gaussian error-rate estimate of the budget at each
-phase, which assumes 1.61 mV rms of front-end noise, 1.5 ps rms of clock jitter, 10 mV of residual offset and a
-2.24 mV DAC step, and holds no other noise. Estimates below 1e-40 are drawn at 1e-40. The dashed line is the
-lane's sampling phase, 237.5 ps ahead of the pulse peak, where the eye without the DFE is closed. Generated by
-`python3 doc/plots.py bathtub RUN --corner tt`.
+Model estimate against sampling phase at tt, from the model bench of the whole run of the test command before the
+CTLE shelf and the lock point (model on the block decks). The upper plot gives the peak-distortion inner eye with h1
+removed and both aggressors at their worst phase, and the eye after the voltage budget. The lower plot gives the
+Gaussian error-rate estimate of the budget at each phase, which assumes 1.61 mV rms of front-end noise, 1.5 ps rms of
+clock jitter, 10 mV of residual offset and a 2.24 mV DAC step, and holds no other noise. Estimates below 1e-40 are
+drawn at 1e-40. The dashed line is the lane's sampling phase of that run, 237.5 ps ahead of the pulse peak. The plot
+does not show the present front end, whose budgeted eye is 398.2 mV at the eye centre
+against 204.3 mV then. It was not drawn again from the run of 2026-12-21, because `python3 doc/plots.py bathtub RUN
+--corner tt` stopped with `plots: RUN/model/tt/command.log:1: not a figure line: 'deck dac at tt finished in 194.5
+CPU s'`.
 
 ## Slicers and bias
 
@@ -268,13 +323,16 @@ voltages, the reference lines refp and refn, so it does not depend on the pair's
 either pair. A skewed inverter on each regeneration node, sized for its timed rising edge, keeps the load on rp and
 rn the same whatever the SR latch holds. In dfe_phase an equaliser (xeqr, a 1 um pmos with its gate on ck) joins rp
 and rn while ck is low, because on the drawing the late fall of a buffer output otherwise left the last decision on
-them at ss. In dfe_phase the latch sets its node ql through one PMOS driven by rp
-inverted twice and resets it through NMOS on rn inverted once, qb mirrors it, and a weak inverter pair holds the
-state while the strongarm resets. q is a static inverter from qb, so the mux never loads the latch's own nodes. A
-pass-gate mux steered by sel selects qp or qn, and the retiming latch (transparent while ck is low) takes m through
-a clocked inverter and drives d. err_slicer keeps a NOR SR latch and has a retiming latch of the same kind on its
-output e, so d and e both hold from the rising edge after their sampling edge to the falling edge after that, when
-the demux takes them. Its strongarm also joins the tails of the input and reference pairs while ck is low.
+them at ss. In dfe_phase the latch sets its node ql through one PMOS driven by rp inverted twice and resets it
+through NMOS on rn inverted once, qb mirrors it, and a weak inverter pair holds the state while the strongarm
+resets. q is a static inverter from qb, so the mux never loads the latch's own nodes. A pass-gate mux steered by sel
+selects qp or qn. The retiming latch (transparent while ck is low) takes m through a clocked inverter of two
+parallel stacks into its storage node la, and drives d through a 6 / 3 um inverter, so that la and d settle well
+before the latch closes at ss (row retiming_latch_setup). err_slicer keeps a NOR SR latch and has a retiming latch of
+the same kind, whose la drives e through two minimum inverters and a 4 / 2 um driver. The two inverters delay e for
+the hold of the error demux, because e drives no select gates and would otherwise move sooner than d. d and e both
+hold from the rising edge after their sampling edge to the falling edge after that, when the demux takes them. The
+strongarm of err_slicer also joins the tails of the input and reference pairs while ck is low.
 
 Each reference line hangs from a unit poly resistor (res_high_po_0p69, 3.13 um, about 2 kohm) below a common-mode
 resistor, and binary current-steering DACs move unit currents between the two lines. A unit cell is a unit
@@ -283,8 +341,27 @@ the currents on the two lines never changes, so their common mode stays near 0.6
 slicer bus. A bank of fixed units centres code zero. A step is two unit currents through one resistor. dfe_phase
 has an h1 DAC and an offset DAC a slicer (offp and offn in two's complement, bit 6 steered the other way).
 err_slicer sums an 8-bit dlev DAC, an h1 DAC whose bits hsign inverts through pass-gate muxes, and its offset
-DAC. The DACs and the tail bias stop about 100 ns after the clock stops, and within a nanosecond of pd rising,
-which holds their enables low through an idle of any length.
+DAC. The DAC enable of each cell is recharged on every high phase of ck through a PMOS in series with one that pd
+cuts, and bled by a long device whose gate is ib_dac, so the DACs and the tail bias stop about 100 ns after the
+clock stops. A minimum NMOS on pd pulls the enable low within a nanosecond of pd rising and holds it there through
+an idle of any length, since ib_dac floats in power-down and the bleed device then no longer conducts.
+
+| Port | dfe_phase | err_slicer | Description |
+|---|---|---|---|
+| inp, inn | in | in | slicer bus |
+| ck | in | in | buffered phase clock; the slicers sample on its rising edge |
+| h1[6:0] | in | in | unsigned h1 code |
+| offp[6:0], offn[6:0] | in | | two's complement offset codes of slicers P and N |
+| sel | in | | previous decision, from the other phase's d; 1 selects slicer P at +h1 |
+| force, pick | in | | force = 1 routes slicer P (pick = 1) or N (pick = 0) to d |
+| hsign | | in | 1 adds h1 to dlev, 0 subtracts it |
+| dlev[7:0] | | in | unsigned error-slicer level |
+| off[6:0] | | in | two's complement offset code |
+| d | out | | retimed decision |
+| e | | out | retimed error decision |
+| pd | in | in | 1 holds the DAC enables low |
+| ib_dac | in | in | DAC unit bias from rx_bias |
+| vdd, vss | supply | supply | 1.8 V |
 
 rx_bias holds a quarter of vdd across twelve units of the slicers' resistor with a small loop (PMOS input pair,
 1 pF), and copies that current eight times into the ib_dac diode of 256 unit cells, about 0.57 uA a unit at tt.
@@ -292,74 +369,82 @@ The DAC step is then a fixed fraction of vdd at every corner and temperature. Th
 power-down, when the diode branch is cut and ib_dac keeps its charge. rx_bias also mirrors iref into 50 uA for
 rx_ctle and 100 uA for rx_gain, cut at their drains in power-down.
 
-| Figure (lane bench DAC deck, whole run; data slicers extracted, error slicers schematic) | tt | ss | ff |
+| Figure (model bench DAC deck, whole run of the test command of 2026-12-21; data slicers extracted, error slicers schematic) | tt | ss | ff |
 |---|---|---|---|
 | data slicer h1 step near the lane's codes, P / N (mV a code) | 2.21 / 2.28 | 2.11 / 2.15 | 2.38 / 2.38 |
-| error slicer h1 and dlev steps (mV a code) | 2.34, 2.34 | 2.21, 2.21 | 2.46, 2.42 |
+| error slicer h1 and dlev steps (mV a code) | 2.34, 2.34 | 2.21, 2.21 | 2.46, 2.46 |
 
 The dac bench finds each slicer's threshold by successive approximation at each code point, on a slicer instance
 and deck of its own, runs a memory deck at one code (h1 = 40, and dlev = 72 on the error slicers), and the delay
 bench runs the decision delay deck.
 
-| Figure (dac bench, whole run; data slicers extracted, error slicers schematic) | tt | ss | ff | Limit |
+| Figure (dac and delay benches, whole run of the test command of 2026-12-21; data slicers extracted, error slicers schematic) | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| linearity, data slicers P / N (steps from a line) | 5.00 / 4.19 | 3.00 / 1.03 | 10.29 / 6.75 | at most 0.5 |
+| linearity, data slicers P / N (steps from a line) | 5.00 / 4.55 | 2.99 / 1.09 | 10.29 / 6.80 | at most 0.5 |
 | linearity, error slicers A / B (steps) | 1.05 / 1.09 | 1.69 / 0.59 | 2.57 / 1.16 | at most 0.5 |
-| threshold memory, data slicers P / N (steps) | 0.18 / 0.17 | 0.54 / 0.53 | 0.17 / 0.17 | at most 0.5 |
+| threshold memory, data slicers P / N (steps) | 0.18 / 0.17 | 0.54 / 0.53 | 0.17 / 0.22 | at most 0.5 |
 | threshold memory, error slicers A / B (steps) | 0.16 / 0.16 | 0.17 / 0.17 | 0.15 / 0.15 | at most 0.5 |
-| power of the six slicers (mW) | 5.72 | 4.59 | 7.10 | |
+| searches ended at the edge of their range | 0 | 0 | 0 | |
+| power of the six slicers (mW) | 5.73 | 4.61 | 7.17 | |
+| cycles with both StrongARM buffer outputs (rpb, rnb) above half supply, delay bench | 0 | 0 | 0 | at most 0 |
+| least level of the winning side of rp and rn, delay bench (V) | 1.114 | 1.085 | 1.112 | |
 
-No search ended at the edge of its range. The equaliser between rp and rn (Layout of dfe_phase) brought the data
-slicers' memory at ss from 1.27 steps in the previous whole run, where both history searches ended at their range,
-to 0.54, just above the row's 0.5 steps. The error slicers, whose reference lines carry 0.5 pF and whose tails are
-joined in reset, keep at most 0.17 steps of memory. The data slicers' remaining deviation from a line is a
-compression at both ends of their range on the drawing, which the design notes trace to the clock's coupling into
-the strongarm tails (Threshold memory of the drawn data slicers). dac_linearity_steps and threshold_memory_steps are
-missed and stand in signoff/pending.
+No search ended at the edge of its range. The data slicers' threshold memory is 0.54 steps at ss, just above the
+row's 0.5 steps, where the history of ones and zeros before the decision moves the threshold. The error slicers,
+whose reference lines carry 0.5 pF and whose tails are joined in reset, keep at most 0.17 steps. The data slicers'
+deviation from a line is a compression at both ends of their range on the drawing, which the design notes trace to
+the clock's coupling into the strongarm tails (Threshold memory of the drawn data slicers). dac_linearity_steps and
+threshold_memory_steps are missed and stand in signoff/pending.
+
+The delay bench counts, in all six slicers at 20 mV of input, the clock cycles in which the buffer outputs rpb and
+rnb of a StrongARM are both above half supply. Both high set and reset the SR latch together, and the latch then
+takes whichever buffer recovers first. The buffers switch at 0.96 V at tt, 0.98 V at ss, 105 C and 1.10 V at ff,
+105 C (DC sweep of the design review), and the least level of the side that wins the decision stays above them.
 
 ### Layout of dfe_phase
 
-layout/dfe_phase.py draws dfe_phase, 158.00 x 87.75 um (13,864.5 um2), and its merged extraction carries 1,567.3 fF
+layout/dfe_phase.py draws dfe_phase, 159.35 x 87.75 um (13,983.0 um2), and its merged extraction carries 1,577.1 fF
 of capacitors. The DAC unit arrays carry dummies at their edges and the reference capacitors stand over the h1
-arrays. The two strongarms are mirror images, each with its input and reference pairs interleaved. The buffers of
-rp and rn stand in a row of their own between the cross-coupled pair and the SR latch, so rp and rn run straight to
+arrays. The two strongarms are mirror images, each with its input and reference pairs interleaved. The buffers of rp
+and rn stand in a row of their own between the cross-coupled pair and the SR latch, so rp and rn run straight to
 them without a parallel run, and the select gates stand over the mux in the middle. The equaliser xeqr of each
-strongarm stands right of its load strip, with its drains dropped onto the rp and rn lines to the buffers. `signoff
-run signoff/dfe_phase.toml` in the whole run of the test command found no DRC violation (the kit's KLayout deck and
-Magic's full rules), an LVS match and its layout fault caught, and ended SIGNOFF PASS.
-signoff/imaro.toml simulates dfe_phase as its merged extraction (`make layout`: Magic's netlist with equal parallel
-devices merged into multiplied ones and every capacitor kept), so every bench that lists dfe_phase runs the drawn
-block.
+strongarm stands right of its load strip, with its drains dropped onto the rp and rn lines to the buffers. The
+second stack of the retiming latch's clocked inverter is drawn in the mux row, and the pd devices of the DAC enable
+in the enable cell of the control row. `signoff run signoff/dfe_phase.toml` in the whole run of the test command of
+2026-12-21 found no DRC violation (the kit's KLayout deck and Magic's full rules), matched 314 devices and 32 ports
+in LVS, caught its layout fault (dfe_phase_equaliser_gate) and ended SIGNOFF PASS. signoff/imaro.toml simulates
+dfe_phase as its merged extraction (`make layout`: Magic's netlist with equal parallel devices merged into
+multiplied ones and every capacitor kept), so every bench that lists dfe_phase runs the drawn block.
 
 ![dfe_phase](img/dfe_phase_layout.png)
 
 The picture is generated by layout/dfe_phase.py.
 
-| Clock to selected decision, 20 mV, ss | Schematic, -40 C / 105 C (ps) | Extracted, -40 C / 105 C (ps) |
+| Clock to selected decision, 20 mV, ss, extracted (ps) | -40 C | 105 C |
 |---|---|---|
-| phase_delay deck, select pinned, d loaded by 20 fF | 286.0 / 321.3 | 451.5 / 489.2 |
-| delay bench, select pinned, d loaded by the other phase and a demux | 291.2 / 328.4 | 453.7 / 480.5 |
-| decision bench, both phases with their demuxes, select moving | 293.6 / 351.8 | 548.2 / 568.6 |
+| phase_delay deck, select pinned, d loaded by 20 fF | 462.5 | 500.0 |
+| delay bench, select pinned, d loaded by the other phase and a demux | 467.7 | 490.8 |
+| decision bench, both phases with their demuxes and error slicers, select moving | 531.5 | 544.1 |
 
-Both columns are of the block with the equaliser. The extracted figures come from the whole run of the test
-command (`signoff run signoff/dfe_phase.toml` for phase_delay, the delay and decision benches of signoff/imaro.toml
-on the extraction). The schematic figures come from `signoff sim signoff/dfe_phase.toml phase_delay --corner ss
---schematic`, `signoff sim signoff/imaro.toml delay --corner ss --schematic` and `signoff sim signoff/imaro.toml
-decision --corner ss --schematic` on the same tree. The specification's 700 ps holds with margin, but the plan's
-400 ps design target (row decision_delay_target_ps, delay bench) is missed by 54 to 81 ps on the extraction, and
-the drawing adds about 50% to the schematic's delay on the delay bench. The equaliser's diffusion and wiring load
-rp and rn and cost 15 to 16 ps on the phase_delay deck and 5 to 16 ps on the delay bench (against 435.2 / 474.2 and
-437.7 / 475.6 ps before it, previous whole run).
+The figures come from the whole run of the test command of 2026-12-21 (`signoff run signoff/dfe_phase.toml` for
+phase_delay, the delay and decision benches of signoff/imaro.toml), all on the extraction. The specification's 700 ps
+holds with margin, but the plan's 400 ps design target (row decision_delay_target_ps, delay bench) is missed on the
+extraction. On the schematic of the block with the equaliser, before the second stack of the retiming latch and the
+pd devices, the same three measurements gave 286.0 / 321.3, 291.2 / 328.4 and 293.6 / 351.8 ps at -40 / 105 C
+(`signoff sim signoff/dfe_phase.toml phase_delay --corner ss --schematic` and the delay and decision benches with
+--schematic). The schematic has not been measured since those changes.
 
-The decision bench rose more, from 438.3 / 495.9 ps before the equaliser (previous whole run). Its slowest bit is
-one where m lies between the two slicers' outputs while s moves. With the equaliser qp rises about 20 ps later, m
-sags just below half supply and counts as settled only when the mux has turned (design notes, Threshold memory of
-the drawn data slicers). In the whole run at ss the selected q held at least 1.588 V high at -40 C and 1.581 V at
-105 C while the retiming latch was transparent (1.539 V being 10% of the rail), and s and sb reached 90% of their
-swing 236.7 and 258.5 ps after sel at -40 C (233.4 and 254.2 ps at 105 C), against 151.2 and 157.1 ps on the
-schematic. Before the equaliser, the wiring of rp and rn was worth about 66 ps at ss, the outputs of their buffers
-24 to 60 ps and the q nodes about 31 ps (phase_delay copies of the extraction with those capacitors removed, design
-notes).
+The decision bench's slowest bit is one where m lies between the two slicers' outputs while s moves, so m sags just
+below half supply and counts as settled only when the mux has turned (design notes, Threshold memory of the drawn
+data slicers). In the whole run at ss the selected q held at least 1.5690 V high at
+-40 C and 1.5389 V at 105 C while the retiming latch was transparent, against 1.539 V at
+10% of the rail below vdd, so at 105 C it dipped to the edge of that band. s and sb reached 90% of their swing 234.6
+and 250.2 ps after sel at -40 C (231.4 and 245.9 ps at 105 C). The retiming latch's own setup, from la within 10% of
+its rail to the closing clock edge, was 119.6 ps at -40 C and 138.6 ps at 105 C, against the 100 ps of the row
+retiming_latch_setup. With a single stack and a 4 / 2 um d driver it had been 52.2 and 44.7 ps (design notes,
+Retiming latch setup at the slow corner). Before the equaliser, the wiring of rp and rn was worth about 66 ps at ss,
+the outputs of their buffers 24 to 60 ps and the q nodes about 31 ps (phase_delay copies of the extraction with
+those capacitors removed, design notes).
 
 ## Clocking
 
@@ -372,13 +457,13 @@ by the ck0 rising edge R, phase A's q_i holds the bit sampled at the ck0 edge R 
 the bit sampled at the ck180 edge R - 5.5 ns + i ns, so rx_data_0 to rx_data_7 are consecutive bits.
 
 The figures come from clocking_tb (`signoff sim signoff/imaro.toml clocking_tb --corner CORNER`, schematic) in the
-whole run of the test command, with about 200 fF of estimated slicer clock load on each clk_buf. Its d and e come
-from ideal latches on the buffered phase clocks, settling 1,060 ps after the sampling edge or moving 120 ps after
-the falling edge.
+whole run of the test command of 2026-12-21, with about 200 fF of estimated slicer clock load on each clk_buf. Its d
+and e come from ideal latches on the buffered phase clocks, settling 1,060 ps after the sampling edge or moving 120 ps
+after the falling edge.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| clk_buf delay (ps) | 200 | 253 | 159 |
+| clk_buf delay (ps) | 200 | 252 | 159 |
 | clk_buf output rise, 20 to 80% (ps) | 47 | 56 | 38 |
 | one clk_buf with its load (mW) | 1.67 | 1.53 | 1.83 |
 | clk_div, running / en_demux = 0 (mW) | 0.31 / 0.13 | 0.29 / 0.12 | 0.34 / 0.14 |
@@ -388,6 +473,11 @@ the falling edge.
 | least setup / hold at the ck500 edges (ps) | 122.7 / 126.7 | 154.3 / 179.6 | 97.9 / 92.6 |
 | least setup / hold at the ck250 edges (ps) | 1014.7 / 94.2 | 1017.2 / 148.3 | 1017.3 / 58.9 |
 | bits out of order in the words | 0 of 96 | 0 of 96 | 0 of 96 |
+| CPU seconds of the deck | 149 | 142 | 171 |
+
+The CPU seconds are those of the deck's own ngspice process, which the deck reads from /proc as it ends, since
+ngspice reports only wall time. The demultiplexers that take e behind the present err_slicer, with its two delaying
+inverters, are judged in the decision bench (rows error_capture_setup and error_capture_hold, Specification rows).
 
 The dividers have no reset. Started from arbitrary states (with the earlier three-inverter buffer), they divided
 correctly from the first clock edge on, but one shortened pulse can appear before it, so the logic must stay in
@@ -509,7 +599,7 @@ range and push it past that end. These updates are:
 
 Any other update clears the count. h1 at zero stepped down is not counted, because the unsigned h1 code cannot
 cancel a negative h1. Zero is then the best code, and dlev goes on adapting. An h1 code resting at zero is therefore
-a normal result on a lane whose h1 at the sampling phase lies near or below zero. A main cursor only a few percent
+a normal result on a lane whose h1 at the sampling instant lies near or below zero. A main cursor only a few percent
 beyond dlev's range can leave dlev at 255 without the flag, because the error signs then push it outward in most
 updates but not in 64 in a row (Design notes, End-of-range rule at h1 = 0).
 
@@ -569,24 +659,27 @@ a calibration under an override that holds en_demux low ends in cal_fail by time
 ### Verification
 
 The logic bench (`signoff sim signoff/imaro.toml logic`) runs cocotb on Icarus around the word-level lane model
-(model/wordlane.py). Its parameter set, verif/params_tt.json, is copied by verif/make_params.py from the parameter
-set that the lane bench's model steps wrote at tt on schematic blocks: h0 156.2 mV and h1 108.5 mV at the sampling
-phase, the h1 step 2.34 mV a code on the data slicers and 2.30 mV on the error slicers, the dlev step 2.30 mV,
-thresholds of +0.29 and -0.27 mV at code zero and 1.68 mV rms of front-end noise. The model delivers each word one
-word after its bits are sent, and the bench adds two words of demultiplexer latency. The PRBS7 cases inject bit
-errors by flipping bits of the words that the bench hands to the testbench, so the errors reach rx_data and the
-checker sees them on data_word as it sees the lane's own. They sample the locked output and ERRORS (held addressed on
-reg_address) at every word clock and compare both with the checker's rules above. The logic bench results below come
-from its 15 cases in the whole run of the test command (model, Icarus), and the coldstart figures from the
-coldstart bench in the same run (schematic rx_term with the channel model, every corner). The cases adapt_h1_zero,
-adapt_h1_negative and adapt_stalled_h1_zero came with the present end rule of adaptation, and their results come
-from a run of the logic bench alone (`signoff sim signoff/imaro.toml logic`, model, Icarus), in which the other
-cases gave the figures of the table again.
+(model/wordlane.py). Its parameter set, verif/params_tt.json, was copied by verif/make_params.py from the parameter
+set that the lane bench's model steps wrote at tt on schematic blocks, before the CTLE shelf and at the earlier
+sampling phase, 237.5 ps ahead of the pulse peak: h0 156.2 mV and h1 108.5 mV, the h1 step 2.34 mV a code on the
+data slicers and 2.30 mV on the error slicers, the dlev step 2.30 mV, thresholds of +0.29 and -0.27 mV at code zero
+and 1.68 mV rms of front-end noise. It has not been written again at the lock point, where the lane bench's own
+training (below) runs on the parameter set of its run. The model delivers each word one word after its bits are
+sent, and the bench adds two words of demultiplexer latency. The bring-up cases judge h1 and dlev against the spans
+over which the pattern-filtered error signs of both error slicers balance, between the 45% and 55% points of each
+error slicer's input on the word-level lane with its noise and aggressors, with one error-slicer step of h1 and two
+dlev steps either side. Where h1 is large these spans close on h1 and h0, and near the pulse peak, where h2 to h6 are
+as large as h1, they widen over the gap at each pattern's median across which the codes dither. The PRBS7 cases
+inject bit errors by flipping bits of the words that the bench hands to the testbench, so the errors reach rx_data
+and the checker sees them on data_word as it sees the lane's own. They sample the locked output and ERRORS (held
+addressed on reg_address) at every word clock and compare both with the checker's rules above. The results below
+come from the logic bench's 18 cases in the whole run of the test command of 2026-12-21 (model, Icarus), and the
+coldstart figures from the coldstart bench in the same run (schematic rx_term with the channel model, every corner).
 
 | Case | What is checked | Result |
 |---|---|---|
-| bringup | reset to mission, every trimmed threshold within one step plus three noise sigmas of zero, h1 within one error-slicer step of 108.5 mV, dlev within two steps of 156.2 mV, 2000 words without error | h1 code 47, dlev code 69, 0 errors |
-| bringup_offsets | the same with slicer offsets from -55 to +40 mV, h-1 of 10 mV, h2 to h4 of 18, -8 and 5 mV, two aggressors and 1.5 mV of noise | h1 code 47, dlev code 69, 0 errors |
+| bringup | reset to mission, every trimmed threshold within one step plus three noise sigmas of zero, h1 and dlev within their balanced spans, 2000 words without error | h1 code 47 (span 105.2 to 111.8 mV), dlev code 69 (span 152.9 to 159.5 mV), 0 errors |
+| bringup_offsets | the same with slicer offsets from -55 to +40 mV, h-1 of 10 mV, h2 to h4 of 18, -8 and 5 mV, two aggressors and 1.5 mV of noise | h1 code 47 (span 107.0 to 115.8 mV), dlev code 69 (span 151.7 to 160.5 mV), 0 errors |
 | cal_fail_high | slicer nb offset +250 mV: cal_fail with index 3, fail state, lane off, no adaptation | met |
 | cal_fail_low | error slicer A offset -250 mV: cal_fail with index 4 | met |
 | cal_timeout | en_demux held low by an override: cal_fail by time-out, index 0 | met |
@@ -609,7 +702,7 @@ cases gave the figures of the table again.
 | logic.failures (failed checks over all cases) | 0 | logic bench, model |
 | logic.unknown_outputs | 0 | logic bench, Icarus |
 | logic.wake_clocks | 164 (limit 256) | logic bench, model |
-| logic.cpu_s | 55.3 | logic bench |
+| logic.cpu_s | 107.3 | logic bench |
 | time for the pad common mode to come within 5 mV of vcm from discharged coupling capacitors (us), tt / ss / ff | 729 / 830 / 625 | coldstart bench, schematic rx_term and channel model |
 | power-up wait less that time (us), tt / ss / ff | 320 / 219 / 423 | coldstart bench |
 
@@ -624,12 +717,12 @@ keeps the same trace in its run folder under training/results.
 
 ![bring-up trace, tt](img/training_tt.png)
 
-Bring-up of the logic on the model with the lane bench's parameter set at tt (train case, lane bench, tt, whole run
-of the test command, model), drawn from the trace that the run recorded (`python3 doc/plots.py training RUN --corner
-tt`). It ends at the run's own codes (h1 46, dlev 68). After the 160 word clocks of the bias wait, the first
-calibration pass trims slicers P and both error slicers, the second the N slicers. Adaptation then steps whole codes
-for 384 updates and eighths of a code for 256. Phase B's traces lie on phase A's, because the model takes phase B's
-thresholds from phase A's.
+Bring-up of the logic on the model with the lane bench's parameter set at tt, at the lock point (train case, lane
+bench, tt, whole run of the test command of 2026-12-21, model), drawn from the trace that the run recorded (`python3
+doc/plots.py training RUN --corner tt`). It ends at the run's own codes (h1 25, dlev 137). After the 160 word clocks
+of the bias wait, the first calibration pass trims slicers P and both error slicers, the second the N slicers.
+Adaptation then steps whole codes for 384 updates and eighths of a code for 256. Phase B's traces lie on phase A's,
+because the model takes phase B's thresholds from phase A's.
 
 ### Implementation
 
@@ -649,18 +742,18 @@ flow/constraint.sdc sets clk_word at 8 ns, derates of 0.95 early and 1.05 late, 
 | rst_n, reg_write, reg_address, reg_wdata | 0 to 2.4 ns after the rising edge | 30% of the period for the register host |
 | every output | 0 to 2.4 ns before the rising edge | 30% of the period for the blocks that they feed |
 
-| Figure (flow bench, whole run of the test command) | Value | Row, limit |
+| Figure (flow bench, whole run of the test command of 2026-12-21) | Value | Row, limit |
 |---|---|---|
 | detailed-route violations | 0 | flow_routed, at most 0 |
-| setup / hold slack, slow corner, 5% derate (ns) | +0.134 / +0.218 | setup_slack_slow, hold_slack_slow, at least 0 |
-| setup / hold slack, fast corner, 5% derate (ns) | +1.434 / +0.139 | setup_slack_fast, hold_slack_fast, at least 0 |
-| cells, without tap and fill cells | 2,834 | |
-| cell area (um2) | 29,370 | |
-| die (um) | 256.94 x 256.94 (66,018 um2) | |
-| CPU seconds / wall seconds on 4 cores | 977.9 / 482 | |
+| setup / hold slack, slow corner, 5% derate (ns) | +0.154 / +0.261 | setup_slack_slow, hold_slack_slow, at least 0 |
+| setup / hold slack, fast corner, 5% derate (ns) | +1.404 / +0.151 | setup_slack_fast, hold_slack_fast, at least 0 |
+| cells, without tap and fill cells | 2,886 | |
+| cell area (um2) | 29,130 | |
+| die (um) | 255.61 x 255.61 (65,336 um2), from the run's final DEF | |
+| CPU seconds / wall seconds on 4 cores | 1706.0 / 844 | |
 
 The worst path at the slow corner is the combinational register read from reg_address through the read
-multiplexer to reg_rdata (reg_address[2] to reg_rdata[6], +0.134 ns, in the run's finish report). It has only the
+multiplexer to reg_rdata (reg_address[1] to reg_rdata[3], +0.154 ns, in the run's finish report). It has only the
 3.2 ns that the two 30% port budgets leave, less the derate. A host that needs more of the period must have
 reg_rdata registered. On the RTL before the adaptation, the PRBS7 checker and the offset calibration were
 pipelined, a flow bench run gave -10.95 ns of setup slack at the slow corner with 102 failing endpoints (design
@@ -668,145 +761,176 @@ notes, OpenROAD flow).
 
 ![rx_logic routed](img/rx_logic_routed.png)
 
-The routed rx_logic (li1 and met1 to met5), drawn by flow/picture.py from the flow's own GDS of the whole run
-(`python3 flow/picture.py RUN/flow/tt/results/sky130hd/rx_logic/base/6_final.gds`, with $PYTHON_EXE).
+The routed rx_logic (li1 and met1 to met5), drawn by flow/picture.py from the flow's own GDS of an earlier whole run
+of the test command, on the RTL before the present end rule of adaptation (`python3 flow/picture.py
+RUN/flow/tt/results/sky130hd/rx_logic/base/6_final.gds`, with $PYTHON_EXE). It has not been drawn again from the run
+of 2026-12-21, whose flow placed 2,886 cells against 2,834 then.
 
 ## Idle and wake
 
 In idle the sequencer asserts pd and takes en_clk and en_demux low. rx_ctle, rx_gain, the slicer tails and every DAC
-are then off, both clk_buf are gated with the slicer clocks parked low, and ck500 and ck250 stop. Only the master
-bias in rx_bias (its reference branch, replica loop and the loop's divider, about 50 uA), the vcm divider of rx_term
-and clk_div with its own ck0 buffer keep running, so the logic keeps its word clock. The codes stay in the logic's
-registers and do not change at the lane pins. The DAC enables of dfe_phase fall 43 to 64 ns after the last slicer
-clock edge. On wake the sequencer releases pd, enables both clocks and waits 160 word clocks (1280 ns) in its wake
-state for the bias before it returns to mission, where the PRBS7 checker relocks. The bias must settle within those
-1280 ns, inside the specification's 2048 ns.
+are then off, both clk_buf are gated with the slicer clocks parked low, and ck500 and ck250 stop. pd holds the DAC
+enables of all six slicers low through devices of their own, so no enable depends on leakage. Only the master bias
+in rx_bias (its reference branch, replica loop and the loop's divider, about 50 uA), the vcm divider of rx_term and
+clk_div with its own ck0 buffer keep running, so the logic keeps its word clock. The codes stay in the logic's
+registers and do not change at the lane pins. On wake the sequencer releases pd, enables both clocks and waits 160
+word clocks (1280 ns) in its wake state for the bias before it returns to mission, where the PRBS7 checker relocks.
+The bias must settle within those 1280 ns, inside the specification's 2048 ns.
 
-The idle bench (`signoff sim signoff/imaro.toml idle --corner CORNER`, benches/idle.py) runs two decks with dfe_phase
-as its merged extraction and every other block as its schematic. The power deck runs the whole lane from
-rx_lane.spice, each instance on a 0 V supply source of its own, with fixed codes, PRBS7 at 2 Gb/s through the
-coupling capacitors and the pads (no channel) and 100 fF on clk_word. Its ngspice session stops at 16 ns, finds
-the last rise of clk_word and moves pd, en_clk and en_demux together 200 ps after the next one. The supply power of
-each block is averaged over six word clocks (48 ns) from 100 ns after the last edge of either slicer clock, and the
-power of the clock and iref sources is not counted.
+The idle bench (`signoff sim signoff/imaro.toml idle --corner CORNER`, benches/idle.py) runs three decks with
+dfe_phase as its merged extraction and every other block as its schematic. The power of the settled idle is read from
+rx_lane.spice cut into two parts, each instance on a 0 V supply source of its own. The clocked part (both clk_buf and
+clk_div) runs 80 ns on pulse clocks at the lane's pins with en_clk and en_demux low and 100 fF on clk_word, and its
+power is the mean over the last four word clocks, which must lie within 0.5% of the mean over the four before them.
+The static part holds every other block, which is static once the slicer and demultiplexer clocks stop. Its power is
+its operating point with pd asserted, the four stopped clocks held at the rails that the clocked deck finds, fixed
+codes and the pads quiet behind the coupling capacitors. In idle these blocks hold no node that a clock refreshes, so
+their operating point is the state that a long idle leaks to. A voltage source holds the SR latch of each of the six
+slicers on its rails, and the bench fails if one draws more than 1 uA, a twentieth of the latches' keeper drive, so
+each held state is one that its latch keeps by itself. The power of the clock, iref and holding sources is not
+counted. The idle_power bench runs the two power decks alone (`python3 benches/idle.py --part power`) for the row
+idle_power_hot at ff, 105 C, the leakiest corner, which the three corners leave out.
 
-| Idle power (idle bench, whole run of the test command, uW) | tt | ss | ff |
+| Idle power (idle and idle_power benches, whole run of the test command of 2026-12-21, uW) | ss | ff | ff, 105 C |
 |---|---|---|---|
-| rx_term (vcm divider) | 35.9 | 28.2 | 46.5 |
-| rx_bias | 89.2 | 75.8 | 106.1 |
-| clk_div | 157.8 | 143.3 | 171.6 |
-| clk_buf A / B | 11.2 / 10.2 | 8.1 / 8.2 | 14.0 / 11.4 |
-| dfe_phase A / B | 0.65 / 1.26 | 1.48 / 1.22 | 0.65 / 0.62 |
-| err_slicer A / B | 0.52 / 0.65 | 0.62 / 0.71 | 0.39 / 0.39 |
-| rx_ctle / rx_gain | -0.05 / 0.13 | -0.03 / 0.14 | 0.17 / 0.05 |
-| each of the four demux_1to4 | 0.06 to 0.09 | 0.05 | 0.01 |
-| analog lane in all (mW), row idle_power, at most 1 mW | 0.308 | 0.268 | 0.352 |
-| DAC enables of dfe_phase A / B low after the last slicer edge (ns) | 50.0 / 46.8 | 64.3 / 56.3 | 44.8 / 43.3 |
+| rx_term (vcm divider) | 28.2 | 46.5 | 46.5 |
+| rx_bias | 75.9 | 106.1 | 105.9 |
+| clk_div | 140.1 | 165.8 | 180.3 |
+| clk_buf A / B | 8.06 / 8.06 | 9.65 / 9.66 | 19.02 / 18.99 |
+| dfe_phase A / B | 0.169 / 0.162 | 0.014 / 0.014 | 7.537 / 7.294 |
+| err_slicer A / B | 0.093 / 0.104 | 0.014 / 0.014 | 2.975 / 3.340 |
+| rx_ctle / rx_gain | 0.002 / 0.064 | 0.000 / 0.002 | 0.004 / 4.564 |
+| the four demux_1to4, greatest | 0.044 | 0.001 | 1.706 |
+| analog lane in all (mW), rows idle_power and idle_power_hot, at most 1 mW | 0.261 | 0.338 | 0.403 |
+| ib_dac in the settled idle (V) | 0.27 | 0.94 | 1.60 |
+| highest DAC enable of the four slicer cells in the settled idle (uV) | 3.5 | 0.05 | 135 |
+| largest latch holding current (nA) | 3.15 | 0.09 | 170.20 |
 
-rx_ctle and rx_gain are cut at their drains and read below 0.2 uW either way.
+The idle bench failed at tt in this run and printed no figure there. Its wake deck ended with a line still moving
+by 3.37e-7 over the last 20 ns of the 128 ns run, against the bench's limit of 3.29e-7 (half of the line's band),
+so the rows idle_power, wake_settle and wake_within_sequencer_wait have no value at tt (signoff: not measured). The
+power decks at tt, run on their own before the pd devices of the DAC enables, read 0.2975 mW (design notes, Idle and
+wake), and at tt those enables were already low. The ss and ff columns above are the bench's printed figures from
+the same run.
+
+pd now holds every DAC enable low in the settled idle, also at ss, 105 C, where leakage held all four at 1.71 V before
+the pd devices with ib_dac at 0.27 V. The four slicer cells there draw 0.53 uW in all, against 6.4 uW with the
+enables high. At ff, 105 C the slicers, rx_gain and the demultiplexers leak 32.5 uW in all, and clk_buf and clk_div
+draw 218 uW. rx_bias keeps its reference branch, its replica loop and the loop's divider, and every cut branch reads
+under 0.2 uW at ss and at ff, -40 C.
 
 The wake deck holds rx_bias, rx_term, rx_ctle, rx_gain, both clk_buf, both dfe_phase and both err_slicer as rx_lane
-connects them, with the pads held quiet through the 50 ohm driver. It wakes once from the operating point with pd
-asserted (long idle) and once more after 200 ns of idle (short idle). Each line is judged on the current that it
-sets in the cells' own devices, or on the threshold that it gives, averaged over four clock periods, and counts as
-settled at the end of the first average after the last one outside its band. The error and data thresholds must
-come within half a step, and the bands of the currents are derived from the same half step (design notes, Idle and
-wake).
+connects them, with the pads held quiet through the 50 ohm driver. It starts from the operating point with pd
+asserted (long idle), wakes at 10 ns, runs 128 ns, idles 200 ns (short idle) and wakes again for 128 ns. The clock
+pins stop through the short idle, because in this deck they reach only clk_buf, whose enable flops hold the slicer
+clocks low. Each line is judged on the current that it sets in the cells' own devices, or on the threshold that it
+gives, averaged over four clock periods, and counts as settled at the end of the first average after the last one
+outside its band. The error and data thresholds must come within half a step, and the bands of the currents are
+derived from the same half step (design notes, Idle and wake).
 
-| Settling after long / short idle (idle bench, whole run, ns) | tt | ss | ff |
-|---|---|---|---|
-| ib_dac unit current | 56 / 56 | 80 / 80 | 44 / 44 |
-| slicer tail line tb | 44 / 44 | 56 / 52 | 36 / 32 |
-| CTLE tails | 16 / 16 | 20 / 20 | 16 / 16 |
-| gain-stage tails | 20 / 20 | 20 / 20 | 16 / 16 |
-| error threshold (error slicer A) | 60 / 60 | 80 / 80 | 48 / 44 |
-| data threshold (slicer P of dfe_phase A, extracted) | 48 / 48 | 52 / 60 | 40 / 36 |
-| error threshold overshoot (steps) | 70.7 / 11.9 | 0.8 / 10.0 | 64.5 / 14.2 |
-| settle_ns, slowest line (row wake_settle, at most 2048 ns) | 60 | 80 | 48 |
-| wake_margin_ns, 1280 ns less settle_ns (row wake_within_sequencer_wait, at least 0) | 1220 | 1200 | 1232 |
-| CPU seconds, power deck / wake deck | 189 / 624 | 139 / 472 | 518 / 1116 |
+| Settling after long / short idle (idle bench, whole run of the test command of 2026-12-21, ns) | ss | ff |
+|---|---|---|
+| ib_dac unit current | 76 / 76 | 44 / 44 |
+| slicer tail line tb | 48 / 48 | 36 / 32 |
+| CTLE tails | 24 / 24 | 12 / 12 |
+| gain-stage tails | 20 / 20 | 16 / 16 |
+| error threshold (error slicer A) | 76 / 76 | 48 / 44 |
+| data threshold (slicer P of dfe_phase A, extracted) | 44 / 60 | 40 / 36 |
+| error threshold overshoot (steps) | 1.1 / 10.1 | 64.5 / 14.3 |
+| settle_ns, slowest line (row wake_settle, at most 2048 ns) | 76 | 48 |
+| wake_margin_ns, 1280 ns less settle_ns (row wake_within_sequencer_wait, at least 0) | 1204 | 1232 |
+| CPU seconds, power decks / wake deck | 16 / 499 | 19 / 987 |
 
-The slowest line is the error threshold after the long idle at tt and ff and the ib_dac unit current after the long
-idle at ss. The long idle starts from the operating point, because the held lines drift by leakage far beyond a
-transient's reach. At tt and ff ib_dac has then drifted up to about 0.9 V, so the DAC unit current first overshoots
-by more than five times its final value and the error threshold passes its final value by 65 to 71 steps before it
-settles. At ss, 105 C, ib_dac sits at 0.27 V and the DAC enables stay high through the long idle, because leakage
-holds them up once the bleed device has lost its drive, and the threshold passes its final value by less than a
-step. The static power of a long idle is not a figure of the bench (design notes, Idle and wake). The logic
-bench's wake case gives the time from idle exit to error-free data on the model (164 word clocks, Verification).
+The slowest line is the ib_dac unit current and the error threshold after the long idle at ss (76 ns), and the error
+threshold after the long idle at ff (48 ns). The long idle starts from the operating point, because the held lines
+drift by leakage far beyond a transient's reach. At ff ib_dac has then drifted up to 0.94 V, so the DAC unit current
+first overshoots to 5.7 times its final value and the error threshold passes its final value by 64.5 steps before it
+settles. At ss, 105 C ib_dac sits at 0.27 V and the threshold passes its final value by about one step. After the
+short idle it passes by 10 to 14 steps. The static power of a long idle is the settled idle above. The logic bench's
+wake case gives the time from idle exit to error-free data on the model (164 word clocks, Verification).
 
 ## Specification rows
 
 The table holds every row of signoff/imaro.limits.toml, the specification's limits, and every row that
 signoff/imaro.toml adds for the plan's design targets and the checks of its own benches. The figures come from the
-whole run of the test command on this tree (CI, every bench at tt, ss and ff, 48.7 minutes on eight cores, 212
-CPU minutes by the benches' own counts). A second whole run on the final tree gave the same value for every row in
-43.7 minutes. The From column names what the bench
-simulated, as its cells.spice in that run shows: dfe_phase is its merged extraction wherever a bench contains it,
-and the other cells are schematic transistors. A blank cell is a corner that the row does not take. A row run at
-several temperatures gives each, and the slicer rows give the worst of their mismatch samples at tt. In that run
-`signoff run signoff/imaro.toml` ended SIGNOFF OPEN with 53 of its 56 rows met and all five planted faults caught,
-and `signoff run signoff/dfe_phase.toml` ended SIGNOFF PASS. The three missed rows (dac_linearity_steps,
-threshold_memory_steps and decision_delay_target_ps) stand in signoff/pending with their reasons.
+whole run of the test command of 2026-12-21 on this tree (a clean clone, every bench at tt, ss and ff, 50.9 minutes
+on eight cores, 323.5 CPU minutes). The From column names what the bench simulated, as its cells.spice in that run
+shows: dfe_phase is its merged extraction wherever a bench contains it, and the other cells are schematic
+transistors. A blank cell is a corner that the row does not take. A row run at several temperatures gives each, and
+the two offset rows give the worst of their 30 mismatch samples at tt. The Status column is signoff's own verdict.
+In that run `signoff run signoff/imaro.toml` ended SIGNOFF FAIL, with 55 of the 61 items of its spec check
+passed and all five planted faults caught, and `signoff run signoff/dfe_phase.toml` ended SIGNOFF PASS. Three rows
+are missed and stand in signoff/pending with their reasons (dac_linearity_steps, threshold_memory_steps and
+decision_delay_target_ps). Three rows have no value at tt, because the idle bench failed there (idle_power,
+wake_settle and wake_within_sequencer_wait, Idle and wake), and no pending entry covers them. For those three rows
+the ss and ff cells give the figures that the idle bench printed at those corners in the same run, marked printed,
+since signoff recorded no value for a row with a corner missing. signoff adds "on the schematic" to the status of
+every row whose bench simulates the cell netlists that signoff/imaro.toml configures. dfe_phase among them is its
+merged extraction, as the From column says.
 
-| Row | Limit | tt | ss | ff | From | Run |
+| Row | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|
-| channel_loss | at least 14 dB | 14.27 | 14.27 | 14.27 | channel model | whole run, met |
-| channel_fext_near | at least -36 dB | -35.31 | -35.31 | -35.31 | channel model | whole run, met |
-| channel_fext_far | at least -36 dB | -35.71 | -35.71 | -35.71 | channel model | whole run, met |
-| channel_pulse_vs_s21 | at most 5% | 0.411 | 0.411 | 0.411 | channel model | whole run, met |
-| prbs_typical | at most 0 bits at tt | 0 |  |  | transistors, dfe_phase extracted | whole run, met |
-| prbs_every_corner | at most 0 bits | 0 | 0 | 0 | transistors, dfe_phase extracted | whole run, met |
-| prbs_bits_compared | at least 254 bits | 254 | 254 | 254 | transistors, dfe_phase extracted | whole run, met |
-| energy_per_bit | at most 28 pJ at tt | 11.70 |  |  | transistors, dfe_phase extracted | whole run, met |
-| model_agreement | at most 20% at tt | 3.32 |  |  | model against transistors, dfe_phase extracted | whole run, met |
-| prbs_2g5 | at most 0 bits at tt, stretch | 0 |  |  | transistors at 2.5 Gb/s, dfe_phase extracted | whole run, met |
-| eye_height | at least 60 mV at ss |  | 278.3 |  | model | whole run, met |
-| eye_width | at least 0.35 UI at ss |  | 0.698 |  | model | whole run, met |
-| aggressor_cost | at most 30% at ss |  | 26.56 |  | model | whole run, met |
-| eye_height_every_corner | at least 60 mV, stretch | 204.3 | 278.3 | 118.5 | model | whole run, met |
-| frontend_compression | at most 1 dB at ss |  | 0.321 / 0.209 at -40 / 105 C |  | schematic, dfe_phase extracted on the bus | whole run, met |
-| offset_after_trim | at most 10 mV | 5.88, worst of 30 samples |  |  | dfe_phase extracted | whole run, met |
-| offset_before_trim | reported (mV), stretch | 108.4, greatest of 30 samples |  |  | dfe_phase extracted | whole run, reported |
-| trim_range | at least 50 mV | 135.0 | 131.7 | 141.7 | dfe_phase extracted | whole run, met |
-| h1_range | at least 100 mV | 274.7 | 267.0 | 288.7 | dfe_phase extracted | whole run, met |
-| decision_delay | at most 700 ps at ss |  | 548.2 / 568.6 at -40 / 105 C |  | dfe_phase extracted | whole run, met |
-| idle_power | at most 1 mW | 0.308 | 0.268 | 0.352 | transistors, dfe_phase extracted | whole run, met |
-| wake_settle | at most 2048 ns | 60 | 80 | 48 | transistors, dfe_phase extracted | whole run, met |
-| wake_within_sequencer_wait | at least 0 ns | 1220 | 1200 | 1232 | transistors, dfe_phase extracted | whole run, met |
-| logic_bench | at most 0 checks at tt | 0 |  |  | logic bench on the model | whole run, met |
-| logic_reset | at most 0 outputs at tt | 0 |  |  | rx_logic alone on Icarus | whole run, met |
-| wake_error_free | at most 256 clocks at tt | 164 |  |  | logic bench on the model | whole run, met |
-| flow_routed | at most 0 violations at tt | 0 |  |  | OpenROAD flow | whole run, met |
-| setup_slack_slow | at least 0 ns at tt | 0.134 |  |  | OpenROAD flow, ss_100C_1v60 | whole run, met |
-| hold_slack_slow | at least 0 ns at tt | 0.218 |  |  | OpenROAD flow, ss_100C_1v60 | whole run, met |
-| setup_slack_fast | at least 0 ns at tt | 1.434 |  |  | OpenROAD flow, ff_n40C_1v95 | whole run, met |
-| hold_slack_fast | at least 0 ns at tt | 0.139 |  |  | OpenROAD flow, ff_n40C_1v95 | whole run, met |
-| dac_linearity_steps | at most 0.5 steps | 5.00 | 3.00 | 10.29 | dfe_phase extracted, err_slicer schematic | whole run, missed |
-| threshold_memory_steps | at most 0.5 steps | 0.176 | 0.543 | 0.173 | dfe_phase extracted, err_slicer schematic | whole run, missed |
-| decision_delay_target_ps | at most 400 ps at ss |  | 453.7 / 480.5 at -40 / 105 C |  | dfe_phase extracted, err_slicer schematic | whole run, missed |
-| latch_double_low_cycles | at most 0 cycles | 0 | 0 | 0 | dfe_phase extracted, err_slicer schematic | whole run, met |
-| parked_host_baseline | at most 1% | 0.137 | 0.219 | 0.081 | schematic rx_term, channel model | whole run, met |
-| error_slicer_polarity | at most 0 bits | 0 | 0 | 0 | transistors, dfe_phase extracted | whole run, met |
-| coldstart_wait_margin | at least 0 ns | 319,621 | 218,658 | 423,295 | schematic rx_term, channel model | whole run, met |
-| demux_word_order | at most 0 bits | 0 | 0 | 0 | schematic, ideal decision latches | whole run, met |
-| demux_capture_setup | at least 200 ps | 456.6 | 453.8 | 461.1 | schematic, ideal decision latches | whole run, met |
-| demux_capture_hold | at least 50 ps | 92.04 | 91.57 | 90.67 | schematic, ideal decision latches | whole run, met |
-| demux_first_setup | at least 50 ps | 166.7 | 220.4 | 130.1 | schematic, ideal decision latches | whole run, met |
-| demux_first_hold | at least 50 ps | 274.4 | 184.9 | 322.1 | schematic, ideal decision latches | whole run, met |
-| demux_second_setup | at least 50 ps | 122.7 | 154.3 | 97.90 | schematic, ideal decision latches | whole run, met |
-| demux_second_hold | at least 50 ps | 325.9 | 262.5 | 364.2 | schematic, ideal decision latches | whole run, met |
-| demux_align_setup | at least 50 ps | 1811 | 1738 | 1861 | schematic, ideal decision latches | whole run, met |
-| demux_align_hold | at least 50 ps | 126.7 | 179.6 | 92.56 | schematic, ideal decision latches | whole run, met |
-| demux_older_setup | at least 50 ps | 1058 | 1056 | 1060 | schematic, ideal decision latches | whole run, met |
-| demux_older_hold | at least 50 ps | 825.4 | 777.1 | 859.4 | schematic, ideal decision latches | whole run, met |
-| demux_output_setup | at least 50 ps | 1015 | 1017 | 1017 | schematic, ideal decision latches | whole run, met |
-| demux_output_hold | at least 50 ps | 94.20 | 148.3 | 58.93 | schematic, ideal decision latches | whole run, met |
-| frontend_cm_phase_margin | at least 60 deg | 79.94 / 82.64 / 85.04 at -40 / 27 / 105 C | 85.36 / 85.98 / 87.07 at -40 / 27 / 105 C | 76.90 / 80.87 / 84.63 at -40 / 27 / 105 C | schematic, dfe_phase extracted on the bus | whole run, met |
-| frontend_saturation_margin | at least 100 mV at ss |  | 127.4 / 142.2 at -40 / 105 C |  | schematic, dfe_phase extracted on the bus | whole run, met |
-| frontend_power_down | at most 150 uA | 69.48 | 60.87 | 80.74 | schematic, dfe_phase extracted on the bus | whole run, met |
-| r1_pattern_errors | at most 0 bits | 0 | 0 | 0 | dfe_phase extracted | whole run, met |
-| hold_case_errors | at most 0 bits at ff |  |  | 0 | dfe_phase extracted | whole run, met |
-| capture_errors | at most 0 bits | 0 | 0 | 0 | dfe_phase extracted | whole run, met |
-| capture_setup | at least 200 ps at ss |  | 581.6 / 531.8 at -40 / 105 C |  | dfe_phase extracted | whole run, met |
-| capture_hold | at least 50 ps at ff |  |  | 98.65 | dfe_phase extracted | whole run, met |
+| channel_loss | at least 14 dB | 14.27 | 14.27 | 14.27 | channel model | met |
+| channel_fext_near | at least -36 dB | -35.31 | -35.31 | -35.31 | channel model | met |
+| channel_fext_far | at least -36 dB | -35.71 | -35.71 | -35.71 | channel model | met |
+| channel_pulse_vs_s21 | at most 5% | 0.4113 | 0.4113 | 0.4113 | channel model | met |
+| prbs_typical | at most 0 bits at tt | 0 |  |  | transistors, dfe_phase extracted | met on the schematic |
+| prbs_every_corner | at most 0 bits | 0 | 0 | 0 | transistors, dfe_phase extracted | met on the schematic |
+| prbs_bits_compared | at least 254 bits | 254 | 254 | 254 | transistors, dfe_phase extracted | met on the schematic |
+| energy_per_bit | at most 28 pJ at tt | 11.37 |  |  | transistors, dfe_phase extracted | met on the schematic |
+| model_agreement | at most 20% at tt | 1.187 |  |  | model against transistors, dfe_phase extracted | met on the schematic |
+| prbs_2g5 | at most 0 bits at tt, stretch | 0 |  |  | transistors at 2.5 Gb/s, dfe_phase extracted | met on the schematic (stretch) |
+| eye_height | at least 60 mV at ss |  | 382.6 |  | model | met on the schematic |
+| eye_width | at least 0.35 UI at ss |  | 0.7344 |  | model | met on the schematic |
+| aggressor_cost | at most 30% at ss |  | 21.84 |  | model | met on the schematic |
+| eye_height_every_corner | at least 60 mV, stretch | 398.2 | 382.6 | 378.7 | model | met on the schematic (stretch) |
+| frontend_compression | at most 1 dB at ss |  | 0.8664 / 0.6473 at -40 / 105 C |  | schematic, dfe_phase extracted on the bus | met on the schematic |
+| offset_after_trim | at most 10 mV | 9.625, worst of 30 samples |  |  | dfe_phase extracted | met on the schematic |
+| offset_before_trim | reported (mV), stretch | 71.62, worst of 30 samples |  |  | dfe_phase extracted | measured on the schematic (stretch) |
+| trim_range | at least 50 mV | 135 | 131.4 | 142 | dfe_phase extracted | met on the schematic |
+| h1_range | at least 100 mV | 274.7 | 267 | 288.7 | dfe_phase extracted | met on the schematic |
+| decision_delay | at most 700 ps at ss |  | 531.5 / 544.1 at -40 / 105 C |  | dfe_phase extracted, err_slicer schematic | met on the schematic |
+| idle_power | at most 1 mW | no value | 0.261 (printed) | 0.3378 (printed) | transistors, dfe_phase extracted | not measured |
+| wake_settle | at most 2,048 ns | no value | 76 (printed) | 48 (printed) | transistors, dfe_phase extracted | not measured |
+| wake_within_sequencer_wait | at least 0 ns | no value | 1,204 (printed) | 1,232 (printed) | transistors, dfe_phase extracted | not measured |
+| logic_bench | at most 0 checks at tt | 0 |  |  | logic bench on the model | met |
+| logic_reset | at most 0 outputs at tt | 0 |  |  | rx_logic alone on Icarus | met |
+| wake_error_free | at most 256 clocks at tt | 164 |  |  | logic bench on the model | met |
+| flow_routed | at most 0 violations at tt | 0 |  |  | OpenROAD flow | met |
+| setup_slack_slow | at least 0 ns at tt | 0.1544 |  |  | OpenROAD flow, ss_100C_1v60 | met |
+| hold_slack_slow | at least 0 ns at tt | 0.2607 |  |  | OpenROAD flow, ss_100C_1v60 | met |
+| setup_slack_fast | at least 0 ns at tt | 1.404 |  |  | OpenROAD flow, ff_n40C_1v95 | met |
+| hold_slack_fast | at least 0 ns at tt | 0.1507 |  |  | OpenROAD flow, ff_n40C_1v95 | met |
+| dac_linearity_steps | at most 0.5 steps | 4.998 | 2.986 | 10.29 | dfe_phase extracted, err_slicer schematic | missed on the schematic |
+| threshold_memory_steps | at most 0.5 steps | 0.176 | 0.543 | 0.2231 | dfe_phase extracted, err_slicer schematic | missed on the schematic |
+| decision_delay_target_ps | at most 400 ps at ss |  | 467.7 / 490.8 at -40 / 105 C |  | dfe_phase extracted, err_slicer schematic | missed on the schematic |
+| latch_double_low_cycles | at most 0 cycles | 0 | 0 | 0 | dfe_phase extracted, err_slicer schematic | met on the schematic |
+| parked_host_baseline | at most 1% | 0.1368 | 0.2191 | 0.0809 | schematic rx_term, channel model | met on the schematic |
+| error_slicer_polarity | at most 0 bits | 0 | 0 | 0 | transistors, dfe_phase extracted | met on the schematic |
+| coldstart_wait_margin | at least 0 ns | 319,621 | 218,658 | 423,295 | schematic rx_term, channel model | met on the schematic |
+| demux_word_order | at most 0 bits | 0 | 0 | 0 | schematic, ideal decision latches | met on the schematic |
+| demux_capture_setup | at least 200 ps | 456.6 | 453.8 | 461.1 | schematic, ideal decision latches | met on the schematic |
+| demux_capture_hold | at least 50 ps | 92.04 | 91.57 | 90.67 | schematic, ideal decision latches | met on the schematic |
+| demux_first_setup | at least 50 ps | 166.7 | 220.4 | 130.1 | schematic, ideal decision latches | met on the schematic |
+| demux_first_hold | at least 50 ps | 274.4 | 184.9 | 322.1 | schematic, ideal decision latches | met on the schematic |
+| demux_second_setup | at least 50 ps | 122.7 | 154.3 | 97.9 | schematic, ideal decision latches | met on the schematic |
+| demux_second_hold | at least 50 ps | 325.9 | 262.5 | 364.2 | schematic, ideal decision latches | met on the schematic |
+| demux_align_setup | at least 50 ps | 1,811 | 1,738 | 1,861 | schematic, ideal decision latches | met on the schematic |
+| demux_align_hold | at least 50 ps | 126.7 | 179.6 | 92.56 | schematic, ideal decision latches | met on the schematic |
+| demux_older_setup | at least 50 ps | 1,058 | 1,056 | 1,060 | schematic, ideal decision latches | met on the schematic |
+| demux_older_hold | at least 50 ps | 825.4 | 777.1 | 859.4 | schematic, ideal decision latches | met on the schematic |
+| demux_output_setup | at least 50 ps | 1,015 | 1,017 | 1,017 | schematic, ideal decision latches | met on the schematic |
+| demux_output_hold | at least 50 ps | 94.2 | 148.3 | 58.93 | schematic, ideal decision latches | met on the schematic |
+| frontend_cm_phase_margin | at least 60 deg | 79.94 / 82.64 / 85.04 at -40 / 27 / 105 C | 85.36 / 85.97 / 87.07 at -40 / 27 / 105 C | 76.9 / 80.87 / 84.63 at -40 / 27 / 105 C | schematic, dfe_phase extracted on the bus | met on the schematic |
+| frontend_saturation_margin | at least 100 mV at ss |  | 124.7 / 141.2 at -40 / 105 C |  | schematic, dfe_phase extracted on the bus | met on the schematic |
+| idle_power_hot | at most 1 mW at ff |  |  | 0.4033 at 105 C | transistors, dfe_phase extracted | met on the schematic |
+| frontend_power_down | at most 150 uA | 69.68 / 69.48 / 69.46 at -40 / 27 / 105 C | 61.03 / 61.01 / 60.87 at -40 / 27 / 105 C | 80.74 / 80.53 / 83.09 at -40 / 27 / 105 C | schematic, dfe_phase extracted on the bus | met on the schematic |
+| r1_pattern_errors | at most 0 bits | 0 | 0 | 0 | dfe_phase extracted, err_slicer schematic | met on the schematic |
+| hold_case_errors | at most 0 bits at ff |  |  | 0 | dfe_phase extracted, err_slicer schematic | met on the schematic |
+| capture_errors | at most 0 bits | 0 | 0 | 0 | dfe_phase extracted, err_slicer schematic | met on the schematic |
+| capture_setup | at least 200 ps at ss |  | 652.9 / 643.2 at -40 / 105 C |  | dfe_phase extracted, err_slicer schematic | met on the schematic |
+| capture_hold | at least 50 ps at ff |  |  | 74.13 | dfe_phase extracted, err_slicer schematic | met on the schematic |
+| retiming_latch_setup | at least 100 ps at ss |  | 119.6 / 138.6 at -40 / 105 C |  | dfe_phase extracted, err_slicer schematic | met on the schematic |
+| error_capture_errors | at most 0 bits | 0 | 0 | 0 | dfe_phase extracted, err_slicer schematic | met on the schematic |
+| error_capture_setup | at least 200 ps at ss |  | 668.3 / 653.2 at -40 / 105 C |  | dfe_phase extracted, err_slicer schematic | met on the schematic |
+| error_capture_hold | at least 50 ps at ff |  |  | 99.38 | dfe_phase extracted, err_slicer schematic | met on the schematic |
