@@ -441,7 +441,10 @@ not built yet.
        before the closing edge) to at least 100 ps at ss at both temperature ends.
      - decision bench row retiming_latch_setup (ss, -40 C and 105 C, extracted), figure
        retiming_input_setup_ps on m beside it
-     - E1_STATUS
+     - fixed: the latch's input inverter got a second clocked stack and d a 3 / 6 um driver, drawn, and the
+       latch's storage node la now settles 119.6 and 138.6 ps before the closing edge at ss, -40 C and 105 C
+       (44.7 ps before the repair); clock to m did not get shorter, and decision_delay_target_ps stands in
+       signoff/pending (whole run; design notes, Retiming latch closing on its own data at ss)
    * - E2
      - The error path's capture hold was not measured. err_slicer's retiming latch and driver copy the schematic
        dfe_phase, which gave 48.5 ps of hold at ff, -40 C, and e drives no select gates, so it moves sooner than
@@ -451,7 +454,9 @@ not built yet.
        dlev + h1 and dlev - h1. e is driven through two minimum inverters, as the demux align latch's input.
      - decision bench rows error_capture_errors (every corner), error_capture_setup (ss, both temperature
        ends) and error_capture_hold (ff, -40 C)
-     - E2_STATUS
+     - fixed: no error bit lost at the capture at tt, ss and ff, error capture setup 668.3 / 653.2 ps at ss
+       (-40 C / 105 C) and hold 99.4 ps at ff, -40 C, against 47.1 ps before the two inverters (decision bench,
+       extracted dfe_phase, schematic err_slicer, whole run)
    * - E3
      - latch_double_low_cycles counted rp and rn against half supply, but the rp and rn buffers switch at 0.96
        to 1.10 V, so a winning side that dips into that band turns both buffers on unseen.
@@ -459,7 +464,9 @@ not built yet.
      - Count the cycles in which rpb and rnb are both above half supply, and print the least level of the
        winning side.
      - delay bench row latch_double_low_cycles and figure winning_side_least_v, every corner
-     - E3_STATUS
+     - fixed: no cycle with rpb and rnb both high at tt, ss and ff; the winning side's least level is 1.084 V
+       at ss, 105 C, about 100 mV above its buffer's switching point (delay bench, extracted, whole run and
+       signoff sim at both temperature ends)
    * - E4
      - In idle the DAC enables were held by leakage. en was recharged only while ck was high and bled by a
        device whose gate is ib_dac, which floats in power-down, and at ss, 105 C every enable sat high. The
@@ -468,7 +475,9 @@ not built yet.
      - Every DAC enable is pulled low by a device that pd drives. idle_power is read in the settled idle, and
        a row of the project's own reads it at ff, 105 C against the same 1.0 mW.
      - idle bench rows idle_power (every corner) and idle_power_hot (ff, 105 C)
-     - E4_STATUS
+     - fixed: a pmos that pd turns off cuts the recharge of en and an nmos that pd turns on holds it low, in
+       dfe_phase (drawn) and err_slicer; in the settled idle at ff, 105 C every enable sits at 0.1 mV and the lane
+       draws 0.403 mW (idle_power bench, extracted dfe_phase, whole run)
    * - K1
      - Edge samples captured at their own clock's falling edge change 250 ps after the data of their phase, so
        no ck500 position serves the four streams with 50 ps of setup and hold, and at ss the edge word is out
@@ -489,7 +498,10 @@ not built yet.
      - lane and model benches print the lock point against the peak and the eye centre, the votes there on
        the model and on the transistor bus, and h0 to h3; logic bench cases adapt_h1_zero and
        adapt_h1_negative; design notes, Front end and DFE at the lock point
-     - K2_STATUS
+     - fixed: the lane locks 0.5 and 2.8 ps ahead of the pulse peak at tt and ss and 9.0 ps after it at ff,
+       and with the CTLE's shelf h1 there is 49 to 62 mV, the codes train to 21 to 30 and the lane makes no error
+       in 254 bits at any corner; the budgeted eye at ff is 378.7 mV against 118.5 mV and the aggressor cost
+       18.0% against 38.2% (whole run)
    * - K3
      - A code change of many codes in one word clock shortens one recovered clock period by 7.8 ps a code, and
        a jump at a random instant can leave a runt on ckd.
@@ -520,4 +532,7 @@ not built yet.
      - The idle bench back under 300 CPU seconds a corner, benches that simulated more than their rows need
        cut, and each bench's CPU printed.
      - CPU seconds of every bench in the whole run
-     - K6_STATUS
+     - open: the idle bench fell to 515 and 1,006 CPU s at ss and ff and the frontend bench from 1,085 to
+       310 CPU s, but the whole run took 50.9 minutes and 326.6 CPU minutes, with the decision bench doubled by
+       its error slicers and the unchanged benches 1.3 to 1.8 times slower than in the run before (design notes,
+       Test command run time)

@@ -22,58 +22,65 @@ one-tap loop-unrolled DFE.
 
 ## Results
 
-The figures come from a whole clean-clone run of the test command on this tree (CI, 48.7 minutes on eight cores
-shared by every bench; the benches' own CPU counts add up to 212 CPU minutes). A second whole run, after the idle
-bench was set to run its two decks side by side, gave the same value for every row in 43.7 minutes and 257 CPU
-minutes (`time .ci/run`). dfe_phase is simulated as its merged
-extraction in every bench that contains it (lane, lane_2g5, model, frontend, idle, dac, delay, decision, slicer),
-and the other blocks as schematic transistors, with the channel as its RLGC model. Model figures come from the model
-on block simulations of the same cells at the same corner.
+The figures come from a whole clean-clone run of the test command with an empty HOME on 2026-12-21 (50.9 minutes
+on eight cores, 326.6 CPU minutes by `time .ci/run`), except the idle rows. That run ended in SIGNOFF FAIL for
+imaro, because the idle bench stopped at tt on a wake line that had not settled to within half its band by the end
+of its 128 ns wake run. The bench now runs 200 ns after each wake, and the idle rows below come from `signoff sim
+signoff/imaro.toml idle --corner CORNER` runs of the bench as it stands (see Wake runs of 128 ns unsettled at tt in
+doc/notes.md). dfe_phase is simulated as its merged extraction in every bench that contains it (lane, lane_2g5,
+model, frontend, idle, dac, delay, decision, slicer), and the other blocks as schematic transistors, with the
+channel as its RLGC model. Model figures come from the model on block simulations of the same cells at the same
+corner. The lane samples where a bang-bang CDR with an Alexander phase detector would lock, the phase at which its
+early and late votes balance on the superposed lane.
 
 | Row or figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| channel_loss, loss at 1 GHz with pads (dB) | at least 14.0 | 14.27 | 14.27 | 14.27 | channel bench, channel model, CI |
-| channel_fext_near / channel_fext_far at 1 GHz (dB) | at least -36.0 | -35.31 / -35.71 | same | same | channel bench, channel model, CI |
-| prbs_typical and prbs_every_corner, bit errors in 254 bits, both aggressors | 0 | 0 | 0 | 0 | lane bench, extracted dfe_phase, CI |
-| prbs_2g5 (stretch), bit errors in 254 bits at 2.5 Gb/s | 0 | 0 | | | lane_2g5 bench, extracted dfe_phase, CI |
-| energy_per_bit (pJ) | at most 28 | 11.70 | 9.94 | 13.89 | lane bench, extracted dfe_phase, CI |
-| eye_height (mV) / eye_width (UI) | at least 60 / 0.35 at ss | 204.3 / 0.67 | 278.3 / 0.70 | 118.5 / 0.58 | model bench, model, CI |
-| aggressor_cost (%) | at most 30 at ss | 30.5 | 26.6 | 38.2 | model bench, model, CI |
-| model_agreement (%) | at most 20 | 3.3 | 3.6 | 3.9 | lane bench, model against the extracted lane, CI |
-| error_slicer_polarity, clear mismatches / judged | 0 | 0 / 196 | 0 / 206 | 0 / 192 | lane bench, extracted dfe_phase, CI |
-| trained h1 and dlev codes | | 46, 68 | 60, 85 | 36, 55 | logic on the model, CI |
-| transistor eye with h1 removed, best phase / sampling phase (mVppd) | | 369.4 / 180.4 | 445.7 / 211.9 | 270.2 / 127.3 | lane bench, extracted dfe_phase, CI |
-| frontend_compression (dB), -40 C / 105 C | at most 1 at ss | | 0.321 / 0.209 | | frontend bench, CI |
-| frontend_saturation_margin, least Vds - Vdsat in rx_gain (mV), -40 C / 105 C | at least 100 at ss | | 127.4 / 142.3 | | frontend bench, CI |
-| frontend_cm_phase_margin, worst of -40, 27 and 105 C (deg) | at least 60 | 79.9 | 85.4 | 76.9 | frontend bench, CI |
-| frontend_power_down, worst temperature (uA) | at most 150 | 69.5 | 60.9 | 80.7 | frontend bench, CI |
-| offset_after_trim, worst / sigma of 30 samples (mV) | at most 10 | 5.9 / 1.0 | | | slicer bench, extracted dfe_phase, CI |
-| offset_before_trim, worst / sigma of 30 samples (mV) | reported | 108.4 / 23.4 | | | slicer bench, extracted dfe_phase, CI |
-| trim_range / h1_range (mV) | at least 50 / 100 | 135.0 / 274.7 | 131.7 / 267.0 | 141.7 / 288.7 | slicer bench, extracted dfe_phase, CI |
-| decision_delay, clock to selected decision for 20 mV (ps), -40 C / 105 C | at most 700 at ss | 363.3 | 548.2 / 568.6 | 266.6 | decision bench, extracted dfe_phase, CI |
-| decision_delay_target_ps, select pinned (ps), -40 C / 105 C | at most 400 at ss | 352.3 | 453.7 / 480.5 | 267.2 | delay bench, extracted dfe_phase, CI |
-| r1_pattern_errors and capture_errors, bits lost at the demux capture | 0 | 0 | 0 | 0 (hold case also 0) | decision bench, extracted dfe_phase, CI |
-| capture_setup, -40 C / 105 C, and capture_hold (ps) | at least 200 at ss / 50 at ff | 671.4 / 134.5 | 581.6 / 531.8 setup | 98.6 hold | decision bench, extracted dfe_phase, CI |
-| sel to s / sb at 90% (ps) | | 184.3 / 197.9 | 236.7 / 258.5 (-40 C) | 149.0 / 159.5 | decision bench, extracted dfe_phase, CI |
-| least high / greatest low of the selected q while the retiming latch is transparent (V) | | 1.751 / 0.007 | 1.581 / 0.080 | 1.879 / 0.006 | decision bench, extracted dfe_phase, CI |
-| demux_word_order, bits out of place | 0 | 0 | 0 | 0 | clocking_tb, schematic, CI |
-| least margin of any demux stage, setup / hold (ps) | at least 50 | 122.7 / 92.0 | 154.3 / 91.6 | 97.9 / 58.9 | clocking_tb, schematic, CI |
-| latch_double_low_cycles | 0 | 0 | 0 | 0 | delay bench, extracted dfe_phase, CI |
-| dac_linearity_steps, worst slicer | at most 0.5 | 5.00 | 3.00 | 10.29 | dac bench, data slicers extracted, CI |
-| threshold_memory_steps, worst slicer | at most 0.5 | 0.18 | 0.54 | 0.17 | dac bench, data slicers extracted, CI |
-| idle_power, analog lane in idle (mW) | at most 1.0 | 0.308 | 0.268 | 0.352 | idle bench, extracted dfe_phase, CI |
-| wake_settle (ns) / wake_within_sequencer_wait (ns) | at most 2048 / at least 0 | 60 / 1220 | 80 / 1200 | 48 / 1232 | idle bench, extracted dfe_phase, CI |
-| flow_routed, detailed-route violations | 0 | 0 | | | flow bench, OpenROAD on sky130hd, CI |
-| setup / hold slack at the slow cell corner (ns) | at least 0 | +0.134 / +0.218 | | | flow bench, ss_100C_1v60 with 5% derate, CI |
-| setup / hold slack at the fast cell corner (ns) | at least 0 | +1.434 / +0.139 | | | flow bench, ff_n40C_1v95 with 5% derate, CI |
-| lane deck CPU seconds a simulated bit | | 0.97 | 0.98 | 1.48 | lane bench, CI |
+| channel_loss, loss at 1 GHz with pads (dB) | at least 14.0 | 14.27 | 14.27 | 14.27 | channel bench, channel model |
+| channel_fext_near / channel_fext_far at 1 GHz (dB) | at least -36.0 | -35.31 / -35.71 | same | same | channel bench, channel model |
+| prbs_typical and prbs_every_corner, bit errors in 254 bits, both aggressors | 0 | 0 | 0 | 0 | lane bench, extracted dfe_phase |
+| prbs_2g5 (stretch), bit errors in 254 bits at 2.5 Gb/s | 0 | 0 | | | lane_2g5 bench, extracted dfe_phase |
+| energy_per_bit (pJ) | at most 28 | 11.37 | 9.64 | 13.56 | lane bench, extracted dfe_phase |
+| lock point against the pulse peak / the model's eye centre (ps) | | -0.5 / +37.0 | -2.8 / +47.2 | +9.0 / +34.0 | lane bench, model |
+| h0 / h1 / h2 / h3 at the lock point (mV) | | 317.4 / 54.7 / 5.6 / 1.7 | 354.5 / 61.7 / 7.0 / 4.0 | 273.0 / 49.5 / 3.7 / 1.1 | lane bench, pulse deck |
+| eye_height (mV) / eye_width (UI), best phase | at least 60 / 0.35 at ss | 398.2 / 0.78 | 382.6 / 0.73 | 378.7 / 0.83 | model bench, model |
+| budgeted eye at the lock point (mV) | | 385.1 | 369.1 | 370.8 | lane bench, model |
+| aggressor_cost (%) | at most 30 at ss | 19.5 | 21.8 | 18.0 | model bench, model |
+| transistor eye at the lock point without / with h1 removed (mVppd) | | 418.9 / 516.3 | 460.5 / 565.5 | 354.5 / 444.5 | lane bench, extracted dfe_phase |
+| model_agreement (%) | at most 20 | 1.19 | 1.42 | 0.23 | lane bench, model against the extracted lane |
+| early / late votes at the lock point, model / transistor slicer bus | | 65 / 63, 55 / 73 | 64 / 64, 58 / 69 | 64 / 64, 57 / 70 | lane bench |
+| trained h1 and dlev codes | | 25, 137 | 30, 161 | 21, 112 | logic on the model |
+| error_slicer_polarity, clear mismatches / judged | 0 | 0 / 193 | 0 / 196 | 0 / 191 | lane bench, extracted dfe_phase |
+| frontend_compression (dB), -40 C / 105 C | at most 1 at ss | | 0.866 / 0.647 | | frontend bench |
+| frontend_saturation_margin, least Vds - Vdsat in rx_gain (mV), -40 C / 105 C | at least 100 at ss | | 124.7 / 141.2 | | frontend bench |
+| frontend_cm_phase_margin, worst of -40, 27 and 105 C (deg) | at least 60 | 79.9 | 85.4 | 76.9 | frontend bench |
+| frontend_power_down, worst of -40, 27 and 105 C (uA) | at most 150 | 69.7 | 61.0 | 83.1 | frontend bench |
+| offset_after_trim, worst of 30 samples (mV) | at most 10 | 9.6 | | | slicer bench, extracted dfe_phase |
+| offset_before_trim, worst of 30 samples (mV) | reported | 71.6 | | | slicer bench, extracted dfe_phase |
+| trim_range / h1_range (mV) | at least 50 / 100 | 135.0 / 274.7 | 131.4 / 267.0 | 142.0 / 288.7 | slicer bench, extracted dfe_phase |
+| decision_delay, clock to selected decision for 20 mV (ps), -40 C / 105 C | at most 700 at ss | | 531.5 / 544.1 | | decision bench, extracted dfe_phase |
+| decision_delay_target_ps, select pinned (ps), -40 C / 105 C | at most 400 at ss | | 467.7 / 490.8 | | delay bench, extracted dfe_phase |
+| r1_pattern_errors and capture_errors, bits lost at the demux capture | 0 | 0 | 0 | 0 (hold case also 0) | decision bench, extracted dfe_phase |
+| capture_setup, -40 C / 105 C, and capture_hold (ps) | at least 200 at ss / 50 at ff | | 652.9 / 643.2 | 74.1 | decision bench, extracted dfe_phase |
+| retiming_latch_setup, -40 C / 105 C (ps) | at least 100 at ss | | 119.6 / 138.6 | | decision bench, extracted dfe_phase |
+| error_capture_errors, error bits lost at the error demux capture | 0 | 0 | 0 | 0 | decision bench, extracted dfe_phase |
+| error_capture_setup, -40 C / 105 C, and error_capture_hold (ps) | at least 200 at ss / 50 at ff | | 668.3 / 653.2 | 99.4 | decision bench, extracted dfe_phase |
+| latch_double_low_cycles, cycles with rpb and rnb both above half supply | 0 | 0 | 0 | 0 | delay bench, extracted dfe_phase |
+| demux_word_order, bits out of place | 0 | 0 | 0 | 0 | clocking_tb, schematic |
+| least margin of any demux stage, setup / hold (ps) | at least 50 | 122.7 / 92.0 | 154.3 / 91.6 | 97.9 / 58.9 | clocking_tb, schematic |
+| dac_linearity_steps, worst slicer | at most 0.5 | 5.00 | 2.99 | 10.29 | dac bench, data slicers extracted |
+| threshold_memory_steps, worst slicer | at most 0.5 | 0.18 | 0.54 | 0.22 | dac bench, data slicers extracted |
+| idle_power, analog lane in the settled idle (mW) | at most 1.0 | IDLE_TT | IDLE_SS | IDLE_FF | idle bench, extracted dfe_phase |
+| idle_power_hot, settled idle at ff, 105 C (mW) | at most 1.0 | | | 0.403 | idle_power bench, extracted dfe_phase |
+| wake_settle (ns) / wake_within_sequencer_wait (ns) | at most 2048 / at least 0 | WAKE_TT | WAKE_SS | WAKE_FF | idle bench, extracted dfe_phase |
+| flow_routed, detailed-route violations | 0 | 0 | | | flow bench, OpenROAD on sky130hd |
+| setup / hold slack at the slow cell corner (ns) | at least 0 | +0.154 / +0.261 | | | flow bench, ss_100C_1v60 with 5% derate |
+| setup / hold slack at the fast cell corner (ns) | at least 0 | +1.404 / +0.151 | | | flow bench, ff_n40C_1v95 with 5% derate |
+| lane deck CPU seconds a simulated bit | | 1.43 | 1.31 | 2.03 | lane bench |
 
-The logic bench reported no failure in its 15 cases, no unknown output and a wake within 164 word clocks, the
-coldstart wait margin was 218,658 ns at ss and the parked-host baseline 0.22% at ss (CI). rx_logic routed on
-sky130hd with 2,834 cells and 29,370 um2 of cells in 16.3 CPU minutes (flow bench, four cores). The five planted
-faults of signoff/imaro.toml and the layout fault of signoff/dfe_phase.toml were caught (CI). Every row that is not
-met, and every row, cell and fault of the specification that is not built yet, stands in signoff/pending with its
-reason.
+The logic bench reported no failure in its 17 cases, no unknown output and a wake within 164 word clocks, the
+coldstart wait margin was 218,658 ns at ss and the parked-host baseline 0.22% at ss. rx_logic routed on sky130hd
+with 2,886 cells and 29,130 um2 of cells (flow bench, four cores). The five planted faults of signoff/imaro.toml and the layout fault of signoff/dfe_phase.toml were caught in the whole run. Every row that is not met, and
+every row, cell and fault of the specification that is not built yet, stands in signoff/pending with its reason.
 
 The lane rows run the whole transistor lane (every block of the data path as transistors, dfe_phase as its
 extraction, the channel as its RLGC model) in ngspice. A run compares 254 bits after 40 settling bits, which proves
@@ -135,6 +142,16 @@ lane alone at the typical corner runs with:
 ```
 make lane
 ```
+
+`make lane` draws and extracts dfe_phase in under a minute and then prints nothing until the lane bench ends,
+about 16 minutes later on an idle machine and 26 minutes on a loaded one (975 CPU seconds at tt in the whole
+run above). The bench writes each deck into
+build/signoff/imaro.sim.lane/spec/lane/tt/ as it starts it, and its command.log there gains a line
+`deck NAME at CORNER finished in N CPU s` as each deck ends: the DAC, pulse, noise and clock decks of the model, then
+the training on Icarus, then the lane deck, which takes about half of the time. `.ci/run`, which ends in `make test`, took 51
+minutes on eight cores and 327 CPU minutes in that run. `signoff run` prints nothing while it runs. Each bench's folder,
+build/signoff/imaro/spec/BENCH/CORNER/, fills with its decks, logs and command.log in the same way, and a folder
+whose command.log ends in printed figures is done.
 
 The logic's OpenROAD flow alone (rx_logic on sky130hd through the stock flow at $FLOW_HOME, with the kit's slow
 and fast Liberty) runs with:

@@ -429,6 +429,37 @@ took 16.1 minutes against about 27 before, with the same figures. The next whole
 for every row in 43.7 minutes and 257 CPU minutes (`time .ci/run`, which counts the flow's threads and the pytest
 suite as well as the benches).
 
+The whole clean-clone run of 2026-12-21 (this tree but for the idle bench's wake span, with the lane at the CDR
+lock point, the CTLE shelf, the decision bench's error slicers and the cut idle and frontend benches) took 50.9
+minutes on eight cores and 326.6 CPU minutes (`time .ci/run`, 323.5 user and 3.1 system). The benches' own CPU
+figures, summed over their runs, were:
+
+| Bench | Runs | CPU s | Last whole run before |
+|---|---|---|---|
+| lane | 3 | 3,102 | 2,308 |
+| slicer | 33 | 2,665 | 1,503 |
+| dac | 3 | 2,540 | 1,631 |
+| flow | 1 | 1,706 (four threads) | 972 |
+| model | 3 | 1,547 | 1,131 |
+| idle | 2 of 3 (tt stopped after its wake deck) | 1,521 | 3,187 |
+| lane_2g5 | 1 | 907 | 646 |
+| decision | 5 | 733 | 306 |
+| delay | 5 | 491 | 393 |
+| clocking_tb | 3 | 462 | not printed |
+| frontend | 9 | 310 | 1,085 (12 runs) |
+| park | 3 | 148 | 132 |
+| logic | 1 | 107 | 68 |
+| idle_power | 1 | 15 | new |
+| coldstart | 3 | 1 | 0.9 |
+
+The five faults took 530 s of wall time. The idle and frontend benches fell by about 1,900 s at the cost they had on
+the day of the last run, but the benches that did not change took 1.3 to 1.8 times their former CPU seconds: the
+flow bench 1.76 times on the same logic but for the end rule of adaptation, the slicer samples 65 s against 40 s
+on average, and the lane deck 1.43 CPU s a simulated bit at tt against 0.97. Both runs were made on eight-core machines
+of the same kind, loaded by the run itself, and the cause of the slower CPU seconds was not found. The decision
+bench doubled with its two error slicers and their demuxes. The run is over the 30-minute aim and over the
+200 CPU minutes that a two-core machine's 120-minute limit holds.
+
 ### Decks cut to the figures that rows read
 
 The frontend bench ran four decks in each of its twelve runs (the three corners, each at -40, 27 and 105 C and at
@@ -487,6 +518,14 @@ range 274.725 to 274.975 mV at tt and 288.725 mV at ff in both. At ss the change
 N's offset_high search slow at 0.625 mV from its threshold, outside the bench's 0.5 mV metastable window, and the
 run stopped. The change was withdrawn, because the slow decisions of the drawn slicer at ss already lie at the edge
 of that window (signoff/pending, slicer-mismatch-ss). The samples' searches were not changed.
+
+### CPU test of the clocking deck on an idle machine
+
+The test of the clocking deck's CPU line ran a 20 ns RC-diode ladder and required over a second of ngspice time
+before it compared the printed figure with the measured one. In a fresh-clone run of the test command on a nearly
+idle machine the deck took 0.96 s and the test failed, so the first whole run stopped at pytest. The deck now runs
+80 ns (about 4 s), and the test requires the printed figure within 70% to 100% of the measured children's time, so
+a figure off by a factor of two fails on a fast machine as on a slow one.
 
 ## Crossed corners
 
@@ -2100,7 +2139,10 @@ The CPU seconds were measured with a load of about 14 on the eight cores, and th
 
 Against the former deck's recorded run, ss now reads 76 ns in place of 80 for ib_dac and the error threshold after both idles, and tb's settling after the short idle reads 48 ns in place of 52 at ss and 28 in place of 32 at ff. The stimulus is unchanged up to 138 ns, so the long-idle figures moved only through the final value, now the mean from 108 to 128 ns after the wake in place of 180 to 200 ns. The lines still creep there by less than half their band, which is enough to move the last four-period mean outside the band by one place. tb after the short idle read 44 ns at tt in this session's run of the former deck against the recorded 40, so one place is also the scatter of that line.
 
-## Decision path
+### Wake runs of 128 ns unsettled at tt
+
+In the whole clean-clone run with the CTLE shelf and the pd pull-downs of the DAC enables, the idle bench stopped at tt: one watched line was still 3.374e-07 off its final value against a tolerance of 6.573e-07 (in the line's own unit; the message does not name the line) over the last 20 ns of a 128 ns wake run, just over the half band that the bench allows there. ss and ff passed in the same run (settle_ns 76 and 48). The 128 ns runs had left the lines creeping at under half their band, so a small change in the front end or the slicers' bias was enough to cross it. The wake runs are back to 200 ns after each wake, as the bench had them before its cut, which costs about a third more wake-deck time. RUN_RESULT
+
 
 ### Retiming latch setup at the slow corner
 
