@@ -232,7 +232,7 @@ PRBS9 aggressors are superposed from the pulse responses over the compared bits,
 them for each candidate phase, and the edge is sampled half a UI after the data. Candidates run 1 ps apart over a
 UI around the peak, and the balance is interpolated between the last early and the first late phase.
 
-| Figure (`signoff sim signoff/imaro.toml lane --corner CORNER`, dfe_phase extracted, other blocks schematic) | tt | ss | ff |
+| Figure (`signoff sim signoff/imaro.toml lane --corner CORNER` on the single-zero CTLE, dfe_phase extracted before the E1 and E4 changes, other blocks schematic) | tt | ss | ff |
 |---|---|---|---|
 | lock point against the pulse peak / the model's eye centre (ps) | -23.5 / +14.0 | -16.0 / -3.5 | -21.0 / -8.5 |
 | early / late votes at the lock point, model / transistor slicer bus | 64 / 64, 64 / 64 | 64 / 64, 62 / 65 | 64 / 64, 58 / 69 |
@@ -249,7 +249,11 @@ The budgeted eye at the centre at tt comes from the model bench run of the same 
 run before the change. At the lock point the front end has taken nearly all of the ISI at tt and ss, so the h1 code
 rests at zero and both slicers of a phase decide alike in those lane runs. At ff h1 is 14.4 mV and the code 4. The loop-unrolled path and its retiming latch are exercised by the decision
 bench, whose R1 pattern and hold case set h1 to 80 and 140 mV. The transistor bus, sampled half a UI after every
-compared decision, gives the same balance of votes as the model.
+compared decision, balanced at tt (64 / 64) and leaned late at ss and ff (62 / 65, 58 / 69). With the CTLE shelf (Front end and DFE at the lock point) the whole run
+of 2026-12-21 locked 0.5 and 2.8 ps ahead of the peak at tt and ss and 9.0 ps after it at ff, with h1 of 54.7,
+61.7 and 49.5 mV there, h1 codes of 25, 30 and 21 and no bit error in 254 at any corner. There the transistor bus leans late at every corner
+(55 / 73, 58 / 69 and 57 / 70 early / late), so a detector on the transistors would settle a few picoseconds
+earlier than the model's lock point.
 
 ### Adaptation checks at the lock point
 
