@@ -252,8 +252,8 @@ bench, whose R1 pattern and hold case set h1 to 80 and 140 mV. The transistor bu
 compared decision, balanced at tt (64 / 64) and leaned late at ss and ff (62 / 65, 58 / 69). With the CTLE shelf (Front end and DFE at the lock point) the whole run
 of 2026-12-21 locked 0.5 and 2.8 ps ahead of the peak at tt and ss and 9.0 ps after it at ff, with h1 of 54.7,
 61.7 and 49.5 mV there, h1 codes of 25, 30 and 21 and no bit error in 254 at any corner. There the transistor bus leans late at every corner
-(55 / 73, 58 / 69 and 57 / 70 early / late), so a detector on the transistors would settle a few picoseconds
-earlier than the model's lock point.
+(55 / 73, 58 / 69 and 57 / 70 early / late), so a detector on the transistors would settle earlier than the model's
+lock point, by an amount that these runs do not measure.
 
 ### Adaptation checks at the lock point
 
