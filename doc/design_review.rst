@@ -532,7 +532,7 @@ not built yet.
      - The idle bench back under 300 CPU seconds a corner, benches that simulated more than their rows need
        cut, and each bench's CPU printed.
      - CPU seconds of every bench in the whole run
-     - open: the idle bench fell to 515 and 1,006 CPU s at ss and ff and the frontend bench from 1,085 to
-       310 CPU s, but the whole run took 50.9 minutes and 326.6 CPU minutes, with the decision bench doubled by
-       its error slicers and the unchanged benches 1.3 to 1.8 times slower than in the run before (design notes,
-       Test command run time)
+     - open: the idle bench takes 766, 625 and 1,406 CPU s at tt, ss and ff with its 200 ns wake runs
+       (813, 611 and 1,634 before) and the frontend bench 310 CPU s against 1,085, but the whole run took 50.9
+       minutes and 326.6 CPU minutes, with the decision bench doubled by its error slicers and the unchanged
+       benches 1.3 to 1.8 times slower than in the run before (design notes, Test command run time)

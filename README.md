@@ -69,9 +69,9 @@ early and late votes balance on the superposed lane.
 | least margin of any demux stage, setup / hold (ps) | at least 50 | 122.7 / 92.0 | 154.3 / 91.6 | 97.9 / 58.9 | clocking_tb, schematic |
 | dac_linearity_steps, worst slicer | at most 0.5 | 5.00 | 2.99 | 10.29 | dac bench, data slicers extracted |
 | threshold_memory_steps, worst slicer | at most 0.5 | 0.18 | 0.54 | 0.22 | dac bench, data slicers extracted |
-| idle_power, analog lane in the settled idle (mW) | at most 1.0 | IDLE_TT | IDLE_SS | IDLE_FF | idle bench, extracted dfe_phase |
+| idle_power, analog lane in the settled idle (mW) | at most 1.0 | 0.298 | 0.261 | 0.338 | idle bench, extracted dfe_phase |
 | idle_power_hot, settled idle at ff, 105 C (mW) | at most 1.0 | | | 0.403 | idle_power bench, extracted dfe_phase |
-| wake_settle (ns) / wake_within_sequencer_wait (ns) | at most 2048 / at least 0 | WAKE_TT | WAKE_SS | WAKE_FF | idle bench, extracted dfe_phase |
+| wake_settle (ns) / wake_within_sequencer_wait (ns) | at most 2048 / at least 0 | 60 / 1220 | 80 / 1200 | 48 / 1232 | idle bench, extracted dfe_phase |
 | flow_routed, detailed-route violations | 0 | 0 | | | flow bench, OpenROAD on sky130hd |
 | setup / hold slack at the slow cell corner (ns) | at least 0 | +0.154 / +0.261 | | | flow bench, ss_100C_1v60 with 5% derate |
 | setup / hold slack at the fast cell corner (ns) | at least 0 | +1.404 / +0.151 | | | flow bench, ff_n40C_1v95 with 5% derate |

@@ -785,27 +785,28 @@ each held state is one that its latch keeps by itself. The power of the clock, i
 counted. The idle_power bench runs the two power decks alone (`python3 benches/idle.py --part power`) for the row
 idle_power_hot at ff, 105 C, the leakiest corner, which the three corners leave out.
 
-| Idle power (idle and idle_power benches, whole run of the test command of 2026-12-21, uW) | ss | ff | ff, 105 C |
-|---|---|---|---|
-| rx_term (vcm divider) | 28.2 | 46.5 | 46.5 |
-| rx_bias | 75.9 | 106.1 | 105.9 |
-| clk_div | 140.1 | 165.8 | 180.3 |
-| clk_buf A / B | 8.06 / 8.06 | 9.65 / 9.66 | 19.02 / 18.99 |
-| dfe_phase A / B | 0.169 / 0.162 | 0.014 / 0.014 | 7.537 / 7.294 |
-| err_slicer A / B | 0.093 / 0.104 | 0.014 / 0.014 | 2.975 / 3.340 |
-| rx_ctle / rx_gain | 0.002 / 0.064 | 0.000 / 0.002 | 0.004 / 4.564 |
-| the four demux_1to4, greatest | 0.044 | 0.001 | 1.706 |
-| analog lane in all (mW), rows idle_power and idle_power_hot, at most 1 mW | 0.261 | 0.338 | 0.403 |
-| ib_dac in the settled idle (V) | 0.27 | 0.94 | 1.60 |
-| highest DAC enable of the four slicer cells in the settled idle (uV) | 3.5 | 0.05 | 135 |
-| largest latch holding current (nA) | 3.15 | 0.09 | 170.20 |
+| Idle power (uW; tt, ss, ff: idle bench as it stands, signoff sim at each corner; ff, 105 C: idle_power bench, whole run of the test command of 2026-12-21) | tt | ss | ff | ff, 105 C |
+|---|---|---|---|---|
+| rx_term (vcm divider) | 35.9 | 28.2 | 46.5 | 46.5 |
+| rx_bias | 89.2 | 75.9 | 106.1 | 105.9 |
+| clk_div | 154.8 | 140.1 | 165.8 | 180.3 |
+| clk_buf A / B | 8.75 / 8.76 | 8.06 / 8.06 | 9.65 / 9.66 | 19.02 / 18.99 |
+| dfe_phase A / B | 0.031 / 0.030 | 0.169 / 0.162 | 0.014 / 0.014 | 7.537 / 7.294 |
+| err_slicer A / B | 0.021 / 0.022 | 0.093 / 0.104 | 0.014 / 0.014 | 2.975 / 3.340 |
+| rx_ctle / rx_gain | 0.000 / 0.008 | 0.002 / 0.064 | 0.000 / 0.002 | 0.004 / 4.564 |
+| the four demux_1to4, greatest | 0.006 | 0.044 | 0.001 | 1.706 |
+| analog lane in all (mW), rows idle_power and idle_power_hot, at most 1 mW | 0.298 | 0.261 | 0.338 | 0.403 |
+| ib_dac in the settled idle (V) | 0.90 | 0.27 | 0.94 | 1.60 |
+| highest DAC enable of the four slicer cells in the settled idle (uV) | 0.33 | 3.5 | 0.05 | 135 |
+| largest latch holding current (nA) | 0.44 | 3.15 | 0.09 | 170.20 |
 
-The idle bench failed at tt in this run and printed no figure there. Its wake deck ended with a line still moving
-by 3.37e-7 over the last 20 ns of the 128 ns run, against the bench's limit of 3.29e-7 (half of the line's band),
-so the rows idle_power, wake_settle and wake_within_sequencer_wait have no value at tt (signoff: not measured). The
-power decks at tt, run on their own before the pd devices of the DAC enables, read 0.2975 mW (design notes, Idle and
-wake), and at tt those enables were already low. The ss and ff columns above are the bench's printed figures from
-the same run.
+In the whole run of 2026-12-21 the idle bench stopped at tt. Its wake deck then ran 128 ns after each wake, and one
+line was still 3.37e-7 off its final value over the last 20 ns against the bench's limit of 3.29e-7 (half the
+line's band), so idle_power, wake_settle and wake_within_sequencer_wait had no value at tt in that run. The wake
+runs are now 200 ns, and the tt, ss and ff columns above and the settling below come from `signoff sim
+signoff/imaro.toml idle --corner CORNER` on the bench as it stands (design notes, Wake runs of 128 ns unsettled at
+tt). The power decks do not depend on the wake span, and at ss and ff they gave the same figures as in the whole
+run.
 
 pd now holds every DAC enable low in the settled idle, also at ss, 105 C, where leakage held all four at 1.71 V before
 the pd devices with ib_dac at 0.27 V. The four slicer cells there draw 0.53 uW in all, against 6.4 uW with the
@@ -815,28 +816,28 @@ under 0.2 uW at ss and at ff, -40 C.
 
 The wake deck holds rx_bias, rx_term, rx_ctle, rx_gain, both clk_buf, both dfe_phase and both err_slicer as rx_lane
 connects them, with the pads held quiet through the 50 ohm driver. It starts from the operating point with pd
-asserted (long idle), wakes at 10 ns, runs 128 ns, idles 200 ns (short idle) and wakes again for 128 ns. The clock
+asserted (long idle), wakes at 10 ns, runs 200 ns, idles 200 ns (short idle) and wakes again for 200 ns. The clock
 pins stop through the short idle, because in this deck they reach only clk_buf, whose enable flops hold the slicer
 clocks low. Each line is judged on the current that it sets in the cells' own devices, or on the threshold that it
 gives, averaged over four clock periods, and counts as settled at the end of the first average after the last one
 outside its band. The error and data thresholds must come within half a step, and the bands of the currents are
 derived from the same half step (design notes, Idle and wake).
 
-| Settling after long / short idle (idle bench, whole run of the test command of 2026-12-21, ns) | ss | ff |
-|---|---|---|
-| ib_dac unit current | 76 / 76 | 44 / 44 |
-| slicer tail line tb | 48 / 48 | 36 / 32 |
-| CTLE tails | 24 / 24 | 12 / 12 |
-| gain-stage tails | 20 / 20 | 16 / 16 |
-| error threshold (error slicer A) | 76 / 76 | 48 / 44 |
-| data threshold (slicer P of dfe_phase A, extracted) | 44 / 60 | 40 / 36 |
-| error threshold overshoot (steps) | 1.1 / 10.1 | 64.5 / 14.3 |
-| settle_ns, slowest line (row wake_settle, at most 2048 ns) | 76 | 48 |
-| wake_margin_ns, 1280 ns less settle_ns (row wake_within_sequencer_wait, at least 0) | 1204 | 1232 |
-| CPU seconds, power decks / wake deck | 16 / 499 | 19 / 987 |
+| Settling after long / short idle (idle bench as it stands, signoff sim at each corner, ns) | tt | ss | ff |
+|---|---|---|---|
+| ib_dac unit current | 56 / 56 | 80 / 80 | 44 / 44 |
+| slicer tail line tb | 48 / 40 | 48 / 52 | 36 / 28 |
+| CTLE tails | 20 / 20 | 24 / 24 | 12 / 12 |
+| gain-stage tails | 20 / 20 | 20 / 20 | 16 / 16 |
+| error threshold (error slicer A) | 60 / 60 | 80 / 80 | 48 / 44 |
+| data threshold (slicer P of dfe_phase A, extracted) | 48 / 48 | 44 / 60 | 40 / 36 |
+| error threshold overshoot (steps) | 70.7 / 12.0 | 1.2 / 10.1 | 64.5 / 14.3 |
+| settle_ns, slowest line (row wake_settle, at most 2048 ns) | 60 | 80 | 48 |
+| wake_margin_ns, 1280 ns less settle_ns (row wake_within_sequencer_wait, at least 0) | 1220 | 1200 | 1232 |
+| CPU seconds, power decks / wake deck | 13 / 753 | 14 / 611 | 19 / 1,387 |
 
-The slowest line is the ib_dac unit current and the error threshold after the long idle at ss (76 ns), and the error
-threshold after the long idle at ff (48 ns). The long idle starts from the operating point, because the held lines
+The slowest line is the ib_dac unit current and the error threshold after both idles at ss (80 ns), the error
+threshold at tt (60 ns) and the error threshold after the long idle at ff (48 ns). The long idle starts from the operating point, because the held lines
 drift by leakage far beyond a transient's reach. At ff ib_dac has then drifted up to 0.94 V, so the DAC unit current
 first overshoots to 5.7 times its final value and the error threshold passes its final value by 64.5 steps before it
 settles. At ss, 105 C ib_dac sits at 0.27 V and the threshold passes its final value by about one step. After the
@@ -855,10 +856,10 @@ the two offset rows give the worst of their 30 mismatch samples at tt. The Statu
 In that run `signoff run signoff/imaro.toml` ended SIGNOFF FAIL, with 55 of the 61 items of its spec check
 passed and all five planted faults caught, and `signoff run signoff/dfe_phase.toml` ended SIGNOFF PASS. Three rows
 are missed and stand in signoff/pending with their reasons (dac_linearity_steps, threshold_memory_steps and
-decision_delay_target_ps). Three rows have no value at tt, because the idle bench failed there (idle_power,
-wake_settle and wake_within_sequencer_wait, Idle and wake), and no pending entry covers them. For those three rows
-the ss and ff cells give the figures that the idle bench printed at those corners in the same run, marked printed,
-since signoff recorded no value for a row with a corner missing. signoff adds "on the schematic" to the status of
+decision_delay_target_ps). Three rows had no value in the whole run, because the idle bench stopped at tt on a wake run
+of 128 ns (idle_power, wake_settle and wake_within_sequencer_wait, Idle and wake). Their cells, marked idle run,
+come from `signoff sim signoff/imaro.toml idle --corner CORNER` on the bench as it stands, with wake runs of
+200 ns, where all three are met at every corner. signoff adds "on the schematic" to the status of
 every row whose bench simulates the cell netlists that signoff/imaro.toml configures. dfe_phase among them is its
 merged extraction, as the From column says.
 
@@ -884,9 +885,9 @@ merged extraction, as the From column says.
 | trim_range | at least 50 mV | 135 | 131.4 | 142 | dfe_phase extracted | met on the schematic |
 | h1_range | at least 100 mV | 274.7 | 267 | 288.7 | dfe_phase extracted | met on the schematic |
 | decision_delay | at most 700 ps at ss |  | 531.5 / 544.1 at -40 / 105 C |  | dfe_phase extracted, err_slicer schematic | met on the schematic |
-| idle_power | at most 1 mW | no value | 0.261 (printed) | 0.3378 (printed) | transistors, dfe_phase extracted | not measured |
-| wake_settle | at most 2,048 ns | no value | 76 (printed) | 48 (printed) | transistors, dfe_phase extracted | not measured |
-| wake_within_sequencer_wait | at least 0 ns | no value | 1,204 (printed) | 1,232 (printed) | transistors, dfe_phase extracted | not measured |
+| idle_power | at most 1 mW | 0.2975 (idle run) | 0.2610 (idle run) | 0.3378 (idle run) | transistors, dfe_phase extracted | not measured in the whole run; met in the idle runs |
+| wake_settle | at most 2,048 ns | 60 (idle run) | 80 (idle run) | 48 (idle run) | transistors, dfe_phase extracted | not measured in the whole run; met in the idle runs |
+| wake_within_sequencer_wait | at least 0 ns | 1,220 (idle run) | 1,200 (idle run) | 1,232 (idle run) | transistors, dfe_phase extracted | not measured in the whole run; met in the idle runs |
 | logic_bench | at most 0 checks at tt | 0 |  |  | logic bench on the model | met |
 | logic_reset | at most 0 outputs at tt | 0 |  |  | rx_logic alone on Icarus | met |
 | wake_error_free | at most 256 clocks at tt | 164 |  |  | logic bench on the model | met |

@@ -2145,7 +2145,9 @@ Against the former deck's recorded run, ss now reads 76 ns in place of 80 for ib
 
 ### Wake runs of 128 ns unsettled at tt
 
-In the whole clean-clone run with the CTLE shelf and the pd pull-downs of the DAC enables, the idle bench stopped at tt: one watched line was still 3.374e-07 off its final value against a tolerance of 6.573e-07 (in the line's own unit; the message does not name the line) over the last 20 ns of a 128 ns wake run, just over the half band that the bench allows there. ss and ff passed in the same run (settle_ns 76 and 48). The 128 ns runs had left the lines creeping at under half their band, so a small change in the front end or the slicers' bias was enough to cross it. The wake runs are back to 200 ns after each wake, as the bench had them before its cut, which costs about a third more wake-deck time. RUN_RESULT
+In the whole clean-clone run with the CTLE shelf and the pd pull-downs of the DAC enables, the idle bench stopped at tt: one watched line was still 3.374e-07 off its final value against a tolerance of 6.573e-07 (in the line's own unit; the message does not name the line) over the last 20 ns of a 128 ns wake run, just over the half band that the bench allows there. ss and ff passed in the same run (settle_ns 76 and 48). The 128 ns runs had left the lines creeping at under half their band, so a small change in the front end or the slicers' bias was enough to cross it. The wake runs are back to 200 ns after each wake, as the bench had them before its cut, which costs about a third more wake-deck time. With 200 ns wake runs `signoff sim signoff/imaro.toml idle --corner CORNER`
+on the tree as it stands gave 0.298, 0.261 and 0.338 mW of idle power, settling in 60, 80 and 48 ns and wake
+margins of 1220, 1200 and 1232 ns at tt, ss and ff, in 766, 625 and 1,406 CPU s.
 
 
 ### Retiming latch setup at the slow corner
