@@ -92,8 +92,8 @@ project's own model and no compliance with a standard is claimed.
 dfe_phase is drawn by layout/dfe_phase.py with KLayout's Python module. It writes build/layout/dfe_phase.gds and
 the picture below, and `make layout` then extracts the block with `signoff extract` and merges the extraction's
 parallel unit devices (layout/merge_parallel.py) into the netlist that signoff/imaro.toml gives for dfe_phase, so
-every bench that contains dfe_phase simulates the drawn block. The block measures 158.00 x 87.75 um (13,864.5 um2),
-and its merged extraction carries 1,567.3 fF of capacitors. `signoff run signoff/dfe_phase.toml` finds no violation
+every bench that contains dfe_phase simulates the drawn block. The block measures 159.35 x 87.75 um (13,983 um2),
+and its merged extraction carries 1,577.1 fF of capacitors (sum over the whole run's netlist). `signoff run signoff/dfe_phase.toml` finds no violation
 in the kit's KLayout deck or in Magic's full rules and matches the layout to the schematic.
 
 ![dfe_phase](doc/img/dfe_phase_layout.png)
